@@ -1,0 +1,453 @@
+"""count coherence around a full carry of the ripple counter"""
+
+import argparse
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from bench import dco_sweep, spice, waveform  # noqa: E402
+from model.decode import MODULUS, STEPS_PER_PERIOD, decode, signed_difference  # noqa: E402
+
+TARGET_HZ = 4.0e9
+FINE_MIDDLE = 128
+COARSE_PROBES = (0, 10, 20)
+STEPS_PER_OFFSET_PERIOD = 48
+OFFSET_PERIODS = 2
+JOBS = 3
+MAX_STEP = 2e-12
+
+# reference driven like a clock tree leaf, codes like a kit BUFx2
+REF_OHMS = 500.0
+REF_EDGE = 20e-12
+CODE_OHMS = dco_sweep.CODE_OHMS
+
+# the ring runs alone until its banks and bias have settled, then the slice
+# starts from that state with the pilot reference edge before the carry period
+SETTLE_TIME = 4e-9
+SETTLE_PERIODS = 4
+TAP_LOAD_F = dco_sweep.TAP_LOAD_F
+PILOT_REF = 60e-12
+PILOT_STOP = 0.9e-9
+TAIL = 150e-12
+
+FLOPS = ("sa", "sb", "sc", "pe0", "pe1", "pl0", "pl1",
+         "ke0", "ke1", "ke2", "ke3", "ke4", "kl0", "kl1", "kl2", "kl3", "kl4")
+TAPS = ("ta", "tb", "tc")
+COUNTER = ("k0", "k1", "k2", "k3", "k4")
+PROBES = TAPS + ("pre1",) + COUNTER + ("refb", "late_p", "late_c")
+VECTORS = tuple(f"xs.{net}" for net in PROBES) + FLOPS
+
+# tap edges from the rising edge of ta that starts rho 0
+SIXTH_EDGES = (("ta", "rise"), ("tb", "fall"), ("tc", "rise"),
+               ("ta", "fall"), ("tb", "rise"), ("tc", "fall"))
+
+# the slice is tileclk_analog without its clock buffer, whose input stage loads
+# tc here, with the next stage as a capacitor
+SLICE = """
+.subckt count_slice vdd vss en ref c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7
++ sa sb sc pe0 pe1 pl0 pl1 ke0 ke1 ke2 ke3 ke4 kl0 kl1 kl2 kl3 kl4
+Xcore vdd vss en c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 ta tb tc dco_core
+Nnload tcload tc vss vss nmos_lvt L=20n nfin=2
+Npload tcload tc vdd vdd pmos_lvt L=20n nfin=2
+Cload tcload vss {1f*cap_scale}
+Xpre vdd vss ta pre0 pre1 prescaler
+Xcount vdd vss pre1 k0 k1 k2 k3 k4 ripple_counter
+Xrefbuf ref vdd vss refb BUFx2_ASAP7_75t_L
+Xdelay vdd vss refb late_p late_c delay_line
+Xsa vdd vss refb ta sa sample_flop
+Xsb vdd vss refb tb sb sample_flop
+Xsc vdd vss refb tc sc sample_flop
+Xpe0 vdd vss refb pre0 pe0 sample_flop
+Xpe1 vdd vss refb pre1 pe1 sample_flop
+Xke0 vdd vss refb k0 ke0 sample_flop
+Xke1 vdd vss refb k1 ke1 sample_flop
+Xke2 vdd vss refb k2 ke2 sample_flop
+Xke3 vdd vss refb k3 ke3 sample_flop
+Xke4 vdd vss refb k4 ke4 sample_flop
+Xpl0 vdd vss late_p pre0 pl0 sample_flop
+Xpl1 vdd vss late_p pre1 pl1 sample_flop
+Xkl0 vdd vss late_c k0 kl0 sample_flop
+Xkl1 vdd vss late_c k1 kl1 sample_flop
+Xkl2 vdd vss late_c k2 kl2 sample_flop
+Xkl3 vdd vss late_c k3 kl3 sample_flop
+Xkl4 vdd vss late_c k4 kl4 sample_flop
+""" + "".join(f"Cw_{net} {net} vss {{0.15f*cap_scale*wire_scale}}\n"
+              for net in ("ta", "tb", "tc", "tcload", "pre0", "pre1") + COUNTER
+              + ("refb", "late_p", "late_c")) + ".ends count_slice\n"
+
+
+class CountError(ValueError):
+    """waveforms or samples that the coherence check cannot use"""
+
+
+@dataclass(frozen=True)
+class Settled:
+    period: float
+    state: dict
+
+
+@dataclass(frozen=True)
+class Timing:
+    period: float
+    carry: float
+    ref_delay: float
+    late_p: float
+    late_c: float
+
+
+def initial_conditions(state):
+    """ring as it ran alone, prescaler two ta edges before the carry, counter at 11111"""
+    lines = []
+    for name, value in sorted(state.items()):
+        lines.append(f".ic v(xs.{name})={value:.6e}")
+
+    # ta is low, q0 q1 = 00
+    lines += [".ic v(xs.xpre.x0)=0 v(xs.xpre.y0)={vdd} v(xs.xpre.s0)={vdd} v(xs.pre0)=0",
+              ".ic v(xs.xpre.x1)={vdd} v(xs.xpre.y1)={vdd} v(xs.xpre.s1)={vdd} v(xs.pre1)=0"]
+
+    # every counter clock is low
+    for bit in range(5):
+        lines.append(f".ic v(xs.k{bit})={{vdd}} v(xs.xcount.sa{bit})=0 v(xs.xcount.qb{bit})=0 "
+                     f"v(xs.xcount.ma{bit})=0 v(xs.xcount.mb{bit})={{vdd}} v(xs.xcount.mf{bit})=0 "
+                     f"v(xs.xcount.cb{bit})={{vdd}}")
+
+    # reference low, delay line at rest
+    line = ".ic v(xs.refb)=0 v(xs.late_p)=0 v(xs.late_c)=0"
+    for stage in range(7):
+        line += f" v(xs.xdelay.d{stage})={'{vdd}' if stage % 2 == 0 else '0'}"
+        if stage:
+            line += f" v(xs.xdelay.e{stage})={'0' if stage % 2 == 0 else '{vdd}'}"
+    lines.append(line)
+    return lines
+
+
+def sources(code):
+    coarse, fine = code
+    lines = ["Vdd vdd 0 {vdd}", "Ven en_drive 0 {vdd}", f"Ren en_drive en {CODE_OHMS:g}"]
+    for bit in range(dco_sweep.COARSE_BITS):
+        level = "{vdd}" if (coarse >> bit) & 1 else "0"
+        lines += [f"Vc{bit} c{bit}_drive 0 {level}", f"Rc{bit} c{bit}_drive c{bit} {CODE_OHMS:g}"]
+    for bit in range(dco_sweep.FINE_BITS):
+        level = "{vdd}" if (fine >> bit) & 1 else "0"
+        lines += [f"Vf{bit} f{bit}_drive 0 {level}", f"Rf{bit} f{bit}_drive f{bit} {CODE_OHMS:g}"]
+    return lines
+
+
+def settle(corner, code, folder):
+    """dco_core alone at this code, run until it has settled, and its state at a falling ta"""
+    pins = " ".join(f"c{bit}" for bit in range(dco_sweep.COARSE_BITS))
+    pins += " " + " ".join(f"f{bit}" for bit in range(dco_sweep.FINE_BITS))
+    lines = ["dco_core settling", corner.includes().rstrip(),
+             f".include {spice.ROOT / 'spice' / 'dco_core.sp'}"]
+    lines += sources(code)
+    lines += [f"Xcore vdd 0 en {pins} ta tb tc dco_core"]
+    lines += [f"Cload_{tap} {tap} 0 {TAP_LOAD_F:g}" for tap in TAPS]
+    lines += [".ic v(xcore.a)={vdd} v(xcore.b)=0 v(xcore.c)={vdd}",
+              ".control", "set wr_vecnames", "set wr_singlescale",
+              f"tran {MAX_STEP:g} {SETTLE_TIME:g} {SETTLE_TIME / 2:g} {MAX_STEP:g} uic",
+              "wrdata settle.dat all", ".endc", ".end", ""]
+    spice.run("\n".join(lines), folder, name="settle")
+    return settled_state(Path(folder) / "settle.dat", corner.vdd)
+
+
+def settled_state(path, vdd):
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimError(f"missing {path}")
+    with path.open() as file:
+        names = file.readline().split()
+        try:
+            data = np.loadtxt(file, ndmin=2)
+        except ValueError as error:
+            raise CountError(f"unreadable {path}: {error}") from error
+    if not names or names[0] != "time" or data.shape[1] != len(names) or data.shape[0] < 2:
+        raise CountError(f"{path}: garbled settling data")
+    columns = dict(zip(names, data.T))
+    if "ta" not in columns:
+        raise CountError(f"{path}: no ta")
+    time_axis, tap = columns["time"], columns["ta"]
+
+    # slow probe bands show fewer periods in the record
+    rises = waveform.crossings(time_axis, tap, vdd / 2, "rise")
+    if rises.size < 3:
+        raise CountError(f"{path}: {rises.size} ta edges, the ring did not run")
+    period = float(np.mean(np.diff(rises[-SETTLE_PERIODS - 1:])))
+
+    # the slice starts with ta low, just after its last falling edge
+    falls = waveform.crossings(time_axis, tap, vdd / 2, "fall")
+    low = np.nonzero((time_axis > falls[-2]) & (tap < 0.1 * vdd))[0] if falls.size > 1 else []
+    if len(low) == 0:
+        raise CountError(f"{path}: ta never settles low")
+    row = low[0]
+    state = {}
+    for name, values in columns.items():
+        if name == "time" or "#" in name:
+            continue
+        if name in TAPS or name.startswith("xcore."):
+            state[name] = float(values[row])
+    if not {"xcore.a", "xcore.b", "xcore.c"} <= state.keys():
+        raise CountError(f"{path}: no ring nodes")
+    return Settled(period=period, state=state)
+
+
+def deck(corner, code, ref_time, stop, state):
+    lines = [f"count coherence, reference edge at {ref_time * 1e12:.2f} ps",
+             corner.includes().rstrip(),
+             f".include {spice.ROOT / 'spice' / 'dco_core.sp'}",
+             SLICE]
+    lines += sources(code)
+    lines += [f"Vref ref_drive 0 pulse(0 {{vdd}} {ref_time:.4e} {REF_EDGE:g} {REF_EDGE:g} 10n 20n)",
+              f"Rref ref_drive ref {REF_OHMS:g}",
+              "Xs vdd 0 en ref c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 " + " ".join(FLOPS)
+              + " count_slice"]
+
+    # the operating point of the dynamic prescaler nodes does not converge, so the
+    # run starts from set states and every other node at 0 V
+    lines += initial_conditions(state)
+    vectors = " ".join(f"v({name})" for name in VECTORS)
+    lines += [f".tran {MAX_STEP:g} {stop:.4e} 0 {MAX_STEP:g} uic",
+              ".control", f"save {vectors}", "run", f"wrdata count.dat {vectors}", ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(corner, code, ref_time, stop, folder, state):
+    spice.run(deck(corner, code, ref_time, stop, state), folder, name="count")
+    time_axis, values = spice.read_wrdata(Path(folder) / "count.dat", len(VECTORS))
+    names = PROBES + FLOPS
+    return time_axis, dict(zip(names, values))
+
+
+def rising(time_axis, value, vdd):
+    return waveform.crossings(time_axis, value, vdd / 2, "rise")
+
+
+def tap_edges(time_axis, waves, vdd):
+    """every tap crossing, sorted, as (time, tap, edge)"""
+    edges = []
+    for tap in TAPS:
+        for edge in ("rise", "fall"):
+            edges += [(t, tap, edge) for t in waveform.crossings(time_axis, waves[tap], vdd / 2, edge)]
+    return sorted(edges)
+
+
+def carry_edge(time_axis, waves, vdd):
+    """time of the q1 edge that carries 11111 to 00000, checked on the counter itself"""
+    edges = rising(time_axis, waves["pre1"], vdd)
+    if edges.size == 0:
+        raise CountError("q1 never rises")
+    carry = edges[0]
+    before = time_axis < carry
+    if not np.any(before):
+        raise CountError("q1 rises at the start")
+    for bit in COUNTER:
+        value = waves[bit]
+        if value[before][-1] < 0.8 * vdd or value[-1] > 0.2 * vdd:
+            raise CountError(f"counter bit {bit} is not 1 before the carry and 0 at the end")
+    return carry
+
+
+def true_count(edges, carry, sample):
+    """count at the sampling instant, 0 from the ta edge that clocked the carry"""
+    if not edges:
+        raise CountError("no tap edges")
+    # edges before the first rising ta belong to the start of the run
+    labels = [edge[1:] for edge in edges]
+    first = next((k for k, label in enumerate(labels) if label == SIXTH_EDGES[0]), None)
+    if first is None:
+        raise CountError("ta never rises")
+    times = np.array([edge[0] for edge in edges[first:]])
+    labels = labels[first:]
+    starts = [k for k, (t, label) in enumerate(zip(times, labels))
+              if t <= carry and label == SIXTH_EDGES[0]]
+    if not starts:
+        raise CountError("no rising ta edge before the carry")
+    origin = starts[-1]
+
+    # tap edges must follow the ring order, one edge a sixth
+    for k, label in enumerate(labels):
+        if label != SIXTH_EDGES[(k - origin) % len(SIXTH_EDGES)]:
+            raise CountError(f"tap edge {label} at {times[k]:.4e} s is out of ring order")
+    if not times[0] < sample < times[-1]:
+        raise CountError(f"sampling instant {sample:.4e} s lies outside the tap edges")
+    last = int(np.searchsorted(times, sample, side="right")) - 1
+    return (last - origin) % MODULUS
+
+
+def sample_codes(waves, time_axis, vdd, settle=50e-12):
+    """ring, pre_early, pre_late, cnt_early, cnt_late from the flop outputs at the end"""
+    late = time_axis >= time_axis[-1] - settle
+    if time_axis[-1] - time_axis[0] < settle or np.count_nonzero(late) < 2:
+        raise CountError("run too short to read the samples")
+    bits = {}
+    for flop in FLOPS:
+        value = waves[flop][late]
+        if np.all(value > 0.8 * vdd):
+            bits[flop] = 1
+        elif np.all(value < 0.2 * vdd):
+            bits[flop] = 0
+        else:
+            raise CountError(f"sample {flop} is undecided at the end of the run")
+
+    def word(*names):
+        return sum(bits[name] << k for k, name in enumerate(reversed(names)))
+
+    return (word("sa", "sb", "sc"), word("pe1", "pe0"), word("pl1", "pl0"),
+            word("ke4", "ke3", "ke2", "ke1", "ke0"), word("kl4", "kl3", "kl2", "kl1", "kl0"))
+
+
+def count_error(codes, true):
+    """decoded minus true count, the worst over every previous rho"""
+    errors = [signed_difference(decode(*codes, previous)[0], true)
+              for previous in range(STEPS_PER_PERIOD)]
+    return max(errors, key=abs)
+
+
+def glitches(errors):
+    if len(errors) == 0:
+        raise CountError("no offsets")
+    return sum(1 for error in errors if abs(error) > 1)
+
+
+def pilot(corner, code, state, folder):
+    time_axis, waves = simulate(corner, code, PILOT_REF, PILOT_STOP, folder, state)
+    vdd = corner.vdd
+    carry = carry_edge(time_axis, waves, vdd)
+    starts = rising(time_axis, waves["ta"], vdd)
+    periods = np.diff(starts[starts < carry])
+    if periods.size < 1:
+        raise CountError("no ring period before the carry")
+    refb = rising(time_axis, waves["refb"], vdd)
+    if refb.size != 1:
+        raise CountError(f"pilot reference edge seen {refb.size} times at refb")
+    late = {}
+    for tap in ("late_p", "late_c"):
+        edges = rising(time_axis, waves[tap], vdd)
+        edges = edges[edges > refb[0]]
+        if edges.size != 1:
+            raise CountError(f"pilot reference edge seen {edges.size} times at {tap}")
+        late[tap] = float(edges[0] - refb[0])
+    return Timing(period=float(periods[-1]), carry=float(carry),
+                  ref_delay=float(refb[0] - PILOT_REF), **late)
+
+
+def offset_run(corner, code, state, timing, index, folder):
+    vdd = corner.vdd
+    target = timing.carry - timing.period + index * timing.period / STEPS_PER_OFFSET_PERIOD
+    stop = target + timing.late_c + TAIL
+    time_axis, waves = simulate(corner, code, target - timing.ref_delay, stop, folder, state)
+    refb = rising(time_axis, waves["refb"], vdd)
+    if refb.size != 1:
+        raise CountError(f"offset {index}: {refb.size} reference edges at the flops")
+    carry = carry_edge(time_axis, waves, vdd)
+    edges = tap_edges(time_axis, waves, vdd)
+    true = true_count(edges, carry, refb[0])
+    codes = sample_codes(waves, time_axis, vdd)
+    return index, refb[0] - carry, true, codes, count_error(codes, true)
+
+
+def find_code(corner, folder, jobs):
+    """a settled code near the target: the slowest band that reaches it, then its fine code"""
+    top = 2 ** dco_sweep.COARSE_BITS - 1
+    runs = {}
+
+    def measure(codes):
+        codes = [code for code in sorted(set(codes)) if code not in runs]
+        with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(codes)))) as pool:
+            results = pool.map(lambda code: settle(corner, code, Path(folder) / "code_{}_{}".format(*code)),
+                               codes)
+            runs.update(zip(codes, results))
+
+    def between(low, high, axis):
+        """code on a line between two runs whose period is the target's, by linear interpolation"""
+        target = 1.0 / TARGET_HZ
+        fraction = (target - runs[low].period) / (runs[high].period - runs[low].period)
+        return low[axis] + fraction * (high[axis] - low[axis])
+
+    # coarse steps are near even in period, so one bracket predicts the band
+    probes = [(c, FINE_MIDDLE) for c in COARSE_PROBES]
+    measure(probes)
+    fast = [code for code in probes if runs[code].period <= 1.0 / TARGET_HZ]
+    slow = [code for code in probes if runs[code].period > 1.0 / TARGET_HZ]
+    if not fast:
+        raise CountError(f"no probed band reaches {TARGET_HZ / 1e9:g} GHz")
+    guess = max(fast)[0] if not slow else between(max(fast), min(slow), 0)
+    nearest = int(round(guess))
+    measure([(min(top, max(0, nearest + k)), FINE_MIDDLE) for k in (-1, 0, 1)])
+    coarse = max(c for (c, fine), run in runs.items() if fine == FINE_MIDDLE
+                 and run.period <= 1.0 / TARGET_HZ)
+    while coarse < top:
+        measure([(coarse + 1, FINE_MIDDLE)])
+        if runs[(coarse + 1, FINE_MIDDLE)].period > 1.0 / TARGET_HZ:
+            break
+        coarse += 1
+
+    # fine code up raises the frequency, so the target lies below the middle code of
+    # this band or above that of the next slower one
+    measure([(coarse, 0)])
+    if runs[(coarse, 0)].period > 1.0 / TARGET_HZ:
+        fine = int(np.ceil(between((coarse, 0), (coarse, FINE_MIDDLE), 1)))
+        measure([(coarse, fine)])
+        return (coarse, fine), runs[(coarse, fine)]
+    if coarse < top:
+        measure([(coarse + 1, dco_sweep.FINE_TOP)])
+        if runs[(coarse + 1, dco_sweep.FINE_TOP)].period <= 1.0 / TARGET_HZ:
+            fine = int(np.ceil(between((coarse + 1, FINE_MIDDLE), (coarse + 1, dco_sweep.FINE_TOP), 1)))
+            measure([(coarse + 1, fine)])
+            return (coarse + 1, fine), runs[(coarse + 1, fine)]
+    return (coarse, 0), runs[(coarse, 0)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--code", type=int, nargs=2, metavar=("COARSE", "FINE"),
+                        help="DCO code instead of the search for 4 GHz")
+    parser.add_argument("--jobs", type=int, default=JOBS)
+    args = parser.parse_args(argv)
+    started = time.time()
+
+    corner = spice.Corner.from_env()
+    folder = corner.folder
+    if args.code:
+        code = dco_sweep.check_code(tuple(args.code))
+        settled = settle(corner, code, folder / "code")
+    else:
+        code, settled = find_code(corner, folder / "code", args.jobs)
+    print(f"code {code}, settled period {settled.period * 1e12:.2f} ps", file=sys.stderr)
+
+    timing = pilot(corner, code, settled.state, folder / "pilot")
+    print(f"period {timing.period * 1e12:.2f} ps before the carry at {timing.carry * 1e12:.1f} ps, "
+          f"late_p {timing.late_p * 1e12:.1f} ps, late_c {timing.late_c * 1e12:.1f} ps", file=sys.stderr)
+
+    indices = range(OFFSET_PERIODS * STEPS_PER_OFFSET_PERIOD)
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(
+            lambda k: offset_run(corner, code, settled.state, timing, k, folder / f"offset{k:02d}"),
+            indices))
+
+    print("offset  from carry ps  true  ring pre_e pre_l cnt_e cnt_l  error", file=sys.stderr)
+    for index, delay, true, codes, error in results:
+        print(f"{index:6d} {delay * 1e12:14.1f} {true:5d}  {codes[0]:03b}  {codes[1]:02b}    "
+              f"{codes[2]:02b}    {codes[3]:05b} {codes[4]:05b} {error:6d}", file=sys.stderr)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice cpu {usage.ru_utime + usage.ru_stime:.0f} s, wall {time.time() - started:.0f} s",
+          file=sys.stderr)
+
+    spice.figure("glitches", glitches([result[-1] for result in results]))
+    spice.figure("offsets", len(results))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimError, ValueError) as error:
+        print(f"count: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,51 @@
+"""signoff bench dco: tuning range, band overlap and fine gain of dco_core at one corner"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from bench import dco_sweep, spice  # noqa: E402
+
+TARGET_HZ = 4.0e9
+PRESET_HZ = 1.02 * TARGET_HZ
+
+
+def main():
+    corner = spice.Corner.from_env()
+    codes = [(coarse, fine) for coarse in range(2 ** dco_sweep.COARSE_BITS)
+             for fine in (0, dco_sweep.FINE_TOP)]
+    folder = corner.folder / "dco"
+    table = dco_sweep.sweep(corner, codes, folder, jobs=3)
+    rows = [f"{coarse},{fine},{hz:.6e}" for (coarse, fine), hz in sorted(table.items())]
+    (folder / "table.csv").write_text("coarse,fine,hz\n" + "\n".join(rows) + "\n")
+
+    gains = dco_sweep.fine_gain(table)
+    gap = dco_sweep.coverage_gap_hz(table)
+    spice.figure("high_ghz", table[(0, 0)] / 1e9)
+    spice.figure("low_ghz", table[(2 ** dco_sweep.COARSE_BITS - 1, dco_sweep.FINE_TOP)] / 1e9)
+    spice.figure("overlap_pct", dco_sweep.overlap_pct(table))
+    spice.figure("gain_spread_pct", dco_sweep.gain_spread_pct(table))
+    spice.figure("bands", len(dco_sweep.bands(table)))
+    spice.figure("gap_mhz", gap / 1e6)
+
+    # R3: a fine code up must raise the frequency in every band
+    wrong = [coarse for coarse, gain in gains.items() if gain <= 0]
+    if wrong:
+        raise dco_sweep.TableError(f"fine gain not positive in bands {wrong}")
+    if gap > 0:
+        raise dco_sweep.TableError(f"{gap / 1e6:.1f} MHz of 2.0 to 4.0 GHz is reached by no band")
+
+    near_coarse, _ = dco_sweep.preset_code(table, TARGET_HZ)
+    preset_coarse, preset_fine = dco_sweep.preset_code(table, PRESET_HZ)
+    spice.figure("kfine_mhz", gains[near_coarse] / 1e6)
+    spice.figure("preset_coarse", preset_coarse)
+    spice.figure("preset_fine", preset_fine)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, dco_sweep.TableError, OSError, ValueError) as error:
+        print(f"dco bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

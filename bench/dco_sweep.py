@@ -1,0 +1,222 @@
+"""DCO tuning tables: ngspice sweeps of dco_core and the figures taken from them"""
+
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from bench import spice, waveform
+
+COARSE_BITS = 6
+FINE_BITS = 8
+FINE_TOP = 2 ** FINE_BITS - 1
+WINDOW_HZ = (2.0e9, 4.0e9)
+
+# code lines are driven through about the output resistance of a kit BUFx2
+CODE_OHMS = 1000.0
+
+# each tap sees about two kit INVx2 inputs and their wire
+TAP_LOAD_F = 2e-15
+
+SETTLE_PERIODS = 8
+MEASURE_PERIODS = 4
+
+# time steps in the slowest period a band can have, which leaves over 50 in its fastest
+STEPS_PER_SLOW_PERIOD = 240
+
+
+class TableError(ValueError):
+    """a tuning table that is empty, garbled or too sparse for the figure asked"""
+
+
+def lowest_hz(coarse):
+    """a frequency below that of every fine code of the band at the slow corner"""
+    return 2.5e9 / (1.0 + 0.08 * coarse)
+
+
+def _bits(value, count, vdd):
+    return [vdd if (value >> k) & 1 else 0.0 for k in range(count)]
+
+
+def _deck(corner, codes, step):
+    pins = [f"c{k}" for k in range(COARSE_BITS)] + [f"f{k}" for k in range(FINE_BITS)]
+    lines = ["dco sweep", corner.includes().rstrip(),
+             f".include {spice.ROOT / 'spice' / 'dco_core.sp'}", "",
+             "vdd vdd 0 {vdd}", f"ven en_drive 0 {{vdd}}", f"ren en_drive en {CODE_OHMS:g}"]
+    for pin in pins:
+        lines += [f"v{pin} {pin}_drive 0 0", f"r{pin} {pin}_drive {pin} {CODE_OHMS:g}"]
+    lines.append("xcore vdd 0 en " + " ".join(pins) + " ta tb tc dco_core")
+    for tap in ("ta", "tb", "tc"):
+        lines.append(f"cload_{tap} {tap} 0 {TAP_LOAD_F:g}")
+
+    # the ring is started from a fixed state, so every code sees the same start-up
+    lines.append(".ic v(xcore.a)=0 v(xcore.b)={vdd} v(xcore.c)=0")
+    lines += ["", ".control"]
+    for index, (coarse, fine) in enumerate(codes):
+        levels = _bits(coarse, COARSE_BITS, corner.vdd) + _bits(fine, FINE_BITS, corner.vdd)
+        lines += [f"alter v{pin} dc = {level:g}" for pin, level in zip(pins, levels)]
+        slowest = lowest_hz(coarse)
+        stop = (SETTLE_PERIODS + MEASURE_PERIODS + 1.5) / slowest
+        limit = min(step, 1.0 / (STEPS_PER_SLOW_PERIOD * slowest))
+        lines.append(f"tran {limit:.4g} {stop:.4g} 0 {limit:.4g} uic")
+        lines.append(f"wrdata code{index}.dat v(ta)")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _frequency(path, vdd):
+    time, (tap,) = spice.read_wrdata(path, 1)
+    edges = waveform.crossings(time, tap, vdd / 2, "rise")
+    if edges.size < SETTLE_PERIODS + MEASURE_PERIODS + 1:
+        raise spice.SimError(f"{path}: {edges.size} rising edges, the ring did not run long enough")
+    return waveform.frequency(edges[SETTLE_PERIODS:])
+
+
+def _run_chunk(corner, codes, folder, step):
+    spice.run(_deck(corner, codes, step), folder, name="sweep")
+    return [_frequency(Path(folder) / f"code{index}.dat", corner.vdd) for index in range(len(codes))]
+
+
+def sweep(corner, codes, folder, jobs=3, step=10e-12):
+    """frequency in Hz of dco_core at each (coarse, fine) code, keyed by the code
+
+    step is the largest time step; slow bands take it, fast ones a finer one.
+    """
+    codes = [check_code(code) for code in codes]
+    if not codes:
+        raise TableError("no codes to sweep")
+    jobs = max(1, min(jobs, len(codes)))
+
+    # interleave, so that every process gets fast and slow bands alike
+    chunks = [codes[k::jobs] for k in range(jobs)]
+    folders = [Path(folder) / f"sweep{k}" for k in range(jobs)]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(_run_chunk, [corner] * jobs, chunks, folders, [step] * jobs))
+    table = {}
+    for chunk, freqs in zip(chunks, results):
+        table.update(zip(chunk, freqs))
+    return table
+
+
+def check_code(code):
+    try:
+        coarse, fine = code
+    except (TypeError, ValueError) as error:
+        raise TableError(f"code {code!r} is not a (coarse, fine) pair") from error
+    for value, bits in ((coarse, COARSE_BITS), (fine, FINE_BITS)):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < 2 ** bits:
+            raise TableError(f"code {code!r} out of range")
+    return int(coarse), int(fine)
+
+
+def _by_band(table):
+    if not isinstance(table, dict) or not table:
+        raise TableError("empty tuning table")
+    bands = {}
+    for code, hz in table.items():
+        coarse, fine = check_code(code)
+        try:
+            hz = float(hz)
+        except (TypeError, ValueError) as error:
+            raise TableError(f"frequency {hz!r} at {code} is not a number") from error
+        if not np.isfinite(hz) or hz <= 0:
+            raise TableError(f"frequency {hz} at {code} is not a positive number")
+        bands.setdefault(coarse, {})[fine] = hz
+    for coarse, fines in bands.items():
+        if len(fines) < 2:
+            raise TableError(f"band {coarse} has {len(fines)} fine code, at least two are needed")
+    return {coarse: dict(sorted(fines.items())) for coarse, fines in sorted(bands.items())}
+
+
+def _span(fines):
+    values = list(fines.values())
+    return min(values), max(values)
+
+
+def bands(table, window=WINDOW_HZ):
+    """coarse codes whose fine range meets the window"""
+    low, high = window
+    return [coarse for coarse, fines in _by_band(table).items()
+            if _span(fines)[1] >= low and _span(fines)[0] <= high]
+
+
+def fine_gain(table):
+    """Hz per fine code of each band, the least-squares slope over its fine codes"""
+    gains = {}
+    for coarse, fines in _by_band(table).items():
+        codes = np.array(list(fines), float)
+        hz = np.array(list(fines.values()))
+        gains[coarse] = float(np.polyfit(codes, hz, 1)[0])
+    return gains
+
+
+def _counted(table, window):
+    counted = bands(table, window)
+    if not counted:
+        raise TableError("no band meets the window")
+    return counted
+
+
+def coverage_gap_hz(table, window=WINDOW_HZ):
+    """widest stretch of the window that no band's fine range reaches, 0 when covered"""
+    low, high = window
+    spans = sorted(_span(fines) for fines in _by_band(table).values())
+    reached = low
+    widest = 0.0
+    for start, stop in spans:
+        if start > reached:
+            widest = max(widest, min(start, high) - reached)
+        reached = max(reached, stop)
+        if reached >= high:
+            break
+    return max(widest, high - reached)
+
+
+def overlap_pct(table, window=WINDOW_HZ):
+    """least overlap of adjacent counted bands, in percent of the wider fine range"""
+    grouped = _by_band(table)
+    counted = _counted(table, window)
+    pairs = [(n, n + 1) for n in counted if n + 1 in counted]
+    if not pairs:
+        raise TableError("no two adjacent bands meet the window")
+    worst = None
+    for first, second in pairs:
+        low1, high1 = _span(grouped[first])
+        low2, high2 = _span(grouped[second])
+        wider = max(high1 - low1, high2 - low2)
+        if wider <= 0:
+            raise TableError(f"bands {first} and {second} have no fine range")
+        share = 100.0 * (min(high1, high2) - max(low1, low2)) / wider
+        worst = share if worst is None else min(worst, share)
+    return worst
+
+
+def gain_spread_pct(table, window=WINDOW_HZ):
+    """largest deviation of a counted band's fine gain from their mean, in percent"""
+    gains = fine_gain(table)
+    values = np.array([gains[n] for n in _counted(table, window)])
+    mean = values.mean()
+    if mean <= 0:
+        raise TableError("the mean fine gain is not positive")
+    return float(100.0 * np.max(np.abs(values / mean - 1.0)))
+
+
+def preset_code(table, target_hz, margin=0.1):
+    """(coarse, fine) for target_hz, in the band where the fine code lies farthest from its ends"""
+    if not np.isfinite(target_hz) or target_hz <= 0:
+        raise TableError(f"target {target_hz} is not a positive frequency")
+    best = None
+    for coarse, fines in _by_band(table).items():
+        codes = np.array(list(fines), float)
+        hz = np.array(list(fines.values()))
+        if np.any(np.diff(hz) <= 0):
+            continue
+        if not hz[0] <= target_hz <= hz[-1]:
+            continue
+        fine = float(np.interp(target_hz, hz, codes))
+        distance = min(fine, FINE_TOP - fine)
+        if best is None or distance > best[0]:
+            best = (distance, coarse, int(round(fine)))
+    if best is None or best[0] < margin * FINE_TOP:
+        raise TableError(f"no band reaches {target_hz / 1e9:.3f} GHz away from the ends of its fine range")
+    return best[1], best[2]

@@ -1,0 +1,115 @@
+"""Self-checking bench and reset test of the control logic in Icarus, with a Verilator lint.
+
+Started by signoff it works in SIGNOFF_DIR; by hand it works in build/logic/.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+TESTS = ROOT / "tests" / "rtl"
+SIMULATION_ONLY = {"tileclk_cosim.sv"}
+
+
+class LogicError(RuntimeError):
+    """a tool is missing, a run crashed or its log cannot be read"""
+
+
+def parse_count(text, name):
+    """the one non-negative integer printed as 'name = N'"""
+    lines = [line for line in text.splitlines() if re.match(rf"\s*{re.escape(name)}\s*=", line)]
+    if not lines:
+        raise LogicError(f"no {name} line")
+    if len(lines) > 1:
+        raise LogicError(f"{name} printed {len(lines)} times")
+    hit = re.fullmatch(rf"\s*{re.escape(name)}\s*=\s*(\d+)\s*", lines[0])
+    if not hit:
+        raise LogicError(f"unreadable line: {lines[0]!r}")
+    return int(hit[1])
+
+
+def parse_bench(text):
+    """failed cases of the self-checking bench; it must have run some and finished"""
+    if parse_count(text, "cases") == 0:
+        raise LogicError("the bench ran no case")
+    if "$finish" not in text:
+        raise LogicError("the bench did not finish")
+    return parse_count(text, "failures")
+
+
+def parse_reset(text):
+    """unknown output bits seen by the reset test; it must have checked and finished"""
+    if parse_count(text, "checks") == 0:
+        raise LogicError("the reset test checked nothing")
+    if "$finish" not in text:
+        raise LogicError("the reset test did not finish")
+    return parse_count(text, "unknown_outputs")
+
+
+def tool(name):
+    path = shutil.which(name)
+    if not path:
+        raise LogicError(f"{name} not found")
+    return path
+
+
+def run(command, folder, log_name):
+    """run one tool with its output in a log; a non-zero exit is a crash"""
+    proc = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
+    (folder / log_name).write_text(proc.stdout)
+    if proc.returncode != 0:
+        raise LogicError(f"{Path(command[0]).name} exit {proc.returncode}, see {folder / log_name}")
+    return proc.stdout
+
+
+def sources():
+    files = sorted(path for path in RTL.glob("*.sv") if path.name not in SIMULATION_ONLY)
+    if not any(path.name == "tileclk_ctrl.sv" for path in files):
+        raise LogicError(f"no tileclk_ctrl.sv in {RTL}")
+    return [str(path) for path in files]
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    folder.mkdir(parents=True, exist_ok=True)
+    iverilog, vvp, verilator = tool("iverilog"), tool("vvp"), tool("verilator")
+    rtl = sources()
+
+    # fresh decode vectors from the model
+    inputs = {name: folder / f"{name}.txt" for name in ("vectors", "errors", "samples")}
+    run([sys.executable, str(TESTS / "make_decode_vectors.py"),
+         *[f"--{name}={path}" for name, path in inputs.items()]], folder, "vectors.log")
+
+    # lint failures count as one failed case, since the design still simulates
+    lint = subprocess.run([verilator, "--lint-only", "-Wall", "--top-module", "tileclk_ctrl", *rtl],
+                          cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "lint.log").write_text(lint.stdout)
+    lint_failures = 0 if lint.returncode == 0 else 1
+    if lint_failures:
+        print(f"lint failed, see {folder / 'lint.log'}", file=sys.stderr)
+
+    run([iverilog, "-g2012", "-o", "bench.vvp", "-s", "tileclk_ctrl_tb",
+         *rtl, str(TESTS / "tileclk_ctrl_tb.sv")], folder, "bench_compile.log")
+    bench = run([vvp, "-n", "bench.vvp", *[f"+{name}={path}" for name, path in inputs.items()]],
+                folder, "bench.log")
+
+    run([iverilog, "-g2012", "-o", "reset.vvp", "-s", "tileclk_reset_tb",
+         *rtl, str(TESTS / "tileclk_reset_tb.sv")], folder, "reset_compile.log")
+    reset = run([vvp, "-n", "reset.vvp"], folder, "reset.log")
+
+    print(f"failures = {parse_bench(bench) + lint_failures}")
+    print(f"unknown_outputs = {parse_reset(reset)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except LogicError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and read only the specification and the plan. They worked concrete cases by arithmetic and small cycle calculations. A second reading of the plan and the specification added cases S1 to S4. The table keeps each failing case, its severity, the fix, and the test or run that covers it now. Where the part is not built yet, the case stands on the pending list (``signoff/pending``) under its own key.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At 4 GHz on the slow corner the counter settles about 130 ps after the tap edge, but its early sample was trusted from ring phase 3 (125 ps). A carry from 01111 to 10000 read mid-ripple is off by 384 sixths, and the filter rails.
+     - serious
+     - Two late taps of the reference: ``late_p`` for the prescaler when the ring phase is 0 or 1, ``late_c`` for the counter over the whole DCO period after the q1 edge, chosen by the corrected Johnson state.
+     - ``count`` bench at every corner (row ``count_coherence``). The mismatch run (``count_coherence_mismatch``) is not built yet.
+   * - R2
+     - The fine step was taken as 1.5 MHz where 5% of 4 GHz over 256 codes gives 0.78 MHz, so the loop bandwidth fell to 2.6 to 3.5 MHz.
+     - moderate
+     - Fine range set from the band step, Kfine per corner from the DCO sweep, default Ki from the typical fine gain for g = 0.126.
+     - ``dco`` bench prints ``kfine_mhz`` at each corner; ``loop`` bench ``error_pct`` at every corner.
+   * - R3
+     - With the coarse convention (a code up adds capacitance) the fine gain is negative, and ``-Ki*e`` diverges.
+     - serious
+     - A fine code up removes capacitance and raises the frequency.
+     - The DCO sweep fails on a negative fine gain, the model's fit raises on one (``tests/test_model.py``), and the loop lock rows.
+   * - R4
+     - A 3.3:1 coarse bank reaches 2.0 to 4.0 GHz only with the R and C spread alone.
+     - serious
+     - Ratio set from the measured corner spread, fine range for 20% overlap, equalization on five upper bits.
+     - ``dco`` rows at every corner. Crossings outside CI are not run yet.
+   * - R5
+     - A 5% droop while locked is cancelled by the filter, the fine code rails, and the tile runs fast on recovery.
+     - serious
+     - Droop hold on a 2-cycle sum beyond ±3 for up to 64 cycles. A code at an end sets ``fine_limit``, not ``lol``.
+     - Not built yet (droop hold and the model's droop run).
+   * - R6
+     - The band search's 10% guard needs 20% overlap, and the counter wait had no exit.
+     - serious
+     - Keep the band whose code is farther from an end, ``cal_fail`` only when every band tried saturates, 16-cycle time-out.
+     - Band search is in the model (``model/calibration.py``). The logic's search and its bench cases are not built yet.
+   * - R7
+     - Lock on a per-cycle error of 2 accepted a steady error of 2% at 4 GHz.
+     - moderate
+     - Lock on a 16-cycle sum within ±2, loss of lock on a 4-cycle sum beyond ±8.
+     - Logic testbench case with Ki = 0 (must not lock); ``loop`` bench ``hold_error_pct``.
+   * - R8
+     - The loop row could not run because calibration took about 414 cycles.
+     - moderate
+     - ``preset_en`` starts the filter from preset codes with the bias on.
+     - ``loop`` bench at every corner starts from a preset.
+   * - R9
+     - CI time came to 56 to 140 minutes on 8 cores.
+     - serious
+     - CPU table per bench, short count bench preset by ``.ic``, reduced mismatch benches.
+     - CI time recorded in the README from a whole run.
+   * - R10
+     - The mirror at 0.3 mW alone used the whole DCO share of the jitter budget.
+     - moderate
+     - Mirror at 1.2 mW with a degenerated pbias branch.
+     - Not built yet (jitter estimate in the ``model`` bench).
+   * - R11
+     - The droop budget left out the swing term, so the stretch fell below 3% hot.
+     - moderate
+     - Diode VGS at least 0.32 V at the fast corner.
+     - Not built yet (``droop`` bench).
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 25 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A fine code at an end outside a droop hold leaves the clock off frequency for good, because the four-cycle sum stays under the loss-of-lock limit and nothing changes the band.
+     - serious
+     - At a code end outside a hold, step one band toward the error, shift the fine code by the band spacing stored at calibration, and resume.
+     - Not built yet (band step in service).
+   * - S2
+     - A lasting 5% supply drop ends the droop hold in a loss of lock, reloads the same codes, and reruns the band search while the tile is clocked, up to 26% fast.
+     - serious
+     - After a hold, resume the filter from the held code, search only if it then fails to settle, and gate ``clk_out`` during a search.
+     - Not built yet (droop hold, band search in the logic).
+   * - S3
+     - After a preset start, a DVFS step or a loss of lock loads stored codes that were never written (zero), so the ring runs near 6 GHz.
+     - serious
+     - A preset start stores the preset codes for ``preset_n`` and marks every other N uncalibrated, and a step to an uncalibrated N is refused.
+     - Not built yet (stored-code table and DVFS sequencer).
+   * - S4
+     - After a DVFS step with stored codes 3% off, the first counts look like a droop, the hold freezes the loop past the 200 ns relock limit.
+     - moderate
+     - A step clears lock, cancels any hold and allows no new one until lock returns. The relock figure is also taken with stored codes 3% off.
+     - Not built yet (DVFS sequencer, droop hold). The model's relock run takes a code error argument.

@@ -1,0 +1,547 @@
+`timescale 1ns/1ps
+
+module tileclk_ctrl_tb;
+
+  localparam int MODULUS = 768;
+  localparam logic [7:0] KI_DEFAULT = 8'h30;
+  localparam logic [3:0] ADDR_KI          = 4'h0;
+  localparam logic [3:0] ADDR_TARGET      = 4'h1;
+  localparam logic [3:0] ADDR_STATUS      = 4'h2;
+  localparam logic [3:0] ADDR_COARSE      = 4'h3;
+  localparam logic [3:0] ADDR_FINE        = 4'h4;
+  localparam logic [3:0] ADDR_ACCUMULATOR = 4'h5;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic [2:0]  ring = '0;
+  logic [1:0]  pre_early = '0, pre_late = '0;
+  logic [4:0]  cnt_early = '0, cnt_late = '0;
+  logic        preset_en = 1'b0;
+  logic [5:0]  preset_coarse = '0;
+  logic [7:0]  preset_fine = '0;
+  logic [4:0]  preset_n = '0;
+  logic [3:0]  reg_addr = '0;
+  logic [15:0] reg_wdata = '0;
+  logic        reg_we = 1'b0;
+  logic        dvfs_req = 1'b0;
+  logic [4:0]  dvfs_n = '0;
+
+  logic [5:0]  coarse;
+  logic [7:0]  fine;
+  logic        bias_en;
+  logic [15:0] reg_rdata;
+  logic        dvfs_ack, lock, lol, fine_limit, cal_done, cal_fail;
+
+  tileclk_ctrl #(.KI_DEFAULT(KI_DEFAULT)) dut (.*);
+
+  always #2 clk = ~clk;
+
+  // decode under test on its own
+  logic [2:0]  d_ring, d_rho_previous, d_rho;
+  logic [1:0]  d_pre_early, d_pre_late, d_johnson;
+  logic [4:0]  d_cnt_early, d_cnt_late, d_counter;
+  logic [9:0]  d_phase;
+
+  tileclk_decode decode (
+    .ring (d_ring), .pre_early (d_pre_early), .pre_late (d_pre_late),
+    .cnt_early (d_cnt_early), .cnt_late (d_cnt_late), .rho_previous (d_rho_previous),
+    .rho (d_rho), .johnson (d_johnson), .counter (d_counter), .phase (d_phase)
+  );
+
+  // frequency error on its own
+  logic [9:0]         f_phase, f_phase_previous;
+  logic [4:0]         f_n;
+  logic signed [10:0] f_error;
+
+  tileclk_error frequency_error (
+    .phase (f_phase), .phase_previous (f_phase_previous), .n_target (f_n), .error (f_error)
+  );
+
+  // sampled bits for every count value
+  logic [2:0] sample_ring [MODULUS];
+  logic [1:0] sample_prescaler [MODULUS];
+  logic [4:0] sample_counter [MODULUS];
+
+  int     failures = 0;
+  int     cases = 0;
+  bit     case_failed;
+  string  case_name;
+  longint phase_now;
+  int     cruise = 96;
+
+  task automatic begin_case(string name);
+    case_name = name;
+    case_failed = 0;
+    cases++;
+  endtask
+
+  task automatic end_case();
+    if (case_failed) begin
+      failures++;
+      $display("case %s FAILED", case_name);
+    end else begin
+      $display("case %s passed", case_name);
+    end
+  endtask
+
+  task automatic check(bit condition, string message);
+    if (!condition) begin
+      case_failed = 1;
+      $display("  %s: %s at %0t", case_name, message, $time);
+    end
+  endtask
+
+  // sampled bits for a count, early and late alike
+  task automatic present(longint phase);
+    int index;
+    index = int'(((phase % MODULUS) + MODULUS) % MODULUS);
+    ring = sample_ring[index];
+    pre_early = sample_prescaler[index];
+    pre_late = sample_prescaler[index];
+    cnt_early = sample_counter[index];
+    cnt_late = sample_counter[index];
+  endtask
+
+  // one reference edge, then the sample that the edge took
+  task automatic step(int increment);
+    @(posedge clk);
+    #1;
+    phase_now += increment;
+    present(phase_now);
+  endtask
+
+  // register accesses keep the count moving by cruise
+  task automatic register_write(logic [3:0] address, logic [15:0] data);
+    reg_addr = address;
+    reg_wdata = data;
+    reg_we = 1'b1;
+    step(cruise);
+    reg_we = 1'b0;
+  endtask
+
+  // Read data is registered, so it is taken one edge after the address is set.
+  task automatic register_read(logic [3:0] address, output logic [15:0] data);
+    reg_addr = address;
+    step(cruise);
+    data = reg_rdata;
+  endtask
+
+  // Releases reset and returns just after the edge that loads the preset.
+  // The sample taken at the edge before it is given a wild value, which the
+  // controller must discard.
+  task automatic start(logic enable, logic [5:0] c, logic [7:0] f, logic [4:0] n,
+                       longint first_phase);
+    rst_n = 1'b0;
+    preset_en = enable;
+    preset_coarse = c;
+    preset_fine = f;
+    preset_n = n;
+    cruise = 6 * n;
+    phase_now = first_phase;
+    present(phase_now);
+    repeat (2) @(posedge clk);
+    #1;
+    rst_n = 1'b1;
+    step(0);
+    step(MODULUS / 3 + 11);
+    phase_now = first_phase;
+    step(0);
+  endtask
+
+  function automatic int accumulator();
+    return int'(dut.accumulator);
+  endfunction
+
+  // decode against the model's vectors
+  task automatic case_decode_vectors(string path);
+    int file, count, fields, mismatches;
+    int v_ring, v_pre_early, v_pre_late, v_cnt_early, v_cnt_late, v_rho_previous;
+    int v_rho, v_johnson, v_counter, v_phase;
+    string header;
+    begin_case("decode_vectors");
+    count = 0;
+    mismatches = 0;
+    file = $fopen(path, "r");
+    check(file != 0, {"cannot open ", path});
+    if (file != 0) begin
+      void'($fgets(header, file));
+      check(header.len() > 0 && header[0] == "#", "vector file has no header");
+      while (!$feof(file)) begin
+        fields = $fscanf(file, "%d %d %d %d %d %d %d %d %d %d\n", v_ring, v_pre_early, v_pre_late,
+                         v_cnt_early, v_cnt_late, v_rho_previous, v_rho, v_johnson, v_counter, v_phase);
+        if (fields <= 0) break;
+        if (fields != 10) begin
+          check(0, $sformatf("vector %0d has %0d fields", count, fields));
+          break;
+        end
+        d_ring = 3'(v_ring);
+        d_pre_early = 2'(v_pre_early);
+        d_pre_late = 2'(v_pre_late);
+        d_cnt_early = 5'(v_cnt_early);
+        d_cnt_late = 5'(v_cnt_late);
+        d_rho_previous = 3'(v_rho_previous);
+        #1;
+        if (d_rho !== 3'(v_rho) || d_johnson !== 2'(v_johnson)
+            || d_counter !== 5'(v_counter) || d_phase !== 10'(v_phase)) begin
+          mismatches++;
+          if (mismatches <= 10)
+            check(0, $sformatf("vector %0d: got rho %0d j %0d k %0d P %0d, model %0d %0d %0d %0d",
+                               count, d_rho, d_johnson, d_counter, d_phase,
+                               v_rho, v_johnson, v_counter, v_phase));
+        end
+        count++;
+      end
+      $fclose(file);
+    end
+    check(count >= 1000, $sformatf("only %0d vectors", count));
+    check(mismatches == 0, $sformatf("%0d of %0d vectors differ from the model", mismatches, count));
+    end_case();
+  endtask
+
+  task automatic case_error_vectors(string path);
+    int file, count, fields, mismatches;
+    int v_phase, v_phase_previous, v_n, v_error;
+    string header;
+    begin_case("error_vectors");
+    count = 0;
+    mismatches = 0;
+    file = $fopen(path, "r");
+    check(file != 0, {"cannot open ", path});
+    if (file != 0) begin
+      void'($fgets(header, file));
+      check(header.len() > 0 && header[0] == "#", "vector file has no header");
+      while (!$feof(file)) begin
+        fields = $fscanf(file, "%d %d %d %d\n", v_phase, v_phase_previous, v_n, v_error);
+        if (fields <= 0) break;
+        if (fields != 4) begin
+          check(0, $sformatf("vector %0d has %0d fields", count, fields));
+          break;
+        end
+        f_phase = 10'(v_phase);
+        f_phase_previous = 10'(v_phase_previous);
+        f_n = 5'(v_n);
+        #1;
+        if (f_error !== 11'(v_error)) begin
+          mismatches++;
+          if (mismatches <= 10)
+            check(0, $sformatf("P %0d after %0d at N %0d: e %0d, model %0d",
+                               v_phase, v_phase_previous, v_n, f_error, v_error));
+        end
+        count++;
+      end
+      $fclose(file);
+    end
+    check(count >= 1000, $sformatf("only %0d vectors", count));
+    check(mismatches == 0, $sformatf("%0d of %0d vectors differ from the model", mismatches, count));
+    end_case();
+  endtask
+
+  task automatic load_samples(string path);
+    int file, fields, index, v_ring, v_prescaler, v_counter;
+    int count;
+    string header;
+    begin_case("sample_table");
+    count = 0;
+    file = $fopen(path, "r");
+    check(file != 0, {"cannot open ", path});
+    if (file != 0) begin
+      void'($fgets(header, file));
+      check(header.len() > 0 && header[0] == "#", "sample table has no header");
+      while (!$feof(file)) begin
+        fields = $fscanf(file, "%d %d %d %d\n", index, v_ring, v_prescaler, v_counter);
+        if (fields <= 0) break;
+        if (fields != 4 || index != count) begin
+          check(0, $sformatf("sample table line %0d unreadable", count));
+          break;
+        end
+        sample_ring[index] = 3'(v_ring);
+        sample_prescaler[index] = 2'(v_prescaler);
+        sample_counter[index] = 5'(v_counter);
+        count++;
+      end
+      $fclose(file);
+    end
+    check(count == MODULUS, $sformatf("sample table has %0d rows", count));
+
+    // every row must decode back to its own count
+    for (int p = 0; p < count; p++) begin
+      d_ring = sample_ring[p];
+      d_pre_early = sample_prescaler[p];
+      d_pre_late = sample_prescaler[p];
+      d_cnt_early = sample_counter[p];
+      d_cnt_late = sample_counter[p];
+      d_rho_previous = 3'd0;
+      #1;
+      if (d_phase !== 10'(p))
+        check(0, $sformatf("sample row %0d decodes to %0d", p, d_phase));
+    end
+    end_case();
+  endtask
+
+  // preset start and the blanked count
+  task automatic case_preset_start();
+    logic [15:0] data;
+    int start_value;
+    begin_case("preset_start");
+    start(1'b1, 6'd37, 8'd200, 5'd12, 500);
+    start_value = 200 * 64;
+    check(coarse == 6'd37 && fine == 8'd200, $sformatf("code %0d/%0d after preset", coarse, fine));
+    check(bias_en === 1'b1 && cal_done === 1'b1, "bias_en or cal_done low after preset");
+    check(cal_fail === 1'b0 && dvfs_ack === 1'b0 && lock === 1'b0 && lol === 1'b0,
+          "status not clear after preset");
+
+    // e = +1 from here on; the first two edges must not move the code
+    step(73);
+    check(accumulator() == start_value, "accumulator moved on the discarded sample");
+    step(73);
+    check(accumulator() == start_value, "accumulator moved on the blanked count");
+    step(73);
+    check(accumulator() == start_value - 192,
+          $sformatf("first update %0d, expected %0d", accumulator(), start_value - 192));
+    step(73);
+    check(accumulator() == start_value - 384, "second update");
+    check(fine == 8'd194, $sformatf("fine %0d after two updates, expected 194", fine));
+
+    register_read(ADDR_TARGET, data);
+    check(data == 16'd12, $sformatf("N target reads %0d", data));
+    register_read(ADDR_COARSE, data);
+    check(data == 16'd37, $sformatf("coarse reads %0d", data));
+    register_read(ADDR_STATUS, data);
+    check(data[3] == 1'b1 && data[4] == 1'b0, $sformatf("status reads %h", data));
+    end_case();
+
+    begin_case("no_preset");
+    start(1'b0, 6'd37, 8'd200, 5'd12, 100);
+    repeat (20) step(50);
+    check(bias_en === 1'b0 && cal_done === 1'b0, "bias or cal_done on without a preset");
+    check(coarse == 6'd0 && fine == 8'd128, $sformatf("code %0d/%0d without a preset", coarse, fine));
+    check(lock === 1'b0 && lol === 1'b0 && fine_limit === 1'b0, "status set without a preset");
+    end_case();
+  endtask
+
+  // filter step against hand-computed values, in accumulator lsbs of 1/64 code
+  task automatic filter_step(logic [7:0] ki, int n, int increment, int expected, string label);
+    int earlier;
+    start(1'b1, 6'd10, 8'd128, 5'(n), 300);
+    cruise = increment;
+    register_write(ADDR_KI, {8'd0, ki});
+    repeat (4) step(increment);
+    earlier = accumulator();
+    step(increment);
+    check(accumulator() - earlier == expected,
+          $sformatf("%s: step %0d, expected %0d", label, accumulator() - earlier, expected));
+  endtask
+
+  task automatic case_filter_step();
+    begin_case("filter_step");
+    filter_step(8'h30, 16, 97, -192, "Ki 3.0, e +1");
+    filter_step(8'h18, 16, 93, 288, "Ki 1.5, e -3");
+    filter_step(8'h01, 8, 53, -20, "Ki 1/16, e +5");
+    filter_step(8'hff, 16, 94, 2040, "Ki 15.9375, e -2");
+    filter_step(8'h01, 10, -10, 280, "Ki 1/16, count backwards by 10");
+    filter_step(8'h01, 10, 768 - 10, 280, "Ki 1/16, count forwards by 758");
+    filter_step(8'h01, 16, 383, -1148, "Ki 1/16, largest forward increment");
+    filter_step(8'h01, 16, 384, 1920, "Ki 1/16, increment 384 taken as -384");
+    filter_step(8'h00, 16, 120, 0, "Ki 0");
+    end_case();
+  endtask
+
+  // a steady error from 2% off with Ki = 0 must never read as lock
+  real ratio_list [4] = '{1.02, 0.98, 1.01, 0.99};
+
+  task automatic case_lock_ki_zero();
+    real ratio;
+    real exact;
+    longint base;
+    begin_case("lock_ki_zero");
+    foreach (ratio_list[i]) begin
+      ratio = ratio_list[i];
+      start(1'b1, 6'd10, 8'd128, 5'd16, 0);
+      register_write(ADDR_KI, 16'h0000);
+      base = phase_now;
+      exact = 0.0;
+      for (int cycle = 0; cycle < 300; cycle++) begin
+        exact += 96.0 * ratio;
+        phase_now = base + longint'($floor(exact));
+        @(posedge clk);
+        #1;
+        present(phase_now);
+        check(lock === 1'b0, $sformatf("lock at cycle %0d with frequency ratio %f", cycle, ratio));
+      end
+      check(fine == 8'd128, "Ki = 0 moved the code");
+    end
+    end_case();
+  endtask
+
+  // lock and loss of lock on their window limits
+  // A sample reaches the lock decision two edges after it is taken.
+  task automatic step_error(int error);
+    step(96 + error);
+  endtask
+
+  task automatic case_lock_windows();
+    int pattern [13];
+    begin_case("lock_timing");
+    start(1'b1, 6'd10, 8'd128, 5'd16, 0);
+    register_write(ADDR_KI, 16'h0000);
+    step(96);
+    // the 16th error brings lock
+    for (int i = 0; i < 15; i++) begin
+      step(96);
+      check(lock === 1'b0, $sformatf("lock after %0d errors", i + 1));
+    end
+    step(96);
+    check(lock === 1'b1, "no lock after 16 zero errors");
+    end_case();
+
+    begin_case("lock_window_edge");
+    start(1'b1, 6'd10, 8'd128, 5'd16, 0);
+    register_write(ADDR_KI, 16'h0000);
+    for (int i = 0; i < 48; i++) begin
+      step(96 + ((i % 16 == 0 || i % 16 == 5 || i % 16 == 10) ? 1 : 0));
+      check(lock === 1'b0, "lock with a 16-cycle sum of 3");
+    end
+    start(1'b1, 6'd10, 8'd128, 5'd16, 0);
+    register_write(ADDR_KI, 16'h0000);
+    for (int i = 0; i < 40; i++) step(96 + ((i % 8 == 0) ? -1 : 0));
+    check(lock === 1'b1, "no lock with a 16-cycle sum of -2");
+    end_case();
+
+    begin_case("loss_of_lock");
+    check(lock === 1'b1, "not locked at the start");
+    repeat (4) step_error(2);
+    repeat (2) step_error(0);
+    check(lock === 1'b1 && lol === 1'b0, "lock lost on a 4-cycle sum of 8");
+    repeat (20) step_error(0);
+    repeat (3) step_error(-2);
+    step_error(-3);
+    step_error(0);
+    check(lock === 1'b1, "lock lost on a 4-cycle sum of -6");
+    step_error(0);
+    check(lock === 1'b0 && lol === 1'b1, "no loss of lock on a 4-cycle sum of -9");
+    for (int i = 0; i < 15; i++) begin
+      step(96);
+      check(lock === 1'b0 && lol === 1'b1, "lock regained inside 16 cycles");
+    end
+    step(96);
+    check(lock === 1'b1 && lol === 1'b0, "lock not regained after 16 zero errors");
+    end_case();
+
+    // the 16-cycle sum is zero right after this loss, so only a fresh window may relock
+    begin_case("relock_window");
+    pattern = '{-4, 0, 0, 0, -4, 0, 0, 0, -2, 0, 0, 5, 5};
+    for (int i = 0; i < 13; i++) step_error(pattern[i]);
+    step_error(0);
+    check(lock === 1'b1, "lock lost on a 4-cycle sum of 3");
+    step_error(0);
+    check(lock === 1'b0 && lol === 1'b1, "no loss of lock on a 4-cycle sum of 10");
+    for (int i = 0; i < 15; i++) begin
+      step(96);
+      check(lock === 1'b0, $sformatf("relock %0d cycles after the loss", i + 1));
+    end
+    step(96);
+    check(lock === 1'b1, "no relock 16 cycles after the loss");
+    end_case();
+  endtask
+
+  // the accumulator clamps at both ends and sets fine_limit, never lol
+  task automatic case_saturation();
+    begin_case("saturation_low");
+    start(1'b1, 6'd10, 8'd20, 5'd16, 0);
+    register_write(ADDR_KI, 16'h00ff);
+    repeat (30) step(96 + 40);
+    check(accumulator() == 0 && fine == 8'd0, $sformatf("accumulator %0d at the low end", accumulator()));
+    check(fine_limit === 1'b1 && lol === 1'b0, "fine_limit low or lol set at the low end");
+    end_case();
+
+    begin_case("saturation_high");
+    start(1'b1, 6'd10, 8'd235, 5'd16, 0);
+    register_write(ADDR_KI, 16'h00ff);
+    repeat (30) step(96 - 40);
+    check(accumulator() == 16383 && fine == 8'd255,
+          $sformatf("accumulator %0d at the high end", accumulator()));
+    check(fine_limit === 1'b1 && lol === 1'b0, "fine_limit low or lol set at the high end");
+    end_case();
+
+    begin_case("fine_limit_clear");
+    start(1'b1, 6'd10, 8'd20, 5'd16, 0);
+    repeat (6) step(96);
+    check(fine_limit === 1'b0, "fine_limit set in mid range");
+    end_case();
+  endtask
+
+  task automatic case_registers();
+    logic [15:0] data;
+    begin_case("registers");
+    start(1'b1, 6'd5, 8'd64, 5'd9, 0);
+    register_read(ADDR_KI, data);
+    check(data == {8'd0, KI_DEFAULT}, $sformatf("Ki reads %h after reset", data));
+    register_write(ADDR_KI, 16'hff5a);
+    register_read(ADDR_KI, data);
+    check(data == 16'h005a, $sformatf("Ki reads %h after writing ff5a", data));
+    register_write(ADDR_TARGET, 16'h0003);
+    register_read(ADDR_TARGET, data);
+    check(data == 16'd9, $sformatf("N target reads %0d after a write", data));
+    register_read(ADDR_FINE, data);
+    check(data == {8'd0, fine}, $sformatf("fine reads %h", data));
+    register_read(ADDR_ACCUMULATOR, data);
+    check(data == 16'(accumulator()), $sformatf("accumulator reads %h", data));
+    register_read(4'hf, data);
+    check(data == 16'd0, $sformatf("unmapped address reads %h", data));
+    end_case();
+  endtask
+
+  // closed loop around a linear DCO: from 2% low at 4 GHz with g = 0.126
+  task automatic case_closed_loop();
+    real f_ref, target, kfine, frequency, dco_phase, sum;
+    int lock_cycle;
+    begin_case("closed_loop");
+    f_ref = 250.0e6;
+    target = 16 * f_ref;
+    kfine = 0.126 * f_ref / (6.0 * 3.0);
+    start(1'b1, 6'd10, 8'd128, 5'd16, 0);
+    dco_phase = 0.0;
+    frequency = 0.98 * target;
+    sum = 0.0;
+    lock_cycle = -1;
+    for (int cycle = 0; cycle < 120; cycle++) begin
+      @(posedge clk);
+      #1;
+      dco_phase += frequency / f_ref;
+      present(longint'($floor(6.0 * dco_phase)));
+      frequency = 0.98 * target + kfine * (real'(fine) - 128.0);
+      if (cycle >= 32 && cycle < 40) sum += frequency;
+      if (lock === 1'b1 && lock_cycle < 0) lock_cycle = cycle;
+    end
+    $display("  closed loop: mean error over cycles 32 to 40 %.3f%%, lock at cycle %0d",
+             100.0 * (sum / 8.0 / target - 1.0), lock_cycle);
+    check(sum / 8.0 / target - 1.0 < 0.005 && sum / 8.0 / target - 1.0 > -0.005,
+          "mean frequency over cycles 32 to 40 not within 0.5%");
+    check(lock_cycle > 0 && lock_cycle < 100, "no lock within 100 cycles");
+    check(lol === 1'b0 && fine_limit === 1'b0, "lol or fine_limit after settling");
+    end_case();
+  endtask
+
+  initial begin
+    string vectors, errors, samples;
+    if (!$value$plusargs("vectors=%s", vectors)) vectors = "tests/cases/decode_vectors.txt";
+    if (!$value$plusargs("errors=%s", errors)) errors = "tests/cases/error_vectors.txt";
+    if (!$value$plusargs("samples=%s", samples)) samples = "tests/cases/decode_samples.txt";
+
+    case_decode_vectors(vectors);
+    case_error_vectors(errors);
+    load_samples(samples);
+    case_preset_start();
+    case_filter_step();
+    case_lock_ki_zero();
+    case_lock_windows();
+    case_saturation();
+    case_registers();
+    case_closed_loop();
+
+    $display("cases = %0d", cases);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

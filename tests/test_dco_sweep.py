@@ -1,0 +1,221 @@
+import csv
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bench import dco_sweep
+from bench.dco_sweep import TableError
+from bench.spice import Corner, SimError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def two_bands():
+    with open(CASES / "dco_two_bands.csv") as handle:
+        return {(int(row["coarse"]), int(row["fine"])): float(row["hz"]) for row in csv.DictReader(handle)}
+
+
+def band(low, high, coarse):
+    return {(coarse, 0): low, (coarse, 255): high}
+
+
+def table_of(*ranges):
+    table = {}
+    for coarse, (low, high) in enumerate(ranges):
+        table.update(band(low, high, coarse))
+    return table
+
+
+def test_fine_gain_known_answer():
+    gains = dco_sweep.fine_gain(two_bands())
+    codes = np.array([0, 128, 255])
+    expected = np.polyfit(codes, [4.0e9, 4.2e9, 4.4e9], 1)[0]
+    assert gains[0] == pytest.approx(expected, rel=1e-9)
+    assert gains[0] == pytest.approx(1.5686e6, rel=1e-3)
+    assert gains[1] == pytest.approx(0.3e9 / 255, rel=1e-9)
+
+
+def test_fine_gain_keeps_its_sign():
+    gains = dco_sweep.fine_gain(table_of((4.4e9, 4.0e9)))
+    assert gains[0] == pytest.approx(-0.4e9 / 255)
+
+
+def test_spread_known_answer_in_both_orders():
+    first = dco_sweep.gain_spread_pct(two_bands())
+    assert first == pytest.approx(100 * (1.5686 - 1.17647) / (1.5686 + 1.17647), rel=1e-3)
+    swapped = table_of((3.6e9, 3.9e9), (3.0e9, 3.4e9))
+    assert dco_sweep.gain_spread_pct(swapped) == pytest.approx(100 * 0.1 / 0.7)
+    assert dco_sweep.gain_spread_pct(table_of((3.0e9, 3.4e9), (2.6e9, 2.9e9))) == pytest.approx(100 * 0.1 / 0.7)
+
+
+def test_spread_with_falling_mean_fails():
+    with pytest.raises(TableError):
+        dco_sweep.gain_spread_pct(table_of((3.4e9, 3.0e9), (3.0e9, 2.6e9)))
+
+
+def test_overlap_against_the_wider_band_in_both_orders():
+    # 0.1 GHz of overlap, ranges 0.5 and 0.4 GHz: 20 %, not 25 %
+    assert dco_sweep.overlap_pct(table_of((3.8e9, 4.3e9), (3.5e9, 3.9e9))) == pytest.approx(20.0)
+    assert dco_sweep.overlap_pct(table_of((3.8e9, 4.2e9), (3.4e9, 3.9e9))) == pytest.approx(20.0)
+
+
+def test_overlap_takes_the_worst_pair_in_both_orders():
+    narrow_first = table_of((3.6e9, 4.0e9), (3.2e9, 3.64e9), (2.9e9, 3.32e9))
+    narrow_last = table_of((3.6e9, 4.0e9), (3.28e9, 3.64e9), (2.9e9, 3.32e9))
+    assert dco_sweep.overlap_pct(narrow_first) == pytest.approx(100 * 0.04 / 0.44)
+    assert dco_sweep.overlap_pct(narrow_last) == pytest.approx(100 * 0.04 / 0.42)
+
+
+def test_gap_gives_negative_overlap():
+    assert dco_sweep.overlap_pct(two_bands()) == pytest.approx(-25.0)
+
+
+def test_bands_meet_the_window():
+    table = table_of((4.1e9, 4.5e9), (3.9e9, 4.3e9), (1.5e9, 2.0e9), (1.5e9, 1.99e9))
+    assert dco_sweep.bands(table) == [1, 2]
+    assert dco_sweep.bands(table, (1.0e9, 1.6e9)) == [2, 3]
+
+
+def test_bands_outside_the_window_are_not_judged():
+    table = table_of((5.0e9, 5.1e9), (3.6e9, 4.0e9), (3.3e9, 3.7e9))
+    assert dco_sweep.overlap_pct(table) == pytest.approx(25.0)
+    assert dco_sweep.gain_spread_pct(table) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_preset_picks_the_code_farthest_from_the_ends():
+    table = table_of((3.8e9, 4.2e9), (3.2e9, 4.1e9))
+    # band 0 would need code 178.5, band 1 code 249
+    assert dco_sweep.preset_code(table, 4.08e9) == (0, 178)
+    table = table_of((3.9e9, 4.1e9), (3.9e9, 4.3e9))
+    assert dco_sweep.preset_code(table, 4.08e9) == (1, 115)
+
+
+def test_preset_interpolates_middle_codes():
+    table = {(0, 0): 3.0e9, (0, 128): 3.2e9, (0, 255): 3.8e9}
+    assert dco_sweep.preset_code(table, 3.1e9) == (0, 64)
+    assert dco_sweep.preset_code(table, 3.5e9) == (0, 192)
+
+
+@pytest.mark.parametrize("target", [4.5e9, 3.81e9, 0.0, math.nan])
+def test_preset_out_of_reach_fails(target):
+    with pytest.raises(TableError):
+        dco_sweep.preset_code(table_of((3.8e9, 4.2e9)), target)
+
+
+@pytest.mark.parametrize("table", [
+    {},
+    None,
+    {(0, 0): 4.0e9},
+    {(0, 0): 4.0e9, (0, 255): "fast"},
+    {(0, 0): 4.0e9, (0, 255): math.nan},
+    {(0, 0): 4.0e9, (0, 255): -4.2e9},
+    {(0, 0): 4.0e9, (64, 255): 4.2e9, (64, 0): 4.0e9},
+    {(0, 0): 4.0e9, (0, 256): 4.2e9},
+    {(0, 0): 4.0e9, (0, 1.5): 4.2e9},
+    {(0, 0, 1): 4.0e9, (0, 255): 4.2e9},
+    {"0,0": 4.0e9, (0, 255): 4.2e9},
+])
+def test_garbled_tables_fail(table):
+    for function in (dco_sweep.fine_gain, dco_sweep.bands, dco_sweep.overlap_pct, dco_sweep.gain_spread_pct,
+                     dco_sweep.coverage_gap_hz):
+        with pytest.raises(TableError):
+            function(table)
+    with pytest.raises(TableError):
+        dco_sweep.preset_code(table, 4.1e9)
+
+
+def test_no_band_in_the_window_fails():
+    table = table_of((5.0e9, 5.5e9), (4.5e9, 5.1e9))
+    with pytest.raises(TableError):
+        dco_sweep.gain_spread_pct(table)
+    with pytest.raises(TableError):
+        dco_sweep.overlap_pct(table)
+
+
+def write_wave(path, hz, periods, vdd=0.7, step=1e-12):
+    time = np.arange(0, periods / hz, step)
+    value = vdd / 2 * (1 - np.cos(2 * np.pi * hz * time))
+    path.write_text("".join(f"{t:.6e} {v:.6e}\n" for t, v in zip(time, value)))
+
+
+def test_frequency_of_a_written_wave(tmp_path):
+    path = tmp_path / "code0.dat"
+    write_wave(path, 3.0e9, 10)
+    assert dco_sweep._frequency(path, 0.7) == pytest.approx(3.0e9, rel=1e-4)
+
+
+def test_short_or_missing_wave_fails(tmp_path):
+    path = tmp_path / "code0.dat"
+    write_wave(path, 3.0e9, 5)
+    with pytest.raises(SimError):
+        dco_sweep._frequency(path, 0.7)
+    with pytest.raises(SimError):
+        dco_sweep._frequency(tmp_path / "none.dat", 0.7)
+    path.write_text("0 0.1\n1e-12 garbled\n")
+    with pytest.raises(SimError):
+        dco_sweep._frequency(path, 0.7)
+
+
+def test_deck_sets_each_code_bit(tmp_path):
+    corner = Corner(name="tt", process="tt", vdd=0.7, temp=25, header=tmp_path / "h.sp",
+                    netlist=tmp_path / "n.sp", folder=tmp_path, params={})
+    deck = dco_sweep._deck(corner, [(5, 1), (32, 128)], 2e-12)
+    levels = [line.split()[1:] for line in deck.splitlines() if line.startswith("alter")]
+    first = dict((pin, float(value)) for pin, _, _, value in levels[:14])
+    second = dict((pin, float(value)) for pin, _, _, value in levels[14:])
+    assert [first[f"vc{k}"] for k in range(6)] == [0.7, 0, 0.7, 0, 0, 0]
+    assert [first[f"vf{k}"] for k in range(8)] == [0.7] + [0] * 7
+    assert [second[f"vc{k}"] for k in range(6)] == [0] * 5 + [0.7]
+    assert [second[f"vf{k}"] for k in range(8)] == [0] * 7 + [0.7]
+    assert deck.count("tran ") == 2 and "code1.dat" in deck
+
+
+def test_sweep_rejects_bad_codes(tmp_path):
+    with pytest.raises(TableError):
+        dco_sweep.sweep(None, [(0, 300)], tmp_path)
+    with pytest.raises(TableError):
+        dco_sweep.sweep(None, [], tmp_path)
+
+
+def test_gap_in_the_window_is_found():
+    covered = table_of((3.9e9, 4.3e9), (3.0e9, 3.95e9), (1.9e9, 3.1e9))
+    assert dco_sweep.coverage_gap_hz(covered) == 0.0
+    # band 1 stops at 3.915 GHz and band 0, which does not count, starts at 4.05 GHz
+    gap_below_top = table_of((4.05e9, 4.3e9), (3.5e9, 3.915e9), (1.9e9, 3.6e9))
+    assert dco_sweep.coverage_gap_hz(gap_below_top) == pytest.approx(0.085e9)
+    two_gaps = table_of((3.9e9, 4.3e9), (3.0e9, 3.7e9), (1.9e9, 2.9e9))
+    assert dco_sweep.coverage_gap_hz(two_gaps) == pytest.approx(0.2e9)
+    assert dco_sweep.coverage_gap_hz(table_of((3.9e9, 4.3e9), (2.8e9, 3.8e9), (1.9e9, 2.9e9))) == pytest.approx(0.1e9)
+
+
+def test_window_ends_not_reached():
+    assert dco_sweep.coverage_gap_hz(table_of((3.0e9, 3.9e9), (2.1e9, 3.1e9))) == pytest.approx(0.1e9)
+    assert dco_sweep.coverage_gap_hz(table_of((3.0e9, 4.1e9), (2.2e9, 3.1e9))) == pytest.approx(0.2e9)
+
+
+def test_droop_stretch_known_answer():
+    from bench.droop import stretch_pct
+    before = np.arange(0, 3.0e-9, 250e-12)
+    after = 4.1e-9 + np.arange(0, 2.0e-9, 260e-12)
+    edges = np.concatenate([before, after])
+    assert stretch_pct(edges, 3.0e-9, 4.0e-9) == pytest.approx(4.0)
+    shrink = np.concatenate([before, 4.1e-9 + np.arange(0, 2.0e-9, 240e-12)])
+    assert stretch_pct(shrink, 3.0e-9, 4.0e-9) == pytest.approx(-4.0)
+
+
+def test_droop_takes_the_first_period_after_the_edge():
+    from bench.droop import stretch_pct
+    before = np.arange(0, 3.0e-9, 250e-12)
+    after = 4.1e-9 + np.cumsum([0, 265e-12, 255e-12, 255e-12])
+    assert stretch_pct(np.concatenate([before, after]), 3.0e-9, 4.0e-9) == pytest.approx(6.0)
+
+
+def test_droop_without_edges_fails():
+    from bench.droop import stretch_pct
+    from bench.waveform import WaveformError
+    with pytest.raises(WaveformError):
+        stretch_pct(np.arange(0, 3.0e-9, 250e-12), 3.0e-9, 4.0e-9)
+    with pytest.raises(WaveformError):
+        stretch_pct(4.1e-9 + np.arange(0, 2.0e-9, 250e-12), 3.0e-9, 4.0e-9)

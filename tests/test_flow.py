@@ -1,0 +1,66 @@
+from pathlib import Path
+
+import pytest
+
+from bench.flow import (FlowError, parse_antenna_nets, parse_slacks, parse_violations,
+                        worst_slack_ns)
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def read(name):
+    return (CASES / name).read_text()
+
+
+def test_slow_setup_and_fast_hold_are_worst():
+    slacks = parse_slacks(read("flow_report_slow_setup.log"))
+    assert slacks[("setup", "fast")] == pytest.approx(942.282)
+    assert worst_slack_ns(slacks, "setup") == pytest.approx(0.177204)
+    assert worst_slack_ns(slacks, "hold") == pytest.approx(0.0178)
+
+
+def test_fast_setup_and_slow_hold_are_worst():
+    slacks = parse_slacks(read("flow_report_fast_setup.log"))
+    assert worst_slack_ns(slacks, "setup") == pytest.approx(-0.0125)
+    assert worst_slack_ns(slacks, "hold") == pytest.approx(-0.00325)
+
+
+@pytest.mark.parametrize("name", [
+    "flow_report_missing.log",
+    "flow_report_garbled.log",
+    "flow_report_unconstrained.log",
+])
+def test_bad_report_fails(name):
+    with pytest.raises(FlowError):
+        parse_slacks(read(name))
+
+
+def test_slack_reported_twice_fails():
+    text = read("flow_report_slow_setup.log") + "slack hold fast 90.000\n"
+    with pytest.raises(FlowError):
+        parse_slacks(text)
+
+
+def test_empty_report_fails():
+    with pytest.raises(FlowError):
+        parse_slacks("")
+
+
+def test_clean_route_has_no_violation():
+    text = read("flow_route_clean.log")
+    assert parse_violations(text) == 0
+    assert parse_antenna_nets(text) == 0
+
+
+def test_last_iteration_and_last_check_count():
+    text = read("flow_route_left.log")
+    assert parse_violations(text) == 3
+    assert parse_antenna_nets(text) == 2
+
+
+def test_unfinished_route_fails():
+    text = read("flow_route_cut.log")
+    with pytest.raises(FlowError):
+        parse_violations(text)
+    with pytest.raises(FlowError):
+        parse_antenna_nets(text)

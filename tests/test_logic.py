@@ -1,0 +1,72 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from bench.logic import LogicError, parse_bench, parse_count, parse_reset
+
+BENCH_LOG = """case decode_vectors passed
+  decode vectors = 3584
+case preset_start FAILED
+cases = 15
+failures = 1
+tests/rtl/tileclk_ctrl_tb.sv:490: $finish called at 11899000 (1ps)
+"""
+
+RESET_LOG = """checks = 336
+unknown_outputs = 7
+tests/rtl/tileclk_reset_tb.sv:115: $finish called at 1447000 (1ps)
+"""
+
+
+def test_counts_read():
+    assert parse_bench(BENCH_LOG) == 1
+    assert parse_reset(RESET_LOG) == 7
+    assert parse_count("failures = 0\n", "failures") == 0
+    assert parse_count("  failures=12 \n", "failures") == 12
+
+
+def test_name_must_match_whole():
+    with pytest.raises(LogicError):
+        parse_count("failures_seen = 3\n", "failures")
+
+
+@pytest.mark.parametrize("log", [
+    BENCH_LOG.replace("failures = 1\n", ""),
+    BENCH_LOG.replace("failures = 1", "failures = one"),
+    BENCH_LOG.replace("failures = 1", "failures = -1"),
+    BENCH_LOG.replace("failures = 1", "failures = 1.5"),
+    BENCH_LOG.replace("failures = 1", "failures = 1 2"),
+    BENCH_LOG.replace("failures = 1", "failures ="),
+    BENCH_LOG + "failures = 0\n",
+    BENCH_LOG.replace("cases = 15", "cases = 0"),
+    BENCH_LOG.replace("cases = 15\n", ""),
+    BENCH_LOG.replace("$finish", "stop"),
+    "",
+])
+def test_bad_bench_log_fails(log):
+    with pytest.raises(LogicError):
+        parse_bench(log)
+
+
+@pytest.mark.parametrize("log", [
+    RESET_LOG.replace("unknown_outputs = 7\n", ""),
+    RESET_LOG.replace("unknown_outputs = 7", "unknown_outputs = x"),
+    RESET_LOG.replace("unknown_outputs = 7", "unknown_outputs = 7x"),
+    RESET_LOG.replace("checks = 336", "checks = 0"),
+    RESET_LOG.replace("$finish", "stop"),
+    RESET_LOG + "unknown_outputs = 0\n",
+])
+def test_bad_reset_log_fails(log):
+    with pytest.raises(LogicError):
+        parse_reset(log)
+
+
+def test_missing_tool_fails(tmp_path):
+    script = Path(__file__).resolve().parent.parent / "bench" / "logic.py"
+    proc = subprocess.run([sys.executable, str(script)], capture_output=True, text=True,
+                          env={"PATH": str(tmp_path), "SIGNOFF_DIR": str(tmp_path)})
+    assert proc.returncode != 0
+    assert "=" not in proc.stdout
+    assert "not found" in proc.stderr
