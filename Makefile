@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tileclk.toml
 
-.PHONY: test unit signoff lock rtl clean
+.PHONY: test unit signoff lock plots rtl clean
 
 test: unit signoff
 
@@ -21,6 +21,12 @@ signoff:
 lock:
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	$(PYTHON) -m bench.plot_lock build/signoff/tileclk.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+
+# plots of the last whole signoff run, committed under doc/plots
+RUN := build/signoff/tileclk/spec
+plots:
+	$(PYTHON) -m bench.plot_tuning doc/plots/tuning.png $(RUN)/dco/tt $(RUN)/dco/ss $(RUN)/dco/ff
+	$(PYTHON) -m bench.plot_lock $(RUN)/loop/tt doc/plots/lock_tt.png
 
 rtl:
 	iverilog -g2012 -o build/tileclk_ctrl.vvp rtl/*.sv

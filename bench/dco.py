@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import dco_sweep, spice  # noqa: E402
 
 TARGET_HZ = 4.0e9
-PRESET_HZ = 1.02 * TARGET_HZ
+PRESET_HZ = 0.98 * TARGET_HZ
 
 
 def main():

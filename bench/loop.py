@@ -28,7 +28,7 @@ SYNC_CYCLES = 2
 START_EDGE = RESET_CYCLES + SYNC_CYCLES
 FIRST, LAST = 32, 40
 TAIL_CYCLES = 2
-STEP = 5e-12
+STEPS = (5e-12, 2e-12)
 REF_DELAY = 1e-9
 REF_EDGE = 20e-12
 REF_SOURCE_OHMS = 500
@@ -65,7 +65,7 @@ def compile_logic(folder, coarse, fine, n):
     return target
 
 
-def deck(corner, vvp, cycles):
+def deck(corner, vvp, cycles, step):
     stop = ref_edge(START_EDGE + cycles + 1) + 0.5e-9
     window = (ref_edge(START_EDGE + FIRST), ref_edge(START_EDGE + LAST + 1))
     digital = " ".join("d" + name for name in ["rst", "ref"] + SAMPLES)
@@ -108,7 +108,7 @@ abridge_out [{codes}] [{levels}] code_bridge
 .options method=trap
 .save v(ref) v(clk_out) i(vdd) {" ".join(f"v({name})" for name in CODE_LINES)}
 .control
-tran {STEP} {stop} 0 {STEP} uic
+tran {step} {stop} 0 {step} uic
 meas tran supply_current avg i(vdd) from={window[0]} to={window[1]}
 print supply_current
 wrdata loop.txt v(ref) v(clk_out) v(en) {" ".join(f"v({name})" for name in CODE_LINES[1:])}
@@ -213,20 +213,40 @@ def loop_stage(corner):
 
     folder = corner.folder / "loop"
     vvp = compile_logic(folder, coarse, fine, N_TARGET)
-    values, _ = run(deck(corner, vvp, cycles), folder, "loop", ["supply_current"])
+    # at the fast corner the 5 ps step can collapse just after the bias turns on; the run is
+    # then repeated once with a 2 ps step, which costs about twice the CPU time
+    for attempt, step in enumerate(STEPS, 1):
+        try:
+            values, _ = run(deck(corner, vvp, cycles, step), folder, "loop", ["supply_current"])
+            break
+        except SimError as failure:
+            if attempt == len(STEPS) or "timestep too small" not in str(failure).lower():
+                raise
+            print(f"loop bench: {failure}; repeated with a {STEPS[attempt] * 1e12:g} ps step",
+                  file=sys.stderr)
+    figure("step_ps", step * 1e12)
     time, (ref, out, enable, *lines) = read_wrdata(folder / "loop.txt", 3 + len(CODE_LINES) - 1)
     bounds, per_cycle = cycle_frequencies(time, ref, out, enable, corner.vdd, cycles)
     edges = crossings(time, out, corner.vdd / 2, "rise")
     error_pct, hold_pct = lock_figures(bounds, per_cycle, edges, target)
-    np.savetxt(folder / "cycles.txt", np.column_stack([np.arange(per_cycle.size), per_cycle]),
-               header="cycle frequency_hz")
+    model_trace = model_loop.simulate(table, coarse, fine, N_TARGET, ki, per_cycle.size)
+    np.savetxt(folder / "cycles.txt",
+               np.column_stack([np.arange(per_cycle.size), per_cycle, model_trace.frequency]),
+               header="cycle transistors_hz model_hz")
 
-    tau = model_loop.step_tau_from_trace(bounds[:-1] - bounds[0] + T_REF / 2, per_cycle, target) * 1e9
     figure("error_pct", error_pct)
     figure("hold_error_pct", hold_pct)
     figure("power_mw", -values["supply_current"] * corner.vdd * 1e3)
-    figure("tau_ns", tau)
     figure("tau_model_ns", tau_model)
+
+    # a trace that settles too fast or too unevenly for a time constant leaves agreement_pct
+    # unprinted, so its row fails, and the lock figures above still stand
+    try:
+        tau = model_loop.step_tau_from_trace(bounds[:-1] - bounds[0] + T_REF / 2, per_cycle, target) * 1e9
+    except ModelError as failure:
+        print(f"loop bench: no settling time constant from the transistor trace: {failure}", file=sys.stderr)
+        return
+    figure("tau_ns", tau)
     figure("agreement_pct", model_loop.agreement(tau, tau_model))
 
 

@@ -111,9 +111,9 @@ def run(deck, folder, name="run", values=()):
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log = proc.stdout
     (folder / f"{name}.log").write_text(log)
+    check_log(log)
     if proc.returncode != 0:
         raise SimError(f"ngspice exit {proc.returncode} in {folder / name}.log")
-    check_log(log)
     return parse_values(log, values), log
 
 

@@ -142,7 +142,7 @@ def write_wave(path, hz, periods, vdd=0.7, step=1e-12):
 
 def test_frequency_of_a_written_wave(tmp_path):
     path = tmp_path / "code0.dat"
-    write_wave(path, 3.0e9, 10)
+    write_wave(path, 3.0e9, dco_sweep.SETTLE_PERIODS + dco_sweep.MEASURE_PERIODS + 4)
     assert dco_sweep._frequency(path, 0.7) == pytest.approx(3.0e9, rel=1e-4)
 
 

@@ -1,0 +1,89 @@
+# tileclk
+
+tileclk is a per-tile clock generator for a many-tile accelerator, designed on the ASAP7 PDK's low-threshold FinFETs. It is a frequency-locked loop that runs a three-stage current-starved ring DCO at N times a 250 MHz reference, with N from 8 to 16 (2.0 to 4.0 GHz). The ring runs on the tile supply and takes its starving current from a resistor-referenced mirror on the same supply, so a supply droop stretches the clock period at once, before the loop responds.
+
+The phase detector is a count. A TSPC divide-by-4 prescaler and a 5-bit ripple counter, clocked from the ring, together with the three ring nodes hold an accumulated phase in sixths of a DCO period. Sampling flops latch that count at each reference edge, and two late taps of the reference re-sample the prescaler and the counter where they may still be settling. The control logic subtracts 6N from the count's increment and integrates the error into the DCO's fine code. Because the count is never reset, the integral on frequency is proportional control on phase.
+
+The DCO has a 6-bit binary coarse bank and an 8-bit fine bank. A ring's fine gain rises with the square of its frequency, so each of the upper five coarse bits switches in a weighted copy of the fine bank (gain equalization, after the switched varactor bank driven by the capacitor bank's upper bits in "A Design of Wideband Frequency Synthesizer for Mobile-DTV Applications", section II.3 and Table 3). The fine gain then stays near equal in every band, so one filter gain serves every operating point.
+
+```
+ ref ──┬──────────────────────────────────────────────────────────────────────┐
+       │  bias_mirror ─nbias/pbias─► dco (ring, coarse, fine, equalization) ─► clock_buffer ─► clk_out (200 fF)
+       │                                   │ a b c through tap_buffer
+       │                         prescaler ◄┘ TSPC ÷4 ─q1─► ripple_counter (5 bit)
+       ├─► sample_flop ×10: taps, prescaler, counter             early
+       └─► delay_line ─late_p─► sample_flop ×2: prescaler         late
+                      └late_c─► sample_flop ×5: counter           late
+                                        │ 17 bits
+                                        ▼
+            tileclk_ctrl (SystemVerilog, 250 MHz): decode ─► e ─► integral filter ─► coarse[5:0], fine[7:0]
+```
+
+Every analog block is a hand-written SPICE subcircuit on `nmos_lvt` and `pmos_lvt` in `spice/`, one block a file, with the levels above the leaves in `spice/dco_core.sp` and `spice/tileclk_analog.sp`. The logic is in `rtl/`, the loop model in `model/`, the benches in `bench/`.
+
+## Results
+
+RESULTS
+
+## Ports
+
+### Analog top level (`tileclk_analog`)
+
+| Port | Direction | Meaning |
+| --- | --- | --- |
+| vdd, vss | supply | tile supply, 0.7 V ±5% |
+| en | in | bias enable |
+| ref | in | 250 MHz reference |
+| c0 to c5 | in | coarse code, c0 the LSB; a code up adds capacitance and lowers the frequency |
+| f0 to f7 | in | fine code, f0 the LSB; a code up removes capacitance and raises the frequency |
+| clk_out | out | tile clock, drives 200 fF |
+| sa, sb, sc | out | ring taps sampled at the reference edge |
+| pe0, pe1 / pl0, pl1 | out | prescaler sampled at the reference edge / at `late_p` |
+| ke0 to ke4 / kl0 to kl4 | out | counter sampled at the reference edge / at `late_c` |
+
+### Logic (`tileclk_ctrl`)
+
+| Port | Width | Direction | Meaning |
+| --- | --- | --- | --- |
+| clk, rst_n | 1 | in | reference clock; reset asserted asynchronously, released synchronously |
+| ring, pre_early, pre_late | 3, 2, 2 | in | sampled ring taps and prescaler |
+| cnt_early, cnt_late | 5, 5 | in | sampled counter |
+| preset_en, preset_coarse, preset_fine, preset_n | 1, 6, 8, 5 | in | read at reset release: start the filter from these codes with the bias on |
+| coarse, fine, bias_en | 6, 8, 1 | out | DCO code and bias enable |
+| reg_addr, reg_wdata, reg_we, reg_rdata | 4, 16, 1, 16 | in, in, in, out | register block |
+| dvfs_req, dvfs_n, dvfs_ack | 1, 5, 1 | in, in, out | step request to operating point N (not built yet, `dvfs_ack` reads 0) |
+| lock, lol, fine_limit, cal_done, cal_fail | 1 each | out | status |
+
+A sample taken at reference edge n moves the code just after edge n+2. After a preset start the first sample is discarded and the second only sets the previous count.
+
+### Registers
+
+| Address | Name | Access | Bits | Reset |
+| --- | --- | --- | --- | --- |
+| 0x0 | KI | read/write | [7:0] Ki, unsigned 4.4, fine codes per sixth | 0x30 (3.0) |
+| 0x1 | N_TARGET | read | [4:0] N | 16, or `preset_n` after a preset start |
+| 0x2 | STATUS | read | [0] lock, [1] lol, [2] fine_limit, [3] cal_done, [4] cal_fail | 0 |
+| 0x3 | COARSE | read | [5:0] | 0 |
+| 0x4 | FINE | read | [7:0] | 128 |
+| 0x5 | ACCUMULATOR | read | [13:0], 8.6 fine codes | 0x2000 |
+
+Read data is registered and appears one clock after the address. Lock is a 16-cycle sum of e within ±2 sixths, loss of lock a 4-cycle sum beyond ±8.
+
+## Sign-off
+
+The project is judged by `signoff`, a sign-off tool installed on the design machines, which the project needs and does not contain. `signoff/tileclk.limits.toml` is an exact copy of the locked limits, and `signoff/tileclk.toml` adds the leaf cells and the benches. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which CI prints with the reason of each row.
+
+## Use
+
+Two commands do all the set-up on a fresh machine with the PDK and the EDA tools installed:
+
+| Command | What it does |
+| --- | --- |
+| `make lock` | the typical closed loop on transistors, with its lock transient in `doc/plots/lock_tt.png` |
+| `make test` | the unit tests of the measurement code, then `signoff run signoff/tileclk.toml`, whole; fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN` |
+
+`.ci/run` installs the Python packages (numpy, scipy, matplotlib, pytest) and calls `make test`. One bench runs alone with `signoff sim signoff/tileclk.toml BENCH --corner tt`.
+
+## CPU
+
+CPUTIME
