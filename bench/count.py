@@ -10,10 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from bench import dco_sweep, spice, waveform  # noqa: E402
-from model.decode import MODULUS, STEPS_PER_PERIOD, decode, signed_difference  # noqa: E402
+from bench import dco_sweep, spice, waveform
+from model.decode import MODULUS, STEPS_PER_PERIOD, decode, signed_difference
 
 TARGET_HZ = 4.0e9
 FINE_MIDDLE = 128

@@ -1,11 +1,8 @@
 """signoff bench dco: tuning range, band overlap and fine gain of dco_core at one corner"""
 
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from bench import dco_sweep, spice  # noqa: E402
+from bench import dco_sweep, spice
 
 TARGET_HZ = 4.0e9
 PRESET_HZ = 0.98 * TARGET_HZ

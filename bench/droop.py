@@ -1,13 +1,10 @@
 """signoff bench droop: period stretch of dco_core after a 5% supply step with a 1 ns edge"""
 
 import sys
-from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from bench import dco_sweep, spice, waveform  # noqa: E402
+from bench import dco_sweep, spice, waveform
 
 TARGET_HZ = 4.0e9
 DROOP = 0.05

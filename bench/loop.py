@@ -1,8 +1,4 @@
-"""closed loop on transistors: tileclk_analog with tileclk_ctrl in d_cosim
-
-Run by signoff as bench `loop`. Prints error_pct, hold_error_pct, power_mw,
-agreement_pct and the figures of its own reduced dco sweep.
-"""
+"""closed loop on transistors: tileclk_analog with tileclk_ctrl in d_cosim, and the loop model"""
 
 import re
 import subprocess
@@ -27,7 +23,9 @@ RESET_CYCLES = 2
 SYNC_CYCLES = 2
 START_EDGE = RESET_CYCLES + SYNC_CYCLES
 FIRST, LAST = 32, 40
-TAIL_CYCLES = 2
+STEP_CYCLE = LAST + 2
+STEP_DELAY = 0.75e-9
+AFTER_CYCLES = 24
 STEPS = (5e-12, 2e-12)
 REF_DELAY = 1e-9
 REF_EDGE = 20e-12
@@ -46,8 +44,21 @@ def ki_default(source=ROOT / "rtl" / "tileclk_ctrl.sv"):
 
 
 def ref_edge(k):
-    """time of the reference's k-th rising edge at mid swing"""
-    return REF_DELAY + REF_EDGE / 2 + k * T_REF
+    """time of the reference's k-th rising edge at mid swing; edges from the phase step on are late"""
+    return REF_DELAY + REF_EDGE / 2 + k * T_REF + (STEP_DELAY if k >= START_EDGE + STEP_CYCLE else 0.0)
+
+
+def chunked(items, size):
+    return [items[k:k + size] for k in range(0, len(items), size)]
+
+
+def ref_source(edges):
+    """piecewise-linear reference with a phase step, as (time, level) pairs in vdd"""
+    points = [(0.0, 0)]
+    for k in range(edges):
+        rise = ref_edge(k) - REF_EDGE / 2
+        points += [(rise, 0), (rise + REF_EDGE, 1), (rise + T_REF / 2, 1), (rise + T_REF / 2 + REF_EDGE, 0)]
+    return points
 
 
 def compile_logic(folder, coarse, fine, n):
@@ -67,6 +78,8 @@ def compile_logic(folder, coarse, fine, n):
 
 def deck(corner, vvp, cycles, step):
     stop = ref_edge(START_EDGE + cycles + 1) + 0.5e-9
+    pwl = "\n+ ".join(" ".join(f"{time:.6e} {'{vdd}' if level else 0}" for time, level in chunk)
+                      for chunk in chunked(ref_source(START_EDGE + cycles + 2), 4))
     window = (ref_edge(START_EDGE + FIRST), ref_edge(START_EDGE + LAST + 1))
     digital = " ".join("d" + name for name in ["rst", "ref"] + SAMPLES)
     analog = " ".join(["rst", "ref"] + SAMPLES)
@@ -85,8 +98,8 @@ def deck(corner, vvp, cycles, step):
 vdd vdd 0 {{vdd}}
 vdig vdig 0 {{vdd}}
 
-* reference through a source impedance; reset released after {RESET_CYCLES} cycles
-vrefsrc refsrc 0 pulse(0 {{vdd}} {REF_DELAY} {REF_EDGE} {REF_EDGE} {T_REF / 2 - REF_EDGE} {T_REF})
+* reference through a source impedance, late by {STEP_DELAY * 1e9:g} ns from cycle {STEP_CYCLE}; reset released after {RESET_CYCLES} cycles
+vrefsrc refsrc 0 pwl({pwl})
 rref refsrc ref {REF_SOURCE_OHMS}
 vrst rst 0 pwl(0 0 {ref_edge(RESET_CYCLES) - T_REF / 2} 0 {ref_edge(RESET_CYCLES) - T_REF / 2 + REF_EDGE} {{vdd}})
 
@@ -112,6 +125,7 @@ tran {step} {stop} 0 {step} uic
 meas tran supply_current avg i(vdd) from={window[0]} to={window[1]}
 print supply_current
 wrdata loop.txt v(ref) v(clk_out) v(en) {" ".join(f"v({name})" for name in CODE_LINES[1:])}
+rusage totaltime
 .endc
 .end
 """
@@ -208,8 +222,8 @@ def loop_stage(corner):
     figure("kfine_mhz", dco.bands[coarse].kfine / 1e6)
 
     ki = ki_default()
-    cycles = LAST + 1 + TAIL_CYCLES
-    tau_model = model_loop.step_tau(table, N_TARGET, ki, PRESET_OFFSET)
+    cycles = STEP_CYCLE + AFTER_CYCLES
+    tau_model = model_loop.phase_step_tau(table, coarse, fine, N_TARGET, ki, STEP_CYCLE, STEP_DELAY, cycles)
 
     folder = corner.folder / "loop"
     vvp = compile_logic(folder, coarse, fine, N_TARGET)
@@ -229,7 +243,8 @@ def loop_stage(corner):
     bounds, per_cycle = cycle_frequencies(time, ref, out, enable, corner.vdd, cycles)
     edges = crossings(time, out, corner.vdd / 2, "rise")
     error_pct, hold_pct = lock_figures(bounds, per_cycle, edges, target)
-    model_trace = model_loop.simulate(table, coarse, fine, N_TARGET, ki, per_cycle.size)
+    model_trace = model_loop.phase_step_run(table, coarse, fine, N_TARGET, ki, STEP_CYCLE, STEP_DELAY,
+                                            per_cycle.size)
     np.savetxt(folder / "cycles.txt",
                np.column_stack([np.arange(per_cycle.size), per_cycle, model_trace.frequency]),
                header="cycle transistors_hz model_hz")
@@ -239,10 +254,11 @@ def loop_stage(corner):
     figure("power_mw", -values["supply_current"] * corner.vdd * 1e3)
     figure("tau_model_ns", tau_model)
 
-    # a trace that settles too fast or too unevenly for a time constant leaves agreement_pct
+    # settling after the reference phase step; a trace that settles too unevenly for a time constant leaves agreement_pct
     # unprinted, so its row fails, and the lock figures above still stand
     try:
-        tau = model_loop.step_tau_from_trace(bounds[:-1] - bounds[0] + T_REF / 2, per_cycle, target) * 1e9
+        after = per_cycle[STEP_CYCLE + 2:]
+        tau = model_loop.step_tau_from_trace(np.arange(after.size) * T_REF, after, target) * 1e9
     except ModelError as failure:
         print(f"loop bench: no settling time constant from the transistor trace: {failure}", file=sys.stderr)
         return

@@ -19,12 +19,12 @@ def main(path, folders):
         bands = sorted({coarse for coarse, _ in table})
         low = [table[coarse, 0] / 1e9 for coarse in bands]
         high = [table[coarse, 255] / 1e9 for coarse in bands]
-        line, = axis.plot(bands, high, "-", lw=1, label=Path(folder).name)
-        axis.plot(bands, low, "--", lw=1, color=line.get_color())
+        line, = axis.plot(bands, high, "-", lw=1, label=f"{Path(folder).name}, fine 255")
+        axis.plot(bands, low, "--", lw=1, color=line.get_color(), label=f"{Path(folder).name}, fine 0")
     axis.set_yscale("log")
     axis.set_xlabel("coarse code")
-    axis.set_ylabel("frequency (GHz), fine 255 solid, 0 dashed")
-    axis.legend(fontsize=8)
+    axis.set_ylabel("frequency (GHz)")
+    axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)

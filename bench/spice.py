@@ -1,8 +1,4 @@
-"""ngspice runs for the tileclk benches.
-
-A bench is started by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST and
-SIGNOFF_DIR set. Each simulation gets its own folder below SIGNOFF_DIR.
-"""
+"""ngspice runs for the benches, one folder a simulation"""
 
 import os
 import re

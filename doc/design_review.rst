@@ -69,7 +69,7 @@ Findings on the plan
      - The droop budget left out the swing term, so the stretch fell below 3% hot.
      - moderate
      - Diode VGS at least 0.32 V at the fast corner.
-     - Not built yet (``droop`` bench).
+     - ``droop`` bench at every corner (row ``droop_stretch``). The hot fast run at 0.735 V outside CI is not made yet.
 
 Second reading
 --------------
@@ -102,4 +102,4 @@ Second reading
      - After a DVFS step with stored codes 3% off, the first counts look like a droop, the hold freezes the loop past the 200 ns relock limit.
      - moderate
      - A step clears lock, cancels any hold and allows no new one until lock returns. The relock figure is also taken with stored codes 3% off.
-     - Not built yet (DVFS sequencer, droop hold). The model's relock run takes a code error argument.
+     - Not built yet (DVFS sequencer, droop hold). The ``model`` bench already reports ``relock_ns`` as the worse of exact stored codes and codes 3% low.

@@ -3,8 +3,50 @@ Design failures
 
 Each entry is a failure met while the design was built, with its cause and the fix that stands now.
 
+DCO and bias
+------------
+
+Enable switch drop
+   A 64-fin enable switch in the bias path dropped 65 mV, which moved the bias current and the corner spread. It is now 512 fins.
+
+Equalization by copies alone
+   Fine-bank copies with fitted linear weights left about 24% of fine gain spread, because the fast corner's window takes in the band where c5 switches. Every fine bit now also carries a capacitor on its switched plate (2.71 times the bit), so its step grows with the capacitance switched in and follows the square law of the fine gain.
+
+Hole near 4 GHz at the slow corner
+   With the plate capacitors no band at the slow corner reached 3.92 to 4.05 GHz, and the overlap figure missed it because it only counts bands inside the window. The ring current was raised about 11% and the coarse unit about 17%, and the dco bench now prints ``gap_mhz`` and fails on any unreached part of the window.
+
+Sweep read during start-up
+   The sweep measured two to six periods after a ``uic`` start, while the bias nodes still settled, and read 0.6% high at 4 GHz. It now lets eight periods pass first. The preset for the dco bench's own figure then sat too near the top of the slow corner's band 2 for 4.08 GHz, and it was moved to 3.92 GHz, the same side as the loop's preset.
+
+Count chain
+-----------
+
+Inline comments on device lines
+   ngspice takes a ``*`` after the device parameters as an unknown parameter, so size comments on device lines use ``$``.
+
+MOS capacitors in the delay line
+   Loads with drain, source and body on one rail gave a singular matrix at the fast corner. They are dummy inverter gates now.
+
+late_p at the slow corner
+   ``late_p`` reached 151 ps with 6-fin loads, and 157 ps with doubled wire loads, above its 150 ps bound. The stages are now 3 fins at 100 nm with 12- and 27-fin gate loads, so the wire is a small share of each load (125 ps, 137 ps with doubled wires).
+
+Operating point of the count chain
+   The dynamic TSPC nodes and the latches have no operating point that converges. The count bench starts with ``uic`` and ``.ic`` on every state node, from a ring that has already run alone for 4 ns, because the ring period drifts for about 2 ns after a cold start.
+
 Closed loop
 -----------
+
+Kit buffer netlist
+   The kit's buffer netlist carries its layout parasitics, with resistors down to 0.03 ohm. Fifteen of them on the code lines took the closed-loop transient from 22 s to over 14 minutes for 6 ns. The kit buffer is now taken from the kit's schematic netlist, with the project's wire load on each line.
+
+Time step at the fast corner
+   At the fast corner the 5 ps step collapsed (time step too small) 0.7 ns after the bias turned on. The run is repeated once with a 2 ps step, which passes.
+
+Glitch at the fine code's major carry (open)
+   In the typical loop run the code stepped from 127 to 133 across the fine bank's major carry, and the clock ran 0.5% slow for that one reference cycle, although the static sweep is monotonic there (3.1 MHz from 127 to 128 against a 2.0 MHz step). The seven low lines fall while the heavier bit-7 line rises, all from equal kit buffers, so for part of the cycle the bank holds nearly all its capacitance. Drivers matched to each line's switch load, or thermometer-coded upper fine bits, are the fix. It is not made yet.
+
+Time constant of the start transient
+   The loop's settling from the preset code mixes in the bias start-up, which moves the first counts, and at the typical corner the frequency settled within four cycles, too few for a time constant. The model and the transistors are now compared on a 0.75 ns reference phase step taken after lock, at cycle 42.
 
 Operating point of the loop deck
    The transient's operating point failed (gmin and source stepping both gave up) once the ring sat between the d_cosim bridges. A ring has no stable operating point to start from. The loop deck now starts with ``uic`` from ``.ic`` values on the three ring nodes.

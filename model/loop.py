@@ -311,6 +311,28 @@ def step_tau(table, N, Ki, offset=-0.02, cycles=64, f_ref=F_REF, phases=8):
     return step_tau_from_trace(middle, mean, N * f_ref) * 1e9
 
 
+def phase_step_run(table, coarse, fine, N, Ki, step_edge, delay, cycles, f_ref=F_REF, phase0=0.0):
+    """the loop from a preset code, with every reference edge from step_edge on late by delay"""
+    loop = Loop(table, coarse, fine, N, Ki, f_ref, phase0)
+    for edge in range(cycles):
+        loop.edge()
+        if edge == step_edge - 1:
+            loop.phase = (loop.phase + loop.last_frequency * delay) % WRAP_PERIODS
+    return loop.trace()
+
+
+def phase_step_tau(table, coarse, fine, N, Ki, step_edge, delay, cycles, f_ref=F_REF, phases=8):
+    """settling time constant in ns after a reference phase step, from the cycle where the
+    code first moves (two edges after the step), fitted to the mean of runs from evenly
+    spaced start phases"""
+    if not 0 < step_edge < cycles - 8:
+        raise ModelError("the step must leave 8 or more cycles after it")
+    runs = [phase_step_run(table, coarse, fine, N, Ki, step_edge, delay, cycles, f_ref, k / phases)
+            for k in range(phases)]
+    mean = np.mean([run.frequency for run in runs], axis=0)[step_edge + 2:]
+    return step_tau_from_trace(np.arange(mean.size) / f_ref, mean, N * f_ref) * 1e9
+
+
 def agreement(tau_transistor, tau_model):
     """|tau_transistor - tau_model| / tau_model in %"""
     if not (tau_model > 0 and tau_transistor > 0):

@@ -107,3 +107,14 @@ def test_bracket_picks_the_codes_around_the_target():
     assert (first, last) == (8, 16)
     with pytest.raises(SimError):
         loop.bracket(scan, 7e9)
+
+
+def test_reference_phase_step():
+    points = loop.ref_source(loop.START_EDGE + loop.STEP_CYCLE + 3)
+    rises = np.array([time for (time, level), (_, previous) in zip(points[1:], points[:-1])
+                      if level == 1 and previous == 0])
+    spacing = np.diff(rises)
+    step = loop.START_EDGE + loop.STEP_CYCLE - 1
+    assert spacing[step] == pytest.approx(loop.T_REF + loop.STEP_DELAY)
+    assert np.allclose(np.delete(spacing, step), loop.T_REF)
+    assert rises[0] == pytest.approx(loop.ref_edge(0) + loop.REF_EDGE / 2)

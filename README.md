@@ -23,7 +23,28 @@ Every analog block is a hand-written SPICE subcircuit on `nmos_lvt` and `pmos_lv
 
 ## Results
 
-RESULTS
+Figures from the whole signoff run of 2026-12-20 (`make test` on a clean clone), all from schematic simulation; nothing is drawn. The limits are the specification's. The loop figures at the typical corner come from the loop bench with the reference phase step (`signoff sim signoff/tileclk.toml loop --corner tt`, same day).
+
+| Row | Limit | tt | ss | ff | Source |
+| --- | --- | --- | --- | --- | --- |
+| DCO highest frequency, band 0 at fine 0 (GHz) | ≥ 4.0 | 6.50 | 4.49 | 9.21 | dco bench |
+| DCO lowest frequency, band 63 at fine 255 (GHz) | ≤ 2.0 | 1.16 | 0.72 | 1.93 | dco bench |
+| Band overlap (% of the wider fine range) | ≥ 10 | 50.6 | 17.6 | 73.5 | dco bench |
+| Fine gain spread, untrimmed (%) | ≤ 25 | 11.0 | 6.2 | 15.6 | dco bench |
+| Fine gain of the 4 GHz band (MHz per code) | | 2.12 | 1.41 | 2.90 | dco bench |
+| Count glitches around a full carry, 96 offsets | 0 | 0 | 0 | 0 | count bench |
+| Period stretch after a 5% droop (%) | ≥ 3 | 9.80 | 8.77 | 9.72 | droop bench |
+| Mean error, cycles 32 to 40, from 2% off (%) | ±0.5 | -0.011 | -0.015 | FF_ERROR | loop bench, transistors |
+| Worst cycle in 32 to 40 (%) | ≤ 1 | 0.056 | 0.081 | FF_HOLD | loop bench, transistors |
+| Power at 4 GHz, blocks and buffer (mW) | ≤ 32 | 4.50 | 3.04 | FF_POWER | loop bench, transistors |
+| Model against transistors, settling (%) | ≤ 20 | not measured | SS_AGREE | FF_AGREE | loop bench |
+| DVFS relock 2.0 to 4.0 GHz, codes 3% low (ns) | ≤ 200 | 40 | 48 | 32 | model bench, model |
+| Loop gain g and bandwidth (MHz) | | 0.152, 6.1 | 0.102, 4.0 | 0.214, 8.5 | model bench, model |
+| Integrated jitter at 4 GHz (ps) | ≤ 5 at ss | not built | not built | not built | |
+| Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic bench, Icarus |
+| Flow setup and hold slack (ns), routing violations | ≥ 0, ≥ 0, 0 | 1.664, 0.021, 0 | | | flow bench, routed layout of the logic |
+
+Rows still open are listed with their reasons in `signoff/pending`. At the typical corner the model-agreement row is not measured: where the fine code passes its major carry (127 to 128) during the settling, the transistor clock dips for one cycle, and no single time constant fits the trace (see `doc/failures.rst`). The mismatch rows have no bench yet, and neither has the jitter estimate.
 
 ## Ports
 
