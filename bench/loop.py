@@ -26,7 +26,7 @@ FIRST, LAST = 32, 40
 STEP_CYCLE = LAST + 2
 STEP_DELAY = 0.75e-9
 AFTER_CYCLES = 24
-STEPS = (5e-12, 2e-12)
+STEP = 4e-12
 REF_DELAY = 1e-9
 REF_EDGE = 20e-12
 REF_SOURCE_OHMS = 500
@@ -76,7 +76,7 @@ def compile_logic(folder, coarse, fine, n):
     return target
 
 
-def deck(corner, vvp, cycles, step):
+def deck(corner, vvp, cycles):
     stop = ref_edge(START_EDGE + cycles + 1) + 0.5e-9
     pwl = "\n+ ".join(" ".join(f"{time:.6e} {'{vdd}' if level else 0}" for time, level in chunk)
                       for chunk in chunked(ref_source(START_EDGE + cycles + 2), 4))
@@ -116,12 +116,13 @@ abridge_out [{codes}] [{levels}] code_bridge
 .model code_bridge dac_bridge out_low=0 out_high={{vdd}} t_rise=10p t_fall=10p input_load=1f
 {buffers}
 
-* the operating point of a ring with the logic bridges does not converge, so the run starts from .ic
+* the operating point of a ring with the logic bridges does not converge, so the run starts from .ic;
+* a 5 ps step collapses 0.7 ns after the bias turns on at the fast corner, and 4 ps does not
 .ic v(xanalog.xcore.a)=0 v(xanalog.xcore.b)={{vdd}} v(xanalog.xcore.c)=0
 .options method=trap
 .save v(ref) v(clk_out) i(vdd) {" ".join(f"v({name})" for name in CODE_LINES)}
 .control
-tran {step} {stop} 0 {step} uic
+tran {STEP} {stop} 0 {STEP} uic
 meas tran supply_current avg i(vdd) from={window[0]} to={window[1]}
 print supply_current
 wrdata loop.txt v(ref) v(clk_out) v(en) {" ".join(f"v({name})" for name in CODE_LINES[1:])}
@@ -227,18 +228,7 @@ def loop_stage(corner):
 
     folder = corner.folder / "loop"
     vvp = compile_logic(folder, coarse, fine, N_TARGET)
-    # at the fast corner the 5 ps step can collapse just after the bias turns on; the run is
-    # then repeated once with a 2 ps step, which costs about twice the CPU time
-    for attempt, step in enumerate(STEPS, 1):
-        try:
-            values, _ = run(deck(corner, vvp, cycles, step), folder, "loop", ["supply_current"])
-            break
-        except SimError as failure:
-            if attempt == len(STEPS) or "timestep too small" not in str(failure).lower():
-                raise
-            print(f"loop bench: {failure}; repeated with a {STEPS[attempt] * 1e12:g} ps step",
-                  file=sys.stderr)
-    figure("step_ps", step * 1e12)
+    values, _ = run(deck(corner, vvp, cycles), folder, "loop", ["supply_current"])
     time, (ref, out, enable, *lines) = read_wrdata(folder / "loop.txt", 3 + len(CODE_LINES) - 1)
     bounds, per_cycle = cycle_frequencies(time, ref, out, enable, corner.vdd, cycles)
     edges = crossings(time, out, corner.vdd / 2, "rise")

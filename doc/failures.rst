@@ -40,7 +40,7 @@ Kit buffer netlist
    The kit's buffer netlist carries its layout parasitics, with resistors down to 0.03 ohm. Fifteen of them on the code lines took the closed-loop transient from 22 s to over 14 minutes for 6 ns. The kit buffer is now taken from the kit's schematic netlist, with the project's wire load on each line.
 
 Time step at the fast corner
-   At the fast corner the 5 ps step collapsed (time step too small) 0.7 ns after the bias turned on. The run is repeated once with a 2 ps step, which passes.
+   At the fast corner a 5 ps largest step collapsed (time step too small) 0.7 ns after the bias turned on, with SPARSE and KLU, trap and gear, and with tighter trtol or trap damping alike. A 4 ps or 3 ps step runs through. A rerun with a smaller step after the abort was tried first, and the abort still voids the run, so every loop run now takes a 4 ps step (62 steps a DCO period).
 
 Glitch at the fine code's major carry (open)
    In the typical loop run the code stepped from 127 to 133 across the fine bank's major carry, and the clock ran 0.5% slow for that one reference cycle, although the static sweep is monotonic there (3.1 MHz from 127 to 128 against a 2.0 MHz step). The seven low lines fall while the heavier bit-7 line rises, all from equal kit buffers, so for part of the cycle the bank holds nearly all its capacitance. Drivers matched to each line's switch load, or thermometer-coded upper fine bits, are the fix. It is not made yet.
