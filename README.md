@@ -23,7 +23,7 @@ Every analog block is a hand-written SPICE subcircuit on `nmos_lvt` and `pmos_lv
 
 ## Results
 
-Figures from the whole signoff run of 2026-12-20 (`make test` on a clean clone), all from schematic simulation; nothing is drawn. The limits are the specification's. The loop figures at the typical corner come from the loop bench with the reference phase step (`signoff sim signoff/tileclk.toml loop --corner tt`, same day).
+Figures from the whole signoff run of 2026-12-20 (`.ci/run`, that is `make test`, on a clean clone), all from schematic simulation; nothing is drawn. The limits are the specification's.
 
 | Row | Limit | tt | ss | ff | Source |
 | --- | --- | --- | --- | --- | --- |
@@ -34,17 +34,18 @@ Figures from the whole signoff run of 2026-12-20 (`make test` on a clean clone),
 | Fine gain of the 4 GHz band (MHz per code) | | 2.12 | 1.41 | 2.90 | dco bench |
 | Count glitches around a full carry, 96 offsets | 0 | 0 | 0 | 0 | count bench |
 | Period stretch after a 5% droop (%) | ≥ 3 | 9.80 | 8.77 | 9.72 | droop bench |
-| Mean error, cycles 32 to 40, from 2% off (%) | ±0.5 | -0.011 | -0.015 | FF_ERROR | loop bench, transistors |
-| Worst cycle in 32 to 40 (%) | ≤ 1 | 0.056 | 0.081 | FF_HOLD | loop bench, transistors |
-| Power at 4 GHz, blocks and buffer (mW) | ≤ 32 | 4.50 | 3.04 | FF_POWER | loop bench, transistors |
-| Model against transistors, settling (%) | ≤ 20 | not measured | SS_AGREE | FF_AGREE | loop bench |
+| Mean error, cycles 32 to 40, from 2% off (%) | ±0.5 | -0.038 | 0.032 | -0.047 | loop bench, transistors |
+| Worst cycle in 32 to 40 (%) | ≤ 1 | 0.168 | 0.118 | 0.086 | loop bench, transistors |
+| Power at 4 GHz, blocks and buffer (mW) | ≤ 32 at tt | 4.50 | 3.04 | 6.83 | loop bench, transistors |
+| Settling time constant after a 0.75 ns reference phase step, transistors / model (ns) | | not fitted / 15.5 | 26.7 / 24.5 | 10.7 / 12.1 | loop bench |
+| Model against transistors (%) | ≤ 20 | not measured | 8.8 | 12.0 | loop bench |
 | DVFS relock 2.0 to 4.0 GHz, codes 3% low (ns) | ≤ 200 | 40 | 48 | 32 | model bench, model |
 | Loop gain g and bandwidth (MHz) | | 0.152, 6.1 | 0.102, 4.0 | 0.214, 8.5 | model bench, model |
 | Integrated jitter at 4 GHz (ps) | ≤ 5 at ss | not built | not built | not built | |
 | Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic bench, Icarus |
 | Flow setup and hold slack (ns), routing violations | ≥ 0, ≥ 0, 0 | 1.664, 0.021, 0 | | | flow bench, routed layout of the logic |
 
-Rows still open are listed with their reasons in `signoff/pending`. At the typical corner the model-agreement row is not measured: where the fine code passes its major carry (127 to 128) during the settling, the transistor clock dips for one cycle, and no single time constant fits the trace (see `doc/failures.rst`). The mismatch rows have no bench yet, and neither has the jitter estimate.
+The verdict of that run is `SIGNOFF OPEN`: every failure is on the pending list, `signoff/pending`, with its reason. At the typical corner the model-agreement row is not measured: the fine code crosses its major carry (127 to 128) while it settles after the phase step, the transistor clock dips for one cycle, and no single time constant fits the trace (see `doc/failures.rst`). The mismatch rows have no bench yet, and neither has the jitter estimate. The reference documents are cited by title and section; none is in the repository.
 
 ## Ports
 
@@ -107,4 +108,4 @@ Two commands do all the set-up on a fresh machine with the PDK and the EDA tools
 
 ## CPU
 
-CPUTIME
+L, the CPU time of the closed loop on transistors at the typical corner (66 reference cycles at a 4 ps step, 568 transistors in the analog blocks and 60 in the kit buffers of the code lines, the logic in d_cosim), is about 18 minutes; in the whole run it took 25 minutes of wall time while sharing the 8 cores. That is under 30 minutes a corner, so the settling run is the transistor loop itself and the two-run form is not used. The whole `.ci/run` on a clean clone took 35.5 minutes of wall time on 8 cores (2129 s, of which the signoff run was 2123 s). The longest benches are the three loop runs and the OpenROAD flow; a whole run takes about 3 hours of CPU.
