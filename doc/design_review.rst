@@ -71,6 +71,11 @@ Findings on the plan
      - Diode VGS at least 0.32 V at the fast corner.
      - ``droop`` bench at every corner (row ``droop_stretch``). The hot fast run at 0.735 V outside CI is not made yet.
 
+Changes since the review
+------------------------
+
+Fine-bank copies with linear weights alone left about 24% of fine gain spread in the measured ring, so every fine bit also carries a capacitor on its switched plate, 2.71 times the bit, which makes its step grow with the capacitance already switched in. This changes the planned equalization and has not been reviewed yet. It stands on the pending list as ``review_fine_plate_capacitors``.
+
 Second reading
 --------------
 
