@@ -30,7 +30,7 @@ STEP = 4e-12
 REF_DELAY = 1e-9
 REF_EDGE = 20e-12
 REF_SOURCE_OHMS = 500
-CODE_LINES = ["en"] + [f"c{bit}" for bit in range(5, -1, -1)] + [f"f{bit}" for bit in range(7, -1, -1)]
+CODE_LINES = ["en", "clk_en"] + [f"c{bit}" for bit in range(5, -1, -1)] + [f"f{bit}" for bit in range(7, -1, -1)]
 SAMPLES = ["sa", "sb", "sc", "pe1", "pe0", "pl1", "pl0", "0",
            "ke4", "ke3", "ke2", "ke1", "ke0", "kl4", "kl3", "kl2", "kl1", "kl0"]
 
@@ -103,7 +103,7 @@ vrefsrc refsrc 0 pwl({pwl})
 rref refsrc ref {REF_SOURCE_OHMS}
 vrst rst 0 pwl(0 0 {ref_edge(RESET_CYCLES) - T_REF / 2} 0 {ref_edge(RESET_CYCLES) - T_REF / 2 + REF_EDGE} {{vdd}})
 
-xanalog vdd 0 en ref {lines} clk_out {ports} tileclk_analog
+xanalog vdd 0 en clk_en ref {lines} clk_out {ports} tileclk_analog
 cload clk_out 0 200f
 cw_ref ref 0 {{0.15f*cap_scale*wire_scale}}
 

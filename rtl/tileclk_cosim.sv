@@ -7,15 +7,15 @@ module tileclk_cosim #(
   parameter [7:0] KI            = 8'h30
 ) (
   input  [19:0] din,
-  output [14:0] dout
+  output [15:0] dout
 );
 
   wire [5:0]  coarse;
   wire [7:0]  fine;
-  wire        bias_en;
+  wire        bias_en, clk_en;
   /* verilator lint_off UNUSEDSIGNAL */
   wire [15:0] reg_rdata;
-  wire        dvfs_ack, lock, lol, fine_limit, cal_done, cal_fail;
+  wire        dvfs_ack, dvfs_refused, lock, lol, fine_limit, cal_done, cal_fail;
   // the 19 fields leave din[10] spare
   wire        spare = din[10];
   /* verilator lint_on UNUSEDSIGNAL */
@@ -36,6 +36,7 @@ module tileclk_cosim #(
     .coarse        (coarse),
     .fine          (fine),
     .bias_en       (bias_en),
+    .clk_en        (clk_en),
     .reg_addr      (4'd0),
     .reg_wdata     (16'd0),
     .reg_we        (1'b0),
@@ -43,6 +44,7 @@ module tileclk_cosim #(
     .dvfs_req      (1'b0),
     .dvfs_n        (PRESET_N),
     .dvfs_ack      (dvfs_ack),
+    .dvfs_refused  (dvfs_refused),
     .lock          (lock),
     .lol           (lol),
     .fine_limit    (fine_limit),
@@ -50,6 +52,6 @@ module tileclk_cosim #(
     .cal_fail      (cal_fail)
   );
 
-  assign dout = {bias_en, coarse, fine};
+  assign dout = {bias_en, clk_en, coarse, fine};
 
 endmodule

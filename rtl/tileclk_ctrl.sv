@@ -18,6 +18,7 @@ module tileclk_ctrl #(
   output logic [5:0]  coarse,
   output logic [7:0]  fine,
   output logic        bias_en,
+  output logic        clk_en,
 
   input  logic [3:0]  reg_addr,
   input  logic [15:0] reg_wdata,
@@ -27,6 +28,7 @@ module tileclk_ctrl #(
   input  logic        dvfs_req,
   input  logic [4:0]  dvfs_n,
   output logic        dvfs_ack,
+  output logic        dvfs_refused,
 
   output logic        lock,
   output logic        lol,
@@ -72,6 +74,8 @@ module tileclk_ctrl #(
   // not in this cut: sequencer, band search, droop hold, dvfs
   assign cal_fail = 1'b0;
   assign dvfs_ack = 1'b0;
+  assign dvfs_refused = 1'b0;
+  assign clk_en = bias_en;
 
   /* verilator lint_off UNUSEDSIGNAL */
   logic unused;

@@ -1,8 +1,8 @@
-.subckt tileclk_analog vdd vss en ref c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 clk_out
+.subckt tileclk_analog vdd vss en clk_en ref c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 clk_out
 + sa sb sc pe0 pe1 pl0 pl1 ke0 ke1 ke2 ke3 ke4 kl0 kl1 kl2 kl3 kl4
 
 Xcore vdd vss en c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 ta tb tc dco_core
-Xclock vdd vss tc clk_out clock_buffer
+Xclock vdd vss tc clk_en clk_out clock_buffer
 
 * phase count
 Xpre vdd vss ta pre0 pre1 prescaler

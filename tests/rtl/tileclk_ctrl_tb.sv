@@ -28,9 +28,9 @@ module tileclk_ctrl_tb;
 
   logic [5:0]  coarse;
   logic [7:0]  fine;
-  logic        bias_en;
+  logic        bias_en, clk_en;
   logic [15:0] reg_rdata;
-  logic        dvfs_ack, lock, lol, fine_limit, cal_done, cal_fail;
+  logic        dvfs_ack, dvfs_refused, lock, lol, fine_limit, cal_done, cal_fail;
 
   tileclk_ctrl #(.KI_DEFAULT(KI_DEFAULT)) dut (.*);
 

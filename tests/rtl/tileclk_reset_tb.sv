@@ -22,9 +22,9 @@ module tileclk_reset_tb;
 
   logic [5:0]  coarse;
   logic [7:0]  fine;
-  logic        bias_en;
+  logic        bias_en, clk_en;
   logic [15:0] reg_rdata;
-  logic        dvfs_ack, lock, lol, fine_limit, cal_done, cal_fail;
+  logic        dvfs_ack, dvfs_refused, lock, lol, fine_limit, cal_done, cal_fail;
 
   int unknown = 0;
   int checks = 0;
@@ -65,8 +65,9 @@ module tileclk_reset_tb;
   endtask
 
   task automatic check_outputs(string where);
-    logic [42:0] outputs;
-    outputs = {coarse, fine, bias_en, reg_rdata, dvfs_ack, lock, lol, fine_limit, cal_done, cal_fail};
+    logic [44:0] outputs;
+    outputs = {coarse, fine, bias_en, clk_en, reg_rdata, dvfs_ack, dvfs_refused, lock, lol, fine_limit,
+               cal_done, cal_fail};
     checks++;
     for (int i = 0; i < $bits(outputs); i++) begin
       if ($isunknown(outputs[i])) begin
