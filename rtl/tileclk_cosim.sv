@@ -4,7 +4,7 @@ module tileclk_cosim #(
   parameter [5:0] PRESET_COARSE = 0,
   parameter [7:0] PRESET_FINE   = 128,
   parameter [4:0] PRESET_N      = 16,
-  parameter [7:0] KI            = 8'h30
+  parameter [7:0] KI            = 8'h1D
 ) (
   input  [19:0] din,
   output [15:0] dout

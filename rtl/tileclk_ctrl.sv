@@ -1,5 +1,5 @@
 module tileclk_ctrl #(
-  parameter logic [7:0] KI_DEFAULT = 8'h30
+  parameter logic [7:0] KI_DEFAULT = 8'h1D
 ) (
   input  logic        clk,
   input  logic        rst_n,
