@@ -64,23 +64,84 @@ Ncs4_c cb4_c c4 vss vss nmos_lvt L=20n nfin=275
 Cc5_c c cb5_c {659.2f*cap_scale}
 Ncs5_c cb5_c c5 vss vss nmos_lvt L=20n nfin=550
 
-* fine code inverted, so that a code up opens a switch; static, smallest drive
-Nfp0 fn0 f0 vdd vdd pmos_lvt L=20n nfin=2
-Nfn0 fn0 f0 vss vss nmos_lvt L=20n nfin=2
-Nfp1 fn1 f1 vdd vdd pmos_lvt L=20n nfin=2
-Nfn1 fn1 f1 vss vss nmos_lvt L=20n nfin=2
-Nfp2 fn2 f2 vdd vdd pmos_lvt L=20n nfin=2
-Nfn2 fn2 f2 vss vss nmos_lvt L=20n nfin=2
-Nfp3 fn3 f3 vdd vdd pmos_lvt L=20n nfin=2
-Nfn3 fn3 f3 vss vss nmos_lvt L=20n nfin=2
-Nfp4 fn4 f4 vdd vdd pmos_lvt L=20n nfin=2
-Nfn4 fn4 f4 vss vss nmos_lvt L=20n nfin=2
-Nfp5 fn5 f5 vdd vdd pmos_lvt L=20n nfin=2
-Nfn5 fn5 f5 vss vss nmos_lvt L=20n nfin=2
-Nfp6 fn6 f6 vdd vdd pmos_lvt L=20n nfin=2
-Nfn6 fn6 f6 vss vss nmos_lvt L=20n nfin=2
-Nfp7 fn7 f7 vdd vdd pmos_lvt L=20n nfin=2
-Nfn7 fn7 f7 vss vss nmos_lvt L=20n nfin=2
+* fine drivers, three inverters a bit
+* dummy gates give every bit the stage loads of bit 7, so that all eight lines switch together
+Nf1p0 fx0 f0 vdd vdd pmos_lvt L=20n nfin=1 $ the same light load on every kit buffer
+Nf1n0 fx0 f0 vss vss nmos_lvt L=20n nfin=1 $ the same light load on every kit buffer
+Nf2p0 fy0 fx0 vdd vdd pmos_lvt L=20n nfin=1 $ min, fan-out of about 10 with its dummy gate
+Nf2n0 fy0 fx0 vss vss nmos_lvt L=20n nfin=1 $ min, fan-out of about 10 with its dummy gate
+Nfp0 fn0 fy0 vdd vdd pmos_lvt L=20n nfin=1 $ fan-out of about 10 into the 18-fin switch
+Nfn0 fn0 fy0 vss vss nmos_lvt L=20n nfin=1 $ fan-out of about 10 into the 18-fin switch
+Nd1p0 dx0 fx0 vdd vdd pmos_lvt L=20n nfin=8 $ dummy gate, first stage load as on bit 7
+Nd1n0 dx0 fx0 vss vss nmos_lvt L=20n nfin=8 $ dummy gate, first stage load as on bit 7
+Nd2p0 dy0 fy0 vdd vdd pmos_lvt L=20n nfin=8 $ dummy gate, second stage load as on bit 7
+Nd2n0 dy0 fy0 vss vss nmos_lvt L=20n nfin=8 $ dummy gate, second stage load as on bit 7
+Nf1p1 fx1 f1 vdd vdd pmos_lvt L=20n nfin=1 $ the same light load on every kit buffer
+Nf1n1 fx1 f1 vss vss nmos_lvt L=20n nfin=1 $ the same light load on every kit buffer
+Nf2p1 fy1 fx1 vdd vdd pmos_lvt L=20n nfin=1 $ min, fan-out of about 10 with its dummy gate
+Nf2n1 fy1 fx1 vss vss nmos_lvt L=20n nfin=1 $ min, fan-out of about 10 with its dummy gate
+Nfp1 fn1 fy1 vdd vdd pmos_lvt L=20n nfin=2 $ fan-out of about 10 into the 36-fin switch
+Nfn1 fn1 fy1 vss vss nmos_lvt L=20n nfin=2 $ fan-out of about 10 into the 36-fin switch
+Nd1p1 dx1 fx1 vdd vdd pmos_lvt L=20n nfin=8 $ dummy gate, first stage load as on bit 7
+Nd1n1 dx1 fx1 vss vss nmos_lvt L=20n nfin=8 $ dummy gate, first stage load as on bit 7
+Nd2p1 dy1 fy1 vdd vdd pmos_lvt L=20n nfin=7 $ dummy gate, second stage load as on bit 7
+Nd2n1 dy1 fy1 vss vss nmos_lvt L=20n nfin=7 $ dummy gate, second stage load as on bit 7
+Nf1p2 fx2 f2 vdd vdd pmos_lvt L=20n nfin=1 $ the same light load on every kit buffer
+Nf1n2 fx2 f2 vss vss nmos_lvt L=20n nfin=1 $ the same light load on every kit buffer
+Nf2p2 fy2 fx2 vdd vdd pmos_lvt L=20n nfin=1 $ min, fan-out of about 10 with its dummy gate
+Nf2n2 fy2 fx2 vss vss nmos_lvt L=20n nfin=1 $ min, fan-out of about 10 with its dummy gate
+Nfp2 fn2 fy2 vdd vdd pmos_lvt L=20n nfin=4 $ fan-out of about 10 into the 71-fin switch
+Nfn2 fn2 fy2 vss vss nmos_lvt L=20n nfin=4 $ fan-out of about 10 into the 71-fin switch
+Nd1p2 dx2 fx2 vdd vdd pmos_lvt L=20n nfin=8 $ dummy gate, first stage load as on bit 7
+Nd1n2 dx2 fx2 vss vss nmos_lvt L=20n nfin=8 $ dummy gate, first stage load as on bit 7
+Nd2p2 dy2 fy2 vdd vdd pmos_lvt L=20n nfin=5 $ dummy gate, second stage load as on bit 7
+Nd2n2 dy2 fy2 vss vss nmos_lvt L=20n nfin=5 $ dummy gate, second stage load as on bit 7
+Nf1p3 fx3 f3 vdd vdd pmos_lvt L=20n nfin=1 $ the same light load on every kit buffer
+Nf1n3 fx3 f3 vss vss nmos_lvt L=20n nfin=1 $ the same light load on every kit buffer
+Nf2p3 fy3 fx3 vdd vdd pmos_lvt L=20n nfin=1 $ min, fan-out of about 10 with its dummy gate
+Nf2n3 fy3 fx3 vss vss nmos_lvt L=20n nfin=1 $ min, fan-out of about 10 with its dummy gate
+Nfp3 fn3 fy3 vdd vdd pmos_lvt L=20n nfin=7 $ fan-out of about 10 into the 141-fin switch
+Nfn3 fn3 fy3 vss vss nmos_lvt L=20n nfin=7 $ fan-out of about 10 into the 141-fin switch
+Nd1p3 dx3 fx3 vdd vdd pmos_lvt L=20n nfin=8 $ dummy gate, first stage load as on bit 7
+Nd1n3 dx3 fx3 vss vss nmos_lvt L=20n nfin=8 $ dummy gate, first stage load as on bit 7
+Nd2p3 dy3 fy3 vdd vdd pmos_lvt L=20n nfin=2 $ dummy gate, second stage load as on bit 7
+Nd2n3 dy3 fy3 vss vss nmos_lvt L=20n nfin=2 $ dummy gate, second stage load as on bit 7
+Nf1p4 fx4 f4 vdd vdd pmos_lvt L=20n nfin=1 $ the same light load on every kit buffer
+Nf1n4 fx4 f4 vss vss nmos_lvt L=20n nfin=1 $ the same light load on every kit buffer
+Nf2p4 fy4 fx4 vdd vdd pmos_lvt L=20n nfin=2 $ fan-out of about 10
+Nf2n4 fy4 fx4 vss vss nmos_lvt L=20n nfin=2 $ fan-out of about 10
+Nfp4 fn4 fy4 vdd vdd pmos_lvt L=20n nfin=14 $ fan-out of about 10 into the 281-fin switch
+Nfn4 fn4 fy4 vss vss nmos_lvt L=20n nfin=14 $ fan-out of about 10 into the 281-fin switch
+Nd1p4 dx4 fx4 vdd vdd pmos_lvt L=20n nfin=7 $ dummy gate, first stage load as on bit 7
+Nd1n4 dx4 fx4 vss vss nmos_lvt L=20n nfin=7 $ dummy gate, first stage load as on bit 7
+Nd2p4 dy4 fy4 vdd vdd pmos_lvt L=20n nfin=6 $ dummy gate, second stage load as on bit 7
+Nd2n4 dy4 fy4 vss vss nmos_lvt L=20n nfin=6 $ dummy gate, second stage load as on bit 7
+Nf1p5 fx5 f5 vdd vdd pmos_lvt L=20n nfin=1 $ the same light load on every kit buffer
+Nf1n5 fx5 f5 vss vss nmos_lvt L=20n nfin=1 $ the same light load on every kit buffer
+Nf2p5 fy5 fx5 vdd vdd pmos_lvt L=20n nfin=3 $ fan-out of about 10
+Nf2n5 fy5 fx5 vss vss nmos_lvt L=20n nfin=3 $ fan-out of about 10
+Nfp5 fn5 fy5 vdd vdd pmos_lvt L=20n nfin=27 $ fan-out of about 10 into the 562-fin switch
+Nfn5 fn5 fy5 vss vss nmos_lvt L=20n nfin=27 $ fan-out of about 10 into the 562-fin switch
+Nd1p5 dx5 fx5 vdd vdd pmos_lvt L=20n nfin=6 $ dummy gate, first stage load as on bit 7
+Nd1n5 dx5 fx5 vss vss nmos_lvt L=20n nfin=6 $ dummy gate, first stage load as on bit 7
+Nd2p5 dy5 fy5 vdd vdd pmos_lvt L=20n nfin=3 $ dummy gate, second stage load as on bit 7
+Nd2n5 dy5 fy5 vss vss nmos_lvt L=20n nfin=3 $ dummy gate, second stage load as on bit 7
+Nf1p6 fx6 f6 vdd vdd pmos_lvt L=20n nfin=1 $ the same light load on every kit buffer
+Nf1n6 fx6 f6 vss vss nmos_lvt L=20n nfin=1 $ the same light load on every kit buffer
+Nf2p6 fy6 fx6 vdd vdd pmos_lvt L=20n nfin=5 $ fan-out of about 10
+Nf2n6 fy6 fx6 vss vss nmos_lvt L=20n nfin=5 $ fan-out of about 10
+Nfp6 fn6 fy6 vdd vdd pmos_lvt L=20n nfin=54 $ fan-out of about 10 into the 1123-fin switch
+Nfn6 fn6 fy6 vss vss nmos_lvt L=20n nfin=54 $ fan-out of about 10 into the 1123-fin switch
+Nd1p6 dx6 fx6 vdd vdd pmos_lvt L=20n nfin=4 $ dummy gate, first stage load as on bit 7
+Nd1n6 dx6 fx6 vss vss nmos_lvt L=20n nfin=4 $ dummy gate, first stage load as on bit 7
+Nf1p7 fx7 f7 vdd vdd pmos_lvt L=20n nfin=1 $ the same light load on every kit buffer
+Nf1n7 fx7 f7 vss vss nmos_lvt L=20n nfin=1 $ the same light load on every kit buffer
+Nf2p7 fy7 fx7 vdd vdd pmos_lvt L=20n nfin=11 $ fan-out of about 10
+Nf2n7 fy7 fx7 vss vss nmos_lvt L=20n nfin=11 $ fan-out of about 10
+Nfp7 fn7 fy7 vdd vdd pmos_lvt L=20n nfin=108 $ fan-out of about 10 into the 2245-fin switch
+Nfn7 fn7 fy7 vss vss nmos_lvt L=20n nfin=108 $ fan-out of about 10 into the 2245-fin switch
+Nd2p7 dy7 fy7 vdd vdd pmos_lvt L=20n nfin=5 $ dummy gate, rounds the load up to a fan-out of 10
+Nd2n7 dy7 fy7 vss vss nmos_lvt L=20n nfin=5 $ dummy gate, rounds the load up to a fan-out of 10
 
 * fine bank, binary on 1.3 fF; each switch carries its bit and every copy of it
 * a bottom-plate capacitor of 2.71 times the bit keeps part of it in place when the switch opens,
@@ -233,6 +294,36 @@ Cw_fn4 fn4 vss {0.15f*cap_scale*wire_scale}
 Cw_fn5 fn5 vss {0.15f*cap_scale*wire_scale}
 Cw_fn6 fn6 vss {0.15f*cap_scale*wire_scale}
 Cw_fn7 fn7 vss {0.15f*cap_scale*wire_scale}
+Cw_fx0 fx0 vss {0.15f*cap_scale*wire_scale}
+Cw_fy0 fy0 vss {0.15f*cap_scale*wire_scale}
+Cw_dx0 dx0 vss {0.15f*cap_scale*wire_scale}
+Cw_dy0 dy0 vss {0.15f*cap_scale*wire_scale}
+Cw_fx1 fx1 vss {0.15f*cap_scale*wire_scale}
+Cw_fy1 fy1 vss {0.15f*cap_scale*wire_scale}
+Cw_dx1 dx1 vss {0.15f*cap_scale*wire_scale}
+Cw_dy1 dy1 vss {0.15f*cap_scale*wire_scale}
+Cw_fx2 fx2 vss {0.15f*cap_scale*wire_scale}
+Cw_fy2 fy2 vss {0.15f*cap_scale*wire_scale}
+Cw_dx2 dx2 vss {0.15f*cap_scale*wire_scale}
+Cw_dy2 dy2 vss {0.15f*cap_scale*wire_scale}
+Cw_fx3 fx3 vss {0.15f*cap_scale*wire_scale}
+Cw_fy3 fy3 vss {0.15f*cap_scale*wire_scale}
+Cw_dx3 dx3 vss {0.15f*cap_scale*wire_scale}
+Cw_dy3 dy3 vss {0.15f*cap_scale*wire_scale}
+Cw_fx4 fx4 vss {0.15f*cap_scale*wire_scale}
+Cw_fy4 fy4 vss {0.15f*cap_scale*wire_scale}
+Cw_dx4 dx4 vss {0.15f*cap_scale*wire_scale}
+Cw_dy4 dy4 vss {0.15f*cap_scale*wire_scale}
+Cw_fx5 fx5 vss {0.15f*cap_scale*wire_scale}
+Cw_fy5 fy5 vss {0.15f*cap_scale*wire_scale}
+Cw_dx5 dx5 vss {0.15f*cap_scale*wire_scale}
+Cw_dy5 dy5 vss {0.15f*cap_scale*wire_scale}
+Cw_fx6 fx6 vss {0.15f*cap_scale*wire_scale}
+Cw_fy6 fy6 vss {0.15f*cap_scale*wire_scale}
+Cw_dx6 dx6 vss {0.15f*cap_scale*wire_scale}
+Cw_fx7 fx7 vss {0.15f*cap_scale*wire_scale}
+Cw_fy7 fy7 vss {0.15f*cap_scale*wire_scale}
+Cw_dy7 dy7 vss {0.15f*cap_scale*wire_scale}
 Cw_fb0 fb0 vss {0.15f*cap_scale*wire_scale}
 Cw_fb1 fb1 vss {0.15f*cap_scale*wire_scale}
 Cw_fb2 fb2 vss {0.15f*cap_scale*wire_scale}
