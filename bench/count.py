@@ -46,15 +46,19 @@ VECTORS = tuple(f"xs.{net}" for net in PROBES) + FLOPS
 SIXTH_EDGES = (("ta", "rise"), ("tb", "fall"), ("tc", "rise"),
                ("ta", "fall"), ("tb", "rise"), ("tc", "fall"))
 
-# the slice is tileclk_analog without its clock buffer, whose input stage loads
-# tc here, with the next stage as a capacitor
+# the slice is tileclk_analog without its clock buffer; the gates that the clock
+# buffer puts on tc (its delay inverter and one input of its latch nor) load tc here,
+# each with a capacitor for its next stage
 SLICE = """
 .subckt count_slice vdd vss en ref c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7
 + sa sb sc pe0 pe1 pl0 pl1 ke0 ke1 ke2 ke3 ke4 kl0 kl1 kl2 kl3 kl4
 Xcore vdd vss en c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 ta tb tc dco_core
-Nnload tcload tc vss vss nmos_lvt L=20n nfin=2
-Npload tcload tc vdd vdd pmos_lvt L=20n nfin=2
-Cload tcload vss {1f*cap_scale}
+Nnload tcload tc vss vss nmos_lvt L=20n nfin=1
+Npload tcload tc vdd vdd pmos_lvt L=20n nfin=1
+Cload tcload vss {0.2f*cap_scale}
+Nnnor tcnor tc vss vss nmos_lvt L=20n nfin=1
+Npnor tcnor tc vdd vdd pmos_lvt L=20n nfin=2
+Cnor tcnor vss {0.4f*cap_scale}
 Xpre vdd vss ta pre0 pre1 prescaler
 Xcount vdd vss pre1 k0 k1 k2 k3 k4 ripple_counter
 Xrefbuf ref vdd vss refb BUFx2_ASAP7_75t_L
@@ -77,7 +81,7 @@ Xkl2 vdd vss late_c k2 kl2 sample_flop
 Xkl3 vdd vss late_c k3 kl3 sample_flop
 Xkl4 vdd vss late_c k4 kl4 sample_flop
 """ + "".join(f"Cw_{net} {net} vss {{0.15f*cap_scale*wire_scale}}\n"
-              for net in ("ta", "tb", "tc", "tcload", "pre0", "pre1") + COUNTER
+              for net in ("ta", "tb", "tc", "tcload", "tcnor", "pre0", "pre1") + COUNTER
               + ("refb", "late_p", "late_c")) + ".ends count_slice\n"
 
 

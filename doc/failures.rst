@@ -43,7 +43,9 @@ Time step at the fast corner
    At the fast corner a 5 ps largest step collapsed (time step too small) 0.7 ns after the bias turned on, with SPARSE and KLU, trap and gear, and with tighter trtol or trap damping alike. A 4 ps or 3 ps step runs through. A rerun with a smaller step after the abort was tried first, and the abort still voids the run, so every loop run now takes a 4 ps step (62 steps a DCO period).
 
 Glitch at the fine code's major carry (open)
-   In the typical loop run the code stepped from 127 to 133 across the fine bank's major carry, and the clock ran 0.5% slow for that one reference cycle, although the static sweep is monotonic there (3.1 MHz from 127 to 128 against a 2.0 MHz step). The seven low lines fall while the heavier bit-7 line rises, all from equal kit buffers, so for part of the cycle the bank holds nearly all its capacitance. Drivers matched to each line's switch load, or thermometer-coded upper fine bits, are the fix. It is not made yet.
+   In the typical loop run the code stepped from 127 to 133 across the fine bank's major carry, and the clock ran 0.5% slow for that one reference cycle, although the static sweep is monotonic there (3.1 MHz from 127 to 128 against a 2.0 MHz step). The skew was inside the dco. Each fine bit was inverted by a 2-fin inverter that drove its switch directly, so the bit-7 gate (2245 fins, about 150 fF) crossed half supply about 370 ps after bit 0, and for that time the bank held nearly all its capacitance. The kit buffers load every line alike and were not the cause. Each line now passes three inverters at a fan-out of about 10, with dummy gates that give every bit the stage loads of bit 7, and the eight switch gates cross half supply within 8 ps of each other at tt.
+
+   The carry bench then showed a second cause, which is still open. A fine switch that closes pulls its floating plate node from about half the voltage of node a to ground, and the plate's charge reaches node a as one kick. At 127 to 128 bits 0 to 6 close together, and one period came out 8.7 ps short at tt (66 fine steps), and between 17 ps short and 7 ps long as the step was moved across the ring period. A fine-code change timed to a fixed ring phase, so that each plate closes at the voltage at which it opened, is the fix to try next. Thermometer-coded upper bits only shrink the closing charge at the carries.
 
 Time constant of the start transient
    The loop's settling from the preset code mixes in the bias start-up, which moves the first counts, and at the typical corner the frequency settled within four cycles, too few for a time constant. The model and the transistors are now compared on a 0.75 ns reference phase step taken after lock, at cycle 42.
