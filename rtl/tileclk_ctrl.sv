@@ -44,18 +44,29 @@ module tileclk_ctrl #(
   localparam logic [3:0] ADDR_COARSE      = 4'h3;
   localparam logic [3:0] ADDR_FINE        = 4'h4;
   localparam logic [3:0] ADDR_ACCUMULATOR = 4'h5;
+  localparam logic [3:0] ADDR_CALIBRATE   = 4'h6;
+  localparam logic [3:0] ADDR_CAL_VALID   = 4'h7;
+  localparam logic [3:0] ADDR_CAL_FAILED  = 4'h8;
 
-  localparam logic [7:0]  FINE_RESET  = 8'd128;
-  localparam logic [4:0]  N_RESET     = 5'd16;
+  localparam logic [7:0]  FINE_RESET      = 8'd128;
+  localparam logic [7:0]  FINE_TOP        = 8'd255;
+  localparam logic [4:0]  N_RESET         = 5'd16;
+  localparam logic [4:0]  N_LOW           = 5'd8;
+  localparam logic [4:0]  N_HIGH          = 5'd16;
   localparam logic [13:0] ACCUMULATOR_MAX = 14'h3fff;
+  localparam logic [4:0]  WAKE_CYCLES     = 5'd16;
+  localparam logic [6:0]  RECOVERY_CYCLES = 7'd127;
 
-  typedef enum logic [2:0] {START, PRIME, BLANK, TRACK, HALT} state_t;
+  typedef enum logic [2:0] {START, WAKE, SEARCH, LAND, SERVICE, HALT} state_t;
 
   logic              rst_sync_n;
   state_t            state;
   logic [7:0]        ki;
-  logic [4:0]        n_target;
+  logic [4:0]        n_target, n_active;
   logic [13:0]       accumulator, accumulator_next;
+  logic [1:0]        blank;
+  logic [4:0]        wake_cycles;
+  logic              moved;
 
   logic [2:0]        ring_q;
   logic [1:0]        pre_early_q, pre_late_q;
@@ -70,16 +81,60 @@ module tileclk_ctrl #(
   logic signed [23:0] product;
   logic signed [23:0] sum;
   logic [13:0]        saturated;
+  logic signed [11:0] offset;
+  logic signed [20:0] offset_product;
+  logic signed [23:0] sum_matched;
 
-  // not in this cut: sequencer, band search, droop hold, dvfs
-  assign cal_fail = 1'b0;
-  assign dvfs_ack = 1'b0;
-  assign dvfs_refused = 1'b0;
-  assign clk_en = bias_en;
+  logic              lock_raw, lol_raw, fine_limit_raw;
+  logic              detector_clear, detector_forget, detector_valid;
+  logic              freeze, hold;
+  logic              filter_update;
+
+  // search
+  logic              search_start, search_busy, search_done, search_load;
+  logic              search_filter_on, search_settling;
+  logic [4:0]        search_first, search_last, search_n;
+  logic [5:0]        search_coarse;
+  logic [7:0]        search_fine;
+  logic signed [11:0] search_offset;
+  logic              search_store, search_store_failed, search_up_known, search_down_known;
+  logic [5:0]        search_store_band;
+  logic [7:0]        search_store_fine, search_spacing_up, search_spacing_down;
+
+  // stored codes
+  logic              table_forget_all, table_forget;
+  logic              table_store, table_store_failed, table_up_known, table_down_known;
+  logic [4:0]        table_store_n;
+  logic [5:0]        table_store_band;
+  logic [7:0]        table_store_fine, table_spacing_up, table_spacing_down;
+  logic              write_back;
+  logic [5:0]        stored_band, other_band;
+  logic [7:0]        stored_fine, stored_spacing_up, stored_spacing_down, other_fine;
+  logic              stored_up_known, stored_down_known;
+  logic [8:0]        cal_valid, cal_failed;
+
+  // service sequences
+  logic              load;
+  logic [5:0]        load_coarse;
+  logic [7:0]        load_fine;
+  logic              dvfs_load, recovery_load, step_load, recovery_search;
+  logic              calibrate;
+  logic              request_ok, request_pending;
+  logic [4:0]        request_n;
+  logic signed [15:0] request_drift;
+  logic signed [10:0] drift;
+  logic signed [26:0] drift_product;
+  logic signed [11:0] request_fine;
+  logic signed [9:0]  step_fine;
+  logic [5:0]        step_coarse;
+  logic              step_up, step_down;
+  logic [7:0]        locked_cycles;
+  logic [6:0]        loss_cycles;
+  logic              reloaded;
 
   /* verilator lint_off UNUSEDSIGNAL */
   logic unused;
-  assign unused = ^{dvfs_req, dvfs_n, reg_wdata[15:8], johnson, counter};
+  assign unused = ^{reg_wdata[15:8], johnson, counter};
   /* verilator lint_on UNUSEDSIGNAL */
 
   tileclk_reset_sync reset_sync (
@@ -119,79 +174,406 @@ module tileclk_ctrl #(
     .phase        (phase)
   );
 
+  assign n_active = (state == SEARCH) ? search_n : n_target;
+
   tileclk_error frequency_error (
     .phase          (phase),
     .phase_previous (phase_previous),
-    .n_target       (n_target),
+    .n_target       (n_active),
     .error          (error)
   );
 
   // integral filter, -ki * e in 4.4 times sixths onto 8.6 codes
   assign product = $signed({1'b0, ki}) * error;
   assign sum = $signed({10'd0, accumulator}) - (product <<< 2);
-  assign saturated = (sum < 0) ? '0
-                   : (sum > $signed({10'd0, ACCUMULATOR_MAX})) ? ACCUMULATOR_MAX
-                   : sum[13:0];
+
+  // a spacing search settles against a measured 16-cycle sum of e
+  assign offset = (state == SEARCH) ? search_offset : '0;
+  assign offset_product = $signed({1'b0, ki}) * offset;
+  assign sum_matched = sum + 24'(offset_product >>> 2);
+  assign saturated = (sum_matched < 0) ? '0
+                   : (sum_matched > $signed({10'd0, ACCUMULATOR_MAX})) ? ACCUMULATOR_MAX
+                   : sum_matched[13:0];
+
+  assign filter_update = (state == SERVICE && blank == 2'd0 && !freeze)
+                         || (state == SEARCH && search_filter_on);
+
+  tileclk_search search (
+    .clk                (clk),
+    .rst_n              (rst_sync_n),
+    .start              (search_start),
+    .first_n            (search_first),
+    .last_n             (search_last),
+    .phase              (phase),
+    .phase_previous     (phase_previous),
+    .error              (error),
+    .fine               (fine),
+    .lock               (lock_raw),
+    .busy               (search_busy),
+    .done               (search_done),
+    .n                  (search_n),
+    .load               (search_load),
+    .load_coarse        (search_coarse),
+    .load_fine          (search_fine),
+    .filter_on          (search_filter_on),
+    .settling           (search_settling),
+    .offset             (search_offset),
+    .store              (search_store),
+    .store_failed       (search_store_failed),
+    .store_band         (search_store_band),
+    .store_fine         (search_store_fine),
+    .store_spacing_up   (search_spacing_up),
+    .store_spacing_down (search_spacing_down),
+    .store_up_known     (search_up_known),
+    .store_down_known   (search_down_known)
+  );
+
+  // preset entry or searched entry
+  assign table_store        = (state == START && preset_en) || (state == SEARCH && search_store);
+  assign table_store_n      = (state == START) ? preset_n : search_n;
+  assign table_store_failed = (state == START) ? 1'b0 : search_store_failed;
+  assign table_store_band   = (state == START) ? preset_coarse : search_store_band;
+  assign table_store_fine   = (state == START) ? preset_fine : search_store_fine;
+  assign table_spacing_up   = (state == START) ? '0 : search_spacing_up;
+  assign table_spacing_down = (state == START) ? '0 : search_spacing_down;
+  assign table_up_known     = (state == START) ? 1'b0 : search_up_known;
+  assign table_down_known   = (state == START) ? 1'b0 : search_down_known;
+  assign table_forget_all   = state == WAKE && moved;
+  assign table_forget       = recovery_search;
+
+  tileclk_table stored (
+    .clk                (clk),
+    .rst_n              (rst_sync_n),
+    .forget_all         (table_forget_all),
+    .forget             (table_forget),
+    .forget_n           (n_target),
+    .store              (table_store),
+    .store_n            (table_store_n),
+    .store_failed       (table_store_failed),
+    .store_band         (table_store_band),
+    .store_fine         (table_store_fine),
+    .store_spacing_up   (table_spacing_up),
+    .store_spacing_down (table_spacing_down),
+    .store_up_known     (table_up_known),
+    .store_down_known   (table_down_known),
+    .write_back         (write_back),
+    .write_back_n       (n_target),
+    .write_back_fine    (fine),
+    .read_n             (n_target),
+    .read_band          (stored_band),
+    .read_fine          (stored_fine),
+    .read_spacing_up    (stored_spacing_up),
+    .read_spacing_down  (stored_spacing_down),
+    .read_up_known      (stored_up_known),
+    .read_down_known    (stored_down_known),
+    .other_n            (request_n),
+    .other_band         (other_band),
+    .other_fine         (other_fine),
+    .valid              (cal_valid),
+    .failed             (cal_failed)
+  );
+
+  // start-up wait
+  assign moved = wake_cycles != 5'd0 && phase != phase_previous;
+  assign search_start = (state == WAKE && moved) || recovery_search;
+  assign search_first = (state == WAKE) ? N_HIGH : n_target;
+  assign search_last  = (state == WAKE) ? N_LOW : n_target;
+
+  function automatic logic [7:0] slow_margin(input logic [4:0] n);
+    logic [7:0] scaled;
+    scaled = 8'd5 * {3'd0, n};
+    return scaled >> 3;
+  endfunction
+
+  // reciprocal of N in 0.12, for the drift scaling
+  function automatic logic [9:0] reciprocal(input logic [4:0] n);
+    case (n)
+      5'd8:    return 10'd512;
+      5'd9:    return 10'd455;
+      5'd10:   return 10'd410;
+      5'd11:   return 10'd372;
+      5'd12:   return 10'd341;
+      5'd13:   return 10'd315;
+      5'd14:   return 10'd293;
+      5'd15:   return 10'd273;
+      default: return 10'd256;
+    endcase
+  endfunction
+
+  function automatic logic [7:0] clamp_code(input logic signed [11:0] code);
+    logic [7:0] low;
+    low = 8'(code);
+    if (code < 0) return 8'd0;
+    if (code > 12'sd255) return FINE_TOP;
+    return low;
+  endfunction
+
+  // dvfs request
+  // The present code is first taken back to the stored band through the stored
+  // spacing, so a point that has made a band step still gives its true drift.
+  assign request_ok = (state == SERVICE || state == HALT) && dvfs_n >= N_LOW && dvfs_n <= N_HIGH
+                      && cal_valid[4'(dvfs_n - N_LOW)];
+  always_comb begin
+    if (state != SERVICE)
+      drift = '0;
+    else if (coarse == stored_band + 6'd1)
+      drift = 11'({3'd0, fine}) - 11'({3'd0, stored_spacing_up}) - 11'({3'd0, stored_fine});
+    else if (coarse == stored_band - 6'd1)
+      drift = 11'({3'd0, fine}) + 11'({3'd0, stored_spacing_down}) - 11'({3'd0, stored_fine});
+    else
+      drift = 11'({3'd0, fine}) - 11'({3'd0, stored_fine});
+  end
+  assign drift_product = request_drift * $signed({17'd0, reciprocal(n_target)});
+  assign request_fine = 12'({4'd0, other_fine}) + 12'(drift_product >>> 12)
+                        - 12'({4'd0, slow_margin(request_n)});
+
+  // band step at an end of the fine range
+  assign step_up = fine == 8'd0 && sum_matched < 0
+                   && ((coarse == stored_band && stored_up_known)
+                       || (coarse == stored_band - 6'd1 && stored_down_known && stored_band != 6'd0));
+  assign step_down = fine == FINE_TOP && sum_matched > $signed({10'd0, ACCUMULATOR_MAX})
+                     && ((coarse == stored_band && stored_down_known)
+                         || (coarse == stored_band + 6'd1 && stored_up_known && stored_band != 6'd63));
+  always_comb begin
+    step_coarse = coarse;
+    step_fine   = '0;
+    if (step_up) begin
+      step_coarse = coarse + 6'd1;
+      step_fine = (coarse == stored_band) ? 10'({2'd0, stored_spacing_up}) : 10'({2'd0, stored_spacing_down});
+    end else if (step_down) begin
+      step_coarse = coarse - 6'd1;
+      step_fine = (coarse == stored_band) ? 10'({2'd0, FINE_TOP - stored_spacing_down})
+                                          : 10'({2'd0, FINE_TOP - stored_spacing_up});
+    end
+    step_fine = step_fine - 10'({2'd0, slow_margin(n_target)});
+  end
+
+  // service loads, in order of precedence
+  assign calibrate = reg_we && reg_addr == ADDR_CALIBRATE && reg_wdata[0]
+                     && (state == SERVICE || state == HALT);
+  assign dvfs_load = request_pending && (state == SERVICE || state == HALT) && !calibrate;
+  assign recovery_search = state == SERVICE && !calibrate && !dvfs_load
+                           && loss_cycles == RECOVERY_CYCLES && reloaded;
+  assign recovery_load = state == SERVICE && !calibrate && !dvfs_load
+                         && loss_cycles == RECOVERY_CYCLES && !reloaded;
+  assign step_load = state == SERVICE && !calibrate && !dvfs_load && !recovery_search
+                     && !recovery_load && blank == 2'd0 && !freeze && (step_up || step_down);
+
+  function automatic logic cal_valid_target();
+    return n_target >= N_LOW && n_target <= N_HIGH && cal_valid[4'(n_target - N_LOW)];
+  endfunction
+
+  always_comb begin
+    load        = 1'b0;
+    load_coarse = coarse;
+    load_fine   = fine;
+    if (search_load && (state == SEARCH || search_start)) begin
+      load        = 1'b1;
+      load_coarse = search_coarse;
+      load_fine   = search_fine;
+    end else if (state == START && preset_en) begin
+      load        = 1'b1;
+      load_coarse = preset_coarse;
+      load_fine   = preset_fine;
+    end else if (dvfs_load) begin
+      load        = 1'b1;
+      load_coarse = other_band;
+      load_fine   = clamp_code(request_fine);
+    end else if ((state == LAND && cal_valid_target()) || recovery_load) begin
+      load        = 1'b1;
+      load_coarse = stored_band;
+      load_fine   = stored_fine;
+    end else if (step_load) begin
+      load        = 1'b1;
+      load_coarse = step_coarse;
+      load_fine   = clamp_code(12'(step_fine));
+    end
+  end
 
   always_comb begin
     accumulator_next = accumulator;
-    if (state == START && preset_en)
-      accumulator_next = {preset_fine, 6'd0};
-    else if (state == TRACK)
+    if (load)
+      accumulator_next = {load_fine, 6'd0};
+    else if (filter_update)
       accumulator_next = saturated;
   end
 
-  // start from the preset
+  // sequencer
   // The preset loads at the third rising clk edge after rst_n rises. The sample
   // taken at that edge only sets the previous P, and the one before it is
-  // dropped because it was taken with the bias off.
+  // dropped because it was taken with the bias off. Every later load blanks
+  // the same two counts.
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       state          <= START;
       coarse         <= '0;
       n_target       <= N_RESET;
       bias_en        <= 1'b0;
+      clk_en         <= 1'b0;
       cal_done       <= 1'b0;
+      cal_fail       <= 1'b0;
       accumulator    <= {FINE_RESET, 6'd0};
       fine           <= FINE_RESET;
-      fine_limit     <= 1'b0;
+      fine_limit_raw <= 1'b0;
       rho_previous   <= '0;
       phase_previous <= '0;
+      blank          <= '0;
+      wake_cycles    <= '0;
     end else begin
       rho_previous   <= rho;
       phase_previous <= phase;
       accumulator    <= accumulator_next;
       fine           <= accumulator_next[13:6];
-      fine_limit     <= accumulator_next[13:6] == 8'd0 || accumulator_next[13:6] == 8'd255;
+      fine_limit_raw <= accumulator_next[13:6] == 8'd0 || accumulator_next[13:6] == FINE_TOP;
+      coarse         <= load_coarse;
+
+      if (load && state != SEARCH)
+        blank <= 2'd2;
+      else if (blank != 2'd0)
+        blank <= blank - 2'd1;
 
       case (state)
         START:
           if (preset_en) begin
-            state    <= PRIME;
-            coarse   <= preset_coarse;
+            state    <= SERVICE;
             n_target <= preset_n;
             bias_en  <= 1'b1;
+            clk_en   <= 1'b1;
             cal_done <= 1'b1;
           end else begin
-            // no start-up sequencer yet, so the loop stays off
-            state <= HALT;
+            state       <= WAKE;
+            bias_en     <= 1'b1;
+            wake_cycles <= '0;
           end
-        PRIME:   state <= BLANK;
-        BLANK:   state <= TRACK;
-        default: state <= state;
+
+        // the counter must move within 16 cycles of the bias
+        WAKE:
+          if (moved) begin
+            state <= SEARCH;
+          end else if (wake_cycles == WAKE_CYCLES) begin
+            state    <= HALT;
+            bias_en  <= 1'b0;
+            cal_fail <= 1'b1;
+          end else begin
+            wake_cycles <= wake_cycles + 5'd1;
+          end
+
+        SEARCH:
+          if (search_done) state <= LAND;
+
+        LAND:
+          if (cal_valid_target()) begin
+            state    <= SERVICE;
+            clk_en   <= 1'b1;
+            cal_done <= 1'b1;
+          end else begin
+            state    <= HALT;
+            cal_done <= 1'b1;
+            cal_fail <= 1'b1;
+          end
+
+        SERVICE, HALT:
+          if (calibrate) begin
+            state       <= WAKE;
+            bias_en     <= 1'b1;
+            clk_en      <= 1'b0;
+            cal_done    <= 1'b0;
+            cal_fail    <= 1'b0;
+            wake_cycles <= '0;
+          end else if (dvfs_load) begin
+            state    <= SERVICE;
+            n_target <= request_n;
+            clk_en   <= 1'b1;
+            cal_fail <= 1'b0;
+          end else if (recovery_search) begin
+            state    <= SEARCH;
+            clk_en   <= 1'b0;
+            cal_done <= 1'b0;
+          end
+
+        default:
+          state <= HALT;
       endcase
     end
   end
 
+  // dvfs, write-back and recovery
+  // A request during start-up, a search or the step after it is refused.
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      request_pending <= 1'b0;
+      request_n       <= N_RESET;
+      request_drift   <= '0;
+      dvfs_ack        <= 1'b0;
+      dvfs_refused    <= 1'b0;
+      locked_cycles   <= '0;
+      loss_cycles     <= '0;
+      reloaded        <= 1'b0;
+    end else begin
+      dvfs_ack <= dvfs_load;
+      if (dvfs_req) begin
+        request_pending <= request_ok;
+        dvfs_refused    <= !request_ok;
+        if (request_ok) begin
+          request_n     <= dvfs_n;
+          request_drift <= drift * $signed({11'd0, dvfs_n});
+        end
+      end else begin
+        request_pending <= 1'b0;
+        if (request_pending && !dvfs_load) dvfs_refused <= 1'b1;
+      end
+
+      if (state == SERVICE && lock_raw && !hold && !load)
+        locked_cycles <= locked_cycles + 8'd1;
+      else
+        locked_cycles <= '0;
+
+      if (state == SERVICE && lol_raw && !hold && !load && blank == 2'd0 && !dvfs_load)
+        loss_cycles <= (loss_cycles == RECOVERY_CYCLES) ? '0 : loss_cycles + 7'd1;
+      else if (!lol_raw || load || state != SERVICE)
+        loss_cycles <= '0;
+
+      if (recovery_load)
+        reloaded <= 1'b1;
+      else if (write_back || dvfs_load || state != SERVICE)
+        reloaded <= 1'b0;
+    end
+  end
+
+  // write-back in the stored band only, where the spacings still apply
+  assign write_back = state == SERVICE && lock_raw && !hold && locked_cycles == 8'hff
+                      && coarse == stored_band;
+
+  // lock, loss of lock and droop hold
+  assign detector_clear  = load || !(state == SERVICE || state == SEARCH);
+  assign detector_forget = !(state == SERVICE) || dvfs_load;
+  assign detector_valid  = (state == SERVICE && blank == 2'd0) || (state == SEARCH && search_settling);
+
   tileclk_lock lock_detect (
-    .clk   (clk),
-    .rst_n (rst_sync_n),
-    .clear (state != TRACK),
-    .valid (state == TRACK),
-    .error (error),
-    .lock  (lock),
-    .lol   (lol)
+    .clk    (clk),
+    .rst_n  (rst_sync_n),
+    .clear  (detector_clear),
+    .forget (detector_forget),
+    .valid  (detector_valid),
+    .error  (error),
+    .lock   (lock_raw),
+    .lol    (lol_raw)
   );
+
+  tileclk_hold droop_hold (
+    .clk    (clk),
+    .rst_n  (rst_sync_n),
+    .cancel (load),
+    .valid  (state == SERVICE && blank == 2'd0),
+    .lock   (lock_raw),
+    .error  (error),
+    .freeze (freeze),
+    .hold   (hold)
+  );
+
+  assign lock       = lock_raw && state == SERVICE;
+  assign lol        = lol_raw && state == SERVICE;
+  assign fine_limit = fine_limit_raw && state == SERVICE;
 
   // registers
   always_ff @(posedge clk or negedge rst_sync_n) begin
@@ -205,10 +587,14 @@ module tileclk_ctrl #(
       case (reg_addr)
         ADDR_KI:          reg_rdata <= {8'd0, ki};
         ADDR_TARGET:      reg_rdata <= {11'd0, n_target};
-        ADDR_STATUS:      reg_rdata <= {11'd0, cal_fail, cal_done, fine_limit, lol, lock};
+        ADDR_STATUS:      reg_rdata <= {8'd0, hold, dvfs_refused, clk_en, cal_fail, cal_done,
+                                        fine_limit, lol, lock};
         ADDR_COARSE:      reg_rdata <= {10'd0, coarse};
         ADDR_FINE:        reg_rdata <= {8'd0, fine};
         ADDR_ACCUMULATOR: reg_rdata <= {2'd0, accumulator};
+        ADDR_CALIBRATE:   reg_rdata <= {15'd0, search_busy || state == WAKE || state == LAND};
+        ADDR_CAL_VALID:   reg_rdata <= {7'd0, cal_valid};
+        ADDR_CAL_FAILED:  reg_rdata <= {7'd0, cal_failed};
         default:          reg_rdata <= '0;
       endcase
     end

@@ -2,6 +2,7 @@ module tileclk_lock (
   input  logic               clk,
   input  logic               rst_n,
   input  logic               clear,
+  input  logic               forget,
   input  logic               valid,
   input  logic signed [10:0] error,
   output logic               lock,
@@ -44,6 +45,7 @@ module tileclk_lock (
       loss_sum <= '0;
       filled   <= '0;
       lock     <= 1'b0;
+      if (forget) lol <= 1'b0;
     end else if (valid) begin
       history[0] <= error;
       for (int i = 1; i < LOCK_CYCLES; i++) history[i] <= history[i - 1];

@@ -10,6 +10,10 @@ module tileclk_ctrl_tb;
   localparam logic [3:0] ADDR_COARSE      = 4'h3;
   localparam logic [3:0] ADDR_FINE        = 4'h4;
   localparam logic [3:0] ADDR_ACCUMULATOR = 4'h5;
+  localparam logic [3:0] ADDR_CALIBRATE   = 4'h6;
+  localparam logic [3:0] ADDR_CAL_VALID   = 4'h7;
+  localparam logic [3:0] ADDR_CAL_FAILED  = 4'h8;
+  localparam real        F_REF = 250.0e6;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -310,13 +314,6 @@ module tileclk_ctrl_tb;
     check(data[3] == 1'b1 && data[4] == 1'b0, $sformatf("status reads %h", data));
     end_case();
 
-    begin_case("no_preset");
-    start(1'b0, 6'd37, 8'd200, 5'd12, 100);
-    repeat (20) step(50);
-    check(bias_en === 1'b0 && cal_done === 1'b0, "bias or cal_done on without a preset");
-    check(coarse == 6'd0 && fine == 8'd128, $sformatf("code %0d/%0d without a preset", coarse, fine));
-    check(lock === 1'b0 && lol === 1'b0 && fine_limit === 1'b0, "status set without a preset");
-    end_case();
   endtask
 
   // filter step against hand-computed values, in accumulator lsbs of 1/64 code
@@ -522,6 +519,219 @@ module tileclk_ctrl_tb;
     end_case();
   endtask
 
+
+  // behavioural dco for the sequence cases, geometric bands and a linear fine range
+  real dco_top, dco_ratio, dco_range, supply;
+  bit  dco_dead;
+  real dco_phase, dco_frequency;
+
+  function automatic real dco_at(int band, int code);
+    return dco_top * $pow(dco_ratio, real'(band)) * (1.0 + dco_range * (real'(code) - 128.0) / 256.0);
+  endfunction
+
+  task automatic dco_shape(real top, real ratio, real range);
+    dco_top = top;
+    dco_ratio = ratio;
+    dco_range = range;
+    dco_dead = 1'b0;
+    supply = 1.0;
+  endtask
+
+  // one reference edge of the closed loop
+  task automatic loop_edge();
+    @(posedge clk);
+    #1;
+    dco_phase += dco_frequency / F_REF;
+    present(longint'($floor(6.0 * dco_phase)));
+    dco_frequency = (bias_en && !dco_dead) ? supply * dco_at(coarse, fine) : 0.0;
+  endtask
+
+  task automatic loop_read(logic [3:0] address, output logic [15:0] data);
+    reg_addr = address;
+    loop_edge();
+    data = reg_rdata;
+  endtask
+
+  task automatic loop_write(logic [3:0] address, logic [15:0] data);
+    reg_addr = address;
+    reg_wdata = data;
+    reg_we = 1'b1;
+    loop_edge();
+    reg_we = 1'b0;
+  endtask
+
+  task automatic loop_request(int n);
+    dvfs_req = 1'b1;
+    dvfs_n = 5'(n);
+    loop_edge();
+    dvfs_req = 1'b0;
+  endtask
+
+  // reset without a preset; returns after the edge that turns the bias on
+  task automatic cold_start();
+    rst_n = 1'b0;
+    preset_en = 1'b0;
+    dco_phase = 0.37;
+    dco_frequency = 0.0;
+    present(longint'($floor(6.0 * dco_phase)));
+    repeat (2) @(posedge clk);
+    #1;
+    rst_n = 1'b1;
+    repeat (3) loop_edge();
+  endtask
+
+  // runs until cal_done, checking that the tile clock stays gated; returns the cycles taken
+  task automatic until_calibrated(int limit, output int cycles);
+    cycles = 0;
+    while (cal_done !== 1'b1 && cycles < limit) begin
+      check(clk_en === 1'b0 || cal_done === 1'b1, "clk_en high during the search");
+      loop_edge();
+      cycles++;
+    end
+    check(cal_done === 1'b1, $sformatf("no cal_done after %0d cycles", limit));
+  endtask
+
+  // stored entry of every valid N against the dco
+  task automatic check_table(real tolerance);
+    int band, code, up, down;
+    real target;
+    for (int i = 0; i < 9; i++) begin
+      if (!dut.stored.valid[i]) continue;
+      band = dut.stored.band[i];
+      code = dut.stored.fine[i];
+      target = real'(i + 8) * F_REF;
+      check($abs(dco_at(band, code) / target - 1.0) < tolerance,
+            $sformatf("N %0d stored at %0d/%0d, %.3f%% off", i + 8, band, code,
+                      100.0 * (dco_at(band, code) / target - 1.0)));
+      if (dut.stored.up_known[i]) begin
+        up = dut.stored.spacing_up[i];
+        check($abs(dco_at(band + 1, up) / dco_at(band, 0) - 1.0) < tolerance,
+              $sformatf("N %0d spacing up %0d misses by %.3f%%", i + 8, up,
+                        100.0 * (dco_at(band + 1, up) / dco_at(band, 0) - 1.0)));
+      end
+      if (dut.stored.down_known[i]) begin
+        down = dut.stored.spacing_down[i];
+        check($abs(dco_at(band - 1, 255 - down) / dco_at(band, 255) - 1.0) < tolerance,
+              $sformatf("N %0d spacing down %0d misses by %.3f%%", i + 8, down,
+                        100.0 * (dco_at(band - 1, 255 - down) / dco_at(band, 255) - 1.0)));
+      end
+    end
+  endtask
+
+  // mean frequency over a number of cycles against N f_ref, in %
+  task automatic mean_error(int cycles, int n, output real percent);
+    real total;
+    total = 0.0;
+    for (int i = 0; i < cycles; i++) begin
+      loop_edge();
+      total += dco_frequency;
+    end
+    percent = 100.0 * (total / cycles / (n * F_REF) - 1.0);
+  endtask
+
+  task automatic until_lock(int limit, output int cycles);
+    cycles = 0;
+    while (lock !== 1'b1 && cycles < limit) begin
+      loop_edge();
+      cycles++;
+    end
+  endtask
+
+  // cold start, band search of every N, then tracking at N = 16
+  task automatic case_cold_start();
+    logic [15:0] data;
+    int cycles, lock_cycles;
+    real percent;
+    begin_case("cold_start");
+    dco_shape(6.5e9, 0.96, 0.08);
+    cold_start();
+    check(bias_en === 1'b1 && clk_en === 1'b0, "bias off or clock on after a cold start");
+    check(cal_done === 1'b0 && cal_fail === 1'b0 && lock === 1'b0, "status set at the start");
+    until_calibrated(9000, cycles);
+    $display("  band search took %0d cycles", cycles);
+    check(cal_fail === 1'b0 && clk_en === 1'b1, "cal_fail set or clock gated after the search");
+    check(dut.n_target == 5'd16, "target not 16 after the search");
+    check(coarse == dut.stored.band[8], "N = 16 band not loaded");
+    check_table(0.003);
+    loop_read(ADDR_CAL_VALID, data);
+    check(data == 16'h01ff, $sformatf("CAL_VALID reads %h", data));
+    loop_read(ADDR_CAL_FAILED, data);
+    check(data == 16'h0000, $sformatf("CAL_FAILED reads %h", data));
+    until_lock(100, lock_cycles);
+    check(lock === 1'b1, "no lock within 100 cycles of the search");
+    mean_error(32, 16, percent);
+    $display("  lock %0d cycles after the search, mean error %.3f%%", lock_cycles, percent);
+    check($abs(percent) < 0.2, $sformatf("tracking %.3f%% off", percent));
+    loop_read(ADDR_STATUS, data);
+    check(data[5:0] == 6'b101001, $sformatf("status reads %h in lock", data));
+    end_case();
+  endtask
+
+  // a dead dco times out on the counter wait, and a request is refused
+  task automatic case_dead_dco();
+    int cycles;
+    begin_case("dead_dco");
+    dco_shape(6.5e9, 0.96, 0.08);
+    dco_dead = 1'b1;
+    cold_start();
+    cycles = 0;
+    while (cal_fail !== 1'b1 && cycles < 40) begin
+      loop_edge();
+      cycles++;
+    end
+    check(cal_fail === 1'b1, "no cal_fail with a dead dco");
+    check(cycles <= 17, $sformatf("cal_fail %0d cycles after the bias", cycles));
+    check(clk_en === 1'b0 && bias_en === 1'b0 && cal_done === 1'b0, "not halted after the time-out");
+    loop_request(12);
+    loop_edge();
+    check(dvfs_refused === 1'b1 && dvfs_ack === 1'b0, "request not refused after the time-out");
+    repeat (20) loop_edge();
+    check(clk_en === 1'b0 && coarse == 6'd0 && fine == 8'd128, "halted loop moved");
+    end_case();
+  endtask
+
+  // points that no band reaches fail alone, and a failed target halts
+  task automatic case_unreachable();
+    logic [15:0] data;
+    int cycles;
+    real percent;
+    begin_case("unreachable_low");
+    dco_shape(6.5e9, 0.985, 0.04);
+    cold_start();
+    until_calibrated(9000, cycles);
+    check(cal_fail === 1'b0 && clk_en === 1'b1, "target 16 halted although it is reachable");
+    loop_read(ADDR_CAL_FAILED, data);
+    check(data == 16'h0003, $sformatf("CAL_FAILED reads %h, expected 0003", data));
+    loop_read(ADDR_CAL_VALID, data);
+    check(data == 16'h01fc, $sformatf("CAL_VALID reads %h, expected 01fc", data));
+    check_table(0.003);
+    loop_request(8);
+    loop_edge();
+    check(dvfs_refused === 1'b1 && dut.n_target == 5'd16, "step to a failed N not refused");
+    end_case();
+
+    begin_case("unreachable_target");
+    dco_shape(3.7e9, 0.96, 0.08);
+    cold_start();
+    until_calibrated(9000, cycles);
+    loop_edge();
+    check(cal_fail === 1'b1 && clk_en === 1'b0, "failed target did not halt");
+    loop_read(ADDR_CAL_FAILED, data);
+    check(data[8] == 1'b1 && data[7:0] == 8'd0, $sformatf("CAL_FAILED reads %h", data));
+    repeat (10) loop_edge();
+    check(clk_en === 1'b0 && lock === 1'b0, "halted loop gave a clock");
+    loop_request(12);
+    check(dvfs_ack === 1'b0, "early ack");
+    loop_edge();
+    check(dvfs_ack === 1'b1 && clk_en === 1'b1 && cal_fail === 1'b0, "step to a good N out of the halt");
+    check(dut.n_target == 5'd12, "target not 12");
+    until_lock(100, cycles);
+    check(lock === 1'b1, "no lock at N = 12");
+    mean_error(32, 12, percent);
+    check($abs(percent) < 0.2, $sformatf("N = 12 tracks %.3f%% off", percent));
+    end_case();
+  endtask
+
   initial begin
     string vectors, errors, samples;
     if (!$value$plusargs("vectors=%s", vectors)) vectors = "tests/cases/decode_vectors.txt";
@@ -538,6 +748,9 @@ module tileclk_ctrl_tb;
     case_saturation();
     case_registers();
     case_closed_loop();
+    case_cold_start();
+    case_dead_dco();
+    case_unreachable();
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
