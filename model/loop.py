@@ -25,6 +25,8 @@ LOCK_WINDOW = 16
 LOCK_LIMIT = 2
 LOSS_WINDOW = 4
 LOSS_LIMIT = 8
+HOLD_LIMIT = -3
+HOLD_CYCLES = 64
 
 
 def ki_register(ki):
@@ -101,6 +103,7 @@ class Loop:
         self.previous = None
         self.blank = 0
         self.lost = False
+        self.release()
         self.clear()
         self.request = None
         self.records = []
@@ -127,11 +130,15 @@ class Loop:
         if self.current is not None and self.previous is not None and self.request is None:
             if self.blank:
                 self.blank -= 1
+                self.release()
             else:
                 error = int(frequency_error(self.current, self.previous, self.n))
-                self.accumulator -= self.ki * error * (1 << (FRACTION_BITS - KI_FRACTION_BITS))
-                self.accumulator = min(ACCUMULATOR_MAX, max(0, self.accumulator))
+                if not self.hold(error):
+                    self.accumulator -= self.ki * error * (1 << (FRACTION_BITS - KI_FRACTION_BITS))
+                    self.accumulator = min(ACCUMULATOR_MAX, max(0, self.accumulator))
                 self.detect(error)
+        else:
+            self.release()
 
         # input registers
         self.previous, self.current, self.sampled = self.current, self.sampled, sample
@@ -151,6 +158,30 @@ class Loop:
         self.phase = (self.phase + frequency / self.f_ref) % WRAP_PERIODS
         self.last_frequency = frequency
         return frequency
+
+    def hold(self, error):
+        """droop hold as the logic runs it; True when this update is withheld
+
+        While locked, a two-cycle sum of e below -3 withholds updates for up to
+        64 edges, until the sum is back at or above -3. A hold that ran out
+        allows no other until the sum has recovered.
+        """
+        slow = error + self.error_previous < HOLD_LIMIT
+        if self.holding:
+            freeze = slow and self.held < HOLD_CYCLES
+        else:
+            freeze = slow and self.locked and not self.spent
+        self.spent = slow and (self.spent or (self.holding and not freeze))
+        self.holding = freeze
+        self.held = self.held + 1 if freeze else 0
+        self.error_previous = error
+        return freeze
+
+    def release(self):
+        self.error_previous = 0
+        self.holding = False
+        self.held = 0
+        self.spent = False
 
     def detect(self, error):
         self.errors.appendleft(error)
