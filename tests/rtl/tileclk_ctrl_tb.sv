@@ -520,19 +520,20 @@ module tileclk_ctrl_tb;
   endtask
 
 
-  // behavioural dco for the sequence cases, geometric bands and a linear fine range
-  real dco_top, dco_ratio, dco_range, supply;
+  // behavioural dco for the sequence cases, geometric bands and a fine gain equal in all
+  real dco_top, dco_ratio, dco_gain, supply;
   bit  dco_dead;
   real dco_phase, dco_frequency;
+  int  cycle_count = 0;
 
   function automatic real dco_at(int band, int code);
-    return dco_top * $pow(dco_ratio, real'(band)) * (1.0 + dco_range * (real'(code) - 128.0) / 256.0);
+    return dco_top * $pow(dco_ratio, real'(band)) + dco_gain * (real'(code) - 128.0);
   endfunction
 
-  task automatic dco_shape(real top, real ratio, real range);
+  task automatic dco_shape(real top, real ratio, real gain);
     dco_top = top;
     dco_ratio = ratio;
-    dco_range = range;
+    dco_gain = gain;
     dco_dead = 1'b0;
     supply = 1.0;
   endtask
@@ -544,6 +545,7 @@ module tileclk_ctrl_tb;
     dco_phase += dco_frequency / F_REF;
     present(longint'($floor(6.0 * dco_phase)));
     dco_frequency = (bias_en && !dco_dead) ? supply * dco_at(coarse, fine) : 0.0;
+    cycle_count++;
   endtask
 
   task automatic loop_read(logic [3:0] address, output logic [15:0] data);
@@ -643,7 +645,7 @@ module tileclk_ctrl_tb;
     int cycles, lock_cycles;
     real percent;
     begin_case("cold_start");
-    dco_shape(6.5e9, 0.96, 0.08);
+    dco_shape(6.5e9, 0.96, 1.25e6);
     cold_start();
     check(bias_en === 1'b1 && clk_en === 1'b0, "bias off or clock on after a cold start");
     check(cal_done === 1'b0 && cal_fail === 1'b0 && lock === 1'b0, "status set at the start");
@@ -671,7 +673,7 @@ module tileclk_ctrl_tb;
   task automatic case_dead_dco();
     int cycles;
     begin_case("dead_dco");
-    dco_shape(6.5e9, 0.96, 0.08);
+    dco_shape(6.5e9, 0.96, 1.25e6);
     dco_dead = 1'b1;
     cold_start();
     cycles = 0;
@@ -696,7 +698,7 @@ module tileclk_ctrl_tb;
     int cycles;
     real percent;
     begin_case("unreachable_low");
-    dco_shape(6.5e9, 0.985, 0.04);
+    dco_shape(6.5e9, 0.985, 0.625e6);
     cold_start();
     until_calibrated(9000, cycles);
     check(cal_fail === 1'b0 && clk_en === 1'b1, "target 16 halted although it is reachable");
@@ -711,7 +713,7 @@ module tileclk_ctrl_tb;
     end_case();
 
     begin_case("unreachable_target");
-    dco_shape(3.7e9, 0.96, 0.08);
+    dco_shape(3.7e9, 0.96, 1.25e6);
     cold_start();
     until_calibrated(9000, cycles);
     loop_edge();
@@ -729,6 +731,122 @@ module tileclk_ctrl_tb;
     check(lock === 1'b1, "no lock at N = 12");
     mean_error(32, 12, percent);
     check($abs(percent) < 0.2, $sformatf("N = 12 tracks %.3f%% off", percent));
+    end_case();
+  endtask
+
+
+  // cold start on the typical dco, returning in lock at N = 16
+  task automatic calibrated();
+    int cycles;
+    dco_shape(6.5e9, 0.96, 1.25e6);
+    cold_start();
+    until_calibrated(9000, cycles);
+    until_lock(100, cycles);
+    check(lock === 1'b1, "no lock after the cold start");
+  endtask
+
+  function automatic int stored_fine(int n);
+    return int'(dut.stored.fine[n - 8]);
+  endfunction
+
+  function automatic int stored_band(int n);
+    return int'(dut.stored.band[n - 8]);
+  endfunction
+
+  // a step loads the stored codes moved by the drift and 0.5% toward slow
+  task automatic case_dvfs();
+    int drift, expected, cycles;
+    real percent;
+    begin_case("dvfs_step");
+    calibrated();
+    supply = 1.02;
+    repeat (60) loop_edge();
+    check(lock === 1'b1, "lock lost on a 2% supply rise");
+    drift = int'(fine) - stored_fine(16);
+    dvfs_req = 1'b1;
+    dvfs_n = 5'd8;
+    loop_edge();
+    drift = int'(dut.fine) - stored_fine(16);
+    dvfs_req = 1'b0;
+    expected = stored_fine(8) + (drift * 8 * 256 >>> 12) - 5;
+    check(dvfs_ack === 1'b0 && dut.n_target == 5'd16, "step taken on the request edge");
+    loop_edge();
+    check(dvfs_ack === 1'b1 && dut.n_target == 5'd8, "no ack one edge after the request");
+    check(coarse == 6'(stored_band(8)), $sformatf("band %0d, stored %0d", coarse, stored_band(8)));
+    check(int'(fine) == expected, $sformatf("fine %0d after the step, expected %0d (drift %0d)",
+                                           fine, expected, drift));
+    check(dco_frequency < 8.0 * F_REF, "step lands fast");
+    check(dco_frequency > 0.99 * 8.0 * F_REF, "step lands more than 1% slow");
+    check(lock === 1'b0, "lock kept over a step");
+    loop_edge();
+    check(dvfs_ack === 1'b0, "ack longer than one cycle");
+    until_lock(100, cycles);
+    check(lock === 1'b1, "no relock at N = 8");
+    $display("  relock at N = 8 in %0d cycles from a 2%% supply rise", cycles);
+    mean_error(32, 8, percent);
+    check($abs(percent) < 0.2, $sformatf("N = 8 tracks %.3f%% off", percent));
+    end_case();
+
+    // a step during the hold of a droop cancels it, and no hold starts before lock
+    begin_case("dvfs_cancels_hold");
+    supply = 1.0;
+    repeat (40) loop_edge();
+    supply = 0.95;
+    for (int i = 0; i < 6 && dut.hold !== 1'b1; i++) loop_edge();
+    check(dut.hold === 1'b1, "no hold on a 5% droop");
+    loop_request(16);
+    loop_edge();
+    check(dvfs_ack === 1'b1 && dut.hold === 1'b0, "hold not cancelled by the step");
+    for (int i = 0; i < 60 && lock !== 1'b1; i++) begin
+      check(dut.hold === 1'b0, "hold before lock returned");
+      loop_edge();
+    end
+    supply = 1.0;
+    end_case();
+
+    begin_case("dvfs_refused");
+    dvfs_req = 1'b1;
+    dvfs_n = 5'd17;
+    loop_edge();
+    dvfs_req = 1'b0;
+    loop_edge();
+    check(dvfs_refused === 1'b1 && dvfs_ack === 1'b0, "N = 17 not refused");
+    check(dut.n_target == 5'd16, "target moved on a refused step");
+    loop_request(12);
+    loop_edge();
+    check(dvfs_refused === 1'b0 && dvfs_ack === 1'b1, "refusal not cleared by a good request");
+    end_case();
+
+    // a preset start knows only its own point
+    begin_case("preset_refuses");
+    start(1'b1, 6'd12, 8'd128, 5'd12, 0);
+    check(dut.stored.valid == 9'b000010000, $sformatf("valid %b after a preset", dut.stored.valid));
+    dvfs_req = 1'b1;
+    dvfs_n = 5'd16;
+    step(72);
+    dvfs_req = 1'b0;
+    step(72);
+    check(dvfs_refused === 1'b1 && dut.n_target == 5'd12 && coarse == 6'd12,
+          "step to an uncalibrated N not refused");
+    dvfs_req = 1'b1;
+    dvfs_n = 5'd12;
+    step(72);
+    dvfs_req = 1'b0;
+    step(72);
+    check(dvfs_ack === 1'b1 && dvfs_refused === 1'b0, "step to the preset N refused");
+    end_case();
+
+    // a request during the search is refused and the search goes on
+    begin_case("dvfs_during_search");
+    dco_shape(6.5e9, 0.96, 1.25e6);
+    cold_start();
+    repeat (200) loop_edge();
+    loop_request(12);
+    loop_edge();
+    check(dvfs_refused === 1'b1 && clk_en === 1'b0 && dut.state == dut.SEARCH,
+          "request during the search not refused");
+    until_calibrated(9000, cycles);
+    check(dut.n_target == 5'd16 && clk_en === 1'b1, "search did not land on N = 16");
     end_case();
   endtask
 
@@ -751,6 +869,7 @@ module tileclk_ctrl_tb;
     case_cold_start();
     case_dead_dco();
     case_unreachable();
+    case_dvfs();
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
