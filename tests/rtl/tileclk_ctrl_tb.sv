@@ -850,6 +850,76 @@ module tileclk_ctrl_tb;
     end_case();
   endtask
 
+
+  // droop hold: a slow clock is held, a fast one corrected at once
+  task automatic case_droop_hold();
+    int held_value, held_cycles, cycles;
+    real worst;
+    begin_case("droop_hold");
+    calibrated();
+    repeat (40) loop_edge();
+    supply = 0.95;
+    for (int i = 0; i < 4 && dut.hold !== 1'b1; i++) loop_edge();
+    check(dut.hold === 1'b1, "no hold on a 5% droop");
+    held_value = accumulator();
+    held_cycles = 0;
+    for (int i = 0; i < 30; i++) begin
+      loop_edge();
+      check(dut.hold === 1'b1 && accumulator() == held_value, "code moved during the hold");
+    end
+    supply = 1.0;
+    worst = 0.0;
+    for (int i = 0; i < 80; i++) begin
+      loop_edge();
+      if (dco_frequency / (16.0 * F_REF) - 1.0 > worst) worst = dco_frequency / (16.0 * F_REF) - 1.0;
+    end
+    $display("  worst fast cycle after a 5%% droop of 30 cycles %.3f%%", 100.0 * worst);
+    check(worst < 0.005, "clock more than 0.5% fast after the droop");
+    check(dut.hold === 1'b0 && lock === 1'b1, "hold kept or lock lost after the droop");
+    end_case();
+
+    begin_case("droop_hold_limit");
+    supply = 0.97;
+    for (int i = 0; i < 8 && dut.hold !== 1'b1; i++) loop_edge();
+    check(dut.hold === 1'b1, "no hold on a lasting 3% drop");
+    held_cycles = 0;
+    while (dut.hold === 1'b1 && held_cycles < 100) begin
+      loop_edge();
+      held_cycles++;
+    end
+    check(held_cycles == 64, $sformatf("hold lasted %0d cycles", held_cycles));
+    until_lock(200, cycles);
+    check(lock === 1'b1 && clk_en === 1'b1 && dut.state == dut.SERVICE,
+          "no relock from the held code after a lasting drop");
+    repeat (20) begin
+      loop_edge();
+      check(dut.hold === 1'b0, "second hold on the same lasting drop");
+    end
+    supply = 1.0;
+    repeat (100) loop_edge();
+    end_case();
+
+    begin_case("supply_step_up");
+    check(lock === 1'b1, "not locked before the step up");
+    held_value = accumulator();
+    supply = 1.05;
+    cycles = 0;
+    while (accumulator() == held_value && cycles < 10) begin
+      loop_edge();
+      cycles++;
+      check(dut.hold === 1'b0, "hold on a fast clock");
+    end
+    // the dco takes the new supply from the next edge, so the count shows it one edge later
+    check(cycles <= 4 && accumulator() < held_value,
+          $sformatf("code moved down %0d cycles after the step up", cycles));
+    repeat (60) begin
+      loop_edge();
+      check(dut.hold === 1'b0, "hold on a fast clock");
+    end
+    supply = 1.0;
+    end_case();
+  endtask
+
   initial begin
     string vectors, errors, samples;
     if (!$value$plusargs("vectors=%s", vectors)) vectors = "tests/cases/decode_vectors.txt";
@@ -870,6 +940,7 @@ module tileclk_ctrl_tb;
     case_dead_dco();
     case_unreachable();
     case_dvfs();
+    case_droop_hold();
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
