@@ -920,6 +920,140 @@ module tileclk_ctrl_tb;
     end_case();
   endtask
 
+
+  // band steps in service, each way, with the stored spacings
+  task automatic case_band_step();
+    int band, spacing_down, cycles, expected;
+    real percent;
+    begin_case("band_step_down");
+    calibrated();
+    band = stored_band(16);
+    spacing_down = int'(dut.stored.spacing_down[8]);
+    cycles = 0;
+    while (coarse == 6'(band) && cycles < 600) begin
+      if (supply > 0.95) supply -= 0.0002;
+      loop_edge();
+      cycles++;
+    end
+    expected = 255 - spacing_down - 10;
+    check(coarse == 6'(band - 1), $sformatf("band %0d after a 5%% supply drop, stored %0d", coarse, band));
+    check(int'(fine) == expected, $sformatf("fine %0d after the step, expected %0d", fine, expected));
+    check(lock === 1'b0 && dco_frequency < 16.0 * F_REF, "step kept lock or landed fast");
+    until_lock(100, cycles);
+    check(lock === 1'b1, "no lock after the band step");
+    mean_error(32, 16, percent);
+    check($abs(percent) < 0.2, $sformatf("%.3f%% off after the band step", percent));
+    end_case();
+
+    begin_case("band_step_up");
+    cycles = 0;
+    while (coarse != 6'(band) && cycles < 600) begin
+      if (supply < 1.03) supply += 0.0002;
+      loop_edge();
+      cycles++;
+    end
+    check(coarse == 6'(band), $sformatf("band %0d after a 3%% supply rise, stored %0d", coarse, band));
+    check(int'(fine) == spacing_down - 10, $sformatf("fine %0d after the step back, expected %0d",
+                                                      fine, spacing_down - 10));
+    until_lock(100, cycles);
+    repeat (40) loop_edge();
+    mean_error(32, 16, percent);
+    check(lock === 1'b1 && $abs(percent) < 0.2, $sformatf("%.3f%% off after the step back", percent));
+    end_case();
+
+    // after a preset start no spacing is known, so the code stays at its end
+    begin_case("preset_no_band_step");
+    dco_shape(6.5e9, 0.96, 1.25e6);
+    rst_n = 1'b0;
+    preset_en = 1'b1;
+    preset_coarse = 6'd12;
+    preset_fine = 8'd160;
+    preset_n = 5'd16;
+    dco_phase = 0.0;
+    dco_frequency = dco_at(12, 160);
+    repeat (2) @(posedge clk);
+    #1;
+    rst_n = 1'b1;
+    repeat (3) loop_edge();
+    until_lock(100, cycles);
+    check(lock === 1'b1, "no lock from the preset");
+    supply = 0.95;
+    repeat (100) loop_edge();
+    check(coarse == 6'd12 && fine == 8'd255 && fine_limit === 1'b1,
+          $sformatf("code %0d/%0d, fine_limit %b after a preset start", coarse, fine, fine_limit));
+    check(clk_en === 1'b1, "clock gated");
+    supply = 1.0;
+    end_case();
+  endtask
+
+  // a lasting loss reloads the stored codes, a second one reruns the search of that N
+  task automatic case_recovery();
+    int cycles, band, reload_cycle, search_cycle;
+    real percent;
+    begin_case("recovery");
+    calibrated();
+    band = stored_band(16);
+    supply = 0.80;
+    reload_cycle = -1;
+    search_cycle = -1;
+    cycles = 0;
+    while (cycles < 1000 && search_cycle < 0) begin
+      loop_edge();
+      cycles++;
+      if (reload_cycle < 0 && dut.reloaded === 1'b1) begin
+        reload_cycle = cycles;
+        check(coarse == 6'(band) && int'(fine) == stored_fine(16), "reload did not load the stored codes");
+      end
+      if (dut.state == dut.SEARCH) search_cycle = cycles;
+    end
+    $display("  reload %0d and search %0d cycles after a 20%% supply drop", reload_cycle, search_cycle);
+    check(reload_cycle > 0 && search_cycle > reload_cycle, "no reload before the search");
+    check(clk_en === 1'b0 && cal_done === 1'b0, "clock not gated during the rerun");
+    check(dut.stored.valid == 9'h0ff, $sformatf("valid %b during the rerun of N = 16", dut.stored.valid));
+    until_calibrated(1000, cycles);
+    check(cal_fail === 1'b0 && clk_en === 1'b1, "rerun of N = 16 failed");
+    until_lock(100, cycles);
+    mean_error(32, 16, percent);
+    check(lock === 1'b1 && $abs(percent) < 0.2, $sformatf("%.3f%% off after the rerun", percent));
+    supply = 1.0;
+    end_case();
+  endtask
+
+  // write-back of the current code every 256 locked cycles
+  task automatic case_write_back();
+    int earlier;
+    begin_case("write_back");
+    calibrated();
+    earlier = stored_fine(16);
+    supply = 1.01;
+    repeat (40) loop_edge();
+    check(lock === 1'b1 && stored_fine(16) == earlier, "stored code moved before 256 locked cycles");
+    repeat (300) loop_edge();
+    check(stored_fine(16) < earlier - 20 && $abs(stored_fine(16) - int'(fine)) <= 3,
+          $sformatf("stored %0d, was %0d, code %0d", stored_fine(16), earlier, fine));
+    supply = 1.0;
+    end_case();
+  endtask
+
+  // a write to CALIBRATE reruns the whole search with the clock gated
+  task automatic case_calibrate();
+    logic [15:0] data;
+    int cycles;
+    begin_case("calibrate");
+    calibrated();
+    loop_write(ADDR_CALIBRATE, 16'h0001);
+    check(clk_en === 1'b0 && cal_done === 1'b0 && lock === 1'b0, "clock on or status kept after CALIBRATE");
+    loop_read(ADDR_CALIBRATE, data);
+    check(data == 16'h0001, $sformatf("CALIBRATE reads %h during the search", data));
+    until_calibrated(9000, cycles);
+    check(cycles > 2000 && clk_en === 1'b1 && cal_fail === 1'b0, "search not rerun");
+    loop_read(ADDR_CAL_VALID, data);
+    check(data == 16'h01ff, $sformatf("CAL_VALID reads %h after the rerun", data));
+    until_lock(100, cycles);
+    check(lock === 1'b1, "no lock after the rerun");
+    end_case();
+  endtask
+
   initial begin
     string vectors, errors, samples;
     if (!$value$plusargs("vectors=%s", vectors)) vectors = "tests/cases/decode_vectors.txt";
@@ -941,6 +1075,10 @@ module tileclk_ctrl_tb;
     case_unreachable();
     case_dvfs();
     case_droop_hold();
+    case_band_step();
+    case_recovery();
+    case_write_back();
+    case_calibrate();
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
