@@ -78,12 +78,11 @@ module tileclk_ctrl #(
   logic [9:0]        phase, phase_previous;
 
   logic signed [10:0] error;
-  logic signed [23:0] product;
-  logic signed [23:0] sum;
-  logic [13:0]        saturated;
   logic signed [11:0] offset;
-  logic signed [20:0] offset_product;
-  logic signed [23:0] sum_matched;
+  logic signed [16:0] filter_error;
+  logic signed [25:0] product;
+  logic signed [25:0] sum;
+  logic [13:0]        saturated;
 
   logic              lock_raw, lol_raw, fine_limit_raw;
   logic              detector_clear, detector_forget, detector_valid;
@@ -112,12 +111,13 @@ module tileclk_ctrl #(
   logic [7:0]        stored_fine, stored_spacing_up, stored_spacing_down, other_fine;
   logic              stored_up_known, stored_down_known;
   logic [8:0]        cal_valid, cal_failed;
+  logic              target_valid;
 
   // service sequences
   logic              load;
   logic [5:0]        load_coarse;
   logic [7:0]        load_fine;
-  logic              dvfs_load, recovery_load, step_load, recovery_search;
+  logic              dvfs_load, recovery_due, recovery_load, step_load, recovery_search;
   logic              calibrate;
   logic              request_ok, request_pending;
   logic [4:0]        request_n;
@@ -184,16 +184,15 @@ module tileclk_ctrl #(
   );
 
   // integral filter, -ki * e in 4.4 times sixths onto 8.6 codes
-  assign product = $signed({1'b0, ki}) * error;
-  assign sum = $signed({10'd0, accumulator}) - (product <<< 2);
-
-  // a spacing search settles against a measured 16-cycle sum of e
+  // The error is taken in sixteenths of a sixth, so that a spacing search can
+  // settle against a measured 16-cycle sum of e.
   assign offset = (state == SEARCH) ? search_offset : '0;
-  assign offset_product = $signed({1'b0, ki}) * offset;
-  assign sum_matched = sum + 24'(offset_product >>> 2);
-  assign saturated = (sum_matched < 0) ? '0
-                   : (sum_matched > $signed({10'd0, ACCUMULATOR_MAX})) ? ACCUMULATOR_MAX
-                   : sum_matched[13:0];
+  assign filter_error = (17'(error) <<< 4) - 17'(offset);
+  assign product = $signed({1'b0, ki}) * filter_error;
+  assign sum = $signed({12'd0, accumulator}) - (product >>> 2);
+  assign saturated = (sum < 0) ? '0
+                   : (sum > $signed({12'd0, ACCUMULATOR_MAX})) ? ACCUMULATOR_MAX
+                   : sum[13:0];
 
   assign filter_update = (state == SERVICE && blank == 2'd0 && !freeze)
                          || (state == SEARCH && search_filter_on);
@@ -273,12 +272,15 @@ module tileclk_ctrl #(
     .failed             (cal_failed)
   );
 
+  assign target_valid = n_target >= N_LOW && n_target <= N_HIGH && cal_valid[4'(n_target - N_LOW)];
+
   // start-up wait
   assign moved = wake_cycles != 5'd0 && phase != phase_previous;
   assign search_start = (state == WAKE && moved) || recovery_search;
   assign search_first = (state == WAKE) ? N_HIGH : n_target;
   assign search_last  = (state == WAKE) ? N_LOW : n_target;
 
+  // 5N/8 codes is about 0.5% of N f_ref at the typical fine gain of 2.12 MHz a code
   function automatic logic [7:0] slow_margin(input logic [4:0] n);
     logic [7:0] scaled;
     scaled = 8'd5 * {3'd0, n};
@@ -328,10 +330,10 @@ module tileclk_ctrl #(
                         - 12'({4'd0, slow_margin(request_n)});
 
   // band step at an end of the fine range
-  assign step_up = fine == 8'd0 && sum_matched < 0
+  assign step_up = fine == 8'd0 && sum < 0
                    && ((coarse == stored_band && stored_up_known)
                        || (coarse == stored_band - 6'd1 && stored_down_known && stored_band != 6'd0));
-  assign step_down = fine == FINE_TOP && sum_matched > $signed({10'd0, ACCUMULATOR_MAX})
+  assign step_down = fine == FINE_TOP && sum > $signed({12'd0, ACCUMULATOR_MAX})
                      && ((coarse == stored_band && stored_down_known)
                          || (coarse == stored_band + 6'd1 && stored_up_known && stored_band != 6'd63));
   always_comb begin
@@ -352,16 +354,13 @@ module tileclk_ctrl #(
   assign calibrate = reg_we && reg_addr == ADDR_CALIBRATE && reg_wdata[0]
                      && (state == SERVICE || state == HALT);
   assign dvfs_load = request_pending && (state == SERVICE || state == HALT) && !calibrate;
-  assign recovery_search = state == SERVICE && !calibrate && !dvfs_load
-                           && loss_cycles == RECOVERY_CYCLES && reloaded;
-  assign recovery_load = state == SERVICE && !calibrate && !dvfs_load
-                         && loss_cycles == RECOVERY_CYCLES && !reloaded;
+  assign recovery_due = state == SERVICE && !calibrate && !dvfs_load && loss_cycles == RECOVERY_CYCLES
+                        && n_target >= N_LOW && n_target <= N_HIGH;
+  assign recovery_load = recovery_due && !reloaded && target_valid;
+  assign recovery_search = recovery_due && !recovery_load;
   assign step_load = state == SERVICE && !calibrate && !dvfs_load && !recovery_search
                      && !recovery_load && blank == 2'd0 && !freeze && (step_up || step_down);
 
-  function automatic logic cal_valid_target();
-    return n_target >= N_LOW && n_target <= N_HIGH && cal_valid[4'(n_target - N_LOW)];
-  endfunction
 
   always_comb begin
     load        = 1'b0;
@@ -379,7 +378,7 @@ module tileclk_ctrl #(
       load        = 1'b1;
       load_coarse = other_band;
       load_fine   = clamp_code(request_fine);
-    end else if ((state == LAND && cal_valid_target()) || recovery_load) begin
+    end else if ((state == LAND && target_valid) || recovery_load) begin
       load        = 1'b1;
       load_coarse = stored_band;
       load_fine   = stored_fine;
@@ -462,7 +461,7 @@ module tileclk_ctrl #(
           if (search_done) state <= LAND;
 
         LAND:
-          if (cal_valid_target()) begin
+          if (target_valid) begin
             state    <= SERVICE;
             clk_en   <= 1'b1;
             cal_done <= 1'b1;
@@ -498,7 +497,8 @@ module tileclk_ctrl #(
   end
 
   // dvfs, write-back and recovery
-  // A request during start-up, a search or the step after it is refused.
+  // A request is refused outside service and halt, so one made during start-up
+  // or a search is dropped with dvfs_refused set and the search goes on.
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       request_pending <= 1'b0;
@@ -542,7 +542,7 @@ module tileclk_ctrl #(
 
   // write-back in the stored band only, where the spacings still apply
   assign write_back = state == SERVICE && lock_raw && !hold && locked_cycles == 8'hff
-                      && coarse == stored_band;
+                      && coarse == stored_band && target_valid;
 
   // lock, loss of lock and droop hold
   assign detector_clear  = load || !(state == SERVICE || state == SEARCH);

@@ -1054,6 +1054,35 @@ module tileclk_ctrl_tb;
     end_case();
   endtask
 
+
+  // a target near the end of one band and the start of the next keeps the better one
+  task automatic case_guard_band();
+    int cycles;
+    begin_case("dead_zone");
+    dco_shape(6.548e9, 0.9363, 1.25e6);
+    cold_start();
+    until_calibrated(9000, cycles);
+    check(dut.stored.valid[8] === 1'b1, "N = 16 not calibrated");
+    check(stored_band(16) == 7 && stored_fine(16) >= 20 && stored_fine(16) <= 30,
+          $sformatf("N = 16 stored at %0d/%0d, expected band 7 near fine 25",
+                    stored_band(16), stored_fine(16)));
+    check_table(0.003);
+    end_case();
+
+    begin_case("top_band_edge");
+    dco_shape(3.861e9, 0.96, 1.25e6);
+    cold_start();
+    until_calibrated(9000, cycles);
+    check(dut.stored.valid[8] === 1'b1 && cal_fail === 1'b0, "N = 16 failed at the top band's edge");
+    check(stored_band(16) == 0 && stored_fine(16) >= 234 && stored_fine(16) <= 244,
+          $sformatf("N = 16 stored at %0d/%0d, expected band 0 near fine 239",
+                    stored_band(16), stored_fine(16)));
+    check(dut.stored.down_known[8] === 1'b0 && dut.stored.up_known[8] === 1'b1,
+          "spacing toward a missing band marked known");
+    check_table(0.003);
+    end_case();
+  endtask
+
   initial begin
     string vectors, errors, samples;
     if (!$value$plusargs("vectors=%s", vectors)) vectors = "tests/cases/decode_vectors.txt";
@@ -1073,6 +1102,7 @@ module tileclk_ctrl_tb;
     case_cold_start();
     case_dead_dco();
     case_unreachable();
+    case_guard_band();
     case_dvfs();
     case_droop_hold();
     case_band_step();

@@ -4,6 +4,7 @@ module tileclk_reset_tb;
 
   localparam int TRIALS = 8;
   localparam int RUN_CYCLES = 40;
+  localparam int LONG_RUN_CYCLES = 600;
 
   logic        clk = 1'b0;
   logic        rst_n;
@@ -94,7 +95,7 @@ module tileclk_reset_tb;
       check_outputs("in reset with unknown inputs");
 
       // settle the inputs, then release between edges
-      preset_en = (trial % 2 == 0) ? 1'b1 : 1'($random(seed));
+      preset_en = (trial % 2 == 0 || trial == 5) ? 1'b1 : (trial == 1) ? 1'b0 : 1'($random(seed));
       preset_coarse = 6'($random(seed));
       preset_fine = 8'($random(seed));
       preset_n = 5'($random(seed));
@@ -103,7 +104,9 @@ module tileclk_reset_tb;
       #(0.3 + 0.4 * trial);
       rst_n = 1'b1;
 
-      for (int cycle = 0; cycle < RUN_CYCLES; cycle++) begin
+      // long runs reach the band search and the sequences after it, and the
+      // next trial resets in the middle of them
+      for (int cycle = 0; cycle < (trial % 4 == 1 ? LONG_RUN_CYCLES : RUN_CYCLES); cycle++) begin
         @(posedge clk);
         #1;
         check_outputs("after release");
