@@ -80,6 +80,8 @@ module tileclk_ctrl #(
   logic signed [10:0] error;
   logic signed [11:0] offset;
   logic signed [16:0] filter_error;
+  logic signed [8:0]  factor;
+  logic signed [16:0] operand;
   logic signed [25:0] product;
   logic signed [25:0] sum;
   logic [13:0]        saturated;
@@ -123,7 +125,6 @@ module tileclk_ctrl #(
   logic [4:0]        request_n;
   logic signed [15:0] request_drift;
   logic signed [10:0] drift;
-  logic signed [26:0] drift_product;
   logic signed [11:0] request_fine;
   logic signed [9:0]  step_fine;
   logic [5:0]        step_coarse;
@@ -183,18 +184,23 @@ module tileclk_ctrl #(
     .error          (error)
   );
 
+  // The filter's multiplier scales the drift in the cycle after a dvfs
+  // request, in which the filter makes no update.
+  assign factor  = request_pending ? $signed({1'b0, reciprocal(n_target)}) : $signed({1'b0, ki});
+  assign operand = request_pending ? 17'(request_drift) : filter_error;
+
   // integral filter, -ki * e in 4.4 times sixths onto 8.6 codes
   // The error is taken in sixteenths of a sixth, so that a spacing search can
   // settle against a measured 16-cycle sum of e.
   assign offset = (state == SEARCH) ? search_offset : '0;
   assign filter_error = (17'(error) <<< 4) - 17'(offset);
-  assign product = $signed({1'b0, ki}) * filter_error;
+  assign product = factor * operand;
   assign sum = $signed({12'd0, accumulator}) - (product >>> 2);
   assign saturated = (sum < 0) ? '0
                    : (sum > $signed({12'd0, ACCUMULATOR_MAX})) ? ACCUMULATOR_MAX
                    : sum[13:0];
 
-  assign filter_update = (state == SERVICE && blank == 2'd0 && !freeze)
+  assign filter_update = (state == SERVICE && blank == 2'd0 && !freeze && !request_pending)
                          || (state == SEARCH && search_filter_on);
 
   tileclk_search search (
@@ -287,18 +293,18 @@ module tileclk_ctrl #(
     return scaled >> 3;
   endfunction
 
-  // reciprocal of N in 0.12, for the drift scaling
-  function automatic logic [9:0] reciprocal(input logic [4:0] n);
+  // reciprocal of N in 0.10, for the drift scaling
+  function automatic logic [7:0] reciprocal(input logic [4:0] n);
     case (n)
-      5'd8:    return 10'd512;
-      5'd9:    return 10'd455;
-      5'd10:   return 10'd410;
-      5'd11:   return 10'd372;
-      5'd12:   return 10'd341;
-      5'd13:   return 10'd315;
-      5'd14:   return 10'd293;
-      5'd15:   return 10'd273;
-      default: return 10'd256;
+      5'd8:    return 8'd128;
+      5'd9:    return 8'd114;
+      5'd10:   return 8'd102;
+      5'd11:   return 8'd93;
+      5'd12:   return 8'd85;
+      5'd13:   return 8'd79;
+      5'd14:   return 8'd73;
+      5'd15:   return 8'd68;
+      default: return 8'd64;
     endcase
   endfunction
 
@@ -325,8 +331,7 @@ module tileclk_ctrl #(
     else
       drift = 11'({3'd0, fine}) - 11'({3'd0, stored_fine});
   end
-  assign drift_product = request_drift * $signed({17'd0, reciprocal(n_target)});
-  assign request_fine = 12'({4'd0, other_fine}) + 12'(drift_product >>> 12)
+  assign request_fine = 12'({4'd0, other_fine}) + 12'(product >>> 10)
                         - 12'({4'd0, slow_margin(request_n)});
 
   // band step at an end of the fine range
@@ -361,7 +366,7 @@ module tileclk_ctrl #(
   assign step_load = state == SERVICE && !calibrate && !dvfs_load && !recovery_search
                      && !recovery_load && blank == 2'd0 && !freeze && (step_up || step_down);
 
-
+  // code loads
   always_comb begin
     load        = 1'b0;
     load_coarse = coarse;

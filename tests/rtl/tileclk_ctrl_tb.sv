@@ -768,7 +768,7 @@ module tileclk_ctrl_tb;
     loop_edge();
     drift = int'(dut.fine) - stored_fine(16);
     dvfs_req = 1'b0;
-    expected = stored_fine(8) + (drift * 8 * 256 >>> 12) - 5;
+    expected = stored_fine(8) + (drift * 8 * 64 >>> 10) - 5;
     check(dvfs_ack === 1'b0 && dut.n_target == 5'd16, "step taken on the request edge");
     loop_edge();
     check(dvfs_ack === 1'b1 && dut.n_target == 5'd8, "no ack one edge after the request");
