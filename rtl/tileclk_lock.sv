@@ -31,24 +31,31 @@ module tileclk_lock (
                && (loss_sum_next < -15'(LOSS_WINDOW) || loss_sum_next > 15'(LOSS_WINDOW));
   end
 
+  // The history has no reset, to save area. The controller clears it in every
+  // cycle outside service and search, reset included, before it is summed.
+  always_ff @(posedge clk) begin
+    if (clear) begin
+      for (int i = 0; i < LOCK_CYCLES; i++) history[i] <= '0;
+    end else if (valid) begin
+      history[0] <= error;
+      for (int i = 1; i < LOCK_CYCLES; i++) history[i] <= history[i - 1];
+    end
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      for (int i = 0; i < LOCK_CYCLES; i++) history[i] <= '0;
       lock_sum <= '0;
       loss_sum <= '0;
       filled   <= '0;
       lock     <= 1'b0;
       lol      <= 1'b0;
     end else if (clear) begin
-      for (int i = 0; i < LOCK_CYCLES; i++) history[i] <= '0;
       lock_sum <= '0;
       loss_sum <= '0;
       filled   <= '0;
       lock     <= 1'b0;
       if (forget) lol <= 1'b0;
     end else if (valid) begin
-      history[0] <= error;
-      for (int i = 1; i < LOCK_CYCLES; i++) history[i] <= history[i - 1];
       lock_sum <= lock_sum_next;
       loss_sum <= loss_sum_next;
       filled   <= filled_next;

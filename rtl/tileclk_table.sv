@@ -58,12 +58,6 @@ module tileclk_table (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      for (int i = 0; i < POINTS; i++) begin
-        band[i]         <= '0;
-        fine[i]         <= '0;
-        spacing_up[i]   <= '0;
-        spacing_down[i] <= '0;
-      end
       up_known   <= '0;
       down_known <= '0;
       valid      <= '0;
@@ -82,17 +76,24 @@ module tileclk_table (
       end
 
       if (store && in_range(store_n)) begin
-        band[index(store_n)]         <= store_band;
-        fine[index(store_n)]         <= store_fine;
-        spacing_up[index(store_n)]   <= store_spacing_up;
-        spacing_down[index(store_n)] <= store_spacing_down;
-        up_known[index(store_n)]     <= store_up_known && !store_failed;
-        down_known[index(store_n)]   <= store_down_known && !store_failed;
-        valid[index(store_n)]        <= !store_failed;
-        failed[index(store_n)]       <= store_failed;
-      end else if (write_back && in_range(write_back_n)) begin
-        fine[index(write_back_n)] <= write_back_fine;
+        up_known[index(store_n)]   <= store_up_known && !store_failed;
+        down_known[index(store_n)] <= store_down_known && !store_failed;
+        valid[index(store_n)]      <= !store_failed;
+        failed[index(store_n)]     <= store_failed;
       end
+    end
+  end
+
+  // Codes have no reset, to save area. Every use of an entry is gated by its
+  // flags, which are reset, and an entry is written before its flags are set.
+  always_ff @(posedge clk) begin
+    if (store && in_range(store_n)) begin
+      band[index(store_n)]         <= store_band;
+      fine[index(store_n)]         <= store_fine;
+      spacing_up[index(store_n)]   <= store_spacing_up;
+      spacing_down[index(store_n)] <= store_spacing_down;
+    end else if (write_back && in_range(write_back_n)) begin
+      fine[index(write_back_n)] <= write_back_fine;
     end
   end
 
