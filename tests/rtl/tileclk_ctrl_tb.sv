@@ -10,6 +10,10 @@ module tileclk_ctrl_tb;
   localparam logic [3:0] ADDR_COARSE      = 4'h3;
   localparam logic [3:0] ADDR_FINE        = 4'h4;
   localparam logic [3:0] ADDR_ACCUMULATOR = 4'h5;
+  localparam logic [3:0] ADDR_CALIBRATE   = 4'h6;
+  localparam logic [3:0] ADDR_CAL_VALID   = 4'h7;
+  localparam logic [3:0] ADDR_CAL_FAILED  = 4'h8;
+  localparam real        F_REF = 250.0e6;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -310,13 +314,6 @@ module tileclk_ctrl_tb;
     check(data[3] == 1'b1 && data[4] == 1'b0, $sformatf("status reads %h", data));
     end_case();
 
-    begin_case("no_preset");
-    start(1'b0, 6'd37, 8'd200, 5'd12, 100);
-    repeat (20) step(50);
-    check(bias_en === 1'b0 && cal_done === 1'b0, "bias or cal_done on without a preset");
-    check(coarse == 6'd0 && fine == 8'd128, $sformatf("code %0d/%0d without a preset", coarse, fine));
-    check(lock === 1'b0 && lol === 1'b0 && fine_limit === 1'b0, "status set without a preset");
-    end_case();
   endtask
 
   // filter step against hand-computed values, in accumulator lsbs of 1/64 code
@@ -522,6 +519,570 @@ module tileclk_ctrl_tb;
     end_case();
   endtask
 
+
+  // behavioural dco for the sequence cases, geometric bands and a fine gain equal in all
+  real dco_top, dco_ratio, dco_gain, supply;
+  bit  dco_dead;
+  real dco_phase, dco_frequency;
+  int  cycle_count = 0;
+
+  function automatic real dco_at(int band, int code);
+    return dco_top * $pow(dco_ratio, real'(band)) + dco_gain * (real'(code) - 128.0);
+  endfunction
+
+  task automatic dco_shape(real top, real ratio, real gain);
+    dco_top = top;
+    dco_ratio = ratio;
+    dco_gain = gain;
+    dco_dead = 1'b0;
+    supply = 1.0;
+  endtask
+
+  // one reference edge of the closed loop
+  task automatic loop_edge();
+    @(posedge clk);
+    #1;
+    dco_phase += dco_frequency / F_REF;
+    present(longint'($floor(6.0 * dco_phase)));
+    dco_frequency = (bias_en && !dco_dead) ? supply * dco_at(coarse, fine) : 0.0;
+    cycle_count++;
+  endtask
+
+  task automatic loop_read(logic [3:0] address, output logic [15:0] data);
+    reg_addr = address;
+    loop_edge();
+    data = reg_rdata;
+  endtask
+
+  task automatic loop_write(logic [3:0] address, logic [15:0] data);
+    reg_addr = address;
+    reg_wdata = data;
+    reg_we = 1'b1;
+    loop_edge();
+    reg_we = 1'b0;
+  endtask
+
+  task automatic loop_request(int n);
+    dvfs_req = 1'b1;
+    dvfs_n = 5'(n);
+    loop_edge();
+    dvfs_req = 1'b0;
+  endtask
+
+  // reset without a preset; returns after the edge that turns the bias on
+  task automatic cold_start();
+    rst_n = 1'b0;
+    preset_en = 1'b0;
+    dco_phase = 0.37;
+    dco_frequency = 0.0;
+    present(longint'($floor(6.0 * dco_phase)));
+    repeat (2) @(posedge clk);
+    #1;
+    rst_n = 1'b1;
+    repeat (3) loop_edge();
+  endtask
+
+  // runs until cal_done, checking that the tile clock stays gated; returns the cycles taken
+  task automatic until_calibrated(int limit, output int cycles);
+    cycles = 0;
+    while (cal_done !== 1'b1 && cycles < limit) begin
+      check(clk_en === 1'b0 || cal_done === 1'b1, "clk_en high during the search");
+      loop_edge();
+      cycles++;
+    end
+    check(cal_done === 1'b1, $sformatf("no cal_done after %0d cycles", limit));
+  endtask
+
+  // stored entry of every valid N against the dco
+  task automatic check_table(real tolerance);
+    int band, code, up, down;
+    real target;
+    for (int i = 0; i < 9; i++) begin
+      if (!dut.stored.valid[i]) continue;
+      band = dut.stored.band[i];
+      code = dut.stored.fine[i];
+      target = real'(i + 8) * F_REF;
+      check($abs(dco_at(band, code) / target - 1.0) < tolerance,
+            $sformatf("N %0d stored at %0d/%0d, %.3f%% off", i + 8, band, code,
+                      100.0 * (dco_at(band, code) / target - 1.0)));
+      if (dut.stored.up_known[i]) begin
+        up = dut.stored.spacing_up[i];
+        check($abs(dco_at(band + 1, up) / dco_at(band, 0) - 1.0) < tolerance,
+              $sformatf("N %0d spacing up %0d misses by %.3f%%", i + 8, up,
+                        100.0 * (dco_at(band + 1, up) / dco_at(band, 0) - 1.0)));
+      end
+      if (dut.stored.down_known[i]) begin
+        down = dut.stored.spacing_down[i];
+        check($abs(dco_at(band - 1, 255 - down) / dco_at(band, 255) - 1.0) < tolerance,
+              $sformatf("N %0d spacing down %0d misses by %.3f%%", i + 8, down,
+                        100.0 * (dco_at(band - 1, 255 - down) / dco_at(band, 255) - 1.0)));
+      end
+    end
+  endtask
+
+  // mean frequency over a number of cycles against N f_ref, in %
+  task automatic mean_error(int cycles, int n, output real percent);
+    real total;
+    total = 0.0;
+    for (int i = 0; i < cycles; i++) begin
+      loop_edge();
+      total += dco_frequency;
+    end
+    percent = 100.0 * (total / cycles / (n * F_REF) - 1.0);
+  endtask
+
+  task automatic until_lock(int limit, output int cycles);
+    cycles = 0;
+    while (lock !== 1'b1 && cycles < limit) begin
+      loop_edge();
+      cycles++;
+    end
+  endtask
+
+  // cold start, band search of every N, then tracking at N = 16
+  task automatic case_cold_start();
+    logic [15:0] data;
+    int cycles, lock_cycles;
+    real percent;
+    begin_case("cold_start");
+    dco_shape(6.5e9, 0.96, 1.25e6);
+    cold_start();
+    check(bias_en === 1'b1 && clk_en === 1'b0, "bias off or clock on after a cold start");
+    check(cal_done === 1'b0 && cal_fail === 1'b0 && lock === 1'b0, "status set at the start");
+    until_calibrated(9000, cycles);
+    $display("  band search took %0d cycles", cycles);
+    check(cal_fail === 1'b0 && clk_en === 1'b1, "cal_fail set or clock gated after the search");
+    check(dut.n_target == 5'd16, "target not 16 after the search");
+    check(coarse == dut.stored.band[8], "N = 16 band not loaded");
+    check_table(0.003);
+    loop_read(ADDR_CAL_VALID, data);
+    check(data == 16'h01ff, $sformatf("CAL_VALID reads %h", data));
+    loop_read(ADDR_CAL_FAILED, data);
+    check(data == 16'h0000, $sformatf("CAL_FAILED reads %h", data));
+    until_lock(100, lock_cycles);
+    check(lock === 1'b1, "no lock within 100 cycles of the search");
+    mean_error(32, 16, percent);
+    $display("  lock %0d cycles after the search, mean error %.3f%%", lock_cycles, percent);
+    check($abs(percent) < 0.2, $sformatf("tracking %.3f%% off", percent));
+    loop_read(ADDR_STATUS, data);
+    check(data[5:0] == 6'b101001, $sformatf("status reads %h in lock", data));
+    end_case();
+  endtask
+
+  // a dead dco times out on the counter wait, and a request is refused
+  task automatic case_dead_dco();
+    int cycles;
+    begin_case("dead_dco");
+    dco_shape(6.5e9, 0.96, 1.25e6);
+    dco_dead = 1'b1;
+    cold_start();
+    cycles = 0;
+    while (cal_fail !== 1'b1 && cycles < 40) begin
+      loop_edge();
+      cycles++;
+    end
+    check(cal_fail === 1'b1, "no cal_fail with a dead dco");
+    check(cycles <= 17, $sformatf("cal_fail %0d cycles after the bias", cycles));
+    check(clk_en === 1'b0 && bias_en === 1'b0 && cal_done === 1'b0, "not halted after the time-out");
+    loop_request(12);
+    loop_edge();
+    check(dvfs_refused === 1'b1 && dvfs_ack === 1'b0, "request not refused after the time-out");
+    repeat (20) loop_edge();
+    check(clk_en === 1'b0 && coarse == 6'd0 && fine == 8'd128, "halted loop moved");
+    end_case();
+  endtask
+
+  // points that no band reaches fail alone, and a failed target halts
+  task automatic case_unreachable();
+    logic [15:0] data;
+    int cycles;
+    real percent;
+    begin_case("unreachable_low");
+    dco_shape(6.5e9, 0.985, 0.625e6);
+    cold_start();
+    until_calibrated(9000, cycles);
+    check(cal_fail === 1'b0 && clk_en === 1'b1, "target 16 halted although it is reachable");
+    loop_read(ADDR_CAL_FAILED, data);
+    check(data == 16'h0003, $sformatf("CAL_FAILED reads %h, expected 0003", data));
+    loop_read(ADDR_CAL_VALID, data);
+    check(data == 16'h01fc, $sformatf("CAL_VALID reads %h, expected 01fc", data));
+    check_table(0.003);
+    loop_request(8);
+    loop_edge();
+    check(dvfs_refused === 1'b1 && dut.n_target == 5'd16, "step to a failed N not refused");
+    end_case();
+
+    begin_case("unreachable_target");
+    dco_shape(3.7e9, 0.96, 1.25e6);
+    cold_start();
+    until_calibrated(9000, cycles);
+    loop_edge();
+    check(cal_fail === 1'b1 && clk_en === 1'b0, "failed target did not halt");
+    loop_read(ADDR_CAL_FAILED, data);
+    check(data[8] == 1'b1 && data[7:0] == 8'd0, $sformatf("CAL_FAILED reads %h", data));
+    repeat (10) loop_edge();
+    check(clk_en === 1'b0 && lock === 1'b0, "halted loop gave a clock");
+    loop_request(12);
+    check(dvfs_ack === 1'b0, "early ack");
+    loop_edge();
+    check(dvfs_ack === 1'b1 && clk_en === 1'b1 && cal_fail === 1'b0, "step to a good N out of the halt");
+    check(dut.n_target == 5'd12, "target not 12");
+    until_lock(100, cycles);
+    check(lock === 1'b1, "no lock at N = 12");
+    mean_error(32, 12, percent);
+    check($abs(percent) < 0.2, $sformatf("N = 12 tracks %.3f%% off", percent));
+    end_case();
+  endtask
+
+
+  // cold start on the typical dco, returning in lock at N = 16
+  task automatic calibrated();
+    int cycles;
+    dco_shape(6.5e9, 0.96, 1.25e6);
+    cold_start();
+    until_calibrated(9000, cycles);
+    until_lock(100, cycles);
+    check(lock === 1'b1, "no lock after the cold start");
+  endtask
+
+  function automatic int stored_fine(int n);
+    return int'(dut.stored.fine[n - 8]);
+  endfunction
+
+  function automatic int stored_band(int n);
+    return int'(dut.stored.band[n - 8]);
+  endfunction
+
+  // a step loads the stored codes moved by the drift and 0.5% toward slow
+  task automatic case_dvfs();
+    int drift, expected, cycles;
+    real percent;
+    begin_case("dvfs_step");
+    calibrated();
+    supply = 1.02;
+    repeat (60) loop_edge();
+    check(lock === 1'b1, "lock lost on a 2% supply rise");
+    drift = int'(fine) - stored_fine(16);
+    dvfs_req = 1'b1;
+    dvfs_n = 5'd8;
+    loop_edge();
+    drift = int'(dut.fine) - stored_fine(16);
+    dvfs_req = 1'b0;
+    expected = stored_fine(8) + (drift * 8 * 64 >>> 10) - 5;
+    check(dvfs_ack === 1'b0 && dut.n_target == 5'd16, "step taken on the request edge");
+    loop_edge();
+    check(dvfs_ack === 1'b1 && dut.n_target == 5'd8, "no ack one edge after the request");
+    check(coarse == 6'(stored_band(8)), $sformatf("band %0d, stored %0d", coarse, stored_band(8)));
+    check(int'(fine) == expected, $sformatf("fine %0d after the step, expected %0d (drift %0d)",
+                                           fine, expected, drift));
+    check(dco_frequency < 8.0 * F_REF, "step lands fast");
+    check(dco_frequency > 0.99 * 8.0 * F_REF, "step lands more than 1% slow");
+    check(lock === 1'b0, "lock kept over a step");
+    loop_edge();
+    check(dvfs_ack === 1'b0, "ack longer than one cycle");
+    until_lock(100, cycles);
+    check(lock === 1'b1, "no relock at N = 8");
+    $display("  relock at N = 8 in %0d cycles from a 2%% supply rise", cycles);
+    mean_error(32, 8, percent);
+    check($abs(percent) < 0.2, $sformatf("N = 8 tracks %.3f%% off", percent));
+    end_case();
+
+    // a step during the hold of a droop cancels it, and no hold starts before lock
+    begin_case("dvfs_cancels_hold");
+    supply = 1.0;
+    repeat (40) loop_edge();
+    supply = 0.95;
+    for (int i = 0; i < 6 && dut.hold !== 1'b1; i++) loop_edge();
+    check(dut.hold === 1'b1, "no hold on a 5% droop");
+    loop_request(16);
+    loop_edge();
+    check(dvfs_ack === 1'b1 && dut.hold === 1'b0, "hold not cancelled by the step");
+    for (int i = 0; i < 60 && lock !== 1'b1; i++) begin
+      check(dut.hold === 1'b0, "hold before lock returned");
+      loop_edge();
+    end
+    supply = 1.0;
+    end_case();
+
+    begin_case("dvfs_refused");
+    dvfs_req = 1'b1;
+    dvfs_n = 5'd17;
+    loop_edge();
+    dvfs_req = 1'b0;
+    loop_edge();
+    check(dvfs_refused === 1'b1 && dvfs_ack === 1'b0, "N = 17 not refused");
+    check(dut.n_target == 5'd16, "target moved on a refused step");
+    loop_request(12);
+    loop_edge();
+    check(dvfs_refused === 1'b0 && dvfs_ack === 1'b1, "refusal not cleared by a good request");
+    end_case();
+
+    // a preset start knows only its own point
+    begin_case("preset_refuses");
+    start(1'b1, 6'd12, 8'd128, 5'd12, 0);
+    check(dut.stored.valid == 9'b000010000, $sformatf("valid %b after a preset", dut.stored.valid));
+    dvfs_req = 1'b1;
+    dvfs_n = 5'd16;
+    step(72);
+    dvfs_req = 1'b0;
+    step(72);
+    check(dvfs_refused === 1'b1 && dut.n_target == 5'd12 && coarse == 6'd12,
+          "step to an uncalibrated N not refused");
+    dvfs_req = 1'b1;
+    dvfs_n = 5'd12;
+    step(72);
+    dvfs_req = 1'b0;
+    step(72);
+    check(dvfs_ack === 1'b1 && dvfs_refused === 1'b0, "step to the preset N refused");
+    end_case();
+
+    // a request during the search is refused and the search goes on
+    begin_case("dvfs_during_search");
+    dco_shape(6.5e9, 0.96, 1.25e6);
+    cold_start();
+    repeat (200) loop_edge();
+    loop_request(12);
+    loop_edge();
+    check(dvfs_refused === 1'b1 && clk_en === 1'b0 && dut.state == dut.SEARCH,
+          "request during the search not refused");
+    until_calibrated(9000, cycles);
+    check(dut.n_target == 5'd16 && clk_en === 1'b1, "search did not land on N = 16");
+    end_case();
+  endtask
+
+
+  // droop hold: a slow clock is held, a fast one corrected at once
+  task automatic case_droop_hold();
+    int held_value, held_cycles, cycles;
+    real worst;
+    begin_case("droop_hold");
+    calibrated();
+    repeat (40) loop_edge();
+    supply = 0.95;
+    for (int i = 0; i < 4 && dut.hold !== 1'b1; i++) loop_edge();
+    check(dut.hold === 1'b1, "no hold on a 5% droop");
+    held_value = accumulator();
+    held_cycles = 0;
+    for (int i = 0; i < 30; i++) begin
+      loop_edge();
+      check(dut.hold === 1'b1 && accumulator() == held_value, "code moved during the hold");
+    end
+    supply = 1.0;
+    worst = 0.0;
+    for (int i = 0; i < 80; i++) begin
+      loop_edge();
+      if (dco_frequency / (16.0 * F_REF) - 1.0 > worst) worst = dco_frequency / (16.0 * F_REF) - 1.0;
+    end
+    $display("  worst fast cycle after a 5%% droop of 30 cycles %.3f%%", 100.0 * worst);
+    check(worst < 0.005, "clock more than 0.5% fast after the droop");
+    check(dut.hold === 1'b0 && lock === 1'b1, "hold kept or lock lost after the droop");
+    end_case();
+
+    begin_case("droop_hold_limit");
+    supply = 0.97;
+    for (int i = 0; i < 8 && dut.hold !== 1'b1; i++) loop_edge();
+    check(dut.hold === 1'b1, "no hold on a lasting 3% drop");
+    held_cycles = 0;
+    while (dut.hold === 1'b1 && held_cycles < 100) begin
+      loop_edge();
+      held_cycles++;
+    end
+    check(held_cycles == 64, $sformatf("hold lasted %0d cycles", held_cycles));
+    until_lock(200, cycles);
+    check(lock === 1'b1 && clk_en === 1'b1 && dut.state == dut.SERVICE,
+          "no relock from the held code after a lasting drop");
+    repeat (20) begin
+      loop_edge();
+      check(dut.hold === 1'b0, "second hold on the same lasting drop");
+    end
+    supply = 1.0;
+    repeat (100) loop_edge();
+    end_case();
+
+    begin_case("supply_step_up");
+    check(lock === 1'b1, "not locked before the step up");
+    held_value = accumulator();
+    supply = 1.05;
+    cycles = 0;
+    while (accumulator() == held_value && cycles < 10) begin
+      loop_edge();
+      cycles++;
+      check(dut.hold === 1'b0, "hold on a fast clock");
+    end
+    // the dco takes the new supply from the next edge, so the count shows it one edge later
+    check(cycles <= 4 && accumulator() < held_value,
+          $sformatf("code moved down %0d cycles after the step up", cycles));
+    repeat (60) begin
+      loop_edge();
+      check(dut.hold === 1'b0, "hold on a fast clock");
+    end
+    supply = 1.0;
+    end_case();
+  endtask
+
+
+  // band steps in service, each way, with the stored spacings
+  task automatic case_band_step();
+    int band, spacing_down, cycles, expected;
+    real percent;
+    begin_case("band_step_down");
+    calibrated();
+    band = stored_band(16);
+    spacing_down = int'(dut.stored.spacing_down[8]);
+    cycles = 0;
+    while (coarse == 6'(band) && cycles < 600) begin
+      if (supply > 0.95) supply -= 0.0002;
+      loop_edge();
+      cycles++;
+    end
+    expected = 255 - spacing_down - 10;
+    check(coarse == 6'(band - 1), $sformatf("band %0d after a 5%% supply drop, stored %0d", coarse, band));
+    check(int'(fine) == expected, $sformatf("fine %0d after the step, expected %0d", fine, expected));
+    check(lock === 1'b0 && dco_frequency < 16.0 * F_REF, "step kept lock or landed fast");
+    until_lock(100, cycles);
+    check(lock === 1'b1, "no lock after the band step");
+    mean_error(32, 16, percent);
+    check($abs(percent) < 0.2, $sformatf("%.3f%% off after the band step", percent));
+    end_case();
+
+    begin_case("band_step_up");
+    cycles = 0;
+    while (coarse != 6'(band) && cycles < 600) begin
+      if (supply < 1.03) supply += 0.0002;
+      loop_edge();
+      cycles++;
+    end
+    check(coarse == 6'(band), $sformatf("band %0d after a 3%% supply rise, stored %0d", coarse, band));
+    check(int'(fine) == spacing_down - 10, $sformatf("fine %0d after the step back, expected %0d",
+                                                      fine, spacing_down - 10));
+    until_lock(100, cycles);
+    repeat (40) loop_edge();
+    mean_error(32, 16, percent);
+    check(lock === 1'b1 && $abs(percent) < 0.2, $sformatf("%.3f%% off after the step back", percent));
+    end_case();
+
+    // after a preset start no spacing is known, so the code stays at its end
+    begin_case("preset_no_band_step");
+    dco_shape(6.5e9, 0.96, 1.25e6);
+    rst_n = 1'b0;
+    preset_en = 1'b1;
+    preset_coarse = 6'd12;
+    preset_fine = 8'd160;
+    preset_n = 5'd16;
+    dco_phase = 0.0;
+    dco_frequency = dco_at(12, 160);
+    repeat (2) @(posedge clk);
+    #1;
+    rst_n = 1'b1;
+    repeat (3) loop_edge();
+    until_lock(100, cycles);
+    check(lock === 1'b1, "no lock from the preset");
+    supply = 0.95;
+    repeat (100) loop_edge();
+    check(coarse == 6'd12 && fine == 8'd255 && fine_limit === 1'b1,
+          $sformatf("code %0d/%0d, fine_limit %b after a preset start", coarse, fine, fine_limit));
+    check(clk_en === 1'b1, "clock gated");
+    supply = 1.0;
+    end_case();
+  endtask
+
+  // a lasting loss reloads the stored codes, a second one reruns the search of that N
+  task automatic case_recovery();
+    int cycles, band, reload_cycle, search_cycle;
+    real percent;
+    begin_case("recovery");
+    calibrated();
+    band = stored_band(16);
+    supply = 0.80;
+    reload_cycle = -1;
+    search_cycle = -1;
+    cycles = 0;
+    while (cycles < 1000 && search_cycle < 0) begin
+      loop_edge();
+      cycles++;
+      if (reload_cycle < 0 && dut.reloaded === 1'b1) begin
+        reload_cycle = cycles;
+        check(coarse == 6'(band) && int'(fine) == stored_fine(16), "reload did not load the stored codes");
+      end
+      if (dut.state == dut.SEARCH) search_cycle = cycles;
+    end
+    $display("  reload %0d and search %0d cycles after a 20%% supply drop", reload_cycle, search_cycle);
+    check(reload_cycle > 0 && search_cycle > reload_cycle, "no reload before the search");
+    check(clk_en === 1'b0 && cal_done === 1'b0, "clock not gated during the rerun");
+    check(dut.stored.valid == 9'h0ff, $sformatf("valid %b during the rerun of N = 16", dut.stored.valid));
+    until_calibrated(1000, cycles);
+    check(cal_fail === 1'b0 && clk_en === 1'b1, "rerun of N = 16 failed");
+    until_lock(100, cycles);
+    mean_error(32, 16, percent);
+    check(lock === 1'b1 && $abs(percent) < 0.2, $sformatf("%.3f%% off after the rerun", percent));
+    supply = 1.0;
+    end_case();
+  endtask
+
+  // write-back of the current code every 256 locked cycles
+  task automatic case_write_back();
+    int earlier;
+    begin_case("write_back");
+    calibrated();
+    earlier = stored_fine(16);
+    supply = 1.01;
+    repeat (40) loop_edge();
+    check(lock === 1'b1 && stored_fine(16) == earlier, "stored code moved before 256 locked cycles");
+    repeat (300) loop_edge();
+    check(stored_fine(16) < earlier - 20 && $abs(stored_fine(16) - int'(fine)) <= 3,
+          $sformatf("stored %0d, was %0d, code %0d", stored_fine(16), earlier, fine));
+    supply = 1.0;
+    end_case();
+  endtask
+
+  // a write to CALIBRATE reruns the whole search with the clock gated
+  task automatic case_calibrate();
+    logic [15:0] data;
+    int cycles;
+    begin_case("calibrate");
+    calibrated();
+    loop_write(ADDR_CALIBRATE, 16'h0001);
+    check(clk_en === 1'b0 && cal_done === 1'b0 && lock === 1'b0, "clock on or status kept after CALIBRATE");
+    loop_read(ADDR_CALIBRATE, data);
+    check(data == 16'h0001, $sformatf("CALIBRATE reads %h during the search", data));
+    until_calibrated(9000, cycles);
+    check(cycles > 2000 && clk_en === 1'b1 && cal_fail === 1'b0, "search not rerun");
+    loop_read(ADDR_CAL_VALID, data);
+    check(data == 16'h01ff, $sformatf("CAL_VALID reads %h after the rerun", data));
+    until_lock(100, cycles);
+    check(lock === 1'b1, "no lock after the rerun");
+    end_case();
+  endtask
+
+
+  // a target near the end of one band and the start of the next keeps the better one
+  task automatic case_guard_band();
+    int cycles;
+    begin_case("dead_zone");
+    dco_shape(6.548e9, 0.9363, 1.25e6);
+    cold_start();
+    until_calibrated(9000, cycles);
+    check(dut.stored.valid[8] === 1'b1, "N = 16 not calibrated");
+    check(stored_band(16) == 7 && stored_fine(16) >= 20 && stored_fine(16) <= 30,
+          $sformatf("N = 16 stored at %0d/%0d, expected band 7 near fine 25",
+                    stored_band(16), stored_fine(16)));
+    check_table(0.003);
+    end_case();
+
+    begin_case("top_band_edge");
+    dco_shape(3.861e9, 0.96, 1.25e6);
+    cold_start();
+    until_calibrated(9000, cycles);
+    check(dut.stored.valid[8] === 1'b1 && cal_fail === 1'b0, "N = 16 failed at the top band's edge");
+    check(stored_band(16) == 0 && stored_fine(16) >= 234 && stored_fine(16) <= 244,
+          $sformatf("N = 16 stored at %0d/%0d, expected band 0 near fine 239",
+                    stored_band(16), stored_fine(16)));
+    check(dut.stored.down_known[8] === 1'b0 && dut.stored.up_known[8] === 1'b1,
+          "spacing toward a missing band marked known");
+    check_table(0.003);
+    end_case();
+  endtask
+
   initial begin
     string vectors, errors, samples;
     if (!$value$plusargs("vectors=%s", vectors)) vectors = "tests/cases/decode_vectors.txt";
@@ -538,6 +1099,16 @@ module tileclk_ctrl_tb;
     case_saturation();
     case_registers();
     case_closed_loop();
+    case_cold_start();
+    case_dead_dco();
+    case_unreachable();
+    case_guard_band();
+    case_dvfs();
+    case_droop_hold();
+    case_band_step();
+    case_recovery();
+    case_write_back();
+    case_calibrate();
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
