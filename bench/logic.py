@@ -1,4 +1,4 @@
-"""Self-checking bench and reset test of the control logic in Icarus, with a Verilator lint.
+"""Self-checking bench, reset test and closed-loop cases of the control logic in Icarus, with a Verilator lint.
 
 Started by signoff it works in SIGNOFF_DIR; by hand it works in build/logic/.
 """
@@ -13,7 +13,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TESTS = ROOT / "tests" / "rtl"
+PENDING = ROOT / "signoff" / "pending"
 SIMULATION_ONLY = {"tileclk_cosim.sv"}
+LISTED_PREFIX = "logic_case_"
 
 
 class LogicError(RuntimeError):
@@ -49,6 +51,71 @@ def parse_reset(text):
     if "$finish" not in text:
         raise LogicError("the reset test did not finish")
     return parse_count(text, "unknown_outputs")
+
+
+def listed_cases(path=PENDING):
+    """case names whose miss stands in the pending list, each with its reason"""
+    path = Path(path)
+    if not path.is_file():
+        raise LogicError(f"no pending list {path}")
+    listed = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if not key.startswith(LISTED_PREFIX):
+            continue
+        name = key[len(LISTED_PREFIX):]
+        if not re.fullmatch(r"[a-z0-9_]+", name) or not reason.strip():
+            raise LogicError(f"{path}:{number}: unreadable row {line!r}")
+        if name in listed:
+            raise LogicError(f"{path}:{number}: {key} listed twice")
+        listed[name] = reason.strip()
+    return listed
+
+
+def tally(results, listed):
+    """(failures, listed_misses, report lines) from {case: problems} and the listed cases
+
+    An unlisted failure counts in failures and a listed one in listed_misses. A
+    listed case that passes, or that no case bears, counts in failures, because
+    its row must go.
+    """
+    failures = misses = 0
+    lines = []
+    for name, problems in results.items():
+        if problems and name in listed:
+            misses += 1
+            lines.append(f"case {name} FAIL, listed: {'; '.join(problems)}")
+        elif problems:
+            failures += 1
+            lines.append(f"case {name} FAIL: {'; '.join(problems)}")
+        elif name in listed:
+            failures += 1
+            lines.append(f"case {name} PASS, but listed: remove {LISTED_PREFIX}{name} from the pending list")
+        else:
+            lines.append(f"case {name} PASS")
+    for name in sorted(set(listed) - set(results)):
+        failures += 1
+        lines.append(f"no case {name}: remove {LISTED_PREFIX}{name} from the pending list")
+    return failures, misses, lines
+
+
+def closed_loop(folder):
+    """every closed-loop case as {name: problems}, all in one Icarus run"""
+    from bench.logic_cases import cases
+    from model.dco import ModelError
+    from model.rtl_loop import run as run_loop
+
+    try:
+        built = cases()
+        scenarios = {}
+        for case in built:
+            scenarios.setdefault(case.scenario.name, case.scenario)
+        traces = run_loop(scenarios.values(), folder)
+        return {case.name: case.check(traces[case.scenario.name]) for case in built}
+    except ModelError as error:
+        raise LogicError(f"closed-loop cases: {error}") from None
 
 
 def tool(name):
@@ -103,8 +170,20 @@ def main():
          *rtl, str(TESTS / "tileclk_reset_tb.sv")], folder, "reset_compile.log")
     reset = run([vvp, "-n", "reset.vvp"], folder, "reset.log")
 
-    print(f"failures = {parse_bench(bench) + lint_failures}")
-    print(f"unknown_outputs = {parse_reset(reset)}")
+    bench_failures = parse_bench(bench)
+    unknown = parse_reset(reset)
+
+    # closed-loop cases around the model
+    listed = listed_cases()
+    results = closed_loop(folder / "closed_loop")
+    case_failures, misses, lines = tally(results, listed)
+    for line in lines:
+        print(line)
+
+    print(f"cases = {len(results)}")
+    print(f"failures = {bench_failures + lint_failures + case_failures}")
+    print(f"listed_misses = {misses}")
+    print(f"unknown_outputs = {unknown}")
 
 
 if __name__ == "__main__":

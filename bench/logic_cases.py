@@ -1,0 +1,583 @@
+"""closed-loop cases of the control logic, run through model/rtl_loop.py at each corner's DCO table"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from model.dco import COARSE_CODES, FINE_CODES, ModelError, load_table
+from model.loop import F_REF, preset_code
+from model.rtl_loop import Scenario
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLES = ROOT / "tests" / "cases"
+CORNERS = ("tt", "ss", "ff")
+N_VALUES = range(8, 17)
+TOP = FINE_CODES - 1
+KI = 1.8125
+
+# each N gets 512 cycles: six four-cycle trials and three settles of up to
+# 128 cycles (its band and both neighbours), with room to spare
+SEARCH_CYCLES = 512 * len(N_VALUES)
+SLOT = 160
+START = SEARCH_CYCLES + SLOT
+
+# a count taken at edge m moves the code after edge m+2
+LATENCY = 2
+
+RELOCK_CYCLES = 50
+TOLERANCE = 0.01
+ACK_CYCLES = 4
+STARTUP_CYCLES = 16
+GUARD = 0.1
+DROOP = 0.90
+RISE = 1.10
+DROOP_CYCLES = 40
+LOCKED_BY = 100
+LASTING_CYCLES = 600
+SETTLED_CYCLES = 100
+STALE = 1.03
+LOSS = 0.80
+RERUN_CYCLES = 2400
+
+
+class CaseError(ModelError):
+    """a case or its table cannot be built"""
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    scenario: Scenario
+    check: object
+
+
+def table_path(corner):
+    return TABLES / f"dco_table_{corner}.csv"
+
+
+def corner_table(corner):
+    return load_table(table_path(corner))
+
+
+def band_range(table, coarse):
+    return table[coarse, 0], table[coarse, TOP]
+
+
+def scaled(table, factor, bands=None):
+    bands = range(COARSE_CODES) if bands is None else bands
+    return {key: value * factor if key[0] in bands else value for key, value in table.items()}
+
+
+def coverage(table, hz, guard=0.0):
+    """bands that reach hz with a fine code at least guard of the range from either end"""
+    bands = []
+    for coarse in range(COARSE_CODES):
+        low, high = band_range(table, coarse)
+        position = (hz - low) / (high - low)
+        if guard <= position <= 1 - guard:
+            bands.append(coarse)
+    return bands
+
+
+def check_reachable(table, skip, margin=0.02):
+    """every N but those in skip lies inside some band, margin of its range from either end"""
+    for n in N_VALUES:
+        if n not in skip and not coverage(table, n * F_REF, margin):
+            raise CaseError(f"the edited table leaves N = {n} without a band")
+
+
+# table edits
+
+def without_n(table, n, margin=0.02):
+    """every band that reaches within margin of N f_ref scaled out of that window"""
+    target = n * F_REF
+    edited = dict(table)
+    for coarse in range(COARSE_CODES):
+        low, high = band_range(table, coarse)
+        if high < target * (1 - margin) or low > target * (1 + margin):
+            continue
+        if (low + high) / 2 < target:
+            factor = target * (1 - margin) / high
+        else:
+            factor = target * (1 + margin) / low
+        edited = scaled(edited, factor, {coarse})
+    if coverage(edited, target):
+        raise CaseError(f"bands {coverage(edited, target)} still reach N = {n}")
+    check_reachable(edited, {n})
+    return edited
+
+
+def shifted(table, first):
+    """band first as band 0 and the slower ones after it, with the bands left over at the
+    slow end each a band step slower than the one before"""
+    last = COARSE_CODES - 1
+    step = table[last, 0] / table[last - 1, 0]
+    edited = {}
+    for coarse in range(COARSE_CODES):
+        source = min(first + coarse, last)
+        factor = step ** max(0, first + coarse - last)
+        for fine in (0, TOP):
+            edited[coarse, fine] = table[source, fine] * factor
+    return edited
+
+
+def top_short(table, n=16, ceiling=0.97):
+    """the bands faster than ceiling times N f_ref left out"""
+    first = min(coarse for coarse in range(COARSE_CODES) if table[coarse, TOP] < ceiling * n * F_REF)
+    edited = shifted(table, first)
+    check_reachable(edited, {n})
+    return edited
+
+
+def top_just_reaching(table, n=16, position=0.95):
+    """the band that reaches N f_ref nearest below position of its fine range made band 0, and
+    scaled to put N f_ref at that position, with the slower bands ending below it"""
+    target = n * F_REF
+    bands = [coarse for coarse in coverage(table, target)
+             if (target - table[coarse, 0]) / (table[coarse, TOP] - table[coarse, 0]) <= position]
+    if not bands:
+        raise CaseError(f"no band reaches N = {n} below {position:.0%} of its range")
+    edited = shifted(table, max(bands))
+    low, high = band_range(edited, 0)
+    edited = scaled(edited, target / (low + position * (high - low)), {0})
+    for coarse in range(1, COARSE_CODES):
+        if edited[coarse, TOP] > target * (1 - TOLERANCE):
+            edited = scaled(edited, target * (1 - TOLERANCE) / edited[coarse, TOP], {coarse})
+    if max(edited.values()) != edited[0, TOP] or coverage(edited, target) != [0]:
+        raise CaseError(f"band 0 is not the only band that reaches N = {n}")
+    check_reachable(edited, {n})
+    return edited
+
+
+def guard_zone(table, n=12, upper=0.92, lower=0.04):
+    """N f_ref at upper of one band's fine range and at lower of the next faster band's,
+    with every other band clear of it; returns the table and the band to keep"""
+    target = n * F_REF
+    bands = coverage(table, target)
+    if not bands:
+        raise CaseError(f"no band reaches N = {n}")
+    kept = max(bands)
+    if kept == 0:
+        raise CaseError(f"N = {n} lies in band 0, which has no faster neighbour")
+    edited = dict(table)
+    for coarse, position in ((kept, upper), (kept - 1, lower)):
+        low, high = band_range(table, coarse)
+        edited = scaled(edited, target / (low + position * (high - low)), {coarse})
+
+    # the slower bands end below the target and the faster ones start above it
+    for coarse in range(COARSE_CODES):
+        low, high = band_range(edited, coarse)
+        if coarse > kept and high > target * (1 - TOLERANCE):
+            edited = scaled(edited, target * (1 - TOLERANCE) / high, {coarse})
+        if coarse < kept - 1 and low < target * (1 + TOLERANCE):
+            edited = scaled(edited, target * (1 + TOLERANCE) / low, {coarse})
+    check_reachable(edited, {n})
+    return edited, kept
+
+
+# measurements on a trace
+
+def first(flags, start=0):
+    """first cycle at or after start where flags is true, or None"""
+    hits = np.nonzero(np.asarray(flags)[start:])[0]
+    return int(hits[0]) + start if hits.size else None
+
+
+def outside(trace, begin, end, target_hz=None, tolerance=TOLERANCE):
+    """cycles in begin..end-1 whose frequency is more than tolerance from the target"""
+    if not 0 <= begin < end <= trace.frequency.size:
+        raise CaseError(f"cycles {begin} to {end} not in a trace of {trace.frequency.size}")
+    target = trace.target[begin:end] if target_hz is None else np.full(end - begin, target_hz)
+    deviation = np.abs(trace.frequency[begin:end] / target - 1)
+    return [begin + int(k) for k in np.nonzero(~(deviation <= tolerance))[0]]
+
+
+def relocked(trace, request, end, n, problems, label):
+    """an accepted step: ack, target, lock cleared, within 1% in 200 ns and locked by end"""
+    ack = first(trace.dvfs_ack[request:request + ACK_CYCLES + 1])
+    if ack is None:
+        problems.append(f"{label}: no dvfs_ack within {ACK_CYCLES} cycles")
+        return
+    ack += request
+    if trace.dvfs_refused[ack + 1:end].any():
+        problems.append(f"{label}: dvfs_refused set after an accepted step")
+    if not np.all(trace.n_target[ack + 1:end] == n):
+        problems.append(f"{label}: N_TARGET is not {n} after the ack")
+    if trace.lock[ack + 1]:
+        problems.append(f"{label}: lock not cleared by the step")
+    late = outside(trace, request + RELOCK_CYCLES, end, n * F_REF)
+    if late:
+        problems.append(f"{label}: {len(late)} cycles more than 1% off from 200 ns on, "
+                        f"first at {late[0] - request} cycles")
+    if not trace.lock[end - 1]:
+        problems.append(f"{label}: not locked {end - request} cycles after the request")
+
+
+def refused(trace, request, end, problems, label):
+    """a refused step: flagged until the next request, no ack, the loop stays where it was"""
+    before = int(trace.n_target[request])
+    flag = first(trace.dvfs_refused, request)
+    if flag is None or flag > request + ACK_CYCLES:
+        problems.append(f"{label}: dvfs_refused not set within {ACK_CYCLES} cycles")
+    elif not trace.dvfs_refused[flag:end].all():
+        problems.append(f"{label}: dvfs_refused dropped before the next request")
+    if trace.dvfs_ack[request:end].any():
+        problems.append(f"{label}: dvfs_ack pulsed for a refused step")
+    if not np.all(trace.n_target[request:end] == before):
+        problems.append(f"{label}: N_TARGET moved")
+    late = outside(trace, request, end, before * F_REF)
+    if late:
+        problems.append(f"{label}: the loop left {before * F_REF / 1e9:.2f} GHz at cycle {late[0]}")
+
+
+def searched(trace, problems, target_fails=False):
+    """cold start: bias on, clk_en low through the search, cal_done in time, the target loaded"""
+    if not trace.bias_en[1:START].all():
+        problems.append("bias_en not on from reset release")
+    done = first(trace.cal_done)
+    if done is None or done >= SEARCH_CYCLES:
+        problems.append(f"cal_done not set within {SEARCH_CYCLES} cycles")
+        return None
+    if trace.clk_en[:done].any():
+        problems.append(f"clk_en high during the search, first at cycle {first(trace.clk_en)}")
+    if target_fails:
+        if not trace.cal_fail[done + 1:START].all():
+            problems.append("cal_fail not set for a target N that failed")
+        return done
+    if trace.cal_fail[:START].any():
+        problems.append(f"cal_fail set at cycle {first(trace.cal_fail)}")
+    if not trace.clk_en[done + 1:START].all():
+        problems.append("clk_en not high after the search")
+    if not np.all(trace.n_target[done + 1:START] == 16):
+        problems.append("N_TARGET is not 16 after the search")
+    late = outside(trace, done + RELOCK_CYCLES, START, 16 * F_REF)
+    if late:
+        problems.append(f"{len(late)} cycles more than 1% off 4 GHz after the search, first at {late[0]}")
+    if not trace.lock[START - 1]:
+        problems.append("not locked at 16 after the search")
+    return done
+
+
+# cases
+
+def steps(order):
+    return {START + k * SLOT: n for k, n in enumerate(order)}
+
+
+def every_n_cases(corner, table):
+    order = (8, 16, 9, 10, 11, 12, 13, 14, 15)
+    scenario = Scenario(f"every_n_{corner}", table, START + len(order) * SLOT, requests=steps(order))
+
+    def cold_start(trace):
+        problems = []
+        if searched(trace, problems) is None:
+            return problems
+        for request, n in scenario.requests.items():
+            relocked(trace, request, request + SLOT, n, problems, f"step to {n}")
+        if not trace.clk_en[START:].all():
+            problems.append("clk_en low after the search")
+        if trace.cal_fail.any():
+            problems.append("cal_fail set")
+        return problems
+
+    def calibrated_step(trace):
+        problems = []
+        request = START + SLOT
+        relocked(trace, request, request + SLOT, 16, problems, "step from 8 to 16")
+        return problems
+
+    return [Case(f"cold_start_every_n_{corner}", scenario, cold_start),
+            Case(f"calibrated_step_{corner}", scenario, calibrated_step)]
+
+
+def dead_dco_case(corner, table):
+    scenario = Scenario(f"dead_dco_{corner}", table, 64, dead=True)
+    # the count of cycle 15 reaches the logic two edges later, and the flag is registered
+    deadline = STARTUP_CYCLES + LATENCY + 1
+
+    def check(trace):
+        problems = []
+        flagged = first(trace.cal_fail)
+        if flagged is None or flagged > deadline:
+            problems.append(f"cal_fail not set by cycle {deadline}")
+        elif not trace.cal_fail[flagged:].all():
+            problems.append("cal_fail dropped")
+        if trace.clk_en.any():
+            problems.append("clk_en rose with a dead DCO")
+        return problems
+
+    return [Case(scenario.name, scenario, check)]
+
+
+def unreachable_cases(corner, table):
+    middle = Scenario(f"unreachable_n12_{corner}", without_n(table, 12), START + 3 * SLOT,
+                      requests=steps((12, 11, 13)))
+
+    def check_middle(trace):
+        problems = []
+        if searched(trace, problems) is None:
+            return problems
+        refused(trace, START, START + SLOT, problems, "step to 12")
+        for request, n in list(middle.requests.items())[1:]:
+            relocked(trace, request, request + SLOT, n, problems, f"step to {n}")
+        if trace.cal_fail.any():
+            problems.append(f"cal_fail set at cycle {first(trace.cal_fail)} with N = 12 never the target")
+        return problems
+
+    top = Scenario(f"unreachable_n16_{corner}", top_short(table), START + 3 * SLOT,
+                   requests=steps((15, 16, 14)))
+
+    def check_top(trace):
+        problems = []
+        if searched(trace, problems, target_fails=True) is None:
+            return problems
+        relocked(trace, START, START + SLOT, 15, problems, "step to 15")
+        refused(trace, START + SLOT, START + 2 * SLOT, problems, "step to 16")
+        relocked(trace, START + 2 * SLOT, START + 3 * SLOT, 14, problems, "step to 14")
+        if trace.cal_fail[START + RELOCK_CYCLES:].any():
+            problems.append("cal_fail set with a calibrated target")
+        return problems
+
+    return [Case(middle.name, middle, check_middle), Case(top.name, top, check_top)]
+
+
+def guard_zone_case(corner, table):
+    edited, kept = guard_zone(table)
+    scenario = Scenario(f"guard_zone_{corner}", edited, START + SLOT, requests={START: 12})
+
+    def check(trace):
+        problems = []
+        if searched(trace, problems) is None:
+            return problems
+        relocked(trace, START, START + SLOT, 12, problems, "step to 12")
+        if trace.coarse[START + SLOT - 1] != kept:
+            problems.append(f"band {trace.coarse[START + SLOT - 1]} kept, expected {kept}, "
+                            f"whose code lies farther from an end")
+        return problems
+
+    return [Case(scenario.name, scenario, check)]
+
+
+def top_band_case(corner, table):
+    scenario = Scenario(f"top_band_{corner}", top_just_reaching(table), START + 2 * SLOT,
+                        requests=steps((8, 16)))
+
+    def check(trace):
+        problems = []
+        if searched(trace, problems) is None:
+            return problems
+        for request, n in scenario.requests.items():
+            relocked(trace, request, request + SLOT, n, problems, f"step to {n}")
+        if trace.coarse[START - 1] != 0 or trace.coarse[-1] != 0:
+            problems.append("4 GHz not held in band 0, the only band that reaches it")
+        return problems
+
+    return [Case(scenario.name, scenario, check)]
+
+
+def preset(table, n=16, offset=-0.02):
+    coarse, fine = preset_code(table, n, offset)
+    return coarse, fine, n
+
+
+def ki_zero_case(corner, table):
+    scenario = Scenario(f"ki_zero_{corner}", table, 300, preset=preset(table), ki=0.0)
+
+    def check(trace):
+        problems = []
+        if trace.lock.any():
+            problems.append(f"lock set at cycle {first(trace.lock)} with Ki = 0, 2% off")
+        if np.any(trace.fine != trace.fine[0]):
+            problems.append("the code moved with Ki = 0")
+        return problems
+
+    return [Case(scenario.name, scenario, check)]
+
+
+def droop_cases(corner, table):
+    begin = LOCKED_BY + 20
+    supply = np.ones(begin + DROOP_CYCLES + SLOT)
+    supply[begin:begin + DROOP_CYCLES] = DROOP
+    droop = Scenario(f"droop_hold_{corner}", table, supply.size, supply=supply, preset=preset(table))
+
+    def check_droop(trace):
+        problems = []
+        if not trace.lock[begin - 1]:
+            return [f"not locked before the droop at cycle {begin}"]
+        held = slice(begin + LATENCY, begin + DROOP_CYCLES + LATENCY + 1)
+        if np.any(trace.fine[held] != trace.fine[begin + LATENCY]) or np.any(trace.coarse[held] != trace.coarse[begin]):
+            moved = first((trace.fine[held] != trace.fine[begin + LATENCY]) | (trace.coarse[held] != trace.coarse[begin]))
+            problems.append(f"the code moved {moved + LATENCY} cycles into a {DROOP_CYCLES}-cycle droop")
+        late = outside(trace, begin + DROOP_CYCLES, supply.size)
+        if late:
+            problems.append(f"{len(late)} cycles more than 1% off after the droop, first "
+                            f"{late[0] - begin - DROOP_CYCLES} cycles after it")
+        if not trace.lock[-1]:
+            problems.append("not locked again after the droop")
+        return problems
+
+    rise = np.ones(LOCKED_BY + 20 + SLOT)
+    rise[begin:] = RISE
+    step_up = Scenario(f"supply_step_up_{corner}", table, rise.size, supply=rise, preset=preset(table),
+                       ki=KI)
+
+    def check_step_up(trace):
+        if not trace.lock[begin - 1]:
+            return [f"not locked before the step at cycle {begin}"]
+        # the first fast count reaches the filter LATENCY + 1 edges after the step
+        moved = begin + LATENCY + 1
+        expected = KI * 6 * 16 * (RISE - 1)
+        kick = int(trace.fine[moved]) - int(trace.fine[moved - 1])
+        problems = []
+        if kick > -expected / 2:
+            problems.append(f"the code moved {kick:+d} at the first fast count, expected about "
+                            f"{-expected:.0f}")
+        for cycle in range(moved + 1, moved + 4):
+            if trace.fine[cycle] >= trace.fine[cycle - 1] and trace.fine[cycle] != 0:
+                problems.append(f"the code stopped falling at cycle {cycle} while the clock ran fast")
+                break
+        return problems
+
+    return [Case(droop.name, droop, check_droop), Case(step_up.name, step_up, check_step_up)]
+
+
+def lasting_case(corner, table):
+    begin = START + 100
+    rise = begin + LASTING_CYCLES
+    supply = np.ones(rise + LASTING_CYCLES)
+    supply[begin:rise] = DROOP
+    scenario = Scenario(f"lasting_drop_and_rise_{corner}", table, supply.size, supply=supply)
+
+    def check(trace):
+        problems = []
+        if searched(trace, problems) is None:
+            return problems
+        if not trace.clk_en[START:].all():
+            problems.append(f"clk_en fell at cycle {first(~trace.clk_en, START)}, a search in place of band steps")
+        for label, end, direction in (("drop", rise, -1), ("rise", supply.size, 1)):
+            before = trace.coarse[end - LASTING_CYCLES - 1]
+            after = trace.coarse[end - 1]
+            if np.sign(int(after) - int(before)) != direction:
+                problems.append(f"{label}: band {before} to {after}, expected a step "
+                                f"{'down' if direction < 0 else 'up'}")
+            late = outside(trace, end - SETTLED_CYCLES, end)
+            if late:
+                problems.append(f"{label}: {len(late)} cycles more than 1% off in its last {SETTLED_CYCLES}")
+            if not trace.lock[end - 1]:
+                problems.append(f"{label}: not locked at its end")
+        if trace.cal_fail.any():
+            problems.append("cal_fail set")
+        return problems
+
+    return [Case(scenario.name, scenario, check)]
+
+
+def preset_band_step_case(corner, table):
+    begin = LOCKED_BY + 20
+    supply = np.ones(begin + 3 * SLOT)
+    supply[begin:] = DROOP
+    start = preset(table)
+    scenario = Scenario(f"preset_band_step_{corner}", table, supply.size, supply=supply, preset=start)
+
+    def check(trace):
+        problems = []
+        searching = first(~trace.clk_en, begin)
+        end = supply.size if searching is None else searching
+        if np.any(trace.coarse[:end] != start[0]):
+            problems.append(f"band step at cycle {first(trace.coarse[:end] != start[0])} with no spacing stored")
+        top = first(trace.fine[:end] == TOP, begin)
+        if top is None:
+            return problems + ["the fine code never reached its end"]
+        if np.any(trace.fine[top:end] != TOP):
+            problems.append(f"the fine code left its end at cycle {first(trace.fine[top:end] != TOP) + top}")
+        if not trace.fine_limit[top + 1:end].all():
+            problems.append("fine_limit not set while the code sits at its end")
+        return problems
+
+    return [Case(scenario.name, scenario, check)]
+
+
+def preset_refused_case(corner, table):
+    scenario = Scenario(f"preset_refused_step_{corner}", table, 100 + 2 * SLOT, preset=preset(table),
+                        requests={100: 8, 100 + SLOT: 16})
+
+    def check(trace):
+        problems = []
+        if not trace.lock[99]:
+            problems.append("not locked from the preset before the request")
+        refused(trace, 100, 100 + SLOT, problems, "step to uncalibrated 8")
+        relocked(trace, 100 + SLOT, 100 + 2 * SLOT, 16, problems, "step to the preset N")
+        if trace.dvfs_refused[100 + SLOT + ACK_CYCLES:].any():
+            problems.append("dvfs_refused not cleared by the next request")
+        return problems
+
+    return [Case(scenario.name, scenario, check)]
+
+
+def stale_case(corner, table):
+    order = (8, 16)
+    supply = np.ones(START + (1 + len(order)) * SLOT)
+    supply[:START] = STALE
+    requests = {START + SLOT + k * SLOT: n for k, n in enumerate(order)}
+    scenario = Scenario(f"stale_codes_{corner}", table, supply.size, supply=supply, requests=requests)
+
+    def check(trace):
+        problems = []
+        if searched(trace, problems) is None:
+            return problems
+        if not trace.lock[START + SLOT - 1]:
+            problems.append("not locked at 16 after the supply moved")
+        for request, n in requests.items():
+            relocked(trace, request, request + SLOT, n, problems, f"step to {n}")
+        return problems
+
+    return [Case(scenario.name, scenario, check)]
+
+
+def second_loss_case(corner, table):
+    begin = START + SLOT
+    supply = np.ones(begin + RERUN_CYCLES)
+    supply[begin:] = LOSS
+    scenario = Scenario(f"second_loss_{corner}", table, supply.size, supply=supply,
+                        requests={START: 12})
+
+    def check(trace):
+        problems = []
+        if searched(trace, problems) is None:
+            return problems
+        relocked(trace, START, begin, 12, problems, "step to 12")
+        rerun = first(~trace.clk_en, begin)
+        if rerun is None:
+            problems.append("no search with clk_en low after the loss")
+        elif not trace.clk_en[-SETTLED_CYCLES:].all():
+            problems.append("clk_en not high again after the search")
+        if not np.all(trace.n_target[begin:] == 12):
+            problems.append("N_TARGET moved")
+        late = outside(trace, supply.size - SETTLED_CYCLES, supply.size)
+        if late:
+            problems.append(f"{len(late)} cycles more than 1% off in the last {SETTLED_CYCLES}")
+        if not trace.lock[-1]:
+            problems.append("not locked at the end")
+        if trace.cal_fail.any():
+            problems.append(f"cal_fail set at cycle {first(trace.cal_fail)}")
+        return problems
+
+    return [Case(scenario.name, scenario, check)]
+
+
+BUILDERS = (every_n_cases, dead_dco_case, unreachable_cases, guard_zone_case, top_band_case,
+            ki_zero_case, droop_cases, lasting_case, preset_band_step_case, preset_refused_case,
+            stale_case, second_loss_case)
+
+
+def cases(corners=CORNERS):
+    built = []
+    for corner in corners:
+        table = corner_table(corner)
+        for builder in BUILDERS:
+            built += builder(corner, table)
+    names = [case.name for case in built]
+    if len(set(names)) != len(names):
+        raise CaseError("case names must be unique")
+    return built
