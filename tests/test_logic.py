@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from bench.logic import LogicError, parse_bench, parse_count, parse_reset
+from bench.logic import LogicError, listed_cases, parse_bench, parse_count, parse_reset, tally
 
 BENCH_LOG = """case decode_vectors passed
   decode vectors = 3584
@@ -70,3 +70,52 @@ def test_missing_tool_fails(tmp_path):
     assert proc.returncode != 0
     assert "=" not in proc.stdout
     assert "not found" in proc.stderr
+
+
+PENDING = """tileclk:spec:jitter                       jitter estimate not built yet
+logic_case_droop_hold_ss                  the hold engages one count late
+logic_case_second_loss_tt                 the rerun of the search is not built yet
+"""
+
+
+def test_listed_cases_read(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(PENDING)
+    assert listed_cases(path) == {"droop_hold_ss": "the hold engages one count late",
+                                  "second_loss_tt": "the rerun of the search is not built yet"}
+
+
+@pytest.mark.parametrize("text", [
+    PENDING + "logic_case_droop_hold_ss   twice\n",
+    PENDING + "logic_case_no_reason\n",
+    PENDING + "logic_case_Bad-Name   reason\n",
+])
+def test_garbled_pending_list_fails(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    with pytest.raises(LogicError):
+        listed_cases(path)
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(LogicError):
+        listed_cases(tmp_path / "pending")
+
+
+def test_listed_miss_rule():
+    listed = {"droop_hold_ss": "late", "second_loss_tt": "not built"}
+    results = {"droop_hold_ss": ["the code moved"], "second_loss_tt": ["no search"],
+               "dead_dco_tt": [], "ki_zero_tt": ["lock set"]}
+    failures, misses, lines = tally(results, listed)
+    assert (failures, misses) == (1, 2)
+    assert "case ki_zero_tt FAIL: lock set" in lines
+    assert "case dead_dco_tt PASS" in lines
+
+    # a listed case that passes counts as a failure, in either order of the results
+    results["second_loss_tt"] = []
+    assert tally(results, listed)[:2] == (2, 1)
+    assert tally(dict(reversed(list(results.items()))), listed)[:2] == (2, 1)
+
+    # so does a row that no case bears
+    failures, misses, lines = tally({"dead_dco_tt": []}, {"dead_dco_ff": "gone"})
+    assert (failures, misses) == (1, 0) and "remove logic_case_dead_dco_ff" in lines[-1]

@@ -81,8 +81,11 @@ def from_run(runs, corner, output):
 
 def from_sweep(corner, output):
     folder = ROOT / "build" / "tables" / corner
-    result = subprocess.run(command(corner, folder), cwd=ROOT, text=True,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    try:
+        result = subprocess.run(command(corner, folder), cwd=ROOT, text=True,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    except FileNotFoundError:
+        raise TableError("signoff not found") from None
     folder.mkdir(parents=True, exist_ok=True)
     (folder.parent / f"{corner}.log").write_text(result.stdout)
     if result.returncode != 0:

@@ -1,0 +1,261 @@
+import numpy as np
+import pytest
+
+from bench import logic_cases as cases
+from bench.logic_cases import (CaseError, coverage, first, guard_zone, outside, refused, relocked,
+                               top_just_reaching, top_short, without_n)
+from model.dco import ModelError
+from model.loop import F_REF
+from model.rtl_loop import RtlTrace
+
+TOP = 255
+
+
+def trace(cycles=200, n=16, **columns):
+    values = dict(frequency=np.full(cycles, n * F_REF), coarse=np.zeros(cycles, int),
+                  fine=np.full(cycles, 128), n_target=np.full(cycles, n))
+    for flag in ("lock", "lol", "fine_limit", "cal_done", "cal_fail", "clk_en", "bias_en",
+                 "dvfs_ack", "dvfs_refused"):
+        values[flag] = np.zeros(cycles, bool)
+    values.update(columns)
+    return RtlTrace(F_REF, **values)
+
+
+def stepped(request=20, n=12, ack_at=22, relock_at=60, lock_at=90, cycles=200, start_n=16):
+    """a step from start_n to n that lands 3% slow and is within 1% from relock_at"""
+    frequency = np.full(cycles, start_n * F_REF)
+    frequency[ack_at + 1:] = n * F_REF * 0.97
+    frequency[relock_at:] = n * F_REF * 1.004
+    n_target = np.full(cycles, start_n)
+    n_target[ack_at + 1:] = n
+    ack = np.zeros(cycles, bool)
+    ack[ack_at] = True
+    lock = np.ones(cycles, bool)
+    lock[ack_at + 1:lock_at] = False
+    return trace(cycles, frequency=frequency, n_target=n_target, dvfs_ack=ack, lock=lock)
+
+
+def test_first_and_outside():
+    assert first([0, 0, 1, 1]) == 2
+    assert first([1, 0, 0, 1], 1) == 3
+    assert first([0, 0]) is None
+    run = trace(10, n=16)
+    run.frequency[3] = 16 * F_REF * 1.011
+    run.frequency[5] = 16 * F_REF * 0.989
+    run.frequency[7] = 16 * F_REF * 1.009
+    run.frequency[8] = np.nan
+    assert outside(run, 0, 10) == [3, 5, 8]
+    assert outside(run, 4, 6) == [5]
+    assert outside(run, 0, 10, 8 * F_REF) == list(range(10))
+    with pytest.raises(CaseError):
+        outside(run, 5, 11)
+
+
+def test_step_within_200_ns_passes():
+    problems = []
+    relocked(stepped(), 20, 200, 12, problems, "step")
+    assert problems == []
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(relock_at=71), "1% off from 200 ns"),
+    (dict(ack_at=25), "no dvfs_ack"),
+    (dict(lock_at=200), "not locked"),
+    (dict(lock_at=22), "lock not cleared"),
+])
+def test_bad_step_fails(change, message):
+    problems = []
+    relocked(stepped(**change), 20, 200, 12, problems, "step")
+    assert any(message in problem for problem in problems), problems
+
+
+def test_step_to_the_wrong_n_fails():
+    problems = []
+    relocked(stepped(n=12), 20, 200, 13, problems, "step")
+    assert any("N_TARGET" in problem for problem in problems)
+
+
+def test_step_that_overshoots_late_fails():
+    run = stepped()
+    run.frequency[150] = 12 * F_REF * 1.02
+    problems = []
+    relocked(run, 20, 200, 12, problems, "step")
+    assert problems and "first at 130 cycles" in problems[0]
+
+
+def refused_trace(flag_at=22, drop_at=None, frequency_step=None):
+    run = trace(200, lock=np.ones(200, bool))
+    run.dvfs_refused[flag_at:drop_at] = True
+    if frequency_step is not None:
+        run.frequency[frequency_step:] = 16 * F_REF * 0.98
+    return run
+
+
+def test_refusal_passes_and_its_faults_fail():
+    problems = []
+    refused(refused_trace(), 20, 200, problems, "step")
+    assert problems == []
+    for run, message in ((refused_trace(flag_at=30), "not set"),
+                         (refused_trace(drop_at=100), "dropped"),
+                         (refused_trace(frequency_step=120), "left 4.00 GHz")):
+        problems = []
+        refused(run, 20, 200, problems, "step")
+        assert any(message in problem for problem in problems), problems
+    run = refused_trace()
+    run.dvfs_ack[21] = True
+    run.n_target[23:] = 8
+    problems = []
+    refused(run, 20, 200, problems, "step")
+    assert len(problems) == 2
+
+
+@pytest.fixture(scope="module")
+def table():
+    return cases.corner_table("tt")
+
+
+def test_corner_tables_are_whole():
+    for corner in cases.CORNERS:
+        table = cases.corner_table(corner)
+        assert len(table) == 128
+        assert all((coarse, fine) in table for coarse in range(64) for fine in (0, TOP))
+
+
+def test_missing_table_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(cases, "TABLES", tmp_path)
+    with pytest.raises(ModelError):
+        cases.cases(["tt"])
+
+
+def test_coverage_of_a_known_table():
+    table = {(coarse, fine): 4e9 - coarse * 50e6 + fine * 1e6 for coarse in range(64)
+             for fine in (0, TOP)}
+    # 3.8 GHz sits at 0 of band 4's fine range and at 0.98 of band 9's
+    assert coverage(table, 3.8e9) == [4, 5, 6, 7, 8, 9]
+    assert coverage(table, 3.8e9, 0.1) == [5, 6, 7, 8]
+
+
+def test_unreachable_n_has_no_band(table):
+    edited = without_n(table, 12)
+    assert coverage(edited, 12 * F_REF) == []
+    assert coverage(edited, 12 * F_REF * 0.981) == [] and coverage(edited, 12 * F_REF * 1.019) == []
+    for n in (11, 13):
+        assert coverage(edited, n * F_REF)
+    assert coverage(table, 12 * F_REF)
+
+
+def test_short_top_stops_below_4_ghz(table):
+    edited = top_short(table)
+    assert max(edited.values()) < 0.97 * 4e9
+    assert coverage(edited, 3.75e9)
+
+
+def test_top_band_just_reaches_4_ghz(table):
+    edited = top_just_reaching(table)
+    low, high = edited[0, 0], edited[0, TOP]
+    assert (4e9 - low) / (high - low) == pytest.approx(0.95)
+    assert coverage(edited, 4e9) == [0]
+    assert max(edited.values()) == high
+
+
+def test_guard_zone_puts_the_target_in_both_guards(table):
+    edited, kept = guard_zone(table)
+    position = {coarse: (3e9 - edited[coarse, 0]) / (edited[coarse, TOP] - edited[coarse, 0])
+                for coarse in coverage(edited, 3e9)}
+    assert position == pytest.approx({kept: 0.92, kept - 1: 0.04})
+    assert edited[kept - 1, 0] > edited[kept, 0]
+
+
+def test_edit_that_leaves_another_n_out_fails():
+    # the slowest code is 2.2 GHz, so N = 8 has no band
+    table = {(coarse, fine): 4.1e9 - coarse * 30e6 + fine * 0.5e6 for coarse in range(64)
+             for fine in (0, TOP)}
+    with pytest.raises(CaseError):
+        cases.check_reachable(table, set())
+    with pytest.raises(CaseError):
+        without_n(table, 12)
+
+
+def test_every_case_is_built_once_per_corner():
+    built = cases.cases()
+    names = [case.name for case in built]
+    assert len(names) == len(set(names))
+    for corner in cases.CORNERS:
+        assert f"dead_dco_{corner}" in names and f"second_loss_{corner}" in names
+    dead = next(case for case in built if case.name == "dead_dco_tt")
+    assert dead.scenario.dead and dead.scenario.preset is None
+
+
+def test_dead_dco_check(table):
+    case = cases.dead_dco_case("tt", table)[0]
+    run = trace(64)
+    run.cal_fail[19:] = True
+    assert case.check(run) == []
+    late = trace(64)
+    late.cal_fail[20:] = True
+    assert case.check(late)
+    run.clk_en[30] = True
+    assert case.check(run)
+
+
+def test_ki_zero_check(table):
+    case = cases.ki_zero_case("tt", table)[0]
+    assert case.check(trace(300)) == []
+    locked = trace(300)
+    locked.lock[250] = True
+    assert case.check(locked)
+
+
+def droop_trace(case, moved_at=None, lock_before=True):
+    size = case.scenario.cycles
+    begin = cases.LOCKED_BY + 20
+    run = trace(size, lock=np.ones(size, bool))
+    if not lock_before:
+        run.lock[:begin] = False
+    run.fine[::2] = 129
+    run.fine[begin + cases.LATENCY:begin + cases.DROOP_CYCLES + cases.LATENCY + 1] = 140
+    if moved_at is not None:
+        run.fine[moved_at:begin + cases.DROOP_CYCLES + cases.LATENCY + 1] = 150
+    return run, begin
+
+
+def test_droop_hold_check(table):
+    case = cases.droop_cases("tt", table)[0]
+    run, begin = droop_trace(case)
+    assert case.check(run) == []
+    run, begin = droop_trace(case, moved_at=begin + 3)
+    assert any("moved 3 cycles" in problem for problem in case.check(run))
+    run, begin = droop_trace(case, lock_before=False)
+    assert "not locked" in case.check(run)[0]
+
+
+def test_supply_step_up_check(table):
+    case = cases.droop_cases("tt", table)[1]
+    size = case.scenario.cycles
+    begin = cases.LOCKED_BY + 20
+    run = trace(size, lock=np.ones(size, bool))
+    run.fine[begin + 3:] = np.maximum(0, 110 - 17 * np.arange(size - begin - 3))
+    assert case.check(run) == []
+    held = trace(size, lock=np.ones(size, bool))
+    held.fine[begin + 10:] = 90
+    assert case.check(held)
+    wrong_way = trace(size, lock=np.ones(size, bool))
+    wrong_way.fine[begin + 3:] = 150
+    assert case.check(wrong_way)
+
+
+def test_preset_band_step_check(table):
+    case = cases.preset_band_step_case("tt", table)[0]
+    size = case.scenario.cycles
+    start = case.scenario.preset
+    run = trace(size, coarse=np.full(size, start[0]), clk_en=np.ones(size, bool))
+    run.fine[200:] = TOP
+    run.fine_limit[200:] = True
+    assert case.check(run) == []
+    stepped_band = trace(size, coarse=np.full(size, start[0]), clk_en=np.ones(size, bool),
+                         fine=run.fine.copy(), fine_limit=run.fine_limit.copy())
+    stepped_band.coarse[300:] = start[0] - 1
+    assert case.check(stepped_band)
+    unflagged = trace(size, coarse=np.full(size, start[0]), clk_en=np.ones(size, bool),
+                      fine=run.fine.copy())
+    assert case.check(unflagged)
