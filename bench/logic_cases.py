@@ -21,6 +21,8 @@ KI = 1.8125
 SEARCH_CYCLES = 512 * len(N_VALUES)
 SLOT = 160
 START = SEARCH_CYCLES + SLOT
+READ_VALID, READ_FAILED = START - 8, START - 6
+ADDR_CAL_VALID, ADDR_CAL_FAILED = 0x7, 0x8
 
 # a count taken at edge m moves the code after edge m+2
 LATENCY = 2
@@ -231,8 +233,19 @@ def refused(trace, request, end, problems, label):
         problems.append(f"{label}: the loop left {before * F_REF / 1e9:.2f} GHz at cycle {late[0]}")
 
 
-def searched(trace, problems, target_fails=False):
-    """cold start: bias on, clk_en low through the search, cal_done in time, the target loaded"""
+def n_mask(values):
+    return sum(1 << (n - N_VALUES[0]) for n in values)
+
+
+def cold(name, table, cycles, **options):
+    """a cold start that reads CAL_VALID and CAL_FAILED once the search must have ended"""
+    reads = {READ_VALID: ADDR_CAL_VALID, READ_FAILED: ADDR_CAL_FAILED}
+    return Scenario(name, table, cycles, reads=reads, **options)
+
+
+def searched(trace, problems, failed=frozenset()):
+    """cold start: bias on, clk_en low through the search, cal_done in time, the stored
+    entries valid or failed, and the target loaded"""
     if not trace.bias_en[1:START].all():
         problems.append("bias_en not on from reset release")
     done = first(trace.cal_done)
@@ -241,11 +254,16 @@ def searched(trace, problems, target_fails=False):
         return None
     if trace.clk_en[:done].any():
         problems.append(f"clk_en high during the search, first at cycle {first(trace.clk_en)}")
-    if target_fails:
+    valid = trace.reads[READ_VALID] & n_mask(N_VALUES)
+    marked = trace.reads[READ_FAILED] & n_mask(N_VALUES)
+    if valid != n_mask(set(N_VALUES) - set(failed)) or marked != n_mask(failed):
+        problems.append(f"CAL_VALID {valid:#05x} and CAL_FAILED {marked:#05x}, expected "
+                        f"{n_mask(set(N_VALUES) - set(failed)):#05x} and {n_mask(failed):#05x}")
+    if 16 in failed:
         if not trace.cal_fail[done + 1:START].all():
             problems.append("cal_fail not set for a target N that failed")
         return done
-    if trace.cal_fail[:START].any():
+    if trace.cal_fail[done + 1 if failed else 0:START].any():
         problems.append(f"cal_fail set at cycle {first(trace.cal_fail)}")
     if not trace.clk_en[done + 1:START].all():
         problems.append("clk_en not high after the search")
@@ -267,7 +285,7 @@ def steps(order):
 
 def every_n_cases(corner, table):
     order = (8, 16, 9, 10, 11, 12, 13, 14, 15)
-    scenario = Scenario(f"every_n_{corner}", table, START + len(order) * SLOT, requests=steps(order))
+    scenario = cold(f"every_n_{corner}", table, START + len(order) * SLOT, requests=steps(order))
 
     def cold_start(trace):
         problems = []
@@ -311,26 +329,26 @@ def dead_dco_case(corner, table):
 
 
 def unreachable_cases(corner, table):
-    middle = Scenario(f"unreachable_n12_{corner}", without_n(table, 12), START + 3 * SLOT,
+    middle = cold(f"unreachable_n12_{corner}", without_n(table, 12), START + 3 * SLOT,
                       requests=steps((12, 11, 13)))
 
     def check_middle(trace):
         problems = []
-        if searched(trace, problems) is None:
+        if searched(trace, problems, {12}) is None:
             return problems
         refused(trace, START, START + SLOT, problems, "step to 12")
         for request, n in list(middle.requests.items())[1:]:
             relocked(trace, request, request + SLOT, n, problems, f"step to {n}")
-        if trace.cal_fail.any():
-            problems.append(f"cal_fail set at cycle {first(trace.cal_fail)} with N = 12 never the target")
+        if trace.cal_fail[START:].any():
+            problems.append(f"cal_fail set at cycle {first(trace.cal_fail, START)} with N = 12 never the target")
         return problems
 
-    top = Scenario(f"unreachable_n16_{corner}", top_short(table), START + 3 * SLOT,
+    top = cold(f"unreachable_n16_{corner}", top_short(table), START + 3 * SLOT,
                    requests=steps((15, 16, 14)))
 
     def check_top(trace):
         problems = []
-        if searched(trace, problems, target_fails=True) is None:
+        if searched(trace, problems, {16}) is None:
             return problems
         relocked(trace, START, START + SLOT, 15, problems, "step to 15")
         refused(trace, START + SLOT, START + 2 * SLOT, problems, "step to 16")
@@ -344,7 +362,7 @@ def unreachable_cases(corner, table):
 
 def guard_zone_case(corner, table):
     edited, kept = guard_zone(table)
-    scenario = Scenario(f"guard_zone_{corner}", edited, START + SLOT, requests={START: 12})
+    scenario = cold(f"guard_zone_{corner}", edited, START + SLOT, requests={START: 12})
 
     def check(trace):
         problems = []
@@ -360,7 +378,7 @@ def guard_zone_case(corner, table):
 
 
 def top_band_case(corner, table):
-    scenario = Scenario(f"top_band_{corner}", top_just_reaching(table), START + 2 * SLOT,
+    scenario = cold(f"top_band_{corner}", top_just_reaching(table), START + 2 * SLOT,
                         requests=steps((8, 16)))
 
     def check(trace):
@@ -447,7 +465,7 @@ def lasting_case(corner, table):
     rise = begin + LASTING_CYCLES
     supply = np.ones(rise + LASTING_CYCLES)
     supply[begin:rise] = DROOP
-    scenario = Scenario(f"lasting_drop_and_rise_{corner}", table, supply.size, supply=supply)
+    scenario = cold(f"lasting_drop_and_rise_{corner}", table, supply.size, supply=supply)
 
     def check(trace):
         problems = []
@@ -500,10 +518,13 @@ def preset_band_step_case(corner, table):
 
 def preset_refused_case(corner, table):
     scenario = Scenario(f"preset_refused_step_{corner}", table, 100 + 2 * SLOT, preset=preset(table),
-                        requests={100: 8, 100 + SLOT: 16})
+                        requests={100: 8, 100 + SLOT: 16}, reads={50: ADDR_CAL_VALID})
 
     def check(trace):
         problems = []
+        valid = trace.reads[50] & n_mask(N_VALUES)
+        if valid != n_mask({16}):
+            problems.append(f"CAL_VALID {valid:#05x} after a preset start at 16, expected {n_mask({16}):#05x}")
         if not trace.lock[99]:
             problems.append("not locked from the preset before the request")
         refused(trace, 100, 100 + SLOT, problems, "step to uncalibrated 8")
@@ -520,7 +541,7 @@ def stale_case(corner, table):
     supply = np.ones(START + (1 + len(order)) * SLOT)
     supply[:START] = STALE
     requests = {START + SLOT + k * SLOT: n for k, n in enumerate(order)}
-    scenario = Scenario(f"stale_codes_{corner}", table, supply.size, supply=supply, requests=requests)
+    scenario = cold(f"stale_codes_{corner}", table, supply.size, supply=supply, requests=requests)
 
     def check(trace):
         problems = []
@@ -539,7 +560,7 @@ def second_loss_case(corner, table):
     begin = START + SLOT
     supply = np.ones(begin + RERUN_CYCLES)
     supply[begin:] = LOSS
-    scenario = Scenario(f"second_loss_{corner}", table, supply.size, supply=supply,
+    scenario = cold(f"second_loss_{corner}", table, supply.size, supply=supply,
                         requests={START: 12})
 
     def check(trace):

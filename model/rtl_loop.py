@@ -56,6 +56,7 @@ class Scenario:
     ki: object = None
     dead: bool = False
     phase0: float = 0.0
+    reads: dict = field(default_factory=dict)
 
     def __post_init__(self):
         if not isinstance(self.name, str) or not self.name.strip():
@@ -105,8 +106,16 @@ class Scenario:
             if 0 in writes:
                 raise ModelError(f"{where}: ki and a write both want cycle 0")
             writes[0] = (ADDR_KI, ki_register(self.ki))
+        if not isinstance(self.reads, dict):
+            raise ModelError(f"{where}: reads must be a dict of cycle to address")
+        reads = {_integer(cycle, 0, cycles - 1, f"{where}: read cycle"):
+                 _integer(address, 0, REGISTERS - 1, f"{where}: read address")
+                 for cycle, address in self.reads.items()}
+        if set(reads) & set(writes):
+            raise ModelError(f"{where}: a read and a write both want cycle {min(set(reads) & set(writes))}")
         object.__setattr__(self, "requests", requests)
         object.__setattr__(self, "writes", writes)
+        object.__setattr__(self, "reads", reads)
 
         if not isinstance(self.dead, bool):
             raise ModelError(f"{where}: dead must be True or False")
@@ -131,6 +140,7 @@ class RtlTrace:
     bias_en: np.ndarray
     dvfs_ack: np.ndarray
     dvfs_refused: np.ndarray
+    reads: dict = field(default_factory=dict)
 
     @property
     def target(self):
@@ -150,8 +160,11 @@ def sources():
 
 
 def _trace(scenario, columns):
-    if not isinstance(columns, dict) or set(columns) != set(FIELDS):
+    if not isinstance(columns, dict) or set(columns) != set(FIELDS) | {"reads"}:
         raise RtlLoopError(f"scenario {scenario.name}: the plant returned no whole trace")
+    reads = columns["reads"]
+    if not isinstance(reads, dict) or set(reads) != set(scenario.reads):
+        raise RtlLoopError(f"scenario {scenario.name}: the plant returned other reads than asked")
     arrays = {}
     for name in FIELDS:
         values = np.asarray(columns[name], dtype=float if name == "frequency" else int)
@@ -159,7 +172,7 @@ def _trace(scenario, columns):
             raise RtlLoopError(f"scenario {scenario.name}: {name} has {values.size} cycles, "
                                f"expected {scenario.cycles}")
         arrays[name] = values.astype(bool) if name in FLAGS else values
-    return RtlTrace(F_REF, **arrays)
+    return RtlTrace(F_REF, **arrays, reads=dict(reads))
 
 
 def run(scenarios, folder):

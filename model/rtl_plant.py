@@ -43,15 +43,17 @@ def drive_sample(dut, phase, frequency):
     dut.cnt_late.value = cnt_late
 
 
-def n_target_column(raw, writes, name):
-    """N_TARGET of each cycle from its read one edge later; a write cycle takes its neighbours'"""
+def n_target_column(raw, busy, name):
+    """N_TARGET of each cycle from its read one edge later; a cycle whose register port is
+    busy takes its neighbours' value, which must agree"""
     column = list(raw)
-    for cycle in sorted(writes):
-        before = next((raw[k] for k in range(cycle - 1, -1, -1) if k not in writes), None)
-        after = next((raw[k] for k in range(cycle + 1, len(raw)) if k not in writes), None)
+    for cycle in sorted(busy):
+        before = next((raw[k] for k in range(cycle - 1, -1, -1) if k not in busy), None)
+        after = next((raw[k] for k in range(cycle + 1, len(raw)) if k not in busy), None)
         known = {value for value in (before, after) if value is not None}
         if len(known) != 1:
-            raise ModelError(f"scenario {name}: N_TARGET unknown around the write at cycle {cycle}")
+            raise ModelError(f"scenario {name}: N_TARGET unknown around the register access "
+                             f"at cycle {cycle}")
         column[cycle] = known.pop()
     return column
 
@@ -81,11 +83,14 @@ async def run_scenario(dut, scenario):
 
     columns = {name: [] for name in FIELDS}
     raw_n_target = []
+    reads = {}
     for cycle in range(-SYNC_EDGES, scenario.cycles + 1):
         await FallingEdge(dut.clk)
         values = {name: read(dut, name) for name in OUTPUTS}
         if cycle >= 1:
             raw_n_target.append(values["reg_rdata"] & 0x1F)
+            if cycle - 1 in scenario.reads:
+                reads[cycle - 1] = values["reg_rdata"]
         if cycle == scenario.cycles:
             break
 
@@ -97,7 +102,7 @@ async def run_scenario(dut, scenario):
         phase = (phase + frequency / F_REF) % WRAP_PERIODS
 
         # inputs of this cycle
-        address, data = scenario.writes.get(cycle, (ADDR_N_TARGET, 0))
+        address, data = scenario.writes.get(cycle, (scenario.reads.get(cycle, ADDR_N_TARGET), 0))
         dut.reg_addr.value = address
         dut.reg_wdata.value = data
         dut.reg_we.value = int(cycle in scenario.writes)
@@ -110,7 +115,9 @@ async def run_scenario(dut, scenario):
                 if name not in ("frequency", "n_target"):
                     columns[name].append(values[name])
 
-    columns["n_target"] = n_target_column(raw_n_target, scenario.writes, scenario.name)
+    columns["n_target"] = n_target_column(raw_n_target, set(scenario.writes) | set(scenario.reads),
+                                          scenario.name)
+    columns["reads"] = reads
     return columns
 
 

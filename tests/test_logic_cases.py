@@ -259,3 +259,49 @@ def test_preset_band_step_check(table):
     unflagged = trace(size, coarse=np.full(size, start[0]), clk_en=np.ones(size, bool),
                       fine=run.fine.copy())
     assert case.check(unflagged)
+
+
+def cold_trace(valid=0x1FF, failed=0, clk_en_from=3001, done_at=3000):
+    size = cases.START + cases.SLOT
+    run = trace(size, bias_en=np.ones(size, bool), lock=np.ones(size, bool))
+    run.bias_en[0] = False
+    run.cal_done[done_at:] = True
+    run.clk_en[clk_en_from:] = True
+    run.lock[:done_at + 40] = False
+    run.frequency[:done_at] = 3.1e9
+    run.reads.update({cases.READ_VALID: valid | 0xFE00, cases.READ_FAILED: failed})
+    return run
+
+
+def test_cold_start_search_check():
+    problems = []
+    assert cases.searched(cold_trace(), problems) == 3000 and problems == []
+
+    problems = []
+    cases.searched(cold_trace(valid=0x1EF, failed=0x010), problems, {12})
+    assert problems == []
+
+
+@pytest.mark.parametrize("run, failed, message", [
+    (cold_trace(clk_en_from=2000), (), "clk_en high during the search"),
+    (cold_trace(done_at=cases.SEARCH_CYCLES), (), "cal_done not set"),
+    (cold_trace(valid=0x1EF, failed=0x010), (), "CAL_VALID 0x1ef"),
+    (cold_trace(), {12}, "CAL_VALID 0x1ff"),
+    (cold_trace(valid=0x1EF, failed=0x020), {12}, "CAL_FAILED 0x020"),
+    (cold_trace(clk_en_from=cases.START - 10), (), "clk_en not high"),
+])
+def test_bad_cold_start_fails(run, failed, message):
+    problems = []
+    cases.searched(run, problems, failed)
+    assert any(message in problem for problem in problems), problems
+
+
+def test_target_that_failed_must_raise_cal_fail():
+    problems = []
+    run = cold_trace(valid=0x0FF, failed=0x100)
+    cases.searched(run, problems, {16})
+    assert problems == ["cal_fail not set for a target N that failed"]
+    run.cal_fail[3000:] = True
+    problems = []
+    cases.searched(run, problems, {16})
+    assert problems == []

@@ -32,6 +32,7 @@ def supply():
     return multiplier
 
 
+READS = {1: 0x0, 40: 0x1, 60: 0x2, 61: 0x2, 62: 0x4}
 AGREEMENT = [(8, 0.02, 0.0, KI), (12, -0.02, 0.45, KI), (16, -0.02, 0.8, KI), (16, 0.02, 0.3, 2.5)]
 
 
@@ -43,7 +44,7 @@ def agreement_runs(tmp_path_factory):
         coarse, fine = preset_code(table, n, offset)
         name = f"n{n}_phase{phase0}_ki{ki}"
         scenarios.append(Scenario(name, table, CYCLES, supply=supply(), preset=(coarse, fine, n),
-                                  ki=ki, phase0=phase0))
+                                  ki=ki, phase0=phase0, reads=READS))
         loops[name] = Loop(table, coarse, fine, n, ki, phase0=phase0).run(CYCLES, supply() - 1)
     return run(scenarios, tmp_path_factory.mktemp("agreement")), loops
 
@@ -76,6 +77,18 @@ def test_code_moves_two_edges_after_its_sample(agreement_runs):
         assert trace.fine[3] == expected
         moved += expected != trace.fine[0]
     assert moved >= 2
+
+
+def test_registers_read_one_clock_after_the_address(agreement_runs):
+    traces, _ = agreement_runs
+    for n, offset, phase0, ki in AGREEMENT:
+        trace = traces[f"n{n}_phase{phase0}_ki{ki}"]
+        assert set(trace.reads) == set(READS)
+        assert trace.reads[1] == round(ki * 16)
+        assert trace.reads[40] == n
+        assert [trace.reads[cycle] & 1 for cycle in (60, 61)] == [trace.lock[60], trace.lock[61]]
+        assert trace.reads[62] == trace.fine[62]
+        assert trace.n_target[60] == n
 
 
 def test_target_is_n_times_the_reference(agreement_runs):
@@ -128,6 +141,10 @@ def rtl_loop_n_target(raw, writes):
     dict(ki=1.8),
     dict(ki=-1.0),
     dict(dead=1),
+    dict(reads={2: 16}),
+    dict(reads={12: 1}),
+    dict(reads=[(2, 1)]),
+    dict(reads={0: 1}, ki=1.8125),
     dict(phase0=float("inf")),
 ])
 def test_bad_scenario_fails(change):
@@ -166,6 +183,7 @@ def test_whole_traces_are_read(tmp_path):
     scenario = Scenario("a", linear_table(), 3)
     columns = {name: [1, 0, 1] for name in rtl_loop.FIELDS}
     columns["frequency"] = [4e9, 4e9, 0.0]
+    columns["reads"] = {}
     traces = read_traces(write_result(tmp_path / "r", {"traces": {"a": columns}}), [scenario])
     assert traces["a"].lock.dtype == bool and traces["a"].lock.tolist() == [True, False, True]
     assert traces["a"].target.tolist() == [250e6, 0, 250e6]
@@ -176,8 +194,10 @@ def test_whole_traces_are_read(tmp_path):
     {"traces": {}},
     {"traces": {"b": {}}},
     {"traces": {"a": {"fine": [1, 2, 3]}}},
-    {"traces": {"a": {name: [0, 0] for name in rtl_loop.FIELDS}}},
-    {"traces": {"a": {name: [0, 0, 0, 0] for name in rtl_loop.FIELDS}}},
+    {"traces": {"a": {name: [0, 0] for name in rtl_loop.FIELDS} | {"reads": {}}}},
+    {"traces": {"a": {name: [0, 0, 0, 0] for name in rtl_loop.FIELDS} | {"reads": {}}}},
+    {"traces": {"a": {name: [0, 0, 0] for name in rtl_loop.FIELDS}}},
+    {"traces": {"a": {name: [0, 0, 0] for name in rtl_loop.FIELDS} | {"reads": {1: 5}}}},
     {},
     [1, 2],
 ])
