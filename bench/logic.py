@@ -180,7 +180,7 @@ def main():
     for line in lines:
         print(line)
 
-    print(f"cases = {len(results)}")
+    print(f"closed_loop_cases = {len(results)}")
     print(f"failures = {bench_failures + lint_failures + case_failures}")
     print(f"listed_misses = {misses}")
     print(f"unknown_outputs = {unknown}")

@@ -27,6 +27,19 @@ OUTPUTS = ("coarse", "fine", "lock", "lol", "fine_limit", "cal_done", "cal_fail"
            "bias_en", "dvfs_ack", "dvfs_refused", "reg_rdata")
 
 
+class Inputs:
+    """input ports of the logic, each written only when its value changes"""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.values = {}
+
+    def __setitem__(self, name, value):
+        if self.values.get(name) != value:
+            getattr(self.dut, name).value = value
+            self.values[name] = value
+
+
 def read(dut, name):
     value = getattr(dut, name).value
     if not value.is_resolvable:
@@ -34,13 +47,10 @@ def read(dut, name):
     return int(value)
 
 
-def drive_sample(dut, phase, frequency):
-    ring, pre_early, pre_late, cnt_early, cnt_late = sample_bits(phase, frequency or STOPPED_HZ)
-    dut.ring.value = ring
-    dut.pre_early.value = pre_early
-    dut.pre_late.value = pre_late
-    dut.cnt_early.value = cnt_early
-    dut.cnt_late.value = cnt_late
+def drive_sample(inputs, phase, frequency):
+    bits = sample_bits(phase, frequency or STOPPED_HZ)
+    for name, value in zip(("ring", "pre_early", "pre_late", "cnt_early", "cnt_late"), bits):
+        inputs[name] = value
 
 
 def n_target_column(raw, busy, name):
@@ -66,20 +76,21 @@ async def run_scenario(dut, scenario):
 
     # reset, with the preset inputs steady from here on
     preset = scenario.preset
-    dut.rst_n.value = 0
-    dut.preset_en.value = int(preset is not None)
-    dut.preset_coarse.value = preset[0] if preset else 0
-    dut.preset_fine.value = preset[1] if preset else 0
-    dut.preset_n.value = preset[2] if preset else 0
-    dut.reg_addr.value = ADDR_N_TARGET
-    dut.reg_wdata.value = 0
-    dut.reg_we.value = 0
-    dut.dvfs_req.value = 0
-    dut.dvfs_n.value = 0
-    drive_sample(dut, phase, 0.0)
+    inputs = Inputs(dut)
+    inputs["rst_n"] = 0
+    inputs["preset_en"] = int(preset is not None)
+    inputs["preset_coarse"] = preset[0] if preset else 0
+    inputs["preset_fine"] = preset[1] if preset else 0
+    inputs["preset_n"] = preset[2] if preset else 0
+    inputs["reg_addr"] = ADDR_N_TARGET
+    inputs["reg_wdata"] = 0
+    inputs["reg_we"] = 0
+    inputs["dvfs_req"] = 0
+    inputs["dvfs_n"] = 0
+    drive_sample(inputs, phase, 0.0)
     for _ in range(RESET_CYCLES):
         await FallingEdge(dut.clk)
-    dut.rst_n.value = 1
+    inputs["rst_n"] = 1
 
     columns = {name: [] for name in FIELDS}
     raw_n_target = []
@@ -95,7 +106,7 @@ async def run_scenario(dut, scenario):
             break
 
         # sample at this edge, taken with the frequency of the cycle before it
-        drive_sample(dut, phase, frequency)
+        drive_sample(inputs, phase, frequency)
         running = values["bias_en"] and not scenario.dead
         multiplier = supply[cycle] if cycle >= 0 else 1.0
         frequency = dco.frequency(values["coarse"], values["fine"]) * multiplier if running else 0.0
@@ -103,11 +114,11 @@ async def run_scenario(dut, scenario):
 
         # inputs of this cycle
         address, data = scenario.writes.get(cycle, (scenario.reads.get(cycle, ADDR_N_TARGET), 0))
-        dut.reg_addr.value = address
-        dut.reg_wdata.value = data
-        dut.reg_we.value = int(cycle in scenario.writes)
-        dut.dvfs_req.value = int(cycle in scenario.requests)
-        dut.dvfs_n.value = scenario.requests.get(cycle, 0)
+        inputs["reg_addr"] = address
+        inputs["reg_wdata"] = data
+        inputs["reg_we"] = int(cycle in scenario.writes)
+        inputs["dvfs_req"] = int(cycle in scenario.requests)
+        inputs["dvfs_n"] = scenario.requests.get(cycle, 0)
 
         if cycle >= 0:
             columns["frequency"].append(frequency)
