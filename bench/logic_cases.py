@@ -30,6 +30,7 @@ LATENCY = 2
 RELOCK_CYCLES = 50
 TOLERANCE = 0.01
 ACK_CYCLES = 4
+STEP_CYCLES = 4
 STARTUP_CYCLES = 16
 GUARD = 0.1
 DROOP = 0.90
@@ -460,11 +461,38 @@ def droop_cases(corner, table):
     return [Case(droop.name, droop, check_droop), Case(step_up.name, step_up, check_step_up)]
 
 
+def band_steps(trace, begin, end, direction, problems, label):
+    """band moves toward the error only, and one after every arrival of the fine code at the end
+    that the error drives it to"""
+    moves = np.diff(trace.coarse[begin - 1:end].astype(int))
+    if np.any(moves * direction < 0):
+        problems.append(f"{label}: band moved away from the error at cycle {begin + first(moves * direction < 0)}")
+    end_code = TOP if direction < 0 else 0
+    at_end = trace.fine[begin - 1:end] == end_code
+    for arrival in np.nonzero(at_end[1:] & ~at_end[:-1])[0] + begin:
+        after = trace.coarse[arrival:arrival + STEP_CYCLES + 1].astype(int)
+        if np.all(after == after[0]) and arrival + STEP_CYCLES < end:
+            problems.append(f"{label}: no band step within {STEP_CYCLES} cycles of the fine code "
+                            f"reaching {end_code} at cycle {arrival}")
+            break
+    return int(np.count_nonzero(moves))
+
+
 def lasting_case(corner, table):
+    # a drop and a rise each way around nominal, so that the fine code must reach one of its
+    # ends wherever the search left it, as long as the fine range spans less than both
+    coarse = preset_code(table, 16, 0.0)[0]
+    span = (table[coarse, TOP] - table[coarse, 0]) / (16 * F_REF)
+    if span >= 2 * (1 - DROOP):
+        raise CaseError(f"the 4 GHz band spans {span:.0%}, so no lasting step needs a band step")
+    levels = ((DROOP, -1), (1.0, 1), (RISE, 1), (1.0, -1))
     begin = START + 100
-    rise = begin + LASTING_CYCLES
-    supply = np.ones(rise + LASTING_CYCLES)
-    supply[begin:rise] = DROOP
+    supply = np.ones(begin + len(levels) * LASTING_CYCLES)
+    phases = []
+    for k, (level, direction) in enumerate(levels):
+        first_cycle = begin + k * LASTING_CYCLES
+        supply[first_cycle:first_cycle + LASTING_CYCLES] = level
+        phases.append((f"supply x{level:.2f}", first_cycle, first_cycle + LASTING_CYCLES, direction))
     scenario = cold(f"lasting_drop_and_rise_{corner}", table, supply.size, supply=supply)
 
     def check(trace):
@@ -473,17 +501,16 @@ def lasting_case(corner, table):
             return problems
         if not trace.clk_en[START:].all():
             problems.append(f"clk_en fell at cycle {first(~trace.clk_en, START)}, a search in place of band steps")
-        for label, end, direction in (("drop", rise, -1), ("rise", supply.size, 1)):
-            before = trace.coarse[end - LASTING_CYCLES - 1]
-            after = trace.coarse[end - 1]
-            if np.sign(int(after) - int(before)) != direction:
-                problems.append(f"{label}: band {before} to {after}, expected a step "
-                                f"{'down' if direction < 0 else 'up'}")
-            late = outside(trace, end - SETTLED_CYCLES, end)
+        steps_made = 0
+        for label, phase_begin, phase_end, direction in phases:
+            steps_made += band_steps(trace, phase_begin, phase_end, direction, problems, label)
+            late = outside(trace, phase_end - SETTLED_CYCLES, phase_end)
             if late:
                 problems.append(f"{label}: {len(late)} cycles more than 1% off in its last {SETTLED_CYCLES}")
-            if not trace.lock[end - 1]:
+            if not trace.lock[phase_end - 1]:
                 problems.append(f"{label}: not locked at its end")
+        if steps_made == 0:
+            problems.append("no band step made")
         if trace.cal_fail.any():
             problems.append("cal_fail set")
         return problems
@@ -509,7 +536,9 @@ def preset_band_step_case(corner, table):
             return problems + ["the fine code never reached its end"]
         if np.any(trace.fine[top:end] != TOP):
             problems.append(f"the fine code left its end at cycle {first(trace.fine[top:end] != TOP) + top}")
-        if not trace.fine_limit[top + 1:end].all():
+        at_end = trace.fine[top:end] == TOP
+        settled = at_end[1:] & at_end[:-1]
+        if not trace.fine_limit[top + 1:end][settled].all():
             problems.append("fine_limit not set while the code sits at its end")
         return problems
 

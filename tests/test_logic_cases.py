@@ -305,3 +305,39 @@ def test_target_that_failed_must_raise_cal_fail():
     problems = []
     cases.searched(run, problems, {16})
     assert problems == []
+
+
+def test_band_steps_follow_the_fine_end():
+    run = trace(40)
+    run.fine[10:20] = np.linspace(150, 255, 10).astype(int)
+    run.fine[20:] = 140
+    run.coarse[20:] = -1
+    problems = []
+    assert cases.band_steps(run, 5, 40, -1, problems, "drop") == 1 and problems == []
+
+    # the same step read as a rise is a move away from the error
+    problems = []
+    cases.band_steps(run, 5, 40, 1, problems, "rise")
+    assert problems and "away from the error" in problems[0]
+
+    stuck = trace(40)
+    stuck.fine[10:] = 255
+    problems = []
+    assert cases.band_steps(stuck, 5, 40, -1, problems, "drop") == 0
+    assert problems and "no band step within 4 cycles" in problems[0] and "cycle 10" in problems[0]
+
+    # a code that reaches 0 while the clock is slow is not at the end that the error drives
+    low = trace(40)
+    low.fine[10:] = 0
+    problems = []
+    cases.band_steps(low, 5, 40, -1, problems, "drop")
+    assert problems == []
+
+
+def test_lasting_case_needs_a_fine_range_under_both_steps(table):
+    built = cases.lasting_case("tt", table)[0]
+    supply = np.asarray(built.scenario.supply)
+    assert sorted(set(np.round(supply, 2))) == [0.9, 1.0, 1.1]
+    wide = {key: (value if key[1] == 0 else value * 1.3) for key, value in table.items()}
+    with pytest.raises(CaseError):
+        cases.lasting_case("tt", wide)
