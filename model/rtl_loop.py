@@ -1,7 +1,6 @@
 """the control logic in Icarus under cocotb, closed around the model's DCO, samplers and count"""
 
 import math
-import os
 import pickle
 import shutil
 import sys

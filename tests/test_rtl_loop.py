@@ -8,6 +8,7 @@ from model import rtl_loop
 from model.dco import ModelError
 from model.loop import Loop, preset_code
 from model.rtl_loop import RtlLoopError, Scenario, read_traces, run
+from model.rtl_plant import n_target_column
 
 KFINE = 1.75e6
 KI = 1.8125
@@ -105,15 +106,14 @@ def test_dead_dco_has_no_frequency(tmp_path):
     assert traces["dead"].bias_en.all()
 
 
-def test_write_cycle_takes_n_target_from_its_neighbours():
-    assert rtl_loop_n_target([16, 16, 9, 16], {2: (0, 1)}) == [16, 16, 16, 16]
+def test_busy_cycle_takes_n_target_from_its_neighbours():
+    assert n_target_column([16, 16, 9, 16], {2}, "case") == [16, 16, 16, 16]
+    assert n_target_column([9, 12, 12], {0}, "case") == [12, 12, 12]
+    assert n_target_column([16, 5, 6, 16], {1, 2}, "case") == [16, 16, 16, 16]
     with pytest.raises(ModelError):
-        rtl_loop_n_target([16, 16, 9, 12], {2: (0, 1)})
-
-
-def rtl_loop_n_target(raw, writes):
-    plant = pytest.importorskip("model.rtl_plant")
-    return plant.n_target_column(raw, writes, "case")
+        n_target_column([16, 16, 9, 12], {2}, "case")
+    with pytest.raises(ModelError):
+        n_target_column([16, 9], {0, 1}, "case")
 
 
 @pytest.mark.parametrize("change", [
