@@ -152,7 +152,7 @@ def top_just_reaching(table, n=16, position=0.95):
     return edited
 
 
-def guard_zone(table, n=12, upper=0.92, lower=0.04):
+def dead_zone(table, n=12, upper=0.92, lower=0.04):
     """N f_ref at upper of one band's fine range and at lower of the next faster band's,
     with every other band clear of it; returns the table and the band to keep"""
     target = n * F_REF
@@ -360,9 +360,9 @@ def unreachable_cases(corner, table):
     return [Case(middle.name, middle, check_middle), Case(top.name, top, check_top)]
 
 
-def guard_zone_case(corner, table):
-    edited, kept = guard_zone(table)
-    scenario = cold(f"guard_zone_{corner}", edited, START + SLOT, requests={START: 12})
+def dead_zone_case(corner, table):
+    edited, kept = dead_zone(table)
+    scenario = cold(f"dead_zone_{corner}", edited, START + SLOT, requests={START: 12})
 
     def check(trace):
         problems = []
@@ -615,7 +615,7 @@ def second_loss_case(corner, table):
     return [Case(scenario.name, scenario, check)]
 
 
-BUILDERS = (every_n_cases, dead_dco_case, unreachable_cases, guard_zone_case, top_band_case,
+BUILDERS = (every_n_cases, dead_dco_case, unreachable_cases, dead_zone_case, top_band_case,
             ki_zero_case, droop_cases, lasting_case, preset_band_step_case, preset_refused_case,
             stale_case, second_loss_case)
 

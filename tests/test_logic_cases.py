@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from bench import logic_cases as cases
-from bench.logic_cases import (CaseError, coverage, first, guard_zone, outside, refused, relocked,
+from bench.logic_cases import (CaseError, coverage, dead_zone, first, outside, refused, relocked,
                                top_just_reaching, top_short, without_n)
 from model.dco import ModelError
 from model.loop import F_REF
@@ -159,7 +159,7 @@ def test_top_band_just_reaches_4_ghz(table):
 
 
 def test_guard_zone_puts_the_target_in_both_guards(table):
-    edited, kept = guard_zone(table)
+    edited, kept = dead_zone(table)
     position = {coarse: (3e9 - edited[coarse, 0]) / (edited[coarse, TOP] - edited[coarse, 0])
                 for coarse in coverage(edited, 3e9)}
     assert position == pytest.approx({kept: 0.92, kept - 1: 0.04})
@@ -341,3 +341,50 @@ def test_lasting_case_needs_a_fine_range_under_both_steps(table):
     wide = {key: (value if key[1] == 0 else value * 1.3) for key, value in table.items()}
     with pytest.raises(CaseError):
         cases.lasting_case("tt", wide)
+
+
+def second_loss_trace(case, rerun_at=None):
+    size = case.scenario.cycles
+    run = cold_trace()
+    pad = size - run.frequency.size
+    columns = {name: np.concatenate([getattr(run, name), np.repeat(getattr(run, name)[-1:], pad)])
+               for name in rtl_loop_fields()}
+    run = RtlTrace(F_REF, **columns, reads=dict(run.reads))
+    request = cases.START
+    run.dvfs_ack[request + 1] = True
+    run.n_target[request + 2:] = 12
+    run.frequency[request + 2:] = 3e9
+    run.lock[request + 2:request + 40] = False
+    if rerun_at is not None:
+        run.clk_en[rerun_at:rerun_at + 300] = False
+        run.lock[rerun_at - 100:rerun_at + 400] = False
+        run.frequency[rerun_at - 100:rerun_at + 300] = 2.4e9
+    return run
+
+
+def rtl_loop_fields():
+    return [name for name in RtlTrace.__dataclass_fields__ if name not in ("f_ref", "reads")]
+
+
+def test_second_loss_check(table):
+    case = cases.second_loss_case("tt", table)[0]
+    begin = cases.START + cases.SLOT
+    assert case.check(second_loss_trace(case, rerun_at=begin + 500)) == []
+    assert "no search with clk_en low after the loss" in case.check(second_loss_trace(case))
+    late = second_loss_trace(case, rerun_at=begin + 500)
+    late.clk_en[-50:] = False
+    assert "clk_en not high again after the search" in case.check(late)
+
+
+def test_preset_refused_check_reads_cal_valid(table):
+    case = cases.preset_refused_case("tt", table)[0]
+    assert case.scenario.reads == {50: cases.ADDR_CAL_VALID}
+    size = case.scenario.cycles
+    run = trace(size, lock=np.ones(size, bool))
+    run.reads[50] = 0x100
+    run.dvfs_refused[102:100 + cases.SLOT] = True
+    run.dvfs_ack[100 + cases.SLOT + 1] = True
+    run.lock[100 + cases.SLOT + 2:100 + cases.SLOT + 40] = False
+    assert case.check(run) == []
+    run.reads[50] = 0x1FF
+    assert "CAL_VALID 0x1ff" in case.check(run)[0]
