@@ -102,7 +102,8 @@ def tally(results, listed):
 
 
 def closed_loop(folder):
-    """every closed-loop case as {name: problems}, all in one Icarus run"""
+    """every closed-loop case as {name: problems}, and the notes of those that give one, all
+    in one Icarus run"""
     from bench.logic_cases import cases
     from model.dco import ModelError
     from model.rtl_loop import run as run_loop
@@ -113,7 +114,9 @@ def closed_loop(folder):
         for case in built:
             scenarios.setdefault(case.scenario.name, case.scenario)
         traces = run_loop(scenarios.values(), folder)
-        return {case.name: case.check(traces[case.scenario.name]) for case in built}
+        results = {case.name: case.check(traces[case.scenario.name]) for case in built}
+        notes = {case.name: case.note(traces[case.scenario.name]) for case in built if case.note}
+        return results, notes
     except ModelError as error:
         raise LogicError(f"closed-loop cases: {error}") from None
 
@@ -175,10 +178,12 @@ def main():
 
     # closed-loop cases around the model
     listed = listed_cases()
-    results = closed_loop(folder / "closed_loop")
+    results, notes = closed_loop(folder / "closed_loop")
     case_failures, misses, lines = tally(results, listed)
     for line in lines:
         print(line)
+    for name, note in notes.items():
+        print(f"note {name}: {note}")
 
     print(f"closed_loop_cases = {len(results)}")
     print(f"failures = {bench_failures + lint_failures + case_failures}")

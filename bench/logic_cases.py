@@ -52,6 +52,7 @@ class Case:
     name: str
     scenario: Scenario
     check: object
+    note: object = None
 
 
 def table_path(corner):
@@ -216,6 +217,12 @@ def relocked(trace, request, end, n, problems, label):
         problems.append(f"{label}: not locked {end - request} cycles after the request")
 
 
+def relock_ns(trace, request, end, n):
+    """time from the request until the frequency stays within 1% of N f_ref, in ns"""
+    late = outside(trace, request, end, n * F_REF)
+    return (late[-1] + 1 - request if late else 0) / F_REF * 1e9
+
+
 def refused(trace, request, end, problems, label):
     """a refused step: flagged until the next request, no ack, the loop stays where it was"""
     before = int(trace.n_target[request])
@@ -305,8 +312,12 @@ def every_n_cases(corner, table):
         relocked(trace, request, request + SLOT, 16, problems, "step from 8 to 16")
         return problems
 
+    def relock_time(trace):
+        request = START + SLOT
+        return f"relock from 8 to 16 in {relock_ns(trace, request, request + SLOT, 16):.0f} ns"
+
     return [Case(f"cold_start_every_n_{corner}", scenario, cold_start),
-            Case(f"calibrated_step_{corner}", scenario, calibrated_step)]
+            Case(f"calibrated_step_{corner}", scenario, calibrated_step, relock_time)]
 
 
 def dead_dco_case(corner, table):

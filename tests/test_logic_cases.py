@@ -388,3 +388,10 @@ def test_preset_refused_check_reads_cal_valid(table):
     assert case.check(run) == []
     run.reads[50] = 0x1FF
     assert "CAL_VALID 0x1ff" in case.check(run)[0]
+
+
+def test_relock_time():
+    # within 1% from cycle 60 for a request at cycle 20: 40 cycles of 4 ns
+    assert cases.relock_ns(stepped(), 20, 200, 12) == pytest.approx(160)
+    assert cases.relock_ns(stepped(relock_at=30), 20, 200, 12) == pytest.approx(40)
+    assert cases.relock_ns(stepped(), 20, 200, 16) == pytest.approx(720)
