@@ -592,7 +592,11 @@ def stale_case(corner, table):
             relocked(trace, request, request + SLOT, n, problems, f"step to {n}")
         return problems
 
-    return [Case(scenario.name, scenario, check)]
+    def relock_times(trace):
+        return ", ".join(f"relock to {n} in {relock_ns(trace, request, request + SLOT, n):.0f} ns"
+                         for request, n in requests.items())
+
+    return [Case(scenario.name, scenario, check, relock_times)]
 
 
 def second_loss_case(corner, table):
