@@ -12,7 +12,7 @@ from model.rtl_plant import n_target_column
 
 KFINE = 1.75e6
 KI = 1.8125
-CYCLES = 120
+CYCLES = 160
 
 
 def linear_table(kfine=KFINE, top=4.3e9, bottom=1.9e9):
@@ -26,10 +26,11 @@ def linear_table(kfine=KFINE, top=4.3e9, bottom=1.9e9):
 
 
 def supply():
-    """a droop before lock and a 1% step up after it, too small for a loss of lock"""
+    """a droop before lock, a droop held in lock, and a 1% step up too small for a loss of lock"""
     multiplier = np.ones(CYCLES)
     multiplier[3:8] = 0.97
-    multiplier[70:] = 1.01
+    multiplier[70:95] = 0.90
+    multiplier[130:] = 1.01
     return multiplier
 
 
@@ -62,6 +63,9 @@ def test_rtl_and_model_loop_agree_cycle_by_cycle(agreement_runs):
         assert np.array_equal(rtl.lock, model.lock), name
         assert np.array_equal(rtl.n_target, model.target_n), name
         assert rtl.lock.any() and not np.all(rtl.fine == rtl.fine[0])
+
+        # the droop in lock is held, so both runs cover the hold
+        assert rtl.lock[69] and np.all(rtl.fine[72:98] == rtl.fine[72]), name
         assert rtl.bias_en.all() and rtl.clk_en.all()
 
 
