@@ -22,7 +22,7 @@ SEARCH_CYCLES = 512 * len(N_VALUES)
 SLOT = 160
 START = SEARCH_CYCLES + SLOT
 READ_VALID, READ_FAILED = START - 8, START - 6
-ADDR_CAL_VALID, ADDR_CAL_FAILED = 0x7, 0x8
+ADDR_CALIBRATE, ADDR_CAL_VALID, ADDR_CAL_FAILED = 0x6, 0x7, 0x8
 
 # a count taken at edge m moves the code after edge m+2
 LATENCY = 2
@@ -575,6 +575,36 @@ def preset_refused_case(corner, table):
     return [Case(scenario.name, scenario, check)]
 
 
+def calibrate_register_case(corner, table):
+    write = 100
+    request = write + SEARCH_CYCLES + SLOT
+    scenario = Scenario(f"calibrate_register_{corner}", table, request + SLOT, preset=preset(table),
+                        writes={write: (ADDR_CALIBRATE, 1)}, requests={request: 8},
+                        reads={50: ADDR_CAL_VALID, request - 8: ADDR_CAL_VALID})
+
+    def check(trace):
+        problems = []
+        if trace.reads[50] & n_mask(N_VALUES) != n_mask({16}):
+            problems.append(f"CAL_VALID {trace.reads[50]:#05x} after a preset start at 16")
+        stopped = first(~trace.clk_en, write)
+        if stopped is None or stopped > write + ACK_CYCLES:
+            return problems + [f"clk_en still high {ACK_CYCLES} cycles after the CALIBRATE write"]
+        resumed = first(trace.clk_en, stopped)
+        if resumed is None or resumed > stopped + SEARCH_CYCLES:
+            return problems + [f"the search did not end within {SEARCH_CYCLES} cycles"]
+        valid = trace.reads[request - 8] & n_mask(N_VALUES)
+        if valid != n_mask(N_VALUES):
+            problems.append(f"CAL_VALID {valid:#05x} after the search, expected 0x1ff")
+        if not np.all(trace.n_target[resumed:request] == 16):
+            problems.append("N_TARGET is not 16 after the search")
+        if trace.cal_fail.any():
+            problems.append(f"cal_fail set at cycle {first(trace.cal_fail)}")
+        relocked(trace, request, request + SLOT, 8, problems, "step to 8")
+        return problems
+
+    return [Case(scenario.name, scenario, check)]
+
+
 def stale_case(corner, table):
     order = (8, 16)
     supply = np.ones(START + (1 + len(order)) * SLOT)
@@ -632,7 +662,7 @@ def second_loss_case(corner, table):
 
 BUILDERS = (every_n_cases, dead_dco_case, unreachable_cases, dead_zone_case, top_band_case,
             ki_zero_case, droop_cases, lasting_case, preset_band_step_case, preset_refused_case,
-            stale_case, second_loss_case)
+            calibrate_register_case, stale_case, second_loss_case)
 
 
 def cases(corners=CORNERS):

@@ -395,3 +395,24 @@ def test_relock_time():
     assert cases.relock_ns(stepped(), 20, 200, 12) == pytest.approx(160)
     assert cases.relock_ns(stepped(relock_at=30), 20, 200, 12) == pytest.approx(40)
     assert cases.relock_ns(stepped(), 20, 200, 16) == pytest.approx(720)
+
+
+def test_calibrate_register_check(table):
+    case = cases.calibrate_register_case("tt", table)[0]
+    size = case.scenario.cycles
+    request = max(case.scenario.requests)
+    run = trace(size, lock=np.ones(size, bool), clk_en=np.ones(size, bool))
+    run.clk_en[101:3000] = False
+    run.reads.update({50: 0x100, request - 8: 0x1FF})
+    run.dvfs_ack[request + 1] = True
+    run.n_target[request + 2:] = 8
+    run.frequency[request + 2:] = 2e9
+    run.lock[request + 2:request + 40] = False
+    assert case.check(run) == []
+
+    never = trace(size, clk_en=np.ones(size, bool))
+    never.reads.update(run.reads)
+    assert "clk_en still high" in case.check(never)[0]
+
+    run.reads[request - 8] = 0x100
+    assert "CAL_VALID 0x100 after the search" in case.check(run)[0]
