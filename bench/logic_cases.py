@@ -209,6 +209,12 @@ def relocked(trace, request, end, n, problems, label):
         problems.append(f"{label}: N_TARGET is not {n} after the ack")
     if trace.lock[ack + 1]:
         problems.append(f"{label}: lock not cleared by the step")
+
+    # the new codes land on the slow side, so no cycle after the load may run fast
+    fast = np.nonzero(trace.frequency[ack + 1:end] > n * F_REF * (1 + TOLERANCE))[0]
+    if fast.size:
+        problems.append(f"{label}: {fast.size} cycles more than 1% fast after the load, first at "
+                        f"{ack + 1 + fast[0] - request} cycles")
     late = outside(trace, request + RELOCK_CYCLES, end, n * F_REF)
     if late:
         problems.append(f"{label}: {len(late)} cycles more than 1% off from 200 ns on, "

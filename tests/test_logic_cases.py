@@ -69,6 +69,15 @@ def test_bad_step_fails(change, message):
     assert any(message in problem for problem in problems), problems
 
 
+def test_step_that_lands_fast_fails():
+    run = stepped()
+    run.frequency[23:30] = 12 * F_REF * 1.03
+    problems = []
+    relocked(run, 20, 200, 12, problems, "step")
+    assert any("7 cycles more than 1% fast after the load, first at 3 cycles" in problem
+               for problem in problems), problems
+
+
 def test_step_to_the_wrong_n_fails():
     problems = []
     relocked(stepped(n=12), 20, 200, 13, problems, "step")
