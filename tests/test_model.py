@@ -10,7 +10,6 @@ from model import loop
 from model.calibration import band_search, calibrate, relock
 from model.dco import Dco, ModelError, fill_bands, fit_dco, load_table
 from model.decode import decode
-from model.figures import loop_figures
 from model.loop import (F_REF, Loop, Trace, hold_error, ki_for_gain, ki_register, lock_error,
                         lock_run, loop_gain, preset_code, simulate, step_tau,
                         step_tau_from_trace)
@@ -311,17 +310,6 @@ def test_decoded_and_direct_counts_run_alike():
         direct = simulate(table, coarse, fine, 12, KI, 48, phase0=phase0, count="floor")
         assert np.array_equal(decoded.count, direct.count)
         assert np.array_equal(decoded.fine, direct.fine)
-
-
-def test_loop_figures_of_a_linear_table():
-    figures = loop_figures(linear_table(), KI)
-    assert figures["loop_gain"] == pytest.approx(0.126)
-    assert figures["bandwidth_mhz"] == pytest.approx(5.01, abs=0.01)
-    assert abs(figures["error_pct"]) < 0.1
-    assert abs(figures["hold_error_pct"]) < 0.2
-    assert 17 < figures["tau_ns"] < 22
-    assert figures["relock_ns"] == pytest.approx(4.0)
-    assert figures["cal_fail_points"] == 0
 
 
 def test_model_matches_the_rtl_cycle_for_cycle(tmp_path):

@@ -1,0 +1,212 @@
+import dataclasses
+import re
+import sys
+
+import numpy as np
+
+from bench import dco_sweep
+from bench.loop import bands_with_ends, ki_default, reduced_sweep
+from bench.spice import NUMBER, Corner, SimError, figure
+from model import figures
+from model.dco import Dco, ModelError, fill_bands
+from model.loop import F_REF, preset_code
+from model.rtl_loop import Scenario, run
+
+LOW_N, HIGH_N = 8, 16
+MID_FINE = 128
+SUPPLY_RISE = 0.05
+SUPPLY_STEP = 0.05
+CODE_ERROR = 0.03
+
+COLD_CYCLES = 6000
+MARGIN = 256
+DWELL = 128
+RISE_DWELL = 384
+AFTER_STEP = 128
+DROOP_CYCLES = 25
+DROOP_AFTER = 128
+STEP_UP_AFTER = 256
+DRIFT_RAMP = 256
+DRIFT_AFTER = 256
+
+
+def raised_corner(corner, scale, folder):
+    """the corner with its supply parameter scaled, through a copy of its header"""
+    text = corner.header.read_text()
+    pattern = re.compile(rf"^\.param\s+vdd\s*=\s*({NUMBER})\s*$", re.M | re.I)
+    hits = pattern.findall(text)
+    if len(hits) != 1:
+        raise SimError(f"{corner.header}: {len(hits)} vdd parameters, wanted one")
+    if not np.isclose(float(hits[0]), corner.vdd, rtol=1e-6):
+        raise SimError(f"{corner.header}: vdd {hits[0]} differs from the corner's {corner.vdd}")
+    vdd = corner.vdd * scale
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(pattern.sub(f".param vdd={vdd:.6g}", text))
+    return dataclasses.replace(corner, vdd=vdd, header=header)
+
+
+def operating_bands(table, n_values=(LOW_N, HIGH_N)):
+    """the measured band that holds each N fref farthest from its fine ends"""
+    dco = Dco(table)
+    bands = {}
+    for n in n_values:
+        coarse, _ = preset_code(dco, n, 0.0)
+        if (coarse, MID_FINE) not in table:
+            raise ModelError(f"band {coarse} has no measured mid fine code")
+        bands[n] = coarse
+    return bands
+
+
+def supply_figures(corner, table, folder):
+    """frequency change per % of supply at the mid fine code of the 2 and 4 GHz bands"""
+    bands = operating_bands(table)
+    codes = [(coarse, MID_FINE) for coarse in bands.values()]
+    raised = dco_sweep.sweep(raised_corner(corner, 1 + SUPPLY_RISE, folder), codes, folder, jobs=len(codes))
+    return {n: figures.supply_sensitivity(table[coarse, MID_FINE], raised[coarse, MID_FINE], SUPPLY_RISE)
+            for n, coarse in bands.items()}
+
+
+def pulse(cycles, start, length, level, base=1.0):
+    supply = np.full(cycles, base)
+    supply[start:start + length] = level
+    return supply
+
+
+def ramp(cycles, start, length, level):
+    supply = np.ones(cycles)
+    supply[start:start + length] = 1 + (level - 1) * np.arange(1, length + 1) / length
+    supply[start + length:] = level
+    return supply
+
+
+def dvfs_scenario(name, table, ready, code_error=0.0, rise=None):
+    """cold start, a step to N = 8 at ready, and back to N = 16 once settled there
+
+    Stored codes off by code_error come from calibrating with the DCO scaled
+    by 1 / (1 + code_error) and stepping with it at 1. A rise scales the DCO
+    while locked at N = 8, and lasts through the step.
+    """
+    down = ready
+    change = down + DWELL
+    up = change + (RISE_DWELL if rise is not None else 0)
+    cycles = up + AFTER_STEP
+    supply = pulse(cycles, up, cycles - up, 1.0, base=1 / (1 + code_error))
+    if rise is not None:
+        supply[change:] = rise
+    scenario = Scenario(name, table, cycles, supply=supply, requests={down: LOW_N, up: HIGH_N})
+    return scenario, {"down": down, "change": change, "up": up}
+
+
+def scenarios(table, ready, rise, drop):
+    """every run after the cold start, by name, with the cycles of its events"""
+    if not table:
+        raise ModelError("no DCO table")
+    if ready < 1:
+        raise ModelError(f"no lock cycle to start from ({ready})")
+    runs = {
+        "dvfs_exact": dvfs_scenario("dvfs_exact", table, ready),
+        "dvfs_codes_low": dvfs_scenario("dvfs_codes_low", table, ready, -CODE_ERROR),
+        "dvfs_codes_high": dvfs_scenario("dvfs_codes_high", table, ready, CODE_ERROR),
+        "dvfs_supply_rise": dvfs_scenario("dvfs_supply_rise", table, ready, rise=rise),
+    }
+
+    cycles = ready + DROOP_CYCLES + DROOP_AFTER
+    runs["droop"] = (Scenario("droop", table, cycles, supply=pulse(cycles, ready, DROOP_CYCLES, drop)),
+                     {"start": ready, "end": ready + DROOP_CYCLES})
+    cycles = ready + STEP_UP_AFTER
+    runs["step_up"] = (Scenario("step_up", table, cycles, supply=pulse(cycles, ready, STEP_UP_AFTER, rise)),
+                       {"start": ready})
+    cycles = ready + DRIFT_RAMP + DRIFT_AFTER
+    for name, level in (("drift_drop", drop), ("drift_rise", rise)):
+        runs[name] = (Scenario(name, table, cycles, supply=ramp(cycles, ready, DRIFT_RAMP, level)),
+                      {"start": ready})
+    return runs
+
+
+def check_locked(trace, cycle, n, name):
+    if not (trace.lock[cycle - 1] and trace.n_target[cycle - 1] == n and trace.cal_done[cycle - 1]):
+        raise ModelError(f"{name}: not locked at N = {n} before cycle {cycle}")
+
+
+def band_steps(trace, start):
+    return int(np.count_nonzero(np.diff(np.asarray(trace.coarse)[start:])))
+
+
+def save(trace, path):
+    columns = ["frequency", "coarse", "fine", "n_target", "lock", "lol", "fine_limit", "cal_done", "clk_en"]
+    np.savetxt(path, np.column_stack([np.asarray(getattr(trace, name), float) for name in columns]),
+               header=" ".join(columns))
+
+
+def main():
+    corner = Corner.from_env()
+    folder = corner.folder / "model"
+
+    # reduced table of the corner
+    table = reduced_sweep(corner, [LOW_N * F_REF, HIGH_N * F_REF], folder / "sweep", grid_fines=(0, 255))
+    measured = {code: hz for code, hz in table.items() if code[0] in bands_with_ends(table)}
+    filled = fill_bands(measured)
+    dco = Dco(filled)
+
+    # supply sensitivity
+    sensitivity = supply_figures(corner, measured, folder / "supply")
+    for n, value in sensitivity.items():
+        figure(f"supply_{n * F_REF / 1e9:.0f}ghz_pct_per_pct", value)
+    worst = max(sensitivity.values())
+    figure("supply_pct_per_pct", worst)
+
+    # the supply moves every code alike in these runs, so the larger sensitivity of the two bands is taken
+    rise = figures.supply_multiplier(worst, SUPPLY_STEP)
+    drop = figures.supply_multiplier(worst, -SUPPLY_STEP)
+
+    # cold start
+    cold = run([Scenario("cold", filled, COLD_CYCLES)], folder / "cold")["cold"]
+    save(cold, folder / "cold.txt")
+    locked = figures.lock_cycle(cold, HIGH_N)
+    figure("cal_ns", figures.cal_ns(cold, HIGH_N))
+
+    ki = ki_default()
+    g = figures.loop_gain(ki, dco.bands[int(cold.coarse[locked])].kfine)
+    figure("loop_gain", g)
+    figure("bandwidth_mhz", figures.closed_loop_bandwidth(g) / 1e6)
+
+    # steps, droop and drift
+    ready = locked + MARGIN
+    planned = scenarios(filled, ready, rise, drop)
+    traces = run([scenario for scenario, _ in planned.values()], folder / "runs")
+    for name in planned:
+        save(traces[name], folder / f"{name}.txt")
+        check_locked(traces[name], ready, HIGH_N, name)
+
+    relocks = {}
+    for name in ("exact", "codes_low", "codes_high", "supply_rise"):
+        trace, events = traces["dvfs_" + name], planned["dvfs_" + name][1]
+        check_locked(trace, events["change"], LOW_N, name)
+        check_locked(trace, events["up"], LOW_N, name)
+        relocks[name] = figures.relock_ns(trace, events["up"], HIGH_N)
+        figure(f"relock_{name}_ns", relocks[name])
+    figure("relock_ns", max(relocks.values()))
+
+    events = planned["droop"][1]
+    figure("droop_recovery_fast_pct", figures.fast_pct(traces["droop"], events["end"]))
+    events = planned["step_up"][1]
+    figure("step_up_fast_pct", figures.fast_pct(traces["step_up"], events["start"]))
+    figure("step_up_settle_ns", figures.relock_ns(traces["step_up"], events["start"], HIGH_N))
+
+    drifts = {}
+    for name in ("drift_drop", "drift_rise"):
+        start = planned[name][1]["start"]
+        drifts[name] = figures.worst_pct(traces[name], start)
+        figure(f"{name}_worst_pct", drifts[name])
+        figure(f"{name}_band_steps", band_steps(traces[name], start))
+    figure("drift_worst_pct", figures.signed_worst(drifts.values()))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimError, ModelError, dco_sweep.TableError, OSError) as failure:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

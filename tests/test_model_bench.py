@@ -1,0 +1,244 @@
+import os
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bench import model as bench
+from bench.spice import Corner, SimError
+from model import figures
+from model.dco import ModelError
+
+ROOT = Path(__file__).parent.parent
+F_REF = 250e6
+
+
+@dataclass
+class Trace:
+    frequency: np.ndarray
+    n_target: np.ndarray
+    lock: np.ndarray
+    cal_done: np.ndarray
+    cal_fail: np.ndarray
+    dvfs_refused: np.ndarray
+    coarse: np.ndarray
+    f_ref: float = F_REF
+
+
+def trace_of(frequency, n_target=16, lock=False, cal_done=True):
+    frequency = np.asarray(frequency, float)
+    size = frequency.size
+    return Trace(frequency, np.broadcast_to(n_target, size).copy(), np.broadcast_to(lock, size).copy(),
+                 np.broadcast_to(cal_done, size).copy(), np.zeros(size, bool), np.zeros(size, bool),
+                 np.zeros(size, int))
+
+
+def dvfs_trace(request=100, landed=0.97, settle=110, length=200):
+    """2 GHz until the step, target 16 one cycle after it, landed off by a fraction, 0.5% low from settle"""
+    frequency = np.full(length, 2.0e9)
+    frequency[request + 1:settle] = 4e9 * landed
+    frequency[settle:] = 4e9 * 0.995
+    n_target = np.where(np.arange(length) > request, 16, 8)
+    return trace_of(frequency, n_target)
+
+
+def test_bandwidth_with_the_three_cycle_latency():
+    assert figures.closed_loop_bandwidth(0.152) / 1e6 == pytest.approx(11.1, abs=0.05)
+    assert figures.closed_loop_bandwidth(0.092) / 1e6 == pytest.approx(4.95, abs=0.05)
+    assert figures.loop_gain(1.8125, 2.12e6) == pytest.approx(0.0922, abs=1e-4)
+    assert figures.closed_loop_response(0.092, 0.0) == pytest.approx(1.0)
+
+
+def test_bandwidth_of_an_unusable_gain_fails():
+    for g in (0.0, -0.1, float("nan"), 0.7):
+        with pytest.raises(ModelError):
+            figures.closed_loop_bandwidth(g)
+    with pytest.raises(ModelError):
+        figures.loop_gain(0.0, 2e6)
+
+
+def test_supply_sensitivity_known_answer_and_sign():
+    assert figures.supply_sensitivity(4.0e9, 4.392e9, 0.05) == pytest.approx(1.96)
+    assert figures.supply_sensitivity(4.0e9, 3.8e9, 0.05) == pytest.approx(-1.0)
+    assert figures.supply_multiplier(1.96, 0.05) == pytest.approx(1.098)
+    assert figures.supply_multiplier(1.96, -0.05) == pytest.approx(0.902)
+    for bad in ((0.0, 4e9, 0.05), (4e9, -1.0, 0.05), (4e9, 4.1e9, 0.0)):
+        with pytest.raises(ModelError):
+            figures.supply_sensitivity(*bad)
+    with pytest.raises(ModelError):
+        figures.supply_multiplier(25.0, -0.05)
+
+
+def test_relock_known_answer():
+    assert figures.relock_ns(dvfs_trace(), 100, 16) == pytest.approx(40.0)
+    assert figures.relock_ns(dvfs_trace(landed=0.995), 100, 16) == pytest.approx(4.0)
+    late = dvfs_trace()
+    late.frequency[130] = 4e9 * 1.011
+    assert figures.relock_ns(late, 100, 16) == pytest.approx(124.0)
+
+
+def test_relock_that_never_holds_fails():
+    with pytest.raises(ModelError, match="by the end"):
+        figures.relock_ns(dvfs_trace(settle=200), 100, 16)
+    with pytest.raises(ModelError, match="by the end"):
+        figures.relock_ns(dvfs_trace(settle=180), 100, 16)
+    refused = dvfs_trace()
+    refused.dvfs_refused[101:] = True
+    with pytest.raises(ModelError, match="refused"):
+        figures.relock_ns(refused, 100, 16)
+    never = dvfs_trace()
+    never.n_target[:] = 8
+    with pytest.raises(ModelError, match="never taken"):
+        figures.relock_ns(never, 100, 16)
+
+
+def test_unknown_n_or_garbled_trace_fails():
+    for n in (7, 17, 16.5, None):
+        with pytest.raises(ModelError):
+            figures.relock_ns(dvfs_trace(), 100, n)
+    with pytest.raises(ModelError):
+        figures.relock_ns(dvfs_trace(), 200, 16)
+    garbled = dvfs_trace()
+    garbled.frequency[150] = np.nan
+    with pytest.raises(ModelError):
+        figures.relock_ns(garbled, 100, 16)
+    with pytest.raises(ModelError):
+        figures.cal_ns(trace_of([]))
+
+
+def test_cal_time_from_the_first_lock_after_calibration():
+    trace = trace_of(np.full(800, 4e9), cal_done=False)
+    trace.lock[200:260] = True
+    trace.n_target[:] = 8
+    trace.n_target[400:] = 16
+    trace.cal_done[400:] = True
+    trace.lock[500:] = True
+    assert figures.cal_ns(trace) == pytest.approx(2000.0)
+    assert figures.lock_cycle(trace, 16, after=600) == 600
+    trace.cal_fail[300] = True
+    with pytest.raises(ModelError, match="calibration failed"):
+        figures.cal_ns(trace)
+    with pytest.raises(ModelError, match="never"):
+        figures.cal_ns(trace_of(np.full(800, 4e9)))
+
+
+def test_fastest_and_worst_cycle_in_both_orders():
+    base = np.full(20, 4e9)
+    first, second = base.copy(), base.copy()
+    first[[5, 9]] = 4e9 * 1.02, 4e9 * 1.03
+    second[[5, 9]] = 4e9 * 1.03, 4e9 * 1.02
+    for frequency in (first, second):
+        assert figures.fast_pct(trace_of(frequency), 2) == pytest.approx(3.0)
+    assert figures.fast_pct(trace_of(first), 2, 8) == pytest.approx(2.0)
+    assert figures.fast_pct(trace_of(base * 0.99), 0) == pytest.approx(-1.0)
+
+    first[[5, 9]] = 4e9 * 1.02, 4e9 * 0.97
+    second[[5, 9]] = 4e9 * 0.97, 4e9 * 1.02
+    for frequency in (first, second):
+        assert figures.worst_pct(trace_of(frequency), 0) == pytest.approx(-3.0)
+    first[[5, 9]] = 4e9 * 0.98, 4e9 * 1.03
+    second[[5, 9]] = 4e9 * 1.03, 4e9 * 0.98
+    for frequency in (first, second):
+        assert figures.worst_pct(trace_of(frequency), 0) == pytest.approx(3.0)
+    assert figures.worst_pct(trace_of(base * 1.02, n_target=8), 0) == pytest.approx(104.0)
+    assert figures.signed_worst([1.5, -2.5]) == figures.signed_worst([-2.5, 1.5]) == -2.5
+    with pytest.raises(ModelError):
+        figures.signed_worst([])
+    with pytest.raises(ModelError):
+        figures.fast_pct(trace_of(base), 20)
+
+
+def write_header(path, text):
+    path.write_text(text)
+    return Corner("tt", "tt", 0.7, 25.0, path, path, path.parent, {})
+
+
+def test_raised_corner_rewrites_only_vdd(tmp_path):
+    corner = write_header(tmp_path / "h.spice", ".include models.pm\n.temp 25\n.param vdd=0.7\n.param vddx=0.7\n")
+    raised = bench.raised_corner(corner, 1.05, tmp_path / "raised")
+    assert raised.vdd == pytest.approx(0.735)
+    text = raised.header.read_text()
+    assert ".param vdd=0.735\n" in text and ".param vddx=0.7\n" in text and ".temp 25" in text
+    assert corner.header.read_text().count("vdd=0.7\n") == 1
+
+    for bad in (".temp 25\n", ".param vdd=0.7\n.param vdd=0.7\n", ".param vdd=0.665\n"):
+        corner = write_header(tmp_path / "bad.spice", bad)
+        with pytest.raises(SimError):
+            bench.raised_corner(corner, 1.05, tmp_path / "raised")
+
+
+def test_supply_shapes():
+    assert list(bench.pulse(6, 2, 2, 0.9)) == [1, 1, 0.9, 0.9, 1, 1]
+    assert list(bench.pulse(4, 3, 1, 1.0, base=2.0)) == [2, 2, 2, 1]
+    assert bench.ramp(8, 2, 4, 0.9) == pytest.approx([1, 1, 0.975, 0.95, 0.925, 0.9, 0.9, 0.9])
+
+
+def linear_table():
+    return {(coarse, fine): 4.3e9 * (1.9 / 4.3) ** (coarse / 63) + 2e6 * (fine - 128)
+            for coarse in range(64) for fine in (0, 128, 255)}
+
+
+def test_scenarios_place_their_events():
+    runs = bench.scenarios(linear_table(), 1000, 1.1, 0.9)
+    assert set(runs) == {"dvfs_exact", "dvfs_codes_low", "dvfs_codes_high", "dvfs_supply_rise",
+                         "droop", "step_up", "drift_drop", "drift_rise"}
+    for scenario, _ in runs.values():
+        assert len(scenario.supply) == scenario.cycles
+
+    low, events = runs["dvfs_codes_low"]
+    assert low.requests == {1000: 8, events["up"]: 16}
+    # calibrated with the dco 1/0.97 fast, its codes read 3% low once the multiplier returns to 1
+    assert low.supply[events["up"] - 1] == pytest.approx(1 / 0.97)
+    assert np.all(low.supply[events["up"]:] == 1.0)
+    high, _ = runs["dvfs_codes_high"]
+    assert high.supply[0] == pytest.approx(1 / 1.03)
+
+    rise, events = runs["dvfs_supply_rise"]
+    assert events["down"] < events["change"] < events["up"]
+    assert np.all(rise.supply[:events["change"]] == 1.0) and np.all(rise.supply[events["change"]:] == 1.1)
+
+    droop, events = runs["droop"]
+    assert np.count_nonzero(droop.supply != 1.0) == bench.DROOP_CYCLES
+    assert droop.supply[events["start"]] == 0.9 and droop.supply[events["end"]] == 1.0
+    drift, _ = runs["drift_rise"]
+    assert drift.supply[-1] == 1.1 and drift.supply[999] == 1.0
+
+
+def test_scenarios_without_a_table_or_a_lock_fail():
+    with pytest.raises(ModelError):
+        bench.scenarios({}, 1000, 1.1, 0.9)
+    with pytest.raises(ModelError):
+        bench.scenarios(linear_table(), 0, 1.1, 0.9)
+
+
+def test_operating_bands_need_a_measured_mid_code():
+    table = linear_table()
+    bands = bench.operating_bands(table)
+    assert abs(table[bands[16], 128] / 4e9 - 1) < 0.1 and abs(table[bands[8], 128] / 2e9 - 1) < 0.1
+    with pytest.raises(ModelError):
+        bench.operating_bands({code: hz for code, hz in table.items() if code[1] != 128})
+    with pytest.raises(ModelError):
+        bench.operating_bands({})
+
+
+def test_locked_check_names_the_run():
+    trace = dvfs_trace()
+    trace.lock[:] = True
+    bench.check_locked(trace, 100, 8, "run")
+    with pytest.raises(ModelError, match="run: not locked at N = 16"):
+        bench.check_locked(trace, 100, 16, "run")
+    trace.lock[99] = False
+    with pytest.raises(ModelError):
+        bench.check_locked(trace, 100, 8, "run")
+
+
+def test_bench_outside_signoff_exits_non_zero():
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "bench.model"], cwd=ROOT, env=env,
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    assert result.returncode != 0
+    assert "model bench failed" in result.stderr
+    assert "=" not in result.stdout
