@@ -139,41 +139,25 @@ def save(trace, path):
                header=" ".join(columns))
 
 
-def main():
-    corner = Corner.from_env()
-    folder = corner.folder / "model"
-
-    # reduced table of the corner
-    table = reduced_sweep(corner, [LOW_N * F_REF, HIGH_N * F_REF], folder / "sweep", grid_fines=(0, 255))
-    measured = {code: hz for code, hz in table.items() if code[0] in bands_with_ends(table)}
-    filled = fill_bands(measured)
-    dco = Dco(filled)
-
-    # supply sensitivity
-    sensitivity = supply_figures(corner, measured, folder / "supply")
-    for n, value in sensitivity.items():
-        figure(f"supply_{n * F_REF / 1e9:.0f}ghz_pct_per_pct", value)
-    worst = max(sensitivity.values())
-    figure("supply_pct_per_pct", worst)
-
-    # the supply moves every code alike in these runs, so the larger sensitivity of the two bands is taken
-    rise = figures.supply_multiplier(worst, SUPPLY_STEP)
-    drop = figures.supply_multiplier(worst, -SUPPLY_STEP)
+def controller_figures(table, sensitivity, folder):
+    """figures of the logic closed around the model's DCO, from a cold start on"""
+    dco = Dco(table)
+    rise = figures.supply_multiplier(sensitivity, SUPPLY_STEP)
+    drop = figures.supply_multiplier(sensitivity, -SUPPLY_STEP)
 
     # cold start
-    cold = run([Scenario("cold", filled, COLD_CYCLES)], folder / "cold")["cold"]
+    cold = run([Scenario("cold", table, COLD_CYCLES)], folder / "cold")["cold"]
     save(cold, folder / "cold.txt")
     locked = figures.lock_cycle(cold, HIGH_N)
     figure("cal_ns", figures.cal_ns(cold, HIGH_N))
 
-    ki = ki_default()
-    g = figures.loop_gain(ki, dco.bands[int(cold.coarse[locked])].kfine)
+    g = figures.loop_gain(ki_default(), dco.bands[int(cold.coarse[locked])].kfine)
     figure("loop_gain", g)
     figure("bandwidth_mhz", figures.closed_loop_bandwidth(g) / 1e6)
 
     # steps, droop and drift
     ready = locked + MARGIN
-    planned = scenarios(filled, ready, rise, drop)
+    planned = scenarios(table, ready, rise, drop)
     traces = run([scenario for scenario, _ in planned.values()], folder / "runs")
     for name in planned:
         save(traces[name], folder / f"{name}.txt")
@@ -201,6 +185,27 @@ def main():
         figure(f"{name}_worst_pct", drifts[name])
         figure(f"{name}_band_steps", band_steps(traces[name], start))
     figure("drift_worst_pct", figures.signed_worst(drifts.values()))
+
+
+def main():
+    corner = Corner.from_env()
+    folder = corner.folder / "model"
+
+    # reduced table of the corner
+    table = reduced_sweep(corner, [LOW_N * F_REF, HIGH_N * F_REF], folder / "sweep", grid_fines=(0, 255))
+    measured = {code: hz for code, hz in table.items() if code[0] in bands_with_ends(table)}
+    filled = fill_bands(measured)
+    rows = [f"{coarse},{fine},{hz:.6e}" for (coarse, fine), hz in sorted(filled.items())]
+    (folder / "table.csv").write_text("coarse,fine,hz\n" + "\n".join(rows) + "\n")
+
+    # supply sensitivity
+    sensitivity = supply_figures(corner, measured, folder / "supply")
+    for n, value in sensitivity.items():
+        figure(f"supply_{n * F_REF / 1e9:.0f}ghz_pct_per_pct", value)
+    figure("supply_pct_per_pct", max(sensitivity.values()))
+
+    # the supply moves every code alike in these runs, so the larger sensitivity of the two bands is taken
+    controller_figures(filled, max(sensitivity.values()), folder)
     return 0
 
 
