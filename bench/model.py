@@ -21,7 +21,7 @@ CODE_ERROR = 0.03
 COLD_CYCLES = 8000
 MARGIN = 256
 DWELL = 128
-RISE_DWELL = 384
+RISE_DWELL = 1024
 AFTER_STEP = 128
 DROOP_CYCLES = 25
 DROOP_AFTER = 128
@@ -81,17 +81,19 @@ def ramp(cycles, start, length, level):
 
 
 def dvfs_scenario(name, table, ready, code_error=0.0, rise=None):
-    """cold start, a step to N = 8 at ready, and back to N = 16 once settled there
+    """cold start, a step to N = 8 at ready, and back to N = 16 after a dwell there
 
-    Stored codes off by code_error come from calibrating with the DCO scaled
-    by 1 / (1 + code_error) and stepping with it at 1. A rise scales the DCO
-    while locked at N = 8, and lasts through the step.
+    Stored codes off by code_error are made by scaling the DCO from the step
+    to N = 16 on, by 1 + code_error against the calibration. The DCO is never
+    scaled below its table for this, so codes 3% low calibrate at 1 / 0.97 and
+    step at 1, and codes 3% high calibrate at 1 and step at 1.03.
     """
+    calibrated = max(1.0, 1 / (1 + code_error))
     down = ready
     change = down + DWELL
     up = change + (RISE_DWELL if rise is not None else 0)
     cycles = up + AFTER_STEP
-    supply = pulse(cycles, up, cycles - up, 1.0, base=1 / (1 + code_error))
+    supply = pulse(cycles, up, cycles - up, calibrated * (1 + code_error), base=calibrated)
     if rise is not None:
         supply[change:] = rise
     scenario = Scenario(name, table, cycles, supply=supply, requests={down: LOW_N, up: HIGH_N})
@@ -117,6 +119,7 @@ def scenarios(table, ready, rise, drop):
     cycles = ready + STEP_UP_AFTER
     runs["step_up"] = (Scenario("step_up", table, cycles, supply=pulse(cycles, ready, STEP_UP_AFTER, rise)),
                        {"start": ready})
+    # a lasting change reached over about 1 us, slow enough that no droop hold starts
     cycles = ready + DRIFT_RAMP + DRIFT_AFTER
     for name, level in (("drift_drop", drop), ("drift_rise", rise)):
         runs[name] = (Scenario(name, table, cycles, supply=ramp(cycles, ready, DRIFT_RAMP, level)),
@@ -134,7 +137,7 @@ def band_steps(trace, start):
 
 
 def save(trace, path):
-    columns = ["frequency", "coarse", "fine", "n_target", "lock", "lol", "fine_limit", "cal_done", "clk_en"]
+    columns = ["frequency", "coarse", "fine", "n_target", "lock", "lol", "fine_limit", "cal_done", "cal_fail", "clk_en"]
     np.savetxt(path, np.column_stack([np.asarray(getattr(trace, name), float) for name in columns]),
                header=" ".join(columns))
 

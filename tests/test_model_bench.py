@@ -188,23 +188,24 @@ def test_scenarios_place_their_events():
     for scenario, _ in runs.values():
         assert len(scenario.supply) == scenario.cycles
 
+    supply = {name: np.asarray(scenario.supply) for name, (scenario, _) in runs.items()}
     low, events = runs["dvfs_codes_low"]
     assert low.requests == {1000: 8, events["up"]: 16}
-    # calibrated with the dco 1/0.97 fast, its codes read 3% low once the multiplier returns to 1
-    assert low.supply[events["up"] - 1] == pytest.approx(1 / 0.97)
-    assert np.all(low.supply[events["up"]:] == 1.0)
-    high, _ = runs["dvfs_codes_high"]
-    assert high.supply[0] == pytest.approx(1 / 1.03)
+    # the dco runs 1/0.97 fast through the calibration, so its codes read 3% low at 1
+    assert supply["dvfs_codes_low"][events["up"] - 1] == pytest.approx(1 / 0.97)
+    assert np.all(supply["dvfs_codes_low"][events["up"]:] == 1.0)
+    assert np.all(supply["dvfs_codes_high"][:events["up"]] == 1.0)
+    assert supply["dvfs_codes_high"][events["up"]:] == pytest.approx(1.03)
+    assert np.all(supply["dvfs_exact"] == 1.0)
 
-    rise, events = runs["dvfs_supply_rise"]
+    rise, events = supply["dvfs_supply_rise"], runs["dvfs_supply_rise"][1]
     assert events["down"] < events["change"] < events["up"]
-    assert np.all(rise.supply[:events["change"]] == 1.0) and np.all(rise.supply[events["change"]:] == 1.1)
+    assert np.all(rise[:events["change"]] == 1.0) and np.all(rise[events["change"]:] == 1.1)
 
-    droop, events = runs["droop"]
-    assert np.count_nonzero(droop.supply != 1.0) == bench.DROOP_CYCLES
-    assert droop.supply[events["start"]] == 0.9 and droop.supply[events["end"]] == 1.0
-    drift, _ = runs["drift_rise"]
-    assert drift.supply[-1] == 1.1 and drift.supply[999] == 1.0
+    droop, events = supply["droop"], runs["droop"][1]
+    assert np.count_nonzero(droop != 1.0) == bench.DROOP_CYCLES
+    assert droop[events["start"]] == 0.9 and droop[events["end"]] == 1.0
+    assert supply["drift_rise"][-1] == 1.1 and supply["drift_rise"][999] == 1.0
 
 
 def test_scenarios_without_a_table_or_a_lock_fail():
@@ -233,6 +234,14 @@ def test_locked_check_names_the_run():
     trace.lock[99] = False
     with pytest.raises(ModelError):
         bench.check_locked(trace, 100, 8, "run")
+
+
+def test_band_steps_count_every_coarse_change_after_the_start():
+    trace = trace_of(np.full(10, 4e9))
+    trace.coarse[:] = [3, 4, 4, 4, 5, 4, 4, 4, 4, 4]
+    assert bench.band_steps(trace, 2) == 2
+    assert bench.band_steps(trace, 0) == 3
+    assert bench.band_steps(trace, 6) == 0
 
 
 def test_bench_outside_signoff_exits_non_zero():
