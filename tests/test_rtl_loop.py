@@ -8,10 +8,11 @@ from model import rtl_loop
 from model.dco import ModelError
 from model.loop import Loop, preset_code
 from model.rtl_loop import RtlLoopError, Scenario, read_traces, run
+from model.rtl_plant import n_target_column
 
 KFINE = 1.75e6
 KI = 1.8125
-CYCLES = 120
+CYCLES = 160
 
 
 def linear_table(kfine=KFINE, top=4.3e9, bottom=1.9e9):
@@ -25,13 +26,15 @@ def linear_table(kfine=KFINE, top=4.3e9, bottom=1.9e9):
 
 
 def supply():
-    """a droop before lock and a 1% step up after it, too small for a loss of lock"""
+    """a droop before lock, a droop held in lock, and a 1% step up too small for a loss of lock"""
     multiplier = np.ones(CYCLES)
     multiplier[3:8] = 0.97
-    multiplier[70:] = 1.01
+    multiplier[70:95] = 0.90
+    multiplier[130:] = 1.01
     return multiplier
 
 
+READS = {1: 0x0, 40: 0x1, 60: 0x2, 61: 0x2, 62: 0x4}
 AGREEMENT = [(8, 0.02, 0.0, KI), (12, -0.02, 0.45, KI), (16, -0.02, 0.8, KI), (16, 0.02, 0.3, 2.5)]
 
 
@@ -43,7 +46,7 @@ def agreement_runs(tmp_path_factory):
         coarse, fine = preset_code(table, n, offset)
         name = f"n{n}_phase{phase0}_ki{ki}"
         scenarios.append(Scenario(name, table, CYCLES, supply=supply(), preset=(coarse, fine, n),
-                                  ki=ki, phase0=phase0))
+                                  ki=ki, phase0=phase0, reads=READS))
         loops[name] = Loop(table, coarse, fine, n, ki, phase0=phase0).run(CYCLES, supply() - 1)
     return run(scenarios, tmp_path_factory.mktemp("agreement")), loops
 
@@ -60,6 +63,9 @@ def test_rtl_and_model_loop_agree_cycle_by_cycle(agreement_runs):
         assert np.array_equal(rtl.lock, model.lock), name
         assert np.array_equal(rtl.n_target, model.target_n), name
         assert rtl.lock.any() and not np.all(rtl.fine == rtl.fine[0])
+
+        # the droop in lock is held, so both runs cover the hold
+        assert rtl.lock[69] and np.all(rtl.fine[72:98] == rtl.fine[72]), name
         assert rtl.bias_en.all() and rtl.clk_en.all()
 
 
@@ -78,6 +84,18 @@ def test_code_moves_two_edges_after_its_sample(agreement_runs):
     assert moved >= 2
 
 
+def test_registers_read_one_clock_after_the_address(agreement_runs):
+    traces, _ = agreement_runs
+    for n, offset, phase0, ki in AGREEMENT:
+        trace = traces[f"n{n}_phase{phase0}_ki{ki}"]
+        assert set(trace.reads) == set(READS)
+        assert trace.reads[1] == round(ki * 16)
+        assert trace.reads[40] == n
+        assert [trace.reads[cycle] & 1 for cycle in (60, 61)] == [trace.lock[60], trace.lock[61]]
+        assert trace.reads[62] == trace.fine[62]
+        assert trace.n_target[60] == n
+
+
 def test_target_is_n_times_the_reference(agreement_runs):
     traces, _ = agreement_runs
     trace = traces["n12_phase0.45_ki1.8125"]
@@ -92,15 +110,14 @@ def test_dead_dco_has_no_frequency(tmp_path):
     assert traces["dead"].bias_en.all()
 
 
-def test_write_cycle_takes_n_target_from_its_neighbours():
-    assert rtl_loop_n_target([16, 16, 9, 16], {2: (0, 1)}) == [16, 16, 16, 16]
+def test_busy_cycle_takes_n_target_from_its_neighbours():
+    assert n_target_column([16, 16, 9, 16], {2}, "case") == [16, 16, 16, 16]
+    assert n_target_column([9, 12, 12], {0}, "case") == [12, 12, 12]
+    assert n_target_column([16, 5, 6, 16], {1, 2}, "case") == [16, 16, 16, 16]
     with pytest.raises(ModelError):
-        rtl_loop_n_target([16, 16, 9, 12], {2: (0, 1)})
-
-
-def rtl_loop_n_target(raw, writes):
-    plant = pytest.importorskip("model.rtl_plant")
-    return plant.n_target_column(raw, writes, "case")
+        n_target_column([16, 16, 9, 12], {2}, "case")
+    with pytest.raises(ModelError):
+        n_target_column([16, 9], {0, 1}, "case")
 
 
 @pytest.mark.parametrize("change", [
@@ -128,6 +145,10 @@ def rtl_loop_n_target(raw, writes):
     dict(ki=1.8),
     dict(ki=-1.0),
     dict(dead=1),
+    dict(reads={2: 16}),
+    dict(reads={12: 1}),
+    dict(reads=[(2, 1)]),
+    dict(reads={0: 1}, ki=1.8125),
     dict(phase0=float("inf")),
 ])
 def test_bad_scenario_fails(change):
@@ -166,6 +187,7 @@ def test_whole_traces_are_read(tmp_path):
     scenario = Scenario("a", linear_table(), 3)
     columns = {name: [1, 0, 1] for name in rtl_loop.FIELDS}
     columns["frequency"] = [4e9, 4e9, 0.0]
+    columns["reads"] = {}
     traces = read_traces(write_result(tmp_path / "r", {"traces": {"a": columns}}), [scenario])
     assert traces["a"].lock.dtype == bool and traces["a"].lock.tolist() == [True, False, True]
     assert traces["a"].target.tolist() == [250e6, 0, 250e6]
@@ -176,8 +198,10 @@ def test_whole_traces_are_read(tmp_path):
     {"traces": {}},
     {"traces": {"b": {}}},
     {"traces": {"a": {"fine": [1, 2, 3]}}},
-    {"traces": {"a": {name: [0, 0] for name in rtl_loop.FIELDS}}},
-    {"traces": {"a": {name: [0, 0, 0, 0] for name in rtl_loop.FIELDS}}},
+    {"traces": {"a": {name: [0, 0] for name in rtl_loop.FIELDS} | {"reads": {}}}},
+    {"traces": {"a": {name: [0, 0, 0, 0] for name in rtl_loop.FIELDS} | {"reads": {}}}},
+    {"traces": {"a": {name: [0, 0, 0] for name in rtl_loop.FIELDS}}},
+    {"traces": {"a": {name: [0, 0, 0] for name in rtl_loop.FIELDS} | {"reads": {1: 5}}}},
     {},
     [1, 2],
 ])
