@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tileclk.toml
 
-.PHONY: test unit signoff lock plots rtl clean
+.PHONY: test unit signoff lock loop-deck plots rtl clean
 
 test: unit signoff
 
@@ -17,10 +17,28 @@ signoff:
 	@cat signoff/pending
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-# typical closed loop on transistors, with its lock transient
+# typical closed loop on transistors, with its lock transient and rows
+# signoff sim exits 1 when any row fails, and tee drops that status, so the plot
+# and the summary always run. The plot fails when the loop did not run, and the
+# summary when a lock row is not met.
+LOCK := build/lock
 lock:
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
-	$(PYTHON) -m bench.plot_lock build/signoff/tileclk.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+	mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(LOCK) 2>&1 | tee build/lock.log
+	$(PYTHON) -m bench.plot_lock $(LOCK)/spec/loop/tt doc/plots/lock_tt.png
+	$(PYTHON) -m bench.lock_summary $(LOCK)/spec/values.csv build/lock.log
+
+# run folder for bench/loop.sp by hand, at the typical corner's preset code
+LOOP := build/loop
+PRESET_COARSE ?= 8
+PRESET_FINE ?= 90
+loop-deck:
+	mkdir -p $(LOOP)
+	iverilog -g2012 -s tileclk_cosim -o $(LOOP)/ctrl.vvp \
+	  -Ptileclk_cosim.PRESET_COARSE=$(PRESET_COARSE) -Ptileclk_cosim.PRESET_FINE=$(PRESET_FINE) rtl/*.sv
+	sed -n '/^\.SUBCKT BUFx2_ASAP7_75t_L /,/^\.ENDS/p' $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_L.cdl \
+	  | sed 's/^M/N/; s/ w=[^ ]*//' > $(LOOP)/BUFx2_ASAP7_75t_L.sp
+	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi\n' > $(LOOP)/.spiceinit
 
 # plots of the last whole signoff run, committed under doc/plots
 RUN := build/signoff/tileclk/spec

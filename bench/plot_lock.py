@@ -1,5 +1,3 @@
-"""lock transient of a loop bench run folder as a small PNG"""
-
 import sys
 from pathlib import Path
 
@@ -16,7 +14,7 @@ def main(folder, path):
     source = Path(folder) / "loop" / "cycles.txt"
     if not source.is_file():
         raise SystemExit(f"missing {source}")
-    cycle, hz, model_hz = np.loadtxt(source, unpack=True, ndmin=2)
+    cycle, hz, model_hz = np.loadtxt(source, unpack=True, ndmin=2, usecols=(0, 1, 2))
     figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
     axis.axhspan(TARGET_HZ * 0.995 / 1e9, TARGET_HZ * 1.005 / 1e9, color="0.85", label="±0.5%")
     axis.axvspan(32, 41, color="0.93")

@@ -295,8 +295,8 @@ def step_tau_from_trace(times, freqs, target):
     return float(tau)
 
 
-def step_tau(table, N, Ki, offset=-0.02, cycles=64, f_ref=F_REF, phases=8):
-    """settling time constant in ns of the loop from a preset code offset from N f_ref
+def step_tau_at(table, coarse, fine, N, Ki, cycles=64, f_ref=F_REF, phases=8):
+    """settling time constant in ns of the loop started at a code
 
     The fit is made to the mean of runs from evenly spaced start phases,
     because the count quantization moves the time constant of a single run by
@@ -304,33 +304,16 @@ def step_tau(table, N, Ki, offset=-0.02, cycles=64, f_ref=F_REF, phases=8):
     """
     if phases < 1:
         raise ModelError("phases must be 1 or more")
-    runs = [lock_run(table, N, Ki, offset, cycles, f_ref, phase0=k / phases)
-            for k in range(phases)]
+    runs = [simulate(table, coarse, fine, N, Ki, cycles, f_ref, phase0=k / phases) for k in range(phases)]
     mean = np.mean([run.frequency for run in runs], axis=0)
     middle = runs[0].times + 0.5 / f_ref
     return step_tau_from_trace(middle, mean, N * f_ref) * 1e9
 
 
-def phase_step_run(table, coarse, fine, N, Ki, step_edge, delay, cycles, f_ref=F_REF, phase0=0.0):
-    """the loop from a preset code, with every reference edge from step_edge on late by delay"""
-    loop = Loop(table, coarse, fine, N, Ki, f_ref, phase0)
-    for edge in range(cycles):
-        loop.edge()
-        if edge == step_edge - 1:
-            loop.phase = (loop.phase + loop.last_frequency * delay) % WRAP_PERIODS
-    return loop.trace()
-
-
-def phase_step_tau(table, coarse, fine, N, Ki, step_edge, delay, cycles, f_ref=F_REF, phases=8):
-    """settling time constant in ns after a reference phase step, from the cycle where the
-    code first moves (two edges after the step), fitted to the mean of runs from evenly
-    spaced start phases"""
-    if not 0 < step_edge < cycles - 8:
-        raise ModelError("the step must leave 8 or more cycles after it")
-    runs = [phase_step_run(table, coarse, fine, N, Ki, step_edge, delay, cycles, f_ref, k / phases)
-            for k in range(phases)]
-    mean = np.mean([run.frequency for run in runs], axis=0)[step_edge + 2:]
-    return step_tau_from_trace(np.arange(mean.size) / f_ref, mean, N * f_ref) * 1e9
+def step_tau(table, N, Ki, offset=-0.02, cycles=64, f_ref=F_REF, phases=8):
+    """settling time constant in ns of the loop from a preset code offset from N f_ref"""
+    coarse, fine = preset_code(table, N, offset, f_ref)
+    return step_tau_at(table, coarse, fine, N, Ki, cycles, f_ref, phases)
 
 
 def agreement(tau_transistor, tau_model):

@@ -52,6 +52,11 @@ module tileclk_cosim #(
     .cal_fail      (cal_fail)
   );
 
-  assign dout = {bias_en, clk_en, coarse, fine};
+  // preset held during reset
+  // The lines carry the bias enable and the preset codes until the controller
+  // takes its preset, so the ring is already running at the preset code when
+  // the filter starts. The controller's own outputs equal these from then on.
+  assign dout = bias_en ? {bias_en, clk_en, coarse, fine}
+                        : {1'b1, 1'b1, PRESET_COARSE, PRESET_FINE};
 
 endmodule

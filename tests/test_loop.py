@@ -1,8 +1,12 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from bench import loop
-from bench.spice import SimError
+from bench.spice import Corner, SimError
+from model.dco import ModelError
 
 
 def clock(freq, stop, step=1e-12, start=0.0):
@@ -11,12 +15,12 @@ def clock(freq, stop, step=1e-12, start=0.0):
     return time, value
 
 
-def run_waveforms(out_freq, bias_edge=loop.START_EDGE, cycles=6):
+def run_waveforms(out_freq, bias_on=0.1e-9, cycles=6):
     stop = loop.ref_edge(loop.START_EDGE + cycles + 1) + 0.2e-9
     time = np.arange(0, stop, 1e-12)
     ref = np.where(((time - loop.REF_DELAY) % loop.T_REF < loop.T_REF / 2) & (time >= loop.REF_DELAY), 0.7, 0.0)
     _, out = clock(out_freq, stop)
-    enable = np.where(time > loop.ref_edge(bias_edge) + 30e-12, 0.7, 0.0)
+    enable = np.where(time > bias_on, 0.7, 0.0)
     return time, ref, out, enable
 
 
@@ -26,10 +30,12 @@ def test_cycle_frequencies_known_clock():
     assert bounds.size == 7
     assert bounds[0] == pytest.approx(loop.ref_edge(loop.START_EDGE) - loop.REF_EDGE / 2, abs=2e-12)
     assert np.allclose(per_cycle, 3.92e9, rtol=2e-3)
+    _, faster = loop.cycle_frequencies(time, ref, clock(4.08e9, time[-1] + 1e-12)[1], enable, 0.7, 6)
+    assert np.allclose(faster, 4.08e9, rtol=2e-3)
 
 
-def test_cycle_frequencies_bias_at_the_wrong_edge_fails():
-    time, ref, out, enable = run_waveforms(4e9, bias_edge=loop.START_EDGE + 1)
+def test_cycle_frequencies_bias_after_the_first_edge_fails():
+    time, ref, out, enable = run_waveforms(4e9, bias_on=loop.ref_edge(0) + 30e-12)
     with pytest.raises(SimError):
         loop.cycle_frequencies(time, ref, out, enable, 0.7, 6)
 
@@ -39,6 +45,8 @@ def test_cycle_frequencies_bias_toggling_fails():
     enable = np.where((time > 20e-9) & (time < 21e-9), 0.0, enable)
     with pytest.raises(SimError):
         loop.cycle_frequencies(time, ref, out, enable, 0.7, 6)
+    with pytest.raises(SimError):
+        loop.cycle_frequencies(time, ref, out, np.zeros_like(time), 0.7, 6)
 
 
 def test_cycle_frequencies_short_run_fails():
@@ -81,9 +89,83 @@ def test_lock_figures_window_past_the_run_fails():
         loop.lock_figures(bounds, np.full(39, 4e9), np.arange(0, 1.6e-7, 2.5e-10), 4e9)
 
 
-def test_code_at_msb_first():
-    assert loop.code_at([0.7, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.1], 0.7) == 128
-    assert loop.code_at([0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.69], 0.7) == 1
+def fine_lines(codes, time, change_times):
+    """eight lines, f7 first, that take each code at its change time"""
+    lines = np.zeros((8, time.size))
+    for code, start in zip(codes, change_times):
+        for bit in range(8):
+            lines[7 - bit, time >= start] = 0.7 * ((code >> bit) & 1)
+    return lines
+
+
+def test_fine_codes_msb_first_and_in_order():
+    time = np.arange(0, 20e-9, 1e-12)
+    lines = fine_lines([90, 128, 1, 255], time, [0.0, 5e-9, 10e-9, 15e-9])
+    assert list(loop.fine_codes(time, lines, 0.7, [2e-9, 7e-9, 12e-9, 17e-9])) == [90, 128, 1, 255]
+    assert list(loop.fine_codes(time, lines, 0.7, [12e-9, 7e-9])) == [1, 128]
+
+
+def test_fine_codes_bad_lines_or_instants_fail():
+    time = np.arange(0, 20e-9, 1e-12)
+    lines = fine_lines([90], time, [0.0])
+    with pytest.raises(SimError):
+        loop.fine_codes(time, lines[:7], 0.7, [2e-9])
+    with pytest.raises(SimError):
+        loop.fine_codes(time, lines, 0.7, [25e-9])
+
+
+def test_first_move_finds_the_cycle_of_the_first_code_change():
+    time = np.arange(0, 40e-9, 1e-12)
+    bounds = np.arange(0, 41e-9, 4e-9)[:10]
+    lines = fine_lines([90, 92, 95], time, [0.0, 12.05e-9, 16.05e-9])
+    moved, codes = loop.first_move(time, lines, 0.7, bounds)
+    assert moved == 3
+    assert list(codes) == [90, 90, 90, 92, 95, 95, 95, 95, 95]
+    with pytest.raises(SimError):
+        loop.first_move(time, fine_lines([90], time, [0.0]), 0.7, bounds)
+
+
+def test_step_tau_ns_of_a_known_settling():
+    middle = (np.arange(loop.LAST + 1) + 0.5) * loop.T_REF
+    per_cycle = 4e9 * (1 - 0.02 * np.exp(-np.maximum(middle - 3 * loop.T_REF, 0) / 30e-9))
+    assert loop.step_tau_ns(per_cycle, 4e9) == pytest.approx(30, rel=0.05)
+    rising = 4e9 * (1 + 0.02 * np.exp(-np.maximum(middle - 3 * loop.T_REF, 0) / 15e-9))
+    assert loop.step_tau_ns(rising, 4e9) == pytest.approx(15, rel=0.05)
+    with pytest.raises(ModelError):
+        loop.step_tau_ns(np.full(loop.LAST + 1, 3.92e9), 4e9)
+    with pytest.raises(ModelError):
+        loop.step_tau_ns(np.where(np.arange(loop.LAST + 1) == 9, np.nan, per_cycle), 4e9)
+
+
+def test_corner_deck_replaces_the_corner_block():
+    corner = Corner("ss", "ss", 0.665, 125, Path("/corner/header.spice"), Path("/corner/cells.spice"),
+                    Path("/corner"), {})
+    text = loop.corner_deck(corner)
+    lines = text.splitlines()
+    assert lines[0] == loop.DECK.read_text().splitlines()[0]
+    assert lines[1:3] == [".include /corner/header.spice", ".include /corner/cells.spice"]
+    assert "7nm_TT" not in text and "../spice/" not in text and ".param vdd=0.7" not in text
+    assert text.count(".include") == 4
+    assert "tran 4p" in text
+    with pytest.raises(SimError):
+        loop.corner_deck(corner, "title\n.include a.sp\nvdd vdd 0 0.7\n\n.end\n")
+    with pytest.raises(SimError):
+        loop.corner_deck(corner, "title\n.include a.sp\n.end\n")
+
+
+def test_deck_timing_agrees_with_the_bench():
+    text = loop.DECK.read_text()
+    pulse = re.search(r"pulse\(0 \{vdd\} (\S+) (\S+) (\S+) (\S+) (\S+)\)", text).groups()
+    delay, rise, fall, width, period = (float(word.replace("n", "e-9").replace("p", "e-12")) for word in pulse)
+    assert (delay, rise, fall, period) == pytest.approx((loop.REF_DELAY, loop.REF_EDGE, loop.REF_EDGE, loop.T_REF))
+    assert width + rise == pytest.approx(loop.T_REF / 2)
+    stop = float(re.search(r"^tran 4p (\S+)n", text, re.M).group(1)) * 1e-9
+    assert loop.ref_edge(loop.START_EDGE + loop.CYCLES) < stop - loop.T_REF
+    start, end = (float(word) * 1e-9 for word in re.search(r"from=(\S+)n to=(\S+)n", text).groups())
+    assert start == pytest.approx(loop.ref_edge(loop.START_EDGE + loop.FIRST))
+    assert end == pytest.approx(loop.ref_edge(loop.START_EDGE + loop.LAST + 1))
+    release = float(re.search(r"pwl\(0 0 (\S+)n", text).group(1)) * 1e-9
+    assert loop.ref_edge(1) < release < loop.ref_edge(2)
 
 
 def test_ki_default(tmp_path):
@@ -107,14 +189,3 @@ def test_bracket_picks_the_codes_around_the_target():
     assert (first, last) == (8, 16)
     with pytest.raises(SimError):
         loop.bracket(scan, 7e9)
-
-
-def test_reference_phase_step():
-    points = loop.ref_source(loop.START_EDGE + loop.STEP_CYCLE + 3)
-    rises = np.array([time for (time, level), (_, previous) in zip(points[1:], points[:-1])
-                      if level == 1 and previous == 0])
-    spacing = np.diff(rises)
-    step = loop.START_EDGE + loop.STEP_CYCLE - 1
-    assert spacing[step] == pytest.approx(loop.T_REF + loop.STEP_DELAY)
-    assert np.allclose(np.delete(spacing, step), loop.T_REF)
-    assert rises[0] == pytest.approx(loop.ref_edge(0) + loop.REF_EDGE / 2)

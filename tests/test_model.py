@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from bench.loop import ki_default
 from model import loop
 from model.calibration import band_search, calibrate, relock
 from model.dco import Dco, ModelError, fill_bands, fit_dco, load_table
@@ -343,7 +344,7 @@ def test_model_matches_the_rtl_cycle_for_cycle(tmp_path):
         cases.append((table, coarse, fine, n, phase0, np.zeros(60)))
 
     for index, (case_table, coarse, fine, n, phase0, disturbance) in enumerate(cases):
-        loop = Loop(case_table, coarse, fine, n, KI, phase0=phase0)
+        loop = Loop(case_table, coarse, fine, n, ki_default(), phase0=phase0)
         trace = loop.run(disturbance.size, disturbance)
         bits, log = tmp_path / f"bits{index}.txt", tmp_path / f"log{index}.txt"
         bits.write_text("".join(" ".join(map(str, sample)) + "\n" for sample in loop.bits))
@@ -356,18 +357,3 @@ def test_model_matches_the_rtl_cycle_for_cycle(tmp_path):
         assert np.array_equal(rtl[:-1, 1].astype(bool), trace.lock), f"case {index}: lock differs"
         assert np.array_equal(rtl[:-1, 2].astype(bool), trace.lol), f"case {index}: lol differs"
         assert trace.lock.any() and not np.all(trace.fine == trace.fine[0])
-
-
-def test_phase_step_kicks_the_code_by_ki_times_the_count_step():
-    table = {(8, fine): 3.8e9 + fine * 2.0e6 for fine in (0, 64, 128, 192, 255)}
-    coarse, fine = loop.preset_code(table, 16, -0.02)
-    plain = loop.simulate(table, coarse, fine, 16, 3.0, 60)
-    stepped = loop.phase_step_run(table, coarse, fine, 16, 3.0, 42, 0.5e-9, 60)
-    assert np.array_equal(plain.fine[:43], stepped.fine[:43])
-    # 0.5 ns at 4 GHz is 12 sixths late, so the code drops by about 3 x 12 two edges later
-    kick = int(plain.fine[44]) - int(stepped.fine[44])
-    assert 30 <= kick <= 42
-    tau = loop.phase_step_tau(table, coarse, fine, 16, 3.0, 42, 0.5e-9, 66)
-    assert 5 < tau < 40
-    with pytest.raises(loop.ModelError):
-        loop.phase_step_tau(table, coarse, fine, 16, 3.0, 60, 0.5e-9, 66)
