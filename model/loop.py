@@ -19,12 +19,23 @@ WRAP_PERIODS = COUNT_MODULUS // STEPS_PER_PERIOD
 FRACTION_BITS = 6
 ACCUMULATOR_MAX = (1 << 14) - 1
 KI_FRACTION_BITS = 4
+FINE_BITS = 8
 KI_MAX = 255
 
 LOCK_WINDOW = 16
 LOCK_LIMIT = 2
 LOSS_WINDOW = 4
 LOSS_LIMIT = 8
+
+
+def check_line_delays(delays, f_ref=F_REF):
+    """delays of the eight fine lines after a reference edge, bit 0 first, in s; None for none"""
+    if delays is None:
+        return None
+    delays = tuple(float(delay) for delay in delays)
+    if len(delays) != FINE_BITS or not all(math.isfinite(delay) and 0 <= delay < 1 / f_ref for delay in delays):
+        raise ModelError(f"line delays need {FINE_BITS} values within a reference cycle, got {delays!r}")
+    return delays
 
 
 def ki_register(ki):
@@ -79,9 +90,10 @@ class Loop:
     """
 
     def __init__(self, table, coarse, fine, n, ki, f_ref=F_REF, phase0=0.0, count="decode",
-                 timing=Timing()):
+                 timing=Timing(), line_delays=None):
         if count not in ("decode", "floor"):
             raise ModelError(f"count must be decode or floor, not {count!r}")
+        self.line_delays = check_line_delays(line_delays, f_ref)
         self.dco = table if isinstance(table, Dco) else Dco(table)
         if not 0 <= fine < FINE_CODES:
             raise ModelError(f"fine code {fine} out of range")
@@ -104,6 +116,7 @@ class Loop:
         self.clear()
         self.request = None
         self.records = []
+        self.applied = (coarse, fine)
 
     @property
     def fine(self):
@@ -146,11 +159,26 @@ class Loop:
             self.request = None
 
         frequency = self.dco.frequency(self.coarse, self.fine) * (1 + disturbance)
-        self.records.append((self.n, frequency, self.coarse, self.fine, sample,
+        advance = frequency / self.f_ref
+        if self.line_delays is not None and self.coarse == self.applied[0] and self.fine != self.applied[1]:
+            advance += self.switching(self.applied[1], self.fine) * (1 + disturbance)
+        self.applied = (self.coarse, self.fine)
+        self.records.append((self.n, advance * self.f_ref, self.coarse, self.fine, sample,
                              np.nan if error is None else error, self.locked, self.lost))
-        self.phase = (self.phase + frequency / self.f_ref) % WRAP_PERIODS
+        self.phase = (self.phase + advance) % WRAP_PERIODS
         self.last_frequency = frequency
-        return frequency
+        return advance * self.f_ref
+
+    def switching(self, old, new):
+        """DCO periods gained while the fine lines move from old to new, each at its own delay
+        after the edge, against a ring at the new code from the edge on"""
+        code, since, gained = old, 0.0, 0.0
+        target = self.dco.frequency(self.coarse, new)
+        for delay, bit in sorted(zip(self.line_delays, range(FINE_BITS))):
+            gained += (self.dco.frequency(self.coarse, code) - target) * (delay - since)
+            code = code & ~(1 << bit) | new & (1 << bit)
+            since = delay
+        return gained
 
     def detect(self, error):
         self.errors.appendleft(error)
@@ -189,9 +217,10 @@ class Loop:
 
 
 def simulate(table, coarse, fine, N, Ki, cycles, f_ref=F_REF, phase0=0.0, disturbance=None,
-             count="decode"):
+             count="decode", line_delays=None):
     """run the loop from a preset code; the first sample is taken at the edge at t = 0"""
-    return Loop(table, coarse, fine, N, Ki, f_ref, phase0, count).run(cycles, disturbance)
+    return Loop(table, coarse, fine, N, Ki, f_ref, phase0, count,
+                line_delays=line_delays).run(cycles, disturbance)
 
 
 def preset_code(table, N, offset=-0.02, f_ref=F_REF):
@@ -295,7 +324,7 @@ def step_tau_from_trace(times, freqs, target):
     return float(tau)
 
 
-def step_tau_at(table, coarse, fine, N, Ki, cycles=64, f_ref=F_REF, phases=8):
+def step_tau_at(table, coarse, fine, N, Ki, cycles=64, f_ref=F_REF, phases=8, line_delays=None):
     """settling time constant in ns of the loop started at a code
 
     The fit is made to the mean of runs from evenly spaced start phases,
@@ -304,7 +333,8 @@ def step_tau_at(table, coarse, fine, N, Ki, cycles=64, f_ref=F_REF, phases=8):
     """
     if phases < 1:
         raise ModelError("phases must be 1 or more")
-    runs = [simulate(table, coarse, fine, N, Ki, cycles, f_ref, phase0=k / phases) for k in range(phases)]
+    runs = [simulate(table, coarse, fine, N, Ki, cycles, f_ref, phase0=k / phases, line_delays=line_delays)
+            for k in range(phases)]
     mean = np.mean([run.frequency for run in runs], axis=0)
     middle = runs[0].times + 0.5 / f_ref
     return step_tau_from_trace(middle, mean, N * f_ref) * 1e9

@@ -357,3 +357,33 @@ def test_model_matches_the_rtl_cycle_for_cycle(tmp_path):
         assert np.array_equal(rtl[:-1, 1].astype(bool), trace.lock), f"case {index}: lock differs"
         assert np.array_equal(rtl[:-1, 2].astype(bool), trace.lol), f"case {index}: lol differs"
         assert trace.lock.any() and not np.all(trace.fine == trace.fine[0])
+
+
+def test_line_delays_add_the_phase_of_the_old_code_while_the_lines_move():
+    table = {(8, fine): 3.8e9 + fine * 2.0e6 for fine in (0, 64, 128, 192, 255)}
+    equal = Loop(table, 8, 100, 16, 3.0, line_delays=[50e-12] * 8)
+    assert equal.switching(100, 110) == pytest.approx(-10 * 2.0e6 * 50e-12)
+    assert equal.switching(110, 100) == pytest.approx(10 * 2.0e6 * 50e-12)
+
+    # bit 7 late by 0.4 ns: up across the carry the bank sits at code 0, down at 255
+    late = Loop(table, 8, 127, 16, 3.0, line_delays=[0.0] * 7 + [0.4e-9])
+    assert late.switching(127, 128) == pytest.approx(-128 * 2.0e6 * 0.4e-9)
+    assert late.switching(128, 127) == pytest.approx(128 * 2.0e6 * 0.4e-9)
+    assert late.switching(120, 125) == 0.0
+
+
+def test_line_delays_move_the_cycle_in_which_the_code_changes():
+    table = {(8, fine): 3.8e9 + fine * 2.0e6 for fine in (0, 64, 128, 192, 255)}
+    plain = simulate(table, 8, 90, 16, 3.0, 12)
+    late = simulate(table, 8, 90, 16, 3.0, 12, line_delays=[1e-9] * 8)
+    moved = np.nonzero(np.diff(plain.fine))[0][0] + 1
+    assert np.array_equal(plain.frequency[:moved], late.frequency[:moved])
+    step = plain.frequency[moved] - plain.frequency[moved - 1]
+    assert late.frequency[moved] == pytest.approx(plain.frequency[moved] - step * 1e-9 * F_REF)
+
+
+def test_line_delays_out_of_range_fail():
+    table = {(8, fine): 3.8e9 + fine * 2.0e6 for fine in (0, 255)}
+    for bad in ([0.0] * 7, [0.0] * 7 + [5e-9], [0.0] * 7 + [-1e-12], [0.0] * 7 + [float("nan")]):
+        with pytest.raises(ModelError):
+            Loop(table, 8, 100, 16, 3.0, line_delays=bad)
