@@ -103,6 +103,20 @@ def bands_with_ends(table):
     return {coarse for coarse, fine in table if fine == 0 and (coarse, 255) in table}
 
 
+def loop_table(corner, target, folder, jobs=1):
+    """tuning table for the loop: the ends of every band around target, and the inner fine
+    points of the band that the preset takes"""
+    scan = dco_sweep.sweep(corner, [(coarse, 128) for coarse in GRID], folder / "grid", jobs)
+    first, last = bracket(scan, target)
+    ends = dco_sweep.sweep(corner, [(coarse, fine) for coarse in range(first, last + 1) for fine in (0, 255)],
+                           folder / "ends", jobs)
+    table = {code: hz for code, hz in {**scan, **ends}.items() if code[0] in range(first, last + 1)}
+    coarse, _ = model_loop.preset_code(table, N_TARGET, PRESET_OFFSET)
+    inner = [(coarse, fine) for fine in FINE_POINTS if (coarse, fine) not in table]
+    table.update(dco_sweep.sweep(corner, inner, folder / "inner", jobs))
+    return {code: hz for code, hz in table.items() if code[0] == coarse}
+
+
 def cycle_frequencies(times, ref, out, enable, vdd, cycles):
     """DCO frequency in each reference cycle, cycle 0 starting at the edge where the logic takes
     its preset; the bias must be on before the first reference edge and stay on"""
@@ -167,9 +181,7 @@ def main():
     target = N_TARGET * F_REF
 
     # model from a reduced sweep
-    table = reduced_sweep(corner, [target], corner.folder / "sweep", jobs=1)
-    table = {code: hz for code, hz in table.items() if code[0] in bands_with_ends(table)}
-    dco = Dco(table)
+    dco = Dco(loop_table(corner, target, corner.folder / "sweep"))
     coarse, fine = model_loop.preset_code(dco, N_TARGET, PRESET_OFFSET)
     ki = ki_default()
     figure("preset_coarse", coarse)

@@ -189,3 +189,24 @@ def test_bracket_picks_the_codes_around_the_target():
     assert (first, last) == (8, 16)
     with pytest.raises(SimError):
         loop.bracket(scan, 7e9)
+
+
+def test_loop_table_sweeps_band_ends_and_the_inner_points_of_the_preset_band(monkeypatch):
+    def frequency(coarse, fine):
+        return 6e9 / (1 + 0.05 * coarse) + 2e6 * (fine - 128)
+
+    asked = []
+
+    def sweep(corner, codes, folder, jobs):
+        assert jobs == 1
+        asked.append(sorted(codes))
+        return {code: frequency(*code) for code in codes}
+
+    monkeypatch.setattr(loop.dco_sweep, "sweep", sweep)
+    table = loop.loop_table(None, 4.0e9, Path("/unused"))
+    grid, ends, inner = asked
+    assert grid == [(coarse, 128) for coarse in loop.GRID]
+    assert ends == [(coarse, fine) for coarse in range(8, 17) for fine in (0, 255)]
+    # 4 GHz at fine 128 lies in band 10, so its code is the farthest from either end
+    assert inner == [(10, 64), (10, 128), (10, 192)]
+    assert sorted(table) == [(10, fine) for fine in loop.FINE_POINTS]
