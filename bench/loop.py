@@ -155,6 +155,17 @@ def first_move(times, lines, vdd, bounds):
     return int(moved[0]), codes
 
 
+def read_run(path, vdd, cycles=CYCLES):
+    """cycle bounds, frequency and fine code of each cycle, and the clock's rising edges,
+    from the wrdata file of bench/loop.sp"""
+    times, (ref, out, *lines) = read_wrdata(path, 2 + len(LINES))
+    bounds, per_cycle = cycle_frequencies(times, ref, out, lines[LINES.index("en")], vdd, cycles)
+    moved, codes = first_move(times, lines[FINE_LINES], vdd, bounds)
+    if moved < FILTER_EDGE - START_EDGE:
+        raise SimError(f"the fine code moved in cycle {moved}, before the filter could start")
+    return bounds, per_cycle, codes, crossings(times, out, vdd / 2, "rise")
+
+
 def lock_figures(bounds, per_cycle, edges, target, first=FIRST, last=LAST):
     """error_pct over cycles first..last (one mean) and the worst single cycle there"""
     if last + 1 >= bounds.size:
@@ -197,12 +208,7 @@ def main():
     started, used = time.monotonic(), child_cpu()
     values, _ = run(corner_deck(corner), folder, "loop", ["supply_current"])
     wall, cpu = time.monotonic() - started, child_cpu() - used
-    times, (ref, out, enable, _, *lines) = read_wrdata(folder / "loop.txt", 2 + len(LINES))
-    bounds, per_cycle = cycle_frequencies(times, ref, out, enable, corner.vdd, CYCLES)
-    moved, codes = first_move(times, lines[FINE_LINES], corner.vdd, bounds)
-    if moved < FILTER_EDGE - START_EDGE:
-        raise SimError(f"the fine code moved in cycle {moved}, before the filter could start")
-    edges = crossings(times, out, corner.vdd / 2, "rise")
+    bounds, per_cycle, codes, edges = read_run(folder / "loop.txt", corner.vdd)
     error_pct, hold_pct = lock_figures(bounds, per_cycle, edges, target)
     np.savetxt(folder / "cycles.txt",
                np.column_stack([np.arange(CYCLES), per_cycle, model_trace.frequency, codes, model_trace.fine]),

@@ -210,3 +210,39 @@ def test_loop_table_sweeps_band_ends_and_the_inner_points_of_the_preset_band(mon
     # 4 GHz at fine 128 lies in band 10, so its code is the farthest from either end
     assert inner == [(10, 64), (10, 128), (10, 192)]
     assert sorted(table) == [(10, fine) for fine in loop.FINE_POINTS]
+
+
+def write_run(path, moves_at_edge, cycles=8, step=5e-12):
+    """a wrdata file as bench/loop.sp writes it: a 3.92 GHz clock, fine code 90 moving to 95"""
+    time = np.arange(0, loop.ref_edge(loop.START_EDGE + cycles + 1) + 0.5e-9, step)
+    ref = np.clip(0.35 + 0.35 * np.sign(np.sin(2 * np.pi * (time - loop.REF_DELAY) / loop.T_REF)), 0, 0.7)
+    ref[time < loop.REF_DELAY] = 0
+    out = 0.35 + 0.35 * np.sin(2 * np.pi * 3.92e9 * time)
+    on = np.where(time > 0.1e-9, 0.7, 0.0)
+    code = np.where(time > loop.ref_edge(moves_at_edge) + 40e-12, 95, 90)
+    fine = [0.7 * ((code >> bit) & 1) for bit in range(7, -1, -1)]
+    vectors = [ref, out, on, on] + [np.zeros_like(time)] * 6 + fine
+    np.savetxt(path, np.column_stack([column for vector in vectors for column in (time, vector)]))
+
+
+def test_read_run_of_a_known_run(tmp_path):
+    path = tmp_path / "loop.txt"
+    write_run(path, loop.FILTER_EDGE)
+    bounds, per_cycle, codes, edges = loop.read_run(path, 0.7, cycles=8)
+    assert bounds.size == 9
+    assert bounds[0] == pytest.approx(loop.ref_edge(loop.START_EDGE) - loop.REF_EDGE / 2, abs=5e-12)
+    assert np.allclose(per_cycle, 3.92e9, rtol=1e-3)
+    assert list(codes) == [90, 90, 90] + [95] * 5
+    assert np.diff(edges).mean() == pytest.approx(1 / 3.92e9, rel=1e-3)
+
+
+def test_read_run_with_the_code_moving_before_the_filter_or_garbled_fails(tmp_path):
+    path = tmp_path / "loop.txt"
+    write_run(path, loop.FILTER_EDGE - 1)
+    with pytest.raises(SimError):
+        loop.read_run(path, 0.7, cycles=8)
+    path.write_text("0 0 0 0\n1 1 1 1\n")
+    with pytest.raises(SimError):
+        loop.read_run(path, 0.7, cycles=8)
+    with pytest.raises(SimError):
+        loop.read_run(tmp_path / "none.txt", 0.7, cycles=8)
