@@ -43,7 +43,8 @@ def ref_edge(k):
     return REF_DELAY + REF_EDGE / 2 + k * T_REF
 
 
-def compile_logic(folder, coarse, fine, n):
+def compile_logic(folder, coarse, fine, n, ki):
+    """tileclk_cosim with the preset and the gain that the model is given"""
     folder.mkdir(parents=True, exist_ok=True)
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     if not sources:
@@ -51,7 +52,7 @@ def compile_logic(folder, coarse, fine, n):
     target = folder / "ctrl.vvp"
     command = ["iverilog", "-g2012", "-s", "tileclk_cosim", "-o", str(target),
                f"-Ptileclk_cosim.PRESET_COARSE={coarse}", f"-Ptileclk_cosim.PRESET_FINE={fine}",
-               f"-Ptileclk_cosim.PRESET_N={n}"] + sources
+               f"-Ptileclk_cosim.PRESET_N={n}", f"-Ptileclk_cosim.KI=8'h{model_loop.ki_register(ki):02x}"] + sources
     result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if result.returncode != 0:
         raise SimError("iverilog: " + result.stdout.strip())
@@ -204,7 +205,7 @@ def main():
 
     # transistor loop
     folder = corner.folder / "loop"
-    compile_logic(folder, coarse, fine, N_TARGET)
+    compile_logic(folder, coarse, fine, N_TARGET, ki)
     started, used = time.monotonic(), child_cpu()
     values, _ = run(corner_deck(corner), folder, "loop", ["supply_current"])
     wall, cpu = time.monotonic() - started, child_cpu() - used

@@ -246,3 +246,13 @@ def test_read_run_with_the_code_moving_before_the_filter_or_garbled_fails(tmp_pa
         loop.read_run(path, 0.7, cycles=8)
     with pytest.raises(SimError):
         loop.read_run(tmp_path / "none.txt", 0.7, cycles=8)
+
+
+def test_compile_logic_takes_the_model_gain(tmp_path):
+    target = loop.compile_logic(tmp_path, 8, 112, 16, 3.0)
+    assert target.is_file()
+    text = target.read_text(errors="replace")
+    assert re.search(r'"KI_DEFAULT"[ \d]*, C4<00110000>', text)
+    assert re.search(r'"PRESET_FINE"[ \d]*, C4<01110000>', text)
+    with pytest.raises(ModelError):
+        loop.compile_logic(tmp_path, 8, 112, 16, 1.81)
