@@ -21,8 +21,11 @@ tileclk closed loop on transistors, from a preset code 2% below 4 GHz
 * preset coarse and fine codes as -Ptileclk_cosim.PRESET_COARSE= and PRESET_FINE= parameters.
 
 * supplies: analog blocks and clock buffer on vdd, code-line buffers on vdig
+* The code-line buffers come up with a 0.2 ns supply ramp. With vdig on at once
+* the fine-line drivers switch from the uic state 20 ps in, and the fast corner's
+* time step collapses there.
 vdd vdd 0 {vdd}
-vdig vdig 0 {vdd}
+vdig vdig 0 pwl(0 0 0.2n {vdd})
 
 * reference through its source impedance, first edge at 1 ns
 vrefsrc refsrc 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
