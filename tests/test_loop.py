@@ -164,7 +164,7 @@ def test_deck_timing_agrees_with_the_bench():
     start, end = (float(word) * 1e-9 for word in re.search(r"from=(\S+)n to=(\S+)n", text).groups())
     assert start == pytest.approx(loop.ref_edge(loop.START_EDGE + loop.FIRST))
     assert end == pytest.approx(loop.ref_edge(loop.START_EDGE + loop.LAST + 1))
-    release = float(re.search(r"pwl\(0 0 (\S+)n", text).group(1)) * 1e-9
+    release = float(re.search(r"^vrst rst 0 pwl\(0 0 (\S+)n", text, re.M).group(1)) * 1e-9
     assert loop.ref_edge(1) < release < loop.ref_edge(2)
 
 
