@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from bench.loop import ki_default
 from model import loop
 from model.calibration import band_search, calibrate, relock
 from model.dco import Dco, ModelError, fill_bands, fit_dco, load_table
@@ -331,7 +332,7 @@ def test_model_matches_the_rtl_cycle_for_cycle(tmp_path):
         cases.append((table, coarse, fine, n, phase0, np.zeros(60)))
 
     for index, (case_table, coarse, fine, n, phase0, disturbance) in enumerate(cases):
-        loop = Loop(case_table, coarse, fine, n, KI, phase0=phase0)
+        loop = Loop(case_table, coarse, fine, n, ki_default(), phase0=phase0)
         trace = loop.run(disturbance.size, disturbance)
         bits, log = tmp_path / f"bits{index}.txt", tmp_path / f"log{index}.txt"
         bits.write_text("".join(" ".join(map(str, sample)) + "\n" for sample in loop.bits))
@@ -346,16 +347,31 @@ def test_model_matches_the_rtl_cycle_for_cycle(tmp_path):
         assert trace.lock.any() and not np.all(trace.fine == trace.fine[0])
 
 
-def test_phase_step_kicks_the_code_by_ki_times_the_count_step():
+def test_line_delays_add_the_phase_of_the_old_code_while_the_lines_move():
     table = {(8, fine): 3.8e9 + fine * 2.0e6 for fine in (0, 64, 128, 192, 255)}
-    coarse, fine = loop.preset_code(table, 16, -0.02)
-    plain = loop.simulate(table, coarse, fine, 16, 3.0, 60)
-    stepped = loop.phase_step_run(table, coarse, fine, 16, 3.0, 42, 0.5e-9, 60)
-    assert np.array_equal(plain.fine[:43], stepped.fine[:43])
-    # 0.5 ns at 4 GHz is 12 sixths late, so the code drops by about 3 x 12 two edges later
-    kick = int(plain.fine[44]) - int(stepped.fine[44])
-    assert 30 <= kick <= 42
-    tau = loop.phase_step_tau(table, coarse, fine, 16, 3.0, 42, 0.5e-9, 66)
-    assert 5 < tau < 40
-    with pytest.raises(loop.ModelError):
-        loop.phase_step_tau(table, coarse, fine, 16, 3.0, 60, 0.5e-9, 66)
+    equal = Loop(table, 8, 100, 16, 3.0, line_delays=[50e-12] * 8)
+    assert equal.switching(100, 110) == pytest.approx(-10 * 2.0e6 * 50e-12)
+    assert equal.switching(110, 100) == pytest.approx(10 * 2.0e6 * 50e-12)
+
+    # bit 7 late by 0.4 ns: up across the carry the bank sits at code 0, down at 255
+    late = Loop(table, 8, 127, 16, 3.0, line_delays=[0.0] * 7 + [0.4e-9])
+    assert late.switching(127, 128) == pytest.approx(-128 * 2.0e6 * 0.4e-9)
+    assert late.switching(128, 127) == pytest.approx(128 * 2.0e6 * 0.4e-9)
+    assert late.switching(120, 125) == 0.0
+
+
+def test_line_delays_move_the_cycle_in_which_the_code_changes():
+    table = {(8, fine): 3.8e9 + fine * 2.0e6 for fine in (0, 64, 128, 192, 255)}
+    plain = simulate(table, 8, 90, 16, 3.0, 12)
+    late = simulate(table, 8, 90, 16, 3.0, 12, line_delays=[1e-9] * 8)
+    moved = np.nonzero(np.diff(plain.fine))[0][0] + 1
+    assert np.array_equal(plain.frequency[:moved], late.frequency[:moved])
+    step = plain.frequency[moved] - plain.frequency[moved - 1]
+    assert late.frequency[moved] == pytest.approx(plain.frequency[moved] - step * 1e-9 * F_REF)
+
+
+def test_line_delays_out_of_range_fail():
+    table = {(8, fine): 3.8e9 + fine * 2.0e6 for fine in (0, 255)}
+    for bad in ([0.0] * 7, [0.0] * 7 + [5e-9], [0.0] * 7 + [-1e-12], [0.0] * 7 + [float("nan")]):
+        with pytest.raises(ModelError):
+            Loop(table, 8, 100, 16, 3.0, line_delays=bad)
