@@ -25,10 +25,10 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # floorplan and placement
-export CORE_UTILIZATION = 30
+export CORE_UTILIZATION = 20
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.45
+export PLACE_DENSITY = 0.35
 
 # timing repair once the tree is built, with the port budgets moved onto it
 export SKIP_CTS_REPAIR_TIMING = 1
