@@ -84,8 +84,9 @@ module tileclk_table (
     end
   end
 
-  // Codes have no reset, to save area. Every use of an entry is gated by its
-  // flags, which are reset, and an entry is written before its flags are set.
+  // Codes have no reset, to save area. They are written in the same cycle as
+  // the flags, which are reset, and the controller loads codes only from an
+  // entry whose flags are set.
   always_ff @(posedge clk) begin
     if (store && in_range(store_n)) begin
       band[index(store_n)]         <= store_band;
