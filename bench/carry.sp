@@ -21,7 +21,7 @@ pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
 .include ../spice/dco_core.sp
 
 * code and times
-.param coarse=13 first=127 second=128
+.param coarse=8 first=127 second=128
 .param up=5n down=8n stop=11n edge=20p
 .func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k + 1))}
 
