@@ -9,7 +9,7 @@ Xpre vdd vss ta pre0 pre1 prescaler
 Xcount vdd vss pre1 k0 k1 k2 k3 k4 ripple_counter
 
 * reference and late edges
-* kit cell pins are VSS VDD A Y
+* kit cell pins are A VDD VSS Y
 Xrefbuf ref vdd vss refb BUFx2_ASAP7_75t_L
 Xdelay vdd vss refb late_p late_c delay_line
 
