@@ -55,7 +55,7 @@ SLICE = """
 Xcore vdd vss en c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 ta tb tc dco_core
 Nnload tcload tc vss vss nmos_lvt L=20n nfin=1
 Npload tcload tc vdd vdd pmos_lvt L=20n nfin=1
-Cload tcload vss {0.2f*cap_scale}
+Cload tcload vss {0.5f*cap_scale}
 Nnnor tcnor tc vss vss nmos_lvt L=20n nfin=1
 Npnor tcnor tc vdd vdd pmos_lvt L=20n nfin=2
 Cnor tcnor vss {0.4f*cap_scale}

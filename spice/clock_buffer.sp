@@ -1,7 +1,7 @@
 .subckt clock_buffer vdd vss in en out
 
 * clock delay to the nand
-* the nand sees the clock four inverters late, so the latch has closed and settled before a rise gets through
+* the nand sees the clock four loaded inverters late, so the latch has closed and settled before a rise gets through
 Npd1 d1 in vdd vdd pmos_lvt L=20n nfin=1 $ min, light load on tap c
 Nnd1 d1 in vss vss nmos_lvt L=20n nfin=1 $ min, light load on tap c
 Npd2 d2 d1 vdd vdd pmos_lvt L=20n nfin=1 $ min
@@ -10,6 +10,12 @@ Npd3 d3 d2 vdd vdd pmos_lvt L=20n nfin=1 $ min
 Nnd3 d3 d2 vss vss nmos_lvt L=20n nfin=1 $ min
 Npd4 ck d3 vdd vdd pmos_lvt L=20n nfin=2 $ drives the nand and the nor
 Nnd4 ck d3 vss vss nmos_lvt L=20n nfin=2 $ drives the nand and the nor
+Npl1 e1 d1 vdd vdd pmos_lvt L=20n nfin=3 $ dummy gate, doubles the stage delay
+Nnl1 e1 d1 vss vss nmos_lvt L=20n nfin=3 $ dummy gate, doubles the stage delay
+Npl2 e2 d2 vdd vdd pmos_lvt L=20n nfin=3 $ dummy gate, doubles the stage delay
+Nnl2 e2 d2 vss vss nmos_lvt L=20n nfin=3 $ dummy gate, doubles the stage delay
+Npl3 e3 d3 vdd vdd pmos_lvt L=20n nfin=3 $ dummy gate, doubles the stage delay
+Nnl3 e3 d3 vss vss nmos_lvt L=20n nfin=3 $ dummy gate, doubles the stage delay
 
 * latch open only while in and ck are both low
 Npo1 so in vdd vdd pmos_lvt L=20n nfin=2 $ series pair, twice the fins
@@ -47,6 +53,9 @@ Np4 out b3 vdd vdd pmos_lvt L=20n nfin=84 $ 200 fF tile load with a 35 ps edge a
 Cw_d1 d1 vss {0.15f*cap_scale*wire_scale}
 Cw_d2 d2 vss {0.15f*cap_scale*wire_scale}
 Cw_d3 d3 vss {0.15f*cap_scale*wire_scale}
+Cw_e1 e1 vss {0.15f*cap_scale*wire_scale}
+Cw_e2 e2 vss {0.15f*cap_scale*wire_scale}
+Cw_e3 e3 vss {0.15f*cap_scale*wire_scale}
 Cw_ck ck vss {0.15f*cap_scale*wire_scale}
 Cw_so so vss {0.15f*cap_scale*wire_scale}
 Cw_open open vss {0.15f*cap_scale*wire_scale}
