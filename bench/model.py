@@ -137,7 +137,8 @@ def band_steps(trace, start):
 
 
 def save(trace, path):
-    columns = ["frequency", "coarse", "fine", "n_target", "lock", "lol", "fine_limit", "cal_done", "cal_fail", "clk_en"]
+    columns = ["frequency", "coarse", "fine", "n_target", "lock", "lol", "fine_limit", "cal_done", "cal_fail",
+               "clk_en"]
     np.savetxt(path, np.column_stack([np.asarray(getattr(trace, name), float) for name in columns]),
                header=" ".join(columns))
 
