@@ -166,6 +166,7 @@ def controller_figures(table, sensitivity, folder):
     for name in planned:
         save(traces[name], folder / f"{name}.txt")
         check_locked(traces[name], ready, HIGH_N, name)
+    figure("gated_ns", sum(figures.gated_ns(traces[name], ready) for name in planned))
 
     relocks = {}
     for name in ("exact", "codes_low", "codes_high", "supply_rise"):

@@ -129,6 +129,15 @@ def cal_ns(trace, n=16):
     return lock_cycle(trace, n) / trace.f_ref * 1e9
 
 
+def gated_ns(trace, start, stop=None):
+    """time with the tile clock gated off (clk_en low) from start to stop"""
+    check_trace(trace, start)
+    enabled = np.asarray(trace.clk_en, bool)[start:stop]
+    if enabled.size == 0:
+        raise ModelError(f"no cycles from {start} to {stop}")
+    return np.count_nonzero(~enabled) / trace.f_ref * 1e9
+
+
 def fast_pct(trace, start, stop=None):
     """the fastest cycle of start to stop against its target, in %"""
     error = deviation(trace)

@@ -19,6 +19,7 @@ F_REF = 250e6
 @dataclass
 class Trace:
     frequency: np.ndarray
+    clk_en: np.ndarray
     n_target: np.ndarray
     lock: np.ndarray
     cal_done: np.ndarray
@@ -31,7 +32,7 @@ class Trace:
 def trace_of(frequency, n_target=16, lock=False, cal_done=True):
     frequency = np.asarray(frequency, float)
     size = frequency.size
-    return Trace(frequency, np.broadcast_to(n_target, size).copy(), np.broadcast_to(lock, size).copy(),
+    return Trace(frequency, np.ones(size, bool), np.broadcast_to(n_target, size).copy(), np.broadcast_to(lock, size).copy(),
                  np.broadcast_to(cal_done, size).copy(), np.zeros(size, bool), np.zeros(size, bool),
                  np.zeros(size, int))
 
@@ -234,6 +235,17 @@ def test_locked_check_names_the_run():
     trace.lock[99] = False
     with pytest.raises(ModelError):
         bench.check_locked(trace, 100, 8, "run")
+
+
+def test_gated_time_counts_cycles_with_the_clock_off():
+    trace = trace_of(np.full(20, 4e9))
+    trace.clk_en[3:8] = False
+    trace.clk_en[15] = False
+    assert figures.gated_ns(trace, 0) == pytest.approx(24.0)
+    assert figures.gated_ns(trace, 5) == pytest.approx(16.0)
+    assert figures.gated_ns(trace, 8, 15) == 0.0
+    with pytest.raises(ModelError):
+        figures.gated_ns(trace, 20)
 
 
 def test_band_steps_count_every_coarse_change_after_the_start():
