@@ -137,7 +137,8 @@ def band_steps(trace, start):
 
 
 def save(trace, path):
-    columns = ["frequency", "coarse", "fine", "n_target", "lock", "lol", "fine_limit", "cal_done", "cal_fail", "clk_en"]
+    columns = ["frequency", "coarse", "fine", "n_target", "lock", "lol", "fine_limit", "cal_done", "cal_fail",
+               "clk_en"]
     np.savetxt(path, np.column_stack([np.asarray(getattr(trace, name), float) for name in columns]),
                header=" ".join(columns))
 
@@ -165,6 +166,7 @@ def controller_figures(table, sensitivity, folder):
     for name in planned:
         save(traces[name], folder / f"{name}.txt")
         check_locked(traces[name], ready, HIGH_N, name)
+    figure("gated_ns", sum(figures.gated_ns(traces[name], ready) for name in planned))
 
     relocks = {}
     for name in ("exact", "codes_low", "codes_high", "supply_rise"):
