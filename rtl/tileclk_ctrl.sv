@@ -359,8 +359,10 @@ module tileclk_ctrl #(
   assign calibrate = reg_we && reg_addr == ADDR_CALIBRATE && reg_wdata[0]
                      && (state == SERVICE || state == HALT);
   assign dvfs_load = request_pending && (state == SERVICE || state == HALT) && !calibrate;
+  // a preset point has no spacing, and its code stays at its end until a calibration runs
   assign recovery_due = state == SERVICE && !calibrate && !dvfs_load && loss_cycles == RECOVERY_CYCLES
-                        && n_target >= N_LOW && n_target <= N_HIGH;
+                        && n_target >= N_LOW && n_target <= N_HIGH
+                        && (stored_up_known || stored_down_known);
   assign recovery_load = recovery_due && !reloaded && target_valid;
   assign recovery_search = recovery_due && !recovery_load;
   assign step_load = state == SERVICE && !calibrate && !dvfs_load && !recovery_search
