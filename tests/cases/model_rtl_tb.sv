@@ -21,7 +21,7 @@ module model_rtl_tb;
   integer value_ring, value_pre_early, value_pre_late, value_cnt_early, value_cnt_late;
   string  bits_path, log_path;
 
-  tileclk_ctrl #(.KI_DEFAULT(8'h30)) dut (
+  tileclk_ctrl dut (
     .clk(clk), .rst_n(rst_n),
     .ring(ring), .pre_early(pre_early), .pre_late(pre_late),
     .cnt_early(cnt_early), .cnt_late(cnt_late),
