@@ -66,39 +66,33 @@ The ring has three current-starved inverter stages on node a, b and c, starved f
 
 The bias mirror forces (vdd - VGS)/R through a diode and mirrors it to both starving rails, so the ring current follows the tile supply and a droop stretches the period at once.
 
+Fine bank drivers and carry
+---------------------------
+
+Each fine bit reaches its switch through three inverters at a fan-out of about 10, with dummy gates so that every bit sees the stage loads of bit 7. The eight switch gates cross half supply within 7.8, 8.5 and 7.0 ps of each other at tt, ss and ff (``carry`` bench, ``line_skew_ps``, schematic). A fine switch that closes still pulls its floating plate to ground, and that charge kicks node a, so one period across the major carry comes out up to 8.7 ps short at tt. The ``carry`` bench gives 66.5, 69.7 and 67.2 fine steps against the project's bound of 2, and the row stands on the pending list.
+
+Clock gate
+----------
+
+``clk_out`` is gated by ``clk_en``. The enable is held in a latch that is open only while the buffer's input and a copy of it four loaded inverters later are both low, and a nand gates that delayed clock. A change of ``clk_en`` takes effect at the first rising edge after the latch has closed, so ``clk_out`` never shows a partial pulse. Stepped across the DCO period in 34 steps of 5.5 ps at tt, ss and ff, every pulse was 125 to 134 ps wide, at full swing (scratch decks of the gate, schematic; not a CI bench).
+
 Loop
 ----
 
-The loop gain per reference cycle is g = Ki · Kfine · 6 · Tref. With the default Ki of 3.0 it is 0.15 at the typical corner, 0.10 at the slow one and 0.21 at the fast one (model bench). A sample taken at reference edge n moves the code just after edge n+2.
+The loop gain per reference cycle is g = Ki · Kfine · 6 · Tref, and the code moves three edges after its count, so the phase error follows x(m) = x(m-1) - g·x(m-3) and the closed loop is g/(z³ - z² + g). The default Ki of 0x1D (1.8125) was set from the typical fine gain of 2.12 MHz per code for a closed-loop -3 dB bandwidth of about 5 MHz.
 
 .. image:: plots/lock_tt.png
 
-The plots are made by ``make plots`` (``bench/plot_tuning.py`` and ``bench/plot_lock.py``) from the run folders of the benches. The lock plot shows the typical transistor loop from a preset code 2% below 4.0 GHz, the reference phase step of 0.75 ns at cycle 42, and the model from the same code.
+The lock plot shows the typical transistor loop from a preset code 2% below 4.0 GHz, with the bias and ring started at the preset code before the filter runs, and the model from the same code. It is made by ``make lock``. ``make plots`` remakes the tuning plot from a whole run.
+
+Controller
+----------
+
+After a cold start the controller enables the bias, waits for the count to move, and runs the band search for every N from 16 down to 8, storing a band, a fine code and the two band spacings of each. It then loads the codes of N = 16, raises ``clk_en`` and tracks. A DVFS step loads the stored codes of the new N, moved by the drift of the present point and a little toward the slow side. While locked, a slow clock for two cycles holds the accumulator for up to 64 cycles, so a droop stretches the clock as the ring does and the code does not rail. A fine code at an end steps the band. The sequences, their triggers and their lengths are tabled in the README.
+
+The model bench closes ``tileclk_ctrl`` itself around the DCO table of a reduced sweep at each corner, through the same harness as the logic bench (Icarus under cocotb with the model's DCO, samplers and count). Supply changes scale the DCO by the sensitivity that the bench measures from its own sweep at vdd and 1.05·vdd.
 
 Not built yet
 -------------
 
-These parts are specified and stand on the pending list (``signoff/pending``). Their rules are given here so that the parts are built to them.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 25 75
-
-   * - Part
-     - Rule
-   * - start-up sequencer
-     - Enable the bias and wait up to 16 cycles for the counter to move, else set ``cal_fail``.
-   * - band search
-     - Set the six coarse bits from the top with the fine code at 128, comparing a four-cycle count with 24N as an unsigned value, then let the loop settle the fine code. A settled code within 10% of either end moves the band one step toward the code's centre, and the band whose code lies farther from an end is kept.
-   * - stored codes
-     - A preset start stores the preset codes for ``preset_n`` and marks every other N uncalibrated. A DVFS step to an uncalibrated N, or to one whose calibration failed, is refused and flagged.
-   * - droop hold
-     - While locked, a 2-cycle sum of e beyond ±3 holds the accumulator for up to 64 cycles. After the hold the filter resumes from the held code, and reloads or a band search follow only if it then fails to settle. ``clk_out`` is gated during any search.
-   * - band step in service
-     - A fine code at an end outside a hold moves one band toward the error and shifts the fine code by the band spacing stored at calibration.
-   * - DVFS step
-     - Load the stored codes of the new N, clear lock, cancel any hold, allow no new hold until lock returns, blank one count, set the new target and resume the filter.
-   * - jitter estimate
-     - Integrated 1 MHz to 1 GHz at 4 GHz from ``.noise``, the ISF and count quantization through the model.
-
-The crossings outside the corners (slow and cold, fast and hot at both supply ends, passives against transistors) and the runs with doubled wire loads have not been made, so no margin here says how it moves when wire loads double.
+The jitter estimate (integrated 1 MHz to 1 GHz at 4 GHz from ``.noise``, the ISF and count quantization through the model) and the mismatch bench are not built. The crossings outside the corners (slow and cold, fast and hot at both supply ends, passives against transistors) and the runs with doubled wire loads have not been made, so no margin here says how it moves when wire loads double. Each stands on the pending list (``signoff/pending``).

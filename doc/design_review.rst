@@ -39,17 +39,17 @@ Findings on the plan
      - A 5% droop while locked is cancelled by the filter, the fine code rails, and the tile runs fast on recovery.
      - serious
      - Droop hold on a 2-cycle sum beyond ±3 for up to 64 cycles. A code at an end sets ``fine_limit``, not ``lol``.
-     - Not built yet (droop hold and the model's droop run).
+     - Logic testbench cases ``droop_hold`` and ``droop_hold_limit`` at the tt, ss and ff tables, and the ``model`` bench's ``droop_recovery_fast_pct`` at every corner.
    * - R6
      - The band search's 10% guard needs 20% overlap, and the counter wait had no exit.
      - serious
      - Keep the band whose code is farther from an end, ``cal_fail`` only when every band tried saturates, 16-cycle time-out.
-     - Band search is in the model (``model/calibration.py``). The logic's search and its bench cases are not built yet.
+     - Logic testbench cases ``dead_zone``, ``top_band``, ``dead_dco``, ``unreachable_n12`` and ``unreachable_n16`` at the three tables.
    * - R7
      - Lock on a per-cycle error of 2 accepted a steady error of 2% at 4 GHz.
      - moderate
      - Lock on a 16-cycle sum within ±2, loss of lock on a 4-cycle sum beyond ±8.
-     - Logic testbench case with Ki = 0 (must not lock); ``loop`` bench ``hold_error_pct``.
+     - Logic testbench case ``ki_zero`` (must not lock) at the three tables; ``loop`` bench ``hold_error_pct``.
    * - R8
      - The loop row could not run because calibration took about 414 cycles.
      - moderate
@@ -74,7 +74,9 @@ Findings on the plan
 Changes since the review
 ------------------------
 
-Fine-bank copies with linear weights alone left about 24% of fine gain spread in the measured ring, so every fine bit also carries a capacitor on its switched plate, 2.71 times the bit, which makes its step grow with the capacitance already switched in. This changes the planned equalization and has not been reviewed yet. It stands on the pending list as ``review_fine_plate_capacitors``.
+Fine-bank copies with linear weights alone left about 24% of fine gain spread in the measured ring, so every fine bit also carries a capacitor on its switched plate, 2.71 times the bit, which makes its step grow with the capacitance already switched in. The review of the first loop took this bank as built (R12, R14).
+
+The band spacing of rule 6 is measured differently from the plan. Settling a neighbouring band at the target reaches a code only when the target lies inside that band's fine range, which at 17.6% overlap almost never holds. The search instead takes a 16-cycle count of its own band at fine 0 and at fine 255 and settles the neighbouring band against that count. This has had no review yet and stands on the pending list as ``review_spacing_by_end_count``.
 
 Second reading
 --------------
@@ -92,19 +94,59 @@ Second reading
      - A fine code at an end outside a droop hold leaves the clock off frequency for good, because the four-cycle sum stays under the loss-of-lock limit and nothing changes the band.
      - serious
      - At a code end outside a hold, step one band toward the error, shift the fine code by the band spacing stored at calibration, and resume.
-     - Not built yet (band step in service).
+     - Logic testbench case ``lasting_drop_and_rise`` at the three tables (band steps each way). The ``model`` bench prints ``drift_worst_pct``; at ss a step lands outside the next band and hops, which stands on the pending list as ``logic_band_hopping``.
    * - S2
      - A lasting 5% supply drop ends the droop hold in a loss of lock, reloads the same codes, and reruns the band search while the tile is clocked, up to 26% fast.
      - serious
      - After a hold, resume the filter from the held code, search only if it then fails to settle, and gate ``clk_out`` during a search.
-     - Not built yet (droop hold, band search in the logic).
+     - Logic testbench cases ``second_loss`` (the rerun search holds ``clk_en`` low) and ``droop_hold_limit``.
    * - S3
      - After a preset start, a DVFS step or a loss of lock loads stored codes that were never written (zero), so the ring runs near 6 GHz.
      - serious
      - A preset start stores the preset codes for ``preset_n`` and marks every other N uncalibrated, and a step to an uncalibrated N is refused.
-     - Not built yet (stored-code table and DVFS sequencer).
+     - Logic testbench cases ``preset_refused_step`` and ``preset_band_step`` at the three tables.
    * - S4
      - After a DVFS step with stored codes 3% off, the first counts look like a droop, the hold freezes the loop past the 200 ns relock limit.
      - moderate
      - A step clears lock, cancels any hold and allows no new one until lock returns. The relock figure is also taken with stored codes 3% off.
-     - Not built yet (DVFS sequencer, droop hold). The ``model`` bench already reports ``relock_ns`` as the worse of exact stored codes and codes 3% low.
+     - Logic testbench cases ``stale_codes`` and ``calibrated_step``, and the ``model`` bench's ``relock_ns``, the worst of exact codes, codes 3% low and high, and a 5% supply rise before the step.
+
+Review of the first loop
+------------------------
+
+The first loop as built and the controller rules still to build were read by a reviewer who had no part in them. The cases were worked from the netlists and the measured figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 25 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The fine-bit inverters inside the dco were 2 fins for switches of up to 2245 fins, so bit 7 moved about 0.45 ns after bit 0 and the bank passed near code 0 or 255 on the major carry.
+     - serious
+     - Three inverters a bit at a fan-out of about 10, with dummy gates so that every bit sees the stage loads of bit 7.
+     - ``carry`` bench at every corner: ``fine_line_skew`` (met, 7.8, 8.5 and 7.0 ps) and ``fine_carry`` (missed, see the pending list), and the fault ``dco_bit7_driver``, caught by ``fine_line_skew``.
+   * - R13
+     - The droop hold acted on the size of the error alone, so a 5% supply step up was held fast for 256 ns.
+     - serious
+     - Hold only on a slow clock (a 2-cycle sum below -3), end once the sum is back within ±3, and pass a fast error to the filter at once.
+     - Logic testbench case ``supply_step_up`` at the three tables; the ``model`` bench's ``step_up_fast_pct`` and ``step_up_settle_ns``.
+   * - R14
+     - A band step shifted the fine code by one spacing, but behind the plate capacitors the spacing depends on the band pair, and after a preset start no spacing exists.
+     - serious
+     - Two spacings stored for every N, a margin toward the slow side, lock cleared at a step, and no step after a preset start until a calibration runs.
+     - Logic testbench cases ``lasting_drop_and_rise`` and ``preset_band_step``; the ``model`` bench's ``drift_worst_pct``.
+   * - R15
+     - Stored codes go stale with the supply, and a step after a 5% supply rise left the clock 3% or more fast for 36 ns.
+     - serious
+     - The step adds the present drift scaled by N_new/N_old, lands about 0.5% slow, and the codes are written back every 256 locked cycles.
+     - Logic testbench case ``stale_codes``; the ``model`` bench's ``relock_supply_rise_ns``, ``relock_codes_low_ns`` and ``relock_codes_high_ns``.
+   * - R16
+     - The bandwidth was printed as g·fref/2π, which leaves out the three-cycle latency, and the agreement was taken on a phase step.
+     - moderate
+     - Default Ki 0x1D (1.8125) for about 5 MHz at tt, the bandwidth from the closed-loop response with the latency, and the agreement on the frequency step from the preset at every corner.
+     - ``model`` bench ``bandwidth_mhz`` at every corner; ``loop`` bench ``agreement_pct`` at every corner.

@@ -18,6 +18,9 @@ Hole near 4 GHz at the slow corner
 Sweep read during start-up
    The sweep measured two to six periods after a ``uic`` start, while the bias nodes still settled, and read 0.6% high at 4 GHz. It now lets eight periods pass first. The preset for the dco bench's own figure then sat too near the top of the slow corner's band 2 for 4.08 GHz, and it was moved to 3.92 GHz, the same side as the loop's preset.
 
+Clock gate race at the fast corner
+   An enable that rose just as the gate's latch closed reached the nand 8 ps after the delayed clock and cut one ``clk_out`` pulse to 117 ps. Dummy gates on the delay inverters now give the latch time to settle, and every pulse is full width at tt, ss and ff.
+
 Count chain
 -----------
 
@@ -71,6 +74,27 @@ Lock cleared and set again at once
 First count taken with the bias off
    After a preset start the first sample was taken before the bias turned on, which gave e near -6N and sent the code to a rail. That sample is discarded and the next one only sets the previous count.
 
+Band spacing settled at the target
+   Settling the loop at the target in a neighbouring band reaches a code only when the target lies inside that band's fine range, which at 17.6% overlap almost never holds, so the spacing was only a bound and a step toward the faster band landed fast. The search now counts its own band for 16 cycles at fine 0 and at fine 255 and settles the neighbouring band against that count, which gives the spacing where a band step happens.
+
+First coarse trial lost
+   The search loads were accepted only in the SEARCH state, but the edge that starts the search is still in WAKE, so the first trial measured band 0, kept bit 5, and N = 16 failed. Loads are now accepted on the start edge too.
+
+Function without arguments in a continuous assignment
+   Icarus evaluates such a function once, not when the signals that it reads change, so recovery and write-back never fired in simulation. It is now a plain wire.
+
+Routing time of the controller
+   At about 8500 placed instances the kit's detailed routing needed three iterations and over 30 minutes on two threads. One multiplier now serves the filter, the spacing search and the DVFS drift, the stored codes and the lock history have no reset (both are written or cleared before use), core utilization is 20% and the flow runs on four threads. It routes in about 22 minutes.
+
+Preset point left its fine end
+   After a preset start, a lasting slow supply railed the fine code at 255 with ``fine_limit`` set, as it should, but 128 cycles into the loss of lock the recovery reloaded the preset code and moved it off the end. A preset point has no band spacing, so no recovery reload or search now runs for it, and its code stays at its end until a calibration runs.
+
+Two band steps from the stored band (open)
+   A band step goes only to a neighbour of the stored band. At ss a lasting 5% supply rise at N = 8 needs two band steps from band 12, so the code rails in band 13, lock is lost, the codes reload and the search of N = 8 reruns with ``clk_en`` low for 1.27 µs. The rerun stores new codes, so the drift is lost and the later step to N = 16 lands 7.8% fast (132 ns to relock, model bench at ss).
+
+Band hopping at the slow corner (open)
+   At ss, 4.0 GHz is not inside band 1, so a band step from band 2 to band 1 on a slow supply drop lands at fine 0, 3.1% fast, and the loop steps straight back. It hopped 21 times in about 100 cycles, with a worst cycle 4.0% slow (model bench at ss). A step into a band whose spacing search railed should not be taken.
+
 Model
 -----
 
@@ -79,3 +103,12 @@ Time constant fit on quantized traces
 
 Time constant and start phase
    Count quantization moved the fitted time constant of one run by about 12% with the start phase. The model's time constant is now fitted to the mean of eight runs from evenly spaced start phases.
+
+Stale Ki in the model comparison
+   The test that holds the model to the RTL cycle for cycle compared the model at Ki 3.0 with the RTL at its new default of 0x1D. Both now take the default.
+
+Codes 3% high at the slow corner
+   Calibrating with the ring 3% slow to get codes 3% high made the N = 16 search fail at ss, because band 2 ends at 4.09 GHz and band 1 starts at 4.24 GHz. The model bench never scales the ring below its table: codes 3% low are calibrated with the ring 3% fast and stepped at nominal, codes 3% high are calibrated at nominal and stepped with the ring 3% fast.
+
+Bandwidth without the latency
+   The model bench printed g·fref/2π. It now prints the -3 dB point of g/(z³ - z² + g), the closed loop with the three-cycle latency.

@@ -9,14 +9,15 @@ The DCO has a 6-bit binary coarse bank and an 8-bit fine bank. A ring's fine gai
 ```
  ref ──┬──────────────────────────────────────────────────────────────────────┐
        │  bias_mirror ─nbias/pbias─► dco (ring, coarse, fine, equalization) ─► clock_buffer ─► clk_out (200 fF)
-       │                                   │ a b c through tap_buffer
+       │                                   │ a b c through tap_buffer           ▲ en (clk_en)
        │                         prescaler ◄┘ TSPC ÷4 ─q1─► ripple_counter (5 bit)
        ├─► sample_flop ×10: taps, prescaler, counter             early
        └─► delay_line ─late_p─► sample_flop ×2: prescaler         late
                       └late_c─► sample_flop ×5: counter           late
                                         │ 17 bits
                                         ▼
-            tileclk_ctrl (SystemVerilog, 250 MHz): decode ─► e ─► integral filter ─► coarse[5:0], fine[7:0]
+            tileclk_ctrl (SystemVerilog, 250 MHz): decode ─► e ─► integral filter ─► coarse[5:0], fine[7:0], clk_en
+                   start-up, band search, stored codes, lock, droop hold, band step, DVFS, registers
 ```
 
 Every analog block is a hand-written SPICE subcircuit on `nmos_lvt` and `pmos_lvt` in `spice/`, one block a file, with the levels above the leaves in `spice/dco_core.sp` and `spice/tileclk_analog.sp`. The logic is in `rtl/`, the loop model in `model/`, the benches in `bench/`.
@@ -55,6 +56,7 @@ The verdict of that run is `SIGNOFF OPEN`: every failure is on the pending list,
 | --- | --- | --- |
 | vdd, vss | supply | tile supply, 0.7 V ±5% |
 | en | in | bias enable |
+| clk_en | in | clock gate; taken only while the clock is low, so `clk_out` never shows a partial pulse, and while it is low `clk_out` stays low |
 | ref | in | 250 MHz reference |
 | c0 to c5 | in | coarse code, c0 the LSB; a code up adds capacitance and lowers the frequency |
 | f0 to f7 | in | fine code, f0 the LSB; a code up removes capacitance and raises the frequency |
@@ -71,9 +73,10 @@ The verdict of that run is `SIGNOFF OPEN`: every failure is on the pending list,
 | ring, pre_early, pre_late | 3, 2, 2 | in | sampled ring taps and prescaler |
 | cnt_early, cnt_late | 5, 5 | in | sampled counter |
 | preset_en, preset_coarse, preset_fine, preset_n | 1, 6, 8, 5 | in | read at reset release: start the filter from these codes with the bias on |
-| coarse, fine, bias_en | 6, 8, 1 | out | DCO code and bias enable |
+| coarse, fine, bias_en, clk_en | 6, 8, 1, 1 | out | DCO code, bias enable and clock gate |
 | reg_addr, reg_wdata, reg_we, reg_rdata | 4, 16, 1, 16 | in, in, in, out | register block |
-| dvfs_req, dvfs_n, dvfs_ack | 1, 5, 1 | in, in, out | step request to operating point N (not built yet, `dvfs_ack` reads 0) |
+| dvfs_req, dvfs_n | 1, 5 | in | a cycle with `dvfs_req` high requests a step to operating point N |
+| dvfs_ack, dvfs_refused | 1, 1 | out | one-cycle pulse when the new codes load; set by a refused request until the next accepted one |
 | lock, lol, fine_limit, cal_done, cal_fail | 1 each | out | status |
 
 A sample taken at reference edge n moves the code just after edge n+2. After a preset start the first sample is discarded and the second only sets the previous count.
@@ -82,14 +85,31 @@ A sample taken at reference edge n moves the code just after edge n+2. After a p
 
 | Address | Name | Access | Bits | Reset |
 | --- | --- | --- | --- | --- |
-| 0x0 | KI | read/write | [7:0] Ki, unsigned 4.4, fine codes per sixth | 0x30 (3.0) |
+| 0x0 | KI | read/write | [7:0] Ki, unsigned 4.4, fine codes per sixth | 0x1D (1.8125) |
 | 0x1 | N_TARGET | read | [4:0] N | 16, or `preset_n` after a preset start |
-| 0x2 | STATUS | read | [0] lock, [1] lol, [2] fine_limit, [3] cal_done, [4] cal_fail | 0 |
+| 0x2 | STATUS | read | [0] lock, [1] lol, [2] fine_limit, [3] cal_done, [4] cal_fail, [5] clk_en, [6] dvfs_refused, [7] hold | 0 |
 | 0x3 | COARSE | read | [5:0] | 0 |
 | 0x4 | FINE | read | [7:0] | 128 |
 | 0x5 | ACCUMULATOR | read | [13:0], 8.6 fine codes | 0x2000 |
+| 0x6 | CALIBRATE | write [0] = 1 reruns the whole band search; read [0] start-up or search running | | 0 |
+| 0x7 | CAL_VALID | read | [8:0] a calibrated entry for each N, bit 0 for N = 8 | 0 |
+| 0x8 | CAL_FAILED | read | [8:0] a failed search for each N, bit 0 for N = 8 | 0 |
 
 Read data is registered and appears one clock after the address. Lock is a 16-cycle sum of e within ±2 sixths, loss of lock a 4-cycle sum beyond ±8.
+
+### Sequences
+
+| Sequence | Started by | What it does | Cycles |
+| --- | --- | --- | --- |
+| Preset start | `preset_en` at reset release | The preset codes and N load at the third edge after `rst_n` rises, with `bias_en`, `clk_en` and `cal_done` high. They are stored for `preset_n`, and every other N is uncalibrated. | first update 3 edges after the load |
+| Cold start | reset release without `preset_en` | `bias_en` rises with `clk_en` low. The count must change, else `cal_fail` is set, the bias turns off and the loop halts. | at most 17 |
+| Band search | cold start, or a write to CALIBRATE | For N = 16 down to 8: six coarse trials at fine 128, each bit kept when the four-cycle count exceeds 24N; the fine code settled by the loop, up to 128 updates, ending at lock. A code within 25 of an end settles the band toward the centre once and keeps the code farther from an end. The spacings come from 16-cycle counts at fine 0 and 255, against which each neighbouring band is settled. | about 280 to 540 per N |
+| Landing | end of the search | The codes of N_TARGET load and `clk_en` rises. If that N failed, `cal_fail` is set and the loop halts with `clk_en` low. | 1 |
+| DVFS step | `dvfs_req` to a calibrated N | One edge after the request the stored codes load, moved by the drift of the present point scaled by N_new/N_old and by 5N/8 codes toward the slow side (0.5% at 2.12 MHz a code). Lock is cleared, any hold is cancelled and none starts until lock returns. A step to an uncalibrated or failed N, or during start-up or a search, is refused. | 2, then relock |
+| Droop hold | locked, and a 2-cycle sum of e below -3 | The accumulator is held until the sum is back at -3 or above, for at most 64 updates. A fast error is never held. | at most 64 |
+| Band step | fine code at an end and pushed further, outside a hold | The band moves one step, to a neighbour of the stored band only, and the fine code by the stored spacing less 5N/8 codes. Lock is cleared. A preset point has no spacing, so its code stays at its end with `fine_limit` set. | 1, then relock |
+| Write-back | 256 locked cycles in the stored band | The stored fine code takes the present one. | every 256 |
+| Recovery | loss of lock for 128 cycles outside a hold, at a searched point | The stored codes of that N reload. A second loss before 256 locked cycles reruns the search of that N with `clk_en` low. | 128, then 128 and the search |
 
 ## Sign-off
 
