@@ -31,7 +31,7 @@ lock:
 # run folder for bench/loop.sp by hand, at the typical corner's preset code
 LOOP := build/loop
 PRESET_COARSE ?= 8
-PRESET_FINE ?= 90
+PRESET_FINE ?= 114
 loop-deck:
 	mkdir -p $(LOOP)
 	iverilog -g2012 -s tileclk_cosim -o $(LOOP)/ctrl.vvp \

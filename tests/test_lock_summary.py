@@ -13,7 +13,7 @@ LOG = CASES / "lock_signoff.log"
 def test_rows_and_status_of_a_run_whose_agreement_failed():
     lines, failed = summary(read_values(VALUES), read_status(LOG))
     assert failed == []
-    assert any(line.startswith("lock_error") and "-0.041" in line and line.endswith("met") for line in lines)
+    assert any(line.startswith("lock_error") and "-0.041" in line and line.endswith("met on the schematic") for line in lines)
     assert any(line.startswith("model_agreement") and line.endswith("not measured") for line in lines)
     assert main([str(VALUES), str(LOG)]) == 0
 
@@ -21,8 +21,8 @@ def test_rows_and_status_of_a_run_whose_agreement_failed():
 def test_a_missed_or_unmeasured_lock_row_fails(tmp_path):
     log = tmp_path / "signoff.log"
     for first, second in (("missed", "met"), ("met", "missed")):
-        log.write_text(LOG.read_text().replace("row lock_error, met", f"row lock_error, {first}")
-                       .replace("row lock_typical, met", f"row lock_typical, {second}"))
+        log.write_text(LOG.read_text().replace("row lock_error, met on the schematic", f"row lock_error, {first}")
+                       .replace("row lock_typical, met on the schematic", f"row lock_typical, {second}"))
         _, failed = summary(read_values(VALUES), read_status(log))
         assert failed == ["lock_error" if first == "missed" else "lock_typical"]
         assert main([str(VALUES), str(log)]) == 1
