@@ -29,13 +29,17 @@ LOSS_LIMIT = 8
 
 
 def check_line_delays(delays, f_ref=F_REF):
-    """delays of the eight fine lines after a reference edge, bit 0 first, in s; None for none"""
+    """delays of the eight fine lines after a reference edge in s, bit 0 first, as one value a
+    bit or a (rising, falling) pair a bit; None for none"""
     if delays is None:
         return None
-    delays = tuple(float(delay) for delay in delays)
-    if len(delays) != FINE_BITS or not all(math.isfinite(delay) and 0 <= delay < 1 / f_ref for delay in delays):
-        raise ModelError(f"line delays need {FINE_BITS} values within a reference cycle, got {delays!r}")
-    return delays
+    try:
+        pairs = np.broadcast_to(np.asarray(delays, float).reshape(len(delays), -1), (len(delays), 2))
+    except (TypeError, ValueError):
+        raise ModelError(f"line delays {delays!r} are not numbers") from None
+    if pairs.shape != (FINE_BITS, 2) or not np.all(np.isfinite(pairs) & (pairs >= 0) & (pairs < 1 / f_ref)):
+        raise ModelError(f"line delays need {FINE_BITS} values or pairs within a reference cycle, got {delays!r}")
+    return tuple((float(rising), float(falling)) for rising, falling in pairs)
 
 
 def ki_register(ki):
@@ -174,7 +178,9 @@ class Loop:
         after the edge, against a ring at the new code from the edge on"""
         code, since, gained = old, 0.0, 0.0
         target = self.dco.frequency(self.coarse, new)
-        for delay, bit in sorted(zip(self.line_delays, range(FINE_BITS))):
+        moves = [(self.line_delays[bit][0 if new >> bit & 1 else 1], bit)
+                 for bit in range(FINE_BITS) if (old ^ new) >> bit & 1]
+        for delay, bit in sorted(moves):
             gained += (self.dco.frequency(self.coarse, code) - target) * (delay - since)
             code = code & ~(1 << bit) | new & (1 << bit)
             since = delay

@@ -384,6 +384,19 @@ def test_line_delays_move_the_cycle_in_which_the_code_changes():
 
 def test_line_delays_out_of_range_fail():
     table = {(8, fine): 3.8e9 + fine * 2.0e6 for fine in (0, 255)}
-    for bad in ([0.0] * 7, [0.0] * 7 + [5e-9], [0.0] * 7 + [-1e-12], [0.0] * 7 + [float("nan")]):
+    for bad in ([0.0] * 7, [0.0] * 7 + [5e-9], [0.0] * 7 + [-1e-12], [0.0] * 7 + [float("nan")],
+                [(0.0, 0.0, 0.0)] * 8, ["late"] * 8):
         with pytest.raises(ModelError):
             Loop(table, 8, 100, 16, 3.0, line_delays=bad)
+
+
+def test_line_delays_by_direction():
+    table = {(8, fine): 3.8e9 + fine * 2.0e6 for fine in (0, 64, 128, 192, 255)}
+    # bit 7 rises 0.5 ns and falls 0.2 ns after the edge, the low bits at once
+    pairs = [(0.0, 0.0)] * 7 + [(0.5e-9, 0.2e-9)]
+    model = Loop(table, 8, 125, 16, 3.0, line_delays=pairs)
+    assert model.switching(125, 128) == pytest.approx(-128 * 2.0e6 * 0.5e-9)
+    assert model.switching(128, 125) == pytest.approx(128 * 2.0e6 * 0.2e-9)
+    swapped = Loop(table, 8, 125, 16, 3.0, line_delays=[(0.0, 0.0)] * 7 + [(0.2e-9, 0.5e-9)])
+    assert swapped.switching(125, 128) == pytest.approx(-128 * 2.0e6 * 0.2e-9)
+    assert swapped.switching(128, 125) == pytest.approx(128 * 2.0e6 * 0.5e-9)
