@@ -90,7 +90,9 @@ class Loop:
 
     With count="decode" the sampled bits go through the count decode, and with
     count="floor" the count is six times the DCO phase, rounded down, modulo
-    768, which is what a correct decode gives.
+    768, which is what a correct decode gives. With line_delays each fine bit
+    takes its new value that long after the edge, so a code change across a
+    carry passes through the codes in between for part of the cycle.
     """
 
     def __init__(self, table, coarse, fine, n, ki, f_ref=F_REF, phase0=0.0, count="decode",
