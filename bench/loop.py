@@ -71,9 +71,19 @@ def corner_deck(corner, text=None):
     if not block or not all(re.match(r"\.(include|temp|param)\b", line) for line in block):
         raise SimError("loop deck's corner block holds other lines than .include, .temp and .param")
     levels = [f".include {ROOT / 'spice' / name}" for name in ("dco_core.sp", "tileclk_analog.sp")]
-    return "\n".join([lines[0], corner.includes().rstrip(), *levels, *lines[blank:]]) + "\n"
+    body = lines[blank:]
+
+    # gear at 4 ps collapses at a fine-code change at the fast corner, 3 ps runs through
+    step = FAST_STEP if corner.process == "ff" else None
+    if step:
+        runs = [k for k, line in enumerate(body) if re.match(r"tran 4p \S+ 0 4p uic$", line)]
+        if len(runs) != 1:
+            raise SimError("loop deck has no single 'tran 4p ... 0 4p uic' line")
+        body[runs[0]] = body[runs[0]].replace("4p", step)
+    return "\n".join([lines[0], corner.includes().rstrip(), *levels, *body]) + "\n"
 
 
+FAST_STEP = "3p"
 GRID = sorted(set(range(0, 64, 8)) | {63})
 FINE_POINTS = (0, 64, 128, 192, 255)
 

@@ -96,7 +96,8 @@ cw_f0 f0 0 {0.15f*cap_scale*wire_scale}
 * the run starts from .ic on the ring nodes. A 5 ps step collapses at the fast
 * corner 0.7 ns after the bias turns on, and 4 ps does not. Gear integration is
 * used because trap collapsed at the first code change (29 ns) at the typical
-* corner once the clock gate had its latch.
+* corner once the clock gate had its latch. At the fast corner gear at 4 ps
+* collapses at a fine-code change, so the bench runs it at 3 ps.
 .ic v(xanalog.xcore.a)=0 v(xanalog.xcore.b)={vdd} v(xanalog.xcore.c)=0
 .options method=gear
 .save v(ref) v(clk_out) i(vdd) v(en) v(clk_en) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)

@@ -50,8 +50,17 @@ Glitch at the fine code's major carry (open)
 
    The carry bench then showed a second cause, which is still open. A fine switch that closes pulls its floating plate node from about half the voltage of node a to ground, and the plate's charge reaches node a as one kick. At 127 to 128 bits 0 to 6 close together, and one period came out 8.7 ps short at tt (66 fine steps), and between 17 ps short and 7 ps long as the step was moved across the ring period. A fine-code change timed to a fixed ring phase, so that each plate closes at the voltage at which it opened, is the fix to try next. Thermometer-coded upper bits only shrink the closing charge at the carries.
 
-Time constant of the start transient
-   The loop's settling from the preset code mixes in the bias start-up, which moves the first counts, and at the typical corner the frequency settled within four cycles, too few for a time constant. The model and the transistors are now compared on a 0.75 ns reference phase step taken after lock, at cycle 42.
+Start transient in the step
+   The loop's settling from the preset code mixed in the bias start-up, which moved the first counts, so the model was compared on a reference phase step after lock instead. The simulation wrapper now holds the bias on and the preset codes on the lines while reset is asserted, so the ring runs at the preset code for four reference cycles before the filter starts, and the comparison is on the frequency step from the preset again.
+
+Limit cycle at the fine carry
+   In the first loop's ff run (Ki 3.0) the 2-fin fine-bit inverters switched bit 7 up to 570 ps after the edge and bit 6 up to 300 ps. Each upward crossing of 127/128 held the bank near code 0 for part of a period and lost about 0.6 of a sixth, and that count moved the code back across the carry three cycles later, so the loop held a three-cycle cycle of about 1% peak to peak. A cold-start rerun on the old circuit showed it again (-0.634%, +0.404%, +0.156%), and the model shows it with the measured line delays. The drivers are now sized to their switches, and the model has per-line delays.
+
+Fine gain in the loop against the sweep (open)
+   Over the codes that the loop crosses, the ring's fine gain is 6% lower, 5% higher and 10% lower than in the sweep at tt, ss and ff, and the ring runs 0.1 to 0.4% slow at the preset code. With the in-loop gain the model's time constant agrees to 1.9, 5.7 and 4.8% instead of 11.7, 10.3 and 13.1%. The cause is not found. The sweep's settling time was checked and is not it.
+
+Time step at a fine-code change
+   With the new fine-line drivers and the latched clock gate, trap at 4 ps collapsed at the first code change at tt (29 ns), and gear at 4 ps collapsed at ff (53.9 ns). The deck now uses gear, at 4 ps at tt and ss and 3 ps at ff.
 
 Operating point of the loop deck
    The transient's operating point failed (gmin and source stepping both gave up) once the ring sat between the d_cosim bridges. A ring has no stable operating point to start from. The loop deck now starts with ``uic`` from ``.ic`` values on the three ring nodes.

@@ -153,6 +153,19 @@ def test_corner_deck_replaces_the_corner_block():
         loop.corner_deck(corner, "title\n.include a.sp\n.end\n")
 
 
+def test_corner_deck_takes_the_fast_step_at_the_fast_corner_alone():
+    def deck(process):
+        corner = Corner(process, process, 0.7, 25, Path("/h.spice"), Path("/c.spice"), Path("/"), {})
+        return loop.corner_deck(corner)
+    assert re.search(r"^tran 3p \S+ 0 3p uic$", deck("ff"), re.M)
+    assert "tran 4p" not in deck("ff")
+    for process in ("tt", "ss"):
+        assert re.search(r"^tran 4p \S+ 0 4p uic$", deck(process), re.M)
+    corner = Corner("ff", "ff", 0.735, -40, Path("/h.spice"), Path("/c.spice"), Path("/"), {})
+    with pytest.raises(SimError):
+        loop.corner_deck(corner, "title\n.include a.sp\n\ntran 5p 10n 0 5p uic\n.end\n")
+
+
 def test_deck_timing_agrees_with_the_bench():
     text = loop.DECK.read_text()
     pulse = re.search(r"pulse\(0 \{vdd\} (\S+) (\S+) (\S+) (\S+) (\S+)\)", text).groups()
