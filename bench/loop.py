@@ -203,7 +203,7 @@ def main():
     target = N_TARGET * F_REF
 
     # model from a reduced sweep
-    dco = Dco(loop_table(corner, target, corner.folder / "sweep"))
+    dco = Dco(loop_table(corner, target, corner.folder / "sweep", jobs=3))
     coarse, fine = model_loop.preset_code(dco, N_TARGET, PRESET_OFFSET)
     ki = ki_default()
     figure("preset_coarse", coarse)

@@ -33,29 +33,7 @@ Operating conditions
 Results
 -------
 
-Figures from the whole signoff run of 2026-12-20 (`.ci/run` on a clean clone), from schematic simulation. The limits are the specification's.
-
-.. csv-table::
-   :header-rows: 1
-
-   "Row", "Limit", "tt", "ss", "ff", "Source"
-   "DCO highest frequency, band 0 at fine 0 (GHz)", "≥ 4.0", "6.50", "4.49", "9.21", "dco bench"
-   "DCO lowest frequency, band 63 at fine 255 (GHz)", "≤ 2.0", "1.16", "0.72", "1.93", "dco bench"
-   "Band overlap (% of the wider fine range)", "≥ 10", "50.6", "17.6", "73.5", "dco bench"
-   "Fine gain spread, untrimmed (%)", "≤ 25", "11.0", "6.2", "15.6", "dco bench"
-   "Fine gain of the 4 GHz band (MHz per code)", "", "2.12", "1.41", "2.90", "dco bench"
-   "Count glitches around a full carry, 96 offsets", "0", "0", "0", "0", "count bench"
-   "Period stretch after a 5% droop (%)", "≥ 3", "9.80", "8.77", "9.72", "droop bench"
-   "Mean error, cycles 32 to 40, from 2% off (%)", "±0.5", "-0.038", "0.032", "-0.047", "loop bench, transistors"
-   "Worst cycle in 32 to 40 (%)", "≤ 1", "0.168", "0.118", "0.086", "loop bench, transistors"
-   "Power at 4 GHz, blocks and buffer (mW)", "≤ 32 at tt", "4.50", "3.04", "6.83", "loop bench, transistors"
-   "Settling time constant after a 0.75 ns reference phase step, transistors / model (ns)", "", "not fitted / 15.5", "26.7 / 24.5", "10.7 / 12.1", "loop bench"
-   "Model against transistors (%)", "≤ 20", "not measured", "8.8", "12.0", "loop bench"
-   "DVFS relock 2.0 to 4.0 GHz, codes 3% low (ns)", "≤ 200", "40", "48", "32", "model bench, model"
-   "Loop gain g and bandwidth (MHz)", "", "0.152, 6.1", "0.102, 4.0", "0.214, 8.5", "model bench, model"
-   "Integrated jitter at 4 GHz (ps)", "≤ 5 at ss", "not built", "not built", "not built", ""
-   "Logic testbench failures, unknown outputs after reset", "0, 0", "0, 0", "", "", "logic bench, Icarus"
-   "Flow setup and hold slack (ns), routing violations", "≥ 0, ≥ 0, 0", "1.664, 0.021, 0", "", "", "flow bench, routed layout of the logic"
+The results, each with the run that made it, are tabled in the README. The DCO rows there come from the dco bench run alone, and the loop, carry, count, droop, logic and flow rows from the whole signoff run on a clean clone.
 
 DCO
 ---

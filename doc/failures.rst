@@ -74,6 +74,9 @@ Bit order of XSPICE vectors
 d_cosim output delay
    ``d_cosim`` delays its outputs by 1 ns unless told otherwise, which moved the bias enable and every code change by a quarter of a reference cycle. The deck sets ``delay`` to 10 ps.
 
+Time-outs in the whole run
+   In the whole run every bench starts at once, and with the carry, model and flow benches grown the load stayed near 15 on 8 cores for half an hour. The dco bench at every corner and the model bench at tt ran past their 30-minute time-outs, and the fast-corner loop needed 58 minutes of wall time for 46 minutes of CPU after waiting 26 minutes for its sweep. The time-outs are now 60 minutes for the dco and model benches and 115 for the loop, and the loop's sweep runs three jobs. The whole run is still far over its aim of 30 minutes.
+
 Logic
 -----
 
