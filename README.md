@@ -50,7 +50,7 @@ Figures from the whole signoff run of 2026-12-20 on a clean clone (`.ci/run` on 
 | Logic testbench failures, closed-loop cases, unknown outputs after reset | 0, 48, 0 | 0, 48, 0 | | | CI run, logic bench, Icarus and cocotb |
 | Flow setup and hold slack (ns), routing violations | ≥ 0, ≥ 0, 0 | 1.046, 0.018, 0 | | | CI run, flow bench, routed layout of the logic |
 
-The verdict of the CI run was not `SIGNOFF OPEN`: besides the rows on the pending list, the dco and model benches timed out as said above, and `model_agreement` missed at tt. The time-outs are now 60 minutes and the row is on the pending list again, but no whole run has been made on that commit. Every other failure is on the pending list, `signoff/pending`, with its reason.
+The verdict of the CI run was `SIGNOFF FAIL`, not `SIGNOFF OPEN`, although both planted faults were caught: besides the rows on the pending list, the dco and model benches timed out as said above, and `model_agreement` missed at tt. The time-outs are now 60 minutes and the row is on the pending list again, but no whole run has been made on that commit. Every other failure is on the pending list, `signoff/pending`, with its reason.
 
 ## Ports
 
@@ -132,4 +132,4 @@ Two commands do all the set-up on a fresh machine with the PDK and the EDA tools
 
 ## CPU
 
-L, the CPU time of the closed loop on transistors at the typical corner (46 reference cycles at a 4 ps step with gear integration, the logic in d_cosim), was 2199 s (37 minutes) in the CI run, 1671 s alone with trap integration. The fast corner runs at 3 ps (2749 s in the CI run). That is over 30 minutes a corner, where the specification allows the two-run form; it is not used yet. The spec checks of the CI run took 84 minutes (5065 s) of wall time on 8 cores, before the fault reruns, against an aim of 30, with every bench started at once, and 56 minutes into it the three loop transients were raised in scheduling priority (renice -5) so that the fast corner would finish inside its time-out. The critical path is the fast-corner loop, which waits about 25 minutes for its sweep while the dco, count and model sweeps share the cores.
+L, the CPU time of the closed loop on transistors at the typical corner (46 reference cycles at a 4 ps step with gear integration, the logic in d_cosim), was 2199 s (37 minutes) in the CI run, 1671 s alone with trap integration. The fast corner runs at 3 ps (2749 s in the CI run). That is over 30 minutes a corner, where the specification allows the two-run form; it is not used yet. The spec checks of the CI run took 84 minutes (5065 s) of wall time on 8 cores and the fault reruns 5 more (302 s), about 91 minutes in all, against an aim of 30, with every bench started at once, and 56 minutes into it the three loop transients were raised in scheduling priority (renice -5) so that the fast corner would finish inside its time-out. The critical path is the fast-corner loop, which waits about 25 minutes for its sweep while the dco, count and model sweeps share the cores.
