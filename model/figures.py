@@ -138,23 +138,24 @@ def gated_ns(trace, start, stop=None):
     return np.count_nonzero(~enabled) / trace.f_ref * 1e9
 
 
-def fast_pct(trace, start, stop=None):
-    """the fastest cycle of start to stop against its target, in %"""
+def deviation_window(trace, start, stop=None):
+    """the deviation of cycles start to stop from their target"""
     error = deviation(trace)
     check_trace(trace, start)
     window = error[start:stop]
     if window.size == 0:
         raise ModelError(f"no cycles from {start} to {stop}")
-    return float(window.max() * 100)
+    return window
+
+
+def fast_pct(trace, start, stop=None):
+    """the fastest cycle of start to stop against its target, in %"""
+    return float(deviation_window(trace, start, stop).max() * 100)
 
 
 def worst_pct(trace, start, stop=None):
     """the cycle of start to stop farthest from its target, in % with its sign"""
-    error = deviation(trace)
-    check_trace(trace, start)
-    window = error[start:stop]
-    if window.size == 0:
-        raise ModelError(f"no cycles from {start} to {stop}")
+    window = deviation_window(trace, start, stop)
     return float(window[np.argmax(np.abs(window))] * 100)
 
 
