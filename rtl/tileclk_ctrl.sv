@@ -56,6 +56,7 @@ module tileclk_ctrl #(
   localparam logic [13:0] ACCUMULATOR_MAX = 14'h3fff;
   localparam logic [4:0]  WAKE_CYCLES     = 5'd16;
   localparam logic [6:0]  RECOVERY_CYCLES = 7'd127;
+  localparam logic signed [2:0] STEP_BANDS = 3'sd2;
 
   typedef enum logic [2:0] {START, WAKE, SEARCH, LAND, SERVICE, HALT} state_t;
 
@@ -126,9 +127,17 @@ module tileclk_ctrl #(
   logic signed [15:0] request_drift;
   logic signed [10:0] drift;
   logic signed [11:0] request_fine;
-  logic signed [9:0]  step_fine;
+  logic signed [9:0]  step_fine, landing_down;
   logic [5:0]        step_coarse;
   logic              step_up, step_down;
+  logic signed [2:0]  band_offset;
+  logic [1:0]        bands_away;
+  logic [9:0]        spacing_moved;
+  logic [7:0]        spacing_taken, spacing_up_used, spacing_down_used;
+  logic              stepped_up, stepped_down;
+  logic              gap_up, gap_down, slow_enough, fast_enough;
+  logic signed [14:0] loss_sum, gate_sum;
+  logic              waiting;
   logic [7:0]        locked_cycles;
   logic [6:0]        loss_cycles;
   logic              reloaded;
@@ -321,38 +330,53 @@ module tileclk_ctrl #(
   // spacing, so a point that has made a band step still gives its true drift.
   assign request_ok = (state == SERVICE || state == HALT) && dvfs_n >= N_LOW && dvfs_n <= N_HIGH
                       && cal_valid[4'(dvfs_n - N_LOW)];
-  always_comb begin
-    if (state != SERVICE)
-      drift = '0;
-    else if (coarse == stored_band + 6'd1)
-      drift = 11'({3'd0, fine}) - 11'({3'd0, stored_spacing_up}) - 11'({3'd0, stored_fine});
-    else if (coarse == stored_band - 6'd1)
-      drift = 11'({3'd0, fine}) + 11'({3'd0, stored_spacing_down}) - 11'({3'd0, stored_fine});
-    else
-      drift = 11'({3'd0, fine}) - 11'({3'd0, stored_fine});
-  end
+  // stored spacing times the bands away from the stored band, at most two
+  assign bands_away = (band_offset < 0) ? 2'(-band_offset) : 2'(band_offset);
+  assign spacing_moved = (bands_away == 2'd0) ? '0
+                       : bands_away[1] ? {1'b0, spacing_taken, 1'b0} : {2'd0, spacing_taken};
+  assign spacing_taken = (band_offset < 0) ? stored_spacing_down : stored_spacing_up;
+  assign drift = (state != SERVICE) ? '0
+               : (band_offset < 0) ? 11'({3'd0, fine}) + 11'({1'b0, spacing_moved}) - 11'({3'd0, stored_fine})
+               : 11'({3'd0, fine}) - 11'({1'b0, spacing_moved}) - 11'({3'd0, stored_fine});
   assign request_fine = 12'({4'd0, other_fine}) + 12'(product >>> 10)
                         - 12'({4'd0, slow_margin(request_n)});
 
   // band step at an end of the fine range
-  assign step_up = fine == 8'd0 && sum < 0
-                   && ((coarse == stored_band && stored_up_known)
-                       || (coarse == stored_band - 6'd1 && stored_down_known && stored_band != 6'd0));
-  assign step_down = fine == FINE_TOP && sum > $signed({12'd0, ACCUMULATOR_MAX})
-                     && ((coarse == stored_band && stored_down_known)
-                         || (coarse == stored_band + 6'd1 && stored_up_known && stored_band != 6'd63));
+  // A step beyond the stored band's neighbours reuses the stored spacing of its
+  // direction. Two bands each way cover a lasting 5% supply change at ss, and a
+  // larger change is left to recovery, since the spacing is measured only next
+  // to the stored band.
+  // A step back before lock has returned, and a step into a band that does not
+  // overlap (its spacing was matched at a fine end), wait until the 4-cycle sum
+  // of e is beyond N/2, about 2%, the right way. A target that lies between two
+  // bands then holds the code at one end instead of making it hop.
+  assign spacing_up_used   = (band_offset >= 0) ? stored_spacing_up : stored_spacing_down;
+  assign spacing_down_used = (band_offset > 0) ? stored_spacing_up : stored_spacing_down;
+  assign landing_down = 10'({2'd0, FINE_TOP - spacing_down_used}) - 10'({2'd0, slow_margin(n_target)});
+  assign gap_down = landing_down < 0;
+  assign gap_up = &spacing_up_used;
+  assign gate_sum = $signed({11'd0, n_target[4:1]});
+  assign slow_enough = loss_sum < -gate_sum;
+  assign fast_enough = loss_sum > gate_sum;
+  assign waiting = (fine == FINE_TOP && (stepped_up || gap_down) && !slow_enough && band_offset > -STEP_BANDS)
+                   || (fine == 8'd0 && (stepped_down || gap_up) && !fast_enough && band_offset < STEP_BANDS);
+  assign step_up = fine == 8'd0 && sum < 0 && coarse != 6'd63 && (!(stepped_down || gap_up) || fast_enough)
+                   && band_offset < STEP_BANDS
+                   && ((band_offset >= 0) ? stored_up_known : stored_down_known);
+  assign step_down = fine == FINE_TOP && sum > $signed({12'd0, ACCUMULATOR_MAX}) && coarse != 6'd0
+                     && (!(stepped_up || gap_down) || slow_enough)
+                     && band_offset > -STEP_BANDS
+                     && ((band_offset > 0) ? stored_up_known : stored_down_known);
   always_comb begin
     step_coarse = coarse;
     step_fine   = '0;
     if (step_up) begin
       step_coarse = coarse + 6'd1;
-      step_fine = (coarse == stored_band) ? 10'({2'd0, stored_spacing_up}) : 10'({2'd0, stored_spacing_down});
+      step_fine   = 10'({2'd0, spacing_up_used}) - 10'({2'd0, slow_margin(n_target)});
     end else if (step_down) begin
       step_coarse = coarse - 6'd1;
-      step_fine = (coarse == stored_band) ? 10'({2'd0, FINE_TOP - stored_spacing_down})
-                                          : 10'({2'd0, FINE_TOP - stored_spacing_up});
+      step_fine   = landing_down;
     end
-    step_fine = step_fine - 10'({2'd0, slow_margin(n_target)});
   end
 
   // service loads, in order of precedence
@@ -516,6 +540,9 @@ module tileclk_ctrl #(
       locked_cycles   <= '0;
       loss_cycles     <= '0;
       reloaded        <= 1'b0;
+      band_offset     <= '0;
+      stepped_up      <= 1'b0;
+      stepped_down    <= 1'b0;
     end else begin
       dvfs_ack <= dvfs_load;
       if (dvfs_req) begin
@@ -535,10 +562,26 @@ module tileclk_ctrl #(
       else
         locked_cycles <= '0;
 
-      if (state == SERVICE && lol_raw && !hold && !load && blank == 2'd0 && !dvfs_load)
+      // A code that waits at its end for a gated step, as between two bands that
+      // do not overlap, is not counted, so it never reruns a search that would fail.
+      if (state == SERVICE && lol_raw && !waiting && !hold && !load && blank == 2'd0 && !dvfs_load)
         loss_cycles <= (loss_cycles == RECOVERY_CYCLES) ? '0 : loss_cycles + 7'd1;
-      else if (!lol_raw || load || state != SERVICE)
+      else if (!lol_raw || waiting || load || state != SERVICE)
         loss_cycles <= '0;
+
+      // bands away from the stored band, and the direction of the last step until lock returns
+      // Every other load sets the stored band of its N.
+      if (step_load) begin
+        band_offset  <= step_up ? band_offset + 3'sd1 : band_offset - 3'sd1;
+        stepped_up   <= step_up;
+        stepped_down <= !step_up;
+      end else begin
+        if (load || state != SERVICE) band_offset <= '0;
+        if (load || lock_raw || state != SERVICE) begin
+          stepped_up   <= 1'b0;
+          stepped_down <= 1'b0;
+        end
+      end
 
       if (recovery_load)
         reloaded <= 1'b1;
@@ -549,7 +592,7 @@ module tileclk_ctrl #(
 
   // write-back in the stored band only, where the spacings still apply
   assign write_back = state == SERVICE && lock_raw && !hold && locked_cycles == 8'hff
-                      && coarse == stored_band && target_valid;
+                      && band_offset == 3'sd0 && target_valid;
 
   // lock, loss of lock and droop hold
   assign detector_clear  = load || !(state == SERVICE || state == SEARCH);
@@ -557,14 +600,15 @@ module tileclk_ctrl #(
   assign detector_valid  = (state == SERVICE && blank == 2'd0) || (state == SEARCH && search_settling);
 
   tileclk_lock lock_detect (
-    .clk    (clk),
-    .rst_n  (rst_sync_n),
-    .clear  (detector_clear),
-    .forget (detector_forget),
-    .valid  (detector_valid),
-    .error  (error),
-    .lock   (lock_raw),
-    .lol    (lol_raw)
+    .clk      (clk),
+    .rst_n    (rst_sync_n),
+    .clear    (detector_clear),
+    .forget   (detector_forget),
+    .valid    (detector_valid),
+    .error    (error),
+    .lock     (lock_raw),
+    .lol      (lol_raw),
+    .loss_sum (loss_sum)
   );
 
   tileclk_hold droop_hold (

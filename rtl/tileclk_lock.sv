@@ -6,7 +6,8 @@ module tileclk_lock (
   input  logic               valid,
   input  logic signed [10:0] error,
   output logic               lock,
-  output logic               lol
+  output logic               lol,
+  output logic signed [14:0] loss_sum
 );
 
   localparam int LOCK_CYCLES = 16;
@@ -16,7 +17,7 @@ module tileclk_lock (
 
   logic signed [10:0] history [LOCK_CYCLES];
   logic signed [14:0] lock_sum, lock_sum_next;
-  logic signed [14:0] loss_sum, loss_sum_next;
+  logic signed [14:0] loss_sum_next;
   logic [4:0]         filled, filled_next;
   logic               lock_met, loss_met;
 

@@ -26,4 +26,4 @@ Each attempt was run against the ``model`` bench's scenarios rebuilt with ``mode
      - relock_supply_rise_ns 132 to 8, gated_ns 1272 to 0, drift drop 21 band steps to 1, fastest cycle +3.10% to +0.02%, worst cycle -3.96% to -4.14%; tt and ff unchanged
      - 0 failures, 48 closed-loop cases
 
-Attempt 3 removes both faults in the model, and in a generic synthesis it adds about 60 cells (5 flops, two 15-bit compares, a spacing mux). It is not in the design: its flow run could not be made before the last clean-clone run of the whole sign-off, and the routed controller's hold slack is only 0.017 ns. ``logic_band_step.diff`` beside this file is attempt 3 against the design as committed, for ``git apply`` once a flow run has passed. The worst cycle of the drift at ss (-4.14%) is then set by the gap between bands 1 and 2, a matter for the DCO's band overlap at the top of the slow corner.
+Attempt 3 is in the design. In a generic synthesis it adds about 60 cells (5 flops, two 15-bit compares, a spacing mux). Runs on it: the logic bench (0 failures, 48 closed-loop cases, 0 unknown outputs), the model bench at ss (relock_ns 88, gated_ns 0, one band step in each of the lasting drop and rise, drift_worst_pct -4.11) and the flow (setup slack 0.893 ns, hold slack 0.016 ns, 0 violations), each by ``signoff sim`` on its own. The worst cycle of the drift at ss is set by the gap between bands 1 and 2, a matter for the DCO's band overlap at the top of the slow corner.

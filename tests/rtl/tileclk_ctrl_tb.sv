@@ -923,7 +923,7 @@ module tileclk_ctrl_tb;
 
   // band steps in service, each way, with the stored spacings
   task automatic case_band_step();
-    int band, spacing_down, cycles, expected;
+    int band, spacing_down, cycles, expected, steps, previous;
     real percent;
     begin_case("band_step_down");
     calibrated();
@@ -959,6 +959,35 @@ module tileclk_ctrl_tb;
     repeat (40) loop_edge();
     mean_error(32, 16, percent);
     check(lock === 1'b1 && $abs(percent) < 0.2, $sformatf("%.3f%% off after the step back", percent));
+    end_case();
+
+    // a lasting 9% drop takes two steps, each down and never back
+    begin_case("band_step_twice");
+    cycles = 0;
+    steps = 0;
+    while (cycles < 1500 && !(coarse == 6'(band - 2) && lock === 1'b1)) begin
+      if (supply > 0.91) supply -= 0.0002;
+      previous = int'(coarse);
+      loop_edge();
+      cycles++;
+      if (int'(coarse) != previous) begin
+        steps++;
+        check(int'(coarse) == previous - 1, $sformatf("band %0d after band %0d", coarse, previous));
+      end
+    end
+    check(coarse == 6'(band - 2) && steps == 2,
+          $sformatf("band %0d after %0d steps on a 9%% drop, stored %0d", coarse, steps, band));
+    repeat (40) loop_edge();
+    mean_error(32, 16, percent);
+    check(lock === 1'b1 && $abs(percent) < 0.2, $sformatf("%.3f%% off two bands away", percent));
+    cycles = 0;
+    while (cycles < 1500 && !(coarse == 6'(band) && lock === 1'b1)) begin
+      if (supply < 1.03) supply += 0.0002;
+      loop_edge();
+      cycles++;
+    end
+    check(coarse == 6'(band) && lock === 1'b1, $sformatf("band %0d after a 3%% rise, stored %0d", coarse, band));
+    supply = 1.0;
     end_case();
 
     // after a preset start no spacing is known, so the code stays at its end

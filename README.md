@@ -111,7 +111,7 @@ Read data is registered and appears one clock after the address. Lock is a 16-cy
 | Landing | end of the search | The codes of N_TARGET load and `clk_en` rises. If that N failed, `cal_fail` is set and the loop halts with `clk_en` low. | 1 |
 | DVFS step | `dvfs_req` to a calibrated N | One edge after the request the stored codes load, moved by the drift of the present point scaled by N_new/N_old and by 5N/8 codes toward the slow side (0.5% at 2.12 MHz a code). Lock is cleared, any hold is cancelled and none starts until lock returns. A step to an uncalibrated or failed N, or during start-up or a search, is refused. | 2, then relock |
 | Droop hold | locked, and a 2-cycle sum of e below -3 | The accumulator is held until the sum is back at -3 or above, for at most 64 updates. A fast error is never held. | at most 64 |
-| Band step | fine code at an end and pushed further, outside a hold | The band moves one step, to a neighbour of the stored band only, and the fine code by the stored spacing less 5N/8 codes. Lock is cleared. A preset point has no spacing, so its code stays at its end with `fine_limit` set. | 1, then relock |
+| Band step | fine code at an end and pushed further, outside a hold | The band moves one step, up to two bands from the stored band, and the fine code by the stored spacing of that direction less 5N/8 codes. A step back before lock returns, or into a band whose spacing was matched at a fine end (no overlap), waits until the 4-cycle error sum is beyond N/2 (about 2%) the right way; a code waiting so does not count toward recovery. Lock is cleared. A preset point has no spacing, so its code stays at its end with `fine_limit` set. | 1, then relock |
 | Write-back | 256 locked cycles in the stored band | The stored fine code takes the present one. | every 256 |
 | Recovery | loss of lock for 128 cycles outside a hold, at a searched point | The stored codes of that N reload. A second loss before 256 locked cycles reruns the search of that N with `clk_en` low. | 128, then 128 and the search |
 
