@@ -42,13 +42,13 @@ Figures from the whole signoff run of 2026-12-20 on a clean clone (`.ci/run` on 
 | Power at 4 GHz, blocks and buffer (mW) | ≤ 32 at tt | 4.51 | 3.04 | 6.85 | CI run, loop bench, transistors |
 | Time constant of the frequency step, transistors / model (ns) | | 38.5 / 30.8 | 47.0 / 51.7 | 21.5 / 18.8 | CI run, loop bench |
 | Model against transistors (%) | ≤ 20 | 24.8 | 9.1 | 14.1 | CI run, loop bench; unmet at tt |
-| DVFS relock 2.0 to 4.0 GHz, worst of four cases (ns) | ≤ 200 (stretch 100) | 64 | 136 | 76 | model bench, model; tt alone, ss and ff CI run |
+| DVFS relock 2.0 to 4.0 GHz, worst of four cases (ns) | ≤ 200 (stretch 100) | 64 | 88 | 76 | model bench, model; tt and ss alone (ss with two-band steps), ff CI run |
 | Cold start to lock at N = 16 (ns) | | 11768 | 13868 | 11100 | CI run, model bench, model |
 | Loop gain g and closed-loop bandwidth (MHz) | about 5 at tt | 0.090, 4.80 | 0.060, 2.87 | 0.126, 8.01 | CI run, model bench, model |
-| Worst cycle of a lasting 5% supply drop or rise (%) | | -1.06 | -3.92 | +0.42 | model bench, model; tt alone, ss and ff CI run |
+| Worst cycle of a lasting 5% supply drop or rise (%) | | -1.06 | -4.11 | +0.42 | model bench, model; tt and ss alone (ss with two-band steps), ff CI run |
 | Integrated jitter at 4 GHz (ps) | ≤ 5 at ss | not built | not built | not built | |
 | Logic testbench failures, closed-loop cases, unknown outputs after reset | 0, 48, 0 | 0, 48, 0 | | | CI run, logic bench, Icarus and cocotb |
-| Flow setup and hold slack (ns), routing violations | ≥ 0, ≥ 0, 0 | 1.046, 0.018, 0 | | | CI run, flow bench, routed layout of the logic |
+| Flow setup and hold slack (ns), routing violations | ≥ 0, ≥ 0, 0 | 0.893, 0.016, 0 | | | flow bench alone with two-band steps, routed layout of the logic |
 
 The verdict of the CI run was `SIGNOFF FAIL`, not `SIGNOFF OPEN`, although both planted faults were caught: besides the rows on the pending list, the dco and model benches timed out as said above, and `model_agreement` missed at tt. The time-outs are now 60 minutes and the row is on the pending list again, but no whole run has been made on that commit. Every other failure is on the pending list, `signoff/pending`, with its reason.
 
