@@ -76,7 +76,39 @@ Changes since the review
 
 Fine-bank copies with linear weights alone left about 24% of fine gain spread in the measured ring, so every fine bit also carries a capacitor on its switched plate, 2.71 times the bit, which makes its step grow with the capacitance already switched in. The review of the first loop took this bank as built (R12, R14).
 
-The band spacing of rule 6 is measured differently from the plan. Settling a neighbouring band at the target reaches a code only when the target lies inside that band's fine range, which at 17.6% overlap almost never holds. The search instead takes a 16-cycle count of its own band at fine 0 and at fine 255 and settles the neighbouring band against that count. This has had no review yet and stands on the pending list as ``review_spacing_by_end_count``.
+The band spacing of rule 6 is measured differently from the plan. Settling a neighbouring band at the target reaches a code only when the target lies inside that band's fine range, which at 17.6% overlap almost never holds. The search instead takes a 16-cycle count of its own band at fine 0 and at fine 255 and settles the neighbouring band against that count. The review below took this change in place of the plan's.
+
+Review of the spacing by end counts
+-----------------------------------
+
+Read in full: ``rtl/tileclk_search.sv``, and the drift, band-step and load logic of ``rtl/tileclk_ctrl.sv`` that uses the stored spacings, on the design with two-band steps.
+
+The search takes the error sum of 16 cycles with its own band at fine 0 (then at fine 255), loads the neighbouring band at fine 128, and lets the filter settle it against that sum for 96 updates. The code it reaches is the fine code of the neighbouring band at the frequency of this band's end, which is the landing code of a band step made at that end. Rule 6 asks for that code difference, and this measures it where a step happens, not at the target, so it holds for any overlap. Where the neighbour cannot reach that frequency its code rails, and the rail marks the pair as a gap for the step gate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 25 25
+
+   * - #
+     - Finding
+     - Disposition
+     - Covered by
+   * - V1
+     - The match ends after a fixed 96 updates, not at lock. At the default Ki the step time constant is 5 to 13 reference cycles (loop bench, 21.5 to 51.7 ns), so 96 updates are 7 or more time constants. With Ki written well below its default before a calibration, the match can end unsettled, and a band step then lands off by the unsettled error and relocks from there.
+     - open, on the pending list as ``review_spacing_match_length``
+     - not covered: no case calibrates at a reduced Ki
+   * - V2
+     - A step two bands from the stored band reuses the neighbour's spacing of its direction twice. The spacing changes with the band pair, so the second step lands off by the difference of the two spacings, and a DVFS drift taken two bands away is off by it too.
+     - accepted: the step lands toward the slow side by the margin, then relocks, and a larger change is left to recovery
+     - ``model`` bench at ss: lasting 5% rise with one band step, ``relock_supply_rise_ns`` 8; the error of a second step is not measured on its own
+   * - V3
+     - A pair without overlap rails the match at fine 0 or 255.
+     - as designed: the rail gates the step until the clock is about 2% off the right way
+     - logic bench ``dead_zone`` case at the three tables; ``model`` bench ``drift_worst_pct`` at ss (one band step, no hopping)
+   * - V4
+     - The end count is the sum of e over 16 cycles in a 12-bit signed register. A band end 30% off at N = 16 sums to about 460, well inside its 2047, so it does not wrap.
+     - as designed
+     - logic bench band-step cases at the three tables
 
 Second reading
 --------------
@@ -94,7 +126,7 @@ Second reading
      - A fine code at an end outside a droop hold leaves the clock off frequency for good, because the four-cycle sum stays under the loss-of-lock limit and nothing changes the band.
      - serious
      - At a code end outside a hold, step one band toward the error, shift the fine code by the band spacing stored at calibration, and resume.
-     - Logic testbench case ``lasting_drop_and_rise`` at the three tables (band steps each way). The ``model`` bench prints ``drift_worst_pct``; at ss a step lands outside the next band and hops, which stands on the pending list as ``logic_band_hopping``.
+     - Logic testbench case ``lasting_drop_and_rise`` at the three tables (band steps each way). The ``model`` bench prints ``drift_worst_pct``: at ss one band step in the drop and one in the rise, no hopping.
    * - S2
      - A lasting 5% supply drop ends the droop hold in a loss of lock, reloads the same codes, and reruns the band search while the tile is clocked, up to 26% fast.
      - serious
