@@ -126,9 +126,13 @@ def shifted(table, first):
 
 
 def top_short(table, n=16, ceiling=0.97):
-    """the bands faster than ceiling times N f_ref left out"""
-    first = min(coarse for coarse in range(COARSE_CODES) if table[coarse, TOP] < ceiling * n * F_REF)
+    """the bands that reach N f_ref left out, and the new top band scaled to end below
+    ceiling times N f_ref"""
+    target = n * F_REF
+    first = min(coarse for coarse in range(COARSE_CODES) if table[coarse, TOP] < target)
     edited = shifted(table, first)
+    if edited[0, TOP] >= ceiling * target:
+        edited = scaled(edited, 0.999 * ceiling * target / edited[0, TOP], {0})
     check_reachable(edited, {n})
     return edited
 

@@ -38,16 +38,18 @@ The results, each with the run that made it, are tabled in the README. The DCO r
 DCO
 ---
 
-The ring has three current-starved inverter stages on node a, b and c, starved from both rails by the bias mirror. The coarse bank adds binary-weighted capacitance on every node. The fine bank sits on node a and removes capacitance as its code rises, so a fine code up raises the frequency. Each of coarse bits 1 to 5 switches in a weighted copy of the fine bank, and every fine bit carries a capacitor on its switched plate that makes its step grow with the capacitance already switched in. Together they hold the fine gain near equal from the fastest band to the slowest.
+The ring has three current-starved inverter stages on node a, b and c, starved from both rails by the bias mirror. The coarse bank adds binary-weighted capacitance on every node. The fine bank sits on node a and removes capacitance as its code rises, so a fine code up raises the frequency. Each of coarse bits 1 to 5 switches in a weighted copy of the fine bank, and every fine bit carries a capacitor on its switched plate that makes its step grow with the capacitance already switched in. Together they hold the fine gain near equal from the fastest band to the slowest. A bleed on each fine plate node, 0.5 ns with its plates, returns an opened plate to ground within a few periods, so a code gives the same frequency whether it was reached by a step or from a start.
 
 .. image:: plots/tuning.png
+
+The tuning plot is from the ``dco`` bench run alone at each corner with the plate bleeds (``signoff sim signoff/tileclk.toml dco --corner C``, schematic).
 
 The bias mirror forces (vdd - VGS)/R through a diode and mirrors it to both starving rails, so the ring current follows the tile supply and a droop stretches the period at once.
 
 Fine bank drivers and carry
 ---------------------------
 
-Each fine bit reaches its switch through three inverters at a fan-out of about 10, with dummy gates so that every bit sees the stage loads of bit 7. The eight switch gates cross half supply within 7.8, 8.5 and 7.0 ps of each other at tt, ss and ff (``carry`` bench, ``line_skew_ps``, schematic). A fine switch that closes still pulls its floating plate to ground, and that charge kicks node a, so one period across the major carry comes out up to 8.7 ps short at tt. The ``carry`` bench gives 66.5, 69.7 and 67.2 fine steps against the project's bound of 2, and the row stands on the pending list.
+Each fine bit reaches its switch through three inverters at a fan-out of about 10, with dummy gates so that every bit sees the stage loads of bit 7. The eight switch gates cross half supply within 7.5, 8.5 and 6.4 ps of each other at tt, ss and ff (``carry`` bench alone at each corner with the plate bleeds, ``line_skew_ps``, schematic). A fine switch that closes still takes its plate from the swing it follows to ground, and that charge kicks node a, so one period across the major carry comes out up to 7.6 ps short at tt. The ``carry`` bench gives 54.8, 22.95 and 42.6 fine steps at tt, ss and ff against the project's bound of 2 (same runs), and the row stands on the pending list.
 
 Clock gate
 ----------
@@ -57,11 +59,11 @@ Clock gate
 Loop
 ----
 
-The loop gain per reference cycle is g = Ki · Kfine · 6 · Tref, and the code moves three edges after its count, so the phase error follows x(m) = x(m-1) - g·x(m-3) and the closed loop is g/(z³ - z² + g). The default Ki of 0x1D (1.8125) was set from the typical fine gain of 2.12 MHz per code for a closed-loop -3 dB bandwidth of about 5 MHz.
+The loop gain per reference cycle is g = Ki · Kfine · 6 · Tref, and the code moves three edges after its count, so the phase error follows x(m) = x(m-1) - g·x(m-3) and the closed loop is g/(z³ - z² + g). The default Ki of 0x1D (1.8125) was set from the typical fine gain of 2.12 MHz per code for a closed-loop -3 dB bandwidth of about 5 MHz. With the plate bleeds the typical fine gain is 2.22 MHz per code, and the model bench gives 5.27 MHz at tt (model bench alone at tt).
 
 .. image:: plots/lock_tt.png
 
-The lock plot shows the typical transistor loop from a preset code 2% below 4.0 GHz, with the bias and ring started at the preset code before the filter runs, and the model from the same code. It is made by ``make lock``. ``make plots`` remakes the tuning plot from a whole run.
+The lock plot shows the typical transistor loop from a preset code 2% below 4.0 GHz, with the bias and ring started at the preset code before the filter runs, and the model from the same code. It is made by ``make lock``; the plot here is from the loop bench run alone at tt with the plate bleeds (``signoff sim signoff/tileclk.toml loop --corner tt``, schematic), drawn by the plot step of ``make lock``. ``make plots`` remakes the tuning plot from a whole run.
 
 Controller
 ----------

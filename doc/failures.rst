@@ -56,11 +56,11 @@ Start transient in the step
 Limit cycle at the fine carry
    In the first loop's ff run (Ki 3.0) the 2-fin fine-bit inverters switched bit 7 up to 570 ps after the edge and bit 6 up to 300 ps. Each upward crossing of 127/128 held the bank near code 0 for part of a period and lost about 0.6 of a sixth, and that count moved the code back across the carry three cycles later, so the loop held a three-cycle cycle of about 1% peak to peak. A cold-start rerun on the old circuit showed it again (-0.634%, +0.404%, +0.156%), and the model shows it with the measured line delays. The drivers are now sized to their switches, and the model has per-line delays.
 
-Fine gain in the loop against the sweep (open)
-   Over the codes that the loop crosses, the ring's fine gain is 6% lower, 5% higher and 10% lower than in the sweep at tt, ss and ff, and the ring runs 0.1 to 0.4% slow at the preset code. With the in-loop gain the model's time constant agrees to 1.9, 5.7 and 4.8% instead of 11.7, 10.3 and 13.1%. The cause is not found. The sweep's settling time was checked and is not it.
+Fine gain in the loop against the sweep
+   Over the codes that the loop crosses, the ring's fine gain was 6% lower, 5% higher and 10% lower than in the sweep at tt, ss and ff, and ``model_agreement`` missed at tt (24.8%, CI run on the gear deck). The cause was the open fine plates: a plate that opens keeps the charge of the ring phase at which it opened, for well over 100 ns, and its off capacitance follows that charge. A sweep from a ``uic`` start and a code reached by a step therefore ran at different frequencies: after a step from 114 to 161 at tt the ring ran 3.1 MHz below the static code at the same time, and after the step back 2.7 MHz below (scratch decks of dco_core, gear at 4 ps). A bleed from each plate node to ground, 0.5 ns with the bit's plates, returns an opened plate to ground within a few periods: the same steps then land within 0.2 MHz of the static codes, and ``agreement_pct`` at tt fell to 6.3% (loop bench alone at tt, schematic).
 
 Time step at a fine-code change
-   With the new fine-line drivers and the latched clock gate, trap at 4 ps collapsed at the first code change at tt (29 ns), and gear at 4 ps collapsed at ff (53.9 ns). The deck now uses gear, at 4 ps at tt and ss and 3 ps at ff.
+   With the new fine-line drivers and the latched clock gate, trap at 4 ps collapsed at the first code change at tt (29 ns), and gear at 4 ps collapsed at ff (53.9 ns). The deck now uses gear, at 4 ps at tt and ss and 3 ps at ff. With the plate bleeds, gear at 3 ps collapsed at ff again (57 ns), and trap at 3 ps at 2.7 ns; with a 1 Gohm shunt on every node (``rshunt``) a scratch run at ff went on to 80 ns, and a looser ``abstol`` and a 2.5 ps step had passed 57 ns when they were stopped (64 and 58 ns). The deck now has the shunt.
 
 Operating point of the loop deck
    The transient's operating point failed (gmin and source stepping both gave up) once the ring sat between the d_cosim bridges. A ring has no stable operating point to start from. The loop deck now starts with ``uic`` from ``.ic`` values on the three ring nodes.

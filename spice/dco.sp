@@ -146,29 +146,39 @@ Nd2n7 dy7 fy7 vss vss nmos_lvt L=20n nfin=5 $ dummy gate, rounds the load up to 
 * fine bank, binary on 1.3 fF; each switch carries its bit and every copy of it
 * a bottom-plate capacitor of 2.71 times the bit keeps part of it in place when the switch opens,
 * so a bit that carries F times its size with its copies steps by F^2/(F+2.71) of its size, near the square law the fine gain needs
+* a bleed on each plate node returns an opened plate to ground within a few periods, so the
+* frequency of a code does not hang on the ring phase at which its switches last opened
 Cf0 a fb0 {1.3f*cap_scale}
 Cp0 fb0 vss {3.523f*cap_scale}
+Rb0 fb0 vss {1.037e+05*res_scale} $ bleed, 0.5 ns with the bit's plates: an open plate rests at ground, not at the charge of its opening
 Nfs0 fb0 fn0 vss vss nmos_lvt L=20n nfin=18
 Cf1 a fb1 {2.6f*cap_scale}
 Cp1 fb1 vss {7.046f*cap_scale}
+Rb1 fb1 vss {5.185e+04*res_scale} $ bleed, 0.5 ns with the bit's plates: an open plate rests at ground, not at the charge of its opening
 Nfs1 fb1 fn1 vss vss nmos_lvt L=20n nfin=36
 Cf2 a fb2 {5.2f*cap_scale}
 Cp2 fb2 vss {14.09f*cap_scale}
+Rb2 fb2 vss {2.592e+04*res_scale} $ bleed, 0.5 ns with the bit's plates: an open plate rests at ground, not at the charge of its opening
 Nfs2 fb2 fn2 vss vss nmos_lvt L=20n nfin=71
 Cf3 a fb3 {10.4f*cap_scale}
 Cp3 fb3 vss {28.18f*cap_scale}
+Rb3 fb3 vss {1.296e+04*res_scale} $ bleed, 0.5 ns with the bit's plates: an open plate rests at ground, not at the charge of its opening
 Nfs3 fb3 fn3 vss vss nmos_lvt L=20n nfin=141
 Cf4 a fb4 {20.8f*cap_scale}
 Cp4 fb4 vss {56.37f*cap_scale}
+Rb4 fb4 vss {6481*res_scale} $ bleed, 0.5 ns with the bit's plates: an open plate rests at ground, not at the charge of its opening
 Nfs4 fb4 fn4 vss vss nmos_lvt L=20n nfin=281
 Cf5 a fb5 {41.6f*cap_scale}
 Cp5 fb5 vss {112.7f*cap_scale}
+Rb5 fb5 vss {3241*res_scale} $ bleed, 0.5 ns with the bit's plates: an open plate rests at ground, not at the charge of its opening
 Nfs5 fb5 fn5 vss vss nmos_lvt L=20n nfin=562
 Cf6 a fb6 {83.2f*cap_scale}
 Cp6 fb6 vss {225.5f*cap_scale}
+Rb6 fb6 vss {1620*res_scale} $ bleed, 0.5 ns with the bit's plates: an open plate rests at ground, not at the charge of its opening
 Nfs6 fb6 fn6 vss vss nmos_lvt L=20n nfin=1123
 Cf7 a fb7 {166.4f*cap_scale}
 Cp7 fb7 vss {450.9f*cap_scale}
+Rb7 fb7 vss {810.2*res_scale} $ bleed, 0.5 ns with the bit's plates: an open plate rests at ground, not at the charge of its opening
 Nfs7 fb7 fn7 vss vss nmos_lvt L=20n nfin=2245
 
 * copy of the fine bank at 0.57 of its size, switched in by c1

@@ -24,33 +24,35 @@ Every analog block is a hand-written SPICE subcircuit on `nmos_lvt` and `pmos_lv
 
 ## Results
 
-Figures from the whole signoff run of 2026-12-20 on a clean clone (`.ci/run` on commit e378347, called the CI run below), all from schematic simulation or from the model around schematic sweeps; nothing is drawn. In that run the dco bench at every corner and the model bench at tt ran past their 30-minute time-outs while every bench shared the 8 cores, so their figures here come from single-bench runs (`signoff sim signoff/tileclk.toml BENCH --corner C`) of the same day, named in the last column. The limits are the specification's, and the carry rows are the project's own.
+Figures of 2026-12-20, all from schematic simulation or from the model around schematic sweeps; nothing is drawn. The fine bank gained plate bleeds and the controller two-band steps after the last whole run whose figures are kept here (the CI run: `.ci/run` on commit e378347, clean clone). The rows that those changes move come from single-bench runs on the design with both (`signoff sim signoff/tileclk.toml BENCH --corner C`, one bench at a time), named in the last column as 'alone'. The limits are the specification's, and the carry rows are the project's own.
 
 | Row | Limit | tt | ss | ff | Source |
 | --- | --- | --- | --- | --- | --- |
-| DCO highest frequency, band 0 at fine 0 (GHz) | ≥ 4.0 | 6.50 | 4.49 | 9.21 | dco bench alone; tt and ff before the fine-driver change, ss after it |
-| DCO lowest frequency, band 63 at fine 255 (GHz) | ≤ 2.0 | 1.16 | 0.72 | 1.93 | as above |
-| Band overlap (% of the wider fine range) | ≥ 10 | 50.6 | 16.2 | 73.5 | as above |
-| Fine gain spread, untrimmed (%) | ≤ 25 | 11.0 | 6.1 | 15.6 | as above |
-| Fine gain of the 4 GHz band (MHz per code) | | 2.12 | 1.39 | 2.90 | as above |
-| Count glitches around a full carry, 96 offsets | 0 | 0 | 0 | 0 | CI run, count bench |
-| Period stretch after a 5% droop (%) | ≥ 3 | 9.80 | 8.75 | 9.70 | CI run, droop bench |
-| Fine-line skew at a carry (ps) | ≤ 25 | 7.8 | 8.5 | 7.0 | CI run, carry bench |
-| Worst period at a carry outside the static change (fine steps) | ≤ 2 | 66.5 | 69.7 | 67.2 | CI run, carry bench; unmet |
-| Mean error, cycles 32 to 40, from 2% off (%) | ±0.5 | -0.039 | -0.147 | -0.002 | CI run, loop bench, transistors |
-| Worst cycle in 32 to 40 (%) | ≤ 1 | 0.089 | 0.279 | 0.038 | CI run, loop bench, transistors |
-| Power at 4 GHz, blocks and buffer (mW) | ≤ 32 at tt | 4.51 | 3.04 | 6.85 | CI run, loop bench, transistors |
-| Time constant of the frequency step, transistors / model (ns) | | 38.5 / 30.8 | 47.0 / 51.7 | 21.5 / 18.8 | CI run, loop bench |
-| Model against transistors (%) | ≤ 20 | 24.8 | 9.1 | 14.1 | CI run, loop bench; unmet at tt |
-| DVFS relock 2.0 to 4.0 GHz, worst of four cases (ns) | ≤ 200 (stretch 100) | 64 | 88 | 76 | model bench, model; tt and ss alone (ss with two-band steps), ff CI run |
-| Cold start to lock at N = 16 (ns) | | 11768 | 13868 | 11100 | CI run, model bench, model |
-| Loop gain g and closed-loop bandwidth (MHz) | about 5 at tt | 0.090, 4.80 | 0.060, 2.87 | 0.126, 8.01 | CI run, model bench, model |
-| Worst cycle of a lasting 5% supply drop or rise (%) | | -1.06 | -4.11 | +0.42 | model bench, model; tt and ss alone (ss with two-band steps), ff CI run |
+| DCO highest frequency, band 0 at fine 0 (GHz) | ≥ 4.0 | 6.50 | 4.49 | 9.21 | dco bench alone |
+| DCO lowest frequency, band 63 at fine 255 (GHz) | ≤ 2.0 | 1.20 | 0.75 | 1.98 | dco bench alone |
+| Band overlap (% of the wider fine range) | ≥ 10 | 53.1 | 22.1 | 74.9 | dco bench alone |
+| Fine gain spread, untrimmed (%) | ≤ 25 | 9.6 | 7.2 | 15.7 | dco bench alone |
+| Fine gain of the 4 GHz band (MHz per code) | | 2.22 | 1.47 | 3.07 | dco bench alone |
+| Count glitches around a full carry, 96 offsets | 0 | 0 | 0 | 0 | CI run (tt, ss), count bench alone (ff) |
+| Period stretch after a 5% droop (%) | ≥ 3 | 9.80 | 8.75 | 9.71 | CI run (tt, ss), droop bench alone (ff) |
+| Fine-line skew at a carry (ps) | ≤ 25 | 7.5 | 8.5 | 6.4 | carry bench alone |
+| Worst period at a carry outside the static change (fine steps) | ≤ 2 | 54.8 | 22.95 | 42.6 | carry bench alone; unmet |
+| Mean error, cycles 32 to 40, from 2% off (%) | ±0.5 | -0.017 | -0.069 | -0.005 | loop bench alone, transistors |
+| Worst cycle in 32 to 40 (%) | ≤ 1 | 0.031 | 0.114 | 0.162 | loop bench alone, transistors |
+| Power at 4 GHz, blocks and buffer (mW) | ≤ 32 at tt | 4.51 | 3.05 | 6.86 | loop bench alone, transistors |
+| Time constant of the frequency step, transistors / model (ns) | | 32.3 / 30.4 | 41.8 / 49.2 | 20.8 / 16.9 | loop bench alone |
+| Model against transistors (%) | ≤ 20 | 6.3 | 15.1 | 23.0 | loop bench alone; unmet at ff |
+| DVFS relock 2.0 to 4.0 GHz, worst of four cases (ns) | ≤ 200 (stretch 100) | 64 | 84 | 72 | model bench alone, model |
+| Cold start to lock at N = 16 (ns) | | 11800 | 13752 | 11080 | model bench alone, model |
+| Loop gain g and closed-loop bandwidth (MHz) | about 5 at tt | 0.096, 5.27 | 0.064, 3.07 | 0.137, 9.17 | model bench alone, model |
+| Worst cycle of a lasting 5% supply drop or rise (%) | | -1.02 | -4.11 | +0.39 | model bench alone, model |
 | Integrated jitter at 4 GHz (ps) | ≤ 5 at ss | not built | not built | not built | |
-| Logic testbench failures, closed-loop cases, unknown outputs after reset | 0, 48, 0 | 0, 48, 0 | | | CI run, logic bench, Icarus and cocotb |
-| Flow setup and hold slack (ns), routing violations | ≥ 0, ≥ 0, 0 | 0.893, 0.016, 0 | | | flow bench alone with two-band steps, routed layout of the logic |
+| Logic testbench failures, closed-loop cases, unknown outputs after reset | 0, 48, 0 | 0, 48, 0 | | | logic bench alone on the corner tables of the dco runs above, Icarus and cocotb |
+| Flow setup and hold slack (ns), routing violations | ≥ 0, ≥ 0, 0 | 0.893, 0.016, 0 | | | flow bench alone, routed layout of the logic |
 
-The verdict of the CI run was `SIGNOFF FAIL`, not `SIGNOFF OPEN`, although both planted faults were caught: besides the rows on the pending list, the dco and model benches timed out as said above, and `model_agreement` missed at tt. The time-outs are now 60 minutes and the row is on the pending list again, but no whole run has been made on that commit. Every other failure is on the pending list, `signoff/pending`, with its reason.
+The tt loop run was made before the deck gained its 1 Gohm shunt on every node; ss and ff ran with it. At ss a lasting 5% drop leaves 4.0 GHz in the gap between bands 1 and 2, and the code holds at an end 4.1% slow.
+
+The CI run ended `SIGNOFF FAIL`, not `SIGNOFF OPEN`, although both planted faults were caught: besides the rows on the pending list, the dco and model benches ran past their 30-minute time-outs, and `model_agreement` missed at tt. The time-outs are now 60 minutes. Every failure that remains is on the pending list, `signoff/pending`, with its reason.
 
 ## Ports
 
@@ -132,4 +134,4 @@ Two commands do all the set-up on a fresh machine with the PDK and the EDA tools
 
 ## CPU
 
-L, the CPU time of the closed loop on transistors at the typical corner (46 reference cycles at a 4 ps step with gear integration, the logic in d_cosim), was 2199 s (37 minutes) in the CI run, 1671 s alone with trap integration. The fast corner runs at 3 ps (2749 s in the CI run). That is over 30 minutes a corner, where the specification allows the two-run form; it is not used yet. The spec checks of the CI run took 84 minutes (5065 s) of wall time on 8 cores and the fault reruns 5 more (302 s), about 91 minutes in all, against an aim of 30, with every bench started at once, and 56 minutes into it the three loop transients were raised in scheduling priority (renice -5) so that the fast corner would finish inside its time-out. The critical path is the fast-corner loop, which waits about 25 minutes for its sweep while the dco, count and model sweeps share the cores.
+L, the CPU time of the closed loop on transistors at the typical corner (46 reference cycles at a 4 ps step with gear integration, the logic in d_cosim), was 2199 s (37 minutes) in the CI run, 1671 s alone with trap integration. The fast corner runs at 3 ps (2749 s in the CI run). With the plate bleeds, alone: 2301 s at tt, 1778 s at ss and 2656 s at ff (ss and ff with the shunt). That is over 30 minutes a corner, where the specification allows the two-run form; it is not used yet. The spec checks of the CI run took 84 minutes (5065 s) of wall time on 8 cores and the fault reruns 5 more (302 s), about 91 minutes in all, against an aim of 30, with every bench started at once, and 56 minutes into it the three loop transients were raised in scheduling priority (renice -5) so that the fast corner would finish inside its time-out. The critical path is the fast-corner loop, which waits about 25 minutes for its sweep while the dco, count and model sweeps share the cores.
