@@ -155,7 +155,7 @@ def settle(corner, code, folder):
               ".control", "set wr_vecnames", "set wr_singlescale",
               f"tran {MAX_STEP:g} {SETTLE_TIME:g} {SETTLE_TIME / 2:g} {MAX_STEP:g} uic",
               "wrdata settle.dat all", ".endc", ".end", ""]
-    spice.run("\n".join(lines), folder, name="settle")
+    spice.run(corner.finish("\n".join(lines)), folder, name="settle")
     return settled_state(Path(folder) / "settle.dat", corner.vdd)
 
 
@@ -221,7 +221,7 @@ def deck(corner, code, ref_time, stop, state):
 
 
 def simulate(corner, code, ref_time, stop, folder, state):
-    spice.run(deck(corner, code, ref_time, stop, state), folder, name="count")
+    spice.run(corner.finish(deck(corner, code, ref_time, stop, state)), folder, name="count")
     time_axis, values = spice.read_wrdata(Path(folder) / "count.dat", len(VECTORS))
     names = PROBES + FLOPS
     return time_axis, dict(zip(names, values))

@@ -37,6 +37,7 @@ class Corner:
     netlist: Path
     folder: Path
     params: dict = field(default_factory=dict)
+    rewrite: object = None
 
     @classmethod
     def from_env(cls, env=None):
@@ -64,6 +65,10 @@ class Corner:
     def includes(self):
         """the lines that put models, corner and cells into a deck"""
         return f".include {self.header}\n.include {self.netlist}\n"
+
+    def finish(self, deck):
+        """the deck as it is run, after this corner's netlist rewrite if it has one"""
+        return deck if self.rewrite is None else self.rewrite(deck)
 
 
 def osdi_path():

@@ -1,0 +1,413 @@
+"""signoff bench mismatch: band overlap, fine gain spread and count coherence under threshold mismatch"""
+
+import argparse
+import dataclasses
+import hashlib
+import re
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from bench import count, dco_sweep, spice, waveform
+
+SEEDS = (1, 2, 3, 4)
+SIGMA_V = 0.010
+JOBS = 2
+
+# bands 7 to 31 meet 2.0 to 4.0 GHz in the dco bench's typical table, and one spare
+# band at each end shows that no other band comes into the window
+BANDS = range(6, 33)
+FINE_ENDS = (0, dco_sweep.FINE_TOP)
+
+# the run is as long as the dco bench's for a band whose slowest code runs at 1.8 times
+# lowest_hz; at tt every band from 6 to 32 runs at 2.0 to 2.5 times it
+TYPICAL_SPEEDUP = 1.8
+
+# one period of reference offsets in steps of T/48, from T/6 before the q1 edge that
+# carries the counter to T/2 after it (count bench offsets 40 to 71 of 96). The q1 edge,
+# where the decode changes from the early to the late counter sample, and the ripple
+# after it, which settles within 130 ps even at ss, lie inside; so do the ta edge that
+# clocks the prescaler (rho 0 and 1) and three ring edges. The rest of the count bench's
+# two periods holds a stable counter whose samples agree.
+OFFSETS = range(40, 72)
+
+DECK = spice.ROOT / "bench" / "mismatch.sp"
+KNOWN_ANSWER_DECK = spice.ROOT / "bench" / "delvtrand.sp"
+
+
+class MismatchError(ValueError):
+    """a netlist that cannot be rewritten, or figures that cannot be formed"""
+
+
+def draw(seed, key, sigma=SIGMA_V):
+    """threshold offset in volts of one device, fixed by the seed and its hierarchical name"""
+    digest = hashlib.sha256(f"{int(seed)}:{key.lower()}".encode()).digest()
+    return float(sigma * np.random.default_rng(int.from_bytes(digest[:8], "little")).standard_normal())
+
+
+def _logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not lines:
+                raise MismatchError("continuation line with nothing to continue")
+            lines[-1] = lines[-1].rstrip() + " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def _inline(text, keep, origin, depth=0):
+    """(line, origin) pairs, with every include outside `keep` replaced by its lines"""
+    if depth > 8:
+        raise MismatchError("includes nested too deep")
+    result = []
+    for line in _logical_lines(text):
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            if len(words) != 2:
+                raise MismatchError(f"unreadable include: {line}")
+            path = Path(words[1].strip("\"'"))
+            if path.resolve() in keep:
+                result.append((line, origin))
+                continue
+            if not path.is_file():
+                raise MismatchError(f"missing include {path}")
+            result += _inline(path.read_text(), keep, "library", depth + 1)
+        else:
+            result.append((line, origin))
+    return result
+
+
+def _subckt_name(words):
+    names = [word for word in words[1:] if "=" not in word]
+    if len(names) < 2:
+        raise MismatchError(f"garbled instance line: {' '.join(words)}")
+    return names[-1].lower()
+
+
+class Deck:
+    """a deck split into its top-level lines and the subcircuits that it defines"""
+
+    def __init__(self, text, keep=()):
+        lines = _inline(text, {Path(path).resolve() for path in keep}, "deck")
+        if not lines:
+            raise MismatchError("empty deck")
+        self.title = lines[0][0]
+        self.top = []
+        self.subckts = {}
+        current = None
+        control = False
+        for line, origin in lines[1:]:
+            words = line.split()
+            keyword = words[0].lower() if words else ""
+            if control:
+                self._add(current, line)
+                control = keyword != ".endc"
+            elif keyword == ".control":
+                control = True
+                self._add(current, line)
+            elif keyword == ".subckt":
+                if current is not None:
+                    raise MismatchError(f"subcircuit {words[1] if len(words) > 1 else ''} inside {current['name']}")
+                if len(words) < 2:
+                    raise MismatchError("subcircuit without a name")
+                name = words[1].lower()
+                if name in self.subckts:
+                    raise MismatchError(f"subcircuit {name} defined twice")
+                current = {"name": name, "head": line, "body": [], "origin": origin}
+            elif keyword == ".ends":
+                if current is None:
+                    raise MismatchError(".ends outside a subcircuit")
+                self.subckts[current["name"]] = current
+                current = None
+            else:
+                self._add(current, line)
+        if current is not None:
+            raise MismatchError(f"subcircuit {current['name']} has no .ends")
+        if control:
+            raise MismatchError(".control without .endc")
+
+    def _add(self, current, line):
+        (self.top if current is None else current["body"]).append(line)
+
+
+def _device_line(line, offset):
+    body, dollar, comment = line.partition("$")
+    words = body.split()
+    if len(words) < 6:
+        raise MismatchError(f"garbled device line: {line}")
+    if "delvtrand" in body.lower():
+        raise MismatchError(f"device line already has delvtrand: {line}")
+    text = f"{body.rstrip()} delvtrand={offset:.6e}"
+    return text + (f" {dollar}{comment}" if dollar else "")
+
+
+def rewrite(text, seed, sigma=SIGMA_V, keep=()):
+    """the deck with its includes outside `keep` inlined, one copy of each subcircuit for
+    every instance, and a delvtrand drawn on every device line; returns the deck and the
+    draws by key
+
+    The key of a device is its hierarchical name without the instances of subcircuits
+    defined in the deck itself, so a block draws the same offsets in every bench.
+    """
+    deck = Deck(text, keep)
+    draws = {}
+    copies = []
+
+    def device(line, path, key_path):
+        name = line.split()[0].lower()
+        key = ".".join(key_path + [name])
+        if key in draws:
+            raise MismatchError(f"two devices with the key {key}")
+        draws[key] = draw(seed, key, sigma)
+        return _device_line(line, draws[key])
+
+    def lines_of(body, path, key_path, stack):
+        result = []
+        for line in body:
+            words = line.split()
+            first = words[0][0].lower() if words else ""
+            if first == "m":
+                raise MismatchError(f"device {words[0]} is named with M and binds no OSDI model")
+            if first == "n":
+                result.append(device(line, path, key_path))
+            elif first == "x":
+                result.append(instance(line, path, key_path, stack))
+            else:
+                result.append(line)
+        return result
+
+    def instance(line, path, key_path, stack):
+        words = line.split()
+        target = _subckt_name(words)
+        if target not in deck.subckts:
+            raise MismatchError(f"unknown subcircuit {target} in {line}")
+        if target in stack:
+            raise MismatchError(f"subcircuit {target} instantiates itself")
+        subckt = deck.subckts[target]
+        name = words[0].lower()
+        inner = path + [name]
+        inner_key = key_path + ([] if subckt["origin"] == "deck" else [name])
+        copy = f"{target}__{'__'.join(inner)}"
+        head = subckt["head"].split()
+        body = lines_of(subckt["body"], inner, inner_key, stack + [target])
+        copies.append([" ".join([head[0], copy] + head[2:])] + body + [f".ends {copy}"])
+        position = max(index for index, word in enumerate(words) if word.lower() == target)
+        return " ".join(words[:position] + [copy] + words[position + 1:])
+
+    top = lines_of(deck.top, [], [], [])
+    if not draws:
+        raise MismatchError("no device line to draw for")
+    end = [index for index, line in enumerate(top) if line.strip().lower() == ".end"]
+    stop = end[-1] if end else len(top)
+    out = [deck.title] + top[:stop] + [line for copy in copies for line in copy] + top[stop:]
+    return "\n".join(out) + "\n", draws
+
+
+def summary(draws):
+    """count of devices and sample sigma of their offsets in volts"""
+    values = np.array(list(draws.values()), float)
+    if values.size < 2:
+        raise MismatchError("fewer than two draws")
+    return int(values.size), float(np.std(values, ddof=1))
+
+
+def seeded(corner, seed, sigma, log):
+    """the corner whose decks run under the draws of this seed"""
+    keep = {corner.header}
+    seen = {}
+
+    def apply(deck):
+        text, draws = rewrite(deck, seed, sigma, keep)
+        devices, spread = summary(draws)
+        if devices not in seen:
+            seen[devices] = spread
+            log(f"seed {seed}: {devices} devices, sample sigma {spread * 1e3:.2f} mV")
+        return text
+
+    return dataclasses.replace(corner, rewrite=apply), seen
+
+
+def fill_deck(text, corner, code, step, stop):
+    coarse, fine = dco_sweep.check_code(code)
+    block = re.compile(r"^\* typical corner\n.*?\n\n", re.S | re.M)
+    if len(block.findall(text)) != 1:
+        raise MismatchError("the deck has no single typical-corner block")
+    text = block.sub(lambda _: corner.includes() + "\n", text)
+    text = text.replace("../spice/", f"{spice.ROOT / 'spice'}/")
+    replacements = ((r"^\.param coarse=.*$", f".param coarse={coarse} fine={fine}"),
+                    (r"^\.tran .*$", f".tran {step:.4g} {stop:.4g} 0 {step:.4g} uic"))
+    for pattern, line in replacements:
+        text, hits = re.subn(pattern, line, text, flags=re.M)
+        if hits != 1:
+            raise MismatchError(f"the deck has {hits} lines matching {pattern}")
+    return text
+
+
+def code_run(corner, code, folder, max_step=10e-12):
+    """frequency of dco_core at one code, with the dco bench's time step and periods"""
+    slowest = dco_sweep.lowest_hz(code[0])
+    step = min(max_step, 1.0 / (dco_sweep.STEPS_PER_SLOW_PERIOD * slowest))
+    periods = dco_sweep.SETTLE_PERIODS + dco_sweep.MEASURE_PERIODS + 1.5
+    stop = periods / (TYPICAL_SPEEDUP * slowest)
+    deck = fill_deck(DECK.read_text(), corner, code, step, stop)
+    spice.run(corner.finish(deck), folder, name="code")
+    time_axis, (tap,) = spice.read_wrdata(Path(folder) / "code.dat", 1)
+    edges = waveform.crossings(time_axis, tap, corner.vdd / 2, "rise")
+    if edges.size < dco_sweep.SETTLE_PERIODS + dco_sweep.MEASURE_PERIODS + 1:
+        raise spice.SimError(f"{folder}: {edges.size} rising edges, the ring ran too slow for the run")
+    return waveform.frequency(edges[dco_sweep.SETTLE_PERIODS:])
+
+
+def band_codes(bands):
+    return [(coarse, fine) for coarse in bands for fine in FINE_ENDS]
+
+
+def extend(corner, table, folder):
+    """sweep further bands while a band at either end of the table meets the window"""
+    while True:
+        counted = dco_sweep.bands(table)
+        low, high = min(table)[0], max(table)[0]
+        more = [band for band in (low - 1, high + 1) if band in range(2 ** dco_sweep.COARSE_BITS)
+                and band + (1 if band < low else -1) in counted]
+        if not more:
+            return table
+        for code in band_codes(more):
+            table[code] = code_run(corner, code, Path(folder) / "code_{}_{}".format(*code))
+
+
+def count_start(corner, table, folder):
+    """code nearest 4 GHz in this seed's table, its settled ring and the pilot timing"""
+    code = dco_sweep.preset_code(table, count.TARGET_HZ)
+    settled = count.settle(corner, code, Path(folder) / "code")
+    timing = count.pilot(corner, code, settled.state, Path(folder) / "pilot")
+    return code, settled, timing
+
+
+def known_answer(corner, folder, seed=SEEDS[0], sigma=SIGMA_V):
+    """delvtrand must lower the threshold of an n device, and of a p device its magnitude,
+    by the value drawn; raises otherwise"""
+    text = KNOWN_ANSWER_DECK.read_text()
+    block = re.compile(r"^\* typical corner\n.*?\n\n", re.S | re.M)
+    if len(block.findall(text)) != 1:
+        raise MismatchError("the known-answer deck has no single typical-corner block")
+    text = block.sub(lambda _: f".include {corner.header}\n\n", text)
+    deck, draws = rewrite(text, seed, sigma, {corner.header})
+    names = ["nnref", "nntest", "npref", "nptest"]
+    values, _ = spice.run(deck, folder, name="delvtrand",
+                          values=[f"@{name}[vth]" for name in names] + [f"@{name}[ids]" for name in names])
+    vth = {name: values[f"@{name}[vth]"] for name in names}
+    ids = {name: abs(values[f"@{name}[ids]"]) for name in names}
+    for kind, sign in (("n", -1.0), ("p", 1.0)):
+        test, reference = f"n{kind}test", f"n{kind}ref"
+        shift = vth[test] - vth[reference]
+        wanted = sign * (draws[test] - draws[reference])
+        if abs(shift - wanted) > 1e-5:
+            raise MismatchError(f"{kind} device: threshold moved {shift * 1e3:.3f} mV for {wanted * 1e3:.3f} mV drawn")
+        if (ids[test] - ids[reference]) * (draws[test] - draws[reference]) <= 0:
+            raise MismatchError(f"{kind} device: a larger delvtrand did not carry more current")
+    return draws
+
+
+def worst(per_seed, name, pick):
+    """(value, seed) of the worst seed; pick is min or max"""
+    if not per_seed:
+        raise MismatchError(f"no seed has {name}")
+    values = {}
+    for seed, figures in per_seed.items():
+        value = figures.get(name)
+        if value is None or not np.isfinite(value):
+            raise MismatchError(f"seed {seed} has no {name}")
+        values[seed] = float(value)
+    seed = pick(sorted(values), key=lambda k: values[k])
+    return values[seed], seed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS))
+    parser.add_argument("--sigma-mv", type=float, default=SIGMA_V * 1e3)
+    parser.add_argument("--jobs", type=int, default=JOBS)
+    parser.add_argument("--dco-only", action="store_true", help="leave out the count runs")
+    args = parser.parse_args(argv)
+    started = time.time()
+
+    corner = spice.Corner.from_env()
+    if corner.name != "tt":
+        raise MismatchError(f"the reduced sweep takes the typical bands, not those of {corner.name}")
+    sigma = args.sigma_mv * 1e-3
+
+    def log(text):
+        print(text, file=sys.stderr, flush=True)
+
+    known_answer(corner, corner.folder / "delvtrand")
+    seeds = sorted(set(args.seeds))
+    corners, seen = {}, {}
+    for seed in seeds:
+        corners[seed], seen[seed] = seeded(corner, seed, sigma, log)
+    folders = {seed: corner.folder / f"seed{seed}" for seed in seeds}
+    per_seed = {seed: {} for seed in seeds}
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+
+        # sweeps, every code of every seed in one queue
+        tasks = [(seed, code) for seed in seeds for code in band_codes(BANDS)]
+        freqs = pool.map(lambda task: code_run(corners[task[0]], task[1],
+                                               folders[task[0]] / "dco" / "code_{}_{}".format(*task[1])), tasks)
+        tables = {seed: {} for seed in seeds}
+        for (seed, code), hz in zip(tasks, freqs):
+            tables[seed][code] = hz
+        for seed in seeds:
+            table = extend(corners[seed], tables[seed], folders[seed] / "dco")
+            rows = [f"{coarse},{fine},{hz:.6e}" for (coarse, fine), hz in sorted(table.items())]
+            (folders[seed] / "table.csv").write_text("coarse,fine,hz\n" + "\n".join(rows) + "\n")
+            per_seed[seed]["overlap_pct"] = dco_sweep.overlap_pct(table)
+            per_seed[seed]["gain_spread_pct"] = dco_sweep.gain_spread_pct(table)
+            log(f"seed {seed}: bands {dco_sweep.bands(table)}, overlap {per_seed[seed]['overlap_pct']:.2f}%, "
+                f"gain spread {per_seed[seed]['gain_spread_pct']:.2f}%")
+
+        # count coherence, the offsets of every seed in one queue
+        if not args.dco_only:
+            starts = dict(zip(seeds, pool.map(
+                lambda seed: count_start(corners[seed], tables[seed], folders[seed] / "count"), seeds)))
+            tasks = [(seed, index) for seed in seeds for index in OFFSETS]
+            results = list(pool.map(lambda task: count.offset_run(
+                corners[task[0]], starts[task[0]][0], starts[task[0]][1].state, starts[task[0]][2], task[1],
+                folders[task[0]] / "count" / f"offset{task[1]:02d}"), tasks))
+            for seed in seeds:
+                code, settled, timing = starts[seed]
+                errors = [result[-1] for (owner, _), result in zip(tasks, results) if owner == seed]
+                per_seed[seed]["glitches"] = count.glitches(errors)
+                log(f"seed {seed}: count at code {code}, period {settled.period * 1e12:.2f} ps, "
+                    f"carry at {timing.carry * 1e12:.1f} ps, errors {' '.join(str(error) for error in errors)}")
+
+    for seed in seeds:
+        devices = max(seen[seed])
+        per_seed[seed]["devices"] = devices
+        per_seed[seed]["sigma_mv"] = 1e3 * seen[seed][devices]
+
+    for seed in seeds:
+        for name, value in per_seed[seed].items():
+            spice.figure(f"{name}_seed{seed}", value)
+    picks = [("overlap_pct", min), ("gain_spread_pct", max)]
+    if not args.dco_only:
+        picks.append(("glitches", max))
+    for name, pick in picks:
+        value, seed = worst(per_seed, name, pick)
+        spice.figure(name, value)
+        spice.figure(f"{name}_worst_seed", seed)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"ngspice cpu {usage.ru_utime + usage.ru_stime:.0f} s, wall {time.time() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimError, dco_sweep.TableError, OSError, ValueError) as error:
+        print(f"mismatch bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

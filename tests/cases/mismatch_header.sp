@@ -1,0 +1,2 @@
+* stands in for the corner header, which the rewrite keeps as an include
+.param vdd=0.7

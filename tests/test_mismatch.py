@@ -1,0 +1,190 @@
+import csv
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bench import dco_sweep, mismatch, spice
+from bench.mismatch import MismatchError
+
+CASES = Path(__file__).parent / "cases"
+HEADER = CASES / "mismatch_header.sp"
+
+
+def deck_text():
+    return (CASES / "mismatch_deck.sp").read_text().replace(".include mismatch_", f".include {CASES}/mismatch_")
+
+
+def rewritten(seed=1, sigma=mismatch.SIGMA_V):
+    return mismatch.rewrite(deck_text(), seed, sigma, keep={HEADER})
+
+
+def device_lines(text):
+    return [line for line in text.splitlines() if line[:1].lower() == "n"]
+
+
+def tt_table():
+    with open(CASES / "dco_table_tt.csv") as handle:
+        rows = csv.DictReader(line for line in handle if not line.startswith("#"))
+        return {(int(row["coarse"]), int(row["fine"])): float(row["hz"]) for row in rows}
+
+
+def test_one_delvtrand_on_every_device_line():
+    text, draws = rewritten()
+
+    # two pairs of two inverters, the wrapper's load and the top-level device
+    assert len(draws) == 2 * 2 * 2 + 1 + 1
+    devices = device_lines(text)
+    assert len(devices) == len(draws)
+    assert all(len(re.findall(r"delvtrand=", line)) == 1 for line in devices)
+    others = [line for line in text.splitlines() if line not in devices]
+    assert not any("delvtrand" in line for line in others)
+    assert "$ pull-up" in text
+    assert f".include {HEADER}" in text
+
+
+def test_every_instance_draws_its_own_offsets():
+    text, draws = rewritten()
+    copies = re.findall(r"^\.subckt (inv__\S+)", text, re.M)
+    assert sorted(copies) == sorted(["inv__xleft__xfirst", "inv__xleft__xsecond",
+                                     "inv__xwrap__xpair__xfirst", "inv__xwrap__xpair__xsecond"])
+    assert draws["xleft.xfirst.np"] != draws["xleft.xsecond.np"]
+
+    # the wrapper is the deck's own, so its instance name is not part of the key
+    assert {"xpair.xfirst.nn", "nload", "ntop"} <= draws.keys()
+    assert not any(key.startswith("xwrap") for key in draws)
+    line = next(line for line in device_lines(text) if line.lower().startswith("nn ") and "xleft" not in line)
+    assert line
+
+
+def test_drawn_value_is_written_on_its_line():
+    text, draws = rewritten()
+    top = next(line for line in device_lines(text) if line.startswith("Ntop"))
+    assert float(top.split("delvtrand=")[1].split()[0]) == pytest.approx(draws["ntop"], rel=1e-6)
+
+
+def test_a_seed_gives_the_same_draw_and_seeds_differ():
+    assert rewritten(3) == rewritten(3)
+    first, second = rewritten(1)[1], rewritten(2)[1]
+    assert first.keys() == second.keys()
+    assert all(first[key] != second[key] for key in first)
+    assert mismatch.draw(7, "xcore.xring.nps1") == mismatch.draw(7, "XCORE.XRING.NPS1")
+
+
+def test_sample_sigma_of_many_draws():
+    values = np.array([mismatch.draw(1, f"xcore.n{k}") for k in range(5000)])
+    assert np.std(values, ddof=1) == pytest.approx(0.010, abs=0.0004)
+    assert abs(np.mean(values)) < 0.0005
+    devices, sigma = mismatch.summary({f"n{k}": value for k, value in enumerate(values)})
+    assert devices == 5000 and sigma == pytest.approx(np.std(values, ddof=1))
+    assert mismatch.draw(1, "n0", sigma=0.0) == 0.0
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(".ends pair", ""), "inside pair"),
+    (lambda text: text.replace("xsecond vdd vss mid out inv", "xsecond vdd vss mid out nand"), "unknown subcircuit"),
+    (lambda text: text.replace("Cw_mid mid vss 0.15f", "Nbad mid vss"), "garbled device"),
+    (lambda text: text.replace("Cw_mid mid vss 0.15f", "MM1 mid mid vss vss nmos_lvt l=20n"), "named with M"),
+    (lambda text: text.replace("nfin=2 $", "nfin=2 delvtrand=0.01 $"), "already has delvtrand"),
+    (lambda text: text.replace(".ends inv", ".subckt inner a b\n.ends inner\n.ends inv"), "inside"),
+    (lambda text: text.replace(".ends inv", ".ends inv\n.subckt inv a b\n.ends inv"), "defined twice"),
+])
+def test_garbled_cells_fail(tmp_path, change, message):
+    cells = tmp_path / "cells.sp"
+    cells.write_text(change((CASES / "mismatch_cells.sp").read_text()))
+    text = deck_text().replace(f"{CASES}/mismatch_cells.sp", str(cells))
+    with pytest.raises(MismatchError, match=message):
+        mismatch.rewrite(text, 1, keep={HEADER})
+
+
+def test_missing_include_or_empty_deck_fails(tmp_path):
+    with pytest.raises(MismatchError, match="missing include"):
+        mismatch.rewrite(deck_text().replace("mismatch_cells.sp", "nothing_here.sp"), 1, keep={HEADER})
+    with pytest.raises(MismatchError, match="no device line"):
+        mismatch.rewrite("title\nVdd vdd 0 0.7\n.end\n", 1)
+    with pytest.raises(MismatchError):
+        mismatch.rewrite("", 1)
+    with pytest.raises(MismatchError, match="no .ends"):
+        mismatch.rewrite("title\n.subckt cell a\nN1 a a 0 0 nmos_lvt l=20n nfin=1\n", 1)
+    with pytest.raises(MismatchError, match="without .endc"):
+        mismatch.rewrite("title\nN1 a a 0 0 nmos_lvt l=20n nfin=1\n.control\nop\n", 1)
+
+
+def test_worst_of_seeds_both_orders():
+    low_first = {1: {"overlap_pct": 20.0, "glitches": 0}, 2: {"overlap_pct": 30.0, "glitches": 2}}
+    low_last = {1: {"overlap_pct": 30.0, "glitches": 2}, 2: {"overlap_pct": 20.0, "glitches": 0}}
+    assert mismatch.worst(low_first, "overlap_pct", min) == (20.0, 1)
+    assert mismatch.worst(low_last, "overlap_pct", min) == (20.0, 2)
+    assert mismatch.worst(low_first, "glitches", max) == (2, 2)
+    assert mismatch.worst(low_last, "glitches", max) == (2, 1)
+
+
+def test_missing_figure_fails():
+    with pytest.raises(MismatchError, match="seed 2"):
+        mismatch.worst({1: {"gain_spread_pct": 9.0}, 2: {}}, "gain_spread_pct", max)
+    with pytest.raises(MismatchError, match="seed 1"):
+        mismatch.worst({1: {"gain_spread_pct": float("nan")}}, "gain_spread_pct", max)
+    with pytest.raises(MismatchError):
+        mismatch.worst({}, "glitches", max)
+
+
+def corner(tmp_path):
+    return spice.Corner(name="tt", process="tt", vdd=0.7, temp=25, header=HEADER,
+                        netlist=CASES / "mismatch_cells.sp", folder=tmp_path)
+
+
+def test_deck_is_filled_with_corner_code_and_run(tmp_path):
+    text = mismatch.fill_deck(mismatch.DECK.read_text(), corner(tmp_path), (9, 200), 2.5e-12, 4e-9)
+    assert f".include {HEADER}" in text and "7nm_TT" not in text and "pre_osdi" not in text
+    assert re.search(r"^\.param coarse=9 fine=200$", text, re.M)
+    assert re.search(r"^\.tran 2\.5e-12 4e-09 0 2\.5e-12 uic$", text, re.M)
+    assert "../spice/" not in text
+    with pytest.raises(MismatchError, match="typical-corner"):
+        mismatch.fill_deck("title\n.end\n", corner(tmp_path), (9, 200), 2.5e-12, 4e-9)
+    with pytest.raises(dco_sweep.TableError):
+        mismatch.fill_deck(mismatch.DECK.read_text(), corner(tmp_path), (64, 0), 2.5e-12, 4e-9)
+
+
+def test_corner_finish_applies_its_rewrite(tmp_path):
+    plain = corner(tmp_path)
+    assert plain.finish("deck") == "deck"
+    seeded, _ = mismatch.seeded(plain, 1, mismatch.SIGMA_V, lambda text: None)
+    assert "delvtrand=" in seeded.finish(deck_text())
+
+
+def test_typical_bands_and_spares():
+    table = tt_table()
+    counted = dco_sweep.bands(table)
+    assert min(mismatch.BANDS) == min(counted) - 1 and max(mismatch.BANDS) == max(counted) + 1
+    subset = {code: hz for code, hz in table.items() if code[0] in mismatch.BANDS}
+    assert dco_sweep.overlap_pct(subset) == dco_sweep.overlap_pct(table)
+    assert dco_sweep.gain_spread_pct(subset) == dco_sweep.gain_spread_pct(table)
+
+    # the run must hold the dco bench's periods at the slowest code of every band
+    for coarse in mismatch.BANDS:
+        assert table[(coarse, 0)] > mismatch.TYPICAL_SPEEDUP * dco_sweep.lowest_hz(coarse) * 1.1
+
+
+def test_extend_adds_a_band_while_an_end_band_meets_the_window(tmp_path, monkeypatch):
+    table = tt_table()
+    monkeypatch.setattr(mismatch, "code_run", lambda corner, code, folder: table[code])
+
+    # band 7 at the fast end: band 6 must be swept, then band 5 is out of the window
+    start = {code: hz for code, hz in table.items() if 7 <= code[0] <= 32}
+    extended = mismatch.extend(None, dict(start), tmp_path)
+    assert min(extended)[0] == 6 and max(extended)[0] == 32
+
+    start = {code: hz for code, hz in table.items() if 6 <= code[0] <= 31}
+    assert max(mismatch.extend(None, dict(start), tmp_path))[0] == 32
+
+    start = {code: hz for code, hz in table.items() if 6 <= code[0] <= 32}
+    assert mismatch.extend(None, dict(start), tmp_path) == start
+
+
+def test_offsets_hold_the_carry_and_its_ripple():
+    steps = mismatch.count.STEPS_PER_OFFSET_PERIOD
+    carry = steps * 1
+    assert min(mismatch.OFFSETS) <= carry - steps / 6
+    assert max(mismatch.OFFSETS) >= carry + steps / 2 - 1
+    assert len(mismatch.OFFSETS) == 32
