@@ -27,13 +27,14 @@ FINE_ENDS = (0, dco_sweep.FINE_TOP)
 # lowest_hz; at tt every band from 6 to 32 runs at 2.0 to 2.5 times it
 TYPICAL_SPEEDUP = 1.8
 
-# one period of reference offsets in steps of T/48, from T/6 before the q1 edge that
-# carries the counter to T/2 after it (count bench offsets 40 to 71 of 96). The q1 edge,
-# where the decode changes from the early to the late counter sample, and the ripple
-# after it, which settles within 130 ps even at ss, lie inside; so do the ta edge that
-# clocks the prescaler (rho 0 and 1) and three ring edges. The rest of the count bench's
-# two periods holds a stable counter whose samples agree.
-OFFSETS = range(40, 72)
+# the count bench's offsets run in steps of T/48 from one period before the q1 edge that
+# carries the counter to one after it (0 to 95, with the q1 edge at 48); these are the two
+# windows of them where a sample is taken mid-transition. Offsets 40 to 71 hold the q1 edge,
+# where the decode turns from the early to the late counter sample, and the ripple, which
+# settles within 130 ps even at ss. Offsets 0 to 7 hold the ta edge a period earlier, where
+# the prescaler state moves and the late counter sample can land in the ripple, so a misread
+# prescaler would show there. Elsewhere the counter and prescaler samples are stable.
+OFFSETS = tuple(range(0, 8)) + tuple(range(40, 72))
 
 DECK = spice.ROOT / "bench" / "mismatch.sp"
 KNOWN_ANSWER_DECK = spice.ROOT / "bench" / "delvtrand.sp"
