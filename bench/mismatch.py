@@ -160,7 +160,7 @@ def rewrite(text, seed, sigma=SIGMA_V, keep=()):
     draws = {}
     copies = []
 
-    def device(line, path, key_path):
+    def device(line, key_path):
         name = line.split()[0].lower()
         key = ".".join(key_path + [name])
         if key in draws:
@@ -176,7 +176,7 @@ def rewrite(text, seed, sigma=SIGMA_V, keep=()):
             if first == "m":
                 raise MismatchError(f"device {words[0]} is named with M and binds no OSDI model")
             if first == "n":
-                result.append(device(line, path, key_path))
+                result.append(device(line, key_path))
             elif first == "x":
                 result.append(instance(line, path, key_path, stack))
             else:

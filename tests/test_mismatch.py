@@ -190,3 +190,35 @@ def test_offsets_hold_the_carry_its_ripple_and_the_edge_before():
     assert set(range(0, steps // 6)) <= offsets
     assert offsets <= set(range(2 * steps))
     assert len(mismatch.OFFSETS) == len(offsets) == 40
+
+
+def fake_device_run(sign_n, sign_p):
+    """spice.run stand-in: thresholds moved by the delvtrand on each line, with the given signs"""
+
+    def run(deck, folder, name="run", values=()):
+        offsets = {line.split()[0].lower(): float(line.split("delvtrand=")[1].split()[0])
+                   for line in device_lines(deck)}
+        printed = {}
+        for device, offset in offsets.items():
+            n = device.startswith("nn")
+            vth = 0.287 + sign_n * offset if n else -0.241 + sign_p * offset
+            printed[f"@{device}[vth]"] = vth
+            printed[f"@{device}[ids]"] = (1 if n else -1) * 6.6e-6 * np.exp(-(abs(vth) - 0.26) / 0.04)
+        return {key: printed[key] for key in values}, ""
+
+    return run
+
+
+def test_known_answer_takes_the_sign_of_the_kit(tmp_path, monkeypatch):
+    plain = corner(tmp_path)
+    monkeypatch.setattr(spice, "run", fake_device_run(-1.0, 1.0))
+    draws = mismatch.known_answer(plain, tmp_path)
+    assert set(draws) == {"nnref", "nntest", "npref", "nptest"}
+
+    # a threshold raised by delvtrand, or a p device taken like an n device, must fail
+    monkeypatch.setattr(spice, "run", fake_device_run(1.0, 1.0))
+    with pytest.raises(MismatchError, match="n device"):
+        mismatch.known_answer(plain, tmp_path)
+    monkeypatch.setattr(spice, "run", fake_device_run(-1.0, -1.0))
+    with pytest.raises(MismatchError, match="p device"):
+        mismatch.known_answer(plain, tmp_path)
