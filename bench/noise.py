@@ -1,0 +1,631 @@
+"""noise sources of the ring: impulse sensitivity from charge kicks and device noise from .noise"""
+
+import argparse
+import json
+import math
+import re
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from bench import dco_sweep, spice, waveform
+from model.noise_sources import NoiseData, Source, save
+
+KICK_DECK = spice.ROOT / "bench" / "kick.sp"
+NOISE_DECK = spice.ROOT / "bench" / "noise.sp"
+CORE = spice.ROOT / "spice" / "dco_core.sp"
+
+PHASES = 24
+SEED = 1
+STEP = 1e-12
+
+# the ring period drifts for some 20 periods after a cold start, and the
+# kick fit takes out what is left with a slow polynomial
+SETTLE_PERIODS = 16
+LEAD_PERIODS = 3
+
+# kicks
+# A kick disturbs the ring's amplitude for less than a period, so the edges of
+# the next SKIP periods after a kick's start are left out of the fit, and the
+# next kick waits until CLEAN periods of edges have passed after that.
+KICK_RISE = 5e-12
+KICK_FLAT = 5e-12
+KICK_SHARE = 0.01
+SKIP_PERIODS = 1.0
+CLEAN_PERIODS = 0.6
+LINEARITY_SIZES = (0.5, 2.0)
+LINEARITY_PHASES = (0, PHASES // 6, PHASES // 2)
+DRIFT_ORDER = 4
+
+RING_NODES = ("a", "b", "c")
+BIAS_NODES = ("nbias", "pbias")
+KICK_NODES = RING_NODES + BIAS_NODES
+TAPS = {"ta": "a", "tb": "b", "tc": "c"}
+HELD = KICK_NODES + tuple(TAPS)
+WAVES = ("a", "b", "c", "nbias", "pbias", "ta", "tb", "tc")
+
+# noise sweep
+# Above 1 GHz the off devices of a stage reach the held node through their
+# gate capacitance, which no white-plus-flicker form follows, and the offsets
+# that the jitter integral needs end at 1 GHz.
+NOISE_START = 1e3
+NOISE_STOP = 1e9
+NOISE_PER_DECADE = 3
+CAPACITANCE_HZ = 1e9
+# kick sizes need only the mean capacitance of each node
+CAPACITANCE_EVERY = 6
+
+# a device is a source when it reaches this share of its node's noise at some phase
+SOURCE_SHARE = 1e-3
+# the sources together must carry all but this share of every node's noise
+LOST_SHARE = 0.01
+# jitter band start, below which the tap's flicker is a delay drift
+TAP_BAND_START = 1e6
+
+
+class NoiseError(spice.SimError):
+    """a kick, edge, spectrum or fit that cannot give a measurement"""
+
+
+# decks
+
+def _fill(template, fields):
+    text = Path(template).read_text()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", value)
+    left = re.findall(r"@[A-Z]+@", text)
+    if left:
+        raise NoiseError(f"{template}: unfilled {', '.join(sorted(set(left)))}")
+    return text
+
+
+def _corner_block(corner):
+    return corner.includes().rstrip()
+
+
+def _code_lines(code):
+    coarse, fine = dco_sweep.check_code(code)
+    lines = []
+    for prefix, value, bits in (("c", coarse, dco_sweep.COARSE_BITS), ("f", fine, dco_sweep.FINE_BITS)):
+        for bit in range(bits):
+            rail = "vdd" if (value >> bit) & 1 else "0"
+            lines.append(f"r{prefix}{bit} {rail} {prefix}{bit} 1k")
+    return "\n".join(lines)
+
+
+def kick_deck(corner, code, kicks, stop, start, out):
+    """kicks: (node, start time, current) each"""
+    lines = []
+    for index, (node, begin, current) in enumerate(kicks):
+        corners = [(0.0, 0.0), (begin, 0.0), (begin + KICK_RISE, current),
+                   (begin + KICK_RISE + KICK_FLAT, current), (begin + 2 * KICK_RISE + KICK_FLAT, 0.0)]
+        points = " ".join(f"{t:.6e} {i:.6e}" for t, i in corners)
+        lines.append(f"ikick{index} 0 xcore.{node} pwl({points})")
+    return _fill(KICK_DECK, {
+        "CORNER": _corner_block(corner), "CORE": str(CORE), "CODE": _code_lines(code),
+        "KICKS": "\n".join(lines) or "* none", "STEP": f"{STEP:g}", "STOP": f"{stop:.6e}",
+        "START": f"{start:.6e}", "OUT": out})
+
+
+def _hold_lines(nodes):
+    lines = []
+    for node in nodes:
+        path = f"xcore.{node}" if node in KICK_NODES else node
+        lines += [f"vh_{node} {path} hm_{node} 0", f"vs_{node} hm_{node} 0 dc 0 ac 0",
+                  f"hout_{node} out_{node} 0 vh_{node} 1", f"rout_{node} out_{node} 0 1"]
+    return "\n".join(lines)
+
+
+def noise_deck(corner, code, points, vectors):
+    """points: (label, {node: volts}, [output nodes], capacitance wanted) each"""
+    runs = []
+    for label, volts, outputs, with_capacitance in points:
+        runs += [f"alter vs_{node} dc = {volts[node]:.9g}" for node in HELD]
+        runs += ["op", "print " + " ".join(f"i(vh_{node})" for node in HELD) + f" > op_{label}.txt"]
+        for node in outputs:
+            runs.append(f"noise v(out_{node}) vnin dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g} 1")
+            runs.append("setplot previous")
+            runs.append(f"wrdata noise_{label}_{node}.dat onoise_spectrum " + " ".join(vectors))
+            runs.append("destroy all")
+        if with_capacitance:
+            for node in KICK_NODES:
+                runs.append(f"alter vs_{node} ac = 1")
+                runs.append(f"ac lin 1 {CAPACITANCE_HZ:g} {CAPACITANCE_HZ:g}")
+                runs.append(f"print imag(i(vh_{node})) > cap_{label}_{node}.txt")
+                runs.append("destroy all")
+                runs.append(f"alter vs_{node} ac = 0")
+    return _fill(NOISE_DECK, {
+        "CORNER": _corner_block(corner), "CORE": str(CORE), "CODE": _code_lines(code),
+        "HOLDS": _hold_lines(HELD), "RUNS": "\n".join(runs)})
+
+
+# devices
+
+def devices(netlist, core=CORE):
+    """noise vector names of every device and resistor in dco_core, keyed by its path below xcore"""
+    cells = {}
+    current = None
+    for line in Path(netlist).read_text().lower().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            current = cells.setdefault(words[1], [])
+        elif words[0].startswith(".ends"):
+            current = None
+        elif current is not None and words[0][0] in "nr":
+            current.append(words[0])
+    names = {}
+    for line in Path(core).read_text().lower().splitlines():
+        words = line.split()
+        if words and words[0].startswith("x") and words[-1] in cells:
+            for device in cells[words[-1]]:
+                kind = "n" if device[0] == "n" else "r"
+                names[f"{words[0]}.{device}"] = f"onoise_{kind}.xcore.{words[0]}.{device}"
+    if not names:
+        raise NoiseError(f"no devices of dco_core in {netlist}")
+    return names
+
+
+def group_of(path):
+    instance = path.split(".")[0]
+    if instance == "xring":
+        return "ring"
+    if instance == "xbias":
+        return "mirror"
+    if instance.startswith("xtap"):
+        return "tap"
+    raise NoiseError(f"{path}: no group")
+
+
+# waveforms
+
+def _read_waves(path):
+    time_s, columns = spice.read_wrdata(path, len(WAVES))
+    return time_s, dict(zip(WAVES, columns))
+
+
+def ring_edges(time_s, waves, vdd, start=None):
+    """crossings of half supply, by (node, edge)"""
+    edges = {}
+    for node in RING_NODES:
+        for edge in ("rise", "fall"):
+            found = waveform.crossings(time_s, waves[node], vdd / 2, edge)
+            if start is not None:
+                found = found[found >= start]
+            edges[node, edge] = found
+    return edges
+
+
+def operating_point(time_s, waves, vdd, phases=PHASES):
+    """period, reference edge and node voltages at each phase of the last full period of node a"""
+    rises = waveform.crossings(time_s, waves["a"], vdd / 2, "rise")
+    if rises.size < 4:
+        raise NoiseError(f"{rises.size} rising edges of node a, the ring did not run")
+    period = float(np.mean(np.diff(rises[-4:])))
+    reference = float(rises[-2])
+    points = reference + period * np.arange(phases) / phases
+    volts = [{node: float(np.interp(t, time_s, waves[node])) for node in WAVES} for t in points]
+    return period, reference, volts
+
+
+def tap_crossings(time_s, waves, vdd, reference, period):
+    """for each tap edge in the sampled period: its time, the tap's delay and the node voltages"""
+    found = []
+    for tap, node in TAPS.items():
+        for edge, input_edge in (("rise", "fall"), ("fall", "rise")):
+            outputs = waveform.crossings(time_s, waves[tap], vdd / 2, edge)
+            outputs = outputs[(outputs >= reference) & (outputs < reference + period)]
+            inputs = waveform.crossings(time_s, waves[node], vdd / 2, input_edge)
+            if outputs.size != 1:
+                raise NoiseError(f"{outputs.size} {edge} edges of {tap} in the sampled period")
+            before = inputs[inputs < outputs[0]]
+            if before.size == 0:
+                raise NoiseError(f"no {input_edge} edge of {node} before the {edge} edge of {tap}")
+            delay = float(outputs[0] - before[-1])
+            if not 0 < delay < period / 2:
+                raise NoiseError(f"tap {tap} delay {delay:.3g} s")
+            volts = {name: float(np.interp(outputs[0], time_s, waves[name])) for name in WAVES}
+            volts[tap] = vdd / 2
+            found.append((f"{tap}_{edge}", tap, delay, volts))
+    return found
+
+
+# kicks
+
+def kick_order(phases, nodes, seed=SEED):
+    """(node, phase index, size) of every kick, in a seeded order
+
+    The phases of every node are shuffled together, so that a slow drift does
+    not line up with phase. Node a also takes the linearity kicks.
+    """
+    jobs = [(node, index, 1.0) for node in nodes for index in range(phases)]
+    if "a" in nodes:
+        jobs += [("a", index, size) for index in LINEARITY_PHASES for size in LINEARITY_SIZES]
+    return [jobs[k] for k in np.random.default_rng(seed).permutation(len(jobs))]
+
+
+def place_kicks(order, reference, period, phases, charges, first):
+    """(node, phase index, size, start time, current) of each kick, one after another from first on"""
+    kicks = []
+    earliest = first
+    for node, index, size in order:
+        centre_phase = index / phases
+        cycles = math.ceil((earliest - reference) / period - centre_phase)
+        centre = reference + (cycles + centre_phase) * period
+        current = size * charges[node] / (KICK_RISE + KICK_FLAT)
+        kicks.append((node, index, size, centre - KICK_RISE - KICK_FLAT / 2, current))
+        earliest = centre + (SKIP_PERIODS + CLEAN_PERIODS) * period
+    return kicks
+
+
+def kick_shifts(edges, starts, period, skip=SKIP_PERIODS, order=DRIFT_ORDER):
+    """edge-time shift after each kick, later edges positive, and the rms residual of the fit
+
+    edges: arrays of crossing times by edge type. starts: kick start times. Each
+    edge type follows its own offset plus a common period, a slow polynomial
+    drift and a step at every kick. Edges within skip periods after a kick's
+    start are left out, and every kick needs a clean edge before and after it.
+    """
+    starts = np.asarray(starts, float)
+    if starts.size == 0:
+        raise NoiseError("no kicks")
+    if np.any(np.diff(starts) <= 0):
+        raise NoiseError("kick times must rise")
+    types = [key for key in edges if np.asarray(edges[key]).size]
+    if not types:
+        raise NoiseError("no edges")
+    first = min(float(np.min(edges[key])) for key in types)
+    last = max(float(np.max(edges[key])) for key in types)
+    span = max(last - first, period)
+    rows, times = [], []
+    columns = len(types) + 1 + order + starts.size
+    for column, key in enumerate(types):
+        series = np.sort(np.asarray(edges[key], float))
+        steps = np.diff(series) / period
+        if np.any(np.abs(steps - 1) > 0.25):
+            raise NoiseError(f"{key}: an edge is missing or doubled (steps of {steps.min():.2f} to {steps.max():.2f} periods)")
+        for count, t in enumerate(series):
+            since = t - starts
+            if np.any((since >= 0) & (since < skip * period)):
+                continue
+            row = np.zeros(columns)
+            row[column] = 1.0
+            row[len(types)] = count
+            u = 2 * (t - first) / span - 1
+            for power in range(order):
+                row[len(types) + 1 + power] = np.polynomial.legendre.legval(u, [0] * (power + 2) + [1])
+            row[len(types) + 1 + order:] = since >= 0
+            rows.append(row)
+            times.append(t)
+    matrix = np.array(rows)
+    times = np.array(times)
+    kick_columns = matrix[:, len(types) + 1 + order:]
+    for index in range(starts.size):
+        # a clean edge must lie between this kick and the next, and before the first
+        later = starts[index + 1] if index + 1 < starts.size else np.inf
+        after = np.any((times > starts[index]) & (times < later))
+        before = np.any(times < starts[0]) if index == 0 else True
+        if not (after and before) or not np.any(kick_columns[:, index]):
+            raise NoiseError(f"kick {index} at {starts[index]:.4e} s has no clean edge after it")
+    solution, _, rank, _ = np.linalg.lstsq(matrix, times / period, rcond=None)
+    if rank < columns:
+        raise NoiseError(f"kick fit of rank {rank}, wanted {columns}")
+    residual = (times / period - matrix @ solution) * period
+    shifts = solution[len(types) + 1 + order:] * period
+    return shifts, float(np.sqrt(np.mean(residual ** 2)))
+
+
+def kick_phase(centre, rises, period):
+    """fraction of the period from the last rising edge of node a before the kick's centre"""
+    before = rises[rises <= centre]
+    if before.size == 0:
+        raise NoiseError(f"no rising edge of node a before the kick at {centre:.4e} s")
+    return float(((centre - before[-1]) / period) % 1.0)
+
+
+def periodic_interp(targets, phases, values):
+    phases = np.asarray(phases, float)
+    values = np.asarray(values, float)
+    order = np.argsort(phases)
+    return np.interp(targets, phases[order], values[order], period=1.0)
+
+
+# noise
+
+def fit_white_flicker(freq, psd):
+    """white level and flicker coefficient of S(f) = white + flicker / f, fitted in relative error"""
+    freq = np.asarray(freq, float)
+    psd = np.asarray(psd, float)
+    if freq.size < 3 or freq.shape != psd.shape:
+        raise NoiseError("a spectrum needs three or more points")
+    if not np.all(np.isfinite(psd)) or np.any(psd < 0):
+        raise NoiseError("negative or undefined noise in a spectrum")
+    if np.all(psd == 0):
+        return 0.0, 0.0
+    scale = np.where(psd > 0, psd, psd[psd > 0].min())
+    basis = np.column_stack([np.ones_like(freq), 1.0 / freq]) / scale[:, None]
+    (white, flicker), *_ = np.linalg.lstsq(basis, psd / scale, rcond=None)
+    if white < 0:
+        white, flicker = 0.0, float(np.sum(psd / freq / scale ** 2) / np.sum(1 / (freq * scale) ** 2))
+    if flicker < 0:
+        white, flicker = float(np.sum(psd / scale ** 2) / np.sum(1 / scale ** 2)), 0.0
+    return float(white), float(flicker)
+
+
+def read_noise(path, vectors):
+    """frequency, total and each named vector of one noise run"""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"missing {path}")
+    text = path.read_text().splitlines()
+    if not text:
+        raise NoiseError(f"empty {path}")
+    header = text[0].split()
+    wanted = ["frequency", "onoise_spectrum"] + list(vectors)
+    if header != wanted:
+        raise NoiseError(f"{path}: columns {header[:4]}... are not the vectors asked for")
+    try:
+        data = np.loadtxt(text[1:], ndmin=2)
+    except ValueError as error:
+        raise NoiseError(f"unreadable {path}: {error}") from error
+    if data.shape[1] != len(wanted) or data.shape[0] < 3:
+        raise NoiseError(f"{path}: {data.shape} values")
+    if not np.all(np.isfinite(data)):
+        raise NoiseError(f"{path}: undefined noise (nan or inf)")
+    if np.any(data[:, 1:] < 0):
+        raise NoiseError(f"{path}: negative noise")
+    return data[:, 0], data[:, 1], data[:, 2:]
+
+
+def read_printed(path, names):
+    """values of 'name = value' lines that ngspice printed to a file"""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"missing {path}")
+    text = path.read_text()
+    values = []
+    for name in names:
+        hits = re.findall(rf"^\s*{re.escape(name)}\s*=\s*({spice.NUMBER})", text, re.M | re.I)
+        if len(hits) != 1:
+            raise NoiseError(f"{path}: {len(hits)} values of {name}")
+        values.append(float(hits[0]))
+    return values
+
+
+def window_charge_variance(white, flicker, window, start=TAP_BAND_START):
+    """variance of the charge that S(f) = white + flicker / f puts on a node in a window of that length"""
+    if window <= 0:
+        raise NoiseError(f"window {window}")
+    freq = np.logspace(math.log10(start), math.log10(1e4 / window), 4000)
+    gain = (np.sin(np.pi * freq * window) / (np.pi * freq)) ** 2
+    flicker_part = np.trapezoid(flicker / freq * gain, freq)
+    return white * window / 2 + flicker_part
+
+
+def tap_jitter(white, flicker, delay, current):
+    """rms edge jitter of a tap: its noise charge over its own delay, against the current that slews it"""
+    if not current > 0:
+        raise NoiseError(f"tap current {current}")
+    return math.sqrt(window_charge_variance(white, flicker, delay)) / current
+
+
+def assign_nodes(at_band, total_at_band, share=SOURCE_SHARE, lost_share=LOST_SHARE):
+    """node index of every device that is a source, and the share of the noise left out
+
+    at_band: noise of each device into each node at each phase, total_at_band:
+    each node's total. A device enters the node that takes most of its noise,
+    and is a source when it reaches share of that node's noise at some phase.
+    """
+    at_band = np.asarray(at_band, float)
+    total_at_band = np.asarray(total_at_band, float)
+    if at_band.ndim != 3 or at_band.shape[1:] != total_at_band.shape or not np.all(total_at_band > 0):
+        raise NoiseError("device noise and node totals do not match")
+    home = {}
+    kept = np.zeros_like(total_at_band)
+    for device, spectra in enumerate(at_band):
+        node = int(np.argmax(spectra.mean(axis=1)))
+        if np.any(spectra[node] >= share * total_at_band[node]):
+            home[device] = node
+            kept[node] += spectra[node]
+    lost = float(1 - kept.sum() / total_at_band.sum())
+    if lost > lost_share:
+        raise NoiseError(f"the sources leave {lost:.3f} of the noise out")
+    return home, lost
+
+
+def worst_tap(results):
+    """largest jitter of the tap edges"""
+    if not results:
+        raise NoiseError("no tap edges")
+    values = [item["jitter_s"] for item in results.values()]
+    if not all(math.isfinite(v) and v >= 0 for v in values):
+        raise NoiseError(f"tap jitter {values}")
+    return max(values)
+
+
+# runs
+
+def _check_solver(log):
+    if re.search(r"\bKLU\b", log) or not re.search(r"Using SPARSE", log):
+        raise NoiseError("the noise runs did not use SPARSE")
+
+
+def _run_kicks(corner, code, kicks, stop, start, folder):
+    deck = kick_deck(corner, code, [(node, begin, current) for node, _, _, begin, current in kicks],
+                     stop, start, "waves.dat")
+    spice.run(deck, folder, name="kick")
+    return _read_waves(Path(folder) / "waves.dat")
+
+
+def _run_noise(corner, code, points, vectors, folder):
+    _, log = spice.run(noise_deck(corner, code, points, vectors), folder, name="noise")
+    _check_solver(log)
+    return Path(folder)
+
+
+def _cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def measure(corner, coarse, fine, folder, jobs=2, phases=PHASES, seed=SEED):
+    """impulse sensitivity and noise of every source of the ring at one code, saved as noise.json"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    code = dco_sweep.check_code((coarse, fine))
+    cpu_start, wall_start = _cpu_seconds(), time.monotonic()
+    vdd = corner.vdd
+    log = {}
+
+    # operating point from a run without kicks
+    guess = 1 / dco_sweep.lowest_hz(coarse)
+    op_stop = (SETTLE_PERIODS + 2) * guess
+    time_s, waves = _run_kicks(corner, code, [], op_stop, SETTLE_PERIODS * guess - 2 * guess, folder / "op")
+    period, reference, volts = operating_point(time_s, waves, vdd, phases)
+    taps = tap_crossings(time_s, waves, vdd, reference, period)
+    grid = [k / phases for k in range(phases)]
+    log.update(period_s=period, reference_s=reference)
+
+    # device noise and node capacitance at each phase
+    names = devices(corner.netlist)
+    paths = sorted(names)
+    vectors = [names[p] for p in paths]
+    points = [(f"p{k}", volts[k], list(KICK_NODES), k % CAPACITANCE_EVERY == 0) for k in range(phases)]
+    points += [(label, tap_volts, [tap], False) for label, tap, _, tap_volts in taps]
+    chunks = [points[k::jobs] for k in range(jobs)]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        list(pool.map(_run_noise, [corner] * jobs, [code] * jobs, chunks, [vectors] * jobs,
+                      [folder / f"noise{k}" for k in range(jobs)]))
+    where = {label: folder / f"noise{k}" for k, chunk in enumerate(chunks) for label, *_ in chunk}
+
+    capacitance = {}
+    for node in KICK_NODES:
+        values = [-read_printed(where[f"p{k}"] / f"cap_p{k}_{node}.txt", [f"imag(i(vh_{node}))"])[0]
+                  / (2 * math.pi * CAPACITANCE_HZ) for k in range(0, phases, CAPACITANCE_EVERY)]
+        if min(values) <= 0:
+            raise NoiseError(f"node {node}: capacitance {min(values):.3g} F")
+        capacitance[node] = float(np.mean(values))
+    log["capacitance_f"] = capacitance
+
+    # spectra: device by node by phase
+    white = np.zeros((len(paths), len(KICK_NODES), phases))
+    flicker = np.zeros_like(white)
+    at_band = np.zeros_like(white)
+    total_at_band = np.zeros((len(KICK_NODES), phases))
+    for k in range(phases):
+        for n, node in enumerate(KICK_NODES):
+            freq, total, parts = read_noise(where[f"p{k}"] / f"noise_p{k}_{node}.dat", vectors)
+            middle = int(np.argmin(np.abs(np.log(freq / TAP_BAND_START))))
+            listed = parts.sum(axis=1)
+            if np.any(listed > total * (1 + 1e-3)) or listed[middle] < total[middle] * (1 - LOST_SHARE):
+                raise NoiseError(f"phase {k}, node {node}: the devices of dco_core carry "
+                                 f"{listed[middle] / total[middle]:.4f} of the noise")
+            total_at_band[n, k] = total[middle]
+            for d in range(len(paths)):
+                white[d, n, k], flicker[d, n, k] = fit_white_flicker(freq, parts[:, d])
+                at_band[d, n, k] = parts[middle, d]
+
+    home, lost = assign_nodes(at_band, total_at_band)
+    log["noise_left_out"] = lost
+
+    # impulse sensitivity
+    charges = {node: KICK_SHARE * vdd * capacitance[node] for node in KICK_NODES}
+    first = reference + SETTLE_PERIODS * period
+    order = kick_order(phases, KICK_NODES, seed)
+    halves = [place_kicks(order[k::jobs], reference, period, phases, charges, first) for k in range(jobs)]
+    stops = [half[-1][3] + (SKIP_PERIODS + CLEAN_PERIODS + 2) * period for half in halves]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(_run_kicks, [corner] * jobs, [code] * jobs, halves, stops,
+                                [first - LEAD_PERIODS * period] * jobs,
+                                [folder / f"kick{k}" for k in range(jobs)]))
+    measured = {}
+    residuals = []
+    for half, (kick_time, kick_waves) in zip(halves, results):
+        edges = ring_edges(kick_time, kick_waves, vdd)
+        starts = [kick[3] for kick in half]
+        shifts, residual = kick_shifts(edges, starts, period)
+        residuals.append(residual)
+        rises = edges["a", "rise"]
+        for (node, index, size, begin, current), shift in zip(half, shifts):
+            phase = kick_phase(begin + KICK_RISE + KICK_FLAT / 2, rises, period)
+            charge = current * (KICK_RISE + KICK_FLAT)
+            measured.setdefault((node, size), []).append((index, phase, shift / charge))
+    log["fit_residual_s"] = max(residuals)
+
+    isf = {}
+    for node in KICK_NODES:
+        found = sorted(measured[node, 1.0])
+        if [index for index, _, _ in found] != list(range(phases)):
+            raise NoiseError(f"node {node}: kicks at phases {[i for i, _, _ in found]}")
+        isf[node] = periodic_interp(grid, [p for _, p, _ in found], [v for _, _, v in found])
+        log.setdefault("isf_rms_s_per_c", {})[node] = float(np.sqrt(np.mean(isf[node] ** 2)))
+    linearity = {}
+    unit = {index: value for index, _, value in measured["a", 1.0]}
+    for size in LINEARITY_SIZES:
+        for index, _, value in measured["a", size]:
+            linearity[f"{size:g}x_phase{index}"] = float(value / unit[index]) if unit[index] else float("nan")
+    log["linearity"] = linearity
+    log["kick_charge_c"] = charges
+
+    # tap jitter: the worst tap edge
+    tap_results = {}
+    for label, tap, delay, _ in taps:
+        freq, total, _ = read_noise(where[label] / f"noise_{label}_{tap}.dat", vectors)
+        current = abs(read_printed(where[label] / f"op_{label}.txt", [f"i(vh_{tap})"])[0])
+        tap_white, tap_flicker = fit_white_flicker(freq, total)
+        tap_results[label] = {"delay_s": delay, "current_a": current, "white_a2_hz": tap_white,
+                              "flicker_a2": tap_flicker,
+                              "jitter_s": tap_jitter(tap_white, tap_flicker, delay, current)}
+    log["taps"] = tap_results
+
+    sources = []
+    for d, path in enumerate(paths):
+        if d not in home:
+            continue
+        n = home[d]
+        node = KICK_NODES[n]
+        sources.append(Source(name=path, group=group_of(path), node=node,
+                              isf_s_per_c=[float(v) for v in isf[node]],
+                              white_a2_hz=[float(v) for v in white[d, n]],
+                              flicker_a2=[float(v) for v in flicker[d, n]]))
+
+    data = NoiseData(corner=corner.name, coarse=code[0], fine=code[1], f0_hz=1 / period,
+                     phases=grid, sources=sources,
+                     tap_jitter_s=worst_tap(tap_results))
+    save(data, folder / "noise.json")
+    log["cpu_s"] = _cpu_seconds() - cpu_start
+    log["wall_s"] = time.monotonic() - wall_start
+    (folder / "measure.json").write_text(json.dumps(log, indent=1) + "\n")
+    return data
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="noise sources of the ring at one code")
+    parser.add_argument("--header", required=True)
+    parser.add_argument("--netlist", required=True)
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--temp", type=float, required=True)
+    parser.add_argument("--code", type=int, nargs=2, required=True, metavar=("COARSE", "FINE"))
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args(argv)
+    for path in (args.header, args.netlist):
+        if not Path(path).is_file():
+            raise spice.SimError(f"missing {path}")
+    corner = spice.Corner(name=args.corner, process=args.corner, vdd=args.vdd, temp=args.temp,
+                          header=Path(args.header).resolve(), netlist=Path(args.netlist).resolve(),
+                          folder=Path(args.out))
+    data = measure(corner, args.code[0], args.code[1], args.out, jobs=args.jobs)
+    spice.figure("f0_ghz", data.f0_hz / 1e9)
+    spice.figure("tap_jitter_fs", data.tap_jitter_s * 1e15)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
