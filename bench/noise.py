@@ -23,23 +23,30 @@ PHASES = 24
 SEED = 1
 STEP = 1e-12
 
-# the ring period drifts for some 20 periods after a cold start, and the
-# kick fit takes out what is left with a slow polynomial
-SETTLE_PERIODS = 16
+# the code is the 4 GHz operating code, so runs are laid out in its periods
+TARGET_HZ = 4.0e9
+
+# The ring period still drifts slowly after 10 periods from a cold start. The
+# kick fit takes it out with a slow polynomial, and each kick's phase is read
+# from the edges around it, not from the plan.
+SETTLE_PERIODS = 10
 LEAD_PERIODS = 3
 
 # kicks
-# A kick disturbs the ring's amplitude for less than a period, so the edges of
-# the next SKIP periods after a kick's start are left out of the fit, and the
-# next kick waits until CLEAN periods of edges have passed after that.
+# The edges that follow a kick miss the fit by about 40 fs rms half a period
+# after its start, 17 fs after 0.8 periods and 10 fs after a period (ss, a
+# shift near 1 ps). The fit leaves out 0.9 periods after each kick's start, and
+# the next kick waits for 0.4 periods of clean edges after that.
 KICK_RISE = 5e-12
 KICK_FLAT = 5e-12
 KICK_SHARE = 0.01
-SKIP_PERIODS = 1.0
-CLEAN_PERIODS = 0.6
+SKIP_PERIODS = 0.9
+CLEAN_PERIODS = 0.4
 LINEARITY_SIZES = (0.5, 2.0)
 LINEARITY_PHASES = (0, PHASES // 6, PHASES // 2)
 DRIFT_ORDER = 4
+# the fit must follow the edges to this share of the median shift
+FIT_SHARE = 0.1
 
 RING_NODES = ("a", "b", "c")
 BIAS_NODES = ("nbias", "pbias")
@@ -54,10 +61,12 @@ WAVES = ("a", "b", "c", "nbias", "pbias", "ta", "tb", "tc")
 # that the jitter integral needs end at 1 GHz.
 NOISE_START = 1e3
 NOISE_STOP = 1e9
-NOISE_PER_DECADE = 3
+NOISE_PER_DECADE = 2
 CAPACITANCE_HZ = 1e9
 # kick sizes need only the mean capacitance of each node
 CAPACITANCE_EVERY = 6
+# phases at which every part of every device is checked
+PART_CHECKS = (0, PHASES // 2)
 
 # a device is a source when it reaches this share of its node's noise at some phase
 SOURCE_SHARE = 1e-3
@@ -121,15 +130,17 @@ def _hold_lines(nodes):
 
 
 def noise_deck(corner, code, points, vectors):
-    """points: (label, {node: volts}, [output nodes], capacitance wanted) each"""
+    """points: (label, {node: volts}, [output nodes], capacitance wanted, every part wanted) each"""
     runs = []
-    for label, volts, outputs, with_capacitance in points:
+    for label, volts, outputs, with_capacitance, with_parts in points:
         runs += [f"alter vs_{node} dc = {volts[node]:.9g}" for node in HELD]
         runs += ["op", "print " + " ".join(f"i(vh_{node})" for node in HELD) + f" > op_{label}.txt"]
         for node in outputs:
             runs.append(f"noise v(out_{node}) vnin dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g} 1")
             runs.append("setplot previous")
             runs.append(f"wrdata noise_{label}_{node}.dat onoise_spectrum " + " ".join(vectors))
+            if with_parts:
+                runs.append(f"wrdata parts_{label}_{node}.dat all")
             runs.append("destroy all")
         if with_capacitance:
             for node in KICK_NODES:
@@ -382,6 +393,29 @@ def read_noise(path, vectors):
     return data[:, 0], data[:, 1], data[:, 2:]
 
 
+def check_parts(path):
+    """every part of every device's noise in one run must be a number and not negative
+
+    A fully-on switch can give negative thermal noise in some kits, which a
+    device's total would hide.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"missing {path}")
+    with path.open() as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise NoiseError(f"unreadable {path}: {error}") from error
+    if data.shape[0] < 1 or data.shape[1] != len(header) or not any(h.endswith("_1overf") for h in header):
+        raise NoiseError(f"{path}: no device parts")
+    bad = [h for h, column in zip(header, data.T) if not np.all(np.isfinite(column)) or np.any(column < 0)]
+    if bad:
+        raise NoiseError(f"{path}: negative or undefined noise in {', '.join(bad[:5])}")
+    return len(header)
+
+
 def read_printed(path, names):
     """values of 'name = value' lines that ngspice printed to a file"""
     path = Path(path)
@@ -468,12 +502,25 @@ def _run_noise(corner, code, points, vectors, folder):
     return Path(folder)
 
 
+def linearity(measured, rms):
+    """each linearity kick against the unit kicks at its own phase, in parts of the node's rms sensitivity"""
+    unit = measured["a", 1.0]
+    phases = [phase for _, phase, _ in unit]
+    values = [value for _, _, value in unit]
+    found = {}
+    for size in LINEARITY_SIZES:
+        for index, phase, value in measured["a", size]:
+            expected = float(periodic_interp([phase], phases, values)[0])
+            found[f"{size:g}x_phase{index}"] = float((value - expected) / rms)
+    return found
+
+
 def _cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
 
-def measure(corner, coarse, fine, folder, jobs=2, phases=PHASES, seed=SEED):
+def measure(corner, coarse, fine, folder, jobs=1, phases=PHASES, seed=SEED):
     """impulse sensitivity and noise of every source of the ring at one code, saved as noise.json"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -483,25 +530,33 @@ def measure(corner, coarse, fine, folder, jobs=2, phases=PHASES, seed=SEED):
     log = {}
 
     # operating point from a run without kicks
-    guess = 1 / dco_sweep.lowest_hz(coarse)
-    op_stop = (SETTLE_PERIODS + 2) * guess
-    time_s, waves = _run_kicks(corner, code, [], op_stop, SETTLE_PERIODS * guess - 2 * guess, folder / "op")
+    # The kick runs repeat this run up to its end, so their first kick can
+    # follow the sampled period at once.
+    guess = 1 / TARGET_HZ
+    op_stop = (SETTLE_PERIODS + 2.5) * guess
+    time_s, waves = _run_kicks(corner, code, [], op_stop, (SETTLE_PERIODS - 2) * guess, folder / "op")
     period, reference, volts = operating_point(time_s, waves, vdd, phases)
+    if not 0.7 < period / guess < 1.4:
+        raise NoiseError(f"ring at {1e-9 / period:.3f} GHz, far from the operating code's {TARGET_HZ / 1e9:g} GHz")
     taps = tap_crossings(time_s, waves, vdd, reference, period)
     grid = [k / phases for k in range(phases)]
-    log.update(period_s=period, reference_s=reference)
+    log.update(period_s=period, reference_s=reference, cpu_op_s=_cpu_seconds() - cpu_start)
 
     # device noise and node capacitance at each phase
     names = devices(corner.netlist)
     paths = sorted(names)
     vectors = [names[p] for p in paths]
-    points = [(f"p{k}", volts[k], list(KICK_NODES), k % CAPACITANCE_EVERY == 0) for k in range(phases)]
-    points += [(label, tap_volts, [tap], False) for label, tap, _, tap_volts in taps]
+    points = [(f"p{k}", volts[k], list(KICK_NODES), k % CAPACITANCE_EVERY == 0, k in PART_CHECKS)
+              for k in range(phases)]
+    points += [(label, tap_volts, [tap], False, True) for label, tap, _, tap_volts in taps]
     chunks = [points[k::jobs] for k in range(jobs)]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         list(pool.map(_run_noise, [corner] * jobs, [code] * jobs, chunks, [vectors] * jobs,
                       [folder / f"noise{k}" for k in range(jobs)]))
     where = {label: folder / f"noise{k}" for k, chunk in enumerate(chunks) for label, *_ in chunk}
+    for label, _, outputs, _, with_parts in points:
+        for node in outputs if with_parts else ():
+            check_parts(where[label] / f"parts_{label}_{node}.dat")
 
     capacitance = {}
     for node in KICK_NODES:
@@ -535,17 +590,19 @@ def measure(corner, coarse, fine, folder, jobs=2, phases=PHASES, seed=SEED):
 
     # impulse sensitivity
     charges = {node: KICK_SHARE * vdd * capacitance[node] for node in KICK_NODES}
-    first = reference + SETTLE_PERIODS * period
+    log["cpu_noise_s"] = _cpu_seconds() - cpu_start - log["cpu_op_s"]
+    first = reference + 2 * period
     order = kick_order(phases, KICK_NODES, seed)
     halves = [place_kicks(order[k::jobs], reference, period, phases, charges, first) for k in range(jobs)]
-    stops = [half[-1][3] + (SKIP_PERIODS + CLEAN_PERIODS + 2) * period for half in halves]
+    stops = [half[-1][3] + (SKIP_PERIODS + CLEAN_PERIODS + 1.5) * period for half in halves]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(_run_kicks, [corner] * jobs, [code] * jobs, halves, stops,
                                 [first - LEAD_PERIODS * period] * jobs,
                                 [folder / f"kick{k}" for k in range(jobs)]))
     measured = {}
     residuals = []
-    for half, (kick_time, kick_waves) in zip(halves, results):
+    log["kicks"] = []
+    for run, (half, (kick_time, kick_waves)) in enumerate(zip(halves, results)):
         edges = ring_edges(kick_time, kick_waves, vdd)
         starts = [kick[3] for kick in half]
         shifts, residual = kick_shifts(edges, starts, period)
@@ -555,7 +612,12 @@ def measure(corner, coarse, fine, folder, jobs=2, phases=PHASES, seed=SEED):
             phase = kick_phase(begin + KICK_RISE + KICK_FLAT / 2, rises, period)
             charge = current * (KICK_RISE + KICK_FLAT)
             measured.setdefault((node, size), []).append((index, phase, shift / charge))
+            log["kicks"].append({"run": run, "node": node, "phase_index": index, "size": size,
+                                 "start_s": begin, "phase": phase, "charge_c": charge, "shift_s": float(shift)})
     log["fit_residual_s"] = max(residuals)
+    typical = float(np.median([abs(kick["shift_s"]) for kick in log["kicks"]]))
+    if max(residuals) > FIT_SHARE * typical:
+        raise NoiseError(f"kick fit misses by {max(residuals):.3g} s rms against shifts near {typical:.3g} s")
 
     isf = {}
     for node in KICK_NODES:
@@ -564,12 +626,7 @@ def measure(corner, coarse, fine, folder, jobs=2, phases=PHASES, seed=SEED):
             raise NoiseError(f"node {node}: kicks at phases {[i for i, _, _ in found]}")
         isf[node] = periodic_interp(grid, [p for _, p, _ in found], [v for _, _, v in found])
         log.setdefault("isf_rms_s_per_c", {})[node] = float(np.sqrt(np.mean(isf[node] ** 2)))
-    linearity = {}
-    unit = {index: value for index, _, value in measured["a", 1.0]}
-    for size in LINEARITY_SIZES:
-        for index, _, value in measured["a", size]:
-            linearity[f"{size:g}x_phase{index}"] = float(value / unit[index]) if unit[index] else float("nan")
-    log["linearity"] = linearity
+    log["linearity"] = linearity(measured, log["isf_rms_s_per_c"]["a"])
     log["kick_charge_c"] = charges
 
     # tap jitter: the worst tap edge
@@ -604,6 +661,29 @@ def measure(corner, coarse, fine, folder, jobs=2, phases=PHASES, seed=SEED):
     return data
 
 
+def group_figures(data):
+    """per group: noise at the rising and falling edges of node a, and the period jitter of its white part
+
+    The period jitter is the square root of T / 2 times the mean over the cycle
+    of the sum of isf^2 * white over the group's sources, for one-sided white
+    levels.
+    """
+    period = 1 / data.f0_hz
+    falling = int(np.argmin(np.abs(np.asarray(data.phases) - 0.5)))
+    figures = {}
+    for group in sorted({source.group for source in data.sources}):
+        members = [source for source in data.sources if source.group == group]
+        white = np.sum([source.white_a2_hz for source in members], axis=0)
+        flicker = np.sum([source.flicker_a2 for source in members], axis=0)
+        weighted = np.sum([np.asarray(source.isf_s_per_c) ** 2 * source.white_a2_hz for source in members], axis=0)
+        for label, index in (("rise", 0), ("fall", falling)):
+            figures[f"{group}_white_{label}_a2_hz"] = float(white[index])
+            figures[f"{group}_flicker_{label}_a2"] = float(flicker[index])
+            figures[f"{group}_corner_{label}_hz"] = float(flicker[index] / white[index]) if white[index] > 0 else math.inf
+        figures[f"{group}_white_period_jitter_s"] = float(math.sqrt(period * np.mean(weighted) / 2))
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="noise sources of the ring at one code")
     parser.add_argument("--header", required=True)
@@ -624,6 +704,8 @@ def main(argv=None):
     data = measure(corner, args.code[0], args.code[1], args.out, jobs=args.jobs)
     spice.figure("f0_ghz", data.f0_hz / 1e9)
     spice.figure("tap_jitter_fs", data.tap_jitter_s * 1e15)
+    for name, value in group_figures(data).items():
+        spice.figure(name, value)
     return 0
 
 

@@ -23,6 +23,11 @@ cload_tc tc 0 2f
 vnin nin 0 dc 0 ac 1
 rnin nin 0 1k
 
+* Newton from a cold start fails on this deck, and gmin stepping then meets a
+* singular matrix at the unused thermal node of some off switches (shmod=0).
+* Source stepping converges at every point tried, and three times faster.
+.options gminsteps=0
+
 * KLU is never set: it breaks .noise. The log must show SPARSE.
 .control
 set sqrnoise

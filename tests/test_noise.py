@@ -261,3 +261,43 @@ def test_unfilled_deck_fails(tmp_path):
     deck.write_text("title\n@CORNER@\n@CODE@\n")
     with pytest.raises(spice.SimError):
         noise._fill(deck, {"CORNER": "* corner"})
+
+
+def test_linearity_against_the_unit_kicks_at_the_same_phase():
+    unit = [(k, k / 8, 100.0 + 10 * k) for k in range(8)]
+    measured = {("a", 1.0): unit,
+                ("a", 0.5): [(2, 0.3, 100.0 + 10 * 0.3 * 8)],
+                ("a", 2.0): [(4, 0.5, 2 * (100.0 + 10 * 4))]}
+    found = noise.linearity(measured, rms=50.0)
+    assert found["0.5x_phase2"] == pytest.approx(0.0, abs=1e-9)
+    assert found["2x_phase4"] == pytest.approx(140.0 / 50.0)
+
+
+def test_group_figures_known_answer():
+    from model.noise_sources import NoiseData, Source
+    phases = [k / 4 for k in range(4)]
+    ring = Source("xring.nni1", "ring", "b", [100.0, -100.0, 100.0, -100.0], [1e-21] * 4, [1e-15] * 4)
+    mirror = Source("xbias.nd", "mirror", "nbias", [0.0, 0.0, 200.0, 0.0], [2e-22, 2e-22, 4e-22, 2e-22], [0.0] * 4)
+    data = NoiseData("ss", 2, 185, 4e9, phases, [ring, mirror], 1e-13)
+    found = noise.group_figures(data)
+    assert found["ring_corner_rise_hz"] == pytest.approx(1e6)
+    assert found["mirror_white_fall_a2_hz"] == pytest.approx(4e-22)
+    assert found["ring_white_period_jitter_s"] == pytest.approx(math.sqrt(0.25e-9 * 1e4 * 1e-21 / 2))
+    assert found["mirror_white_period_jitter_s"] == pytest.approx(math.sqrt(0.25e-9 * 4e4 * 4e-22 / 4 / 2))
+
+
+def test_check_parts(tmp_path):
+    path = tmp_path / "parts.dat"
+    path.write_text("frequency onoise_n.x1_1overf onoise_n.x1_id\n1e3 1e-20 1e-22\n1e4 1e-21 1e-22\n")
+    assert noise.check_parts(path) == 3
+    path.write_text("frequency onoise_n.x1_1overf onoise_n.x1_id\n1e3 1e-20 -1e-22\n1e4 1e-21 1e-22\n")
+    with pytest.raises(spice.SimError):
+        noise.check_parts(path)
+    path.write_text("frequency onoise_n.x1_1overf onoise_n.x1_id\n1e3 1e-20 nan\n1e4 1e-21 1e-22\n")
+    with pytest.raises(spice.SimError):
+        noise.check_parts(path)
+    path.write_text("frequency onoise_spectrum\n1e3 1e-20\n")
+    with pytest.raises(spice.SimError):
+        noise.check_parts(path)
+    with pytest.raises(spice.SimError):
+        noise.check_parts(tmp_path / "none.dat")
