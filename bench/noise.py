@@ -19,7 +19,7 @@ KICK_DECK = spice.ROOT / "bench" / "kick.sp"
 NOISE_DECK = spice.ROOT / "bench" / "noise.sp"
 CORE = spice.ROOT / "spice" / "dco_core.sp"
 
-PHASES = 24
+PHASES = 20
 SEED = 1
 STEP = 1e-12
 
@@ -27,24 +27,31 @@ STEP = 1e-12
 TARGET_HZ = 4.0e9
 
 # The ring period still drifts slowly after 10 periods from a cold start. The
-# kick fit takes it out with a slow polynomial, and each kick's phase is read
-# from the edges around it, not from the plan.
+# kick fit takes that out, and each kick's phase is read from the edges around
+# it, not from the plan.
 SETTLE_PERIODS = 10
 LEAD_PERIODS = 3
 
 # kicks
-# The edges that follow a kick miss the fit by about 40 fs rms half a period
-# after its start, 17 fs after 0.8 periods and 10 fs after a period (ss, a
-# shift near 1 ps). The fit leaves out 0.9 periods after each kick's start, and
-# the next kick waits for 0.4 periods of clean edges after that.
+# A kick also disturbs the ring's amplitude for part of a period. The fit leaves
+# out the edges of 0.7 periods after each kick's start (at ss the shifts moved
+# by 3 fs rms against 0.9 periods, and by 8 fs at 0.5, with a median shift of
+# 370 fs), and the next kick waits for 0.3 periods of clean edges after that.
 KICK_RISE = 5e-12
 KICK_FLAT = 5e-12
 KICK_SHARE = 0.01
-SKIP_PERIODS = 0.9
-CLEAN_PERIODS = 0.4
+SKIP_PERIODS = 0.7
+CLEAN_PERIODS = 0.3
 LINEARITY_SIZES = (0.5, 2.0)
 LINEARITY_PHASES = (0, PHASES // 6, PHASES // 2)
-DRIFT_ORDER = 4
+# knots of the drift spline: the ring's period settles with a time constant of
+# about six periods after a cold start, which a spline on 8 periods follows to
+# a few fs from the first kick on
+KNOT_PERIODS = 8
+# The edge types also drift against each other, by up to 30 fs over a run of
+# 250 periods at ss, as the waveform's shape settles. A spline of each type
+# against the first, on 32 periods, takes that out (fit residual 31 to 3 fs).
+TYPE_KNOT_PERIODS = 32
 # the fit must follow the edges to this share of the median shift
 FIT_SHARE = 0.1
 
@@ -274,13 +281,26 @@ def place_kicks(order, reference, period, phases, charges, first):
     return kicks
 
 
-def kick_shifts(edges, starts, period, skip=SKIP_PERIODS, order=DRIFT_ORDER):
+def drift_basis(times, first, last, spacing):
+    """cubic B-splines on evenly spaced knots that cover first to last"""
+    from scipy.interpolate import BSpline
+
+    count = max(1, math.ceil((last - first) / spacing))
+    knots = first + spacing * np.arange(-3, count + 4)
+    return BSpline.design_matrix(np.asarray(times, float), knots, 3).toarray()
+
+
+def kick_shifts(edges, starts, period, skip=SKIP_PERIODS, knot_periods=KNOT_PERIODS,
+                type_knot_periods=TYPE_KNOT_PERIODS):
     """edge-time shift after each kick, later edges positive, and the rms residual of the fit
 
-    edges: arrays of crossing times by edge type. starts: kick start times. Each
-    edge type follows its own offset plus a common period, a slow polynomial
-    drift and a step at every kick. Edges within skip periods after a kick's
-    start are left out, and every kick needs a clean edge before and after it.
+    edges: arrays of crossing times by edge type. starts: kick start times. The
+    edges follow whole periods plus a common drift (a cubic spline with knots
+    knot_periods apart, which also takes up any error of period), a slower
+    drift of each edge type against the first (knots type_knot_periods apart)
+    and a step at every kick. Edges within skip periods after a kick's start
+    are left out, and every kick needs a clean edge after it and the first one
+    a clean edge before it.
     """
     starts = np.asarray(starts, float)
     if starts.size == 0:
@@ -292,9 +312,7 @@ def kick_shifts(edges, starts, period, skip=SKIP_PERIODS, order=DRIFT_ORDER):
         raise NoiseError("no edges")
     first = min(float(np.min(edges[key])) for key in types)
     last = max(float(np.max(edges[key])) for key in types)
-    span = max(last - first, period)
-    rows, times = [], []
-    columns = len(types) + 1 + order + starts.size
+    kinds, counts, times = [], [], []
     for column, key in enumerate(types):
         series = np.sort(np.asarray(edges[key], float))
         steps = np.diff(series) / period
@@ -304,30 +322,28 @@ def kick_shifts(edges, starts, period, skip=SKIP_PERIODS, order=DRIFT_ORDER):
             since = t - starts
             if np.any((since >= 0) & (since < skip * period)):
                 continue
-            row = np.zeros(columns)
-            row[column] = 1.0
-            row[len(types)] = count
-            u = 2 * (t - first) / span - 1
-            for power in range(order):
-                row[len(types) + 1 + power] = np.polynomial.legendre.legval(u, [0] * (power + 2) + [1])
-            row[len(types) + 1 + order:] = since >= 0
-            rows.append(row)
+            kinds.append(column)
+            counts.append(count)
             times.append(t)
-    matrix = np.array(rows)
-    times = np.array(times)
-    kick_columns = matrix[:, len(types) + 1 + order:]
+    kinds, counts, times = np.array(kinds), np.array(counts), np.array(times)
+
+    drift = drift_basis(times, first, last, knot_periods * period)
+    slow = drift_basis(times, first, last, type_knot_periods * period)
+    offsets = np.hstack([slow * (kinds == column)[:, None] for column in range(1, len(types))])
+    steps = times[:, None] > starts[None, :]
     for index in range(starts.size):
-        # a clean edge must lie between this kick and the next, and before the first
         later = starts[index + 1] if index + 1 < starts.size else np.inf
-        after = np.any((times > starts[index]) & (times < later))
-        before = np.any(times < starts[0]) if index == 0 else True
-        if not (after and before) or not np.any(kick_columns[:, index]):
+        if not np.any((times > starts[index]) & (times < later)):
             raise NoiseError(f"kick {index} at {starts[index]:.4e} s has no clean edge after it")
-    solution, _, rank, _ = np.linalg.lstsq(matrix, times / period, rcond=None)
-    if rank < columns:
-        raise NoiseError(f"kick fit of rank {rank}, wanted {columns}")
-    residual = (times / period - matrix @ solution) * period
-    shifts = solution[len(types) + 1 + order:] * period
+    if not np.any(times < starts[0]):
+        raise NoiseError("no clean edge before the first kick")
+    matrix = np.hstack([offsets, drift, steps])
+    target = times / period - counts
+    solution, _, rank, _ = np.linalg.lstsq(matrix, target, rcond=None)
+    if rank < matrix.shape[1]:
+        raise NoiseError(f"kick fit of rank {rank}, wanted {matrix.shape[1]}")
+    residual = (target - matrix @ solution) * period
+    shifts = solution[-starts.size:] * period
     return shifts, float(np.sqrt(np.mean(residual ** 2)))
 
 

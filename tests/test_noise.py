@@ -10,18 +10,20 @@ OFFSETS = {("a", "rise"): 0.0, ("a", "fall"): 0.52, ("b", "rise"): 0.34,
            ("b", "fall"): 0.85, ("c", "rise"): 0.68, ("c", "fall"): 0.18}
 
 
-def edge_train(kicks, shifts, cycles=60, drift=0.0, glitch=0.0):
+def edge_train(kicks, shifts, cycles=60, drift=0.0, glitch=0.0, skew=0.0):
     """six edge types of a ring whose edges move by each shift after its kick
 
     A glitch moves the edges of the first period after a kick, as the ring's
-    amplitude does, and drift bends the period slowly.
+    amplitude does, drift bends the period slowly, and skew moves each edge
+    type against the others by its own slow ramp.
     """
     edges = {}
-    for key, offset in OFFSETS.items():
+    for number, (key, offset) in enumerate(OFFSETS.items()):
         times = []
         for cycle in range(cycles):
             t = (cycle + offset) * PERIOD
             t += drift * (t / (cycles * PERIOD)) ** 2 * PERIOD
+            t += skew * (number - 2.5) * t / (cycles * PERIOD) * PERIOD
             for start, shift in zip(kicks, shifts):
                 if t > start:
                     t += shift
@@ -39,7 +41,7 @@ def kick_times(count=8, first=6):
 def test_kick_shifts_known_answer():
     kicks = kick_times()
     shifts = [0.5e-12, -0.3e-12, 1.2e-12, 0.0, -0.8e-12, 0.25e-12, 2e-12, -0.05e-12]
-    found, residual = noise.kick_shifts(edge_train(kicks, shifts, glitch=3e-12, drift=0.02), kicks, PERIOD)
+    found, residual = noise.kick_shifts(edge_train(kicks, shifts, glitch=3e-12, drift=0.02, skew=1e-4), kicks, PERIOD)
     assert found == pytest.approx(shifts, abs=2e-15)
     assert residual < 1e-15
 
