@@ -282,11 +282,15 @@ def place_kicks(order, reference, period, phases, charges, first):
 
 
 def drift_basis(times, first, last, spacing):
-    """cubic B-splines on evenly spaced knots that cover first to last"""
+    """cubic B-splines on evenly spaced knots, near spacing apart, that end at first and last
+
+    Knots that end exactly at the data keep every spline's share of the data
+    large, where a spline that only grazes the last edges makes the fit singular.
+    """
     from scipy.interpolate import BSpline
 
-    count = max(1, math.ceil((last - first) / spacing))
-    knots = first + spacing * np.arange(-3, count + 4)
+    count = max(1, round((last - first) / spacing))
+    knots = first + (last - first) / count * np.arange(-3, count + 4)
     return BSpline.design_matrix(np.asarray(times, float), knots, 3).toarray()
 
 
