@@ -54,6 +54,8 @@ KNOT_PERIODS = 8
 TYPE_KNOT_PERIODS = 32
 # the fit must follow the edges to this share of the median shift
 FIT_SHARE = 0.1
+# widest stretch of the cycle that a node's kicks may leave, three phase steps
+MAX_PHASE_GAP = 3.0 / PHASES
 
 RING_NODES = ("a", "b", "c")
 BIAS_NODES = ("nbias", "pbias")
@@ -258,13 +260,22 @@ def tap_crossings(time_s, waves, vdd, reference, period):
 def kick_order(phases, nodes, seed=SEED):
     """(node, phase index, size) of every kick, in a seeded order
 
-    The phases of every node are shuffled together, so that a slow drift does
-    not line up with phase. Node a also takes the linearity kicks.
+    Each node takes its kicks in one block, in shuffled phase order, and the
+    blocks come in shuffled node order. The ring's period keeps settling by
+    about 1 ps over the run, so a kick lands up to a third of a period from its
+    planned phase late in the run. Within one block that error changes little,
+    which keeps each node's phases evenly spread, and the shuffle keeps drift
+    from lining up with phase. Node a's block also holds the linearity kicks.
     """
-    jobs = [(node, index, 1.0) for node in nodes for index in range(phases)]
-    if "a" in nodes:
-        jobs += [("a", index, size) for index in LINEARITY_PHASES for size in LINEARITY_SIZES]
-    return [jobs[k] for k in np.random.default_rng(seed).permutation(len(jobs))]
+    rng = np.random.default_rng(seed)
+    order = []
+    for position in rng.permutation(len(nodes)):
+        node = nodes[position]
+        jobs = [(node, index, 1.0) for index in range(phases)]
+        if node == "a":
+            jobs += [("a", index, size) for index in LINEARITY_PHASES for size in LINEARITY_SIZES]
+        order += [jobs[k] for k in rng.permutation(len(jobs))]
+    return order
 
 
 def place_kicks(order, reference, period, phases, charges, first):
@@ -357,6 +368,14 @@ def kick_phase(centre, rises, period):
     if before.size == 0:
         raise NoiseError(f"no rising edge of node a before the kick at {centre:.4e} s")
     return float(((centre - before[-1]) / period) % 1.0)
+
+
+def phase_gap(phases):
+    """widest stretch of the cycle between neighbouring phases"""
+    ordered = np.sort(np.asarray(phases, float) % 1.0)
+    if ordered.size == 0:
+        raise NoiseError("no phases")
+    return float(np.max(np.diff(np.concatenate([ordered, [ordered[0] + 1.0]]))))
 
 
 def periodic_interp(targets, phases, values):
@@ -644,6 +663,10 @@ def measure(corner, coarse, fine, folder, jobs=1, phases=PHASES, seed=SEED):
         found = sorted(measured[node, 1.0])
         if [index for index, _, _ in found] != list(range(phases)):
             raise NoiseError(f"node {node}: kicks at phases {[i for i, _, _ in found]}")
+        gap = phase_gap([p for _, p, _ in found])
+        if gap > MAX_PHASE_GAP:
+            raise NoiseError(f"node {node}: kicks leave {gap:.3f} of the period without a sample")
+        log.setdefault("phase_gap", {})[node] = gap
         isf[node] = periodic_interp(grid, [p for _, p, _ in found], [v for _, _, v in found])
         log.setdefault("isf_rms_s_per_c", {})[node] = float(np.sqrt(np.mean(isf[node] ** 2)))
     log["linearity"] = linearity(measured, log["isf_rms_s_per_c"]["a"])

@@ -80,6 +80,10 @@ def test_kick_order_is_seeded_and_complete():
     assert first != noise.kick_order(24, noise.KICK_NODES, seed=2)
     for node in noise.KICK_NODES:
         assert sorted(i for n, i, s in first if n == node and s == 1.0) == list(range(24))
+        places = [k for k, (n, _, _) in enumerate(first) if n == node]
+        assert places == list(range(places[0], places[-1] + 1))
+    indices = [i for n, i, s in first if n == "b"]
+    assert indices != sorted(indices)
     assert sum(1 for n, i, s in first if s != 1.0) == len(noise.LINEARITY_PHASES) * len(noise.LINEARITY_SIZES)
 
 
@@ -303,3 +307,10 @@ def test_check_parts(tmp_path):
         noise.check_parts(path)
     with pytest.raises(spice.SimError):
         noise.check_parts(tmp_path / "none.dat")
+
+
+def test_phase_gap():
+    assert noise.phase_gap([0.1, 0.2, 0.9]) == pytest.approx(0.7)
+    assert noise.phase_gap([0.95, 0.05, 0.5]) == pytest.approx(0.45)
+    with pytest.raises(spice.SimError):
+        noise.phase_gap([])
