@@ -11,9 +11,9 @@ Operating point
 Impulse sensitivity
 -------------------
 
-One transient of the same deck carries every kick. It repeats the operating-point run up to its end and then kicks node a, b, c, nbias and pbias at each of the 20 phases (100 kicks), and node a again with half and double charge at phases 0, 3 and 10 (6 kicks). A fixed seed shuffles all 106 kicks together, so that a slow drift does not line up with phase or node. Each kick is a PWL current pulse with 5 ps edges and 5 ps flat top, whose charge is 1% of the supply times the node's capacitance. The capacitance is read from an ac run at 1 GHz at four of the bias points, with every held node at ac ground.
+One transient of the same deck carries every kick. It repeats the operating-point run up to its end and then kicks node a, b, c, nbias and pbias at each of the 20 phases (100 kicks), and node a again with half and double charge at phases 0, 3 and 10 (6 kicks). The kicks of each node come in one block in a seeded random order of phases, and the blocks in a seeded random order of nodes, with node a's block also holding the linearity kicks. Each kick is a PWL current pulse with 5 ps edges and 5 ps flat top, whose charge is 1% of the supply times the node's capacitance. The capacitance is read from an ac run at 1 GHz at four of the bias points, with every held node at ac ground.
 
-A kick also disturbs the ring's amplitude for part of a period. The crossings of a, b and c at half supply, rising and falling, are fitted together as whole periods plus a common drift (a cubic spline on knots about 8 periods apart), a slow drift of each edge type against the others (knots about 32 periods apart) and one step per kick. Edges within 0.7 periods after a kick's start are left out, and the next kick comes after 0.3 periods of clean edges. The step divided by the kick's charge is the sensitivity in s/C, positive when the edges come later. Each kick's phase is read from the last rising edge of node a before it, because earlier kicks move the ring by up to a few ps from the planned phase, and the values are interpolated onto the 20 phases. The fit fails when an edge is missing, when a kick has no clean edge after it, or when its rms residual exceeds 10% of the median shift.
+A kick also disturbs the ring's amplitude for part of a period. The crossings of a, b and c at half supply, rising and falling, are fitted together as whole periods plus a common drift (a cubic spline on knots about 8 periods apart), a slow drift of each edge type against the others (knots about 32 periods apart) and one step per kick. Edges within 0.7 periods after a kick's start are left out, and the next kick comes after 0.3 periods of clean edges. The step divided by the kick's charge is the sensitivity in s/C, positive when the edges come later. The ring's period keeps settling by about 1 ps over a run of about 170 periods (250.6 to 251.6 ps at ss), so a late kick lands up to a third of a period from its planned phase. Each kick's phase is therefore read from the last rising edge of node a before it, and the values are interpolated onto the 20 phases. Within one block the phase error changes little, so each node's phases stay spread. The fit fails when an edge is missing, when a kick has no clean edge after it, when its rms residual exceeds 10% of the median shift, or when a node's kicks leave more than 0.15 of the period without a sample.
 
 Device noise
 ------------
@@ -32,7 +32,7 @@ The taps are sampled, so their noise does not accumulate. Each tap is held at ha
 Results
 -------
 
-All figures are from the schematic with estimated wire loads, at the 4 GHz code of each corner's tuning table (nearest the middle of the fine range), run standalone through ``python3 -m bench.noise`` on header and cell files that ``signoff sim`` wrote. The rms sensitivity is over the 20 phases. White and flicker are the sums over each group's sources at the rising (phase 0) and falling (phase 0.5) crossing of node a, and the corner is their ratio. The white period jitter is the square root of T/2 times the cycle mean of the sum of sensitivity squared times white level over the group.
+All figures are from the schematic with estimated wire loads, at the code that ``preset_code`` gives for 4.0 GHz from the corner's table in ``tests/cases``, run standalone through ``python3 -m bench.noise`` on header and cell files that ``signoff sim`` wrote. The rms sensitivity is over the 20 phases. White and flicker are the sums over each group's sources at the rising (phase 0) and falling (phase 0.5) crossing of node a, and the corner is their ratio. The white period jitter is the square root of T/2 times the cycle mean of the sum of sensitivity squared times white level over the group.
 
 .. list-table::
    :header-rows: 1
@@ -44,58 +44,71 @@ All figures are from the schematic with estimated wire loads, at the 4 GHz code 
      - ff
    * - Code (coarse, fine), frequency
      - 2, 185, 3.990 GHz
-     - @TT_CODE@
-     - @FF_CODE@
+     - 8, 127, 3.963 GHz
+     - 19, 123, 3.925 GHz
+   * - Node capacitance a, b, c, nbias, pbias (fF)
+     - 652, 265, 263, 126, 135
+     - 1026, 389, 383, 158, 167
+     - 1506, 577, 565, 208, 219
    * - Kick charge a, b, c, nbias, pbias (fC)
      - 4.33, 1.76, 1.75, 0.84, 0.89
-     - @TT_Q@
-     - @FF_Q@
+     - 7.18, 2.72, 2.68, 1.11, 1.17
+     - 11.07, 4.24, 4.16, 1.53, 1.61
    * - rms sensitivity a, b, c, nbias, pbias (s/C)
-     - 214, 275, 233, 409, 375
-     - @TT_ISF@
-     - @FF_ISF@
-   * - Linearity, worst of the six kicks (share of node a's rms)
-     - 0.017 at half size, 0.18 at double size (phase 3)
-     - @TT_LIN@
-     - @FF_LIN@
-   * - Fit residual (fs rms)
-     - 3.3
-     - @TT_RES@
-     - @FF_RES@
+     - 223, 292, 217, 371, 372
+     - 149, 205, 151, 380, 294
+     - 96, 130, 96, 356, 198
+   * - Linearity, worst kick at half and at double size (share of node a's rms)
+     - 0.034, 0.007
+     - 0.024, 0.033
+     - 0.016, 0.019
+   * - Fit residual (fs rms), widest phase gap (period)
+     - 3.0, 0.118
+     - 2.0, 0.085
+     - 2.2, 0.073
    * - Ring white, rise and fall (A²/Hz)
      - 1.15e-21, 1.10e-21
-     - @TT_RW@
-     - @FF_RW@
+     - 1.35e-21, 1.37e-21
+     - 1.66e-21, 1.80e-21
    * - Ring flicker corner, rise and fall
      - 178 kHz, 393 kHz
-     - @TT_RC@
-     - @FF_RC@
+     - 339 kHz, 597 kHz
+     - 590 kHz, 718 kHz
    * - Mirror white, rise and fall (A²/Hz)
      - 2.42e-22, 2.43e-22
-     - @TT_MW@
-     - @FF_MW@
+     - 2.57e-22, 2.58e-22
+     - 2.87e-22, 2.88e-22
    * - Mirror flicker corner, rise and fall
      - 799 kHz, 818 kHz
-     - @TT_MC@
-     - @FF_MC@
+     - 1.11 MHz, 1.13 MHz
+     - 1.35 MHz, 1.38 MHz
    * - White period jitter, ring and mirror (fs)
-     - 84, 69
-     - @TT_PJ@
-     - @FF_PJ@
+     - 86, 65
+     - 65, 61
+     - 48, 55
    * - ``tap_jitter_s`` (fs)
      - 216 (tap a, falling)
-     - @TT_TAP@
-     - @FF_TAP@
+     - 144 (tap a, falling)
+     - 118 (tap a, rising)
    * - CPU and wall time of ``measure`` on one core (s)
-     - 308, 318
-     - @TT_CPU@
-     - @FF_CPU@
+     - 222, 228
+     - 219, 224
+     - 321, 342
 
-The ring nodes' sensitivity averages -11 to -25 s/C over the cycle against an rms of 210 to 280, while the bias nodes' stays one-signed (nbias near -400, pbias near +360 s/C at ss). Flicker of the mirror therefore moves the ring's frequency directly, and its corner near 0.8 MHz at ss lies inside the loop bandwidth.
+The ring nodes' sensitivity averages -28 to -5 s/C over the cycle at ss against an rms of 217 to 292, while the bias nodes' stays one-signed (mean -357 s/C on nbias and +361 s/C on pbias at ss). Flicker of the mirror therefore moves the ring's frequency directly, and its corner near 0.8 MHz at ss lies inside the loop bandwidth.
 
-The sensitivity of nbias and pbias holds below the bias nodes' own pole, because a kick there decays through the mirror's diodes over a fraction of a period and the fit counts its whole effect. The CPU times were taken while other simulations shared the machine's eight cores.
+The sensitivity of nbias and pbias holds below the bias nodes' own pole, because a kick there decays through the mirror's diodes over a fraction of a period and the fit counts its whole effect. The CPU times were taken while other simulations shared the machine's eight cores, and they move with that load: a second ss run beside the ff run took 322 s and gave a byte-identical ``noise.json``.
+
+Standalone run
+--------------
+
+``python3 -m bench.noise`` takes the header and cell files of a ``signoff sim`` run of any bench with ``dco_core``'s cells (``spec/BENCH/CORNER/header.spice`` and ``cells.spice``), the corner's name, supply and temperature, and the code::
+
+   python3 -m bench.noise --header H --netlist N --corner ss --vdd 0.665 --temp 125 --code 2 185 --out build/noise_ss
+
+It prints ``f0_ghz``, ``tap_jitter_fs`` and the group figures of the table. ``--jobs 2`` splits the noise runs and the kicks over two ngspice processes, each with its own folder, which costs one more settling run.
 
 Not run
 -------
 
-The bench has no ``[[bench]]`` entry of its own and no model bench calls it yet. It was not run with doubled wire loads or at the crossings of ``make crossings``.
+The bench has no ``[[bench]]`` entry of its own and no model bench calls it yet. It was not run with doubled wire loads (``wire_scale = 2``) or at the temperature and supply crossings.
