@@ -49,7 +49,7 @@ LINEARITY_PHASES = (0, PHASES // 6, PHASES // 2)
 # a few fs from the first kick on
 KNOT_PERIODS = 8
 # The edge types also drift against each other, by up to 30 fs over a run of
-# 250 periods at ss, as the waveform's shape settles. A spline of each type
+# some 200 periods at ss, as the waveform's shape settles. A spline of each type
 # against the first, on 32 periods, takes that out (fit residual 31 to 3 fs).
 TYPE_KNOT_PERIODS = 32
 # the fit must follow the edges to this share of the median shift
@@ -77,6 +77,8 @@ CAPACITANCE_EVERY = 6
 # phases at which every part of every device is checked
 PART_CHECKS = (0, PHASES // 2)
 
+# shares of the noise are compared at this frequency
+SHARE_HZ = 1e6
 # a device is a source when it reaches this share of its node's noise at some phase
 SOURCE_SHARE = 1e-3
 # the sources together must carry all but this share of every node's noise
@@ -614,7 +616,7 @@ def measure(corner, coarse, fine, folder, jobs=1, phases=PHASES, seed=SEED):
     for k in range(phases):
         for n, node in enumerate(KICK_NODES):
             freq, total, parts = read_noise(where[f"p{k}"] / f"noise_p{k}_{node}.dat", vectors)
-            middle = int(np.argmin(np.abs(np.log(freq / TAP_BAND_START))))
+            middle = int(np.argmin(np.abs(np.log(freq / SHARE_HZ))))
             listed = parts.sum(axis=1)
             if np.any(listed > total * (1 + 1e-3)) or listed[middle] < total[middle] * (1 - LOST_SHARE):
                 raise NoiseError(f"phase {k}, node {node}: the devices of dco_core carry "
@@ -632,7 +634,10 @@ def measure(corner, coarse, fine, folder, jobs=1, phases=PHASES, seed=SEED):
     log["cpu_noise_s"] = _cpu_seconds() - cpu_start - log["cpu_op_s"]
     first = reference + 2 * period
     order = kick_order(phases, KICK_NODES, seed)
-    halves = [place_kicks(order[k::jobs], reference, period, phases, charges, first) for k in range(jobs)]
+    # each run takes whole node blocks, so that a node's phases share one run's drift
+    blocks = list(dict.fromkeys(kick[0] for kick in order))
+    shares = [[kick for kick in order if blocks.index(kick[0]) % jobs == k] for k in range(jobs)]
+    halves = [place_kicks(share, reference, period, phases, charges, first) for share in shares if share]
     stops = [half[-1][3] + (SKIP_PERIODS + CLEAN_PERIODS + 1.5) * period for half in halves]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(_run_kicks, [corner] * jobs, [code] * jobs, halves, stops,

@@ -314,3 +314,19 @@ def test_phase_gap():
     assert noise.phase_gap([0.95, 0.05, 0.5]) == pytest.approx(0.45)
     with pytest.raises(spice.SimError):
         noise.phase_gap([])
+
+
+def test_missing_or_short_waves_fail(tmp_path):
+    with pytest.raises(spice.SimError):
+        noise._read_waves(tmp_path / "waves.dat")
+    path = tmp_path / "waves.dat"
+    path.write_text("0 0.1 0 0.2\n1e-12 0.1 1e-12 0.2\n")
+    with pytest.raises(spice.SimError):
+        noise._read_waves(path)
+
+
+def test_ring_that_did_not_run_fails():
+    time_s = np.arange(0, 2e-9, 1e-12)
+    waves = {name: np.full(time_s.size, 0.3) for name in noise.WAVES}
+    with pytest.raises(spice.SimError):
+        noise.operating_point(time_s, waves, 0.7)
