@@ -1,15 +1,19 @@
 import dataclasses
+import os
 import re
+import resource
 import sys
+import time
 
 import numpy as np
 
-from bench import dco_sweep
+from bench import carry, carry_step, dco_sweep
 from bench.loop import bands_with_ends, ki_default, reduced_sweep
 from bench.spice import NUMBER, Corner, SimError, figure
-from model import figures
+from model import figures, jitter, noise_sources
 from model.dco import Dco, ModelError, fill_bands
 from model.loop import F_REF, preset_code
+from model.phase_noise import FreeRunning
 from model.rtl_loop import Scenario, run
 
 LOW_N, HIGH_N = 8, 16
@@ -28,6 +32,13 @@ DROOP_AFTER = 128
 STEP_UP_AFTER = 256
 DRIFT_RAMP = 256
 DRIFT_AFTER = 256
+
+NOISE_CYCLES = 1 << 16
+NOISE_SEED = 1
+SAMPLE_SEED = 2
+
+# simulations at once; the whole run leaves it at two, a run on a shared machine may set one
+JOBS = int(os.environ.get("TILECLK_JOBS", "2"))
 
 
 def raised_corner(corner, scale, folder):
@@ -62,7 +73,8 @@ def supply_figures(corner, table, folder):
     """frequency change per % of supply at the mid fine code of the 2 and 4 GHz bands"""
     bands = operating_bands(table)
     codes = [(coarse, MID_FINE) for coarse in bands.values()]
-    raised = dco_sweep.sweep(raised_corner(corner, 1 + SUPPLY_RISE, folder), codes, folder, jobs=len(codes))
+    raised = dco_sweep.sweep(raised_corner(corner, 1 + SUPPLY_RISE, folder), codes, folder,
+                             jobs=min(JOBS, len(codes)))
     return {n: figures.supply_sensitivity(table[coarse, MID_FINE], raised[coarse, MID_FINE], SUPPLY_RISE)
             for n, coarse in bands.items()}
 
@@ -192,12 +204,52 @@ def controller_figures(table, sensitivity, folder):
     figure("drift_worst_pct", figures.signed_worst(drifts.values()))
 
 
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def noise_figures(table, coarse, fine, ki, data, step, folder):
+    """phase noise of the free-running ring, and the jitter of the closed loop at 4 GHz"""
+    spectrum = FreeRunning(data)
+    f0 = HIGH_N * F_REF
+    g = jitter.band_gain(table, coarse, ki)
+    figure("pn_1mhz_dbc", float(spectrum.total.dbc(1e6)))
+    figure("flicker_corner_mhz", spectrum.devices.flicker_corner / 1e6)
+    figure("carry_step_up_ps", step.up_s * 1e12)
+    figure("carry_step_down_ps", step.down_s * 1e12)
+
+    # each group alone through the linear loop, as parts of the estimate
+    for group, part in spectrum.groups.items():
+        if part.white > 0 or part.flicker > 0:
+            figure(f"jitter_{group}_ps", jitter.linear_jitter_s(part, g, f0) * 1e12)
+
+    # the cycle model at the table's own code and with the code on the major carry
+    increments = jitter.excess_increments(spectrum.devices, f0, jitter.SETTLE + NOISE_CYCLES, NOISE_SEED)
+    placements = {"table": 0.0, "carry": jitter.carry_detune(table, coarse, HIGH_N)}
+    noisy, quiet = {}, {}
+    for name, detune in placements.items():
+        run = jitter.phase_run(table, coarse, fine, HIGH_N, ki, NOISE_CYCLES, increments, data.tap_jitter_s,
+                               step, detune, seed=SAMPLE_SEED)
+        still = jitter.phase_run(table, coarse, fine, HIGH_N, ki, NOISE_CYCLES, carry=step, detune=detune)
+        noisy[name] = jitter.jitter_s(run, spectrum.total)
+        quiet[name] = jitter.jitter_s(still, jitter.Spectrum())
+        figure(f"jitter_{name}_ps", noisy[name] * 1e12)
+        figure(f"jitter_quantization_{name}_ps", quiet[name] * 1e12)
+        figure(f"carry_crossings_{name}", run.crossings)
+        frequency, level = jitter.closed_loop(run)
+        np.savetxt(folder / f"closed_loop_{name}.txt", np.column_stack([frequency, level]),
+                   header=f"offset_hz ssb_per_hz, cycle model with noise, code placed at the {name}")
+    figure("jitter_quantization_ps", max(quiet.values()) * 1e12)
+    figure("jitter_ps", max(noisy.values()) * 1e12)
+
+
 def main():
     corner = Corner.from_env()
     folder = corner.folder / "model"
 
     # reduced table of the corner
-    table = reduced_sweep(corner, [LOW_N * F_REF, HIGH_N * F_REF], folder / "sweep", grid_fines=(0, 255))
+    table = reduced_sweep(corner, [LOW_N * F_REF, HIGH_N * F_REF], folder / "sweep", grid_fines=(0, 255), jobs=JOBS)
     measured = {code: hz for code, hz in table.items() if code[0] in bands_with_ends(table)}
     filled = fill_bands(measured)
     rows = [f"{coarse},{fine},{hz:.6e}" for (coarse, fine), hz in sorted(filled.items())]
@@ -211,12 +263,24 @@ def main():
 
     # the supply moves every code alike in these runs, so the larger sensitivity of the two bands is taken
     controller_figures(filled, max(sensitivity.values()), folder)
+
+    # noise and jitter at the 4 GHz code
+    from bench import noise as noise_bench
+    coarse, fine = preset_code(Dco(filled), HIGH_N, 0.0)
+    started, before = time.time(), child_cpu()
+    data = noise_bench.measure(corner, coarse, fine, folder / "noise")
+    noise_sources.save(data, folder / "noise.json")
+    steps = carry_step.measure(corner, coarse, folder / "carry")
+    print(f"noise and carry: ngspice cpu {child_cpu() - before:.0f} s, wall {time.time() - started:.0f} s",
+          file=sys.stderr)
+    noise_figures(filled, coarse, fine, ki_default(), data, jitter.CarryStep(*steps), folder)
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimError, ModelError, dco_sweep.TableError, OSError) as failure:
+    except (SimError, ModelError, dco_sweep.TableError, carry.CarryError, noise_sources.NoiseDataError,
+            ImportError, OSError) as failure:
         print(f"model bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

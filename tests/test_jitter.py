@@ -1,0 +1,119 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.signal import welch
+
+from bench.loop import ki_default
+from model import jitter
+from model.dco import ModelError, load_table
+from model.loop import preset_code
+from model.phase_noise import Spectrum
+
+ROOT = Path(__file__).parent.parent
+F_REF = 250e6
+F0 = 4e9
+N = 16
+
+
+@pytest.fixture(scope="module")
+def slow():
+    table = load_table(ROOT / "tests" / "cases" / "dco_table_ss.csv")
+    coarse, fine = preset_code(table, N, 0.0)
+    return table, coarse, fine
+
+
+def test_white_increments_have_the_diffusion_of_the_spectrum():
+    spectrum = Spectrum(white=1e3)
+    steps = jitter.excess_increments(spectrum, F0, 1 << 16, seed=3)
+    assert np.var(steps) == pytest.approx(1e3 / F0 ** 2 / F_REF, rel=0.03)
+
+
+def test_flicker_increments_have_a_one_over_f_frequency():
+    spectrum = Spectrum(flicker=1e9)
+    steps = jitter.excess_increments(spectrum, F0, 1 << 16, seed=4)
+    frequency, density = welch(steps * F_REF, fs=F_REF, nperseg=1 << 12)
+    expected = 2 * 1e9 / (F0 ** 2 * frequency[1:])
+    band = (frequency[1:] > 1e6) & (frequency[1:] < 3e7)
+    ratio = density[1:][band] / expected[band]
+    assert np.median(ratio) == pytest.approx(1.0, rel=0.15)
+
+
+def test_white_phase_integrates_to_its_rms():
+    sigma = 2e-12
+    rng = np.random.default_rng(5)
+    run = jitter.PhaseRun(rng.standard_normal(1 << 15) * sigma, np.zeros(1 << 15), 0, F0)
+    assert jitter.jitter_s(run, Spectrum()) == pytest.approx(sigma * math.sqrt(124 / 125), rel=0.03)
+
+
+def test_band_integral_of_a_flat_spectrum():
+    frequency = np.linspace(0.5e6, 125e6, 300)
+    assert jitter.band_integral(frequency, np.full(300, 2e-12), 1e6, 125e6) == pytest.approx(2e-12 * 124e6)
+    with pytest.raises(ModelError):
+        jitter.band_integral(frequency, np.full(300, 2e-12), 0.1e6, 125e6)
+    with pytest.raises(ModelError):
+        jitter.band_integral(frequency, np.full(300, -2e-12), 1e6, 125e6)
+
+
+def test_loop_high_passes_a_random_walk(slow):
+    table, coarse, fine = slow
+    ki = ki_default()
+    spectrum = Spectrum(white=2e6)
+    cycles = 1 << 15
+    steps = jitter.excess_increments(spectrum, F0, jitter.SETTLE + cycles, seed=6)
+    run = jitter.phase_run(table, coarse, fine, N, ki, cycles, steps)
+    frequency, level = jitter.closed_loop(run)
+
+    # far below the bandwidth the loop removes most of it, far above it leaves it
+    low = (frequency > 2e5) & (frequency < 5e5)
+    assert np.mean(level[low] / spectrum.level(frequency[low])) < 0.1
+    high = (frequency > 40e6) & (frequency < 60e6)
+    assert np.mean(level[high] / spectrum.level(frequency[high])) == pytest.approx(1.0, rel=0.3)
+
+    # and the whole agrees with the linear loop
+    g = jitter.band_gain(table, coarse, ki)
+    assert jitter.jitter_s(run, spectrum) == pytest.approx(jitter.linear_jitter_s(spectrum, g, F0), rel=0.15)
+
+
+def test_quantization_alone_is_deterministic(slow):
+    table, coarse, fine = slow
+    first = jitter.phase_run(table, coarse, fine, N, ki_default(), 1 << 13)
+    second = jitter.phase_run(table, coarse, fine, N, ki_default(), 1 << 13)
+    assert np.array_equal(first.excess_s, second.excess_s)
+    assert 0 < jitter.jitter_s(first, Spectrum()) < 10e-12
+
+
+def test_carry_step_lands_with_its_sign(slow):
+    table, coarse, fine = slow
+    detune = jitter.carry_detune(table, coarse, N)
+    tiny = 1e-19
+    args = (table, coarse, fine, N, ki_default(), 1 << 13)
+    plain = jitter.phase_run(*args, detune=detune)
+    stepped = jitter.phase_run(*args, carry=jitter.CarryStep(tiny, 2 * tiny), detune=detune)
+    assert np.array_equal(plain.fine, stepped.fine)
+    above = plain.fine >= jitter.CARRY
+    ups = np.count_nonzero(above[1:] & ~above[:-1])
+    downs = np.count_nonzero(~above[1:] & above[:-1])
+    assert ups > 10 and downs > 10
+    gained = (stepped.excess_s - plain.excess_s)[-1] - (stepped.excess_s - plain.excess_s)[0]
+    assert gained == pytest.approx(tiny * (ups + 2 * downs), rel=1e-3)
+
+
+def test_linear_parts_add_in_power():
+    g = 0.064
+    ring, mirror = Spectrum(white=500.0, flicker=3e8), Spectrum(white=200.0, flicker=1e8)
+    both = jitter.linear_jitter_s(ring + mirror, g, F0)
+    parts = math.hypot(jitter.linear_jitter_s(ring, g, F0), jitter.linear_jitter_s(mirror, g, F0))
+    assert both == pytest.approx(parts, rel=1e-6)
+
+
+def test_bad_runs_fail(slow):
+    table, coarse, fine = slow
+    with pytest.raises(ModelError):
+        jitter.phase_run(table, coarse, fine, N, ki_default(), 100, np.zeros(5))
+    with pytest.raises(ModelError):
+        jitter.phase_run(table, coarse, fine, N, ki_default(), 100, np.full(jitter.SETTLE + 100, np.nan))
+    short = jitter.PhaseRun(np.zeros(100), np.zeros(100), 0, F0)
+    with pytest.raises(ModelError):
+        jitter.closed_loop(short)

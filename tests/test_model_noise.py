@@ -1,0 +1,54 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bench import model as bench
+from bench.loop import ki_default
+from model import jitter
+from model.dco import load_table
+from model.loop import preset_code
+from model.noise_sources import NoiseData, NoiseDataError, Source
+
+ROOT = Path(__file__).parent.parent
+COUNT = 16
+
+
+def data(tap=1e-13, sources=True):
+    theta = np.arange(COUNT) / COUNT
+    ring = Source("ring_n1", "ring", "a", list(1e3 * (0.3 + np.sin(2 * np.pi * theta))), [1.6e-22] * COUNT,
+                  [1e-15] * COUNT)
+    mirror = Source("mirror_r", "mirror", "nbias", [300.0] * COUNT, [1e-22] * COUNT, [2e-16] * COUNT)
+    return NoiseData("ss", 2, 185, 4e9, list(theta), [ring, mirror] if sources else [], tap)
+
+
+def printed(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+@pytest.fixture(scope="module")
+def slow():
+    table = load_table(ROOT / "tests" / "cases" / "dco_table_ss.csv")
+    return (table, *preset_code(table, 16, 0.0))
+
+
+def test_noise_figures_print_every_part(slow, tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(bench, "NOISE_CYCLES", 1 << 13)
+    table, coarse, fine = slow
+    bench.noise_figures(table, coarse, fine, ki_default(), data(), jitter.CarryStep(-1e-12, -0.5e-12), tmp_path)
+    values = printed(capsys.readouterr().out)
+    for name in ("jitter_ps", "jitter_ring_ps", "jitter_mirror_ps", "jitter_quantization_ps", "flicker_corner_mhz",
+                 "pn_1mhz_dbc", "jitter_table_ps", "jitter_carry_ps", "carry_step_up_ps"):
+        assert name in values
+    assert values["carry_step_up_ps"] == pytest.approx(-1.0)
+    assert values["jitter_ps"] == max(values["jitter_table_ps"], values["jitter_carry_ps"])
+    assert values["jitter_ring_ps"] > values["jitter_mirror_ps"] > 0
+    assert values["carry_crossings_carry"] > 0
+    assert (tmp_path / "closed_loop_carry.txt").is_file()
+
+
+def test_noise_figures_without_sources_fail(slow, tmp_path):
+    table, coarse, fine = slow
+    with pytest.raises(NoiseDataError):
+        bench.noise_figures(table, coarse, fine, ki_default(), data(sources=False), jitter.CarryStep(), tmp_path)
