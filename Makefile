@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tileclk.toml
 
-.PHONY: test unit signoff lock loop-deck plots rtl clean
+.PHONY: test unit signoff lock loop-deck plots noise-plot rtl clean
 
 test: unit signoff
 
@@ -45,6 +45,15 @@ RUN := build/signoff/tileclk/spec
 plots:
 	$(PYTHON) -m bench.plot_tuning doc/plots/tuning.png $(RUN)/dco/tt $(RUN)/dco/ss $(RUN)/dco/ff
 	$(PYTHON) -m bench.plot_lock $(RUN)/loop/tt doc/plots/lock_tt.png
+
+# model bench at the slow corner, with its phase noise by source and the closed loop
+# The plot fails when the run left no noise data, whatever the rows gave.
+NOISE := build/noise
+noise-plot:
+	mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) model --corner ss --out $(NOISE) 2>&1 | tee build/noise.log
+	$(PYTHON) -m bench.plot_phase_noise $(NOISE)/spec/model/ss/model doc/plots/phase_noise.png \
+	  "ss, 4 GHz: signoff sim model --corner ss (schematic, model)"
 
 rtl:
 	iverilog -g2012 -o build/tileclk_ctrl.vvp rtl/*.sv

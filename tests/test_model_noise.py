@@ -52,3 +52,9 @@ def test_noise_figures_without_sources_fail(slow, tmp_path):
     table, coarse, fine = slow
     with pytest.raises(NoiseDataError):
         bench.noise_figures(table, coarse, fine, ki_default(), data(sources=False), jitter.CarryStep(), tmp_path)
+
+
+def test_plot_needs_its_run(tmp_path):
+    from bench import plot_phase_noise
+    with pytest.raises((SystemExit, NoiseDataError)):
+        plot_phase_noise.main(tmp_path, tmp_path / "out.png", "none")
