@@ -268,7 +268,7 @@ def main():
     from bench import noise as noise_bench
     coarse, fine = preset_code(Dco(filled), HIGH_N, 0.0)
     started, before = time.time(), child_cpu()
-    data = noise_bench.measure(corner, coarse, fine, folder / "noise")
+    data = noise_bench.measure(corner, coarse, fine, folder / "noise", jobs=JOBS)
     noise_sources.save(data, folder / "noise.json")
     steps = carry_step.measure(corner, coarse, folder / "carry")
     print(f"noise and carry: ngspice cpu {child_cpu() - before:.0f} s, wall {time.time() - started:.0f} s",
