@@ -241,6 +241,10 @@ def noise_figures(table, coarse, fine, ki, data, step, folder):
         np.savetxt(folder / f"closed_loop_{name}.txt", np.column_stack([frequency, level]),
                    header=f"offset_hz ssb_per_hz, cycle model with noise, code placed at the {name}")
     figure("jitter_quantization_ps", max(quiet.values()) * 1e12)
+
+    # the count's share of the quantization, with the fine code set by the fraction bits too
+    smooth = jitter.phase_run(table, coarse, fine, HIGH_N, ki, NOISE_CYCLES, carry=step, smooth=True)
+    figure("jitter_count_quantization_ps", jitter.jitter_s(smooth, jitter.Spectrum()) * 1e12)
     figure("jitter_ps", max(noisy.values()) * 1e12)
 
 

@@ -8,7 +8,7 @@ from scipy.signal import welch
 
 from model.dco import Dco, ModelError
 from model.figures import closed_loop_response, loop_gain
-from model.loop import F_REF, WRAP_PERIODS, Loop
+from model.loop import F_REF, FRACTION_BITS, WRAP_PERIODS, Loop
 from model.phase_noise import Spectrum, integrate, rms_jitter
 
 CARRY = 128
@@ -94,6 +94,15 @@ class NoisyLoop(Loop):
         return frequency
 
 
+class SmoothLoop(NoisyLoop):
+    """the same loop with the DCO set by the accumulator's fraction bits too, which leaves
+    out the quantization of the fine code"""
+
+    @property
+    def fine(self):
+        return self.accumulator / (1 << FRACTION_BITS)
+
+
 @dataclass
 class PhaseRun:
     excess_s: np.ndarray
@@ -103,7 +112,7 @@ class PhaseRun:
 
 
 def phase_run(table, coarse, fine, n, ki, cycles, increments=None, sample_jitter_s=0.0, carry=CarryStep(),
-              detune=0.0, seed=1, f_ref=F_REF):
+              detune=0.0, seed=1, f_ref=F_REF, smooth=False):
     """excess time of the output at every reference edge, after SETTLE cycles
 
     increments is the free-running ring's excess time in each cycle (s), and
@@ -118,7 +127,7 @@ def phase_run(table, coarse, fine, n, ki, cycles, increments=None, sample_jitter
         raise ModelError(f"increments need {total} finite values")
     rng = np.random.default_rng(seed)
     jitter = iter(rng.standard_normal(total) * sample_jitter_s) if sample_jitter_s > 0 else None
-    loop = NoisyLoop(table, coarse, fine, n, ki, f_ref, carry=carry, sample_jitter=jitter)
+    loop = (SmoothLoop if smooth else NoisyLoop)(table, coarse, fine, n, ki, f_ref, carry=carry, sample_jitter=jitter)
 
     # the loop adds the disturbance as a fraction of the frequency over the cycle
     disturbance = (1 + detune) * (1 - increments * f_ref) - 1

@@ -117,3 +117,12 @@ def test_bad_runs_fail(slow):
     short = jitter.PhaseRun(np.zeros(100), np.zeros(100), 0, F0)
     with pytest.raises(ModelError):
         jitter.closed_loop(short)
+
+
+def test_smooth_fine_code_leaves_out_its_quantization(slow):
+    table, coarse, fine = slow
+    steps = jitter.phase_run(table, coarse, fine, N, ki_default(), 1 << 13)
+    smooth = jitter.phase_run(table, coarse, fine, N, ki_default(), 1 << 13, smooth=True)
+    assert np.all(steps.fine == np.round(steps.fine))
+    assert np.any(smooth.fine != np.round(smooth.fine))
+    assert jitter.jitter_s(smooth, Spectrum()) < jitter.jitter_s(steps, Spectrum())

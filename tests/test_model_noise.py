@@ -39,7 +39,7 @@ def test_noise_figures_print_every_part(slow, tmp_path, capsys, monkeypatch):
     bench.noise_figures(table, coarse, fine, ki_default(), data(), jitter.CarryStep(-1e-12, -0.5e-12), tmp_path)
     values = printed(capsys.readouterr().out)
     for name in ("jitter_ps", "jitter_ring_ps", "jitter_mirror_ps", "jitter_quantization_ps", "flicker_corner_mhz",
-                 "pn_1mhz_dbc", "jitter_table_ps", "jitter_carry_ps", "carry_step_up_ps"):
+                 "pn_1mhz_dbc", "jitter_table_ps", "jitter_count_quantization_ps", "jitter_carry_ps", "carry_step_up_ps"):
         assert name in values
     assert values["carry_step_up_ps"] == pytest.approx(-1.0)
     assert values["jitter_ps"] == max(values["jitter_table_ps"], values["jitter_carry_ps"])
