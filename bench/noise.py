@@ -19,27 +19,43 @@ KICK_DECK = spice.ROOT / "bench" / "kick.sp"
 NOISE_DECK = spice.ROOT / "bench" / "noise.sp"
 CORE = spice.ROOT / "spice" / "dco_core.sp"
 
-PHASES = 24
+PHASES = 20
 SEED = 1
 STEP = 1e-12
 
-# the ring period drifts for some 20 periods after a cold start, and the
-# kick fit takes out what is left with a slow polynomial
-SETTLE_PERIODS = 16
+# the code is the 4 GHz operating code, so runs are laid out in its periods
+TARGET_HZ = 4.0e9
+
+# The ring period still drifts slowly after 10 periods from a cold start. The
+# kick fit takes that out, and each kick's phase is read from the edges around
+# it, not from the plan.
+SETTLE_PERIODS = 10
 LEAD_PERIODS = 3
 
 # kicks
-# A kick disturbs the ring's amplitude for less than a period, so the edges of
-# the next SKIP periods after a kick's start are left out of the fit, and the
-# next kick waits until CLEAN periods of edges have passed after that.
+# A kick also disturbs the ring's amplitude for part of a period. The fit leaves
+# out the edges of 0.7 periods after each kick's start (at ss the shifts moved
+# by 3 fs rms against 0.9 periods, and by 8 fs at 0.5, with a median shift of
+# 370 fs), and the next kick waits for 0.3 periods of clean edges after that.
 KICK_RISE = 5e-12
 KICK_FLAT = 5e-12
 KICK_SHARE = 0.01
-SKIP_PERIODS = 1.0
-CLEAN_PERIODS = 0.6
+SKIP_PERIODS = 0.7
+CLEAN_PERIODS = 0.3
 LINEARITY_SIZES = (0.5, 2.0)
 LINEARITY_PHASES = (0, PHASES // 6, PHASES // 2)
-DRIFT_ORDER = 4
+# knots of the drift spline: the ring's period settles with a time constant of
+# about six periods after a cold start, which a spline on 8 periods follows to
+# a few fs from the first kick on
+KNOT_PERIODS = 8
+# The edge types also drift against each other, by up to 30 fs over a run of
+# some 200 periods at ss, as the waveform's shape settles. A spline of each type
+# against the first, on 32 periods, takes that out (fit residual 31 to 3 fs).
+TYPE_KNOT_PERIODS = 32
+# the fit must follow the edges to this share of the median shift
+FIT_SHARE = 0.1
+# widest stretch of the cycle that a node's kicks may leave, three phase steps
+MAX_PHASE_GAP = 3.0 / PHASES
 
 RING_NODES = ("a", "b", "c")
 BIAS_NODES = ("nbias", "pbias")
@@ -54,11 +70,15 @@ WAVES = ("a", "b", "c", "nbias", "pbias", "ta", "tb", "tc")
 # that the jitter integral needs end at 1 GHz.
 NOISE_START = 1e3
 NOISE_STOP = 1e9
-NOISE_PER_DECADE = 3
+NOISE_PER_DECADE = 2
 CAPACITANCE_HZ = 1e9
 # kick sizes need only the mean capacitance of each node
 CAPACITANCE_EVERY = 6
+# phases at which every part of every device is checked
+PART_CHECKS = (0, PHASES // 2)
 
+# shares of the noise are compared at this frequency
+SHARE_HZ = 1e6
 # a device is a source when it reaches this share of its node's noise at some phase
 SOURCE_SHARE = 1e-3
 # the sources together must carry all but this share of every node's noise
@@ -121,15 +141,17 @@ def _hold_lines(nodes):
 
 
 def noise_deck(corner, code, points, vectors):
-    """points: (label, {node: volts}, [output nodes], capacitance wanted) each"""
+    """points: (label, {node: volts}, [output nodes], capacitance wanted, every part wanted) each"""
     runs = []
-    for label, volts, outputs, with_capacitance in points:
+    for label, volts, outputs, with_capacitance, with_parts in points:
         runs += [f"alter vs_{node} dc = {volts[node]:.9g}" for node in HELD]
         runs += ["op", "print " + " ".join(f"i(vh_{node})" for node in HELD) + f" > op_{label}.txt"]
         for node in outputs:
             runs.append(f"noise v(out_{node}) vnin dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g} 1")
             runs.append("setplot previous")
             runs.append(f"wrdata noise_{label}_{node}.dat onoise_spectrum " + " ".join(vectors))
+            if with_parts:
+                runs.append(f"wrdata parts_{label}_{node}.dat all")
             runs.append("destroy all")
         if with_capacitance:
             for node in KICK_NODES:
@@ -240,13 +262,22 @@ def tap_crossings(time_s, waves, vdd, reference, period):
 def kick_order(phases, nodes, seed=SEED):
     """(node, phase index, size) of every kick, in a seeded order
 
-    The phases of every node are shuffled together, so that a slow drift does
-    not line up with phase. Node a also takes the linearity kicks.
+    Each node takes its kicks in one block, in shuffled phase order, and the
+    blocks come in shuffled node order. The ring's period keeps settling by
+    about 1 ps over the run, so a kick lands up to a third of a period from its
+    planned phase late in the run. Within one block that error changes little,
+    which keeps each node's phases evenly spread, and the shuffle keeps drift
+    from lining up with phase. Node a's block also holds the linearity kicks.
     """
-    jobs = [(node, index, 1.0) for node in nodes for index in range(phases)]
-    if "a" in nodes:
-        jobs += [("a", index, size) for index in LINEARITY_PHASES for size in LINEARITY_SIZES]
-    return [jobs[k] for k in np.random.default_rng(seed).permutation(len(jobs))]
+    rng = np.random.default_rng(seed)
+    order = []
+    for position in rng.permutation(len(nodes)):
+        node = nodes[position]
+        jobs = [(node, index, 1.0) for index in range(phases)]
+        if node == "a":
+            jobs += [("a", index, size) for index in LINEARITY_PHASES for size in LINEARITY_SIZES]
+        order += [jobs[k] for k in rng.permutation(len(jobs))]
+    return order
 
 
 def place_kicks(order, reference, period, phases, charges, first):
@@ -263,13 +294,30 @@ def place_kicks(order, reference, period, phases, charges, first):
     return kicks
 
 
-def kick_shifts(edges, starts, period, skip=SKIP_PERIODS, order=DRIFT_ORDER):
+def drift_basis(times, first, last, spacing):
+    """cubic B-splines on evenly spaced knots, near spacing apart, that end at first and last
+
+    Knots that end exactly at the data keep every spline's share of the data
+    large, where a spline that only grazes the last edges makes the fit singular.
+    """
+    from scipy.interpolate import BSpline
+
+    count = max(1, round((last - first) / spacing))
+    knots = first + (last - first) / count * np.arange(-3, count + 4)
+    return BSpline.design_matrix(np.asarray(times, float), knots, 3).toarray()
+
+
+def kick_shifts(edges, starts, period, skip=SKIP_PERIODS, knot_periods=KNOT_PERIODS,
+                type_knot_periods=TYPE_KNOT_PERIODS):
     """edge-time shift after each kick, later edges positive, and the rms residual of the fit
 
-    edges: arrays of crossing times by edge type. starts: kick start times. Each
-    edge type follows its own offset plus a common period, a slow polynomial
-    drift and a step at every kick. Edges within skip periods after a kick's
-    start are left out, and every kick needs a clean edge before and after it.
+    edges: arrays of crossing times by edge type. starts: kick start times. The
+    edges follow whole periods plus a common drift (a cubic spline with knots
+    knot_periods apart, which also takes up any error of period), a slower
+    drift of each edge type against the first (knots type_knot_periods apart)
+    and a step at every kick. Edges within skip periods after a kick's start
+    are left out, and every kick needs a clean edge after it and the first one
+    a clean edge before it.
     """
     starts = np.asarray(starts, float)
     if starts.size == 0:
@@ -281,9 +329,7 @@ def kick_shifts(edges, starts, period, skip=SKIP_PERIODS, order=DRIFT_ORDER):
         raise NoiseError("no edges")
     first = min(float(np.min(edges[key])) for key in types)
     last = max(float(np.max(edges[key])) for key in types)
-    span = max(last - first, period)
-    rows, times = [], []
-    columns = len(types) + 1 + order + starts.size
+    kinds, counts, times = [], [], []
     for column, key in enumerate(types):
         series = np.sort(np.asarray(edges[key], float))
         steps = np.diff(series) / period
@@ -293,30 +339,28 @@ def kick_shifts(edges, starts, period, skip=SKIP_PERIODS, order=DRIFT_ORDER):
             since = t - starts
             if np.any((since >= 0) & (since < skip * period)):
                 continue
-            row = np.zeros(columns)
-            row[column] = 1.0
-            row[len(types)] = count
-            u = 2 * (t - first) / span - 1
-            for power in range(order):
-                row[len(types) + 1 + power] = np.polynomial.legendre.legval(u, [0] * (power + 2) + [1])
-            row[len(types) + 1 + order:] = since >= 0
-            rows.append(row)
+            kinds.append(column)
+            counts.append(count)
             times.append(t)
-    matrix = np.array(rows)
-    times = np.array(times)
-    kick_columns = matrix[:, len(types) + 1 + order:]
+    kinds, counts, times = np.array(kinds), np.array(counts), np.array(times)
+
+    drift = drift_basis(times, first, last, knot_periods * period)
+    slow = drift_basis(times, first, last, type_knot_periods * period)
+    offsets = np.hstack([slow * (kinds == column)[:, None] for column in range(1, len(types))])
+    steps = times[:, None] > starts[None, :]
     for index in range(starts.size):
-        # a clean edge must lie between this kick and the next, and before the first
         later = starts[index + 1] if index + 1 < starts.size else np.inf
-        after = np.any((times > starts[index]) & (times < later))
-        before = np.any(times < starts[0]) if index == 0 else True
-        if not (after and before) or not np.any(kick_columns[:, index]):
+        if not np.any((times > starts[index]) & (times < later)):
             raise NoiseError(f"kick {index} at {starts[index]:.4e} s has no clean edge after it")
-    solution, _, rank, _ = np.linalg.lstsq(matrix, times / period, rcond=None)
-    if rank < columns:
-        raise NoiseError(f"kick fit of rank {rank}, wanted {columns}")
-    residual = (times / period - matrix @ solution) * period
-    shifts = solution[len(types) + 1 + order:] * period
+    if not np.any(times < starts[0]):
+        raise NoiseError("no clean edge before the first kick")
+    matrix = np.hstack([offsets, drift, steps])
+    target = times / period - counts
+    solution, _, rank, _ = np.linalg.lstsq(matrix, target, rcond=None)
+    if rank < matrix.shape[1]:
+        raise NoiseError(f"kick fit of rank {rank}, wanted {matrix.shape[1]}")
+    residual = (target - matrix @ solution) * period
+    shifts = solution[-starts.size:] * period
     return shifts, float(np.sqrt(np.mean(residual ** 2)))
 
 
@@ -326,6 +370,14 @@ def kick_phase(centre, rises, period):
     if before.size == 0:
         raise NoiseError(f"no rising edge of node a before the kick at {centre:.4e} s")
     return float(((centre - before[-1]) / period) % 1.0)
+
+
+def phase_gap(phases):
+    """widest stretch of the cycle between neighbouring phases"""
+    ordered = np.sort(np.asarray(phases, float) % 1.0)
+    if ordered.size == 0:
+        raise NoiseError("no phases")
+    return float(np.max(np.diff(np.concatenate([ordered, [ordered[0] + 1.0]]))))
 
 
 def periodic_interp(targets, phases, values):
@@ -380,6 +432,29 @@ def read_noise(path, vectors):
     if np.any(data[:, 1:] < 0):
         raise NoiseError(f"{path}: negative noise")
     return data[:, 0], data[:, 1], data[:, 2:]
+
+
+def check_parts(path):
+    """every part of every device's noise in one run must be a number and not negative
+
+    A fully-on switch can give negative thermal noise in some kits, which a
+    device's total would hide.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"missing {path}")
+    with path.open() as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise NoiseError(f"unreadable {path}: {error}") from error
+    if data.shape[0] < 1 or data.shape[1] != len(header) or not any(h.endswith("_1overf") for h in header):
+        raise NoiseError(f"{path}: no device parts")
+    bad = [h for h, column in zip(header, data.T) if not np.all(np.isfinite(column)) or np.any(column < 0)]
+    if bad:
+        raise NoiseError(f"{path}: negative or undefined noise in {', '.join(bad[:5])}")
+    return len(header)
 
 
 def read_printed(path, names):
@@ -468,12 +543,25 @@ def _run_noise(corner, code, points, vectors, folder):
     return Path(folder)
 
 
+def linearity(measured, rms):
+    """each linearity kick against the unit kicks at its own phase, in parts of the node's rms sensitivity"""
+    unit = measured["a", 1.0]
+    phases = [phase for _, phase, _ in unit]
+    values = [value for _, _, value in unit]
+    found = {}
+    for size in LINEARITY_SIZES:
+        for index, phase, value in measured["a", size]:
+            expected = float(periodic_interp([phase], phases, values)[0])
+            found[f"{size:g}x_phase{index}"] = float((value - expected) / rms)
+    return found
+
+
 def _cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
 
-def measure(corner, coarse, fine, folder, jobs=2, phases=PHASES, seed=SEED):
+def measure(corner, coarse, fine, folder, jobs=1, phases=PHASES, seed=SEED):
     """impulse sensitivity and noise of every source of the ring at one code, saved as noise.json"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -483,25 +571,33 @@ def measure(corner, coarse, fine, folder, jobs=2, phases=PHASES, seed=SEED):
     log = {}
 
     # operating point from a run without kicks
-    guess = 1 / dco_sweep.lowest_hz(coarse)
-    op_stop = (SETTLE_PERIODS + 2) * guess
-    time_s, waves = _run_kicks(corner, code, [], op_stop, SETTLE_PERIODS * guess - 2 * guess, folder / "op")
+    # The kick runs repeat this run up to its end, so their first kick can
+    # follow the sampled period at once.
+    guess = 1 / TARGET_HZ
+    op_stop = (SETTLE_PERIODS + 2.5) * guess
+    time_s, waves = _run_kicks(corner, code, [], op_stop, (SETTLE_PERIODS - 2) * guess, folder / "op")
     period, reference, volts = operating_point(time_s, waves, vdd, phases)
+    if not 0.7 < period / guess < 1.4:
+        raise NoiseError(f"ring at {1e-9 / period:.3f} GHz, far from the operating code's {TARGET_HZ / 1e9:g} GHz")
     taps = tap_crossings(time_s, waves, vdd, reference, period)
     grid = [k / phases for k in range(phases)]
-    log.update(period_s=period, reference_s=reference)
+    log.update(period_s=period, reference_s=reference, cpu_op_s=_cpu_seconds() - cpu_start)
 
     # device noise and node capacitance at each phase
     names = devices(corner.netlist)
     paths = sorted(names)
     vectors = [names[p] for p in paths]
-    points = [(f"p{k}", volts[k], list(KICK_NODES), k % CAPACITANCE_EVERY == 0) for k in range(phases)]
-    points += [(label, tap_volts, [tap], False) for label, tap, _, tap_volts in taps]
+    points = [(f"p{k}", volts[k], list(KICK_NODES), k % CAPACITANCE_EVERY == 0, k in PART_CHECKS)
+              for k in range(phases)]
+    points += [(label, tap_volts, [tap], False, True) for label, tap, _, tap_volts in taps]
     chunks = [points[k::jobs] for k in range(jobs)]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         list(pool.map(_run_noise, [corner] * jobs, [code] * jobs, chunks, [vectors] * jobs,
                       [folder / f"noise{k}" for k in range(jobs)]))
     where = {label: folder / f"noise{k}" for k, chunk in enumerate(chunks) for label, *_ in chunk}
+    for label, _, outputs, _, with_parts in points:
+        for node in outputs if with_parts else ():
+            check_parts(where[label] / f"parts_{label}_{node}.dat")
 
     capacitance = {}
     for node in KICK_NODES:
@@ -520,7 +616,7 @@ def measure(corner, coarse, fine, folder, jobs=2, phases=PHASES, seed=SEED):
     for k in range(phases):
         for n, node in enumerate(KICK_NODES):
             freq, total, parts = read_noise(where[f"p{k}"] / f"noise_p{k}_{node}.dat", vectors)
-            middle = int(np.argmin(np.abs(np.log(freq / TAP_BAND_START))))
+            middle = int(np.argmin(np.abs(np.log(freq / SHARE_HZ))))
             listed = parts.sum(axis=1)
             if np.any(listed > total * (1 + 1e-3)) or listed[middle] < total[middle] * (1 - LOST_SHARE):
                 raise NoiseError(f"phase {k}, node {node}: the devices of dco_core carry "
@@ -535,17 +631,22 @@ def measure(corner, coarse, fine, folder, jobs=2, phases=PHASES, seed=SEED):
 
     # impulse sensitivity
     charges = {node: KICK_SHARE * vdd * capacitance[node] for node in KICK_NODES}
-    first = reference + SETTLE_PERIODS * period
+    log["cpu_noise_s"] = _cpu_seconds() - cpu_start - log["cpu_op_s"]
+    first = reference + 2 * period
     order = kick_order(phases, KICK_NODES, seed)
-    halves = [place_kicks(order[k::jobs], reference, period, phases, charges, first) for k in range(jobs)]
-    stops = [half[-1][3] + (SKIP_PERIODS + CLEAN_PERIODS + 2) * period for half in halves]
+    # each run takes whole node blocks, so that a node's phases share one run's drift
+    blocks = list(dict.fromkeys(kick[0] for kick in order))
+    shares = [[kick for kick in order if blocks.index(kick[0]) % jobs == k] for k in range(jobs)]
+    halves = [place_kicks(share, reference, period, phases, charges, first) for share in shares if share]
+    stops = [half[-1][3] + (SKIP_PERIODS + CLEAN_PERIODS + 1.5) * period for half in halves]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(_run_kicks, [corner] * jobs, [code] * jobs, halves, stops,
                                 [first - LEAD_PERIODS * period] * jobs,
                                 [folder / f"kick{k}" for k in range(jobs)]))
     measured = {}
     residuals = []
-    for half, (kick_time, kick_waves) in zip(halves, results):
+    log["kicks"] = []
+    for run, (half, (kick_time, kick_waves)) in enumerate(zip(halves, results)):
         edges = ring_edges(kick_time, kick_waves, vdd)
         starts = [kick[3] for kick in half]
         shifts, residual = kick_shifts(edges, starts, period)
@@ -555,21 +656,25 @@ def measure(corner, coarse, fine, folder, jobs=2, phases=PHASES, seed=SEED):
             phase = kick_phase(begin + KICK_RISE + KICK_FLAT / 2, rises, period)
             charge = current * (KICK_RISE + KICK_FLAT)
             measured.setdefault((node, size), []).append((index, phase, shift / charge))
+            log["kicks"].append({"run": run, "node": node, "phase_index": index, "size": size,
+                                 "start_s": begin, "phase": phase, "charge_c": charge, "shift_s": float(shift)})
     log["fit_residual_s"] = max(residuals)
+    typical = float(np.median([abs(kick["shift_s"]) for kick in log["kicks"]]))
+    if max(residuals) > FIT_SHARE * typical:
+        raise NoiseError(f"kick fit misses by {max(residuals):.3g} s rms against shifts near {typical:.3g} s")
 
     isf = {}
     for node in KICK_NODES:
         found = sorted(measured[node, 1.0])
         if [index for index, _, _ in found] != list(range(phases)):
             raise NoiseError(f"node {node}: kicks at phases {[i for i, _, _ in found]}")
+        gap = phase_gap([p for _, p, _ in found])
+        if gap > MAX_PHASE_GAP:
+            raise NoiseError(f"node {node}: kicks leave {gap:.3f} of the period without a sample")
+        log.setdefault("phase_gap", {})[node] = gap
         isf[node] = periodic_interp(grid, [p for _, p, _ in found], [v for _, _, v in found])
         log.setdefault("isf_rms_s_per_c", {})[node] = float(np.sqrt(np.mean(isf[node] ** 2)))
-    linearity = {}
-    unit = {index: value for index, _, value in measured["a", 1.0]}
-    for size in LINEARITY_SIZES:
-        for index, _, value in measured["a", size]:
-            linearity[f"{size:g}x_phase{index}"] = float(value / unit[index]) if unit[index] else float("nan")
-    log["linearity"] = linearity
+    log["linearity"] = linearity(measured, log["isf_rms_s_per_c"]["a"])
     log["kick_charge_c"] = charges
 
     # tap jitter: the worst tap edge
@@ -604,6 +709,29 @@ def measure(corner, coarse, fine, folder, jobs=2, phases=PHASES, seed=SEED):
     return data
 
 
+def group_figures(data):
+    """per group: noise at the rising and falling edges of node a, and the period jitter of its white part
+
+    The period jitter is the square root of T / 2 times the mean over the cycle
+    of the sum of isf^2 * white over the group's sources, for one-sided white
+    levels.
+    """
+    period = 1 / data.f0_hz
+    falling = int(np.argmin(np.abs(np.asarray(data.phases) - 0.5)))
+    figures = {}
+    for group in sorted({source.group for source in data.sources}):
+        members = [source for source in data.sources if source.group == group]
+        white = np.sum([source.white_a2_hz for source in members], axis=0)
+        flicker = np.sum([source.flicker_a2 for source in members], axis=0)
+        weighted = np.sum([np.asarray(source.isf_s_per_c) ** 2 * source.white_a2_hz for source in members], axis=0)
+        for label, index in (("rise", 0), ("fall", falling)):
+            figures[f"{group}_white_{label}_a2_hz"] = float(white[index])
+            figures[f"{group}_flicker_{label}_a2"] = float(flicker[index])
+            figures[f"{group}_corner_{label}_hz"] = float(flicker[index] / white[index]) if white[index] > 0 else math.inf
+        figures[f"{group}_white_period_jitter_s"] = float(math.sqrt(period * np.mean(weighted) / 2))
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="noise sources of the ring at one code")
     parser.add_argument("--header", required=True)
@@ -624,6 +752,8 @@ def main(argv=None):
     data = measure(corner, args.code[0], args.code[1], args.out, jobs=args.jobs)
     spice.figure("f0_ghz", data.f0_hz / 1e9)
     spice.figure("tap_jitter_fs", data.tap_jitter_s * 1e15)
+    for name, value in group_figures(data).items():
+        spice.figure(name, value)
     return 0
 
 

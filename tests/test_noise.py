@@ -10,18 +10,20 @@ OFFSETS = {("a", "rise"): 0.0, ("a", "fall"): 0.52, ("b", "rise"): 0.34,
            ("b", "fall"): 0.85, ("c", "rise"): 0.68, ("c", "fall"): 0.18}
 
 
-def edge_train(kicks, shifts, cycles=60, drift=0.0, glitch=0.0):
+def edge_train(kicks, shifts, cycles=60, drift=0.0, glitch=0.0, skew=0.0):
     """six edge types of a ring whose edges move by each shift after its kick
 
     A glitch moves the edges of the first period after a kick, as the ring's
-    amplitude does, and drift bends the period slowly.
+    amplitude does, drift bends the period slowly, and skew moves each edge
+    type against the others by its own slow ramp.
     """
     edges = {}
-    for key, offset in OFFSETS.items():
+    for number, (key, offset) in enumerate(OFFSETS.items()):
         times = []
         for cycle in range(cycles):
             t = (cycle + offset) * PERIOD
             t += drift * (t / (cycles * PERIOD)) ** 2 * PERIOD
+            t += skew * (number - 2.5) * t / (cycles * PERIOD) * PERIOD
             for start, shift in zip(kicks, shifts):
                 if t > start:
                     t += shift
@@ -39,7 +41,7 @@ def kick_times(count=8, first=6):
 def test_kick_shifts_known_answer():
     kicks = kick_times()
     shifts = [0.5e-12, -0.3e-12, 1.2e-12, 0.0, -0.8e-12, 0.25e-12, 2e-12, -0.05e-12]
-    found, residual = noise.kick_shifts(edge_train(kicks, shifts, glitch=3e-12, drift=0.02), kicks, PERIOD)
+    found, residual = noise.kick_shifts(edge_train(kicks, shifts, glitch=3e-12, drift=0.02, skew=1e-4), kicks, PERIOD)
     assert found == pytest.approx(shifts, abs=2e-15)
     assert residual < 1e-15
 
@@ -78,6 +80,10 @@ def test_kick_order_is_seeded_and_complete():
     assert first != noise.kick_order(24, noise.KICK_NODES, seed=2)
     for node in noise.KICK_NODES:
         assert sorted(i for n, i, s in first if n == node and s == 1.0) == list(range(24))
+        places = [k for k, (n, _, _) in enumerate(first) if n == node]
+        assert places == list(range(places[0], places[-1] + 1))
+    indices = [i for n, i, s in first if n == "b"]
+    assert indices != sorted(indices)
     assert sum(1 for n, i, s in first if s != 1.0) == len(noise.LINEARITY_PHASES) * len(noise.LINEARITY_SIZES)
 
 
@@ -261,3 +267,66 @@ def test_unfilled_deck_fails(tmp_path):
     deck.write_text("title\n@CORNER@\n@CODE@\n")
     with pytest.raises(spice.SimError):
         noise._fill(deck, {"CORNER": "* corner"})
+
+
+def test_linearity_against_the_unit_kicks_at_the_same_phase():
+    unit = [(k, k / 8, 100.0 + 10 * k) for k in range(8)]
+    measured = {("a", 1.0): unit,
+                ("a", 0.5): [(2, 0.3, 100.0 + 10 * 0.3 * 8)],
+                ("a", 2.0): [(4, 0.5, 2 * (100.0 + 10 * 4))]}
+    found = noise.linearity(measured, rms=50.0)
+    assert found["0.5x_phase2"] == pytest.approx(0.0, abs=1e-9)
+    assert found["2x_phase4"] == pytest.approx(140.0 / 50.0)
+
+
+def test_group_figures_known_answer():
+    from model.noise_sources import NoiseData, Source
+    phases = [k / 4 for k in range(4)]
+    ring = Source("xring.nni1", "ring", "b", [100.0, -100.0, 100.0, -100.0], [1e-21] * 4, [1e-15] * 4)
+    mirror = Source("xbias.nd", "mirror", "nbias", [0.0, 0.0, 200.0, 0.0], [2e-22, 2e-22, 4e-22, 2e-22], [0.0] * 4)
+    data = NoiseData("ss", 2, 185, 4e9, phases, [ring, mirror], 1e-13)
+    found = noise.group_figures(data)
+    assert found["ring_corner_rise_hz"] == pytest.approx(1e6)
+    assert found["mirror_white_fall_a2_hz"] == pytest.approx(4e-22)
+    assert found["ring_white_period_jitter_s"] == pytest.approx(math.sqrt(0.25e-9 * 1e4 * 1e-21 / 2))
+    assert found["mirror_white_period_jitter_s"] == pytest.approx(math.sqrt(0.25e-9 * 4e4 * 4e-22 / 4 / 2))
+
+
+def test_check_parts(tmp_path):
+    path = tmp_path / "parts.dat"
+    path.write_text("frequency onoise_n.x1_1overf onoise_n.x1_id\n1e3 1e-20 1e-22\n1e4 1e-21 1e-22\n")
+    assert noise.check_parts(path) == 3
+    path.write_text("frequency onoise_n.x1_1overf onoise_n.x1_id\n1e3 1e-20 -1e-22\n1e4 1e-21 1e-22\n")
+    with pytest.raises(spice.SimError):
+        noise.check_parts(path)
+    path.write_text("frequency onoise_n.x1_1overf onoise_n.x1_id\n1e3 1e-20 nan\n1e4 1e-21 1e-22\n")
+    with pytest.raises(spice.SimError):
+        noise.check_parts(path)
+    path.write_text("frequency onoise_spectrum\n1e3 1e-20\n")
+    with pytest.raises(spice.SimError):
+        noise.check_parts(path)
+    with pytest.raises(spice.SimError):
+        noise.check_parts(tmp_path / "none.dat")
+
+
+def test_phase_gap():
+    assert noise.phase_gap([0.1, 0.2, 0.9]) == pytest.approx(0.7)
+    assert noise.phase_gap([0.95, 0.05, 0.5]) == pytest.approx(0.45)
+    with pytest.raises(spice.SimError):
+        noise.phase_gap([])
+
+
+def test_missing_or_short_waves_fail(tmp_path):
+    with pytest.raises(spice.SimError):
+        noise._read_waves(tmp_path / "waves.dat")
+    path = tmp_path / "waves.dat"
+    path.write_text("0 0.1 0 0.2\n1e-12 0.1 1e-12 0.2\n")
+    with pytest.raises(spice.SimError):
+        noise._read_waves(path)
+
+
+def test_ring_that_did_not_run_fails():
+    time_s = np.arange(0, 2e-9, 1e-12)
+    waves = {name: np.full(time_s.size, 0.3) for name in noise.WAVES}
+    with pytest.raises(spice.SimError):
+        noise.operating_point(time_s, waves, 0.7)
