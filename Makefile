@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tileclk.toml
 
-.PHONY: test unit signoff lock loop-deck plots rtl clean
+.PHONY: test unit signoff lock loop-deck plots rtl clean wires crossings
 
 test: unit signoff
 
@@ -48,6 +48,51 @@ plots:
 
 rtl:
 	iverilog -g2012 -o build/tileclk_ctrl.vvp rtl/*.sv
+
+# margins outside CI
+# Each run has its own --out folder, and its log and exit status beside it, so a
+# parallel make keeps runs apart. signoff sim exits 1 on a missed row, which is a
+# result here: the status is kept and the collector reports it, and it fails only
+# on a missing run or figure. The benches start up to three ngspice runs each, so
+# every ngspice goes through bench/slots, which holds them to NGSPICE_SLOTS at once.
+NGSPICE_SLOTS ?= 2
+NGSPICE_REAL := $(shell command -v ngspice)
+SLOTS_ENV = PATH=$(CURDIR)/bench/slots:$$PATH NGSPICE_SLOTS=$(NGSPICE_SLOTS) \
+  NGSPICE_LOCKS=$(CURDIR)/build/slots NGSPICE_REAL=$(NGSPICE_REAL)
+MARGIN_RUN = $(SLOTS_ENV) $(SIGNOFF) sim $(CONFIG) $(1) --out $(2) $(3) > $(2).log 2>&1; echo $$? > $(2).status
+
+# doubled wire loads, the layout step on a kit where no analog block is drawn
+WIRE_BENCHES := dco count loop model carry droop clock_buffer
+WIRE_CORNERS := tt ss ff
+WIRE_RUNS := $(foreach bench,$(WIRE_BENCHES),$(foreach corner,$(WIRE_CORNERS),build/wires/$(bench)-$(corner).status))
+BASE ?= build/signoff/tileclk
+
+build/wires/%.status:
+	mkdir -p build/wires
+	$(call MARGIN_RUN,$(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)),build/wires/$*,--at wire_scale=2)
+
+wires: $(WIRE_RUNS)
+	$(PYTHON) -m bench.margins wires --base $(BASE) --out build/wires/margins.rst $(WIRE_RUNS:.status=)
+
+# crossings of the specification's ranges, each block's shortest bench once
+CROSSING_BENCHES := droop clock_buffer count carry
+AT_slow_cold := --corner ss --at temp=-40
+AT_fast_hot_low := --corner ff --at temp=125 --at vdd=0.665
+AT_fast_hot := --corner ff --at temp=125 --at vdd=0.735
+AT_slow_passives_low := --corner ss --at res_scale=0.85 --at cap_scale=0.85
+AT_fast_passives_high := --corner ff --at res_scale=1.15 --at cap_scale=1.15
+# the clock buffer holds no resistor of the design, so its deck takes no res_scale
+AT_clock_buffer-slow_passives_low := --corner ss --at cap_scale=0.85
+AT_clock_buffer-fast_passives_high := --corner ff --at cap_scale=1.15
+CROSSINGS := slow_cold fast_hot_low fast_hot slow_passives_low fast_passives_high
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),build/crossings/$(bench)-$(crossing).status))
+
+build/crossings/%.status:
+	mkdir -p build/crossings
+	$(call MARGIN_RUN,$(firstword $(subst -, ,$*)),build/crossings/$*,$(or $(AT_$*),$(AT_$(word 2,$(subst -, ,$*)))))
+
+crossings: $(CROSSING_RUNS)
+	$(PYTHON) -m bench.margins crossings --out build/crossings/margins.rst $(CROSSING_RUNS:.status=)
 
 clean:
 	rm -rf build
