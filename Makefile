@@ -66,13 +66,15 @@ WIRE_BENCHES := dco count loop model carry droop clock_buffer
 WIRE_CORNERS := tt ss ff
 WIRE_RUNS := $(foreach bench,$(WIRE_BENCHES),$(foreach corner,$(WIRE_CORNERS),build/wires/$(bench)-$(corner).status))
 BASE ?= build/signoff/tileclk
+# the clock buffer deck also prints the crossing times that it measures from
+SHOWN := --figures clock_buffer.period_ps clock_buffer.duty_pct clock_buffer.rise_ps clock_buffer.fall_ps clock_buffer.power_mw
 
 build/wires/%.status:
 	mkdir -p build/wires
 	$(call MARGIN_RUN,$(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)),build/wires/$*,--at wire_scale=2)
 
 wires: $(WIRE_RUNS)
-	$(PYTHON) -m bench.margins wires --base $(BASE) --out build/wires/margins.rst $(WIRE_RUNS:.status=)
+	$(PYTHON) -m bench.margins wires --base $(BASE) --out build/wires/margins.rst $(SHOWN) -- $(WIRE_RUNS:.status=)
 
 # crossings of the specification's ranges, each block's shortest bench once
 CROSSING_BENCHES := droop clock_buffer count carry
@@ -92,7 +94,7 @@ build/crossings/%.status:
 	$(call MARGIN_RUN,$(firstword $(subst -, ,$*)),build/crossings/$*,$(or $(AT_$*),$(AT_$(word 2,$(subst -, ,$*)))))
 
 crossings: $(CROSSING_RUNS)
-	$(PYTHON) -m bench.margins crossings --out build/crossings/margins.rst $(CROSSING_RUNS:.status=)
+	$(PYTHON) -m bench.margins crossings --out build/crossings/margins.rst $(SHOWN) -- $(CROSSING_RUNS:.status=)
 
 clean:
 	rm -rf build

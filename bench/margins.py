@@ -149,8 +149,9 @@ def show(value):
     return "missing" if value is None else f"{value:.4g}"
 
 
-def run_lines(folder, rows, base=None, base_where=None):
-    """table lines of one run folder, named BENCH-LABEL, with its .log and .status beside it"""
+def run_lines(folder, rows, base=None, base_where=None, chosen=()):
+    """table lines of one run folder, named BENCH-LABEL, with its .log and .status beside it;
+    where chosen names figures of this bench, only those of its figures without a row are shown"""
     folder = Path(folder)
     bench = folder.name.split("-", 1)[0]
     bench_rows = [row for figure, entries in sorted(rows.items()) if figure.split(".", 1)[0] == bench
@@ -189,8 +190,11 @@ def run_lines(folder, rows, base=None, base_where=None):
                 result = f"missing: no 1x value of {row.name} at {base_where}"
         lines.append(Line(bench, where, name, show(value), row.limit, result, old))
     named = {row.figure.split(".", 1)[1] for row in bench_rows}
+    shown = [figure.split(".", 1)[1] for figure in chosen if figure.split(".", 1)[0] == bench]
+    for name in shown:
+        figures.setdefault(name, None)
     for name, value in figures.items():
-        if name in named:
+        if name in named or shown and name not in shown:
             continue
         result = "missing: printed as none" if value is None else "printed"
         lines.append(Line(bench, where, name, show(value), "no row", result, "no row" * (base is not None)))
@@ -209,20 +213,20 @@ def rst_table(title, header, lines):
     return "\n".join([f".. list-table:: {title}", "   :header-rows: 1", ""] + cells) + "\n"
 
 
-def crossings_table(runs, rows):
-    lines = [line for folder in runs for line in run_lines(folder, rows)]
+def crossings_table(runs, rows, chosen=()):
+    lines = [line for folder in runs for line in run_lines(folder, rows, chosen=chosen)]
     table = [(line.bench, show_where(line.where) if line.where != "none" else line.where, line.figure,
               line.value, line.limit, line.result) for line in lines]
     return lines, rst_table("Crossings of the supply, temperature and passive ranges",
                             ("Bench", "Crossing", "Figure", "Value", "Limit", "Result"), table)
 
 
-def wires_table(runs, rows, benches, base_folder):
+def wires_table(runs, rows, benches, base_folder, chosen=()):
     base = read_values(Path(base_folder) / "spec" / "values.csv")
     lines = []
     for folder in runs:
         corner = Path(folder).name.split("-", 1)[-1]
-        lines += run_lines(folder, rows, base, corner)
+        lines += run_lines(folder, rows, base, corner, chosen)
     lines += skipped_lines(benches)
     table = [(line.bench, show_where(line.where) if line.where != "none" else line.where, line.figure,
               line.base, line.value, line.limit, line.result) for line in lines]
@@ -237,15 +241,17 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--base", help="1x run folder with spec/values.csv (wires only)")
     parser.add_argument("--config", default=str(CONFIG))
+    parser.add_argument("--figures", nargs="*", default=[], metavar="BENCH.NAME",
+                        help="the only figures without a row to show for each bench named here")
     args = parser.parse_args(argv)
     try:
         rows, benches = read_config(args.config)
         if args.target == "wires":
             if not args.base:
                 raise MarginError("wires needs --base, the 1x run folder")
-            lines, text = wires_table(args.runs, rows, benches, args.base)
+            lines, text = wires_table(args.runs, rows, benches, args.base, args.figures)
         else:
-            lines, text = crossings_table(args.runs, rows)
+            lines, text = crossings_table(args.runs, rows, args.figures)
     except MarginError as error:
         print(f"margins: {error}", file=sys.stderr)
         return 1

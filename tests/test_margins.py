@@ -155,3 +155,11 @@ def test_where_is_shown_plainly():
     assert show_where("ff temp=125.0 vdd=0.665") == "ff, temp 125, vdd 0.665"
     assert show_where("ss cap_scale=0.85 res_scale=0.85") == "ss, cap_scale 0.85, res_scale 0.85"
     assert show_where("tt") == "tt"
+
+
+def test_chosen_figures_hide_the_others_and_a_chosen_one_not_printed_fails(tmp_path):
+    rows, _ = read_config(CONFIG)
+    lines = run_lines(DROOP, rows, chosen=["droop.fine", "carry.coarse"])
+    assert [line.figure for line in lines] == ["stretch_pct", "fine"]
+    lines = run_lines(DROOP, rows, chosen=["droop.fine", "droop.period_ps"])
+    assert [line.figure for line in lines if line.missing] == ["period_ps"]
