@@ -52,9 +52,11 @@ rtl:
 # margins outside CI
 # Each run has its own --out folder, and its log and exit status beside it, so a
 # parallel make keeps runs apart. signoff sim exits 1 on a missed row, which is a
-# result here: the status is kept and the collector reports it, and it fails only
-# on a missing run or figure. The benches start up to three ngspice runs each, so
-# every ngspice goes through bench/slots, which holds them to NGSPICE_SLOTS at once.
+# result here, so the status file only marks the run as made. The collector reads
+# each log and values.csv and fails on a missing run or figure. The benches start
+# up to three ngspice runs each, so every ngspice goes through bench/slots, which
+# holds them to NGSPICE_SLOTS at once. A wait for a slot counts toward a bench's
+# time-out, so NGSPICE_SLOTS should match the cores that the run is given.
 NGSPICE_SLOTS ?= 2
 NGSPICE_REAL := $(shell command -v ngspice)
 SLOTS_ENV = PATH=$(CURDIR)/bench/slots:$$PATH NGSPICE_SLOTS=$(NGSPICE_SLOTS) \

@@ -120,17 +120,6 @@ def read_log(path, bench):
     return where, figures, status
 
 
-def read_status(path):
-    """exit status of signoff sim, as the make target kept it: 0, or 1 when a row is missed"""
-    path = Path(path)
-    if not path.is_file():
-        raise MarginError(f"missing {path}")
-    text = path.read_text().strip()
-    if not re.fullmatch(r"\d+", text):
-        raise MarginError(f"{path}: not an exit status: {text!r}")
-    return int(text)
-
-
 def show_where(where):
     """'ss temp=-40.0 vdd=0.665' as 'ss, temp -40, vdd 0.665'"""
     words = where.split()
@@ -150,16 +139,13 @@ def show(value):
 
 
 def run_lines(folder, rows, base=None, base_where=None, chosen=()):
-    """table lines of one run folder, named BENCH-LABEL, with its .log and .status beside it;
+    """table lines of one run folder, named BENCH-LABEL, with the log of signoff sim beside it;
     where chosen names figures of this bench, only those of its figures without a row are shown"""
     folder = Path(folder)
     bench = folder.name.split("-", 1)[0]
     bench_rows = [row for figure, entries in sorted(rows.items()) if figure.split(".", 1)[0] == bench
                   for row in entries]
     try:
-        exit_status = read_status(folder.with_name(folder.name + ".status"))
-        if exit_status > 1:
-            raise MarginError(f"signoff sim exited {exit_status}")
         where, figures, status = read_log(folder.with_name(folder.name + ".log"), bench)
         values = read_values(folder / "spec" / "values.csv")
     except MarginError as error:
@@ -237,7 +223,7 @@ def wires_table(runs, rows, benches, base_folder, chosen=()):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("target", choices=("wires", "crossings"))
-    parser.add_argument("runs", nargs="+", help="run folders named BENCH-LABEL, each with .log and .status beside it")
+    parser.add_argument("runs", nargs="+", help="run folders named BENCH-LABEL, each with the .log of signoff sim beside it")
     parser.add_argument("--out", required=True)
     parser.add_argument("--base", help="1x run folder with spec/values.csv (wires only)")
     parser.add_argument("--config", default=str(CONFIG))

@@ -14,8 +14,7 @@ CARRY = CASES / "crossings" / "carry-fast_hot"
 def copy_run(folder, tmp_path):
     target = tmp_path / folder.name
     shutil.copytree(folder, target)
-    for suffix in (".log", ".status"):
-        shutil.copy(folder.with_name(folder.name + suffix), target.with_name(target.name + suffix))
+    shutil.copy(folder.with_name(folder.name + ".log"), target.with_name(target.name + ".log"))
     return target
 
 
@@ -84,7 +83,7 @@ def test_a_missing_1x_value_fails(tmp_path):
     assert "missing: no 1x value of droop_stretch at ss" in out.read_text()
 
 
-@pytest.mark.parametrize("removed", ["spec/values.csv", ".log", ".status"])
+@pytest.mark.parametrize("removed", ["spec/values.csv", ".log"])
 def test_a_missing_file_shows_missing_and_fails(tmp_path, removed):
     run = copy_run(DROOP, tmp_path)
     (run / removed if "/" in removed else run.with_name(run.name + removed)).unlink()
@@ -129,10 +128,6 @@ def test_garbled_inputs_fail(tmp_path):
     with pytest.raises(MarginError):
         read_log(log, "droop")
 
-    run = copy_run(DROOP, tmp_path / "status")
-    run.with_name(run.name + ".status").write_text("done\n")
-    assert main(["crossings", "--config", str(CONFIG), "--out", str(tmp_path / "out.rst"), str(run)]) == 1
-
 
 def test_a_figure_printed_as_none_fails(tmp_path):
     run = copy_run(DROOP, tmp_path)
@@ -146,7 +141,7 @@ def test_a_figure_printed_as_none_fails(tmp_path):
 
 def test_a_crash_of_signoff_fails(tmp_path):
     run = copy_run(DROOP, tmp_path)
-    run.with_name(run.name + ".status").write_text("2\n")
+    run.with_name(run.name + ".log").write_text("Traceback (most recent call last):\n  KeyError: 'droop'\n")
     rows, _ = read_config(CONFIG)
     assert all(line.missing for line in run_lines(run, rows))
 
