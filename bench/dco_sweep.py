@@ -18,11 +18,14 @@ CODE_OHMS = 1000.0
 # each tap sees about two kit INVx2 inputs and their wire
 TAP_LOAD_F = 2e-15
 
-SETTLE_PERIODS = 8
-MEASURE_PERIODS = 4
+SETTLE_PERIODS = 12
+MEASURE_PERIODS = 8
 
 # time steps in the slowest period a band can have, which leaves over 50 in its fastest
 STEPS_PER_SLOW_PERIOD = 240
+
+# rounds of the edge count before the run is given up as too slow
+STOP_ROUNDS = 12
 
 
 class TableError(ValueError):
@@ -58,26 +61,60 @@ def _deck(corner, codes, step):
         slowest = lowest_hz(coarse)
         stop = (SETTLE_PERIODS + MEASURE_PERIODS + 1.5) / slowest
         limit = min(step, 1.0 / (STEPS_PER_SLOW_PERIOD * slowest))
-        lines.append(f"tran {limit:.4g} {stop:.4g} 0 {limit:.4g} uic")
+        lines += _counted_run(limit, stop, SETTLE_PERIODS / (4 * slowest), corner.vdd / 2)
         lines.append(f"wrdata code{index}.dat v(ta)")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def _counted_run(limit, stop, first, level):
+    """control lines of one transient that pauses once the tap has made the rising edges that the
+    measurement needs; stop bounds the run for the slowest band"""
+    wanted = SETTLE_PERIODS + MEASURE_PERIODS + 1
+    return [
+        "delete all",
+        f"let check = {first:.4g}",
+        "stop when time > $&check",
+        f"tran {limit:.4g} {stop:.4g} 0 {limit:.4g} uic",
+        "let rounds = 0",
+        f"while rounds lt {STOP_ROUNDS}",
+        f"let high = v(ta) ge {level:.6g}",
+        "let last = length(high) - 1",
+        "let reached = time[last]",
+        "let edges = mean(high[1,last] gt high[0,last - 1]) * last",
+        f"if edges ge {wanted}",
+        "break",
+        "end",
+        f"if reached ge {stop * (1 - 1e-6):.6g}",
+        "break",
+        "end",
+
+        # the next pause is aimed from the mean period so far, which start-up makes long
+        f"let check = reached + ({wanted} - edges + 1) * reached / (edges + 1)",
+        "delete all",
+        "stop when time > $&check",
+        "resume",
+        "let rounds = rounds + 1",
+        "end",
+        "delete all",
+    ]
+
+
 def _frequency(path, vdd):
     time, (tap,) = spice.read_wrdata(path, 1)
     edges = waveform.crossings(time, tap, vdd / 2, "rise")
-    if edges.size < SETTLE_PERIODS + MEASURE_PERIODS + 1:
+    wanted = SETTLE_PERIODS + MEASURE_PERIODS + 1
+    if edges.size < wanted:
         raise spice.SimError(f"{path}: {edges.size} rising edges, the ring did not run long enough")
-    return waveform.frequency(edges[SETTLE_PERIODS:])
+    return waveform.frequency(edges[SETTLE_PERIODS:wanted])
 
 
-def _run_chunk(corner, codes, folder, step):
-    spice.run(_deck(corner, codes, step), folder, name="sweep")
+def _run_chunk(corner, codes, folder, step, foreground):
+    spice.run(_deck(corner, codes, step), folder, name="sweep", foreground=foreground)
     return [_frequency(Path(folder) / f"code{index}.dat", corner.vdd) for index in range(len(codes))]
 
 
-def sweep(corner, codes, folder, jobs=3, step=10e-12):
+def sweep(corner, codes, folder, jobs=3, step=10e-12, foreground=False):
     """frequency in Hz of dco_core at each (coarse, fine) code, keyed by the code
 
     step is the largest time step; slow bands take it, fast ones a finer one.
@@ -91,7 +128,7 @@ def sweep(corner, codes, folder, jobs=3, step=10e-12):
     chunks = [codes[k::jobs] for k in range(jobs)]
     folders = [Path(folder) / f"sweep{k}" for k in range(jobs)]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(_run_chunk, [corner] * jobs, chunks, folders, [step] * jobs))
+        results = list(pool.map(_run_chunk, [corner] * jobs, chunks, folders, [step] * jobs, [foreground] * jobs))
     table = {}
     for chunk, freqs in zip(chunks, results):
         table.update(zip(chunk, freqs))

@@ -25,7 +25,7 @@ REF_DELAY = 1e-9
 REF_EDGE = 20e-12
 START_EDGE = 4
 FILTER_EDGE = START_EDGE + 3
-CYCLES = 42
+CYCLES = 41
 LINES = ["en", "clk_en"] + [f"c{bit}" for bit in range(5, -1, -1)] + [f"f{bit}" for bit in range(7, -1, -1)]
 FINE_LINES = slice(LINES.index("f7"), LINES.index("f0") + 1)
 
@@ -97,7 +97,7 @@ def bracket(scan, target):
     return max(above), min(below)
 
 
-def reduced_sweep(corner, targets, folder, grid_fines=(128,), jobs=2):
+def reduced_sweep(corner, targets, folder, grid_fines=(128,), jobs=4):
     """tuning table of a coarse grid, and every band between the grid codes around each target"""
     scan = dco_sweep.sweep(corner, [(coarse, fine) for coarse in GRID for fine in sorted({128, *grid_fines})],
                            folder / "grid", jobs)
@@ -114,17 +114,17 @@ def bands_with_ends(table):
     return {coarse for coarse, fine in table if fine == 0 and (coarse, 255) in table}
 
 
-def loop_table(corner, target, folder, jobs=1):
+def loop_table(corner, target, folder, jobs=1, foreground=False):
     """tuning table for the loop: the ends of every band around target, and the inner fine
     points of the band that the preset takes"""
-    scan = dco_sweep.sweep(corner, [(coarse, 128) for coarse in GRID], folder / "grid", jobs)
+    scan = dco_sweep.sweep(corner, [(coarse, 128) for coarse in GRID], folder / "grid", jobs, foreground=foreground)
     first, last = bracket(scan, target)
     ends = dco_sweep.sweep(corner, [(coarse, fine) for coarse in range(first, last + 1) for fine in (0, 255)],
-                           folder / "ends", jobs)
+                           folder / "ends", jobs, foreground=foreground)
     table = {code: hz for code, hz in {**scan, **ends}.items() if code[0] in range(first, last + 1)}
     coarse, _ = model_loop.preset_code(table, N_TARGET, PRESET_OFFSET)
     inner = [(coarse, fine) for fine in FINE_POINTS if (coarse, fine) not in table]
-    table.update(dco_sweep.sweep(corner, inner, folder / "inner", jobs))
+    table.update(dco_sweep.sweep(corner, inner, folder / "inner", jobs, foreground=foreground))
     return {code: hz for code, hz in table.items() if code[0] == coarse}
 
 
@@ -203,7 +203,7 @@ def main():
     target = N_TARGET * F_REF
 
     # model from a reduced sweep
-    dco = Dco(loop_table(corner, target, corner.folder / "sweep", jobs=3))
+    dco = Dco(loop_table(corner, target, corner.folder / "sweep", jobs=3, foreground=True))
     coarse, fine = model_loop.preset_code(dco, N_TARGET, PRESET_OFFSET)
     ki = ki_default()
     figure("preset_coarse", coarse)
@@ -217,7 +217,7 @@ def main():
     folder = corner.folder / "loop"
     compile_logic(folder, coarse, fine, N_TARGET, ki)
     started, used = time.monotonic(), child_cpu()
-    values, _ = run(corner_deck(corner), folder, "loop", ["supply_current"])
+    values, _ = run(corner_deck(corner), folder, "loop", ["supply_current"], foreground=True)
     wall, cpu = time.monotonic() - started, child_cpu() - used
     bounds, per_cycle, codes, edges = read_run(folder / "loop.txt", corner.vdd)
     error_pct, hold_pct = lock_figures(bounds, per_cycle, edges, target)

@@ -22,6 +22,10 @@ FATAL = [
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
+# Every run yields to the closed-loop bench, whose transient at the fast corner is the longest
+# single run of the whole signoff and sets its wall time while every bench shares the cores.
+BACKGROUND_NICE = 10
+
 
 class SimError(RuntimeError):
     """a simulation failed, aborted or left a measure undefined"""
@@ -96,14 +100,20 @@ def parse_values(text, names):
     return values
 
 
-def run(deck, folder, name="run", values=()):
+def command(name, foreground=False):
+    """ngspice in batch on one deck, at background priority unless asked otherwise"""
+    line = ["ngspice", "-b", f"{name}.sp"]
+    return line if foreground else ["nice", "-n", str(BACKGROUND_NICE), *line]
+
+
+def run(deck, folder, name="run", values=(), foreground=False):
     """run one deck in its own folder; returns the named printed values and the log"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(
         f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {osdi_path()}\n")
     (folder / f"{name}.sp").write_text(deck)
-    proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+    proc = subprocess.run(command(name, foreground), cwd=folder,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log = proc.stdout
     (folder / f"{name}.log").write_text(log)

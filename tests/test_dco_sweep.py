@@ -219,3 +219,41 @@ def test_droop_without_edges_fails():
         stretch_pct(np.arange(0, 3.0e-9, 250e-12), 3.0e-9, 4.0e-9)
     with pytest.raises(WaveformError):
         stretch_pct(4.1e-9 + np.arange(0, 2.0e-9, 250e-12), 3.0e-9, 4.0e-9)
+
+
+def test_frequency_takes_its_window_alone(tmp_path):
+    # a ring that runs at 3 GHz through its window and at 2 GHz after it
+    step = 1e-12
+    window = (dco_sweep.SETTLE_PERIODS + dco_sweep.MEASURE_PERIODS + 0.75) / 3.0e9
+    time = np.arange(0, window + 10 / 2.0e9, step)
+    phase = np.where(time < window, 3.0e9 * time, 3.0e9 * window + 2.0e9 * (time - window))
+    value = 0.35 * (1 - np.cos(2 * np.pi * phase))
+    path = tmp_path / "code0.dat"
+    path.write_text("".join(f"{t:.6e} {v:.6e}\n" for t, v in zip(time, value)))
+    assert dco_sweep._frequency(path, 0.7) == pytest.approx(3.0e9, rel=1e-4)
+
+
+def test_one_edge_short_of_the_window_fails(tmp_path):
+    path = tmp_path / "code0.dat"
+    write_wave(path, 3.0e9, dco_sweep.SETTLE_PERIODS + dco_sweep.MEASURE_PERIODS + 0.25)
+    with pytest.raises(SimError):
+        dco_sweep._frequency(path, 0.7)
+
+
+def test_each_run_pauses_on_its_edge_count(tmp_path):
+    corner = Corner(name="ff", process="ff", vdd=0.735, temp=-40, header=tmp_path / "h.sp",
+                    netlist=tmp_path / "n.sp", folder=tmp_path, params={})
+    deck = dco_sweep._deck(corner, [(0, 0), (63, 255)], 10e-12)
+    wanted = dco_sweep.SETTLE_PERIODS + dco_sweep.MEASURE_PERIODS + 1
+    assert deck.count(f"if edges ge {wanted}\n") == 2
+    assert deck.count("resume\n") == 2 and deck.count("stop when time > $&check\n") == 4
+    assert deck.count(f"while rounds lt {dco_sweep.STOP_ROUNDS}\n") == 2
+    assert "v(ta) ge 0.3675\n" in deck
+
+    # every run ends at the stop that the slowest band needs, pauses or not
+    stops = [float(line.split()[2]) for line in deck.splitlines() if line.startswith("tran ")]
+    periods = dco_sweep.SETTLE_PERIODS + dco_sweep.MEASURE_PERIODS + 1.5
+    assert stops == pytest.approx([periods / dco_sweep.lowest_hz(0), periods / dco_sweep.lowest_hz(63)], rel=1e-3)
+    lines = deck.splitlines()
+    for start in [k for k, line in enumerate(lines) if line.startswith("tran ")]:
+        assert lines[start - 1] == "stop when time > $&check" and lines[start - 3] == "delete all"

@@ -210,13 +210,13 @@ def test_loop_table_sweeps_band_ends_and_the_inner_points_of_the_preset_band(mon
 
     asked = []
 
-    def sweep(corner, codes, folder, jobs):
-        assert jobs == 1
+    def sweep(corner, codes, folder, jobs, foreground):
+        assert jobs == 1 and foreground
         asked.append(sorted(codes))
         return {code: frequency(*code) for code in codes}
 
     monkeypatch.setattr(loop.dco_sweep, "sweep", sweep)
-    table = loop.loop_table(None, 4.0e9, Path("/unused"))
+    table = loop.loop_table(None, 4.0e9, Path("/unused"), foreground=True)
     grid, ends, inner = asked
     assert grid == [(coarse, 128) for coarse in loop.GRID]
     assert ends == [(coarse, fine) for coarse in range(8, 17) for fine in (0, 255)]

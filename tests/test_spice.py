@@ -1,5 +1,6 @@
 import pytest
 
+from bench import spice
 from bench.spice import Corner, SimError, check_log, parse_values, read_wrdata
 
 
@@ -62,3 +63,8 @@ def test_corner_needs_signoff_environment(tmp_path):
     netlist.unlink()
     with pytest.raises(SimError):
         Corner.from_env(env)
+
+
+def test_runs_yield_to_the_foreground_run():
+    assert spice.command("sweep") == ["nice", "-n", "10", "ngspice", "-b", "sweep.sp"]
+    assert spice.command("loop", foreground=True) == ["ngspice", "-b", "loop.sp"]
