@@ -71,6 +71,10 @@ def _counted_run(limit, stop, first, level):
     """control lines of one transient that pauses once the tap has made the rising edges that the
     measurement needs; stop bounds the run for the slowest band"""
     wanted = SETTLE_PERIODS + MEASURE_PERIODS + 1
+
+    # The previous code's run is left paused, so ngspice warns that the first breakpoint of the
+    # next run lies in the past. It keeps it all the same: every run of a six-code sweep paused
+    # at its own count (ngspice 45).
     return [
         "delete all",
         f"let check = {first:.4g}",
