@@ -107,11 +107,7 @@ cw_f0 f0 0 {0.15f*cap_scale*wire_scale}
 + v(f7) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
 
 * power over cycles 32 to 40, that is reference edges 36 to 45
-* ngspice lowers trtol from 7 to 1 for the whole circuit once it holds XSPICE
-* devices. xtrtol keeps the default of every other deck of the project, which
-* rejects about a ninth of the time points that trtol 1 did at the fast corner.
 .control
-set xtrtol=7
 tran 4p 185.51n 0 4p uic
 meas tran supply_current avg i(vdd) from=145.01n to=181.01n
 print supply_current
