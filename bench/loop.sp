@@ -108,7 +108,7 @@ cw_f0 f0 0 {0.15f*cap_scale*wire_scale}
 
 * power over cycles 32 to 40, that is reference edges 36 to 45
 .control
-tran 4p 189.51n 0 4p uic
+tran 4p 185.51n 0 4p uic
 meas tran supply_current avg i(vdd) from=145.01n to=181.01n
 print supply_current
 wrdata loop.txt v(ref) v(clk_out) v(en) v(clk_en) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
