@@ -76,6 +76,8 @@ MARGIN_RUN = $(SLOTS_ENV) $(SIGNOFF) sim $(CONFIG) $(1) --out $(2) $(3) > $(2).l
 WIRE_BENCHES := dco count loop model carry droop clock_buffer
 WIRE_CORNERS := tt ss ff
 WIRE_RUNS := $(foreach bench,$(WIRE_BENCHES),$(foreach corner,$(WIRE_CORNERS),build/wires/$(bench)-$(corner).status))
+# mismatch is drawn at tt alone
+WIRE_RUNS += build/wires/mismatch-tt.status
 BASE ?= build/signoff/tileclk
 # the clock buffer deck also prints the crossing times that it measures from
 SHOWN := --figures clock_buffer.period_ps clock_buffer.duty_pct clock_buffer.rise_ps clock_buffer.fall_ps clock_buffer.power_mw

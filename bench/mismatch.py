@@ -16,7 +16,7 @@ from bench import count, dco_sweep, spice, waveform
 
 SEEDS = (1, 2, 3, 4)
 SIGMA_V = 0.010
-JOBS = 2
+JOBS = 4
 
 # bands 7 to 31 meet 2.0 to 4.0 GHz in the dco bench's typical table, and one spare
 # band at each end shows that no other band comes into the window

@@ -38,7 +38,7 @@ NOISE_SEED = 1
 SAMPLE_SEED = 2
 
 # simulations at once; the whole run leaves it at two, a run on a shared machine may set one
-JOBS = int(os.environ.get("TILECLK_JOBS", "2"))
+JOBS = int(os.environ.get("TILECLK_JOBS", "4"))
 
 
 def raised_corner(corner, scale, folder):

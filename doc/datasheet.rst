@@ -72,7 +72,79 @@ After a cold start the controller enables the bias, waits for the count to move,
 
 The model bench closes ``tileclk_ctrl`` itself around the DCO table of a reduced sweep at each corner, through the same harness as the logic bench (Icarus under cocotb with the model's DCO, samplers and count). Supply changes scale the DCO by the sensitivity that the bench measures from its own sweep at vdd and 1.05·vdd.
 
-Not built yet
--------------
+Noise and jitter
+----------------
 
-The jitter estimate (integrated 1 MHz to 1 GHz at 4 GHz from ``.noise``, the ISF and count quantization through the model) and the mismatch bench are not built. The crossings outside the corners (slow and cold, fast and hot at both supply ends, passives against transistors) and the runs with doubled wire loads have not been made, so no margin here says how it moves when wire loads double. Each stands on the pending list (``signoff/pending``).
+ngspice has no periodic noise analysis and its devices are silent in transient, so the phase noise and jitter here are estimates from simulated sensitivities and device noise, through the model. The noise bench (``bench/noise.py``, decks ``bench/kick.sp`` and ``bench/noise.sp``) works on the ring at its 4 GHz code. One seeded transient kicks nodes a, b, c, nbias and pbias with small charges at 20 phases of the period and gives the impulse sensitivity of each node in s/C. ``.noise`` at the same 20 bias points, with the ring nodes held through sense sources and KLU off, gives the current noise that each device puts into the node it drives, fitted as white plus flicker. The method and the per-corner inputs are in ``doc/noise_sources.rst``.
+
+The free-running phase noise of each source follows from the cycle mean of the sensitivity and the noise: the white part gives f0²⟨τ²W⟩/(2f²) and the flicker part f0²⟨τ√F⟩²/(2f³). The model bench then runs the loop for 2^16 reference cycles with seeded excess-time increments of that spectrum, the count in sixths of a period, the fine code as an integer, and the phase step that the ring takes when the code crosses 127/128, which the bench measures on transistors through the kit buffers. Below half the reference rate the closed-loop spectrum comes from the phase at each reference edge, and above it the free-running spectrum is used. The loop runs twice, with the code where the table puts it and with the ring detuned so that the code settles on the major carry, and the row takes the worse. Reference clock noise and the clock buffer's own noise are not modelled.
+
+.. image:: plots/phase_noise.png
+
+.. list-table:: Jitter at 4 GHz, 1 MHz to 1 GHz, slow corner (model bench alone at ss, model on schematic inputs)
+   :header-rows: 1
+
+   * - Part
+     - ss
+     - Budget
+   * - Integrated jitter (ps rms)
+     - 2.68
+     - ≤ 5
+   * - Ring devices, linear loop (ps)
+     - 0.95
+     - 1.5
+   * - Bias mirror, linear loop (ps)
+     - 0.79
+     - 1.2
+   * - Quantization, noiseless loop, deterministic (ps)
+     - 2.75
+     - 
+   * - of which count quantization (ps)
+     - 2.47
+     - 2.5
+   * - Free-running phase noise at 1 MHz (dBc/Hz)
+     - -90.0
+     - 
+   * - Flicker corner (MHz)
+     - 0.31
+     - 
+
+Quantization sets the jitter. The noisy figure lies a little below the noiseless one because the noise dithers the quantization pattern, and the noiseless figure is deterministic jitter, never given as random. The mirror's flicker corner lies inside the 3 MHz loop bandwidth at ss, so device noise adds less than 1 ps. The phase noise plot is from the same run. At tt the carry step is about 10 ps each way, and an offline sum from the tt table, noise data and stored carry run gives 5.3 ps with the code settled at the carry (3.6 ps at the table's code); the row is held at ss only, and the carry step is the open fine-carry row.
+
+Matching
+--------
+
+Threshold mismatch is drawn by the mismatch bench as ``delvtrand`` with 10 mV sigma on every device, each instance of a block drawing its own values, over the fixed seeds 1 to 4 at tt. In this kit's BSIM-CMG a positive ``delvtrand`` lowers the threshold magnitude of both device types, which the bench checks at start-up (``bench/delvtrand.sp``). Each seed sweeps fine 0 and 255 of every band that the 2.0 to 4.0 GHz window needs and runs the count at 40 reference offsets in steps of T/48 over the two windows where a sample lands in a transition.
+
+.. list-table:: Mismatch at tt, 4 seeds (mismatch bench alone, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Worst
+     - Seed
+     - Limit
+   * - Band overlap (%)
+     - 52.5
+     - 2
+     - ≥ 10
+   * - Fine gain spread (%)
+     - 9.76
+     - 1
+     - ≤ 25
+   * - Count glitches, 40 offsets a seed
+     - 0
+     - all
+     - 0
+
+A 10 mV draw on the mirror and starving devices moves the whole tuning range by up to 4.5% (seed 4), which calibration takes up.
+
+Margins
+-------
+
+``make crossings`` runs each block's shortest bench once at the crossings that the ranges allow: slow and cold (ss, -40 °C), fast and hot at 0.665 V and at 0.735 V (ff, 125 °C), slow process with passives 15% low and fast process with passives 15% high. The droop bench covers the mirror, the ring and the taps, the count bench the prescaler, counter, flops and delay line, the carry bench the kit buffers on the fine lines, and the clock buffer bench (``bench/clock_buffer.sp``, a tap buffer into the clock buffer and 200 fF) the clock buffer. The dco bench ran at fast and hot at 0.665 V as well, with every dco row met (7.18 and 1.55 GHz, overlap 68.6%, spread 7.40%). Every row held at every crossing except ``fine_carry``, which missed at all five (18.8 to 42.1 fine steps against 2) and stands on the pending list. The fast and hot run at 0.735 V is the droop check that the review asked for (7.49%).
+
+.. include:: crossings.rst
+
+The clock buffer gives 49.4% duty, 36.7 ps rise and 29.4 ps fall into 200 fF and 0.44 mW at tt, and stays within 48.4 to 49.7% duty, 25 to 56 ps rise and 0.38 to 0.50 mW at the crossings.
+
+``make wires`` runs every bench at every corner with ``wire_scale = 2``, which is the layout step on this kit because no analog block is drawn, and tables each margin at 1x and 2x wire load. It has not run yet, so no margin here says how it moves when wire loads double; that stands on the pending list. The dco bench at the other four crossings has not run either.

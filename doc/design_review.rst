@@ -19,7 +19,7 @@ Findings on the plan
      - At 4 GHz on the slow corner the counter settles about 130 ps after the tap edge, but its early sample was trusted from ring phase 3 (125 ps). A carry from 01111 to 10000 read mid-ripple is off by 384 sixths, and the filter rails.
      - serious
      - Two late taps of the reference: ``late_p`` for the prescaler when the ring phase is 0 or 1, ``late_c`` for the counter over the whole DCO period after the q1 edge, chosen by the corrected Johnson state.
-     - ``count`` bench at every corner (row ``count_coherence``). The mismatch run (``count_coherence_mismatch``) is not built yet.
+     - ``count`` bench at every corner (row ``count_coherence``), and the ``mismatch`` bench at tt over four seeds at 10 mV sigma, 40 offsets a seed in the two windows where a sample lands in a transition (row ``count_coherence_mismatch``). The count bench also ran at the five crossings of ``make crossings``.
    * - R2
      - The fine step was taken as 1.5 MHz where 5% of 4 GHz over 256 codes gives 0.78 MHz, so the loop bandwidth fell to 2.6 to 3.5 MHz.
      - moderate
@@ -34,7 +34,7 @@ Findings on the plan
      - A 3.3:1 coarse bank reaches 2.0 to 4.0 GHz only with the R and C spread alone.
      - serious
      - Ratio set from the measured corner spread, fine range for 20% overlap, equalization on five upper bits.
-     - ``dco`` rows at every corner. Crossings outside CI are not run yet.
+     - ``dco`` rows at every corner, and ``band_overlap_mismatch`` and ``fine_gain_spread_mismatch`` over four seeds at tt. ``make crossings`` ran the dco bench at fast and hot at 0.665 V alone, with every row met; the other four crossings are not run for the dco bench yet.
    * - R5
      - A 5% droop while locked is cancelled by the filter, the fine code rails, and the tile runs fast on recovery.
      - serious
@@ -64,12 +64,12 @@ Findings on the plan
      - The mirror at 0.3 mW alone used the whole DCO share of the jitter budget.
      - moderate
      - Mirror at 1.2 mW with a degenerated pbias branch.
-     - Not built yet (jitter estimate in the ``model`` bench).
+     - ``model`` bench ``jitter_ps`` at the slow corner (row ``jitter``), with ``jitter_mirror_ps`` beside it: 0.79 ps of the 2.68 ps total at ss, and the phase noise by source in ``doc/plots/phase_noise.png``.
    * - R11
      - The droop budget left out the swing term, so the stretch fell below 3% hot.
      - moderate
      - Diode VGS at least 0.32 V at the fast corner.
-     - ``droop`` bench at every corner (row ``droop_stretch``). The hot fast run at 0.735 V outside CI is not made yet.
+     - ``droop`` bench at every corner (row ``droop_stretch``), and once at ff, 125 °C and 0.735 V in ``make crossings`` (7.49%).
 
 Changes since the review
 ------------------------

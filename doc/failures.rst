@@ -16,7 +16,7 @@ Hole near 4 GHz at the slow corner
    With the plate capacitors no band at the slow corner reached 3.92 to 4.05 GHz, and the overlap figure missed it because it only counts bands inside the window. The ring current was raised about 11% and the coarse unit about 17%, and the dco bench now prints ``gap_mhz`` and fails on any unreached part of the window.
 
 Sweep read during start-up
-   The sweep measured two to six periods after a ``uic`` start, while the bias nodes still settled, and read 0.6% high at 4 GHz. It now lets eight periods pass first. The preset for the dco bench's own figure then sat too near the top of the slow corner's band 2 for 4.08 GHz, and it was moved to 3.92 GHz, the same side as the loop's preset.
+   The sweep measured two to six periods after a ``uic`` start, while the bias nodes still settled, and read 0.6% high at 4 GHz. It now lets twelve periods pass first and measures the eight after them. The preset for the dco bench's own figure then sat too near the top of the slow corner's band 2 for 4.08 GHz, and it was moved to 3.92 GHz, the same side as the loop's preset.
 
 Clock gate race at the fast corner
    An enable that rose just as the gate's latch closed reached the nand 8 ps after the delayed clock and cut one ``clk_out`` pulse to 117 ps. Dummy gates on the delay inverters now give the latch time to settle, and every pulse is full width at tt, ss and ff.
@@ -77,6 +77,15 @@ d_cosim output delay
 Time-outs in the whole run
    In the whole run every bench starts at once, and with the carry, model and flow benches grown the load stayed near 15 on 8 cores for half an hour. The dco bench at every corner and the model bench at tt ran past their 30-minute time-outs, and the fast-corner loop needed 58 minutes of wall time for 46 minutes of CPU after waiting 26 minutes for its sweep. The time-outs are now 60 minutes for the dco and model benches and 115 for the loop, and the loop's sweep runs three jobs. The whole run is still far over its aim of 30 minutes.
 
+Loop transients starved of a core
+   signoff starts up to eight benches at once and several start three ngspice runs each, so up to 24 runs shared 8 cores and the fast-corner loop transient got 69% of a core (4181 s of wall time for 2887 s of CPU). Every ngspice run but the loop bench's own now runs at nice 10, so the loop transient, the longest single run, keeps a full core.
+
+Sweep length set by the slow corner
+   Every sweep code ran 13.5 periods of the slowest band at the slow corner, which is 40 to 65 periods at ff and about 20 s of CPU a code. The sweep now pauses each code once the tap has made its 21 rising edges and measures periods 12 to 20, which costs 6.5 to 14 s a code, and the tables stay within 0.04% of the old ones.
+
+XSPICE lowers trtol
+   ngspice sets trtol to 1 for a deck with XSPICE bridges. Keeping 7 cut the fast-corner loop's CPU by 11%, but it moved the settling time constant by 4% and the agreement row from missed to met on a simulator tolerance alone. The loop deck keeps trtol 1.
+
 Logic
 -----
 
@@ -124,3 +133,30 @@ Codes 3% high at the slow corner
 
 Bandwidth without the latency
    The model bench printed g·fref/2π. It now prints the -3 dB point of g/(z³ - z² + g), the closed loop with the three-cycle latency.
+
+Noise
+-----
+
+Noise deck operating point
+   A cold Newton start fails on the held-node noise deck, and gmin stepping then met a singular matrix at the unused thermal node of some off switches (this also stopped the model bench on a patched copy at ss). The deck sets ``gminsteps=0`` and converges by source stepping, three times faster.
+
+Restart of the ring from a saved state
+   ``.ic`` on every node from a run's last point restarted the ring 32 to 36 ps late, so the kick run repeats the operating-point run from its cold start instead of restarting from a saved state.
+
+Settling period moved the kicks
+   The ring's period keeps settling for about 170 periods after a cold start (250.6 to 251.6 ps at ss), so kicks planned on the early period landed up to a third of a period off plan and left phase gaps up to 0.19. Each node's kicks now come in one seeded block, each kick's phase is read from its own edges and interpolated onto the grid, and a gap wider than 0.15 of the period fails the run.
+
+Edge types drift apart
+   The six edge types of the ring drift against each other by up to 30 fs over a kick run, which left a 31 to 38 fs residual in the fit (10% of the median shift). A drift spline for each edge type brought it to 3 fs. Knots that only grazed the data had made the fit singular at tt, so the knots now end at the first and last edge.
+
+Count quantization dominates the jitter
+   At ss the noiseless loop gives 2.75 ps of deterministic jitter, 2.47 ps of it from the count's sixths, and device noise adds less than 1 ps because the mirror's flicker corner (0.31 MHz) lies inside the 3 MHz loop bandwidth. The step that the ring takes as the code crosses 127/128 adds to this when the code settles there: at tt, where it is about 10 ps each way, an offline sum gives 5.3 ps. Its fix is the open fine-carry row.
+
+Margins
+-------
+
+Slot wait counted as run time
+   In ``make crossings`` two clock-buffer runs hit a 5-minute time-out with an empty log, having waited the whole time for an ngspice slot while the count bench held both. The clock buffer bench's time-out is now 15 minutes.
+
+Stopped margin make lost the exit status
+   Stopping a margin make kills the shell that writes ``.status`` while ``signoff sim`` runs on, so the collector reads only each run's log and ``values.csv``, and ``.status`` only marks a run as made.

@@ -24,7 +24,7 @@ Every analog block is a hand-written SPICE subcircuit on `nmos_lvt` and `pmos_lv
 
 ## Results
 
-Figures of 2026-12-20, all from schematic simulation or from the model around schematic sweeps; nothing is drawn. The fine bank gained plate bleeds and the controller two-band steps after the last whole run whose figures are kept here (the CI run: `.ci/run` on commit e378347, clean clone). The rows that those changes move come from single-bench runs on the design with both (`signoff sim signoff/tileclk.toml BENCH --corner C`, one bench at a time), named in the last column as 'alone'. The limits are the specification's, and the carry rows are the project's own.
+Figures of 2026-12-20 and 2026-12-21, all from schematic simulation or from the model around schematic sweeps; nothing is drawn. Each comes from a bench run alone (`signoff sim signoff/tileclk.toml BENCH --corner C`, one bench at a time), except where a CI run is named: the whole run on commit 7c0f371 (`.ci/run` on a clean clone) gave the same figures at every row that it shares with the single-bench runs. Since then the sweeps pause on an edge count and measure eight periods after twelve, which moves the dco tables by at most 0.04% (dco bench alone at ff, 74.93% overlap and 15.64% spread against 74.93% and 15.66%). The limits are the specification's, and the carry rows are the project's own.
 
 | Row | Limit | tt | ss | ff | Source |
 | --- | --- | --- | --- | --- | --- |
@@ -33,8 +33,8 @@ Figures of 2026-12-20, all from schematic simulation or from the model around sc
 | Band overlap (% of the wider fine range) | ≥ 10 | 53.1 | 22.1 | 74.9 | dco bench alone |
 | Fine gain spread, untrimmed (%) | ≤ 25 | 9.6 | 7.2 | 15.7 | dco bench alone |
 | Fine gain of the 4 GHz band (MHz per code) | | 2.22 | 1.47 | 3.07 | dco bench alone |
-| Count glitches around a full carry, 96 offsets | 0 | 0 | 0 | 0 | CI run (tt, ss), count bench alone (ff) |
-| Period stretch after a 5% droop (%) | ≥ 3 | 9.80 | 8.75 | 9.71 | CI run (tt, ss), droop bench alone (ff) |
+| Count glitches around a full carry, 96 offsets | 0 | 0 | 0 | 0 | CI run |
+| Period stretch after a 5% droop (%) | ≥ 3 | 9.78 | 8.73 | 9.71 | CI run |
 | Fine-line skew at a carry (ps) | ≤ 25 | 7.5 | 8.5 | 6.4 | carry bench alone |
 | Worst period at a carry outside the static change (fine steps) | ≤ 2 | 54.8 | 22.95 | 42.6 | carry bench alone; unmet |
 | Mean error, cycles 32 to 40, from 2% off (%) | ±0.5 | -0.017 | -0.069 | -0.005 | loop bench alone, transistors |
@@ -46,13 +46,18 @@ Figures of 2026-12-20, all from schematic simulation or from the model around sc
 | Cold start to lock at N = 16 (ns) | | 11800 | 13752 | 11080 | model bench alone, model |
 | Loop gain g and closed-loop bandwidth (MHz) | about 5 at tt | 0.096, 5.27 | 0.064, 3.07 | 0.137, 9.17 | model bench alone, model |
 | Worst cycle of a lasting 5% supply drop or rise (%) | | -1.02 | -4.11 | +0.39 | model bench alone, model |
-| Integrated jitter at 4 GHz (ps) | ≤ 5 at ss | not built | not built | not built | |
+| Integrated jitter at 4 GHz, 1 MHz to 1 GHz (ps) | ≤ 5 at ss | | 2.68 | | model bench alone at ss, model on schematic noise and sensitivities; tt and ff not run alone |
+| Jitter parts: ring, mirror, deterministic quantization (ps) | | | 0.95, 0.79, 2.75 | | same run |
+| Free-running phase noise at 1 MHz (dBc/Hz), flicker corner (MHz) | | | -90.0, 0.31 | | same run |
+| Band overlap under mismatch, worst of 4 seeds (%) | ≥ 10 | 52.5 | | | mismatch bench alone, delvtrand 10 mV sigma |
+| Fine gain spread under mismatch, worst of 4 seeds (%) | ≤ 25 | 9.76 | | | same run |
+| Count glitches under mismatch, 40 offsets a seed | 0 | 0 | | | same run |
 | Logic testbench failures, closed-loop cases, unknown outputs after reset | 0, 48, 0 | 0, 48, 0 | | | logic bench alone on the corner tables of the dco runs above, Icarus and cocotb |
 | Flow setup and hold slack (ns), routing violations | ≥ 0, ≥ 0, 0 | 0.893, 0.016, 0 | | | flow bench alone, routed layout of the logic |
 
-The tt loop run was made before the deck gained its 1 Gohm shunt on every node; ss and ff ran with it. At ss a lasting 5% drop leaves 4.0 GHz in the gap between bands 1 and 2, and the code holds at an end 4.1% slow.
+The tt loop run was made before the deck gained its 1 Gohm shunt on every node; ss and ff ran with it. With the paused sweeps the loop bench alone at ss gives -0.057%, 0.080% and 13.6% for error, hold and agreement, at the same power. At ss a lasting 5% drop leaves 4.0 GHz in the gap between bands 1 and 2, and the code holds at an end 4.1% slow. `make crossings` ran every block's shortest bench at the five crossings of the ranges, and every row held except the fine carry (doc/datasheet.rst, Margins). `make wires` has not run yet.
 
-The CI run ended `SIGNOFF FAIL`, not `SIGNOFF OPEN`, although both planted faults were caught: besides the rows on the pending list, the dco and model benches ran past their 30-minute time-outs, and `model_agreement` missed at tt. The time-outs are now 60 minutes. Every failure that remains is on the pending list, `signoff/pending`, with its reason.
+The CI run on 7c0f371 ended `SIGNOFF OPEN`: every failure was on the pending list, `signoff/pending`, with its reason, and both planted faults were caught.
 
 ## Ports
 
@@ -123,15 +128,20 @@ The project is judged by `signoff`, a sign-off tool installed on the design mach
 
 ## Use
 
-Two commands do all the set-up on a fresh machine with the PDK and the EDA tools installed:
+These make targets run on a fresh machine with the PDK and the EDA tools installed:
 
 | Command | What it does |
 | --- | --- |
 | `make lock` | the typical closed loop on transistors; it always ends with the lock transient in `doc/plots/lock_tt.png` and a table of the loop's rows, and fails only when the loop did not run or a lock row is missed |
 | `make test` | the unit tests of the measurement code, then `signoff run signoff/tileclk.toml`, whole; fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN` |
+| `make crossings` | each block's shortest bench once at the five crossings of the ranges, into `build/crossings/margins.rst` |
+| `make wires` | every bench at every corner with `wire_scale = 2`, beside the 1x figures of a whole run in `BASE`, into `build/wires/margins.rst` |
+| `make noise-plot` | the phase noise plot `doc/plots/phase_noise.png` from a model bench run at ss |
 
 `make loop-deck` prepares `build/loop`, where `ngspice ../../bench/loop.sp` runs the loop deck as it is at the typical corner. `.ci/run` installs the Python packages (numpy, scipy, matplotlib, pytest, cocotb) and calls `make test`. One bench runs alone with `signoff sim signoff/tileclk.toml BENCH --corner tt`.
 
 ## CPU
 
-L, the CPU time of the closed loop on transistors at the typical corner (46 reference cycles at a 4 ps step with gear integration, the logic in d_cosim), was 2199 s (37 minutes) in the CI run, 1671 s alone with trap integration. The fast corner runs at 3 ps (2749 s in the CI run). With the plate bleeds, alone: 2301 s at tt, 1778 s at ss and 2656 s at ff (ss and ff with the shunt). That is over 30 minutes a corner, where the specification allows the two-run form; it is not used yet. The spec checks of the CI run took 84 minutes (5065 s) of wall time on 8 cores and the fault reruns 5 more (302 s), about 91 minutes in all, against an aim of 30, with every bench started at once, and 56 minutes into it the three loop transients were raised in scheduling priority (renice -5) so that the fast corner would finish inside its time-out. The critical path is the fast-corner loop, which waits about 25 minutes for its sweep while the dco, count and model sweeps share the cores.
+L, the CPU time of the closed loop on transistors at the typical corner (41 reference cycles at a 4 ps step with gear integration, the logic in d_cosim), was 2214 s in the CI run on 7c0f371. The slow and fast corners took 1814 s and 2887 s, the fast corner at a 3 ps step. That is over 30 minutes a corner, where the specification allows the two-run form; it is not used yet. Device evaluation takes 91% of that time, so Verilator in place of Icarus in d_cosim gains nothing (287.5 s against 300.6 s for 20 ns at ff). The whole CI run took 86 minutes on 8 cores, against an aim of 30, because up to 24 ngspice runs shared the cores and the fast-corner loop got 69% of one (4181 s of wall time).
+
+Every ngspice run but the loop bench's own now runs at nice 10, so the loop transients keep their cores, and the sweeps pause each code on an edge count (12, 14 and 6.5 s of CPU a code at tt, ss and ff). The mismatch bench takes 3471 s of CPU at tt and the model bench's noise and carry-step runs about 700 s a corner. The whole run is estimated at about 490 core-minutes, or 65 to 80 minutes of wall time with the faults phase; the fast-corner loop (about 48 minutes of CPU) sets its least.
