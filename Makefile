@@ -101,9 +101,9 @@ AT_clock_buffer-slow_passives_low := --corner ss --at cap_scale=0.85
 AT_clock_buffer-fast_passives_high := --corner ff --at cap_scale=1.15
 CROSSINGS := slow_cold fast_hot_low fast_hot slow_passives_low fast_passives_high
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),build/crossings/$(bench)-$(crossing).status))
-# the dco rows themselves at the crossings named here; a whole sweep takes about
-# 45 minutes of CPU, so only the hot crossing at low supply runs by default
-DCO_CROSSINGS ?= fast_hot_low
+# the dco rows themselves, which droop does not print; a whole sweep takes about
+# 45 minutes of CPU, so DCO_CROSSINGS can narrow them
+DCO_CROSSINGS ?= $(CROSSINGS)
 CROSSING_RUNS += $(foreach crossing,$(DCO_CROSSINGS),build/crossings/dco-$(crossing).status)
 
 build/crossings/%.status:

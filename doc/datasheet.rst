@@ -141,10 +141,10 @@ A 10 mV draw on the mirror and starving devices moves the whole tuning range by 
 Margins
 -------
 
-``make crossings`` runs each block's shortest bench once at the crossings that the ranges allow: slow and cold (ss, -40 °C), fast and hot at 0.665 V and at 0.735 V (ff, 125 °C), slow process with passives 15% low and fast process with passives 15% high. The droop bench covers the mirror, the ring and the taps, the count bench the prescaler, counter, flops and delay line, the carry bench the kit buffers on the fine lines, and the clock buffer bench (``bench/clock_buffer.sp``, a tap buffer into the clock buffer and 200 fF) the clock buffer. The dco bench ran at fast and hot at 0.665 V as well, with every dco row met (7.18 and 1.55 GHz, overlap 68.6%, spread 7.40%). Every row held at every crossing except ``fine_carry``, which missed at all five (18.8 to 42.1 fine steps against 2) and stands on the pending list. The fast and hot run at 0.735 V is the droop check that the review asked for (7.49%).
+``make crossings`` runs each block's shortest bench once at the crossings that the ranges allow: slow and cold (ss, -40 °C), fast and hot at 0.665 V and at 0.735 V (ff, 125 °C), slow process with passives 15% low and fast process with passives 15% high. The droop bench covers the mirror, the ring and the taps, the count bench the prescaler, counter, flops and delay line, the carry bench the kit buffers on the fine lines, and the clock buffer bench (``bench/clock_buffer.sp``, a tap buffer into the clock buffer and 200 fF) the clock buffer. The dco bench ran at the five crossings as well, with every dco row met: the highest frequency is at least 4.96 GHz (ss, -40 °C), the lowest at most 1.78 GHz (ff, 125 °C, 0.735 V), the overlap at least 24.9% and the spread at most 12.1%. Every row held at every crossing except ``fine_carry``, which missed at all five (18.8 to 42.1 fine steps against 2) and stands on the pending list. The fast and hot run at 0.735 V is the droop check that the review asked for (7.49%). The droop, count, carry and clock buffer runs and the dco run at fast and hot at 0.665 V were made before the sweeps paused on an edge count, and the other four dco runs after it; the table is generated from all of them.
 
 .. include:: crossings.rst
 
 The clock buffer gives 49.4% duty, 36.7 ps rise and 29.4 ps fall into 200 fF and 0.44 mW at tt, and stays within 48.4 to 49.7% duty, 25 to 56 ps rise and 0.38 to 0.50 mW at the crossings.
 
-``make wires`` runs every bench at every corner with ``wire_scale = 2``, which is the layout step on this kit because no analog block is drawn, and tables each margin at 1x and 2x wire load. It has not run yet, so no margin here says how it moves when wire loads double; that stands on the pending list. The dco bench at the other four crossings has not run either.
+``make wires`` runs every bench at every corner with ``wire_scale = 2``, which is the layout step on this kit because no analog block is drawn, and tables each margin at 1x and 2x wire load. It has not run yet, so no margin here says how it moves when wire loads double; that stands on the pending list.

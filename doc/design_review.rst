@@ -34,7 +34,7 @@ Findings on the plan
      - A 3.3:1 coarse bank reaches 2.0 to 4.0 GHz only with the R and C spread alone.
      - serious
      - Ratio set from the measured corner spread, fine range for 20% overlap, equalization on five upper bits.
-     - ``dco`` rows at every corner, and ``band_overlap_mismatch`` and ``fine_gain_spread_mismatch`` over four seeds at tt. ``make crossings`` ran the dco bench at fast and hot at 0.665 V alone, with every row met; the other four crossings are not run for the dco bench yet.
+     - ``dco`` rows at every corner, and ``band_overlap_mismatch`` and ``fine_gain_spread_mismatch`` over four seeds at tt. ``make crossings`` ran the dco bench at the five crossings, with every row met.
    * - R5
      - A 5% droop while locked is cancelled by the filter, the fine code rails, and the tile runs fast on recovery.
      - serious
