@@ -25,8 +25,9 @@ rnin nin 0 1k
 
 * Newton from a cold start fails on this deck, and gmin stepping then meets a
 * singular matrix at the unused thermal node of some off switches (shmod=0).
-* Source stepping converges at every point tried, and three times faster.
-.options gminsteps=0
+* At ff the first Newton try meets it too. Source stepping alone converges at
+* every point tried, and three times faster, so both are skipped.
+.options gminsteps=0 noopiter
 
 * KLU is never set: it breaks .noise. The log must show SPARSE.
 .control
