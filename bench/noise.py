@@ -303,7 +303,11 @@ def drift_basis(times, first, last, spacing):
     from scipy.interpolate import BSpline
 
     count = max(1, round((last - first) / spacing))
-    knots = first + (last - first) / count * np.arange(-3, count + 4)
+
+    # linspace keeps the end knots exactly at first and last, so the last edge is never out of bounds
+    inner = np.linspace(first, last, count + 1)
+    step = inner[1] - inner[0]
+    knots = np.concatenate([first - step * np.arange(3, 0, -1), inner, last + step * np.arange(1, 4)])
     return BSpline.design_matrix(np.asarray(times, float), knots, 3).toarray()
 
 

@@ -330,3 +330,11 @@ def test_ring_that_did_not_run_fails():
     waves = {name: np.full(time_s.size, 0.3) for name in noise.WAVES}
     with pytest.raises(spice.SimError):
         noise.operating_point(time_s, waves, 0.7)
+
+
+def test_drift_basis_ends_on_the_data():
+    # these ends put first + (last - first) / count * count one rounding step below last
+    first, last, spacing = 2.7894317243923466e-09, 1.8454338138908744e-08, 6.305518558756433e-10
+    basis = noise.drift_basis(np.array([first, (first + last) / 2, last]), first, last, spacing)
+    assert basis.shape[0] == 3
+    assert np.allclose(basis.sum(axis=1), 1.0)
