@@ -140,6 +140,9 @@ Noise
 Noise deck operating point
    A cold Newton start fails on the held-node noise deck, and gmin stepping then met a singular matrix at the unused thermal node of some off switches (this also stopped the model bench on a patched copy at ss). The deck sets ``gminsteps=0`` and converges by source stepping, three times faster. At ff the first Newton try itself met the singular thermal node at one bias point, and the model bench failed there in the whole run on 9f22c7a, so the deck also sets ``noopiter`` and goes straight to source stepping; the noise data of that point came out the same.
 
+Kick fit spline out of bounds
+   The drift splines of the kick fit had their end knots at first + (last - first) / count · count, which came out one rounding step below the last edge at ff, and scipy refused the edge as out of bounds. The knots now come from linspace, which puts them exactly on the first and last edge.
+
 Restart of the ring from a saved state
    ``.ic`` on every node from a run's last point restarted the ring 32 to 36 ps late, so the kick run repeats the operating-point run from its cold start instead of restarting from a saved state.
 

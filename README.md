@@ -46,18 +46,19 @@ Figures of 2026-12-20 and 2026-12-21, all from schematic simulation or from the 
 | Cold start to lock at N = 16 (ns) | | 11800 | 13752 | 11080 | model bench alone, model |
 | Loop gain g and closed-loop bandwidth (MHz) | about 5 at tt | 0.096, 5.27 | 0.064, 3.07 | 0.137, 9.17 | model bench alone, model |
 | Worst cycle of a lasting 5% supply drop or rise (%) | | -1.02 | -4.11 | +0.39 | model bench alone, model |
-| Integrated jitter at 4 GHz, 1 MHz to 1 GHz (ps) | ≤ 5 at ss | | 2.68 | | model bench alone at ss, model on schematic noise and sensitivities; tt and ff not run alone |
+| Integrated jitter at 4 GHz, 1 MHz to 1 GHz (ps) | ≤ 5 at ss | 7.34 | 2.68 | 4.69 | model on schematic noise and sensitivities: model bench alone (ss, ff), whole run on 9f22c7a (tt, code on the carry; 2.67 at ss) |
 | Jitter parts: ring, mirror, deterministic quantization (ps) | | | 0.95, 0.79, 2.75 | | same run |
 | Free-running phase noise at 1 MHz (dBc/Hz), flicker corner (MHz) | | | -90.0, 0.31 | | same run |
 | Band overlap under mismatch, worst of 4 seeds (%) | ≥ 10 | 52.5 | | | mismatch bench alone, delvtrand 10 mV sigma |
 | Fine gain spread under mismatch, worst of 4 seeds (%) | ≤ 25 | 9.76 | | | same run |
 | Count glitches under mismatch, 40 offsets a seed | 0 | 0 | | | same run |
+| Mismatch rows in the whole run on 9f22c7a: overlap, spread, glitches | | 52.59, 9.78, 0 | | | whole run on 9f22c7a |
 | Logic testbench failures, closed-loop cases, unknown outputs after reset | 0, 48, 0 | 0, 48, 0 | | | logic bench alone on the corner tables of the dco runs above, Icarus and cocotb |
 | Flow setup and hold slack (ns), routing violations | ≥ 0, ≥ 0, 0 | 0.893, 0.016, 0 | | | flow bench alone, routed layout of the logic |
 
 The tt loop run was made before the deck gained its 1 Gohm shunt on every node; ss and ff ran with it. With the paused sweeps the loop bench alone at ss gives -0.057%, 0.080% and 13.6% for error, hold and agreement, at the same power. At ss a lasting 5% drop leaves 4.0 GHz in the gap between bands 1 and 2, and the code holds at an end 4.1% slow. `make crossings` ran every block's shortest bench, and the dco bench, at the five crossings of the ranges, and every row held except the fine carry (doc/datasheet.rst, Margins). `make wires` has not run yet.
 
-The CI run on 7c0f371 ended `SIGNOFF OPEN`: every failure was on the pending list, `signoff/pending`, with its reason, and both planted faults were caught.
+The CI run on 7c0f371 ended `SIGNOFF OPEN`: every failure was on the pending list, `signoff/pending`, with its reason, and both planted faults were caught. The whole run on 9f22c7a (`.ci/run` on a clean clone) ended `SIGNOFF FAIL`: the model bench stopped at ff in its noise deck on a singular-matrix warning, so `dvfs_relock` had no value there, and the same warning at ss stopped the rerun under the jitter fault, which was therefore not caught. Both are mended (the noise deck goes straight to source stepping, and the kick fit's spline ends exactly on the data, which also failed at ff once the deck ran). The model bench then ran alone at ff (relock 72 ns, jitter 4.69 ps) and on a patched copy at ss (jitter 24.6 ps, so the fault is caught); no whole run has been made since. Every other row of that run matched the figures here.
 
 ## Ports
 
@@ -144,4 +145,4 @@ These make targets run on a fresh machine with the PDK and the EDA tools install
 
 L, the CPU time of the closed loop on transistors at the typical corner (41 reference cycles at a 4 ps step with gear integration, the logic in d_cosim), was 2214 s in the CI run on 7c0f371. The slow and fast corners took 1814 s and 2887 s, the fast corner at a 3 ps step. That is over 30 minutes a corner, where the specification allows the two-run form; it is not used yet. Device evaluation takes 91% of that time, so Verilator in place of Icarus in d_cosim gains nothing (287.5 s against 300.6 s for 20 ns at ff). The whole CI run took 86 minutes on 8 cores, against an aim of 30, because up to 24 ngspice runs shared the cores and the fast-corner loop got 69% of one (4181 s of wall time).
 
-Every ngspice run but the loop bench's own now runs at nice 10, so the loop transients keep their cores, and the sweeps pause each code on an edge count (12, 14 and 6.5 s of CPU a code at tt, ss and ff). The mismatch bench takes 3471 s of CPU at tt and the model bench's noise and carry-step runs about 700 s a corner. The whole run is estimated at about 490 core-minutes, or 65 to 80 minutes of wall time with the faults phase; the fast-corner loop (about 48 minutes of CPU) sets its least.
+Every ngspice run but the loop bench's own now runs at nice 10, so the loop transients keep their cores, and the sweeps pause each code on an edge count (12, 14 and 6.5 s of CPU a code at tt, ss and ff). The mismatch bench takes 3471 s of CPU at tt and the model bench's noise and carry-step runs about 700 s a corner. The whole run on 9f22c7a took 85 minutes (5113 s): 4526 s of spec checks and 530 s of fault reruns. The loop transients took 2342, 1891 and 2904 s of CPU at tt, ss and ff, and kept their cores (3157 s of wall time at ff). The dco bench at ss (2913 s), the mismatch bench (3075 s) and the model benches, which start only as the first benches end, now set the length, and the rerun of the model bench under the jitter fault adds about 9 minutes.
