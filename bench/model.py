@@ -37,7 +37,7 @@ NOISE_CYCLES = 1 << 16
 NOISE_SEED = 1
 SAMPLE_SEED = 2
 
-# simulations at once; the whole run leaves it at two, a run on a shared machine may set one
+# simulations at once; a run on a shared machine may set fewer
 JOBS = int(os.environ.get("TILECLK_JOBS", "4"))
 
 
