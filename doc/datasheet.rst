@@ -147,6 +147,6 @@ Margins
 
 The clock buffer gives 49.4% duty, 36.7 ps rise and 29.4 ps fall into 200 fF and 0.44 mW at tt, and stays within 48.4 to 49.7% duty, 25 to 56 ps rise and 0.38 to 0.50 mW at the crossings.
 
-``make wires`` runs every bench at every corner with ``wire_scale = 2``, which is the layout step on this kit because no analog block is drawn, and tables each margin at 1x and 2x wire load. Its droop, count, carry and clock buffer runs have been made at tt, ss and ff (targets of ``make wires`` on 4beee00, with the 1x figures from the whole run on 9f22c7a). With every wire load doubled the droop stretch moves by less than 0.03 points, the count keeps zero glitches, and the fine-line skew grows from 7.5, 8.5 and 6.4 ps to 10.7, 13.3 and 8.3 ps against 25. The fine carry misses at 2x as at 1x (29.7, 43.8 and 49.5 fine steps). The dco, loop, model and mismatch benches have not run at 2x yet, which stands on the pending list.
+``make wires`` runs every bench at every corner with ``wire_scale = 2``, which is the layout step on this kit because no analog block is drawn, and tables each margin at 1x and 2x wire load. Its dco, droop, count, carry and clock buffer runs have been made at tt, ss and ff (targets of ``make wires`` on 4beee00, with the 1x figures from the whole run on 9f22c7a). With every wire load doubled every dco row holds (highest 6.45, 4.45 and 9.16 GHz, lowest 1.20, 0.75 and 1.98 GHz, overlap at least 22.1%, spread at most 15.5%), the droop stretch moves by less than 0.03 points, the count keeps zero glitches, and the fine-line skew grows from 7.5, 8.5 and 6.4 ps to 10.7, 13.3 and 8.3 ps against 25. The fine carry misses at 2x as at 1x (29.7, 43.8 and 49.5 fine steps). The loop, model and mismatch benches have not run at 2x yet, which stands on the pending list.
 
 .. include:: wires.rst

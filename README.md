@@ -56,7 +56,7 @@ Figures of 2026-12-20 and 2026-12-21, all from schematic simulation or from the 
 | Logic testbench failures, closed-loop cases, unknown outputs after reset | 0, 48, 0 | 0, 48, 0 | | | logic bench alone on the corner tables of the dco runs above, Icarus and cocotb |
 | Flow setup and hold slack (ns), routing violations | ≥ 0, ≥ 0, 0 | 0.893, 0.016, 0 | | | flow bench alone, routed layout of the logic |
 
-The tt loop run was made before the deck gained its 1 Gohm shunt on every node; ss and ff ran with it. With the paused sweeps the loop bench alone at ss gives -0.057%, 0.080% and 13.6% for error, hold and agreement, at the same power. At ss a lasting 5% drop leaves 4.0 GHz in the gap between bands 1 and 2, and the code holds at an end 4.1% slow. `make crossings` ran every block's shortest bench, and the dco bench, at the five crossings of the ranges, and every row held except the fine carry (doc/datasheet.rst, Margins). `make wires` has run for the droop, count, carry and clock buffer benches (doc/datasheet.rst, Margins).
+The tt loop run was made before the deck gained its 1 Gohm shunt on every node; ss and ff ran with it. With the paused sweeps the loop bench alone at ss gives -0.057%, 0.080% and 13.6% for error, hold and agreement, at the same power. At ss a lasting 5% drop leaves 4.0 GHz in the gap between bands 1 and 2, and the code holds at an end 4.1% slow. `make crossings` ran every block's shortest bench, and the dco bench, at the five crossings of the ranges, and every row held except the fine carry (doc/datasheet.rst, Margins). `make wires` has run for the dco, droop, count, carry and clock buffer benches (doc/datasheet.rst, Margins).
 
 The CI run on 7c0f371 ended `SIGNOFF OPEN`: every failure was on the pending list, `signoff/pending`, with its reason, and both planted faults were caught. The whole run on 9f22c7a (`.ci/run` on a clean clone) ended `SIGNOFF FAIL`: the model bench stopped at ff in its noise deck on a singular-matrix warning, so `dvfs_relock` had no value there, and the same warning at ss stopped the rerun under the jitter fault, which was therefore not caught. Both are mended (the noise deck goes straight to source stepping, and the kick fit's spline ends exactly on the data, which also failed at ff once the deck ran). The model bench then ran alone at ff (relock 72 ns, jitter 4.69 ps) and on a patched copy at ss (jitter 24.6 ps, so the fault is caught); no whole run has been made since. Every other row of that run matched the figures here.
 
