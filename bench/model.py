@@ -1,14 +1,14 @@
 import dataclasses
 import os
 import re
-import resource
 import sys
 import time
 
 import numpy as np
 
 from bench import carry, carry_step, dco_sweep
-from bench.loop import bands_with_ends, ki_default, reduced_sweep
+from bench import noise as noise_bench
+from bench.loop import bands_with_ends, child_cpu, ki_default, reduced_sweep
 from bench.spice import NUMBER, Corner, SimError, figure
 from model import figures, jitter, noise_sources
 from model.dco import Dco, ModelError, fill_bands
@@ -204,11 +204,6 @@ def controller_figures(table, sensitivity, folder):
     figure("drift_worst_pct", figures.signed_worst(drifts.values()))
 
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def noise_figures(table, coarse, fine, ki, data, step, folder):
     """phase noise of the free-running ring, and the jitter of the closed loop at 4 GHz"""
     spectrum = FreeRunning(data)
@@ -269,7 +264,6 @@ def main():
     controller_figures(filled, max(sensitivity.values()), folder)
 
     # noise and jitter at the 4 GHz code
-    from bench import noise as noise_bench
     coarse, fine = preset_code(Dco(filled), HIGH_N, 0.0)
     started, before = time.time(), child_cpu()
     data = noise_bench.measure(corner, coarse, fine, folder / "noise", jobs=JOBS)
@@ -285,6 +279,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (SimError, ModelError, dco_sweep.TableError, carry.CarryError, noise_sources.NoiseDataError,
-            ImportError, OSError) as failure:
+            OSError) as failure:
         print(f"model bench failed: {failure}", file=sys.stderr)
         sys.exit(1)
