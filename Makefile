@@ -2,9 +2,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tileclk.toml
 
-.PHONY: test unit signoff lock loop-deck plots noise-plot rtl clean wires crossings
+.PHONY: deps test unit signoff lock loop-deck plots noise-plot rtl clean wires crossings
 
 test: unit signoff
+
+# python packages that the benches, the model and the tests import
+PACKAGES := numpy scipy matplotlib pytest cocotb
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -22,7 +27,7 @@ signoff:
 # and the summary always run. The plot fails when the loop did not run, and the
 # summary when a lock row is not met.
 LOCK := build/lock
-lock:
+lock: deps
 	mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(LOCK) 2>&1 | tee build/lock.log
 	$(PYTHON) -m bench.plot_lock $(LOCK)/spec/loop/tt doc/plots/lock_tt.png
