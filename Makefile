@@ -84,8 +84,11 @@ WIRE_RUNS := $(foreach bench,$(WIRE_BENCHES),$(foreach corner,$(WIRE_CORNERS),bu
 # mismatch is drawn at tt alone
 WIRE_RUNS += build/wires/mismatch-tt.status
 BASE ?= build/signoff/tileclk
-# the clock buffer deck also prints the crossing times that it measures from
-SHOWN := --figures clock_buffer.period_ps clock_buffer.duty_pct clock_buffer.rise_ps clock_buffer.fall_ps clock_buffer.power_mw
+# figures without a row that the tables show; the clock buffer deck also prints
+# the crossing times that it measures from
+SHOWN := --figures clock_buffer.period_ps clock_buffer.duty_pct clock_buffer.rise_ps clock_buffer.fall_ps clock_buffer.power_mw \
+  loop.tau_ns loop.tau_model_ns loop.cpu_s model.bandwidth_mhz model.step_up_fast_pct model.pn_1mhz_dbc \
+  mismatch.overlap_pct_worst_seed mismatch.gain_spread_pct_worst_seed
 
 build/wires/%.status:
 	mkdir -p build/wires

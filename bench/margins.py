@@ -112,6 +112,9 @@ def read_log(path, bench):
     if len(summaries) != 1:
         raise MarginError(f"{path}: {len(summaries)} summary lines of bench {bench}")
     where, printed = summaries[0]
+
+    # signoff sim ends a long summary with "and N more"; those figures are left out
+    printed = re.sub(r" and \d+ more$", "", printed)
     items = re.findall(rf"(\w+)=({NUMBER}|none)(?:, |$)", printed)
     if not items or ", ".join(f"{name}={value}" for name, value in items) != printed:
         raise MarginError(f"{path}: the {bench} run at {where} failed or printed no figure: {printed}")

@@ -147,6 +147,10 @@ Margins
 
 The clock buffer gives 49.4% duty, 36.7 ps rise and 29.4 ps fall into 200 fF and 0.44 mW at tt, and stays within 48.4 to 49.7% duty, 25 to 56 ps rise and 0.38 to 0.50 mW at the crossings.
 
-``make wires`` runs every bench at every corner with ``wire_scale = 2``, which is the layout step on this kit because no analog block is drawn, and tables each margin at 1x and 2x wire load. Its dco, droop, count, carry and clock buffer runs have been made at tt, ss and ff (targets of ``make wires`` on 4beee00, with the 1x figures from the whole run on 9f22c7a). With every wire load doubled every dco row holds (highest 6.45, 4.45 and 9.16 GHz, lowest 1.20, 0.75 and 1.98 GHz, overlap at least 22.1%, spread at most 15.5%), the droop stretch moves by less than 0.03 points, the count keeps zero glitches, and the fine-line skew grows from 7.5, 8.5 and 6.4 ps to 10.7, 13.3 and 8.3 ps against 25. The fine carry misses at 2x as at 1x (29.7, 43.8 and 49.5 fine steps). The loop, model and mismatch benches have not run at 2x yet, which stands on the pending list.
+``make wires`` runs every bench at every corner with ``wire_scale = 2``, which is the layout step on this kit because no analog block is drawn, and tables each margin at 1x and 2x wire load. Its dco, droop, count, carry and clock buffer runs have been made at tt, ss and ff (targets of ``make wires`` on 4beee00, with the 1x figures from the whole run on 9f22c7a). With every wire load doubled every dco row holds (highest 6.45, 4.45 and 9.16 GHz, lowest 1.20, 0.75 and 1.98 GHz, overlap at least 22.1%, spread at most 15.5%), the droop stretch moves by less than 0.03 points, the count keeps zero glitches, and the fine-line skew grows from 7.5, 8.5 and 6.4 ps to 10.7, 13.3 and 8.3 ps against 25. The fine carry misses at 2x as at 1x (29.7, 43.8 and 49.5 fine steps).
 
 .. include:: wires.rst
+
+The loop, model and mismatch runs of ``make wires`` were made on 5f17d06 at tt, ss and ff (mismatch at tt alone), and the second table takes its 1x figures from the whole run on c7f2fb8, whose benches are those of 5f17d06. With every wire load doubled the transistor loop still locks at every corner: the mean error over cycles 32 to 40 is 0.022, -0.080 and 0.002%, the worst cycle 0.072, 0.100 and 0.039%, and the power at tt 4.52 mW. The model's relock takes 64, 84 and 68 ns, and the jitter at ss is 2.66 ps against 2.67 ps at 1x. The mismatch rows hold over the four seeds (overlap at least 51.6%, spread at most 9.50%, no glitch). The model's agreement moves the most. At tt the transistor step settles in 34.7 ns against 28.9 ns in the model, so the row misses at 20.1% where the 1x run gives 6.6%, while at ff it comes to 17.7% against 23.8% at 1x. Doubling the wire loads moves the transistor time constant by up to 2.4 ns (tt, 32.3 to 34.7 ns) and the model's by up to 1.5 ns, and at tt the two move apart. The miss at tt is listed beside the open ``model_agreement`` row, and the jitter of 5.16 ps at ff is printed only, the row being held at ss.
+
+.. include:: wires_loop.rst

@@ -129,6 +129,19 @@ def test_garbled_inputs_fail(tmp_path):
         read_log(log, "droop")
 
 
+def test_a_cut_summary_keeps_the_figures_that_it_shows(tmp_path):
+    log = tmp_path / "droop.log"
+    log.write_text("droop ss: stretch_pct=8.5, coarse=3 and 2 more\n"
+                   "row droop_stretch, met on the schematic: 8.5 %\n")
+    where, figures, status = read_log(log, "droop")
+    assert (where, figures, status) == ("ss", {"stretch_pct": 8.5, "coarse": 3.0}, {"droop_stretch": "met on the schematic"})
+    for garbled in ("stretch_pct=8.5, coarse= and 2 more", "stretch_pct=8.5, coarse=3 and more",
+                    "stretch_pct=8.5 and 2 more, coarse=3"):
+        log.write_text(f"droop ss: {garbled}\n")
+        with pytest.raises(MarginError):
+            read_log(log, "droop")
+
+
 def test_a_figure_printed_as_none_fails(tmp_path):
     run = copy_run(DROOP, tmp_path)
     log = run.with_name(run.name + ".log")
