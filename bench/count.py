@@ -1,6 +1,8 @@
 """count coherence around a full carry of the ripple counter"""
 
 import argparse
+import itertools
+import os
 import resource
 import sys
 import time
@@ -18,7 +20,7 @@ FINE_MIDDLE = 128
 COARSE_PROBES = (0, 10, 20)
 STEPS_PER_OFFSET_PERIOD = 48
 OFFSET_PERIODS = 2
-JOBS = 3
+JOBS = int(os.environ.get("TILECLK_JOBS", "3"))
 MAX_STEP = 2e-12
 
 # reference driven like a clock tree leaf, codes like a kit BUFx2
@@ -27,20 +29,34 @@ REF_EDGE = 20e-12
 CODE_OHMS = dco_sweep.CODE_OHMS
 
 # the ring runs alone until its banks and bias have settled, then the slice
-# starts from that state with the pilot reference edge before the carry period
+# starts from that state two ta edges before the carry
 SETTLE_TIME = 4e-9
 SETTLE_PERIODS = 4
 TAP_LOAD_F = dco_sweep.TAP_LOAD_F
-PILOT_REF = 60e-12
-PILOT_STOP = 0.9e-9
 TAIL = 150e-12
+
+# A clocked sample flop loads its net less than an open one and moves its edges by a few
+# ps, so the pilot's reference edge comes after every instant that an offset samples.
+PILOT_REF_PERIODS = 5
+PILOT_STOP_PERIODS = 8
+
+# a net is moving while it lies between its rails, 10% and 90% of vdd
+RAIL = 0.1
 
 FLOPS = ("sa", "sb", "sc", "pe0", "pe1", "pl0", "pl1",
          "ke0", "ke1", "ke2", "ke3", "ke4", "kl0", "kl1", "kl2", "kl3", "kl4")
 TAPS = ("ta", "tb", "tc")
 COUNTER = ("k0", "k1", "k2", "k3", "k4")
-PROBES = TAPS + ("pre1",) + COUNTER + ("refb", "late_p", "late_c")
+PROBES = TAPS + ("pre0", "pre1") + COUNTER + ("refb", "late_p", "late_c")
 VECTORS = tuple(f"xs.{net}" for net in PROBES) + FLOPS
+
+# flop, its clock and the net that it samples
+SAMPLED = {"sa": ("refb", "ta"), "sb": ("refb", "tb"), "sc": ("refb", "tc"),
+           "pe0": ("refb", "pre0"), "pe1": ("refb", "pre1"),
+           "pl0": ("late_p", "pre0"), "pl1": ("late_p", "pre1"),
+           **{f"ke{bit}": ("refb", f"k{bit}") for bit in range(5)},
+           **{f"kl{bit}": ("late_c", f"k{bit}") for bit in range(5)}}
+RING_FLOPS = ("sa", "sb", "sc")
 
 # tap edges from the rising edge of ta that starts rho 0
 SIXTH_EDGES = (("ta", "rise"), ("tb", "fall"), ("tc", "rise"),
@@ -96,12 +112,26 @@ class Settled:
 
 
 @dataclass(frozen=True)
+class Record:
+    """the pilot's sampled nets up to its own reference edge, where each one moves, and
+    its tap edges"""
+    time_axis: np.ndarray
+    waves: dict
+    vdd: float
+    spans: dict
+    edges: list
+    end: float
+
+
+@dataclass(frozen=True)
 class Timing:
     period: float
     carry: float
     ref_delay: float
     late_p: float
     late_c: float
+    guards: dict = None
+    record: Record = None
 
 
 def initial_conditions(state):
@@ -249,10 +279,11 @@ def carry_edge(time_axis, waves, vdd):
     before = time_axis < carry
     if not np.any(before):
         raise CountError("q1 rises at the start")
+    after = time_axis < edges[1] if edges.size > 1 else np.ones_like(before)
     for bit in COUNTER:
         value = waves[bit]
-        if value[before][-1] < 0.8 * vdd or value[-1] > 0.2 * vdd:
-            raise CountError(f"counter bit {bit} is not 1 before the carry and 0 at the end")
+        if value[before][-1] < 0.8 * vdd or value[after][-1] > 0.2 * vdd:
+            raise CountError(f"counter bit {bit} is not 1 before the carry and 0 after it")
     return carry
 
 
@@ -283,8 +314,8 @@ def true_count(edges, carry, sample):
     return (last - origin) % MODULUS
 
 
-def sample_codes(waves, time_axis, vdd, settle=50e-12):
-    """ring, pre_early, pre_late, cnt_early, cnt_late from the flop outputs at the end"""
+def sample_bits(waves, time_axis, vdd, settle=50e-12):
+    """every flop output at the end of the run, 0 or 1"""
     late = time_axis >= time_axis[-1] - settle
     if time_axis[-1] - time_axis[0] < settle or np.count_nonzero(late) < 2:
         raise CountError("run too short to read the samples")
@@ -297,12 +328,21 @@ def sample_codes(waves, time_axis, vdd, settle=50e-12):
             bits[flop] = 0
         else:
             raise CountError(f"sample {flop} is undecided at the end of the run")
+    return bits
 
+
+def codes_of(bits):
+    """ring, pre_early, pre_late, cnt_early, cnt_late from the flop bits"""
     def word(*names):
         return sum(bits[name] << k for k, name in enumerate(reversed(names)))
 
     return (word("sa", "sb", "sc"), word("pe1", "pe0"), word("pl1", "pl0"),
             word("ke4", "ke3", "ke2", "ke1", "ke0"), word("kl4", "kl3", "kl2", "kl1", "kl0"))
+
+
+def sample_codes(waves, time_axis, vdd, settle=50e-12):
+    """ring, pre_early, pre_late, cnt_early, cnt_late from the flop outputs at the end"""
+    return codes_of(sample_bits(waves, time_axis, vdd, settle))
 
 
 def count_error(codes, true):
@@ -318,9 +358,43 @@ def glitches(errors):
     return sum(1 for error in errors if abs(error) > 1)
 
 
-def pilot(corner, code, state, folder):
-    time_axis, waves = simulate(corner, code, PILOT_REF, PILOT_STOP, folder, state)
-    vdd = corner.vdd
+def moving_spans(time_axis, value, vdd):
+    """(start, end) of every stretch where the value lies between its rails, each
+    widened to the time points on either side"""
+    time_axis = np.asarray(time_axis, float)
+    value = np.asarray(value, float)
+    if time_axis.shape != value.shape or time_axis.size < 2:
+        raise CountError("time and value must be equal vectors of two or more points")
+    if not np.all(np.isfinite(value)) or not np.all(np.diff(time_axis) > 0):
+        raise CountError("waveform has gaps or time does not advance")
+    off = (value > RAIL * vdd) & (value < (1 - RAIL) * vdd)
+    change = np.diff(off.astype(np.int8))
+    starts = list(np.nonzero(change == 1)[0])
+    ends = list(np.nonzero(change == -1)[0] + 1)
+    if off[0]:
+        starts.insert(0, 0)
+    if off[-1]:
+        ends.append(time_axis.size - 1)
+    return [(float(time_axis[a]), float(time_axis[b])) for a, b in zip(starts, ends)]
+
+
+def edge_time(time_axis, value, vdd):
+    """10% to 90% time of the first rising edge"""
+    low = waveform.crossings(time_axis, value, RAIL * vdd, "rise")
+    high = waveform.crossings(time_axis, value, (1 - RAIL) * vdd, "rise")
+    if low.size == 0 or high.size == 0 or high[0] < low[0]:
+        raise CountError("no whole rising edge")
+    return float(high[0] - low[0])
+
+
+def pilot(corner, code, state, period, folder):
+    ref_time = PILOT_REF_PERIODS * period
+    time_axis, waves = simulate(corner, code, ref_time, PILOT_STOP_PERIODS * period, folder, state)
+    return pilot_timing(time_axis, waves, corner.vdd, ref_time)
+
+
+def pilot_timing(time_axis, waves, vdd, ref_time):
+    """period and carry, the reference delays, and where each sampled net moves"""
     carry = carry_edge(time_axis, waves, vdd)
     starts = rising(time_axis, waves["ta"], vdd)
     periods = np.diff(starts[starts < carry])
@@ -336,13 +410,114 @@ def pilot(corner, code, state, folder):
         if edges.size != 1:
             raise CountError(f"pilot reference edge seen {edges.size} times at {tap}")
         late[tap] = float(edges[0] - refb[0])
+
+    # a flop can catch its net mid-change while its own clock edge is still moving
+    guards = {clock: edge_time(time_axis, waves[clock], vdd) for clock in ("refb", "late_p", "late_c")}
+    nets = TAPS + ("pre0", "pre1") + COUNTER
+    end = [start for start, stop in moving_spans(time_axis, waves["refb"], vdd) if start <= refb[0] <= stop]
+    record = Record(time_axis=time_axis, waves={net: waves[net] for net in nets}, vdd=vdd,
+                    spans={net: moving_spans(time_axis, waves[net], vdd) for net in nets},
+                    edges=tap_edges(time_axis, waves, vdd),
+                    end=end[0])
     return Timing(period=float(periods[-1]), carry=float(carry),
-                  ref_delay=float(refb[0] - PILOT_REF), **late)
+                  ref_delay=float(refb[0] - ref_time), guards=guards, record=record, **late)
+
+
+def reference_time(timing, index):
+    return timing.carry - timing.period + index * timing.period / STEPS_PER_OFFSET_PERIOD
+
+
+def sample_state(timing, reference):
+    """each flop's bit as the pilot predicts it for a reference edge at the flops at this
+    time, or None where its net is moving within the guard of its clock edge"""
+    record = timing.record
+    delays = {"refb": 0.0, "late_p": timing.late_p, "late_c": timing.late_c}
+    state = {}
+    for flop in FLOPS:
+        clock, net = SAMPLED[flop]
+        instant = reference + delays[clock]
+        guard = timing.guards[clock]
+        if not record.time_axis[0] + guard < instant < record.end - guard:
+            raise CountError(f"{flop} samples at {instant:.4e} s, outside the pilot before its reference edge")
+        if any(start - guard <= instant <= end + guard for start, end in record.spans[net]):
+            state[flop] = None
+        else:
+            state[flop] = int(np.interp(instant, record.time_axis, record.waves[net]) > record.vdd / 2)
+    return state
+
+
+def moving_stretches(states, flop):
+    """runs of consecutive offsets at which the flop's net moves"""
+    stretches = []
+    for index, state in enumerate(states):
+        if state[flop] is None:
+            if stretches and stretches[-1][-1] == index - 1:
+                stretches[-1].append(index)
+            else:
+                stretches.append([index])
+    return stretches
+
+
+def simulated_offsets(timing, count=OFFSET_PERIODS * STEPS_PER_OFFSET_PERIOD, every_moving=False):
+    """offsets run on transistors: those that the pilot cannot clear, and the settled offset
+    either side of each stretch where a prescaler or counter sample moves and of one stretch
+    of each kind of tap edge, where every flop must read as the pilot predicts"""
+    states = [sample_state(timing, reference_time(timing, index)) for index in range(count)]
+    chosen = {index for index in range(count) if abs(predicted_error(timing, index)[-1]) > 1}
+    for flop in FLOPS:
+        stretches = moving_stretches(states, flop)
+        if flop in RING_FLOPS:
+            whole = [stretch for stretch in stretches if stretch[0] > 0 and stretch[-1] < count - 1]
+            kinds = []
+            for level in (0, 1):
+                kind = [stretch for stretch in whole if states[stretch[0] - 1][flop] == level]
+                if not kind:
+                    raise CountError(f"{flop} sees no whole {'rising' if level == 0 else 'falling'} edge")
+                kinds.append(kind[0])
+            stretches = kinds
+        elif every_moving:
+            chosen.update(index for stretch in stretches for index in stretch)
+        for stretch in stretches:
+            chosen.update(index for index in (stretch[0] - 1, stretch[-1] + 1) if 0 <= index < count)
+    return sorted(chosen)
+
+
+def predicted_error(timing, index):
+    """decoded minus true count from the pilot's settled bits, the worst over both values of
+    every flop whose net moves"""
+    record = timing.record
+    reference = reference_time(timing, index)
+    state = sample_state(timing, reference)
+    true = true_count(record.edges, timing.carry, reference)
+    moving = [flop for flop in FLOPS if state[flop] is None]
+    errors = []
+    for values in itertools.product((0, 1), repeat=len(moving)):
+        bits = dict(state, **dict(zip(moving, values)))
+        errors.append(count_error(codes_of(bits), true))
+    return index, reference - timing.carry, true, None, max(errors, key=abs)
+
+
+def offset_results(timing, runs, count=OFFSET_PERIODS * STEPS_PER_OFFSET_PERIOD, every_moving=False):
+    """every offset's result, from its transistor run where it has one and else from the pilot"""
+    missing = sorted(set(simulated_offsets(timing, count, every_moving)) - set(runs))
+    if missing:
+        raise CountError(f"offsets {' '.join(map(str, missing))} have no transistor run")
+    if any(index not in range(count) for index in runs):
+        raise CountError("a transistor run lies outside the offsets")
+    return [runs[index] if index in runs else predicted_error(timing, index) for index in range(count)]
+
+
+def check_settled(timing, index, reference, bits):
+    """every flop whose net the pilot has settled at its sampling instant must read that value"""
+    for flop, value in sample_state(timing, reference).items():
+        if value is not None and bits[flop] != value:
+            raise CountError(f"offset {index}: {flop} read {bits[flop]} where the pilot has "
+                             f"{SAMPLED[flop][1]} settled at {value}")
 
 
 def offset_run(corner, code, state, timing, index, folder):
     vdd = corner.vdd
-    target = timing.carry - timing.period + index * timing.period / STEPS_PER_OFFSET_PERIOD
+    target = reference_time(timing, index)
     stop = target + timing.late_c + TAIL
     time_axis, waves = simulate(corner, code, target - timing.ref_delay, stop, folder, state)
     refb = rising(time_axis, waves["refb"], vdd)
@@ -351,7 +526,10 @@ def offset_run(corner, code, state, timing, index, folder):
     carry = carry_edge(time_axis, waves, vdd)
     edges = tap_edges(time_axis, waves, vdd)
     true = true_count(edges, carry, refb[0])
-    codes = sample_codes(waves, time_axis, vdd)
+    bits = sample_bits(waves, time_axis, vdd)
+    if timing.record is not None:
+        check_settled(timing, index, refb[0], bits)
+    codes = codes_of(bits)
     return index, refb[0] - carry, true, codes, count_error(codes, true)
 
 
@@ -412,6 +590,8 @@ def main(argv=None):
     parser.add_argument("--code", type=int, nargs=2, metavar=("COARSE", "FINE"),
                         help="DCO code instead of the search for 4 GHz")
     parser.add_argument("--jobs", type=int, default=JOBS)
+    parser.add_argument("--every-moving-sample", action="store_true",
+                        help="also run every offset where a prescaler or counter sample moves")
     args = parser.parse_args(argv)
     started = time.time()
 
@@ -424,26 +604,35 @@ def main(argv=None):
         code, settled = find_code(corner, folder / "code", args.jobs)
     print(f"code {code}, settled period {settled.period * 1e12:.2f} ps", file=sys.stderr)
 
-    timing = pilot(corner, code, settled.state, folder / "pilot")
+    timing = pilot(corner, code, settled.state, settled.period, folder / "pilot")
     print(f"period {timing.period * 1e12:.2f} ps before the carry at {timing.carry * 1e12:.1f} ps, "
           f"late_p {timing.late_p * 1e12:.1f} ps, late_c {timing.late_c * 1e12:.1f} ps", file=sys.stderr)
 
     indices = range(OFFSET_PERIODS * STEPS_PER_OFFSET_PERIOD)
+    simulated = simulated_offsets(timing, every_moving=args.every_moving_sample)
+    print(f"{len(simulated)} of {len(indices)} offsets on transistors: "
+          f"{' '.join(str(index) for index in simulated)}", file=sys.stderr)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(
+        runs = dict(zip(simulated, pool.map(
             lambda k: offset_run(corner, code, settled.state, timing, k, folder / f"offset{k:02d}"),
-            indices))
+            simulated)))
+    results = offset_results(timing, runs, len(indices), args.every_moving_sample)
 
     print("offset  from carry ps  true  ring pre_e pre_l cnt_e cnt_l  error", file=sys.stderr)
     for index, delay, true, codes, error in results:
-        print(f"{index:6d} {delay * 1e12:14.1f} {true:5d}  {codes[0]:03b}  {codes[1]:02b}    "
-              f"{codes[2]:02b}    {codes[3]:05b} {codes[4]:05b} {error:6d}", file=sys.stderr)
+        if codes is None:
+            print(f"{index:6d} {delay * 1e12:14.1f} {true:5d}  from the pilot              {error:6d}",
+                  file=sys.stderr)
+        else:
+            print(f"{index:6d} {delay * 1e12:14.1f} {true:5d}  {codes[0]:03b}  {codes[1]:02b}    "
+                  f"{codes[2]:02b}    {codes[3]:05b} {codes[4]:05b} {error:6d}", file=sys.stderr)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice cpu {usage.ru_utime + usage.ru_stime:.0f} s, wall {time.time() - started:.0f} s",
           file=sys.stderr)
 
     spice.figure("glitches", glitches([result[-1] for result in results]))
     spice.figure("offsets", len(results))
+    spice.figure("simulated", len(simulated))
     return 0
 
 

@@ -3,6 +3,7 @@
 import argparse
 import dataclasses
 import hashlib
+import os
 import re
 import resource
 import sys
@@ -16,7 +17,7 @@ from bench import count, dco_sweep, spice, waveform
 
 SEEDS = (1, 2, 3, 4)
 SIGMA_V = 0.010
-JOBS = 4
+JOBS = int(os.environ.get("TILECLK_JOBS", "4"))
 
 # bands 7 to 31 meet 2.0 to 4.0 GHz in the dco bench's typical table, and one spare
 # band at each end shows that no other band comes into the window
@@ -26,15 +27,6 @@ FINE_ENDS = (0, dco_sweep.FINE_TOP)
 # the run is as long as the dco bench's for a band whose slowest code runs at 1.8 times
 # lowest_hz; at tt every band from 6 to 32 runs at 2.0 to 2.5 times it
 TYPICAL_SPEEDUP = 1.8
-
-# the count bench's offsets run in steps of T/48 from one period before the q1 edge that
-# carries the counter to one after it (0 to 95, with the q1 edge at 48); these are the two
-# windows of them where a sample is taken mid-transition. Offsets 40 to 71 hold the q1 edge,
-# where the decode turns from the early to the late counter sample, and the ripple, which
-# settles within 130 ps even at ss. Offsets 0 to 7 hold the ta edge a period earlier, where
-# the prescaler state moves and the late counter sample can land in the ripple, so a misread
-# prescaler would show there. Elsewhere the counter and prescaler samples are stable.
-OFFSETS = tuple(range(0, 8)) + tuple(range(40, 72))
 
 DECK = spice.ROOT / "bench" / "mismatch.sp"
 KNOWN_ANSWER_DECK = spice.ROOT / "bench" / "delvtrand.sp"
@@ -282,11 +274,12 @@ def extend(corner, table, folder):
             table[code] = code_run(corner, code, Path(folder) / "code_{}_{}".format(*code))
 
 
-def count_start(corner, table, folder):
+def count_start(corner, table, folder, code=None):
     """code nearest 4 GHz in this seed's table, its settled ring and the pilot timing"""
-    code = dco_sweep.preset_code(table, count.TARGET_HZ)
+    if code is None:
+        code = dco_sweep.preset_code(table, count.TARGET_HZ)
     settled = count.settle(corner, code, Path(folder) / "code")
-    timing = count.pilot(corner, code, settled.state, Path(folder) / "pilot")
+    timing = count.pilot(corner, code, settled.state, settled.period, Path(folder) / "pilot")
     return code, settled, timing
 
 
@@ -334,7 +327,12 @@ def main(argv=None):
     parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS))
     parser.add_argument("--sigma-mv", type=float, default=SIGMA_V * 1e3)
     parser.add_argument("--jobs", type=int, default=JOBS)
-    parser.add_argument("--dco-only", action="store_true", help="leave out the count runs")
+    parts = parser.add_mutually_exclusive_group()
+    parts.add_argument("--dco-only", action="store_true", help="leave out the count runs")
+    parts.add_argument("--count-code", type=int, nargs=2, metavar=("COARSE", "FINE"),
+                       help="only the count runs, at this code in place of each seed's 4 GHz code")
+    parser.add_argument("--every-moving-sample", action="store_true",
+                        help="also run every count offset where a prescaler or counter sample moves")
     args = parser.parse_args(argv)
     started = time.time()
 
@@ -356,35 +354,44 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
 
         # sweeps, every code of every seed in one queue
-        tasks = [(seed, code) for seed in seeds for code in band_codes(BANDS)]
-        freqs = pool.map(lambda task: code_run(corners[task[0]], task[1],
-                                               folders[task[0]] / "dco" / "code_{}_{}".format(*task[1])), tasks)
         tables = {seed: {} for seed in seeds}
-        for (seed, code), hz in zip(tasks, freqs):
-            tables[seed][code] = hz
-        for seed in seeds:
-            table = extend(corners[seed], tables[seed], folders[seed] / "dco")
-            rows = [f"{coarse},{fine},{hz:.6e}" for (coarse, fine), hz in sorted(table.items())]
-            (folders[seed] / "table.csv").write_text("coarse,fine,hz\n" + "\n".join(rows) + "\n")
-            per_seed[seed]["overlap_pct"] = dco_sweep.overlap_pct(table)
-            per_seed[seed]["gain_spread_pct"] = dco_sweep.gain_spread_pct(table)
-            log(f"seed {seed}: bands {dco_sweep.bands(table)}, overlap {per_seed[seed]['overlap_pct']:.2f}%, "
-                f"gain spread {per_seed[seed]['gain_spread_pct']:.2f}%")
+        if not args.count_code:
+            tasks = [(seed, code) for seed in seeds for code in band_codes(BANDS)]
+            freqs = pool.map(lambda task: code_run(corners[task[0]], task[1],
+                                                   folders[task[0]] / "dco" / "code_{}_{}".format(*task[1])), tasks)
+            for (seed, code), hz in zip(tasks, freqs):
+                tables[seed][code] = hz
+            for seed in seeds:
+                table = extend(corners[seed], tables[seed], folders[seed] / "dco")
+                rows = [f"{coarse},{fine},{hz:.6e}" for (coarse, fine), hz in sorted(table.items())]
+                (folders[seed] / "table.csv").write_text("coarse,fine,hz\n" + "\n".join(rows) + "\n")
+                per_seed[seed]["overlap_pct"] = dco_sweep.overlap_pct(table)
+                per_seed[seed]["gain_spread_pct"] = dco_sweep.gain_spread_pct(table)
+                log(f"seed {seed}: bands {dco_sweep.bands(table)}, overlap {per_seed[seed]['overlap_pct']:.2f}%, "
+                    f"gain spread {per_seed[seed]['gain_spread_pct']:.2f}%")
 
-        # count coherence, the offsets of every seed in one queue
+        # count coherence, the transistor offsets of every seed in one queue and the rest
+        # from each seed's own pilot
         if not args.dco_only:
+            code = dco_sweep.check_code(tuple(args.count_code)) if args.count_code else None
             starts = dict(zip(seeds, pool.map(
-                lambda seed: count_start(corners[seed], tables[seed], folders[seed] / "count"), seeds)))
-            tasks = [(seed, index) for seed in seeds for index in OFFSETS]
+                lambda seed: count_start(corners[seed], tables[seed], folders[seed] / "count", code), seeds)))
+            chosen = {seed: count.simulated_offsets(starts[seed][2], every_moving=args.every_moving_sample)
+                      for seed in seeds}
+            tasks = [(seed, index) for seed in seeds for index in chosen[seed]]
             results = list(pool.map(lambda task: count.offset_run(
                 corners[task[0]], starts[task[0]][0], starts[task[0]][1].state, starts[task[0]][2], task[1],
                 folders[task[0]] / "count" / f"offset{task[1]:02d}"), tasks))
             for seed in seeds:
                 code, settled, timing = starts[seed]
-                errors = [result[-1] for (owner, _), result in zip(tasks, results) if owner == seed]
+                runs = {index: result for (owner, index), result in zip(tasks, results) if owner == seed}
+                errors = [result[-1] for result in count.offset_results(
+                    timing, runs, every_moving=args.every_moving_sample)]
                 per_seed[seed]["glitches"] = count.glitches(errors)
+                per_seed[seed]["simulated"] = len(runs)
                 log(f"seed {seed}: count at code {code}, period {settled.period * 1e12:.2f} ps, "
-                    f"carry at {timing.carry * 1e12:.1f} ps, errors {' '.join(str(error) for error in errors)}")
+                    f"carry at {timing.carry * 1e12:.1f} ps, offsets on transistors {' '.join(map(str, sorted(runs)))}, "
+                    f"errors {' '.join(str(error) for error in errors)}")
 
     for seed in seeds:
         devices = max(seen[seed])
@@ -394,7 +401,7 @@ def main(argv=None):
     for seed in seeds:
         for name, value in per_seed[seed].items():
             spice.figure(f"{name}_seed{seed}", value)
-    picks = [("overlap_pct", min), ("gain_spread_pct", max)]
+    picks = [] if args.count_code else [("overlap_pct", min), ("gain_spread_pct", max)]
     if not args.dco_only:
         picks.append(("glitches", max))
     for name, pick in picks:

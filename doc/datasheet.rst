@@ -114,7 +114,9 @@ Quantization sets the jitter. The noisy figure lies a little below the noiseless
 Matching
 --------
 
-Threshold mismatch is drawn by the mismatch bench as ``delvtrand`` with 10 mV sigma on every device, each instance of a block drawing its own values, over the fixed seeds 1 to 4 at tt. In this kit's BSIM-CMG a positive ``delvtrand`` lowers the threshold magnitude of both device types, which the bench checks at start-up (``bench/delvtrand.sp``). Each seed sweeps fine 0 and 255 of every band that the 2.0 to 4.0 GHz window needs and runs the count at 40 reference offsets in steps of T/48 over the two windows where a sample lands in a transition.
+Threshold mismatch is drawn by the mismatch bench as ``delvtrand`` with 10 mV sigma on every device, each instance of a block drawing its own values, over the fixed seeds 1 to 4 at tt. In this kit's BSIM-CMG a positive ``delvtrand`` lowers the threshold magnitude of both device types, which the bench checks at start-up (``bench/delvtrand.sp``). Each seed sweeps fine 0 and 255 of every band that the 2.0 to 4.0 GHz window needs and judges the count at the count bench's 96 reference offsets, in steps of T/48 over two periods around the carry.
+
+Both benches place those offsets from a pilot run of their own, whose reference edge comes after every sampling instant. A sample is taken as moving while its net lies between 10% and 90% of vdd within one 10 to 90% edge time of its own clock (the reference, ``late_p`` or ``late_c``). An offset runs on transistors where some reading of its moving samples would decode more than a sixth off, and at the first settled offset either side of every stretch where a prescaler or counter sample moves and of one edge of each kind on each tap. There every settled flop must read what the pilot predicts, else the bench fails. Every other offset is decoded from the pilot, over both values of each sample that is still moving. ``--every-moving-sample`` also runs each offset where a prescaler or counter sample moves.
 
 .. list-table:: Mismatch at tt, 4 seeds (mismatch bench alone, schematic)
    :header-rows: 1

@@ -91,6 +91,17 @@ def test_carry_edge_found_and_checked():
         carry_edge(time_axis, waves, VDD)
 
 
+def test_carry_edge_checks_the_counter_before_the_next_q1_edge():
+    time_axis = np.arange(0.0, 1.5e-9, STEP)
+    waves = counter_waves(time_axis, 400e-12)
+    waves["pre1"] = VDD * (((time_axis >= 400e-12) & (time_axis < 900e-12)) | (time_axis >= 1.4e-9))
+    waves["k0"] = np.where(time_axis >= 1.45e-9, VDD, waves["k0"])
+    assert carry_edge(time_axis, waves, VDD) == pytest.approx(400e-12, abs=STEP)
+    waves["k0"] = np.where(time_axis >= 1.3e-9, VDD, waves["k0"])
+    with pytest.raises(CountError):
+        carry_edge(time_axis, waves, VDD)
+
+
 def flop_waves(time_axis, bits):
     return {flop: np.full_like(time_axis, VDD * bits.get(flop, 0)) for flop in count.FLOPS}
 
@@ -177,3 +188,207 @@ def test_settled_state_rejects_garbled_files(tmp_path):
     path.write_text("time ta\n0 x\n1 y\n")
     with pytest.raises(CountError):
         settled_state(path, VDD)
+
+
+def ramps(time_axis, start_level, changes, ramp=10e-12):
+    """0 or VDD from start_level, with a linear ramp of `ramp` centred on each change time"""
+    value = np.full_like(time_axis, VDD * start_level)
+    level = start_level
+    for when in changes:
+        level = 1 - level
+        share = np.clip((time_axis - when + ramp / 2) / ramp, 0.0, 1.0)
+        after = time_axis >= when - ramp / 2
+        value[after] = VDD * ((1 - level) + (2 * level - 1) * share[after])
+    return value
+
+
+def pilot_waves(late_p=90e-12, late_c=320e-12, ramp=10e-12, ref_time=1.2e-9):
+    """ideal pilot: ta rising at 30 ps + k * PERIOD, q0 and q1 20 ps after a rising ta,
+    a carry at 290 ps rippling 10 to 70 ps after it, and the reference at 1.2 ns"""
+    time_axis = np.arange(0.0, 1.8e-9, STEP)
+    ta_rises = 30e-12 + PERIOD * np.arange(8)
+    sixth = PERIOD / 6
+
+    def tap(delay, rising_first):
+        changes = sorted(list(ta_rises + delay) + list(ta_rises + delay + PERIOD / 2))
+        return ramps(time_axis, 0 if rising_first else 1, changes, ramp)
+
+    waves = {"ta": tap(0.0, True), "tb": tap(sixth, False), "tc": tap(2 * sixth, True),
+             "pre0": ramps(time_axis, 0, ta_rises[[0, 2, 4, 6]] + 20e-12, ramp),
+             "pre1": ramps(time_axis, 0, ta_rises[[1, 3, 5, 7]] + 20e-12, ramp)}
+    carry = ta_rises[1] + 20e-12
+    for bit in range(5):
+        waves[f"k{bit}"] = ramps(time_axis, 1, [carry + 10e-12 + 15e-12 * bit], ramp)
+    waves["refb"] = ramps(time_axis, 0, [ref_time], ramp)
+    waves["late_p"] = ramps(time_axis, 0, [ref_time + late_p], 1.5 * ramp)
+    waves["late_c"] = ramps(time_axis, 0, [ref_time + late_c], 2 * ramp)
+    return time_axis, waves
+
+
+def test_moving_spans_known_answer():
+    time_axis = np.arange(0.0, 200e-12, STEP)
+    value = ramps(time_axis, 0, [50e-12, 150e-12], 20e-12)
+    spans = count.moving_spans(time_axis, value, VDD)
+    assert len(spans) == 2
+    assert spans[0] == pytest.approx((42e-12, 58e-12), abs=2 * STEP)
+    assert spans[1] == pytest.approx((142e-12, 158e-12), abs=2 * STEP)
+    assert count.moving_spans(time_axis, np.full_like(time_axis, VDD), VDD) == []
+
+    # a net that starts or ends between its rails moves there
+    spans = count.moving_spans(time_axis, np.full_like(time_axis, VDD / 2), VDD)
+    assert spans == [(0.0, time_axis[-1])]
+
+
+def test_moving_spans_reject_garbled_waves():
+    time_axis = np.arange(0.0, 100e-12, STEP)
+    value = np.zeros_like(time_axis)
+    with pytest.raises(CountError):
+        count.moving_spans(time_axis, value[:-1], VDD)
+    value[10] = np.nan
+    with pytest.raises(CountError):
+        count.moving_spans(time_axis, value, VDD)
+    with pytest.raises(CountError):
+        count.moving_spans(time_axis[::-1], np.zeros_like(time_axis), VDD)
+    with pytest.raises(CountError):
+        count.moving_spans(time_axis[:1], value[:1], VDD)
+
+
+def test_edge_time_known_answer():
+    time_axis = np.arange(0.0, 200e-12, STEP)
+    assert count.edge_time(time_axis, ramps(time_axis, 0, [80e-12], 20e-12), VDD) == pytest.approx(16e-12, abs=STEP)
+    assert count.edge_time(time_axis, ramps(time_axis, 0, [80e-12], 40e-12), VDD) == pytest.approx(32e-12, abs=STEP)
+    with pytest.raises(CountError):
+        count.edge_time(time_axis, np.zeros_like(time_axis), VDD)
+    with pytest.raises(CountError):
+        count.edge_time(time_axis, ramps(time_axis, 1, [80e-12], 20e-12), VDD)
+
+
+def test_pilot_timing_known_answer():
+    timing = count.pilot_timing(*pilot_waves(), VDD, 1.18e-9)
+    assert timing.period == pytest.approx(PERIOD, abs=2 * STEP)
+    assert timing.carry == pytest.approx(290e-12, abs=STEP)
+    assert timing.ref_delay == pytest.approx(20e-12, abs=STEP)
+    assert timing.record.end == pytest.approx(1.195e-9, abs=2 * STEP)
+    assert timing.late_p == pytest.approx(90e-12, abs=STEP)
+    assert timing.late_c == pytest.approx(320e-12, abs=STEP)
+    assert timing.guards["refb"] == pytest.approx(8e-12, abs=STEP)
+    assert timing.guards["late_p"] == pytest.approx(12e-12, abs=STEP)
+    assert timing.guards["late_c"] == pytest.approx(16e-12, abs=STEP)
+    assert timing.record.spans["k4"][-1] == pytest.approx((355e-12, 365e-12), abs=2 * STEP)
+
+
+def test_sample_state_takes_each_clock_and_its_guard():
+    timing = count.pilot_timing(*pilot_waves(), VDD, 1.18e-9)
+    carry = timing.carry
+
+    # just after the q1 edge the early samples see it move, the late ones see it high
+    state = count.sample_state(timing, carry)
+    assert state["pe1"] is None and state["pl1"] == 1 and state["kl0"] == 0
+    assert count.sample_state(timing, carry - 10e-12)["pe1"] is None
+    assert count.sample_state(timing, carry - 40e-12)["pe1"] == 0
+
+    # late_p reaches the q1 edge 90 ps after the reference, late_c the ripple 320 ps after it
+    assert count.sample_state(timing, carry - 90e-12)["pl1"] is None
+    assert count.sample_state(timing, carry - 90e-12)["pe1"] == 0
+    assert count.sample_state(timing, carry + 40e-12 - 320e-12)["kl2"] is None
+    assert count.sample_state(timing, carry + 40e-12 - 320e-12)["ke2"] == 1
+    with pytest.raises(CountError):
+        count.sample_state(timing, 1.3e-9)
+
+    # a late sample past the pilot's own reference edge has no waveform to come from
+    count.sample_state(timing, 1.19e-9 - 320e-12 - 20e-12)
+    with pytest.raises(CountError):
+        count.sample_state(timing, 1.19e-9 - 320e-12)
+
+
+def test_simulated_offsets_run_what_the_pilot_cannot_clear_and_check_each_guard():
+    timing = count.pilot_timing(*pilot_waves(), VDD, 1.18e-9)
+    chosen = count.simulated_offsets(timing)
+    every = count.simulated_offsets(timing, every_moving=True)
+    states = [count.sample_state(timing, count.reference_time(timing, index)) for index in range(96)]
+    carry = count.STEPS_PER_OFFSET_PERIOD
+
+    # ta and q1 caught together can decode a period off, so that offset runs
+    assert carry - 2 in chosen
+    assert all(index in chosen for index in range(96) if abs(count.predicted_error(timing, index)[-1]) > 1)
+
+    # the settled offset either side of every prescaler and counter stretch runs, early and late
+    step = PERIOD / count.STEPS_PER_OFFSET_PERIOD
+    assert count.moving_stretches(states, "pl1")[0] == list(range(27, 34))
+    assert carry - round(90e-12 / step) not in chosen
+    for flop in count.FLOPS:
+        if flop in count.RING_FLOPS:
+            continue
+        for stretch in count.moving_stretches(states, flop):
+            assert stretch[0] == 0 or stretch[0] - 1 in chosen
+            assert stretch[-1] == 95 or stretch[-1] + 1 in chosen
+
+    # one whole stretch of each kind of tap edge has both its borders run
+    for flop in count.RING_FLOPS:
+        bordered = [stretch for stretch in count.moving_stretches(states, flop)
+                    if stretch[0] - 1 in chosen and stretch[-1] + 1 in chosen]
+        assert {states[stretch[0] - 1][flop] for stretch in bordered} == {0, 1}
+
+    # mid-ripple the early counter sample moves but is never selected, and nothing runs where
+    # every sample is settled
+    assert states[57]["ke2"] is None and 57 not in chosen
+    assert all(value is not None for value in states[40].values()) and 40 not in every
+    assert set(chosen) <= set(every)
+    assert set(every) == set(chosen) | {index for index, state in enumerate(states) if any(
+        state[flop] is None for flop in count.FLOPS if flop not in count.RING_FLOPS)}
+    assert 20 < len(chosen) < 40
+
+
+def test_predicted_error_known_answers():
+    timing = count.pilot_timing(*pilot_waves(), VDD, 1.18e-9)
+    step = PERIOD / count.STEPS_PER_OFFSET_PERIOD
+    carry = count.STEPS_PER_OFFSET_PERIOD
+    for index in (carry - round(40e-12 / step), carry + round(120e-12 / step)):
+        assert count.predicted_error(timing, index)[-1] == 0
+
+    # on a tap edge the moving ring sample costs at most one sixth either way
+    tap_edge = carry - round((PERIOD + 20e-12 - PERIOD / 6) / step)
+    assert count.sample_state(timing, count.reference_time(timing, tap_edge))["sb"] is None
+    assert abs(count.predicted_error(timing, tap_edge)[-1]) <= 1
+
+    # ta and q1 both caught moving: rho 5 read with q1 already high runs five sixths ahead
+    assert count.predicted_error(timing, carry - 2)[-1] > 1
+
+
+def test_predicted_error_sees_a_late_prescaler_sample_taken_too_soon():
+    index = count.STEPS_PER_OFFSET_PERIOD - 1
+    timing = count.pilot_timing(*pilot_waves(), VDD, 1.18e-9)
+    assert count.predicted_error(timing, index)[-1] == 0
+    timing = count.pilot_timing(*pilot_waves(late_p=10e-12), VDD, 1.18e-9)
+    assert count.predicted_error(timing, index)[-1] == -6
+    assert index in count.simulated_offsets(timing)
+
+
+def test_check_settled_fails_on_a_flop_that_read_against_the_pilot():
+    timing = count.pilot_timing(*pilot_waves(), VDD, 1.18e-9)
+    reference = timing.carry - 60e-12
+    bits = count.sample_state(timing, reference)
+    count.check_settled(timing, 30, reference, bits)
+    for flop, wrong in (("kl4", 1), ("pe0", 0)):
+        assert bits[flop] == 1 - wrong
+        with pytest.raises(CountError, match=flop):
+            count.check_settled(timing, 30, reference, dict(bits, **{flop: wrong}))
+
+
+def test_offset_results_take_runs_where_they_exist():
+    timing = count.pilot_timing(*pilot_waves(), VDD, 1.18e-9)
+    chosen = count.simulated_offsets(timing)
+    runs = {index: (index, 0.0, 0, (0, 0, 0, 0, 0), 0) for index in chosen}
+    runs[chosen[0]] = (chosen[0], 0.0, 0, (0, 0, 0, 0, 0), 3)
+    results = count.offset_results(timing, runs)
+    assert len(results) == 2 * count.STEPS_PER_OFFSET_PERIOD
+    assert [result[0] for result in results] == list(range(len(results)))
+    assert glitches([result[-1] for result in results]) == 1
+    dropped = next(index for index in range(len(results)) if index not in runs)
+    assert results[dropped][3] is None
+
+    # a chosen offset without its run, or a run outside the offsets, must fail
+    with pytest.raises(CountError):
+        count.offset_results(timing, {index: runs[index] for index in chosen[1:]})
+    with pytest.raises(CountError):
+        count.offset_results(timing, {**runs, 200: runs[chosen[0]]})

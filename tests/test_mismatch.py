@@ -182,16 +182,6 @@ def test_extend_adds_a_band_while_an_end_band_meets_the_window(tmp_path, monkeyp
     assert mismatch.extend(None, dict(start), tmp_path) == start
 
 
-def test_offsets_hold_the_carry_its_ripple_and_the_edge_before():
-    steps = mismatch.count.STEPS_PER_OFFSET_PERIOD
-    carry = steps
-    offsets = set(mismatch.OFFSETS)
-    assert set(range(carry - steps // 6, carry + steps // 2)) <= offsets
-    assert set(range(0, steps // 6)) <= offsets
-    assert offsets <= set(range(2 * steps))
-    assert len(mismatch.OFFSETS) == len(offsets) == 40
-
-
 def fake_device_run(sign_n, sign_p):
     """spice.run stand-in: thresholds moved by the delvtrand on each line, with the given signs"""
 
