@@ -438,7 +438,8 @@ def sample_state(timing, reference):
         instant = reference + delays[clock]
         guard = timing.guards[clock]
         if not record.time_axis[0] + guard < instant < record.end - guard:
-            raise CountError(f"{flop} samples at {instant:.4e} s, outside the pilot before its reference edge")
+            raise CountError(f"{flop} samples at {instant:.4e} s, outside the pilot "
+                             "before its reference edge")
         if any(start - guard <= instant <= end + guard for start, end in record.spans[net]):
             state[flop] = None
         else:

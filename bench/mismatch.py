@@ -390,7 +390,8 @@ def main(argv=None):
                 per_seed[seed]["glitches"] = count.glitches(errors)
                 per_seed[seed]["simulated"] = len(runs)
                 log(f"seed {seed}: count at code {code}, period {settled.period * 1e12:.2f} ps, "
-                    f"carry at {timing.carry * 1e12:.1f} ps, offsets on transistors {' '.join(map(str, sorted(runs)))}, "
+                    f"carry at {timing.carry * 1e12:.1f} ps, "
+                    f"offsets on transistors {' '.join(map(str, sorted(runs)))}, "
                     f"errors {' '.join(str(error) for error in errors)}")
 
     for seed in seeds:

@@ -255,8 +255,9 @@ def test_moving_spans_reject_garbled_waves():
 
 def test_edge_time_known_answer():
     time_axis = np.arange(0.0, 200e-12, STEP)
-    assert count.edge_time(time_axis, ramps(time_axis, 0, [80e-12], 20e-12), VDD) == pytest.approx(16e-12, abs=STEP)
-    assert count.edge_time(time_axis, ramps(time_axis, 0, [80e-12], 40e-12), VDD) == pytest.approx(32e-12, abs=STEP)
+    for ramp in (20e-12, 40e-12):
+        value = ramps(time_axis, 0, [80e-12], ramp)
+        assert count.edge_time(time_axis, value, VDD) == pytest.approx(0.8 * ramp, abs=STEP)
     with pytest.raises(CountError):
         count.edge_time(time_axis, np.zeros_like(time_axis), VDD)
     with pytest.raises(CountError):
