@@ -188,7 +188,7 @@ def main():
     coarse = find_band(corner, folder / "band", JOBS)
     print(f"band {coarse}", file=sys.stderr)
 
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=spice.workers(JOBS)) as pool:
         runs = list(pool.map(lambda pair: run_pair(corner, coarse, pair, folder / f"pair{pair[0]}"), PAIRS))
 
     codes, statics, rows, skews = [], [], [], []

@@ -541,7 +541,7 @@ def find_code(corner, folder, jobs):
 
     def measure(codes):
         codes = [code for code in sorted(set(codes)) if code not in runs]
-        with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(codes)))) as pool:
+        with ThreadPoolExecutor(max_workers=spice.workers(max(1, min(jobs, len(codes))))) as pool:
             results = pool.map(lambda code: settle(corner, code, Path(folder) / "code_{}_{}".format(*code)),
                                codes)
             runs.update(zip(codes, results))
@@ -613,7 +613,7 @@ def main(argv=None):
     simulated = simulated_offsets(timing, every_moving=args.every_moving_sample)
     print(f"{len(simulated)} of {len(indices)} offsets on transistors: "
           f"{' '.join(str(index) for index in simulated)}", file=sys.stderr)
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+    with ThreadPoolExecutor(max_workers=spice.workers(args.jobs)) as pool:
         runs = dict(zip(simulated, pool.map(
             lambda k: offset_run(corner, code, settled.state, timing, k, folder / f"offset{k:02d}"),
             simulated)))

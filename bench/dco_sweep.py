@@ -131,7 +131,7 @@ def sweep(corner, codes, folder, jobs=3, step=10e-12, foreground=False):
     # interleave, so that every process gets fast and slow bands alike
     chunks = [codes[k::jobs] for k in range(jobs)]
     folders = [Path(folder) / f"sweep{k}" for k in range(jobs)]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
+    with ThreadPoolExecutor(max_workers=spice.workers(jobs)) as pool:
         results = list(pool.map(_run_chunk, [corner] * jobs, chunks, folders, [step] * jobs, [foreground] * jobs))
     table = {}
     for chunk, freqs in zip(chunks, results):

@@ -351,7 +351,7 @@ def main(argv=None):
         corners[seed], seen[seed] = seeded(corner, seed, sigma, log)
     folders = {seed: corner.folder / f"seed{seed}" for seed in seeds}
     per_seed = {seed: {} for seed in seeds}
-    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+    with ThreadPoolExecutor(max_workers=spice.workers(max(1, args.jobs))) as pool:
 
         # sweeps, every code of every seed in one queue
         tables = {seed: {} for seed in seeds}

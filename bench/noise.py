@@ -595,7 +595,7 @@ def measure(corner, coarse, fine, folder, jobs=1, phases=PHASES, seed=SEED):
               for k in range(phases)]
     points += [(label, tap_volts, [tap], False, True) for label, tap, _, tap_volts in taps]
     chunks = [points[k::jobs] for k in range(jobs)]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
+    with ThreadPoolExecutor(max_workers=spice.workers(jobs)) as pool:
         list(pool.map(_run_noise, [corner] * jobs, [code] * jobs, chunks, [vectors] * jobs,
                       [folder / f"noise{k}" for k in range(jobs)]))
     where = {label: folder / f"noise{k}" for k, chunk in enumerate(chunks) for label, *_ in chunk}
@@ -643,7 +643,7 @@ def measure(corner, coarse, fine, folder, jobs=1, phases=PHASES, seed=SEED):
     shares = [[kick for kick in order if blocks.index(kick[0]) % jobs == k] for k in range(jobs)]
     halves = [place_kicks(share, reference, period, phases, charges, first) for share in shares if share]
     stops = [half[-1][3] + (SKIP_PERIODS + CLEAN_PERIODS + 1.5) * period for half in halves]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
+    with ThreadPoolExecutor(max_workers=spice.workers(jobs)) as pool:
         results = list(pool.map(_run_kicks, [corner] * jobs, [code] * jobs, halves, stops,
                                 [first - LEAD_PERIODS * period] * jobs,
                                 [folder / f"kick{k}" for k in range(jobs)]))

@@ -27,6 +27,13 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 BACKGROUND_NICE = 10
 
 
+def workers(jobs):
+    """threads for jobs runs, never more than the cores that this process may use"""
+    if jobs < 1:
+        raise SimError(f"{jobs} jobs")
+    return min(jobs, len(os.sched_getaffinity(0)))
+
+
 class SimError(RuntimeError):
     """a simulation failed, aborted or left a measure undefined"""
 

@@ -68,3 +68,17 @@ def test_corner_needs_signoff_environment(tmp_path):
 def test_runs_yield_to_the_foreground_run():
     assert spice.command("sweep") == ["nice", "-n", "10", "ngspice", "-b", "sweep.sp"]
     assert spice.command("loop", foreground=True) == ["ngspice", "-b", "loop.sp"]
+
+
+def test_workers_follow_the_cores_that_the_process_may_use(monkeypatch):
+    monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: {0, 1})
+    assert spice.workers(4) == 2
+    assert spice.workers(1) == 1
+    monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: set(range(8)))
+    assert spice.workers(4) == 4
+    assert spice.workers(3) == 3
+
+
+def test_workers_refuse_no_jobs():
+    with pytest.raises(SimError):
+        spice.workers(0)
