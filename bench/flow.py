@@ -15,6 +15,9 @@ CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
+# every bench of a whole run starts at once, so the router takes no more than this
+MAX_THREADS = 4
+
 # OpenSTA prints an unconstrained slack as about 1e30
 UNDECIDED_PS = 1e9
 
@@ -69,6 +72,11 @@ def parse_antenna_nets(text):
     return int(counts[-1])
 
 
+def thread_count():
+    """threads for the flow from the cores this run may use, at most MAX_THREADS"""
+    return max(1, min(MAX_THREADS, len(os.sched_getaffinity(0))))
+
+
 def tool(name):
     path = shutil.which(name)
     if not path:
@@ -102,7 +110,7 @@ def make(folder, target, log_name, *extra):
     env["TMPDIR"] = "/tmp"
 
     command = ["make", "-f", str(Path(flow_home) / "Makefile"),
-               f"DESIGN_CONFIG={folder / 'flow' / 'config.mk'}",
+               f"DESIGN_CONFIG={folder / 'flow' / 'config.mk'}", f"NUM_CORES={thread_count()}",
                f"WORK_HOME={folder / 'work'}",
                f"OPENROAD_EXE={tool('openroad')}", f"OPENSTA_EXE={tool('sta')}",
                f"YOSYS_EXE={tool('yosys')}", target, *extra]

@@ -1,7 +1,6 @@
 export PLATFORM = asap7
 export DESIGN_NAME = tileclk_ctrl
 export DESIGN_NICKNAME = tileclk_ctrl
-export NUM_CORES = 4
 
 # flow/ and rtl/ side by side in the run folder
 export TILECLK_FLOW := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))

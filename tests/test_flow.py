@@ -2,8 +2,9 @@ from pathlib import Path
 
 import pytest
 
+from bench import flow
 from bench.flow import (FlowError, parse_antenna_nets, parse_slacks, parse_violations,
-                        worst_slack_ns)
+                        thread_count, worst_slack_ns)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -64,3 +65,9 @@ def test_unfinished_route_fails():
         parse_violations(text)
     with pytest.raises(FlowError):
         parse_antenna_nets(text)
+
+
+@pytest.mark.parametrize("cores, threads", [({0}, 1), ({2, 5}, 2), (set(range(8)), 4)])
+def test_threads_follow_allowed_cores(monkeypatch, cores, threads):
+    monkeypatch.setattr(flow.os, "sched_getaffinity", lambda pid: cores)
+    assert thread_count() == threads
