@@ -33,7 +33,7 @@ Operating conditions
 Results
 -------
 
-The results, each with the run that made it, are tabled in the README. The DCO rows there come from the dco bench run alone, and the loop, carry, count, droop, logic and flow rows from the whole signoff run on a clean clone.
+The results are tabled in the README. Every figure there comes from the whole run on c7f2fb8 (``.ci/run`` on a clean clone), schematic or model as the row says.
 
 DCO
 ---

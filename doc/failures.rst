@@ -163,3 +163,9 @@ Slot wait counted as run time
 
 Stopped margin make lost the exit status
    Stopping a margin make kills the shell that writes ``.status`` while ``signoff sim`` runs on, so the collector reads only each run's log and ``values.csv``, and ``.status`` only marks a run as made.
+
+Cut summary line
+   ``signoff sim`` ends a long summary line with "and N more", and the margin tables took every model run of ``make wires`` as failed. The collector now drops that tail, tables the figures that the line shows, and takes every row's value from ``values.csv`` as before.
+
+Agreement row moved by a run of doubled wire loads
+   With every wire load doubled the typical loop's step settled in 34.7 ns against 28.9 ns in the model, 20.1% apart, where the 1x run gives 32.3 and 30.3 ns. The row is not mended yet and stands on the pending list beside the open agreement row.

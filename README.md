@@ -24,41 +24,40 @@ Every analog block is a hand-written SPICE subcircuit on `nmos_lvt` and `pmos_lv
 
 ## Results
 
-Figures of 2026-12-20 and 2026-12-21, all from schematic simulation or from the model around schematic sweeps; nothing is drawn. Each comes from a bench run alone (`signoff sim signoff/tileclk.toml BENCH --corner C`, one bench at a time), except where a CI run is named: the whole run on commit 7c0f371 (`.ci/run` on a clean clone) gave the same figures at every row that it shares with the single-bench runs. Since then the sweeps pause on an edge count and measure eight periods after twelve, which moves the dco tables by at most 0.04% (dco bench alone at ff, 74.93% overlap and 15.64% spread against 74.93% and 15.66%). The limits are the specification's, and the carry rows are the project's own.
+Figures of 2026-12-21, all from schematic simulation or from the model around schematic sweeps; nothing is drawn. They come from the whole run on commit c7f2fb8 (`.ci/run` on a clean clone with an empty HOME, `SIGNOFF OPEN`), except the two rows that name the logic and flow runs, which are from the same run too, and the doubled-wire rows under Margins in `doc/datasheet.rst`. The limits are the specification's, and the carry rows are the project's own.
 
-| Row | Limit | tt | ss | ff | Source |
-| --- | --- | --- | --- | --- | --- |
-| DCO highest frequency, band 0 at fine 0 (GHz) | ≥ 4.0 | 6.50 | 4.49 | 9.21 | dco bench alone |
-| DCO lowest frequency, band 63 at fine 255 (GHz) | ≤ 2.0 | 1.20 | 0.75 | 1.98 | dco bench alone |
-| Band overlap (% of the wider fine range) | ≥ 10 | 53.1 | 22.1 | 74.9 | dco bench alone |
-| Fine gain spread, untrimmed (%) | ≤ 25 | 9.6 | 7.2 | 15.7 | dco bench alone |
-| Fine gain of the 4 GHz band (MHz per code) | | 2.22 | 1.47 | 3.07 | dco bench alone |
-| Count glitches around a full carry, 96 offsets | 0 | 0 | 0 | 0 | CI run |
-| Period stretch after a 5% droop (%) | ≥ 3 | 9.78 | 8.73 | 9.71 | CI run |
-| Fine-line skew at a carry (ps) | ≤ 25 | 7.5 | 8.5 | 6.4 | carry bench alone |
-| Worst period at a carry outside the static change (fine steps) | ≤ 2 | 54.8 | 22.95 | 42.6 | carry bench alone; unmet |
-| Mean error, cycles 32 to 40, from 2% off (%) | ±0.5 | -0.017 | -0.069 | -0.005 | loop bench alone, transistors |
-| Worst cycle in 32 to 40 (%) | ≤ 1 | 0.031 | 0.114 | 0.162 | loop bench alone, transistors |
-| Power at 4 GHz, blocks and buffer (mW) | ≤ 32 at tt | 4.51 | 3.05 | 6.86 | loop bench alone, transistors |
-| Time constant of the frequency step, transistors / model (ns) | | 32.3 / 30.4 | 41.8 / 49.2 | 20.8 / 16.9 | loop bench alone |
-| Model against transistors (%) | ≤ 20 | 6.3 | 15.1 | 23.0 | loop bench alone; unmet at ff |
-| DVFS relock 2.0 to 4.0 GHz, worst of four cases (ns) | ≤ 200 (stretch 100) | 64 | 84 | 72 | model bench alone, model |
-| Cold start to lock at N = 16 (ns) | | 11800 | 13752 | 11080 | model bench alone, model |
-| Loop gain g and closed-loop bandwidth (MHz) | about 5 at tt | 0.096, 5.27 | 0.064, 3.07 | 0.137, 9.17 | model bench alone, model |
-| Worst cycle of a lasting 5% supply drop or rise (%) | | -1.02 | -4.11 | +0.39 | model bench alone, model |
-| Integrated jitter at 4 GHz, 1 MHz to 1 GHz (ps) | ≤ 5 at ss | 7.34 | 2.68 | 4.69 | model on schematic noise and sensitivities: model bench alone (ss, ff), whole run on 9f22c7a (tt, code on the carry; 2.67 at ss) |
-| Jitter parts: ring, mirror, deterministic quantization (ps) | | | 0.95, 0.79, 2.75 | | same run |
-| Free-running phase noise at 1 MHz (dBc/Hz), flicker corner (MHz) | | | -90.0, 0.31 | | same run |
-| Band overlap under mismatch, worst of 4 seeds (%) | ≥ 10 | 52.5 | | | mismatch bench alone, delvtrand 10 mV sigma |
-| Fine gain spread under mismatch, worst of 4 seeds (%) | ≤ 25 | 9.76 | | | same run |
-| Count glitches under mismatch, 40 offsets a seed | 0 | 0 | | | same run |
-| Mismatch rows in the whole run on 9f22c7a: overlap, spread, glitches | | 52.59, 9.78, 0 | | | whole run on 9f22c7a |
-| Logic testbench failures, closed-loop cases, unknown outputs after reset | 0, 48, 0 | 0, 48, 0 | | | logic bench alone on the corner tables of the dco runs above, Icarus and cocotb |
-| Flow setup and hold slack (ns), routing violations | ≥ 0, ≥ 0, 0 | 0.893, 0.016, 0 | | | flow bench alone, routed layout of the logic |
+| Row | Limit | tt | ss | ff |
+| --- | --- | --- | --- | --- |
+| DCO highest frequency, band 0 at fine 0 (GHz) | ≥ 4.0 | 6.50 | 4.49 | 9.22 |
+| DCO lowest frequency, band 63 at fine 255 (GHz) | ≤ 2.0 | 1.20 | 0.75 | 1.98 |
+| Band overlap (% of the wider fine range) | ≥ 10 | 53.1 | 22.3 | 74.9 |
+| Fine gain spread, untrimmed (%) | ≤ 25 | 9.6 | 7.2 | 15.6 |
+| Fine gain of the 4 GHz band (MHz per code) | | 2.22 | 1.47 | 3.07 |
+| Count glitches around a full carry, 96 offsets | 0 | 0 | 0 | 0 |
+| Period stretch after a 5% droop (%) | ≥ 3 | 9.78 | 8.73 | 9.71 |
+| Fine-line skew at a carry (ps) | ≤ 25 | 7.5 | 8.5 | 6.4 |
+| Worst period at a carry outside the static change (fine steps) | ≤ 2 | 54.8 | 22.95 | 42.6 (unmet) |
+| Mean error, cycles 32 to 40, from 2% off, transistors (%) | ±0.5 | -0.017 | -0.056 | -0.005 |
+| Worst cycle in 32 to 40, transistors (%) | ≤ 1 | 0.031 | 0.080 | 0.161 |
+| Power at 4 GHz, blocks and buffer, transistors (mW) | ≤ 32 at tt | 4.52 | 3.05 | 6.86 |
+| Time constant of the frequency step, transistors / model (ns) | | 32.3 / 30.3 | 42.6 / 49.3 | 20.8 / 16.8 |
+| Model against transistors (%) | ≤ 20 | 6.6 | 13.6 | 23.8 (unmet) |
+| DVFS relock 2.0 to 4.0 GHz, worst of four cases, model (ns) | ≤ 200 (stretch 100) | 64 | 84 | 72 |
+| Cold start to lock at N = 16, model (ns) | | 11808 | 13704 | 11072 |
+| Loop gain g and closed-loop bandwidth, model (MHz) | about 5 at tt | 0.096, 5.27 | 0.064, 3.08 | 0.137, 9.17 |
+| Worst cycle of a lasting 5% supply drop or rise, model (%) | | -1.10 | -4.16 | +0.39 |
+| Integrated jitter at 4 GHz, 1 MHz to 1 GHz, model on schematic noise (ps) | ≤ 5 at ss | 7.34 | 2.67 | 4.69 |
+| Jitter parts: ring, mirror, quantization (ps) | | | 0.94, 0.77, 2.36 | |
+| Free-running phase noise at 1 MHz (dBc/Hz), flicker corner (MHz) | | | -90.1, 0.31 | |
+| Band overlap under mismatch, worst of 4 seeds (%) | ≥ 10 | 52.6 | | |
+| Fine gain spread under mismatch, worst of 4 seeds (%) | ≤ 25 | 9.78 | | |
+| Count glitches under mismatch, 4 seeds | 0 | 0 | | |
+| Logic testbench failures, closed-loop cases, unknown outputs after reset | 0, 48, 0 | 0, 48, 0 | | |
+| Flow setup and hold slack (ns), routing violations | ≥ 0, ≥ 0, 0 | 0.893, 0.016, 0 | | |
 
-The tt loop run was made before the deck gained its 1 Gohm shunt on every node; ss and ff ran with it. With the paused sweeps the loop bench alone at ss gives -0.057%, 0.080% and 13.6% for error, hold and agreement, at the same power. At ss a lasting 5% drop leaves 4.0 GHz in the gap between bands 1 and 2, and the code holds at an end 4.1% slow. `make crossings` ran every block's shortest bench, and the dco bench, at the five crossings of the ranges, and every row held except the fine carry (doc/datasheet.rst, Margins). `make wires` has run for the dco, droop, count, carry and clock buffer benches (doc/datasheet.rst, Margins).
+The jitter row is held at ss. At tt and ff the figure is the worse of the code where the table puts it (1.92 and 4.03 ps) and the code settled on the 127/128 carry, whose phase steps are -10.4 and -5.4 ps at tt. Mismatch is drawn with `delvtrand` at 10 mV sigma over the fixed seeds 1 to 4. At ss a lasting 5% drop leaves 4.0 GHz in the gap between bands 1 and 2, and the code holds at an end 4.2% slow.
 
-The CI run on 7c0f371 ended `SIGNOFF OPEN`: every failure was on the pending list, `signoff/pending`, with its reason, and both planted faults were caught. The whole run on 9f22c7a (`.ci/run` on a clean clone) ended `SIGNOFF FAIL`: the model bench stopped at ff in its noise deck on a singular-matrix warning, so `dvfs_relock` had no value there, and the same warning at ss stopped the rerun under the jitter fault, which was therefore not caught. Both are mended (the noise deck goes straight to source stepping, and the kick fit's spline ends exactly on the data, which also failed at ff once the deck ran). The model bench then ran alone at ff (relock 72 ns, jitter 4.69 ps) and on a patched copy at ss (jitter 24.6 ps, so the fault is caught); no whole run has been made since. Every other row of that run matched the figures here.
+The run ended `SIGNOFF OPEN`: 21 of 23 spec items passed, and the two that failed, `model_agreement` at ff and `fine_carry`, are on the pending list, `signoff/pending`, with their reasons. All three planted faults were caught. `make crossings` ran every block's shortest bench, and the dco bench, at the five crossings of the ranges, and every row held except the fine carry. `make wires` has run every bench at tt, ss and ff with every wire load doubled, and every row held except the fine carry, as at 1x, and the model's agreement at tt (20.1%). Both are in `doc/datasheet.rst`, Margins.
 
 ## Ports
 
