@@ -109,7 +109,7 @@ The free-running phase noise of each source follows from the cycle mean of the s
      - 0.31
      - 
 
-Quantization sets the jitter. The noisy figure lies a little below the noiseless one because the noise dithers the quantization pattern, and the noiseless figure is deterministic jitter, never given as random. The mirror's flicker corner lies inside the 3 MHz loop bandwidth at ss, so device noise adds less than 1 ps. The phase noise plot is from the same run. A planted slip, the bit-7 fine driver's taper written from the wrong end (``tests/faults/dco_bit7_taper_reversed.patch``), leaves the static tuning as it was but gives steps of +63 and -38 ps at the carry and 24.1 ps of jitter at ss, so the row fails (model bench alone on a patched copy at ss). At tt the ring's phase steps by -10.4 and -5.4 ps as the code crosses 127/128 up and down, against -0.8 and -0.4 ps at ss, and the whole run on 9f22c7a gives 7.34 ps at tt with the code settled on the carry and 1.92 ps at the table's code (ring 0.63 ps, mirror 0.66 ps, -91.1 dBc/Hz at 1 MHz, flicker corner 0.54 MHz). The row is held at ss only, where that run gives 2.67 ps; the carry step is the open fine-carry row. The model bench at ff stopped in the noise bench in that run (see ``doc/failures.rst``). Alone at ff on a3cac82, with both repairs, it gives 4.69 ps with the code on the carry and 4.01 ps at the table's code (carry steps -4.8 and -8.4 ps, ring 0.43 ps, mirror 0.53 ps, -92.2 dBc/Hz at 1 MHz, flicker corner 0.77 MHz).
+Quantization sets the jitter. The noisy figure lies a little below the noiseless one because the noise dithers the quantization pattern, and the noiseless figure is deterministic jitter, never given as random. The mirror's flicker corner lies inside the 3 MHz loop bandwidth at ss, so device noise adds less than 1 ps. The phase noise plot is from the same run. A planted slip, the bit-7 fine driver's taper written from the wrong end (``tests/faults/dco_bit7_taper_reversed.patch``), leaves the static tuning as it was but gives steps of +63.2 and -37.9 ps at the carry and 24.7 ps of jitter at ss, so the row fails (fault rerun of the whole run on c7f2fb8). In that run the ring's phase steps by -10.4 and -5.4 ps at tt as the code crosses 127/128 up and down, against -0.8 and -0.4 ps at ss and -4.8 and -8.4 ps at ff. At tt it gives 7.34 ps with the code settled on the carry and 1.92 ps at the table's code (ring 0.63 ps, mirror 0.66 ps, -91.1 dBc/Hz at 1 MHz, flicker corner 0.54 MHz), and at ff 4.69 and 4.03 ps (ring 0.43 ps, mirror 0.53 ps, -92.2 dBc/Hz at 1 MHz, flicker corner 0.77 MHz). The row is held at ss only, where that run gives 2.67 ps; the carry step is the open fine-carry row.
 
 Matching
 --------

@@ -161,7 +161,7 @@ The first loop as built and the controller rules still to build were read by a r
      - The fine-bit inverters inside the dco were 2 fins for switches of up to 2245 fins, so bit 7 moved about 0.45 ns after bit 0 and the bank passed near code 0 or 255 on the major carry.
      - serious
      - Three inverters a bit at a fan-out of about 10, with dummy gates so that every bit sees the stage loads of bit 7.
-     - ``carry`` bench at every corner: ``fine_line_skew`` (met, 7.8, 8.5 and 7.0 ps) and ``fine_carry`` (missed, see the pending list), and the fault ``dco_bit7_driver``, caught by ``fine_line_skew``.
+     - ``carry`` bench at every corner: ``fine_line_skew`` (met, 7.5, 8.5 and 6.4 ps at tt, ss and ff in the whole run on c7f2fb8) and ``fine_carry`` (missed, see the pending list), and the fault ``dco_bit7_driver``, caught by ``fine_line_skew``.
    * - R13
      - The droop hold acted on the size of the error alone, so a 5% supply step up was held fast for 256 ns.
      - serious

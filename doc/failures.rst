@@ -111,7 +111,7 @@ Preset point left its fine end
    After a preset start, a lasting slow supply railed the fine code at 255 with ``fine_limit`` set, as it should, but 128 cycles into the loss of lock the recovery reloaded the preset code and moved it off the end. A preset point has no band spacing, so no recovery reload or search now runs for it, and its code stays at its end until a calibration runs.
 
 Two band steps from the stored band
-   A band step goes only to a neighbour of the stored band. At ss a lasting 5% supply rise at N = 8 needs two band steps from band 12, so the code rails in band 13, lock is lost, the codes reload and the search of N = 8 reruns with ``clk_en`` low for 1.27 µs. The rerun stores new codes, so the drift is lost and the later step to N = 16 lands 7.8% fast (132 ns to relock, model bench at ss). A band step may now go two bands from the stored band with the stored spacing of its direction: one band step, no gated time and 88 ns worst relock (model bench at ss on the design with that change).
+   A band step goes only to a neighbour of the stored band. At ss a lasting 5% supply rise at N = 8 needs two band steps from band 12, so the code rails in band 13, lock is lost, the codes reload and the search of N = 8 reruns with ``clk_en`` low for 1.27 µs. The rerun stores new codes, so the drift is lost and the later step to N = 16 lands 7.8% fast (132 ns to relock, model bench at ss). A band step may now go two bands from the stored band with the stored spacing of its direction: one band step, no gated time and 88 ns for the slowest of the four DVFS relock cases (model bench at ss on the design with that change). The whole run on c7f2fb8 gives 84 ns for the slowest case there, and 8 ns for the step after the supply rise.
 
 Band hopping at the slow corner
    At ss, 4.0 GHz is not inside band 1, so a band step from band 2 to band 1 on a slow supply drop lands at fine 0, 3.1% fast, and the loop steps straight back. It hopped 21 times in about 100 cycles, with a worst cycle 4.0% slow (model bench at ss). A step back before lock returns, or into a band whose spacing was matched at a fine end, now waits until the clock is about 2% off the right way, so a target between two bands holds the code at one end: one band step in the drop, worst cycle -4.11% (model bench at ss), set by the gap between bands 1 and 2.
