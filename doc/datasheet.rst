@@ -118,7 +118,7 @@ Threshold mismatch is drawn by the mismatch bench as ``delvtrand`` with 10 mV si
 
 Both benches place those offsets from a pilot run of their own, whose reference edge comes after every sampling instant. A sample is taken as moving while its net lies between 10% and 90% of vdd within one 10 to 90% edge time of its own clock (the reference, ``late_p`` or ``late_c``). An offset runs on transistors where some reading of its moving samples would decode more than a sixth off, and at the first settled offset either side of every stretch where a prescaler or counter sample moves and of one edge of each kind on each tap. There every settled flop must read what the pilot predicts, else the bench fails. Every other offset is decoded from the pilot, over both values of each sample that is still moving. ``--every-moving-sample`` also runs each offset where a prescaler or counter sample moves.
 
-.. list-table:: Mismatch at tt, 4 seeds (mismatch bench alone, schematic)
+.. list-table:: Mismatch at tt, 4 seeds (whole run on 7bae799, schematic)
    :header-rows: 1
 
    * - Figure
@@ -126,14 +126,14 @@ Both benches place those offsets from a pilot run of their own, whose reference 
      - Seed
      - Limit
    * - Band overlap (%)
-     - 52.5
+     - 52.6
      - 2
      - ≥ 10
    * - Fine gain spread (%)
-     - 9.76
+     - 9.78
      - 1
      - ≤ 25
-   * - Count glitches, 40 offsets a seed
+   * - Count glitches, 96 offsets a seed, 37 to 43 of them on transistors
      - 0
      - all
      - 0

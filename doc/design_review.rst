@@ -19,7 +19,7 @@ Findings on the plan
      - At 4 GHz on the slow corner the counter settles about 130 ps after the tap edge, but its early sample was trusted from ring phase 3 (125 ps). A carry from 01111 to 10000 read mid-ripple is off by 384 sixths, and the filter rails.
      - serious
      - Two late taps of the reference: ``late_p`` for the prescaler when the ring phase is 0 or 1, ``late_c`` for the counter over the whole DCO period after the q1 edge, chosen by the corrected Johnson state.
-     - ``count`` bench at every corner (row ``count_coherence``), and the ``mismatch`` bench at tt over four seeds at 10 mV sigma, 40 offsets a seed in the two windows where a sample lands in a transition (row ``count_coherence_mismatch``). The count bench also ran at the five crossings of ``make crossings``.
+     - ``count`` bench at every corner (row ``count_coherence``), and the ``mismatch`` bench at tt over four seeds at 10 mV sigma, 96 offsets a seed placed from each seed's own pilot, those where a moving sample could decode wrong run on transistors (row ``count_coherence_mismatch``). The count bench also ran at the five crossings of ``make crossings``.
    * - R2
      - The fine step was taken as 1.5 MHz where 5% of 4 GHz over 256 codes gives 0.78 MHz, so the loop bandwidth fell to 2.6 to 3.5 MHz.
      - moderate
@@ -182,3 +182,38 @@ The first loop as built and the controller rules still to build were read by a r
      - moderate
      - Default Ki 0x1D (1.8125) for about 5 MHz at tt, the bandwidth from the closed-loop response with the latency, and the agreement on the frequency step from the preset at every corner.
      - ``model`` bench ``bandwidth_mhz`` at every corner; ``loop`` bench ``agreement_pct`` at every corner.
+
+Review of the controller and the noise estimate
+-----------------------------------------------
+
+The controller, the noise estimate and the CI budget as built were read by a reviewer who had no part in them. The cases were run on the RTL in Icarus around the committed corner tables, with a supply change applied as a DCO multiplier. The fixes below are not built yet, and each case stands on the pending list under its own key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 25 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - Write-back sets the stored code of the present N to the present one every 256 locked cycles, so the DVFS drift reads zero about 1 µs after a lasting change. At tt, calibrated at 0.70 V and locked at N = 8, a 5% supply rise and a step to N = 16 1024 cycles later run at +9.2% for the first cycles. A drifted code past 0 is clamped in its band and lands 2.3% fast.
+     - serious
+     - Calibration codes stay as calibrated, the drift is held in a register of its own, and a drifted code outside 0 to 255 lands in the neighbouring band through its stored spacing, on the slow side.
+     - open: ``review_dvfs_drift``
+   * - R18
+     - The droop hold needs lock, and every step and droop clears it. A 5% droop of 25 cycles that starts 4 or 12 cycles after a step up to 4 GHz is integrated, and on recovery the clock runs +9.8% fast for 21 cycles above 1%. A second droop soon after the first gives the same.
+     - serious
+     - The hold is armed in every tracking state on an abrupt slow change of e against its recent mean, and held cycles are kept out of the lock detector.
+     - open: ``review_droop_hold_unlocked``
+   * - R19
+     - The whole run costs about 500 CPU-minutes, so it cannot end within 120 minutes on a 2-core machine, and the transistor loop costs about 45 s of CPU a reference cycle at tt against 16 s in the first loop.
+     - serious
+     - A CPU budget of at most 200 CPU-minutes for the whole run, job counts from the cores that the run may use, time-outs that hold on 2 cores, and a cheaper loop, sweep and noise run, with no row or corner dropped.
+     - partly: the whole runs on c7f2fb8 and 7bae799 under ``/usr/bin/time -v`` (README, CPU), thread pools and the flow's threads from the cores, the count bench's offsets from its pilot; the budget is not met and no 2-core run is made (``review_ci_budget``)
+   * - R20
+     - The jitter estimate's carry step is measured at one instant after a cold start and on 127/128 only, while in lock the code changes at a ring phase set by the lock point, and the ss code lies seven codes below 191/192.
+     - moderate
+     - The carry step is measured at 8 phases on 63/64, 127/128 and 191/192 both ways, and the jitter takes the worst placement.
+     - open: ``review_carry_bound``

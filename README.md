@@ -24,7 +24,7 @@ Every analog block is a hand-written SPICE subcircuit on `nmos_lvt` and `pmos_lv
 
 ## Results
 
-Figures of 2026-12-21, all from schematic simulation or from the model around schematic sweeps; nothing is drawn. They come from the whole run on commit c7f2fb8 (`.ci/run` on a clean clone with an empty HOME, `SIGNOFF OPEN`), except the two rows that name the logic and flow runs, which are from the same run too, and the doubled-wire rows under Margins in `doc/datasheet.rst`. The limits are the specification's, and the carry rows are the project's own.
+Figures of 2026-12-21, all from schematic simulation or from the model around schematic sweeps; nothing is drawn. They come from the whole run on commit c7f2fb8 (`.ci/run` on a clean clone with an empty HOME, `SIGNOFF OPEN`), and the whole run on 7bae799, where the count and mismatch benches place their offsets from each pilot, gave the same figure at every row. The doubled-wire figures are under Margins in `doc/datasheet.rst`. The limits are the specification's, and the carry rows are the project's own.
 
 | Row | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
@@ -51,13 +51,13 @@ Figures of 2026-12-21, all from schematic simulation or from the model around sc
 | Free-running phase noise at 1 MHz (dBc/Hz), flicker corner (MHz) | | | -90.1, 0.31 | |
 | Band overlap under mismatch, worst of 4 seeds (%) | ≥ 10 | 52.6 | | |
 | Fine gain spread under mismatch, worst of 4 seeds (%) | ≤ 25 | 9.78 | | |
-| Count glitches under mismatch, 4 seeds | 0 | 0 | | |
+| Count glitches under mismatch, 4 seeds, 96 offsets a seed (7bae799) | 0 | 0 | | |
 | Logic testbench failures, closed-loop cases, unknown outputs after reset | 0, 48, 0 | 0, 48, 0 | | |
 | Flow setup and hold slack (ns), routing violations | ≥ 0, ≥ 0, 0 | 0.893, 0.016, 0 | | |
 
 The jitter row is held at ss. At tt and ff the figure is the worse of the code where the table puts it (1.92 and 4.03 ps) and the code settled on the 127/128 carry, whose phase steps are -10.4 and -5.4 ps at tt. Mismatch is drawn with `delvtrand` at 10 mV sigma over the fixed seeds 1 to 4. At ss a lasting 5% drop leaves 4.0 GHz in the gap between bands 1 and 2, and the code holds at an end 4.2% slow.
 
-The run ended `SIGNOFF OPEN`: 21 of 23 spec items passed, and the two that failed, `model_agreement` at ff and `fine_carry`, are on the pending list, `signoff/pending`, with their reasons. All three planted faults were caught. `make crossings` ran every block's shortest bench, and the dco bench, at the five crossings of the ranges, and every row held except the fine carry. `make wires` has run every bench at tt, ss and ff with every wire load doubled, and every row held except the fine carry, as at 1x, and the model's agreement at tt (20.1%). Both are in `doc/datasheet.rst`, Margins.
+Both runs ended `SIGNOFF OPEN`: 21 of 23 spec items passed, and the two that failed, `model_agreement` at ff and `fine_carry`, are on the pending list, `signoff/pending`, with their reasons. All three planted faults were caught. `make crossings` ran every block's shortest bench, and the dco bench, at the five crossings of the ranges, and every row held except the fine carry. `make wires` has run every bench at tt, ss and ff with every wire load doubled, and every row held except the fine carry, as at 1x, and the model's agreement at tt (20.1%). Both are in `doc/datasheet.rst`, Margins.
 
 ## Ports
 
@@ -132,16 +132,34 @@ These make targets run on a fresh machine with the PDK and the EDA tools install
 
 | Command | What it does |
 | --- | --- |
-| `make lock` | the typical closed loop on transistors; it always ends with the lock transient in `doc/plots/lock_tt.png` and a table of the loop's rows, and fails only when the loop did not run or a lock row is missed |
+| `make deps` | installs the Python packages that the benches, the model and the tests import (numpy, scipy, matplotlib, pytest, cocotb); about 40 s on a machine that has none of them |
+| `make lock` | `make deps`, then the typical closed loop on transistors (about 40 minutes); it always ends with the lock transient in `doc/plots/lock_tt.png` and a table of the loop's rows, and fails only when the loop did not run or a lock row is missed |
 | `make test` | the unit tests of the measurement code, then `signoff run signoff/tileclk.toml`, whole; fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN` |
 | `make crossings` | each block's shortest bench once at the five crossings of the ranges, into `build/crossings/margins.rst` |
 | `make wires` | every bench at every corner with `wire_scale = 2`, beside the 1x figures of a whole run in `BASE`, into `build/wires/margins.rst` |
 | `make noise-plot` | the phase noise plot `doc/plots/phase_noise.png` from a model bench run at ss |
 
-`make loop-deck` prepares `build/loop`, where `ngspice ../../bench/loop.sp` runs the loop deck as it is at the typical corner. `.ci/run` installs the Python packages (numpy, scipy, matplotlib, pytest, cocotb) and calls `make test`. One bench runs alone with `signoff sim signoff/tileclk.toml BENCH --corner tt`.
+`make loop-deck` prepares `build/loop`, where `ngspice ../../bench/loop.sp` runs the loop deck as it is at the typical corner. `.ci/run` checks for the tools, calls `make deps` and then `make test`. One bench runs alone with `signoff sim signoff/tileclk.toml BENCH --corner tt`.
 
 ## CPU
 
-L, the CPU time of the closed loop on transistors at the typical corner (41 reference cycles at a 4 ps step with gear integration, the logic in d_cosim), was 2214 s in the CI run on 7c0f371. The slow and fast corners took 1814 s and 2887 s, the fast corner at a 3 ps step. That is over 30 minutes a corner, where the specification allows the two-run form; it is not used yet. Device evaluation takes 91% of that time, so Verilator in place of Icarus in d_cosim gains nothing (287.5 s against 300.6 s for 20 ns at ff). The whole CI run took 86 minutes on 8 cores, against an aim of 30, because up to 24 ngspice runs shared the cores and the fast-corner loop got 69% of one (4181 s of wall time).
+The whole run is budgeted in CPU time, because CI's machine may have 8 cores or only 2 and its limit is 120 minutes either way. Two whole runs were made on 2026-12-21, each `.ci/run` on a clean clone with an empty HOME under `/usr/bin/time -v`. The run on c7f2fb8 took 29,941 s of CPU (499 CPU-minutes) and 116 minutes of wall time on 8 cores, but other runs shared the cores for most of that time, so its wall time is not its own. The run on 7bae799, which adds the count and mismatch offsets placed from each pilot, thread pools no wider than the cores and the flow's threads taken from the cores, took 31,425 s of CPU (524 CPU-minutes) and 73 minutes of wall time on 8 cores, alone on the machine, with 61 minutes of spec checks and 11 of fault reruns. Both are far above the 200 CPU-minutes that a 2-core machine allows, and no run on 2 cores has been made.
 
-Every ngspice run but the loop bench's own now runs at nice 10, so the loop transients keep their cores, and the sweeps pause each code on an edge count (12, 14 and 6.5 s of CPU a code at tt, ss and ff). The mismatch bench takes 3471 s of CPU at tt and the model bench's noise and carry-step runs about 700 s a corner. The whole run on 9f22c7a took 85 minutes (5113 s): 4526 s of spec checks and 530 s of fault reruns. The loop transients took 2342, 1891 and 2904 s of CPU at tt, ss and ff, and kept their cores (3157 s of wall time at ff). The dco bench at ss (2913 s), the mismatch bench (3075 s) and the model benches, which start only as the first benches end, now set the length, and the rerun of the model bench under the jitter fault adds about 9 minutes.
+| Bench, ngspice or tool CPU (s) | tt | ss | ff | Run |
+| --- | --- | --- | --- | --- |
+| loop, transistor loop (L) | 1851 | 1549 | 2427 | c7f2fb8 |
+| loop, transistor loop (L) | 1907 | 1544 | 2471 | 7bae799 |
+| count | 956 | 1131 | 1049 | c7f2fb8 |
+| count | 422 | 534 | 382 | 7bae799 |
+| carry | 228 | 300 | 253 | c7f2fb8 |
+| carry | 286 | 387 | 333 | 7bae799 |
+| model, noise and carry step | 326 | 312 | 311 | c7f2fb8 |
+| model, noise and carry step | 437 | 397 | 432 | 7bae799 |
+| mismatch, 4 seeds | 4054 | | | c7f2fb8 |
+| mismatch, 4 seeds | 5360 | | | 7bae799 |
+| flow, every step (4 threads) | 2890 | | | c7f2fb8 |
+| flow, every step (4 threads) | 3603 | | | 7bae799 |
+
+The dco, droop and logic benches and the model's sweeps print no CPU of their own. Both runs gave the same figure at every row, and the same simulations took up to a third more CPU in one run than in the other (carry, the model's noise, the flow), so a change smaller than that is not shown by one run. The count bench's cut to less than half is larger than that, while the mismatch bench, which now judges 96 offsets a seed instead of 40 on about as many transistor runs, did not get cheaper.
+
+L is 45, 38 and 59 s of CPU a reference cycle at tt, ss and ff (41 cycles, gear at a 4 ps step, 3 ps at ff). Device evaluation takes about 91% of it, every one of the 724 devices is evaluated at every Newton iteration, and a time point takes about four iterations. Scratch runs of the loop deck over its first 40 ns traced that count to the switching blocks (3.6 iterations a point with the DCO alone, 4.35 with every block), not to the XSPICE bridges, whose events cost no measurable iterations, nor to `rshunt` or vntol. ngspice lowers trtol from 7 to 1 once a deck holds XSPICE devices, and keeping 7 gave 19% fewer iterations at tt and 16% at ff with every cycle's frequency within 0.035%, but it moves the settling time constant at ff by 4% and the agreement row with it, so the loop keeps trtol 1 (`doc/failures.rst`, XSPICE lowers trtol). KLU saves at most 2%. Scratch runs of the tuning sweep at 200 steps a slowest period, against 240 now, moved the frequency by up to 0.022%, so the sweeps keep their step. The flow's detailed routing took 2,322 and 2,865 s of CPU on 4 threads (10.6 and 13.0 minutes) in the two runs; pin access runs twice and the first full iteration reroutes all 7,855 nets, and a less crowded floorplan does not shorten either. Verilator in place of Icarus in d_cosim gains nothing (287.5 s against 300.6 s for 20 ns at ff).
