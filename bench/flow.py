@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from bench import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_FILES = ["config.mk", "constraint.sdc", "post_cts.tcl", "report.tcl"]
 SIMULATION_ONLY = {"tileclk_cosim.sv"}
@@ -74,7 +76,7 @@ def parse_antenna_nets(text):
 
 def thread_count():
     """threads for the flow from the cores this run may use, at most MAX_THREADS"""
-    return max(1, min(MAX_THREADS, len(os.sched_getaffinity(0))))
+    return spice.workers(MAX_THREADS)
 
 
 def tool(name):
