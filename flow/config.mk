@@ -29,8 +29,21 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.35
 
+# one free site beside every cell, so pin access has no abutting neighbours to
+# pattern and takes a fifth of the CPU
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # timing repair once the tree is built, with the port budgets moved onto it
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(TILECLK_FLOW)/post_cts.tcl
 export HOLD_SLACK_MARGIN = 20
 export SETUP_SLACK_MARGIN = 20
+
+# routing
+# pin access runs once, in global route, and detailed route reads the access
+# points back from the database; the other arguments are the flow's defaults
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+
+# the bench reads its own slack report, so the stage metrics are not needed
+export SKIP_REPORT_METRICS = 1

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -71,3 +72,23 @@ def test_unfinished_route_fails():
 def test_threads_follow_allowed_cores(monkeypatch, cores, threads):
     monkeypatch.setattr(flow.os, "sched_getaffinity", lambda pid: cores)
     assert thread_count() == threads
+
+
+def config_value(name):
+    text = (flow.ROOT / "flow" / "config.mk").read_text()
+    values = re.findall(rf"^export {name}\s*=\s*(.*?)\s*$", text, re.M)
+    assert len(values) == 1, f"{name} set {len(values)} times"
+    return values[0]
+
+
+def test_detailed_route_keeps_the_flow_iteration_limit():
+    arguments = config_value("DETAILED_ROUTE_ARGS").split()
+    assert arguments[arguments.index("-droute_end_iter") + 1] == "64"
+    assert "-no_pin_access" in arguments
+
+
+@pytest.mark.parametrize("name", ["SKIP_ANTENNA_REPAIR", "SKIP_ANTENNA_REPAIR_POST_DRT",
+                                  "SKIP_INCREMENTAL_REPAIR", "SKIP_DETAILED_ROUTE"])
+def test_no_repair_or_route_step_is_skipped(name):
+    text = (flow.ROOT / "flow" / "config.mk").read_text()
+    assert not re.search(rf"^export {name}\b", text, re.M)
