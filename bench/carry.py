@@ -28,6 +28,7 @@ STATIC = 1.2e-9
 JUDGED = 1.5e-9
 LEAST_STATIC_PERIODS = 3
 LINES = 8
+ANCHOR_BANDS = (0, 20)
 
 
 class CarryError(ValueError):
@@ -155,23 +156,41 @@ def read_run(path, vdd):
     return waveform.crossings(time_axis, tap, vdd / 2, "rise"), time_axis, lines
 
 
-def find_band(corner, folder, jobs):
-    """coarse code of the band that holds TARGET_HZ farthest from the ends of its fine range"""
+def find_code(corner, folder, jobs):
+    """(coarse, fine) for TARGET_HZ from the fine ranges of the two bands around it: the
+    slowest band whose middle code reaches TARGET_HZ and the next slower one"""
     middle = 2 ** (dco_sweep.FINE_BITS - 1)
-    low, high = 0, 2 ** dco_sweep.COARSE_BITS - 1
-    probe = 0
-    while low < high:
-        coarse = (low + high + 1) // 2
-        hz = dco_sweep.sweep(corner, [(coarse, middle)], Path(folder) / f"probe{probe}", jobs=1)
-        probe += 1
-        if hz[(coarse, middle)] >= TARGET_HZ:
-            low = coarse
+    top = 2 ** dco_sweep.COARSE_BITS - 1
+    table = {}
+
+    def measure(codes, name):
+        missing = [code for code in dict.fromkeys(codes) if code not in table]
+        if missing:
+            table.update(dco_sweep.sweep(corner, missing, Path(folder) / name, jobs=jobs))
+
+    def pair(low):
+        return [(coarse, fine) for coarse in (low, min(low + 1, top))
+                for fine in (0, middle, dco_sweep.FINE_TOP)]
+
+    # coarse steps are near even in period, so two bands predict the one at the target
+    first, last = ANCHOR_BANDS
+    measure([(first, middle), (last, middle)], "anchors")
+    slow, fast = 1.0 / table[(last, middle)], 1.0 / table[(first, middle)]
+    if not slow > fast:
+        raise CarryError(f"band {last} is not slower than band {first}")
+    guess = first + (1.0 / TARGET_HZ - fast) / (slow - fast) * (last - first)
+    low = min(top, max(0, int(np.floor(guess))))
+
+    # a wrong guess walks one band at a time, and every code is run once
+    for walk in range(top + 1):
+        measure(pair(low), f"bands{walk}")
+        if low > 0 and table[(low, middle)] < TARGET_HZ:
+            low -= 1
+        elif low < top and table[(low + 1, middle)] >= TARGET_HZ:
+            low += 1
         else:
-            high = coarse - 1
-    candidates = [(coarse, fine) for coarse in sorted({low, min(low + 1, 2 ** dco_sweep.COARSE_BITS - 1)})
-                  for fine in (0, middle, dco_sweep.FINE_TOP)]
-    table = dco_sweep.sweep(corner, candidates, Path(folder) / "ends", jobs=jobs)
-    return dco_sweep.preset_code(table, TARGET_HZ, margin=0.0)[0]
+            break
+    return dco_sweep.preset_code({code: table[code] for code in pair(low)}, TARGET_HZ, margin=0.0)
 
 
 def run_pair(corner, coarse, pair, folder):
@@ -185,7 +204,7 @@ def main():
     started = time.time()
     corner = spice.Corner.from_env()
     folder = corner.folder / "carry"
-    coarse = find_band(corner, folder / "band", JOBS)
+    coarse = find_code(corner, folder / "band", JOBS)[0]
     print(f"band {coarse}", file=sys.stderr)
 
     with ThreadPoolExecutor(max_workers=spice.workers(JOBS)) as pool:

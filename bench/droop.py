@@ -4,34 +4,15 @@ import sys
 
 import numpy as np
 
-from bench import dco_sweep, spice, waveform
+from bench import carry, dco_sweep, spice, waveform
 
 TARGET_HZ = 4.0e9
 DROOP = 0.05
 EDGE_START = 3e-9
 EDGE = 1e-9
 AFTER = 2.5e-9
-STEP = 1e-12
+STEP = 4e-12
 PERIODS_BEFORE = 4
-
-
-def band_for(corner, folder):
-    """(coarse, fine) for TARGET_HZ, from a bisection on the band at mid code and the fine ranges of the two nearest bands"""
-    middle = 2 ** (dco_sweep.FINE_BITS - 1)
-    low, high = 0, 2 ** dco_sweep.COARSE_BITS - 1
-    probes = 0
-    while low < high:
-        coarse = (low + high + 1) // 2
-        hz = dco_sweep.sweep(corner, [(coarse, middle)], folder / f"probe{probes}", jobs=1)[(coarse, middle)]
-        probes += 1
-        if hz >= TARGET_HZ:
-            low = coarse
-        else:
-            high = coarse - 1
-    candidates = [(coarse, fine) for coarse in sorted({low, min(low + 1, 2 ** dco_sweep.COARSE_BITS - 1)})
-                  for fine in (0, middle, dco_sweep.FINE_TOP)]
-    table = dco_sweep.sweep(corner, candidates, folder / "ends", jobs=3)
-    return dco_sweep.preset_code(table, TARGET_HZ, margin=0.0)
 
 
 def deck(corner, code):
@@ -72,7 +53,7 @@ def stretch_pct(edges, edge_start, edge_stop, periods_before=PERIODS_BEFORE):
 def main():
     corner = spice.Corner.from_env()
     folder = corner.folder / "droop"
-    code = band_for(corner, folder)
+    code = carry.find_code(corner, folder, 3)
     spice.run(deck(corner, code), folder / "step", name="droop")
     time, (tap,) = spice.read_wrdata(folder / "step" / "droop.dat", 1)
     edges = waveform.crossings(time, tap, corner.vdd * (1 - DROOP / 2) / 2, "rise")

@@ -183,3 +183,52 @@ def test_run_with_missing_lines_fails(tmp_path):
     (tmp_path / "carry.dat").write_text("".join(f"{k * 1e-12:g} 0.1\n" for k in range(5)))
     with pytest.raises(SimError):
         carry.read_run(tmp_path / "carry.dat", 0.7)
+
+
+def fake_sweep(hz, runs):
+    def sweep(corner, codes, folder, jobs=3):
+        runs.extend(codes)
+        return {code: hz(code) for code in codes}
+    return sweep
+
+
+def test_code_search_runs_each_code_once(monkeypatch, tmp_path):
+    # 4 GHz lies near the middle of band 21, 60 MHz a band and 1 MHz a fine code
+    def hz(code):
+        return 4.0e9 + 60e6 * (21 - code[0]) + 1e6 * (code[1] - 128) + 0.4e6
+
+    runs = []
+    monkeypatch.setattr(carry.dco_sweep, "sweep", fake_sweep(hz, runs))
+    coarse, fine = carry.find_code(None, tmp_path, 2)
+    assert coarse == 21 and fine == 128
+    assert sorted(runs) == sorted({(0, 128), (20, 128)} | {(c, f) for c in (21, 22) for f in (0, 128, 255)})
+
+
+@pytest.mark.parametrize("power", [0.5, 2.0])
+def test_code_search_walks_from_a_wrong_guess(monkeypatch, tmp_path, power):
+    # period far from even in the band, so that the anchors miss band 9 from above and below
+    def hz(code):
+        return 1.0 / (200e-12 + 50e-12 * ((code[0] + 0.5) / 10) ** power - 0.1e-12 * (code[1] - 128))
+
+    runs = []
+    monkeypatch.setattr(carry.dco_sweep, "sweep", fake_sweep(hz, runs))
+    coarse, fine = carry.find_code(None, tmp_path, 2)
+    wanted = {(c, f) for c in (9, 10) for f in (0, 128, 255)}
+    assert wanted <= set(runs) and {c for c, _ in runs} - {0, 20, 9, 10}
+    assert len(runs) == len(set(runs))
+    assert coarse in (9, 10) and abs(1 / hz((coarse, fine)) - 250e-12) < 0.2e-12
+
+
+def test_code_search_without_a_band_at_the_target_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(carry.dco_sweep, "sweep",
+                        lambda corner, codes, folder, jobs=3: {code: 1e9 + 1e6 * code[1] - 1e7 * code[0]
+                                                               for code in codes})
+    with pytest.raises(carry.dco_sweep.TableError):
+        carry.find_code(None, tmp_path, 2)
+
+
+def test_code_search_with_garbled_anchors_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(carry.dco_sweep, "sweep",
+                        lambda corner, codes, folder, jobs=3: {code: 4e9 + 1e7 * code[0] for code in codes})
+    with pytest.raises(CarryError):
+        carry.find_code(None, tmp_path, 2)
