@@ -18,7 +18,7 @@ cload_tc tc 0 2f
 * without kicks gives the operating point and the sampled period.
 @KICKS@
 
-* trap at 1 ps, about 250 steps a period at 4 GHz
+* trap at 2 ps at most, about 125 steps a period at 4 GHz
 .ic v(xcore.a)=0 v(xcore.b)={vdd} v(xcore.c)=0
 .control
 tran @STEP@ @STOP@ @START@ @STEP@ uic

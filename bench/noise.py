@@ -21,7 +21,10 @@ CORE = spice.ROOT / "spice" / "dco_core.sp"
 
 PHASES = 20
 SEED = 1
-STEP = 1e-12
+
+# Kick shifts near 400 fs are read from edge crossings. At 2 ps the ring's sensitivity
+# moved by 0.5% to 1.9% against 1 ps and the fit residual stayed near 5 fs at ss.
+STEP = 2e-12
 
 # the code is the 4 GHz operating code, so runs are laid out in its periods
 TARGET_HZ = 4.0e9
