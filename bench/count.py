@@ -21,7 +21,12 @@ COARSE_PROBES = (0, 10, 20)
 STEPS_PER_OFFSET_PERIOD = 48
 OFFSET_PERIODS = 2
 JOBS = int(os.environ.get("TILECLK_JOBS", "3"))
+
+# The settling runs pick the code from the ring period, so they keep the finer step. The
+# slice runs place edges against offsets 5.2 ps apart, for which 3 ps is enough. The
+# mismatch bench runs its slices at the finer step.
 MAX_STEP = 2e-12
+SLICE_STEP = 3e-12
 
 # reference driven like a clock tree leaf, codes like a kit BUFx2
 REF_OHMS = 500.0
@@ -229,7 +234,7 @@ def settled_state(path, vdd):
     return Settled(period=period, state=state)
 
 
-def deck(corner, code, ref_time, stop, state):
+def deck(corner, code, ref_time, stop, state, step=MAX_STEP):
     lines = [f"count coherence, reference edge at {ref_time * 1e12:.2f} ps",
              corner.includes().rstrip(),
              f".include {spice.ROOT / 'spice' / 'dco_core.sp'}",
@@ -244,14 +249,14 @@ def deck(corner, code, ref_time, stop, state):
     # run starts from set states and every other node at 0 V
     lines += initial_conditions(state)
     vectors = " ".join(f"v({name})" for name in VECTORS)
-    lines += [f".tran {MAX_STEP:g} {stop:.4e} 0 {MAX_STEP:g} uic",
+    lines += [f".tran {step:g} {stop:.4e} 0 {step:g} uic",
               ".control", f"save {vectors}", "run", f"wrdata count.dat {vectors}", ".endc",
               ".end", ""]
     return "\n".join(lines)
 
 
-def simulate(corner, code, ref_time, stop, folder, state):
-    spice.run(corner.finish(deck(corner, code, ref_time, stop, state)), folder, name="count")
+def simulate(corner, code, ref_time, stop, folder, state, step=MAX_STEP):
+    spice.run(corner.finish(deck(corner, code, ref_time, stop, state, step)), folder, name="count")
     time_axis, values = spice.read_wrdata(Path(folder) / "count.dat", len(VECTORS))
     names = PROBES + FLOPS
     return time_axis, dict(zip(names, values))
@@ -387,9 +392,9 @@ def edge_time(time_axis, value, vdd):
     return float(high[0] - low[0])
 
 
-def pilot(corner, code, state, period, folder):
+def pilot(corner, code, state, period, folder, step=MAX_STEP):
     ref_time = PILOT_REF_PERIODS * period
-    time_axis, waves = simulate(corner, code, ref_time, PILOT_STOP_PERIODS * period, folder, state)
+    time_axis, waves = simulate(corner, code, ref_time, PILOT_STOP_PERIODS * period, folder, state, step)
     return pilot_timing(time_axis, waves, corner.vdd, ref_time)
 
 
@@ -516,11 +521,11 @@ def check_settled(timing, index, reference, bits):
                              f"{SAMPLED[flop][1]} settled at {value}")
 
 
-def offset_run(corner, code, state, timing, index, folder):
+def offset_run(corner, code, state, timing, index, folder, step=MAX_STEP):
     vdd = corner.vdd
     target = reference_time(timing, index)
     stop = target + timing.late_c + TAIL
-    time_axis, waves = simulate(corner, code, target - timing.ref_delay, stop, folder, state)
+    time_axis, waves = simulate(corner, code, target - timing.ref_delay, stop, folder, state, step)
     refb = rising(time_axis, waves["refb"], vdd)
     if refb.size != 1:
         raise CountError(f"offset {index}: {refb.size} reference edges at the flops")
@@ -605,7 +610,7 @@ def main(argv=None):
         code, settled = find_code(corner, folder / "code", args.jobs)
     print(f"code {code}, settled period {settled.period * 1e12:.2f} ps", file=sys.stderr)
 
-    timing = pilot(corner, code, settled.state, settled.period, folder / "pilot")
+    timing = pilot(corner, code, settled.state, settled.period, folder / "pilot", SLICE_STEP)
     print(f"period {timing.period * 1e12:.2f} ps before the carry at {timing.carry * 1e12:.1f} ps, "
           f"late_p {timing.late_p * 1e12:.1f} ps, late_c {timing.late_c * 1e12:.1f} ps", file=sys.stderr)
 
@@ -615,7 +620,7 @@ def main(argv=None):
           f"{' '.join(str(index) for index in simulated)}", file=sys.stderr)
     with ThreadPoolExecutor(max_workers=spice.workers(args.jobs)) as pool:
         runs = dict(zip(simulated, pool.map(
-            lambda k: offset_run(corner, code, settled.state, timing, k, folder / f"offset{k:02d}"),
+            lambda k: offset_run(corner, code, settled.state, timing, k, folder / f"offset{k:02d}", SLICE_STEP),
             simulated)))
     results = offset_results(timing, runs, len(indices), args.every_moving_sample)
 

@@ -393,3 +393,16 @@ def test_offset_results_take_runs_where_they_exist():
         count.offset_results(timing, {index: runs[index] for index in chosen[1:]})
     with pytest.raises(CountError):
         count.offset_results(timing, {**runs, 200: runs[chosen[0]]})
+
+
+def test_slice_deck_takes_the_step_asked():
+    class Corner:
+        def includes(self):
+            return ".include header.spice\n"
+
+    state = {"xcore.a": 0.7, "xcore.b": 0.0, "xcore.c": 0.7}
+    default = count.deck(Corner(), (8, 121), 1e-9, 2e-9, state)
+    assert f".tran {count.MAX_STEP:g} 2.0000e-09 0 {count.MAX_STEP:g} uic" in default
+    coarse = count.deck(Corner(), (8, 121), 1e-9, 2e-9, state, step=3e-12)
+    assert ".tran 3e-12 2.0000e-09 0 3e-12 uic" in coarse
+    assert coarse.replace("3e-12", "2e-12") == default
