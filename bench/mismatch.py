@@ -13,20 +13,20 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import count, dco_sweep, spice, waveform
+from bench import count, dco_sweep, spice
 
 SEEDS = (1, 2, 3, 4)
 SIGMA_V = 0.010
 JOBS = int(os.environ.get("TILECLK_JOBS", "4"))
 
-# bands 7 to 31 meet 2.0 to 4.0 GHz in the dco bench's typical table, and one spare
-# band at each end shows that no other band comes into the window
-BANDS = range(6, 33)
+# Bands 7 to 31 meet 2.0 to 4.0 GHz in the dco bench's typical table. Each seed starts from
+# the bands inside them and adds bands at either end until a spare band there misses the window.
+CORE_BANDS = range(8, 31)
 FINE_ENDS = (0, dco_sweep.FINE_TOP)
 
-# the run is as long as the dco bench's for a band whose slowest code runs at 1.8 times
-# lowest_hz; at tt every band from 6 to 32 runs at 2.0 to 2.5 times it
-TYPICAL_SPEEDUP = 1.8
+# Half the dco bench's steps lower every frequency by 0.05 to 0.15%, 0.04% more at fine 255
+# than at fine 0, and moves overlap and spread by a few tenths of a percent.
+STEPS_PER_SLOW_PERIOD = dco_sweep.STEPS_PER_SLOW_PERIOD // 2
 
 DECK = spice.ROOT / "bench" / "mismatch.sp"
 KNOWN_ANSWER_DECK = spice.ROOT / "bench" / "delvtrand.sp"
@@ -226,7 +226,8 @@ def seeded(corner, seed, sigma, log):
     return dataclasses.replace(corner, rewrite=apply), seen
 
 
-def fill_deck(text, corner, code, step, stop):
+def fill_deck(text, corner, code, run):
+    """the deck at this corner and code, with the control lines of `run` in place of its tran line"""
     coarse, fine = dco_sweep.check_code(code)
     block = re.compile(r"^\* typical corner\n.*?\n\n", re.S | re.M)
     if len(block.findall(text)) != 1:
@@ -234,44 +235,60 @@ def fill_deck(text, corner, code, step, stop):
     text = block.sub(lambda _: corner.includes() + "\n", text)
     text = text.replace("../spice/", f"{spice.ROOT / 'spice'}/")
     replacements = ((r"^\.param coarse=.*$", f".param coarse={coarse} fine={fine}"),
-                    (r"^\.tran .*$", f".tran {step:.4g} {stop:.4g} 0 {step:.4g} uic"))
+                    (r"^tran .*$", "\n".join(run)))
     for pattern, line in replacements:
-        text, hits = re.subn(pattern, line, text, flags=re.M)
+        text, hits = re.subn(pattern, lambda _: line, text, flags=re.M)
         if hits != 1:
             raise MismatchError(f"the deck has {hits} lines matching {pattern}")
     return text
 
 
-def code_run(corner, code, folder, max_step=10e-12):
-    """frequency of dco_core at one code, with the dco bench's time step and periods"""
+def code_run(corner, code, folder, steps=STEPS_PER_SLOW_PERIOD, max_step=10e-12):
+    """frequency of dco_core at one code over the dco bench's periods, the run paused once
+    it has made them"""
     slowest = dco_sweep.lowest_hz(code[0])
-    step = min(max_step, 1.0 / (dco_sweep.STEPS_PER_SLOW_PERIOD * slowest))
-    periods = dco_sweep.SETTLE_PERIODS + dco_sweep.MEASURE_PERIODS + 1.5
-    stop = periods / (TYPICAL_SPEEDUP * slowest)
-    deck = fill_deck(DECK.read_text(), corner, code, step, stop)
+    step = min(max_step, 1.0 / (steps * slowest))
+    stop = (dco_sweep.SETTLE_PERIODS + dco_sweep.MEASURE_PERIODS + 1.5) / slowest
+    run = dco_sweep._counted_run(step, stop, dco_sweep.SETTLE_PERIODS / (4 * slowest), corner.vdd / 2)
+    deck = fill_deck(DECK.read_text(), corner, code, run)
     spice.run(corner.finish(deck), folder, name="code")
-    time_axis, (tap,) = spice.read_wrdata(Path(folder) / "code.dat", 1)
-    edges = waveform.crossings(time_axis, tap, corner.vdd / 2, "rise")
-    if edges.size < dco_sweep.SETTLE_PERIODS + dco_sweep.MEASURE_PERIODS + 1:
-        raise spice.SimError(f"{folder}: {edges.size} rising edges, the ring ran too slow for the run")
-    return waveform.frequency(edges[dco_sweep.SETTLE_PERIODS:])
+    return dco_sweep._frequency(Path(folder) / "code.dat", corner.vdd)
 
 
 def band_codes(bands):
     return [(coarse, fine) for coarse in bands for fine in FINE_ENDS]
 
 
-def extend(corner, table, folder):
-    """sweep further bands while a band at either end of the table meets the window"""
-    while True:
-        counted = dco_sweep.bands(table)
-        low, high = min(table)[0], max(table)[0]
-        more = [band for band in (low - 1, high + 1) if band in range(2 ** dco_sweep.COARSE_BITS)
-                and band + (1 if band < low else -1) in counted]
-        if not more:
-            return table
-        for code in band_codes(more):
-            table[code] = code_run(corner, code, Path(folder) / "code_{}_{}".format(*code))
+def next_bands(table):
+    """the band beyond each end of the table whose end band still meets the window"""
+    counted = dco_sweep.bands(table)
+    low, high = min(table)[0], max(table)[0]
+    return [band for band, inner in ((low - 1, low), (high + 1, high))
+            if band in range(2 ** dco_sweep.COARSE_BITS) and inner in counted]
+
+
+def check_window(table):
+    """raises unless the counted bands cover the window and a spare band, or the end of the
+    coarse range, lies beyond each end of them"""
+    gap = dco_sweep.coverage_gap_hz(table)
+    if gap > 0:
+        raise MismatchError(f"{gap / 1e6:.1f} MHz of the window is met by no band")
+    if next_bands(table):
+        raise MismatchError(f"bands {' '.join(map(str, next_bands(table)))} meet the window and are not swept")
+
+
+def sweep(run, seeds, map_=map):
+    """each seed's table: the core bands, then a band beyond each end while the end band meets
+    the window; run takes (seed, code) and gives Hz, map_ runs a list of them"""
+    tables = {seed: {} for seed in seeds}
+    wanted = {seed: list(CORE_BANDS) for seed in seeds}
+    while any(wanted.values()):
+        tasks = [(seed, code) for seed in seeds for code in band_codes(wanted[seed])
+                 if code not in tables[seed]]
+        for (seed, code), hz in zip(tasks, map_(run, tasks)):
+            tables[seed][code] = hz
+        wanted = {seed: next_bands(tables[seed]) for seed in seeds}
+    return tables
 
 
 def count_start(corner, table, folder, code=None):
@@ -356,18 +373,22 @@ def main(argv=None):
         # sweeps, every code of every seed in one queue
         tables = {seed: {} for seed in seeds}
         if not args.count_code:
-            tasks = [(seed, code) for seed in seeds for code in band_codes(BANDS)]
-            freqs = pool.map(lambda task: code_run(corners[task[0]], task[1],
-                                                   folders[task[0]] / "dco" / "code_{}_{}".format(*task[1])), tasks)
-            for (seed, code), hz in zip(tasks, freqs):
-                tables[seed][code] = hz
+            tables = sweep(lambda task: code_run(corners[task[0]], task[1],
+                                                 folders[task[0]] / "dco" / "code_{}_{}".format(*task[1])),
+                           seeds, pool.map)
             for seed in seeds:
-                table = extend(corners[seed], tables[seed], folders[seed] / "dco")
+                table = tables[seed]
                 rows = [f"{coarse},{fine},{hz:.6e}" for (coarse, fine), hz in sorted(table.items())]
                 (folders[seed] / "table.csv").write_text("coarse,fine,hz\n" + "\n".join(rows) + "\n")
+                try:
+                    check_window(table)
+                except MismatchError as error:
+                    raise MismatchError(f"seed {seed}: {error}") from error
                 per_seed[seed]["overlap_pct"] = dco_sweep.overlap_pct(table)
                 per_seed[seed]["gain_spread_pct"] = dco_sweep.gain_spread_pct(table)
-                log(f"seed {seed}: bands {dco_sweep.bands(table)}, overlap {per_seed[seed]['overlap_pct']:.2f}%, "
+                per_seed[seed]["codes"] = len(table)
+                log(f"seed {seed}: bands {dco_sweep.bands(table)} of {min(table)[0]} to {max(table)[0]}, "
+                    f"overlap {per_seed[seed]['overlap_pct']:.2f}%, "
                     f"gain spread {per_seed[seed]['gain_spread_pct']:.2f}%")
 
         # count coherence, the transistor offsets of every seed in one queue and the rest

@@ -57,10 +57,9 @@ Cload_tc tc 0 2f
 
 * the ring starts from a fixed state, as in the dco bench
 .ic v(xcore.a)=0 v(xcore.b)={vdd} v(xcore.c)=0
-.tran 2.6p 3.4n 0 2.6p uic
 
 .control
-run
+tran 2.6p 3.4n 0 2.6p uic
 wrdata code.dat v(ta)
 .endc
 .end

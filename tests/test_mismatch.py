@@ -1,5 +1,8 @@
 import csv
+import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -135,15 +138,63 @@ def corner(tmp_path):
 
 
 def test_deck_is_filled_with_corner_code_and_run(tmp_path):
-    text = mismatch.fill_deck(mismatch.DECK.read_text(), corner(tmp_path), (9, 200), 2.5e-12, 4e-9)
+    run = ["let check = 1e-9", "tran 2.5e-12 4e-09 0 2.5e-12 uic", "delete all"]
+    text = mismatch.fill_deck(mismatch.DECK.read_text(), corner(tmp_path), (9, 200), run)
     assert f".include {HEADER}" in text and "7nm_TT" not in text and "pre_osdi" not in text
     assert re.search(r"^\.param coarse=9 fine=200$", text, re.M)
-    assert re.search(r"^\.tran 2\.5e-12 4e-09 0 2\.5e-12 uic$", text, re.M)
+    assert "\n".join(run) + "\nwrdata code.dat v(ta)" in text
+    assert len(re.findall(r"^\.?tran ", text, re.M)) == 1
     assert "../spice/" not in text
     with pytest.raises(MismatchError, match="typical-corner"):
-        mismatch.fill_deck("title\n.end\n", corner(tmp_path), (9, 200), 2.5e-12, 4e-9)
+        mismatch.fill_deck("title\n.end\n", corner(tmp_path), (9, 200), run)
+    with pytest.raises(MismatchError, match="tran"):
+        mismatch.fill_deck(mismatch.DECK.read_text().replace("\ntran ", "\n.tran "), corner(tmp_path), (9, 200), run)
     with pytest.raises(dco_sweep.TableError):
-        mismatch.fill_deck(mismatch.DECK.read_text(), corner(tmp_path), (64, 0), 2.5e-12, 4e-9)
+        mismatch.fill_deck(mismatch.DECK.read_text(), corner(tmp_path), (64, 0), run)
+
+
+def fake_ring(hz, edges=dco_sweep.SETTLE_PERIODS + dco_sweep.MEASURE_PERIODS + 1, decks=None):
+    """spice.run stand-in: writes a sine at hz with the given count of rising edges"""
+
+    def run(deck, folder, name="run", values=()):
+        if decks is not None:
+            decks.append(deck)
+        time_axis = np.linspace(0, (edges - 0.25) / hz, 4000)
+        tap = 0.35 - 0.35 * np.cos(2 * np.pi * hz * time_axis)
+        np.savetxt(Path(folder) / "code.dat", np.column_stack([time_axis, tap]))
+        return {}, ""
+
+    return run
+
+
+def test_code_run_step_run_and_frequency(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(spice, "run", fake_ring(2.5e9, decks=decks))
+    assert mismatch.code_run(corner(tmp_path), (20, 0), tmp_path) == pytest.approx(2.5e9, rel=1e-4)
+
+    # band 20: slowest period 1.04 ns, 120 steps in it, run bounded at 21.5 of them
+    tran = re.search(r"^tran (\S+) (\S+) 0 (\S+) uic$", decks[0], re.M)
+    assert float(tran.group(1)) == pytest.approx(8.667e-12, rel=1e-3) == float(tran.group(3))
+    assert float(tran.group(2)) == pytest.approx(22.36e-9, rel=1e-3)
+    assert "stop when time" in decks[0] and "resume" in decks[0]
+
+    # the step never exceeds 10 ps at the slowest bands
+    mismatch.code_run(corner(tmp_path), (63, 0), tmp_path)
+    assert float(re.search(r"^tran (\S+) ", decks[1], re.M).group(1)) == pytest.approx(1e-11)
+
+
+def test_code_run_short_or_garbled_wave_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", fake_ring(2.5e9, edges=dco_sweep.SETTLE_PERIODS + dco_sweep.MEASURE_PERIODS))
+    with pytest.raises(spice.SimError, match="rising edges"):
+        mismatch.code_run(corner(tmp_path), (20, 0), tmp_path)
+
+    def garbled(deck, folder, name="run", values=()):
+        (Path(folder) / "code.dat").write_text("0 0.1\n1e-12 nonsense\n")
+        return {}, ""
+
+    monkeypatch.setattr(spice, "run", garbled)
+    with pytest.raises(spice.SimError):
+        mismatch.code_run(corner(tmp_path), (20, 0), tmp_path)
 
 
 def test_corner_finish_applies_its_rewrite(tmp_path):
@@ -153,33 +204,70 @@ def test_corner_finish_applies_its_rewrite(tmp_path):
     assert "delvtrand=" in seeded.finish(deck_text())
 
 
-def test_typical_bands_and_spares():
+def scaled(table, factor):
+    return {code: hz * factor for code, hz in table.items()}
+
+
+@pytest.mark.parametrize("factor, low, high", [(1.0, 6, 32), (0.94, 5, 30), (0.97, 6, 31), (1.04, 7, 34), (1.06, 7, 35)])
+def test_sweep_reaches_a_spare_at_each_end(factor, low, high):
+    table = scaled(tt_table(), factor)
+    asked = []
+
+    def run(task):
+        asked.append(task)
+        return table[task[1]]
+
+    tables = mismatch.sweep(run, [1, 2])
+    assert len(asked) == len(set(asked))
+    for seed in (1, 2):
+        swept = tables[seed]
+        assert (min(swept)[0], max(swept)[0]) == (low, high)
+        assert set(swept) == set(mismatch.band_codes(range(low, high + 1)))
+        counted = dco_sweep.bands(swept)
+        assert (min(counted), max(counted)) == (low + 1, high - 1)
+        assert dco_sweep.bands(table) == counted
+        subset = {code: hz for code, hz in table.items() if code in swept}
+        assert dco_sweep.overlap_pct(subset) == dco_sweep.overlap_pct(table)
+        assert dco_sweep.gain_spread_pct(subset) == dco_sweep.gain_spread_pct(table)
+        mismatch.check_window(swept)
+
+
+def test_each_seed_finds_its_own_spares():
     table = tt_table()
-    counted = dco_sweep.bands(table)
-    assert min(mismatch.BANDS) == min(counted) - 1 and max(mismatch.BANDS) == max(counted) + 1
-    subset = {code: hz for code, hz in table.items() if code[0] in mismatch.BANDS}
-    assert dco_sweep.overlap_pct(subset) == dco_sweep.overlap_pct(table)
-    assert dco_sweep.gain_spread_pct(subset) == dco_sweep.gain_spread_pct(table)
-
-    # the run must hold the dco bench's periods at the slowest code of every band
-    for coarse in mismatch.BANDS:
-        assert table[(coarse, 0)] > mismatch.TYPICAL_SPEEDUP * dco_sweep.lowest_hz(coarse) * 1.1
+    tables = mismatch.sweep(lambda task: table[task[1]] * (0.94 if task[0] == 2 else 1.06), [1, 2])
+    assert (min(tables[1])[0], max(tables[1])[0]) == (7, 35)
+    assert (min(tables[2])[0], max(tables[2])[0]) == (5, 30)
 
 
-def test_extend_adds_a_band_while_an_end_band_meets_the_window(tmp_path, monkeypatch):
+def test_next_band_at_either_end():
     table = tt_table()
-    monkeypatch.setattr(mismatch, "code_run", lambda corner, code, folder: table[code])
+    middle = {code: hz for code, hz in table.items() if 7 <= code[0] <= 31}
+    assert mismatch.next_bands(middle) == [6, 32]
+    low = {code: hz for code, hz in table.items() if 6 <= code[0] <= 31}
+    high = {code: hz for code, hz in table.items() if 7 <= code[0] <= 32}
+    assert mismatch.next_bands(low) == [32]
+    assert mismatch.next_bands(high) == [6]
+    assert mismatch.next_bands({code: hz for code, hz in table.items() if 6 <= code[0] <= 32}) == []
 
-    # band 7 at the fast end: band 6 must be swept, then band 5 is out of the window
-    start = {code: hz for code, hz in table.items() if 7 <= code[0] <= 32}
-    extended = mismatch.extend(None, dict(start), tmp_path)
-    assert min(extended)[0] == 6 and max(extended)[0] == 32
+    # the coarse range ends the search
+    top = {(0, 0): 3.0e9, (0, 255): 3.5e9, (63, 0): 2.5e9, (63, 255): 3.9e9}
+    assert mismatch.next_bands(top) == []
 
-    start = {code: hz for code, hz in table.items() if 6 <= code[0] <= 31}
-    assert max(mismatch.extend(None, dict(start), tmp_path))[0] == 32
 
-    start = {code: hz for code, hz in table.items() if 6 <= code[0] <= 32}
-    assert mismatch.extend(None, dict(start), tmp_path) == start
+def test_window_check_fails_on_a_gap_or_a_missing_spare():
+    table = {code: hz for code, hz in tt_table().items() if 6 <= code[0] <= 32}
+    mismatch.check_window(table)
+    with pytest.raises(MismatchError, match="32 meet"):
+        mismatch.check_window({code: hz for code, hz in table.items() if code[0] <= 31})
+    with pytest.raises(MismatchError, match="6 meet"):
+        mismatch.check_window({code: hz for code, hz in table.items() if code[0] >= 7})
+
+    # bands 15 to 22 left out, so bands 14 and 23 leave 2.48 to 2.71 GHz to none
+    holed = {code: hz for code, hz in table.items() if not 15 <= code[0] <= 22}
+    with pytest.raises(MismatchError, match="met by no band"):
+        mismatch.check_window(holed)
+    with pytest.raises(dco_sweep.TableError):
+        mismatch.check_window({})
 
 
 def fake_device_run(sign_n, sign_p):
@@ -212,3 +300,31 @@ def test_known_answer_takes_the_sign_of_the_kit(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", fake_device_run(-1.0, -1.0))
     with pytest.raises(MismatchError, match="p device"):
         mismatch.known_answer(plain, tmp_path)
+
+
+def bench_env(tmp_path, corner_name):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update({"SIGNOFF_HEADER": str(HEADER), "SIGNOFF_NETLIST": str(CASES / "mismatch_cells.sp"),
+                "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": corner_name, "SIGNOFF_VDD": "0.7",
+                "SIGNOFF_TEMP": "25", "SIGNOFF_RES_SCALE": "1", "SIGNOFF_CAP_SCALE": "1",
+                "SIGNOFF_WIRE_SCALE": "1"})
+    return env
+
+
+@pytest.mark.parametrize("corner_name", ["ss", "ff"])
+def test_bench_at_another_corner_exits_non_zero(tmp_path, corner_name):
+    result = subprocess.run([sys.executable, "-m", "bench.mismatch"], cwd=spice.ROOT,
+                            env=bench_env(tmp_path, corner_name), capture_output=True, text=True)
+    assert result.returncode != 0
+    assert f"mismatch bench failed: the reduced sweep takes the typical bands, not those of {corner_name}" \
+        in result.stderr
+    assert "=" not in result.stdout
+
+
+def test_bench_outside_signoff_exits_non_zero(tmp_path):
+    env = bench_env(tmp_path, "tt")
+    del env["SIGNOFF_NETLIST"]
+    result = subprocess.run([sys.executable, "-m", "bench.mismatch"], cwd=spice.ROOT, env=env,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "mismatch bench failed: not started by signoff: SIGNOFF_NETLIST unset" in result.stderr
