@@ -361,6 +361,10 @@ def main(argv=None):
     def log(text):
         print(text, file=sys.stderr, flush=True)
 
+    def cpu():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
     known_answer(corner, corner.folder / "delvtrand")
     seeds = sorted(set(args.seeds))
     corners, seen = {}, {}
@@ -390,6 +394,8 @@ def main(argv=None):
                 log(f"seed {seed}: bands {dco_sweep.bands(table)} of {min(table)[0]} to {max(table)[0]}, "
                     f"overlap {per_seed[seed]['overlap_pct']:.2f}%, "
                     f"gain spread {per_seed[seed]['gain_spread_pct']:.2f}%")
+            log(f"sweeps: {sum(map(len, tables.values()))} codes, ngspice cpu {cpu():.0f} s, "
+                f"wall {time.time() - started:.0f} s")
 
         # count coherence, the transistor offsets of every seed in one queue and the rest
         # from each seed's own pilot
@@ -430,8 +436,7 @@ def main(argv=None):
         value, seed = worst(per_seed, name, pick)
         spice.figure(name, value)
         spice.figure(f"{name}_worst_seed", seed)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"ngspice cpu {usage.ru_utime + usage.ru_stime:.0f} s, wall {time.time() - started:.0f} s")
+    log(f"ngspice cpu {cpu():.0f} s, wall {time.time() - started:.0f} s")
     return 0
 
 
