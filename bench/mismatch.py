@@ -25,7 +25,7 @@ CORE_BANDS = range(8, 31)
 FINE_ENDS = (0, dco_sweep.FINE_TOP)
 
 # Half the dco bench's steps lower every frequency by 0.05 to 0.15%, 0.04% more at fine 255
-# than at fine 0, and moves overlap and spread by a few tenths of a percent.
+# than at fine 0, and moves overlap and spread by less than 0.15 points at the four seeds.
 STEPS_PER_SLOW_PERIOD = dco_sweep.STEPS_PER_SLOW_PERIOD // 2
 
 DECK = spice.ROOT / "bench" / "mismatch.sp"
