@@ -23,8 +23,8 @@ OFFSET_PERIODS = 2
 JOBS = int(os.environ.get("TILECLK_JOBS", "3"))
 
 # The settling runs pick the code from the ring period, so they keep the finer step. The
-# slice runs place edges against offsets 5.2 ps apart, for which 3 ps is enough. The
-# mismatch bench runs its slices at the finer step.
+# slice runs, here and in the mismatch bench, place edges against offsets 5.2 ps apart,
+# for which 3 ps is enough.
 MAX_STEP = 2e-12
 SLICE_STEP = 3e-12
 

@@ -296,7 +296,7 @@ def count_start(corner, table, folder, code=None):
     if code is None:
         code = dco_sweep.preset_code(table, count.TARGET_HZ)
     settled = count.settle(corner, code, Path(folder) / "code")
-    timing = count.pilot(corner, code, settled.state, settled.period, Path(folder) / "pilot")
+    timing = count.pilot(corner, code, settled.state, settled.period, Path(folder) / "pilot", count.SLICE_STEP)
     return code, settled, timing
 
 
@@ -408,7 +408,7 @@ def main(argv=None):
             tasks = [(seed, index) for seed in seeds for index in chosen[seed]]
             results = list(pool.map(lambda task: count.offset_run(
                 corners[task[0]], starts[task[0]][0], starts[task[0]][1].state, starts[task[0]][2], task[1],
-                folders[task[0]] / "count" / f"offset{task[1]:02d}"), tasks))
+                folders[task[0]] / "count" / f"offset{task[1]:02d}", count.SLICE_STEP), tasks))
             for seed in seeds:
                 code, settled, timing = starts[seed]
                 runs = {index: result for (owner, index), result in zip(tasks, results) if owner == seed}
