@@ -28,6 +28,17 @@ FILTER_EDGE = START_EDGE + 3
 CYCLES = 41
 LINES = ["en", "clk_en"] + [f"c{bit}" for bit in range(5, -1, -1)] + [f"f{bit}" for bit in range(7, -1, -1)]
 FINE_LINES = slice(LINES.index("f7"), LINES.index("f0") + 1)
+VECTORS = ["ref", "clk_out", *LINES, "xanalog.ta", "xanalog.refb"]
+
+# model table swept in the loop deck: bias start, then each code for a settling time and one
+# whole reference cycle, because the reference edges pull the ring by about 10 MHz within a cycle
+SWEEP_LEAD = 10e-9
+SWEEP_SETTLE = 1e-9
+SWEEP_GAP = 0.25e-9
+SWEEP_MARGIN = 2
+SWEEP_SPACING = 12
+LINE_EDGE = 10e-12
+MAJOR_CARRIES = (64, 128, 192)
 
 
 def ki_default(source=ROOT / "rtl" / "tileclk_ctrl.sv"):
@@ -72,18 +83,9 @@ def corner_deck(corner, text=None):
         raise SimError("loop deck's corner block holds other lines than .include, .temp and .param")
     levels = [f".include {ROOT / 'spice' / name}" for name in ("dco_core.sp", "tileclk_analog.sp")]
     body = lines[blank:]
-
-    # gear at 4 ps collapses at a fine-code change at the fast corner, 3 ps runs through
-    step = FAST_STEP if corner.process == "ff" else None
-    if step:
-        runs = [k for k, line in enumerate(body) if re.match(r"tran 4p \S+ 0 4p uic$", line)]
-        if len(runs) != 1:
-            raise SimError("loop deck has no single 'tran 4p ... 0 4p uic' line")
-        body[runs[0]] = body[runs[0]].replace("4p", step)
     return "\n".join([lines[0], corner.includes().rstrip(), *levels, *body]) + "\n"
 
 
-FAST_STEP = "3p"
 GRID = sorted(set(range(0, 64, 8)) | {63})
 FINE_POINTS = (0, 64, 128, 192, 255)
 
@@ -166,15 +168,130 @@ def first_move(times, lines, vdd, bounds):
     return int(moved[0]), codes
 
 
+def sample_phase(times, tap, clock, vdd, edge=START_EDGE):
+    """ring phase in periods, 0 to 1 from a rising edge of tap a, at the sample flops' clock edge
+    that starts cycle 0; the model counts its phase from the same tap edge"""
+    clocks = crossings(times, clock, vdd / 2, "rise")
+    taps = crossings(times, tap, vdd / 2, "rise")
+    if clocks.size <= edge:
+        raise SimError(f"{clocks.size} sample clock edges, wanted more than {edge}")
+    instant = clocks[edge]
+    after = np.searchsorted(taps, instant)
+    if after == 0 or after >= taps.size:
+        raise SimError("no tap edge on either side of the first sample")
+    return float((instant - taps[after - 1]) / (taps[after] - taps[after - 1]))
+
+
 def read_run(path, vdd, cycles=CYCLES):
-    """cycle bounds, frequency and fine code of each cycle, and the clock's rising edges,
-    from the wrdata file of bench/loop.sp"""
-    times, (ref, out, *lines) = read_wrdata(path, 2 + len(LINES))
-    bounds, per_cycle = cycle_frequencies(times, ref, out, lines[LINES.index("en")], vdd, cycles)
+    """cycle bounds, frequency and fine code of each cycle, the clock's rising edges and the ring
+    phase at the first sample, from the wrdata file of bench/loop.sp"""
+    times, columns = read_wrdata(path, len(VECTORS))
+    vector = dict(zip(VECTORS, columns))
+    lines = [vector[name] for name in LINES]
+    bounds, per_cycle = cycle_frequencies(times, vector["ref"], vector["clk_out"], vector["en"], vdd, cycles)
     moved, codes = first_move(times, lines[FINE_LINES], vdd, bounds)
     if moved < FILTER_EDGE - START_EDGE:
         raise SimError(f"the fine code moved in cycle {moved}, before the filter could start")
-    return bounds, per_cycle, codes, crossings(times, out, vdd / 2, "rise")
+    phase = sample_phase(times, vector["xanalog.ta"], vector["xanalog.refb"], vdd)
+    return bounds, per_cycle, codes, crossings(times, vector["clk_out"], vdd / 2, "rise"), phase
+
+
+def sweep_codes(visited, margin=SWEEP_MARGIN, spacing=SWEEP_SPACING):
+    """fine codes that a sweep in the loop deck takes for the model: the first code, the range
+    that the step crosses with a margin on the side it heads to, both codes of every major carry
+    inside, and codes between them at most spacing apart; the first code comes first"""
+    visited = [int(code) for code in visited]
+    if len(visited) < 2 or not all(0 <= code < 256 for code in visited):
+        raise SimError(f"visited fine codes {visited!r} are no step")
+    up = visited[-1] >= visited[0]
+    low = max(0, min(visited) - (0 if up else margin))
+    high = min(255, max(visited) + (margin if up else 0))
+    anchors = {low, visited[0], high}
+    anchors |= {code for carry in MAJOR_CARRIES for code in (carry - 1, carry) if low < carry <= high}
+    anchors = sorted(anchors)
+    codes = set(anchors)
+    for first, last in zip(anchors[:-1], anchors[1:]):
+        parts = -(-(last - first) // spacing)
+        codes |= {int(round(first + (last - first) * k / parts)) for k in range(1, parts)}
+    return [visited[0]] + sorted(codes - {visited[0]})
+
+
+def sweep_schedule(count):
+    """time at which each code goes onto the lines, and the window that measures it"""
+    if count < 1:
+        raise SimError("no codes to sweep")
+    hold = SWEEP_SETTLE + T_REF + SWEEP_GAP
+    changes = SWEEP_LEAD - SWEEP_SETTLE + hold * np.arange(count)
+    return changes, [(change + SWEEP_SETTLE, change + SWEEP_SETTLE + T_REF) for change in changes]
+
+
+def sweep_deck(corner, coarse, fines, text=None):
+    """the loop deck with the logic taken out and the code lines driven by sources that hold each
+    fine code in turn; integration, step, loads and reference stay as in the loop"""
+    lines = corner_deck(corner, text).splitlines()
+    try:
+        first = lines.index("* logic")
+        last = next(k for k in range(first, len(lines)) if lines[k].startswith("* code lines"))
+        saved = next(k for k, line in enumerate(lines) if line.startswith(".save"))
+        control, end = lines.index(".control"), lines.index(".endc")
+    except (ValueError, StopIteration):
+        raise SimError("loop deck has no logic, .save or control block to replace") from None
+    runs = [re.match(r"tran (\S+) \S+ 0 (\S+) uic$", line) for line in lines[control:end]]
+    runs = [run for run in runs if run]
+    if len(runs) != 1:
+        raise SimError("loop deck has no single 'tran STEP STOP 0 STEP uic' line")
+    saved_end = saved + 1
+    while saved_end < len(lines) and lines[saved_end].startswith("+"):
+        saved_end += 1
+    if not (first < last < saved < control < end):
+        raise SimError("loop deck's logic, .save and control blocks are out of order")
+    if not 0 <= coarse < 64 or not all(0 <= fine < 256 for fine in fines):
+        raise SimError(f"code ({coarse}, {fines!r}) out of range")
+
+    changes, windows = sweep_schedule(len(fines))
+    vdd = corner.vdd
+    sources = ["* code lines held by sources, each fine code for one window",
+               f"vdrive_en ven 0 {vdd:g}", f"vdrive_clk_en vclk_en 0 {vdd:g}"]
+    sources += [f"vdrive_c{bit} vc{bit} 0 {vdd * (coarse >> bit & 1):g}" for bit in range(5, -1, -1)]
+    for bit in range(7, -1, -1):
+        level = fines[0] >> bit & 1
+        points = [f"0 {vdd * level:g}"]
+        for change, fine in zip(changes[1:], fines[1:]):
+            if fine >> bit & 1 != level:
+                points += [f"{change:.6g} {vdd * level:g}", f"{change + LINE_EDGE:.6g} {vdd * (1 - level):g}"]
+                level = 1 - level
+        sources.append(f"vdrive_f{bit} vf{bit} 0 pwl({' '.join(points)})")
+    stop = windows[-1][1] + 0.2e-9
+    step, largest = runs[0].groups()
+    body = (lines[:first] + sources + [""] + lines[last:saved] + [".save v(clk_out)"]
+            + lines[saved_end:control]
+            + [".control", f"tran {step} {stop * 1e9:.4f}n 0 {largest} uic", "wrdata sweep.txt v(clk_out)"]
+            + lines[end:])
+    return "\n".join(body) + "\n"
+
+
+def window_frequency(edges, start, stop):
+    """mean frequency over [start, stop], the phase taken linearly between the rising edges around
+    each end, so a window of whole reference cycles weighs every part of the cycle alike"""
+    edges = np.asarray(edges, float)
+    if edges.size < 2 or not edges[0] <= start < stop <= edges[-1]:
+        raise SimError(f"no clock edges around the window {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    begin, end = np.interp([start, stop], edges, np.arange(edges.size))
+    return float((end - begin) / (stop - start))
+
+
+def read_sweep(path, vdd, count):
+    """frequency of each swept code from the wrdata file of sweep_deck"""
+    times, (out,) = read_wrdata(path, 1)
+    edges = crossings(times, out, vdd / 2, "rise")
+    return [window_frequency(edges, start, stop) for start, stop in sweep_schedule(count)[1]]
+
+
+def loop_sweep(corner, coarse, fines, folder):
+    """tuning table of the given fine codes of one band, measured in the loop deck"""
+    run(sweep_deck(corner, coarse, fines), folder, "sweep", foreground=True)
+    hz = read_sweep(Path(folder) / "sweep.txt", corner.vdd, len(fines))
+    return {(coarse, fine): value for fine, value in zip(fines, hz)}
 
 
 def lock_figures(bounds, per_cycle, edges, target, first=FIRST, last=LAST):
@@ -202,7 +319,7 @@ def main():
     corner = Corner.from_env()
     target = N_TARGET * F_REF
 
-    # model from a reduced sweep
+    # preset from a reduced sweep
     dco = Dco(loop_table(corner, target, corner.folder / "sweep", jobs=3, foreground=True))
     coarse, fine = model_loop.preset_code(dco, N_TARGET, PRESET_OFFSET)
     ki = ki_default()
@@ -210,8 +327,6 @@ def main():
     figure("preset_fine", fine)
     figure("kfine_mhz", dco.bands[coarse].kfine / 1e6)
     figure("loop_gain", model_loop.loop_gain(dco.bands[coarse].kfine, ki)[0])
-    model_trace = model_loop.simulate(dco, coarse, fine, N_TARGET, ki, CYCLES)
-    tau_model = model_loop.step_tau_at(dco, coarse, fine, N_TARGET, ki, cycles=LAST + 1)
 
     # transistor loop
     folder = corner.folder / "loop"
@@ -219,26 +334,35 @@ def main():
     started, used = time.monotonic(), child_cpu()
     values, _ = run(corner_deck(corner), folder, "loop", ["supply_current"], foreground=True)
     wall, cpu = time.monotonic() - started, child_cpu() - used
-    bounds, per_cycle, codes, edges = read_run(folder / "loop.txt", corner.vdd)
+    bounds, per_cycle, codes, edges, phase = read_run(folder / "loop.txt", corner.vdd)
     error_pct, hold_pct = lock_figures(bounds, per_cycle, edges, target)
-    np.savetxt(folder / "cycles.txt",
-               np.column_stack([np.arange(CYCLES), per_cycle, model_trace.frequency, codes, model_trace.fine]),
-               fmt=["%d", "%.6e", "%.6e", "%d", "%d"],
-               header="cycle transistors_hz model_hz transistor_fine model_fine")
-
     figure("error_pct", error_pct)
     figure("hold_error_pct", hold_pct)
     figure("power_mw", -values["supply_current"] * corner.vdd * 1e3)
     figure("wall_s", wall)
     figure("cpu_s", cpu)
-    figure("tau_model_ns", tau_model)
+    figure("first_sample_phase", phase)
 
-    # a trace that no time constant fits leaves agreement_pct unprinted, so its row fails
-    # while the lock figures above stand
+    # model on the codes that the step crossed, swept in the loop deck, from the first sample's phase
+    used = child_cpu()
+    table = loop_sweep(corner, coarse, sweep_codes(codes[:LAST + 1]), corner.folder / "loop_sweep")
+    figure("sweep_cpu_s", child_cpu() - used)
+
+    # a model that leaves the swept codes, or a trace that no time constant fits, leaves
+    # agreement_pct unprinted, so its row fails while the lock figures above stand
     try:
+        model_trace = model_loop.simulate(Dco(table), coarse, fine, N_TARGET, ki, CYCLES, phase0=phase)
+        np.savetxt(folder / "cycles.txt",
+                   np.column_stack([np.arange(CYCLES), per_cycle, model_trace.frequency, codes, model_trace.fine]),
+                   fmt=["%d", "%.6e", "%.6e", "%d", "%d"],
+                   header="cycle transistors_hz model_hz transistor_fine model_fine")
+        figure("agreement_rms_mhz", model_loop.rms_difference(per_cycle[:LAST + 1],
+                                                              model_trace.frequency[:LAST + 1]) / 1e6)
+        tau_model = step_tau_ns(model_trace.frequency, target)
+        figure("tau_model_ns", tau_model)
         tau = step_tau_ns(per_cycle, target)
     except ModelError as failure:
-        print(f"loop bench: no settling time constant from the transistor trace: {failure}", file=sys.stderr)
+        print(f"loop bench: no model agreement: {failure}", file=sys.stderr)
         return 0
     figure("tau_ns", tau)
     figure("agreement_pct", model_loop.agreement(tau, tau_model))

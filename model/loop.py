@@ -390,3 +390,13 @@ def agreement(tau_transistor, tau_model):
     if not (tau_model > 0 and tau_transistor > 0):
         raise ModelError("time constants must be positive")
     return abs(tau_transistor - tau_model) / tau_model * 100
+
+
+def rms_difference(first, second):
+    """rms of the difference between two traces of equal length, in their unit"""
+    first, second = np.asarray(first, float), np.asarray(second, float)
+    if first.ndim != 1 or first.shape != second.shape or first.size == 0:
+        raise ModelError("traces must be equal vectors of one or more samples")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise ModelError("trace is not finite")
+    return float(np.sqrt(np.mean((first - second) ** 2)))

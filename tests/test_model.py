@@ -388,3 +388,15 @@ def test_line_delays_by_direction():
     swapped = Loop(table, 8, 125, 16, 3.0, line_delays=[(0.0, 0.0)] * 7 + [(0.2e-9, 0.5e-9)])
     assert swapped.switching(125, 128) == pytest.approx(-128 * 2.0e6 * 0.2e-9)
     assert swapped.switching(128, 125) == pytest.approx(128 * 2.0e6 * 0.5e-9)
+
+
+def test_rms_difference_of_two_traces():
+    transistors = np.array([3.90e9, 3.95e9, 4.00e9, 4.00e9])
+    model = np.array([3.91e9, 3.93e9, 4.00e9, 4.00e9])
+    assert loop.rms_difference(transistors, model) == pytest.approx(math.sqrt((1e14 + 4e14) / 4))
+    assert loop.rms_difference(model, transistors) == pytest.approx(loop.rms_difference(transistors, model))
+    assert loop.rms_difference(model, model) == 0
+    with pytest.raises(ModelError):
+        loop.rms_difference(model, model[:3])
+    with pytest.raises(ModelError):
+        loop.rms_difference(model, np.where(model > 3.95e9, np.nan, model))
