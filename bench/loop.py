@@ -35,7 +35,7 @@ VECTORS = ["ref", "clk_out", *LINES, "xanalog.ta", "xanalog.refb"]
 SWEEP_LEAD = 10e-9
 SWEEP_SETTLE = 1e-9
 SWEEP_GAP = 0.25e-9
-SWEEP_MARGIN = 2
+SWEEP_MARGIN = 6
 SWEEP_SPACING = 12
 LINE_EDGE = 10e-12
 MAJOR_CARRIES = (64, 128, 192)
@@ -83,9 +83,18 @@ def corner_deck(corner, text=None):
         raise SimError("loop deck's corner block holds other lines than .include, .temp and .param")
     levels = [f".include {ROOT / 'spice' / name}" for name in ("dco_core.sp", "tileclk_analog.sp")]
     body = lines[blank:]
+
+    # gear at 4 ps collapses at a fine-code change at the fast corner, 3 ps runs through
+    step = FAST_STEP if corner.process == "ff" else None
+    if step:
+        runs = [k for k, line in enumerate(body) if re.match(r"tran 4p \S+ 0 4p uic$", line)]
+        if len(runs) != 1:
+            raise SimError("loop deck has no single 'tran 4p ... 0 4p uic' line")
+        body[runs[0]] = body[runs[0]].replace("4p", step)
     return "\n".join([lines[0], corner.includes().rstrip(), *levels, *body]) + "\n"
 
 
+FAST_STEP = "3p"
 GRID = sorted(set(range(0, 64, 8)) | {63})
 FINE_POINTS = (0, 64, 128, 192, 255)
 

@@ -94,14 +94,17 @@ cw_f0 f0 0 {0.15f*cap_scale*wire_scale}
 * start
 * A ring between the logic bridges has no operating point that converges, so
 * the run starts from .ic on the ring nodes. A 5 ps step collapses at the fast
-* corner 0.7 ns after the bias turns on, and 4 ps does not. Trap at 4 ps had
-* collapsed at the first code change at the typical corner and gear at 3 ps at
-* the fast corner, both without a dc path on every node. With a 1 Gohm shunt on
-* every node (0.7 nA at full supply) trap at 4 ps runs through at every corner.
-* Nodes without a dc path, such as the copy plates behind open coarse switches,
-* are the likely cause, not shown.
+* corner 0.7 ns after the bias turns on, and 4 ps does not. Gear integration is
+* used because trap collapsed at the first code change (29 ns) at the typical
+* corner once the clock gate had its latch. At the fast corner gear at 4 ps
+* collapses at a fine-code change, so the bench runs it at 3 ps. With the plate
+* bleeds, gear at 3 ps collapsed there again (57 ns); with a 1 Gohm shunt on
+* every node (0.7 nA at full supply) it ran on. Nodes without a dc path, such as
+* the copy plates behind open coarse switches, are the likely cause, not shown.
+* Trap at 4 ps still collapses with the shunt, at 53 ns at the typical corner
+* and 0.43 ns at the fast corner.
 .ic v(xanalog.xcore.a)=0 v(xanalog.xcore.b)={vdd} v(xanalog.xcore.c)=0
-.options method=trap rshunt=1e9
+.options method=gear rshunt=1e9
 .save v(ref) v(clk_out) i(vdd) v(en) v(clk_en) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 + v(f7) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(xanalog.ta) v(xanalog.refb)
 

@@ -153,12 +153,17 @@ def test_corner_deck_replaces_the_corner_block():
         loop.corner_deck(corner, "title\n.include a.sp\n.end\n")
 
 
-def test_corner_deck_takes_trap_at_4ps_at_every_corner():
-    for process in ("tt", "ss", "ff"):
+def test_corner_deck_takes_the_fast_step_at_the_fast_corner_alone():
+    def deck(process):
         corner = Corner(process, process, 0.7, 25, Path("/h.spice"), Path("/c.spice"), Path("/"), {})
-        deck = loop.corner_deck(corner)
-        assert re.search(r"^tran 4p \S+ 0 4p uic$", deck, re.M)
-        assert re.search(r"^\.options method=trap rshunt=1e9$", deck, re.M)
+        return loop.corner_deck(corner)
+    assert re.search(r"^tran 3p \S+ 0 3p uic$", deck("ff"), re.M)
+    assert "tran 4p" not in deck("ff")
+    for process in ("tt", "ss"):
+        assert re.search(r"^tran 4p \S+ 0 4p uic$", deck(process), re.M)
+    corner = Corner("ff", "ff", 0.735, -40, Path("/h.spice"), Path("/c.spice"), Path("/"), {})
+    with pytest.raises(SimError):
+        loop.corner_deck(corner, "title\n.include a.sp\n\ntran 5p 10n 0 5p uic\n.end\n")
 
 
 def test_deck_writes_the_vectors_that_the_bench_reads():
@@ -295,12 +300,13 @@ def test_compile_logic_takes_the_model_gain(tmp_path):
 
 def test_sweep_codes_cover_the_step_and_both_sides_of_a_carry():
     tt = [107, 107, 107, 110, 114, 121, 128, 136, 145, 150, 148, 150]
-    assert loop.sweep_codes(tt) == [107, 117, 127, 128, 140, 152]
+    assert loop.sweep_codes(tt, margin=2) == [107, 117, 127, 128, 140, 152]
+    assert loop.sweep_codes(tt, margin=6) == [107, 117, 127, 128, 137, 147, 156]
     ss = [143, 146, 159, 175, 191, 197, 195]
-    assert loop.sweep_codes(ss) == [143, 155, 167, 179, 191, 192, 199]
+    assert loop.sweep_codes(ss, margin=2) == [143, 155, 167, 179, 191, 192, 199]
     down = [150, 148, 140, 131, 124, 122]
-    assert loop.sweep_codes(down) == [150, 120, 127, 128, 139]
-    assert loop.sweep_codes([250, 255, 254]) == [250, 255]
+    assert loop.sweep_codes(down, margin=2) == [150, 120, 127, 128, 139]
+    assert loop.sweep_codes([250, 255, 254], margin=2) == [250, 255]
     for bad in ([107], [107, 256], []):
         with pytest.raises(SimError):
             loop.sweep_codes(bad)
@@ -320,7 +326,7 @@ def test_sweep_deck_holds_each_code_through_its_window():
     fines = [107, 117, 127, 128, 140]
     text = loop.sweep_deck(sweep_corner(0.7), 8, fines)
     assert not re.search(r"^(a|\.model )", text, re.M | re.I)
-    assert re.search(r"^\.options method=trap rshunt=1e9$", text, re.M)
+    assert re.search(r"^\.options method=gear rshunt=1e9$", text, re.M)
     assert "xbuf_f7 vf7 vdig 0 f7 BUFx2_ASAP7_75t_L" in text and "cload clk_out 0 200f" in text
     assert re.search(r"^tran 4p \S+n 0 4p uic$", text, re.M)
     assert "wrdata sweep.txt v(clk_out)" in text and "meas tran" not in text
