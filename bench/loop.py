@@ -35,6 +35,7 @@ VECTORS = ["ref", "clk_out", *LINES, "xanalog.ta", "xanalog.refb"]
 SWEEP_LEAD = 10e-9
 SWEEP_SETTLE = 1e-9
 SWEEP_GAP = 0.25e-9
+SWEEP_TAIL = 0.6e-9
 SWEEP_MARGIN = 6
 SWEEP_SPACING = 12
 LINE_EDGE = 10e-12
@@ -270,7 +271,7 @@ def sweep_deck(corner, coarse, fines, text=None):
                 points += [f"{change:.6g} {vdd * level:g}", f"{change + LINE_EDGE:.6g} {vdd * (1 - level):g}"]
                 level = 1 - level
         sources.append(f"vdrive_f{bit} vf{bit} 0 pwl({' '.join(points)})")
-    stop = windows[-1][1] + 0.2e-9
+    stop = windows[-1][1] + SWEEP_TAIL
     step, largest = runs[0].groups()
     body = (lines[:first] + sources + [""] + lines[last:saved] + [".save v(clk_out)"]
             + lines[saved_end:control]

@@ -62,6 +62,9 @@ Fine gain in the loop against the sweep
 Time step at a fine-code change
    With the new fine-line drivers and the latched clock gate, trap at 4 ps collapsed at the first code change at tt (29 ns), and gear at 4 ps collapsed at ff (53.9 ns). The deck now uses gear, at 4 ps at tt and ss and 3 ps at ff. With the plate bleeds, gear at 3 ps collapsed at ff again (57 ns), and trap at 3 ps at 2.7 ns; with a 1 Gohm shunt on every node (``rshunt``) a scratch run at ff went on to 80 ns, and a looser ``abstol`` and a 2.5 ps step had passed 57 ns when they were stopped (64 and 58 ns). The deck now has the shunt.
 
+Trap integration with the shunt
+   Trap at 4 ps reads the ring within 0.006% of gear at 2 ps, where gear at 4 ps reads 0.17% slow, so the loop deck with its 1 Gohm shunt was run on trap at 4 ps at every corner. It collapsed at tt at 53.0 ns, as the code stepped from 126 to 130 across the major carry, and at ff at 0.43 ns while the bias started. Trap damped to ``xmu`` 0.4 collapsed at ff at 1.07 ns. The ss run was stopped without a collapse after 475 s of CPU. The deck stays on gear, at 4 ps at tt and ss and 3 ps at ff.
+
 Operating point of the loop deck
    The transient's operating point failed (gmin and source stepping both gave up) once the ring sat between the d_cosim bridges. A ring has no stable operating point to start from. The loop deck now starts with ``uic`` from ``.ic`` values on the three ring nodes.
 

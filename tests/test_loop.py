@@ -341,7 +341,8 @@ def test_sweep_deck_holds_each_code_through_its_window():
             code = sum(1 << bit for bit in range(8) if pwl_level(drives[bit], at) > 0.35)
             assert code == fine
     stop = float(re.search(r"^tran 4p (\S+)n", text, re.M).group(1)) * 1e-9
-    assert windows[-1][1] < stop < windows[-1][1] + 1e-9
+    # two periods of the slowest band after the last window, so an edge lies beyond its end
+    assert windows[-1][1] + 2 / 3.8e9 < stop < windows[-1][1] + 1e-9
 
 
 def test_sweep_schedule_leaves_a_whole_reference_cycle_a_code():
