@@ -101,17 +101,19 @@ cw_f0 f0 0 {0.15f*cap_scale*wire_scale}
 * bleeds, gear at 3 ps collapsed there again (57 ns); with a 1 Gohm shunt on
 * every node (0.7 nA at full supply) it ran on. Nodes without a dc path, such as
 * the copy plates behind open coarse switches, are the likely cause, not shown.
+* Trap at 4 ps still collapses with the shunt, at 53 ns at the typical corner
+* and 0.43 ns at the fast corner.
 .ic v(xanalog.xcore.a)=0 v(xanalog.xcore.b)={vdd} v(xanalog.xcore.c)=0
 .options method=gear rshunt=1e9
 .save v(ref) v(clk_out) i(vdd) v(en) v(clk_en) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-+ v(f7) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
++ v(f7) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(xanalog.ta) v(xanalog.refb)
 
 * power over cycles 32 to 40, that is reference edges 36 to 45
 .control
-tran 4p 185.51n 0 4p uic
+tran 4p 181.51n 0 4p uic
 meas tran supply_current avg i(vdd) from=145.01n to=181.01n
 print supply_current
 wrdata loop.txt v(ref) v(clk_out) v(en) v(clk_en) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-+ v(f7) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
++ v(f7) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(xanalog.ta) v(xanalog.refb)
 .endc
 .end
