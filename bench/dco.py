@@ -1,19 +1,32 @@
 """signoff bench dco: tuning range, band overlap and fine gain of dco_core at one corner"""
 
+import os
+import resource
 import sys
+import time
 
 from bench import dco_sweep, spice
 
 TARGET_HZ = 4.0e9
 PRESET_HZ = 0.98 * TARGET_HZ
 
+# the bands around the 2.0 to 4.0 GHz window, or all of them for the logic bench's tables
+BANDS = os.environ.get("TILECLK_DCO_BANDS", "window")
+
 
 def main():
+    if BANDS not in ("window", "all"):
+        raise ValueError(f"TILECLK_DCO_BANDS is {BANDS!r}, wanted window or all")
     corner = spice.Corner.from_env()
-    codes = [(coarse, fine) for coarse in range(2 ** dco_sweep.COARSE_BITS)
-             for fine in (0, dco_sweep.FINE_TOP)]
     folder = corner.folder / "dco"
-    table = dco_sweep.sweep(corner, codes, folder, jobs=3)
+    started = time.time()
+    if BANDS == "all":
+        table = dco_sweep.sweep(corner, dco_sweep.band_ends(range(2 ** dco_sweep.COARSE_BITS)), folder, jobs=3)
+    else:
+        table = dco_sweep.window_sweep(corner, folder, jobs=3)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"{len(table)} codes in {len({coarse for coarse, _ in table})} bands, "
+          f"ngspice cpu {usage.ru_utime + usage.ru_stime:.0f} s, wall {time.time() - started:.0f} s", file=sys.stderr)
     rows = [f"{coarse},{fine},{hz:.6e}" for (coarse, fine), hz in sorted(table.items())]
     (folder / "table.csv").write_text("coarse,fine,hz\n" + "\n".join(rows) + "\n")
 
@@ -26,7 +39,7 @@ def main():
     spice.figure("bands", len(dco_sweep.bands(table)))
     spice.figure("gap_mhz", gap / 1e6)
 
-    # R3: a fine code up must raise the frequency in every band
+    # R3: a fine code up must raise the frequency in every band swept
     wrong = [coarse for coarse, gain in gains.items() if gain <= 0]
     if wrong:
         raise dco_sweep.TableError(f"fine gain not positive in bands {wrong}")

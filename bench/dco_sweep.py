@@ -139,6 +139,67 @@ def sweep(corner, codes, folder, jobs=3, step=10e-12, foreground=False):
     return table
 
 
+def band_ends(bands):
+    return [(coarse, fine) for coarse in sorted(bands) for fine in (0, FINE_TOP)]
+
+
+def _measured_bands(table):
+    return {coarse for coarse, fine in table if fine == 0 and (coarse, FINE_TOP) in table}
+
+
+def predicted_bands(table, window=WINDOW_HZ):
+    """bands whose fine range should meet window, with the period of each fine end taken as
+    linear in the coarse code between the measured bands"""
+    measured = sorted(_measured_bands(table))
+    if len(measured) < 2:
+        raise TableError(f"{len(measured)} bands with both fine ends, at least two are needed")
+    coarse = np.arange(measured[0], measured[-1] + 1)
+    ends = [1.0 / np.interp(coarse, measured, [1.0 / table[band, fine] for band in measured])
+            for fine in (0, FINE_TOP)]
+    low, high = window
+    return [int(band) for band, slow, fast in zip(coarse, *ends) if fast >= low and slow <= high]
+
+
+def missing_bands(table, window=WINDOW_HZ):
+    """bands still to sweep so that the bands meeting window run without a hole, with one band
+    beyond them on each side that lies outside it"""
+    measured = _measured_bands(table)
+    inside = bands({code: hz for code, hz in table.items() if code[0] in measured}, window)
+    if not inside:
+        return []
+    wanted = range(max(0, inside[0] - 1), min(2 ** COARSE_BITS - 1, inside[-1] + 1) + 1)
+    return [coarse for coarse in wanted if coarse not in measured]
+
+
+def window_sweep(corner, folder, jobs=3, window=WINDOW_HZ):
+    """both fine ends of the first and last band, of every band that meets window and of one
+    band beyond it on each side
+
+    The window is found from the outer bands first and then widened until the bands beyond
+    it on both sides have been measured outside it.
+    """
+    last = 2 ** COARSE_BITS - 1
+    folder = Path(folder)
+    table = sweep(corner, band_ends([0, last]), folder / "ends", jobs)
+    todo = [coarse for coarse in predicted_bands(table, window) if coarse not in (0, last)]
+    for widening in range(2 ** COARSE_BITS):
+        if not todo:
+            break
+        table.update(sweep(corner, band_ends(todo), folder / f"bands{widening}", jobs))
+        todo = missing_bands(table, window)
+    check_window_margin(table, window)
+    return table
+
+
+def check_window_margin(table, window=WINDOW_HZ):
+    """raise unless the bands that meet window are all measured and flanked by measured bands
+    outside it, or by the ends of the coarse range"""
+    missing = missing_bands(table, window)
+    if missing:
+        raise TableError(f"bands {missing} next to the {window[0] / 1e9:g} to {window[1] / 1e9:g} GHz "
+                         "window were not measured")
+
+
 def check_code(code):
     try:
         coarse, fine = code

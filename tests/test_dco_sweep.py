@@ -1,5 +1,8 @@
 import csv
 import math
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -257,3 +260,112 @@ def test_each_run_pauses_on_its_edge_count(tmp_path):
     lines = deck.splitlines()
     for start in [k for k, line in enumerate(lines) if line.startswith("tran ")]:
         assert lines[start - 1] == "stop when time > $&check" and lines[start - 3] == "delete all"
+
+
+def ring(coarse, fine, fastest=6.5e9, slowest=1.2e9):
+    """a table whose period is linear in the coarse code, fine 255 about 20% above fine 0"""
+    period = 1 / fastest + (1 / slowest - 1 / fastest) * coarse / 63
+    return 1.2 / period / (1 + 0.2 * (1 - fine / 255))
+
+
+def fake_sweep(monkeypatch, frequency):
+    calls = []
+
+    def sweep(corner, codes, folder, jobs=3, **options):
+        calls.append(sorted(codes))
+        return {code: frequency(*code) for code in codes}
+    monkeypatch.setattr(dco_sweep, "sweep", sweep)
+    return calls
+
+
+def whole(frequency):
+    return {(coarse, fine): frequency(coarse, fine) for coarse in range(64) for fine in (0, 255)}
+
+
+def test_window_sweep_takes_the_window_and_one_band_each_side(monkeypatch, tmp_path):
+    calls = fake_sweep(monkeypatch, ring)
+    table = dco_sweep.window_sweep(None, tmp_path)
+    inside = dco_sweep.bands(whole(ring))
+    assert sorted({coarse for coarse, _ in table}) == [0, *range(inside[0] - 1, inside[-1] + 2), 63]
+    assert calls[0] == [(0, 0), (0, 255), (63, 0), (63, 255)]
+    assert all(fine in (0, 255) for call in calls for _, fine in call)
+    for figure in (dco_sweep.overlap_pct, dco_sweep.gain_spread_pct, dco_sweep.coverage_gap_hz, dco_sweep.bands):
+        assert figure(table) == figure(whole(ring))
+
+
+def test_window_sweep_widens_past_a_wrong_guess(monkeypatch, tmp_path):
+    # the period bends between the outer bands, so the straight guess stops short at the slow end
+    def bent(coarse, fine):
+        return ring(coarse, fine) * (1 + 0.25 * math.sin(math.pi * coarse / 63))
+    calls = fake_sweep(monkeypatch, bent)
+    table = dco_sweep.window_sweep(None, tmp_path)
+    guess = dco_sweep.predicted_bands({code: bent(*code) for code in calls[0]})
+    inside = dco_sweep.bands(whole(bent))
+    assert inside[-1] > guess[-1] + 1 and len(calls) > 2
+    assert set(range(inside[0] - 1, inside[-1] + 2)) <= {coarse for coarse, _ in table}
+    assert inside[-1] + 2 not in {coarse for coarse, _ in table}
+    for figure in (dco_sweep.overlap_pct, dco_sweep.gain_spread_pct, dco_sweep.bands):
+        assert figure(table) == figure(whole(bent))
+
+
+def test_window_at_the_end_of_the_coarse_range_needs_no_band_beyond(monkeypatch, tmp_path):
+    def fast(coarse, fine):
+        return ring(coarse, fine, fastest=9.2e9, slowest=2.1e9)
+    fake_sweep(monkeypatch, fast)
+    table = dco_sweep.window_sweep(None, tmp_path)
+    assert dco_sweep.bands(table)[-1] == 63
+    assert dco_sweep.bands(table) == dco_sweep.bands(whole(fast))
+
+
+def test_predicted_bands_known_answer():
+    # periods 1/6 and 1/1 ns at fine 0, 1/7.2 and 1/1.2 at fine 255, both linear in the code
+    table = {(0, 0): 6e9, (0, 255): 7.2e9, (63, 0): 1e9, (63, 255): 1.2e9}
+    low_ok = [n for n in range(64) if 1 / (1 / 7.2 + (1 / 1.2 - 1 / 7.2) * n / 63) >= 2]
+    high_ok = [n for n in range(64) if 1 / (1 / 6 + (1 / 1 - 1 / 6) * n / 63) <= 4]
+    assert dco_sweep.predicted_bands(table) == sorted(set(low_ok) & set(high_ok))
+    assert dco_sweep.predicted_bands(table) == list(range(7, 33))
+    with pytest.raises(TableError):
+        dco_sweep.predicted_bands({(0, 0): 6e9, (0, 255): 7.2e9, (63, 0): 1e9})
+
+
+def bands_from(first, *ranges):
+    return {(first + k, fine): hz for k, span in enumerate(ranges) for fine, hz in zip((0, 255), span)}
+
+
+def test_band_beyond_the_window_that_meets_it_is_not_a_spare():
+    spans = [(4.6e9, 5.0e9), (3.9e9, 4.3e9), (3.0e9, 3.95e9), (1.9e9, 3.1e9), (1.5e9, 1.95e9)]
+    table = bands_from(5, *spans)
+    assert dco_sweep.missing_bands(table) == []
+    dco_sweep.check_window_margin(table)
+
+    # a spare that reaches into the window is part of it and needs a spare of its own
+    low_inside = bands_from(5, (3.7e9, 4.05e9), *spans[1:])
+    assert dco_sweep.missing_bands(low_inside) == [4]
+    high_inside = bands_from(5, *spans[:-1], (1.6e9, 2.05e9))
+    assert dco_sweep.missing_bands(high_inside) == [10]
+    for short in (low_inside, high_inside):
+        with pytest.raises(TableError):
+            dco_sweep.check_window_margin(short)
+
+    # no band left out inside the window, and none beyond the ends of the coarse range
+    hole = {code: hz for code, hz in table.items() if code[0] != 7}
+    assert dco_sweep.missing_bands(hole) == [7]
+    assert dco_sweep.missing_bands(bands_from(0, *spans[1:])) == []
+    assert dco_sweep.missing_bands(bands_from(60, *spans[:-1])) == []
+
+
+def test_band_list_takes_both_fine_ends():
+    assert dco_sweep.band_ends([3, 1]) == [(1, 0), (1, 255), (3, 0), (3, 255)]
+
+
+@pytest.mark.parametrize("bands", [None, "every", ""])
+def test_dco_bench_with_an_unknown_band_choice_or_outside_signoff_fails(bands):
+    env = {key: value for key, value in os.environ.items()
+           if not key.startswith("SIGNOFF_") and key != "TILECLK_DCO_BANDS"}
+    if bands is not None:
+        env["TILECLK_DCO_BANDS"] = bands
+    result = subprocess.run([sys.executable, "-m", "bench.dco"], cwd=CASES.parent.parent, env=env,
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    assert result.returncode != 0
+    assert "dco bench failed" in result.stderr and "=" not in result.stdout
+    assert ("TILECLK_DCO_BANDS" in result.stderr) == (bands is not None)

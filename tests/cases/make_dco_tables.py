@@ -2,6 +2,7 @@
 
 import argparse
 import datetime
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -17,6 +18,10 @@ CONFIG = "signoff/tileclk.toml"
 
 class TableError(RuntimeError):
     """a sweep failed or its table cannot be used"""
+
+
+# the sign-off run sweeps only the bands around the window, the logic bench needs all 64
+BANDS = {"TILECLK_DCO_BANDS": "all"}
 
 
 def command(corner, folder):
@@ -82,7 +87,7 @@ def from_run(runs, corner, output):
 def from_sweep(corner, output):
     folder = ROOT / "build" / "tables" / corner
     try:
-        result = subprocess.run(command(corner, folder), cwd=ROOT, text=True,
+        result = subprocess.run(command(corner, folder), cwd=ROOT, text=True, env={**os.environ, **BANDS},
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     except FileNotFoundError:
         raise TableError("signoff not found") from None
@@ -91,7 +96,8 @@ def from_sweep(corner, output):
     if result.returncode != 0:
         raise TableError(f"signoff sim exit {result.returncode}, see {folder.parent / f'{corner}.log'}")
     check_log(result.stdout, corner)
-    origin = f"'{' '.join(command(corner, 'build/tables/' + corner))}' at commit {commit()}"
+    settings = " ".join(f"{name}={value}" for name, value in BANDS.items())
+    origin = f"'{settings} {' '.join(command(corner, 'build/tables/' + corner))}' at commit {commit()}"
     write(find_table(folder, corner), output / f"dco_table_{corner}.csv", origin)
 
 
