@@ -1,6 +1,7 @@
 import dataclasses
 import os
 import re
+import resource
 import sys
 import time
 
@@ -8,7 +9,7 @@ import numpy as np
 
 from bench import carry, carry_step, dco_sweep
 from bench import noise as noise_bench
-from bench.loop import bands_with_ends, child_cpu, ki_default, reduced_sweep
+from bench.loop import FINE_POINTS, GRID, bands_with_ends, child_cpu, ki_default
 from bench.spice import NUMBER, Corner, SimError, figure
 from model import figures, jitter, noise_sources
 from model.dco import Dco, ModelError, fill_bands
@@ -33,6 +34,11 @@ STEP_UP_AFTER = 256
 DRIFT_RAMP = 256
 DRIFT_AFTER = 256
 
+GRID_FINES = (0, 128, 255)
+
+# the band that the logic's search tries first, bit 5 of the coarse code
+SEARCH_FIRST = 32
+
 NOISE_CYCLES = 1 << 16
 NOISE_SEED = 1
 SAMPLE_SEED = 2
@@ -55,6 +61,47 @@ def raised_corner(corner, scale, folder):
     header = folder / "header.spice"
     header.write_text(pattern.sub(f".param vdd={vdd:.6g}", text))
     return dataclasses.replace(corner, vdd=vdd, header=header)
+
+
+def grid_codes(bands):
+    return [(coarse, fine) for coarse in bands for fine in GRID_FINES]
+
+
+def bracket(table, target):
+    """the measured grid bands just above and just below target at the mid fine code"""
+    grid = [coarse for coarse in GRID if (coarse, MID_FINE) in table]
+    above = [coarse for coarse in grid if table[coarse, MID_FINE] >= target]
+    below = [coarse for coarse in grid if table[coarse, MID_FINE] < target]
+    if not above or not below:
+        raise SimError(f"no coarse code brackets {target / 1e9:.2f} GHz at mid fine code")
+    return max(above), min(below)
+
+
+def far_bands(table):
+    """bands whose filled entries hang on grid bands left out of the table"""
+    grid = [coarse for coarse in GRID if (coarse, MID_FINE) in table]
+    return {coarse for first, last in zip(grid, grid[1:]) if any(first < band < last for band in GRID)
+            for coarse in range(first + 1, last)}
+
+
+def model_sweep(corner, folder, targets=(LOW_N * F_REF, HIGH_N * F_REF), jobs=JOBS):
+    """a coarse grid at three fine codes, and every band between the grid bands around each
+    target at five
+
+    The band search tries band 32 first. When that band is below every target at its top fine
+    code, the logic should never set a slower band, so the grid bands beyond it are left out
+    (band 63 stays for the fill). The controller runs are checked for a band filled from them.
+    """
+    near = [coarse for coarse in GRID if coarse <= SEARCH_FIRST or coarse == GRID[-1]]
+    table = dco_sweep.sweep(corner, grid_codes(near), folder / "grid", jobs)
+    if table[SEARCH_FIRST, dco_sweep.FINE_TOP] >= min(targets):
+        table.update(dco_sweep.sweep(corner, grid_codes(sorted(set(GRID) - set(near))), folder / "far", jobs))
+    codes = set()
+    for target in targets:
+        first, last = bracket(table, target)
+        codes |= {(coarse, fine) for coarse in range(first, last + 1) for fine in FINE_POINTS}
+    table.update(dco_sweep.sweep(corner, sorted(codes - set(table)), folder / "bands", jobs))
+    return table
 
 
 def operating_bands(table, n_values=(LOW_N, HIGH_N)):
@@ -155,9 +202,21 @@ def save(trace, path):
                header=" ".join(columns))
 
 
-def controller_figures(table, sensitivity, folder):
-    """figures of the logic closed around the model's DCO, from a cold start on"""
-    dco = Dco(table)
+@dataclasses.dataclass
+class ControllerRuns:
+    cold: object
+    locked: int
+    ready: int
+    planned: dict
+    traces: dict
+
+    def bands(self):
+        """every coarse code that the logic set in any run"""
+        return {int(coarse) for trace in [self.cold, *self.traces.values()] for coarse in trace.coarse}
+
+
+def controller_runs(table, sensitivity, folder):
+    """the logic closed around the model's DCO from a cold start, then every run from its lock"""
     rise = figures.supply_multiplier(sensitivity, SUPPLY_STEP)
     drop = figures.supply_multiplier(sensitivity, -SUPPLY_STEP)
 
@@ -165,11 +224,6 @@ def controller_figures(table, sensitivity, folder):
     cold = run([Scenario("cold", table, COLD_CYCLES)], folder / "cold")["cold"]
     save(cold, folder / "cold.txt")
     locked = figures.lock_cycle(cold, HIGH_N)
-    figure("cal_ns", figures.cal_ns(cold, HIGH_N))
-
-    g = figures.loop_gain(ki_default(), dco.bands[int(cold.coarse[locked])].kfine)
-    figure("loop_gain", g)
-    figure("bandwidth_mhz", figures.closed_loop_bandwidth(g) / 1e6)
 
     # steps, droop and drift
     ready = locked + MARGIN
@@ -177,6 +231,20 @@ def controller_figures(table, sensitivity, folder):
     traces = run([scenario for scenario, _ in planned.values()], folder / "runs")
     for name in planned:
         save(traces[name], folder / f"{name}.txt")
+    return ControllerRuns(cold, locked, ready, planned, traces)
+
+
+def controller_figures(table, runs):
+    """figures of the logic closed around the model's DCO, from a cold start on"""
+    dco = Dco(table)
+    cold, locked, ready, planned, traces = runs.cold, runs.locked, runs.ready, runs.planned, runs.traces
+    figure("cal_ns", figures.cal_ns(cold, HIGH_N))
+
+    g = figures.loop_gain(ki_default(), dco.bands[int(cold.coarse[locked])].kfine)
+    figure("loop_gain", g)
+    figure("bandwidth_mhz", figures.closed_loop_bandwidth(g) / 1e6)
+
+    for name in planned:
         check_locked(traces[name], ready, HIGH_N, name)
     figure("gated_ns", sum(figures.gated_ns(traces[name], ready) for name in planned))
 
@@ -243,35 +311,65 @@ def noise_figures(table, coarse, fine, ki, data, step, folder):
     figure("jitter_ps", max(noisy.values()) * 1e12)
 
 
-def main():
-    corner = Corner.from_env()
-    folder = corner.folder / "model"
+def cpu():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return own.ru_utime + own.ru_stime, child_cpu()
 
-    # reduced table of the corner
-    table = reduced_sweep(corner, [LOW_N * F_REF, HIGH_N * F_REF], folder / "sweep", grid_fines=(0, 255), jobs=JOBS)
+
+def fill(table, folder):
+    """the measured bands, and every band filled in between them, written as table.csv"""
     measured = {code: hz for code, hz in table.items() if code[0] in bands_with_ends(table)}
     filled = fill_bands(measured)
     rows = [f"{coarse},{fine},{hz:.6e}" for (coarse, fine), hz in sorted(filled.items())]
     (folder / "table.csv").write_text("coarse,fine,hz\n" + "\n".join(rows) + "\n")
+    return measured, filled
+
+
+def spent(stage, started, before):
+    """print the cpu and wall time since the last stage, and start the next"""
+    now = cpu()
+    print(f"{stage}: cpu {now[0] - before[0]:.0f} s here and {now[1] - before[1]:.0f} s in simulators, "
+          f"wall {time.time() - started:.0f} s", file=sys.stderr)
+    return time.time(), now
+
+
+def main():
+    corner = Corner.from_env()
+    folder = corner.folder / "model"
+    started, before = time.time(), cpu()
+
+    # reduced table of the corner
+    table = model_sweep(corner, folder / "sweep")
+    started, before = spent("sweep", started, before)
+    measured, filled = fill(table, folder)
 
     # supply sensitivity
     sensitivity = supply_figures(corner, measured, folder / "supply")
     for n, value in sensitivity.items():
         figure(f"supply_{n * F_REF / 1e9:.0f}ghz_pct_per_pct", value)
     figure("supply_pct_per_pct", max(sensitivity.values()))
+    started, before = spent("supply", started, before)
 
     # the supply moves every code alike in these runs, so the larger sensitivity of the two bands is taken
-    controller_figures(filled, max(sensitivity.values()), folder)
+    runs = controller_runs(filled, max(sensitivity.values()), folder)
+    left_out = sorted(runs.bands() & far_bands(table))
+    if left_out:
+        print(f"the logic set bands {left_out}, filled from grid bands left out: sweeping them", file=sys.stderr)
+        far = sorted(coarse for coarse in GRID if (coarse, MID_FINE) not in table)
+        table.update(dco_sweep.sweep(corner, grid_codes(far), folder / "sweep" / "far", JOBS))
+        measured, filled = fill(table, folder)
+        runs = controller_runs(filled, max(sensitivity.values()), folder)
+    controller_figures(filled, runs)
+    started, before = spent("controller", started, before)
 
     # noise and jitter at the 4 GHz code
     coarse, fine = preset_code(Dco(filled), HIGH_N, 0.0)
-    started, before = time.time(), child_cpu()
     data = noise_bench.measure(corner, coarse, fine, folder / "noise", jobs=JOBS)
     noise_sources.save(data, folder / "noise.json")
     steps = carry_step.measure(corner, coarse, folder / "carry")
-    print(f"noise and carry: ngspice cpu {child_cpu() - before:.0f} s, wall {time.time() - started:.0f} s",
-          file=sys.stderr)
+    started, before = spent("noise and carry", started, before)
     noise_figures(filled, coarse, fine, ki_default(), data, jitter.CarryStep(*steps), folder)
+    spent("cycle model", started, before)
     return 0
 
 

@@ -263,3 +263,63 @@ def test_bench_outside_signoff_exits_non_zero():
     assert result.returncode != 0
     assert "model bench failed" in result.stderr
     assert "=" not in result.stdout
+
+
+def ring(coarse, fine, top=7.0e9, bottom=1.0e9):
+    """period linear in the coarse code, fine 255 about 20% above fine 0"""
+    period = 1 / top + (1 / bottom - 1 / top) * coarse / 63
+    return 1.2 / period / (1 + 0.2 * (1 - fine / 255))
+
+
+def fake_sweep(monkeypatch, frequency):
+    asked = []
+
+    def sweep(corner, codes, folder, jobs=3, **options):
+        asked.append(list(codes))
+        return {code: frequency(*code) for code in codes}
+    monkeypatch.setattr(bench.dco_sweep, "sweep", sweep)
+    return asked
+
+
+@pytest.mark.parametrize("top, bottom, far", [(7.0e9, 0.8e9, False), (9.5e9, 1.6e9, True)])
+def test_model_sweep_leaves_out_the_slow_grid_bands_alone(monkeypatch, tmp_path, top, bottom, far):
+    from bench import loop
+
+    def frequency(coarse, fine):
+        return ring(coarse, fine, top, bottom)
+    fake_sweep(monkeypatch, frequency)
+    whole = loop.reduced_sweep(None, [2e9, 4e9], tmp_path, grid_fines=(0, 255))
+    asked = fake_sweep(monkeypatch, frequency)
+    table = bench.model_sweep(None, tmp_path)
+    slow = {(coarse, fine) for coarse in (40, 48, 56) for fine in (0, 128, 255)}
+    assert (frequency(32, 255) >= 2e9) == far
+    assert set(table) == (set(whole) if far else set(whole) - slow)
+    assert sum(len(codes) for codes in asked) == len(table)
+    assert bench.far_bands(table) == (set() if far else set(range(33, 63)))
+
+
+def test_bracket_of_the_grid_bands_measured():
+    table = {(coarse, 128): ring(coarse, 128) for coarse in (0, 8, 16, 24, 32, 63)}
+    target = (table[8, 128] + table[16, 128]) / 2
+    assert bench.bracket(table, target) == (8, 16)
+    assert bench.bracket(table, table[16, 128]) == (16, 24)
+    for target in (ring(0, 128) * 1.01, ring(63, 128) * 0.99):
+        with pytest.raises(SimError):
+            bench.bracket(table, target)
+
+
+def test_far_bands_lie_between_the_grid_bands_measured_around_a_gap():
+    table = {(coarse, 128): 1e9 for coarse in (0, 8, 16, 24, 32, 63)}
+    assert bench.far_bands(table) == set(range(33, 63))
+    table.update({(coarse, 128): 1e9 for coarse in (40, 48, 56)})
+    assert bench.far_bands(table) == set()
+    del table[8, 128]
+    assert bench.far_bands(table) == set(range(1, 16))
+
+
+def test_controller_runs_list_every_band_set():
+    runs = bench.ControllerRuns(trace_of([4e9] * 3), 0, 0, {},
+                                {"one": trace_of([4e9] * 3), "two": trace_of([4e9] * 3)})
+    runs.cold.coarse[:] = [32, 16, 8]
+    runs.traces["two"].coarse[:] = [9, 9, 33]
+    assert runs.bands() == {0, 8, 9, 16, 32, 33}
