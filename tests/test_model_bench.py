@@ -323,3 +323,38 @@ def test_controller_runs_list_every_band_set():
     runs.cold.coarse[:] = [32, 16, 8]
     runs.traces["two"].coarse[:] = [9, 9, 33]
     assert runs.bands() == {0, 8, 9, 16, 32, 33}
+
+
+@pytest.mark.parametrize("strays", [False, True])
+def test_grid_bands_left_out_are_swept_when_a_run_sets_a_band_filled_from_them(monkeypatch, tmp_path, strays):
+    import types
+
+    class Stop(Exception):
+        pass
+
+    def stop(*arguments, **options):
+        raise Stop
+
+    (tmp_path / "model").mkdir()
+    monkeypatch.setattr(bench, "Corner", types.SimpleNamespace(from_env=lambda: types.SimpleNamespace(folder=tmp_path)))
+    asked = fake_sweep(monkeypatch, lambda coarse, fine: ring(coarse, fine, 7.0e9, 0.8e9))
+    monkeypatch.setattr(bench, "supply_figures", lambda corner, table, folder: {8: 1.0, 16: 1.0})
+    tables = []
+
+    def controller_runs(table, sensitivity, folder):
+        tables.append(dict(table))
+        trace = trace_of([4e9] * 3)
+        trace.coarse[:] = [32, 40 if strays and len(tables) == 1 else 16, 8]
+        return bench.ControllerRuns(trace, 0, 0, {}, {})
+    monkeypatch.setattr(bench, "controller_runs", controller_runs)
+    judged = []
+    monkeypatch.setattr(bench, "controller_figures", lambda table, runs: judged.append(runs.bands()))
+    monkeypatch.setattr(bench, "noise_bench", types.SimpleNamespace(measure=stop))
+    with pytest.raises(Stop):
+        bench.main()
+
+    far = {(coarse, fine) for coarse in (40, 48, 56) for fine in (0, 128, 255)}
+    swept = {code for codes in asked for code in codes}
+    assert len(tables) == (2 if strays else 1) and judged == [{8, 16, 32}]
+    assert (far <= swept) == strays and (far & swept == set()) != strays
+    assert (tables[-1][40, 128] == ring(40, 128, 7.0e9, 0.8e9)) == strays
