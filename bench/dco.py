@@ -40,6 +40,8 @@ def main():
     spice.figure("gap_mhz", gap / 1e6)
 
     # R3: a fine code up must raise the frequency in every band swept
+    # The bank's polarity is one for every band, so bands 0 and 63 and the window's bands
+    # show it. The logic bench's tables (TILECLK_DCO_BANDS=all) check all 64.
     wrong = [coarse for coarse, gain in gains.items() if gain <= 0]
     if wrong:
         raise dco_sweep.TableError(f"fine gain not positive in bands {wrong}")
