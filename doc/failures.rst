@@ -172,3 +172,6 @@ Cut summary line
 
 Agreement row moved by a run of doubled wire loads
    With every wire load doubled the typical loop's step settled in 34.7 ns against 28.9 ns in the model, 20.1% apart, where the 1x run gives 32.3 and 30.3 ns. The row is not mended yet and stands on the pending list beside the open agreement row.
+
+Flow time-out on two cores
+   A flow bench pinned to two cores on a loaded machine routed with no violation but was stopped by its 60-minute time-out in the slack report, after 3,201 s of CPU. On a 2-core machine signoff runs two benches at once, so the router has about one core. The flow bench's time-out is now 90 minutes.
