@@ -33,7 +33,7 @@ Operating conditions
 Results
 -------
 
-The results are tabled in the README. Every figure there comes from the whole run on c7f2fb8 (``.ci/run`` on a clean clone), schematic or model as the row says.
+The results are tabled in the README. Every figure there comes from the whole run on d59df53 (``.ci/run`` on a clean clone), schematic or model as the row says. Figures below name their own run.
 
 DCO
 ---
@@ -63,7 +63,9 @@ The loop gain per reference cycle is g = Ki · Kfine · 6 · Tref, and the code 
 
 .. image:: plots/lock_tt.png
 
-The lock plot shows the typical transistor loop from a preset code 2% below 4.0 GHz, with the bias and ring started at the preset code before the filter runs, and the model from the same code. It is made by ``make lock``; the plot here is from the loop bench run alone at tt with the plate bleeds (``signoff sim signoff/tileclk.toml loop --corner tt``, schematic), drawn by the plot step of ``make lock``. ``make plots`` remakes the tuning plot from a whole run.
+The lock plot shows the typical transistor loop from a preset code 2% below 4.0 GHz, with the bias and ring started at the preset code before the filter runs, and the model from the same code. It is made by ``make lock``; the plot here is from the loop bench of the whole run on d59df53 (schematic), drawn by the plot step of ``make lock``. ``make plots`` remakes the tuning plot from a whole run.
+
+The model is held to the transistor loop on this step (``model_agreement``). Its table is swept in the loop deck itself, with the loop's integration, kit buffers, reference and loads, over the codes that the transistor step crossed, and it starts from the ring phase at the transistor's first sample. The time constants are 32.3 and 31.8 ns at tt, 42.6 and 48.4 ns at ss and 20.8 and 19.0 ns at ff (transistors and model), 1.6, 12.1 and 9.5% apart, and the per-cycle frequency differs by 2.6, 3.1 and 2.7 MHz rms over cycles 0 to 40 (whole run on d59df53). At ss the transistors run up to 9 MHz above the table late in the step, which the model does not follow (``doc/attempts/model_agreement.rst``).
 
 Controller
 ----------
@@ -114,11 +116,11 @@ Quantization sets the jitter. The noisy figure lies a little below the noiseless
 Matching
 --------
 
-Threshold mismatch is drawn by the mismatch bench as ``delvtrand`` with 10 mV sigma on every device, each instance of a block drawing its own values, over the fixed seeds 1 to 4 at tt. In this kit's BSIM-CMG a positive ``delvtrand`` lowers the threshold magnitude of both device types, which the bench checks at start-up (``bench/delvtrand.sp``). Each seed sweeps fine 0 and 255 of every band that the 2.0 to 4.0 GHz window needs and judges the count at the count bench's 96 reference offsets, in steps of T/48 over two periods around the carry.
+Threshold mismatch is drawn by the mismatch bench as ``delvtrand`` with 10 mV sigma on every device, each instance of a block drawing its own values, over the fixed seeds 1 to 4 at tt. In this kit's BSIM-CMG a positive ``delvtrand`` lowers the threshold magnitude of both device types, which the bench checks at start-up (``bench/delvtrand.sp``). Each seed sweeps fine 0 and 255 of every band that meets the 2.0 to 4.0 GHz window and of one band beyond each side, found for that seed, and judges the count at the count bench's 96 reference offsets, in steps of T/48 over two periods around the carry.
 
 Both benches place those offsets from a pilot run of their own, whose reference edge comes after every sampling instant. A sample is taken as moving while its net lies between 10% and 90% of vdd within one 10 to 90% edge time of its own clock (the reference, ``late_p`` or ``late_c``). An offset runs on transistors where some reading of its moving samples would decode more than a sixth off, and at the first settled offset either side of every stretch where a prescaler or counter sample moves and of one edge of each kind on each tap. There every settled flop must read what the pilot predicts, else the bench fails. Every other offset is decoded from the pilot, over both values of each sample that is still moving. ``--every-moving-sample`` also runs each offset where a prescaler or counter sample moves.
 
-.. list-table:: Mismatch at tt, 4 seeds (whole run on 7bae799, schematic)
+.. list-table:: Mismatch at tt, 4 seeds (whole run on d59df53, schematic)
    :header-rows: 1
 
    * - Figure
@@ -126,14 +128,14 @@ Both benches place those offsets from a pilot run of their own, whose reference 
      - Seed
      - Limit
    * - Band overlap (%)
-     - 52.6
+     - 52.5
      - 2
      - ≥ 10
    * - Fine gain spread (%)
-     - 9.78
+     - 9.76
      - 1
      - ≤ 25
-   * - Count glitches, 96 offsets a seed, 37 to 43 of them on transistors
+   * - Count glitches, 96 offsets a seed, 41 to 44 of them on transistors
      - 0
      - all
      - 0
