@@ -24,7 +24,7 @@ Every analog block is a hand-written SPICE subcircuit on `nmos_lvt` and `pmos_lv
 
 ## Results
 
-Figures of 2026-12-21, all from schematic simulation or from the model around schematic sweeps; nothing is drawn. They come from the whole run on commit c7f2fb8 (`.ci/run` on a clean clone with an empty HOME, `SIGNOFF OPEN`), and the whole run on 7bae799, where the count and mismatch benches place their offsets from each pilot, gave the same figure at every row. The doubled-wire figures are under Margins in `doc/datasheet.rst`. The limits are the specification's, and the carry rows are the project's own.
+Figures of 2026-12-21, all from schematic simulation or from the model around schematic sweeps; nothing is drawn. They come from the whole run on commit d59df53 (`.ci/run` on a clean clone with an empty HOME, pinned to six cores, `SIGNOFF OPEN`). Against the run on 7bae799, which matched the one on c7f2fb8 at every row, only the agreement row (loop-deck sweep), the droop, mismatch, jitter and flow figures moved, by the coarser steps and the flow settings under CPU. The doubled-wire figures are under Margins in `doc/datasheet.rst`. The limits are the specification's, and the carry rows are the project's own.
 
 | Row | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
@@ -34,30 +34,31 @@ Figures of 2026-12-21, all from schematic simulation or from the model around sc
 | Fine gain spread, untrimmed (%) | ≤ 25 | 9.6 | 7.2 | 15.6 |
 | Fine gain of the 4 GHz band (MHz per code) | | 2.22 | 1.47 | 3.07 |
 | Count glitches around a full carry, 96 offsets | 0 | 0 | 0 | 0 |
-| Period stretch after a 5% droop (%) | ≥ 3 | 9.78 | 8.73 | 9.71 |
+| Period stretch after a 5% droop (%) | ≥ 3 | 9.77 | 8.71 | 9.70 |
 | Fine-line skew at a carry (ps) | ≤ 25 | 7.5 | 8.5 | 6.4 |
 | Worst period at a carry outside the static change (fine steps) | ≤ 2 | 54.8 | 22.95 | 42.6 (unmet) |
 | Mean error, cycles 32 to 40, from 2% off, transistors (%) | ±0.5 | -0.017 | -0.056 | -0.005 |
 | Worst cycle in 32 to 40, transistors (%) | ≤ 1 | 0.031 | 0.080 | 0.161 |
 | Power at 4 GHz, blocks and buffer, transistors (mW) | ≤ 32 at tt | 4.52 | 3.05 | 6.86 |
-| Time constant of the frequency step, transistors / model (ns) | | 32.3 / 30.3 | 42.6 / 49.3 | 20.8 / 16.8 |
-| Model against transistors (%) | ≤ 20 | 6.6 | 13.6 | 23.8 (unmet) |
+| Time constant of the frequency step, transistors / model (ns) | | 32.3 / 31.8 | 42.6 / 48.4 | 20.8 / 19.0 |
+| Model against transistors (%) | ≤ 20 | 1.6 | 12.1 | 9.5 |
+| Rms of the per-cycle frequency, model against transistors, cycles 0 to 40 (MHz) | | 2.64 | 3.08 | 2.71 |
 | DVFS relock 2.0 to 4.0 GHz, worst of four cases, model (ns) | ≤ 200 (stretch 100) | 64 | 84 | 72 |
 | Cold start to lock at N = 16, model (ns) | | 11808 | 13704 | 11072 |
 | Loop gain g and closed-loop bandwidth, model (MHz) | about 5 at tt | 0.096, 5.27 | 0.064, 3.08 | 0.137, 9.17 |
 | Worst cycle of a lasting 5% supply drop or rise, model (%) | | -1.10 | -4.16 | +0.39 |
-| Integrated jitter at 4 GHz, 1 MHz to 1 GHz, model on schematic noise (ps) | ≤ 5 at ss | 7.34 | 2.67 | 4.69 |
-| Jitter parts: ring, mirror, quantization (ps) | | | 0.94, 0.77, 2.36 | |
-| Free-running phase noise at 1 MHz (dBc/Hz), flicker corner (MHz) | | | -90.1, 0.31 | |
-| Band overlap under mismatch, worst of 4 seeds (%) | ≥ 10 | 52.6 | | |
-| Fine gain spread under mismatch, worst of 4 seeds (%) | ≤ 25 | 9.78 | | |
-| Count glitches under mismatch, 4 seeds, 96 offsets a seed (7bae799) | 0 | 0 | | |
+| Integrated jitter at 4 GHz, 1 MHz to 1 GHz, model on schematic noise (ps) | ≤ 5 at ss | 7.34 | 2.68 | 4.68 |
+| Jitter parts: ring, mirror, quantization (ps) | | | 0.95, 0.78, 2.36 | |
+| Free-running phase noise at 1 MHz (dBc/Hz), flicker corner (MHz) | | | -90.0, 0.31 | |
+| Band overlap under mismatch, worst of 4 seeds (%) | ≥ 10 | 52.5 | | |
+| Fine gain spread under mismatch, worst of 4 seeds (%) | ≤ 25 | 9.76 | | |
+| Count glitches under mismatch, 4 seeds, 96 offsets a seed | 0 | 0 | | |
 | Logic testbench failures, closed-loop cases, unknown outputs after reset | 0, 48, 0 | 0, 48, 0 | | |
-| Flow setup and hold slack (ns), routing violations | ≥ 0, ≥ 0, 0 | 0.893, 0.016, 0 | | |
+| Flow setup and hold slack (ns), routing violations | ≥ 0, ≥ 0, 0 | 0.961, 0.013, 0 | | |
 
 The jitter row is held at ss. At tt and ff the figure is the worse of the code where the table puts it (1.92 and 4.03 ps) and the code settled on the 127/128 carry, whose phase steps are -10.4 and -5.4 ps at tt. Mismatch is drawn with `delvtrand` at 10 mV sigma over the fixed seeds 1 to 4. At ss a lasting 5% drop leaves 4.0 GHz in the gap between bands 1 and 2, and the code holds at an end 4.2% slow.
 
-Both runs ended `SIGNOFF OPEN`: 21 of 23 spec items passed, and the two that failed, `model_agreement` at ff and `fine_carry`, are on the pending list, `signoff/pending`, with their reasons. All three planted faults were caught. `make crossings` ran every block's shortest bench, and the dco bench, at the five crossings of the ranges, and every row held except the fine carry. `make wires` has run every bench at tt, ss and ff with every wire load doubled, and every row held except the fine carry, as at 1x, and the model's agreement at tt (20.1%). Both are in `doc/datasheet.rst`, Margins.
+The run ended `SIGNOFF OPEN`: 22 of 23 spec items passed, and the one that failed, `fine_carry`, is on the pending list, `signoff/pending`, with its reason. All three planted faults were caught (fine-line skew 634 ps, jitter 24.7 ps at ss, 66 logic failures). The model's agreement has been met at every corner since its table is swept in the loop deck (`doc/attempts/model_agreement.rst`, attempt 4). `make crossings` ran every block's shortest bench, and the dco bench, at the five crossings of the ranges, and every row held except the fine carry. `make wires` has run every bench at tt, ss and ff with every wire load doubled, and every row held except the fine carry, as at 1x, and the model's agreement at tt (20.1%), which was then taken from the `dco_core` table that the loop bench no longer uses; the loop bench has not been run at 2x since. Both are in `doc/datasheet.rst`, Margins.
 
 ## Ports
 
@@ -143,23 +144,30 @@ These make targets run on a fresh machine with the PDK and the EDA tools install
 
 ## CPU
 
-The whole run is budgeted in CPU time, because CI's machine may have 8 cores or only 2 and its limit is 120 minutes either way. Two whole runs were made on 2026-12-21, each `.ci/run` on a clean clone with an empty HOME under `/usr/bin/time -v`. The run on c7f2fb8 took 29,941 s of CPU (499 CPU-minutes) and 116 minutes of wall time on 8 cores, but other runs shared the cores for most of that time, so its wall time is not its own. The run on 7bae799, which adds the count and mismatch offsets placed from each pilot, thread pools no wider than the cores and the flow's threads taken from the cores, took 31,425 s of CPU (524 CPU-minutes) and 73 minutes of wall time on 8 cores, alone on the machine, with 61 minutes of spec checks and 11 of fault reruns. Both are far above the 200 CPU-minutes that a 2-core machine allows, and no run on 2 cores has been made.
+The whole run is budgeted in CPU time, because CI's machine may have 8 cores or only 2 and its limit is 120 minutes either way. The budget is 200 CPU-minutes, 45 minutes on 8 cores and 110 minutes on 2, and it is not met: the transistor loop and the flow alone take about 150 CPU-minutes (`review_ci_budget`, three attempts in `doc/attempts/ci_budget.rst`). Job counts come from the cores that the run may use, and on 2 cores signoff runs two benches at once, each with at most two ngspice runs.
 
-| Bench, ngspice or tool CPU (s) | tt | ss | ff | Run |
-| --- | --- | --- | --- | --- |
-| loop, transistor loop (L) | 1851 | 1549 | 2427 | c7f2fb8 |
-| loop, transistor loop (L) | 1907 | 1544 | 2471 | 7bae799 |
-| count | 956 | 1131 | 1049 | c7f2fb8 |
-| count | 422 | 534 | 382 | 7bae799 |
-| carry | 228 | 300 | 253 | c7f2fb8 |
-| carry | 286 | 387 | 333 | 7bae799 |
-| model, noise and carry step | 326 | 312 | 311 | c7f2fb8 |
-| model, noise and carry step | 437 | 397 | 432 | 7bae799 |
-| mismatch, 4 seeds | 4054 | | | c7f2fb8 |
-| mismatch, 4 seeds | 5360 | | | 7bae799 |
-| flow, every step (4 threads) | 2890 | | | c7f2fb8 |
-| flow, every step (4 threads) | 3603 | | | 7bae799 |
+| Whole run, `.ci/run` on a clean clone, empty HOME | Cores | Wall (min) | CPU (s) | CPU (min) | Verdict |
+| --- | --- | --- | --- | --- | --- |
+| 7bae799, alone on the machine | 8 | 73 | 31,425 | 524 | OPEN, 21 of 23 spec items, 3 of 3 faults |
+| d59df53, `taskset -c 2-7`, beside the next run | 6 | 80 | 26,541 | 442 | OPEN, 22 of 23 spec items, 3 of 3 faults |
+| d59df53, `taskset -c 0,1`, beside the run above | 2 | stopped at 110 | about 12,500 by the bench logs | about 210 | not ended: 8 of 21 bench runs |
 
-The dco, droop and logic benches and the model's sweeps print no CPU of their own. Both runs gave the same figure at every row, and the same simulations took up to a third more CPU in one run than in the other (carry, the model's noise, the flow), so a change smaller than that is not shown by one run. The count bench's cut to less than half is larger than that, while the mismatch bench, which now judges 96 offsets a seed instead of 40 on about as many transistor runs, did not get cheaper.
+| Bench part, CPU (s) | 7bae799 tt | ss | ff | d59df53 tt | ss | ff |
+| --- | --- | --- | --- | --- | --- | --- |
+| loop, transistor run | 1907 | 1544 | 2471 | 2113 | 1764 | 2654 |
+| loop, loop-deck sweep for the model | | | | 404 | 332 | 521 |
+| dco | | 2590 (65f7225, alone) | | 768 | 687 | 928 |
+| model, sweep | | about 1985 (65f7225, alone) | | 1068 | 1503 | 880 |
+| model, noise and carry step | 437 | 397 | 432 | 268 | 279 | 291 |
+| count | 422 | 534 | 382 | 450 | 624 | 397 |
+| carry | 286 | 387 | 333 | 297 | 299 | 245 |
+| mismatch, 4 seeds | 5360 | | | 2937 | | |
+| flow, every step (4 threads) | 3603 | | | 2605 | | |
 
-L is 45, 38 and 59 s of CPU a reference cycle at tt, ss and ff (41 cycles, gear at a 4 ps step, 3 ps at ff). Device evaluation takes about 91% of it, every one of the 724 devices is evaluated at every Newton iteration, and a time point takes about four iterations. Scratch runs of the loop deck over its first 40 ns traced that count to the switching blocks (3.6 iterations a point with the DCO alone, 4.35 with every block), not to the XSPICE bridges, whose events cost no measurable iterations, nor to `rshunt` or vntol. ngspice lowers trtol from 7 to 1 once a deck holds XSPICE devices, and keeping 7 gave 19% fewer iterations at tt and 16% at ff with every cycle's frequency within 0.035%, but it moves the settling time constant at ff by 4% and the agreement row with it, so the loop keeps trtol 1 (`doc/failures.rst`, XSPICE lowers trtol). KLU saves at most 2%. Scratch runs of the tuning sweep at 200 steps a slowest period, against 240 now, moved the frequency by up to 0.022%, so the sweeps keep their step. The flow's detailed routing took 2,322 and 2,865 s of CPU on 4 threads (10.6 and 13.0 minutes) in the two runs; pin access runs twice and the first full iteration reroutes all 7,855 nets, and a less crowded floorplan does not shorten either. Verilator in place of Icarus in d_cosim gains nothing (287.5 s against 300.6 s for 20 ns at ff).
+The 2-core run was stopped at 110 minutes. By then the dco and count benches at every corner and the loop at tt and ss had ended, with the same figures as the 6-core run, the loop at ff had ended its transistor run (2,554 s) and was in its loop-deck sweep, and the mismatch bench had run 16 minutes; the model, carry, droop, logic and flow benches and the fault reruns had not started. At the 6-core run's CPU it would need about 220 minutes. Its time was cut with the run, so its CPU is the sum of the bench logs.
+
+Figures without a run are not printed by that run's benches; the droop and logic benches print none. The fault reruns took 11 minutes (7bae799) and 9 minutes (d59df53) of wall time. Both runs kept most cores busy, and the same simulation takes up to a third more CPU in one run than in another (the loop's unchanged transistor runs took 7 to 14% more in the second), so a change smaller than that is not shown by one run. The dco bench sweeps both fine ends of the bands that meet 2.0 to 4.0 GHz and of one band beyond each side, 58, 36 and 100 codes at tt, ss and ff against 128, with the same figures to the last digit. The model's sweep leaves out grid bands that the controller never reaches and sweeps them after all if a run sets a band filled from them. The mismatch sweeps find their bands per seed, stop each code by its edge count and take 120 steps a slowest period, which lowers every frequency by 0.05 to 0.15% and moved the worst overlap and spread by 0.12 and 0.02 points. The count slices run at 3 ps (offsets 5.2 ps apart), the droop transient at 4 ps and the noise runs at 2 ps, each checked against the finer step at every corner before it was taken; the mismatch bench's count slices followed at 3 ps, checked only by the whole run (no glitch at any seed). The flow runs pin access once, in global route, on cells padded by one site.
+
+L, the loop's CPU a reference cycle (41 cycles, gear at a 4 ps step, 3 ps at ff), is 46.5, 37.7 and 60.3 s at tt, ss and ff in the run on 7bae799 and 51.5, 43.0 and 64.7 s in the run on d59df53 beside the 2-core run. Device evaluation takes about 91% of it, every one of the 724 devices is evaluated at every Newton iteration, and a time point takes about four iterations. Scratch runs of the loop deck over its first 40 ns traced that count to the switching blocks (3.6 iterations a point with the DCO alone, 4.35 with every block), not to the XSPICE bridges, whose events cost no measurable iterations, nor to `rshunt` or vntol. ngspice lowers trtol from 7 to 1 once a deck holds XSPICE devices, and keeping 7 gave 19% fewer iterations at tt and 16% at ff with every cycle's frequency within 0.035%, but it moves the settling time constant at ff by 4% and the agreement row with it, so the loop keeps trtol 1 (`doc/failures.rst`, XSPICE lowers trtol). Trap collapses at tt and ff even with the shunt (`doc/failures.rst`, Trap integration with the shunt), and KLU saves at most 2%. Of the 724 devices 46 serve only as loads (dummy gates in the dco, the delay line and the clock buffer) and 32 more are the kit buffers of static code lines; together they are at most 6% of the device evaluation, and a capacitor in place of a dummy gate would change the stage loads that set the fine-line skew.
+
+The tuning sweeps keep 240 steps a slowest period. A step set by each code's own period at K steps a period moves the frequency by about -4/K² against today's, so 100 steps a period move codes by up to 0.018% and 50 would move them by about 0.1%; a scratch run at 200 steps a slowest period moved them by up to 0.022%. The flow's detailed routing is about 85% of its CPU, and its first two iterations each reroute every one of the 7,855 nets, which none of the documented flow settings that were tried avoids. Verilator in place of Icarus in d_cosim gains nothing (287.5 s against 300.6 s for 20 ns at ff).
