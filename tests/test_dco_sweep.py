@@ -11,6 +11,7 @@ import pytest
 from bench import dco_sweep
 from bench.dco_sweep import TableError
 from bench.spice import Corner, SimError
+from rings import fake_sweep, ring
 
 CASES = Path(__file__).parent / "cases"
 
@@ -260,22 +261,6 @@ def test_each_run_pauses_on_its_edge_count(tmp_path):
     lines = deck.splitlines()
     for start in [k for k, line in enumerate(lines) if line.startswith("tran ")]:
         assert lines[start - 1] == "stop when time > $&check" and lines[start - 3] == "delete all"
-
-
-def ring(coarse, fine, fastest=6.5e9, slowest=1.2e9):
-    """a table whose period is linear in the coarse code, fine 255 about 20% above fine 0"""
-    period = 1 / fastest + (1 / slowest - 1 / fastest) * coarse / 63
-    return 1.2 / period / (1 + 0.2 * (1 - fine / 255))
-
-
-def fake_sweep(monkeypatch, frequency):
-    calls = []
-
-    def sweep(corner, codes, folder, jobs=3, **options):
-        calls.append(sorted(codes))
-        return {code: frequency(*code) for code in codes}
-    monkeypatch.setattr(dco_sweep, "sweep", sweep)
-    return calls
 
 
 def whole(frequency):

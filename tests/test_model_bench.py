@@ -7,10 +7,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import rings
 from bench import model as bench
 from bench.spice import Corner, SimError
 from model import figures
 from model.dco import ModelError
+from rings import fake_sweep
 
 ROOT = Path(__file__).parent.parent
 F_REF = 250e6
@@ -266,19 +268,7 @@ def test_bench_outside_signoff_exits_non_zero():
 
 
 def ring(coarse, fine, top=7.0e9, bottom=1.0e9):
-    """period linear in the coarse code, fine 255 about 20% above fine 0"""
-    period = 1 / top + (1 / bottom - 1 / top) * coarse / 63
-    return 1.2 / period / (1 + 0.2 * (1 - fine / 255))
-
-
-def fake_sweep(monkeypatch, frequency):
-    asked = []
-
-    def sweep(corner, codes, folder, jobs=3, **options):
-        asked.append(list(codes))
-        return {code: frequency(*code) for code in codes}
-    monkeypatch.setattr(bench.dco_sweep, "sweep", sweep)
-    return asked
+    return rings.ring(coarse, fine, top, bottom)
 
 
 @pytest.mark.parametrize("top, bottom, far", [(7.0e9, 0.8e9, False), (9.5e9, 1.6e9, True)])
