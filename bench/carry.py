@@ -1,7 +1,6 @@
 """signoff bench carry: single DCO periods while the fine code steps across a carry and back"""
 
 import re
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -229,8 +228,7 @@ def main():
         old_period = np.mean(statics_by_code[change.old])
         print(f"{change.old:3d} to {change.new:3d}  {old_period * 1e12:13.3f}  {new_period * 1e12:13.3f}"
               f"  {period * 1e12:8.3f}  {distance / step:12.2f}  {skew * 1e12:12.1f}", file=sys.stderr)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice cpu {usage.ru_utime + usage.ru_stime:.0f} s, wall {time.time() - started:.0f} s",
+    print(f"ngspice cpu {spice.child_cpu():.0f} s, wall {time.time() - started:.0f} s",
           file=sys.stderr)
 
     spice.figure("excess_steps", worst_row[1] / step)

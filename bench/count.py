@@ -3,7 +3,6 @@
 import argparse
 import itertools
 import os
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -632,8 +631,7 @@ def main(argv=None):
         else:
             print(f"{index:6d} {delay * 1e12:14.1f} {true:5d}  {codes[0]:03b}  {codes[1]:02b}    "
                   f"{codes[2]:02b}    {codes[3]:05b} {codes[4]:05b} {error:6d}", file=sys.stderr)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice cpu {usage.ru_utime + usage.ru_stime:.0f} s, wall {time.time() - started:.0f} s",
+    print(f"ngspice cpu {spice.child_cpu():.0f} s, wall {time.time() - started:.0f} s",
           file=sys.stderr)
 
     spice.figure("glitches", glitches([result[-1] for result in results]))

@@ -1,7 +1,6 @@
 """signoff bench dco: tuning range, band overlap and fine gain of dco_core at one corner"""
 
 import os
-import resource
 import sys
 import time
 
@@ -24,9 +23,8 @@ def main():
         table = dco_sweep.sweep(corner, dco_sweep.band_ends(range(2 ** dco_sweep.COARSE_BITS)), folder, jobs=3)
     else:
         table = dco_sweep.window_sweep(corner, folder, jobs=3)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"{len(table)} codes in {len({coarse for coarse, _ in table})} bands, "
-          f"ngspice cpu {usage.ru_utime + usage.ru_stime:.0f} s, wall {time.time() - started:.0f} s", file=sys.stderr)
+          f"ngspice cpu {spice.child_cpu():.0f} s, wall {time.time() - started:.0f} s", file=sys.stderr)
     rows = [f"{coarse},{fine},{hz:.6e}" for (coarse, fine), hz in sorted(table.items())]
     (folder / "table.csv").write_text("coarse,fine,hz\n" + "\n".join(rows) + "\n")
 

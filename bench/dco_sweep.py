@@ -61,13 +61,13 @@ def _deck(corner, codes, step):
         slowest = lowest_hz(coarse)
         stop = (SETTLE_PERIODS + MEASURE_PERIODS + 1.5) / slowest
         limit = min(step, 1.0 / (STEPS_PER_SLOW_PERIOD * slowest))
-        lines += _counted_run(limit, stop, SETTLE_PERIODS / (4 * slowest), corner.vdd / 2)
+        lines += counted_run(limit, stop, SETTLE_PERIODS / (4 * slowest), corner.vdd / 2)
         lines.append(f"wrdata code{index}.dat v(ta)")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def _counted_run(limit, stop, first, level):
+def counted_run(limit, stop, first, level):
     """control lines of one transient that pauses once the tap has made the rising edges that the
     measurement needs; stop bounds the run for the slowest band"""
     wanted = SETTLE_PERIODS + MEASURE_PERIODS + 1
@@ -104,7 +104,7 @@ def _counted_run(limit, stop, first, level):
     ]
 
 
-def _frequency(path, vdd):
+def tap_frequency(path, vdd):
     time, (tap,) = spice.read_wrdata(path, 1)
     edges = waveform.crossings(time, tap, vdd / 2, "rise")
     wanted = SETTLE_PERIODS + MEASURE_PERIODS + 1
@@ -115,7 +115,7 @@ def _frequency(path, vdd):
 
 def _run_chunk(corner, codes, folder, step, foreground):
     spice.run(_deck(corner, codes, step), folder, name="sweep", foreground=foreground)
-    return [_frequency(Path(folder) / f"code{index}.dat", corner.vdd) for index in range(len(codes))]
+    return [tap_frequency(Path(folder) / f"code{index}.dat", corner.vdd) for index in range(len(codes))]
 
 
 def sweep(corner, codes, folder, jobs=3, step=10e-12, foreground=False):

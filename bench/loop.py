@@ -1,5 +1,4 @@
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -8,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from bench import dco_sweep
-from bench.spice import ROOT, Corner, SimError, figure, read_wrdata, run
+from bench.spice import ROOT, Corner, SimError, child_cpu, figure, read_wrdata, run
 from bench.waveform import crossings, frequency, frequency_per_window
 from model import loop as model_loop
 from model.dco import Dco, ModelError
@@ -101,9 +100,10 @@ FINE_POINTS = (0, 64, 128, 192, 255)
 
 
 def bracket(scan, target):
-    """the grid codes just above and just below target at mid fine code"""
-    above = [coarse for coarse in GRID if scan[coarse, 128] >= target]
-    below = [coarse for coarse in GRID if scan[coarse, 128] < target]
+    """the measured grid codes just above and just below target at mid fine code"""
+    grid = [coarse for coarse in GRID if (coarse, 128) in scan]
+    above = [coarse for coarse in grid if scan[coarse, 128] >= target]
+    below = [coarse for coarse in grid if scan[coarse, 128] < target]
     if not above or not below:
         raise SimError(f"no coarse code brackets {target / 1e9:.2f} GHz at mid fine code")
     return max(above), min(below)
@@ -318,11 +318,6 @@ def step_tau_ns(per_cycle, target, last=LAST):
     """settling time constant of cycles 0..last from the preset, with each cycle at its middle"""
     trace = np.asarray(per_cycle, float)[:last + 1]
     return model_loop.step_tau_from_trace((np.arange(trace.size) + 0.5) * T_REF, trace, target) * 1e9
-
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def main():

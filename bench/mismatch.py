@@ -5,7 +5,6 @@ import dataclasses
 import hashlib
 import os
 import re
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -249,10 +248,10 @@ def code_run(corner, code, folder, steps=STEPS_PER_SLOW_PERIOD, max_step=10e-12)
     slowest = dco_sweep.lowest_hz(code[0])
     step = min(max_step, 1.0 / (steps * slowest))
     stop = (dco_sweep.SETTLE_PERIODS + dco_sweep.MEASURE_PERIODS + 1.5) / slowest
-    run = dco_sweep._counted_run(step, stop, dco_sweep.SETTLE_PERIODS / (4 * slowest), corner.vdd / 2)
+    run = dco_sweep.counted_run(step, stop, dco_sweep.SETTLE_PERIODS / (4 * slowest), corner.vdd / 2)
     deck = fill_deck(DECK.read_text(), corner, code, run)
     spice.run(corner.finish(deck), folder, name="code")
-    return dco_sweep._frequency(Path(folder) / "code.dat", corner.vdd)
+    return dco_sweep.tap_frequency(Path(folder) / "code.dat", corner.vdd)
 
 
 def band_codes(bands):
@@ -361,10 +360,6 @@ def main(argv=None):
     def log(text):
         print(text, file=sys.stderr, flush=True)
 
-    def cpu():
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        return usage.ru_utime + usage.ru_stime
-
     known_answer(corner, corner.folder / "delvtrand")
     seeds = sorted(set(args.seeds))
     corners, seen = {}, {}
@@ -394,7 +389,7 @@ def main(argv=None):
                 log(f"seed {seed}: bands {dco_sweep.bands(table)} of {min(table)[0]} to {max(table)[0]}, "
                     f"overlap {per_seed[seed]['overlap_pct']:.2f}%, "
                     f"gain spread {per_seed[seed]['gain_spread_pct']:.2f}%")
-            log(f"sweeps: {sum(map(len, tables.values()))} codes, ngspice cpu {cpu():.0f} s, "
+            log(f"sweeps: {sum(map(len, tables.values()))} codes, ngspice cpu {spice.child_cpu():.0f} s, "
                 f"wall {time.time() - started:.0f} s")
 
         # count coherence, the transistor offsets of every seed in one queue and the rest
@@ -436,7 +431,7 @@ def main(argv=None):
         value, seed = worst(per_seed, name, pick)
         spice.figure(name, value)
         spice.figure(f"{name}_worst_seed", seed)
-    log(f"ngspice cpu {cpu():.0f} s, wall {time.time() - started:.0f} s")
+    log(f"ngspice cpu {spice.child_cpu():.0f} s, wall {time.time() - started:.0f} s")
     return 0
 
 

@@ -9,8 +9,8 @@ import numpy as np
 
 from bench import carry, carry_step, dco_sweep
 from bench import noise as noise_bench
-from bench.loop import FINE_POINTS, GRID, bands_with_ends, child_cpu, ki_default
-from bench.spice import NUMBER, Corner, SimError, figure
+from bench.loop import FINE_POINTS, GRID, bands_with_ends, bracket, ki_default
+from bench.spice import NUMBER, Corner, SimError, child_cpu, figure
 from model import figures, jitter, noise_sources
 from model.dco import Dco, ModelError, fill_bands
 from model.loop import F_REF, preset_code
@@ -65,16 +65,6 @@ def raised_corner(corner, scale, folder):
 
 def grid_codes(bands):
     return [(coarse, fine) for coarse in bands for fine in GRID_FINES]
-
-
-def bracket(table, target):
-    """the measured grid bands just above and just below target at the mid fine code"""
-    grid = [coarse for coarse in GRID if (coarse, MID_FINE) in table]
-    above = [coarse for coarse in grid if table[coarse, MID_FINE] >= target]
-    below = [coarse for coarse in grid if table[coarse, MID_FINE] < target]
-    if not above or not below:
-        raise SimError(f"no coarse code brackets {target / 1e9:.2f} GHz at mid fine code")
-    return max(above), min(below)
 
 
 def far_bands(table):

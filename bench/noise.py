@@ -4,7 +4,6 @@ import argparse
 import json
 import math
 import re
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -563,17 +562,12 @@ def linearity(measured, rms):
     return found
 
 
-def _cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def measure(corner, coarse, fine, folder, jobs=1, phases=PHASES, seed=SEED):
     """impulse sensitivity and noise of every source of the ring at one code, saved as noise.json"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     code = dco_sweep.check_code((coarse, fine))
-    cpu_start, wall_start = _cpu_seconds(), time.monotonic()
+    cpu_start, wall_start = spice.child_cpu(), time.monotonic()
     vdd = corner.vdd
     log = {}
 
@@ -588,7 +582,7 @@ def measure(corner, coarse, fine, folder, jobs=1, phases=PHASES, seed=SEED):
         raise NoiseError(f"ring at {1e-9 / period:.3f} GHz, far from the operating code's {TARGET_HZ / 1e9:g} GHz")
     taps = tap_crossings(time_s, waves, vdd, reference, period)
     grid = [k / phases for k in range(phases)]
-    log.update(period_s=period, reference_s=reference, cpu_op_s=_cpu_seconds() - cpu_start)
+    log.update(period_s=period, reference_s=reference, cpu_op_s=spice.child_cpu() - cpu_start)
 
     # device noise and node capacitance at each phase
     names = devices(corner.netlist)
@@ -638,7 +632,7 @@ def measure(corner, coarse, fine, folder, jobs=1, phases=PHASES, seed=SEED):
 
     # impulse sensitivity
     charges = {node: KICK_SHARE * vdd * capacitance[node] for node in KICK_NODES}
-    log["cpu_noise_s"] = _cpu_seconds() - cpu_start - log["cpu_op_s"]
+    log["cpu_noise_s"] = spice.child_cpu() - cpu_start - log["cpu_op_s"]
     first = reference + 2 * period
     order = kick_order(phases, KICK_NODES, seed)
     # each run takes whole node blocks, so that a node's phases share one run's drift
@@ -710,7 +704,7 @@ def measure(corner, coarse, fine, folder, jobs=1, phases=PHASES, seed=SEED):
                      phases=grid, sources=sources,
                      tap_jitter_s=worst_tap(tap_results))
     save(data, folder / "noise.json")
-    log["cpu_s"] = _cpu_seconds() - cpu_start
+    log["cpu_s"] = spice.child_cpu() - cpu_start
     log["wall_s"] = time.monotonic() - wall_start
     (folder / "measure.json").write_text(json.dumps(log, indent=1) + "\n")
     return data

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -154,3 +155,9 @@ def read_wrdata(path, count):
 def figure(name, value, digits=6):
     """print one figure for signoff"""
     print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def child_cpu():
+    """user and system seconds of every finished child process, ngspice and the tools"""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

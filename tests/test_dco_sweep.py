@@ -147,19 +147,19 @@ def write_wave(path, hz, periods, vdd=0.7, step=1e-12):
 def test_frequency_of_a_written_wave(tmp_path):
     path = tmp_path / "code0.dat"
     write_wave(path, 3.0e9, dco_sweep.SETTLE_PERIODS + dco_sweep.MEASURE_PERIODS + 4)
-    assert dco_sweep._frequency(path, 0.7) == pytest.approx(3.0e9, rel=1e-4)
+    assert dco_sweep.tap_frequency(path, 0.7) == pytest.approx(3.0e9, rel=1e-4)
 
 
 def test_short_or_missing_wave_fails(tmp_path):
     path = tmp_path / "code0.dat"
     write_wave(path, 3.0e9, 5)
     with pytest.raises(SimError):
-        dco_sweep._frequency(path, 0.7)
+        dco_sweep.tap_frequency(path, 0.7)
     with pytest.raises(SimError):
-        dco_sweep._frequency(tmp_path / "none.dat", 0.7)
+        dco_sweep.tap_frequency(tmp_path / "none.dat", 0.7)
     path.write_text("0 0.1\n1e-12 garbled\n")
     with pytest.raises(SimError):
-        dco_sweep._frequency(path, 0.7)
+        dco_sweep.tap_frequency(path, 0.7)
 
 
 def test_deck_sets_each_code_bit(tmp_path):
@@ -234,14 +234,14 @@ def test_frequency_takes_its_window_alone(tmp_path):
     value = 0.35 * (1 - np.cos(2 * np.pi * phase))
     path = tmp_path / "code0.dat"
     path.write_text("".join(f"{t:.6e} {v:.6e}\n" for t, v in zip(time, value)))
-    assert dco_sweep._frequency(path, 0.7) == pytest.approx(3.0e9, rel=1e-4)
+    assert dco_sweep.tap_frequency(path, 0.7) == pytest.approx(3.0e9, rel=1e-4)
 
 
 def test_one_edge_short_of_the_window_fails(tmp_path):
     path = tmp_path / "code0.dat"
     write_wave(path, 3.0e9, dco_sweep.SETTLE_PERIODS + dco_sweep.MEASURE_PERIODS + 0.25)
     with pytest.raises(SimError):
-        dco_sweep._frequency(path, 0.7)
+        dco_sweep.tap_frequency(path, 0.7)
 
 
 def test_each_run_pauses_on_its_edge_count(tmp_path):
