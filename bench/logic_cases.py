@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from model.dco import COARSE_CODES, FINE_CODES, ModelError, load_table
+from model.figures import supply_multiplier
 from model.loop import F_REF, preset_code
 from model.rtl_loop import Scenario
 
@@ -32,8 +33,13 @@ TOLERANCE = 0.01
 ACK_CYCLES = 4
 STEP_CYCLES = 4
 STARTUP_CYCLES = 16
-DROOP = 0.90
-RISE = 1.10
+
+# The tables hold no supply sensitivity, so every corner takes the ring's typical
+# 2% of frequency per 1% of supply, which makes a 5% droop or rise a 10% change.
+SUPPLY_SENSITIVITY = 2.0
+SUPPLY_STEP = 0.05
+DROOP = supply_multiplier(SUPPLY_SENSITIVITY, -SUPPLY_STEP)
+RISE = supply_multiplier(SUPPLY_SENSITIVITY, SUPPLY_STEP)
 DROOP_CYCLES = 40
 LOCKED_BY = 100
 LASTING_CYCLES = 600
@@ -41,6 +47,12 @@ SETTLED_CYCLES = 100
 STALE = 1.03
 LOSS = 0.80
 RERUN_CYCLES = 2400
+
+# overclock cases
+RISE_DWELLS = (1024, 200)
+SHORT_DROOP_CYCLES = 25
+DROOP_AFTER_STEP = (4, 12)
+SECOND_DROOP_GAPS = (4, 9, 14)
 
 
 class CaseError(ModelError):
@@ -53,6 +65,7 @@ class Case:
     scenario: Scenario
     check: object
     note: object = None
+    fast: object = None
 
 
 def table_path(corner):
@@ -198,6 +211,39 @@ def outside(trace, begin, end, target_hz=None, tolerance=TOLERANCE):
     target = trace.target[begin:end] if target_hz is None else np.full(end - begin, target_hz)
     deviation = np.abs(trace.frequency[begin:end] / target - 1)
     return [begin + int(k) for k in np.nonzero(~(deviation <= tolerance))[0]]
+
+
+def fast_pct(trace, begin, end=None):
+    """the cycle of begin..end-1 farthest above its target, in %"""
+    end = trace.frequency.size if end is None else end
+    if not 0 <= begin < end <= trace.frequency.size:
+        raise CaseError(f"cycles {begin} to {end} not in a trace of {trace.frequency.size}")
+    target = trace.target[begin:end]
+    if not np.all(target > 0):
+        raise CaseError(f"no target in some cycle of {begin} to {end}")
+    excess = trace.frequency[begin:end] / target - 1
+    if not np.all(np.isfinite(excess)):
+        raise CaseError(f"a frequency of cycles {begin} to {end} is not a number")
+    return float(excess.max() * 100)
+
+
+def overclock(fast):
+    """(worst %, case) over {case: worst fast cycle in %}"""
+    if not isinstance(fast, dict) or not fast:
+        raise CaseError("no overclock case measured")
+    for name, value in fast.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise CaseError(f"overclock of {name} is {value!r}, not a number")
+    name = max(fast, key=lambda key: fast[key])
+    return float(fast[name]), name
+
+
+def not_fast(trace, begin, problems, label):
+    worst = fast_pct(trace, begin)
+    if worst > TOLERANCE * 100:
+        fast = np.nonzero(trace.frequency[begin:] > trace.target[begin:] * (1 + TOLERANCE))[0]
+        problems.append(f"{label}: worst cycle {worst:+.2f}% against its target, {fast.size} cycles "
+                        f"more than 1% fast, first {fast[0]} cycles after it")
 
 
 def relocked(trace, request, end, n, problems, label):
@@ -670,9 +716,96 @@ def second_loss_case(corner, table):
     return [Case(scenario.name, scenario, check)]
 
 
+def drift_cases(corner, table):
+    """calibrated at nominal supply, a 5% supply rise at N = 8, then a step to 16"""
+    built = []
+    for dwell in RISE_DWELLS:
+        rise = START + SLOT
+        up = rise + dwell
+        supply = np.ones(up + SLOT)
+        supply[rise:] = RISE
+        scenario = cold(f"dvfs_rise_{dwell}_{corner}", table, supply.size, supply=supply,
+                        requests={START: 8, up: 16})
+
+        def check(trace, rise=rise, up=up, end=supply.size, written=dwell > 256 + RELOCK_CYCLES):
+            problems = []
+            if searched(trace, problems) is None:
+                return problems
+            if not (trace.lock[rise - 1] and trace.n_target[rise - 1] == 8):
+                problems.append("not locked at 8 before the supply rise")
+            if trace.n_target[up - 1] != 8:
+                problems.append("N_TARGET is not 8 before the step")
+            elif written and not trace.lock[up - 1]:
+                problems.append("not locked at 8 before the step")
+            not_fast(trace, up, problems, "step to 16")
+            relocked(trace, up, end, 16, problems, "step to 16")
+            return problems
+
+        built.append(Case(scenario.name, scenario, check,
+                          lambda trace, up=up: f"worst fast cycle {fast_pct(trace, up):+.2f}%",
+                          lambda trace, up=up: fast_pct(trace, up)))
+    return built
+
+
+def droop_after_step_cases(corner, table):
+    """a 5% droop of 25 cycles soon after a step up from 8 to 16"""
+    built = []
+    for after in DROOP_AFTER_STEP:
+        up = START + SLOT
+        begin = up + after
+        supply = np.ones(up + 2 * SLOT)
+        supply[begin:begin + SHORT_DROOP_CYCLES] = DROOP
+        scenario = cold(f"droop_{after}_after_step_{corner}", table, supply.size, supply=supply,
+                        requests={START: 8, up: 16})
+
+        def check(trace, up=up, begin=begin):
+            problems = []
+            if searched(trace, problems) is None:
+                return problems
+            if not (trace.lock[up - 1] and trace.n_target[up - 1] == 8):
+                problems.append("not locked at 8 before the step")
+            not_fast(trace, begin, problems, "droop")
+            if not (trace.lock[-1] and trace.n_target[-1] == 16):
+                problems.append("not locked at 16 at the end")
+            return problems
+
+        built.append(Case(scenario.name, scenario, check,
+                          lambda trace, begin=begin: f"worst fast cycle {fast_pct(trace, begin):+.2f}%",
+                          lambda trace, begin=begin: fast_pct(trace, begin)))
+    return built
+
+
+def second_droop_cases(corner, table):
+    """a second 5% droop of 25 cycles soon after the end of a first, from lock at 16"""
+    built = []
+    for gap in SECOND_DROOP_GAPS:
+        begin = LOCKED_BY + 20
+        second = begin + SHORT_DROOP_CYCLES + gap
+        supply = np.ones(second + SHORT_DROOP_CYCLES + SLOT)
+        supply[begin:begin + SHORT_DROOP_CYCLES] = DROOP
+        supply[second:second + SHORT_DROOP_CYCLES] = DROOP
+        scenario = Scenario(f"second_droop_{gap}_{corner}", table, supply.size, supply=supply,
+                            preset=preset(table))
+
+        def check(trace, begin=begin):
+            problems = []
+            if not trace.lock[begin - 1]:
+                return [f"not locked before the first droop at cycle {begin}"]
+            not_fast(trace, begin, problems, "droops")
+            if not trace.lock[-1]:
+                problems.append("not locked at the end")
+            return problems
+
+        built.append(Case(scenario.name, scenario, check,
+                          lambda trace, begin=begin: f"worst fast cycle {fast_pct(trace, begin):+.2f}%",
+                          lambda trace, begin=begin: fast_pct(trace, begin)))
+    return built
+
+
 BUILDERS = (every_n_cases, dead_dco_case, unreachable_cases, dead_zone_case, top_band_case,
             ki_zero_case, droop_cases, lasting_case, preset_band_step_case, preset_refused_case,
-            calibrate_register_case, stale_case, second_loss_case)
+            calibrate_register_case, stale_case, second_loss_case, drift_cases,
+            droop_after_step_cases, second_droop_cases)
 
 
 def cases(corners=CORNERS):

@@ -47,6 +47,7 @@ module tileclk_ctrl #(
   localparam logic [3:0] ADDR_CALIBRATE   = 4'h6;
   localparam logic [3:0] ADDR_CAL_VALID   = 4'h7;
   localparam logic [3:0] ADDR_CAL_FAILED  = 4'h8;
+  localparam logic [3:0] ADDR_DRIFT       = 4'h9;
 
   localparam logic [7:0]  FINE_RESET      = 8'd128;
   localparam logic [7:0]  FINE_TOP        = 8'd255;
@@ -112,7 +113,8 @@ module tileclk_ctrl #(
   logic              write_back;
   logic [5:0]        stored_band, other_band;
   logic [7:0]        stored_fine, stored_spacing_up, stored_spacing_down, other_fine;
-  logic              stored_up_known, stored_down_known;
+  logic [7:0]        other_spacing_up, other_spacing_down;
+  logic              stored_up_known, stored_down_known, other_up_known, other_down_known;
   logic [8:0]        cal_valid, cal_failed;
   logic              target_valid;
 
@@ -124,9 +126,14 @@ module tileclk_ctrl #(
   logic              calibrate;
   logic              request_ok, request_pending;
   logic [4:0]        request_n;
-  logic signed [15:0] request_drift;
   logic signed [10:0] drift;
-  logic signed [11:0] request_fine;
+  logic signed [19:0] drift_scaled;
+  logic signed [13:0] drift_present, drift_ratio;
+  logic              drift_live;
+  logic signed [11:0] request_fine, landing_once, landing_twice, landing_down_once, landing_down_twice;
+  logic [5:0]        landing_coarse;
+  logic [7:0]        landing_fine;
+  logic signed [2:0]  landing_offset;
   logic signed [9:0]  step_fine, landing_down;
   logic [5:0]        step_coarse;
   logic              step_up, step_down;
@@ -193,10 +200,10 @@ module tileclk_ctrl #(
     .error          (error)
   );
 
-  // The filter's multiplier scales the drift in the cycle after a dvfs
-  // request, in which the filter makes no update.
-  assign factor  = request_pending ? $signed({1'b0, reciprocal(n_target)}) : $signed({1'b0, ki});
-  assign operand = request_pending ? 17'(request_drift) : filter_error;
+  // The filter's multiplier scales the drift to the new N in the cycle after
+  // a dvfs request, in which the filter makes no update.
+  assign factor  = request_pending ? $signed({4'd0, request_n}) : $signed({1'b0, ki});
+  assign operand = request_pending ? 17'(drift_ratio) : filter_error;
 
   // integral filter, -ki * e in 4.4 times sixths onto 8.6 codes
   // The error is taken in sixteenths of a sixth, so that a spacing search can
@@ -270,9 +277,6 @@ module tileclk_ctrl #(
     .store_spacing_down (table_spacing_down),
     .store_up_known     (table_up_known),
     .store_down_known   (table_down_known),
-    .write_back         (write_back),
-    .write_back_n       (n_target),
-    .write_back_fine    (fine),
     .read_n             (n_target),
     .read_band          (stored_band),
     .read_fine          (stored_fine),
@@ -283,6 +287,10 @@ module tileclk_ctrl #(
     .other_n            (request_n),
     .other_band         (other_band),
     .other_fine         (other_fine),
+    .other_spacing_up   (other_spacing_up),
+    .other_spacing_down (other_spacing_down),
+    .other_up_known     (other_up_known),
+    .other_down_known   (other_down_known),
     .valid              (cal_valid),
     .failed             (cal_failed)
   );
@@ -302,7 +310,7 @@ module tileclk_ctrl #(
     return scaled >> 3;
   endfunction
 
-  // reciprocal of N in 0.10, for the drift scaling
+  // reciprocal of N in 0.10, which takes the drift to a frequency ratio
   function automatic logic [7:0] reciprocal(input logic [4:0] n);
     case (n)
       5'd8:    return 8'd128;
@@ -325,9 +333,11 @@ module tileclk_ctrl #(
     return low;
   endfunction
 
-  // dvfs request
+  // drift of the present point
   // The present code is first taken back to the stored band through the stored
   // spacing, so a point that has made a band step still gives its true drift.
+  // The drift register holds it as a frequency ratio, codes times 64/N, so that
+  // a step scales it to the new N with a multiply only.
   assign request_ok = (state == SERVICE || state == HALT) && dvfs_n >= N_LOW && dvfs_n <= N_HIGH
                       && cal_valid[4'(dvfs_n - N_LOW)];
   // stored spacing times the bands away from the stored band, at most two
@@ -338,8 +348,47 @@ module tileclk_ctrl #(
   assign drift = (state != SERVICE) ? '0
                : (band_offset < 0) ? 11'({3'd0, fine}) + 11'({1'b0, spacing_moved}) - 11'({3'd0, stored_fine})
                : 11'({3'd0, fine}) - 11'({1'b0, spacing_moved}) - 11'({3'd0, stored_fine});
-  assign request_fine = 12'({4'd0, other_fine}) + 12'(product >>> 10)
+  assign drift_scaled  = 20'(drift) * $signed({12'd0, reciprocal(n_target)});
+  assign drift_present = 14'(drift_scaled >>> 4);
+  assign drift_live    = state == SERVICE && lock_raw && !hold && !freeze;
+
+  // dvfs landing
+  // A moved code past an end lands in the neighbouring band through the spacing
+  // stored for the new N, up to two bands away like a band step. A code above 255
+  // whose faster neighbour starts above it stays at 255, on the slow side.
+  assign request_fine = 12'({4'd0, other_fine}) + 12'(product >>> 6)
                         - 12'({4'd0, slow_margin(request_n)});
+  assign landing_once       = request_fine + 12'({4'd0, other_spacing_up});
+  assign landing_twice      = landing_once + 12'({4'd0, other_spacing_up});
+  assign landing_down_once  = request_fine - 12'({4'd0, other_spacing_down});
+  assign landing_down_twice = landing_down_once - 12'({4'd0, other_spacing_down});
+  always_comb begin
+    landing_coarse = other_band;
+    landing_fine   = clamp_code(request_fine);
+    landing_offset = '0;
+    if (request_fine < 0 && other_up_known && other_band != 6'd63) begin
+      if (landing_once >= 0 || other_band == 6'd62) begin
+        landing_coarse = other_band + 6'd1;
+        landing_fine   = clamp_code(landing_once);
+        landing_offset = 3'sd1;
+      end else begin
+        landing_coarse = other_band + 6'd2;
+        landing_fine   = clamp_code(landing_twice);
+        landing_offset = 3'sd2;
+      end
+    end else if (request_fine > 12'sd255 && other_down_known && other_band != 6'd0
+                 && landing_down_once >= 0) begin
+      if (landing_down_once <= 12'sd255 || other_band == 6'd1 || landing_down_twice < 0) begin
+        landing_coarse = other_band - 6'd1;
+        landing_fine   = clamp_code(landing_down_once);
+        landing_offset = -3'sd1;
+      end else begin
+        landing_coarse = other_band - 6'd2;
+        landing_fine   = clamp_code(landing_down_twice);
+        landing_offset = -3'sd2;
+      end
+    end
+  end
 
   // band step at an end of the fine range
   // A step beyond the stored band's neighbours reuses the stored spacing of its
@@ -407,8 +456,8 @@ module tileclk_ctrl #(
       load_fine   = preset_fine;
     end else if (dvfs_load) begin
       load        = 1'b1;
-      load_coarse = other_band;
-      load_fine   = clamp_code(request_fine);
+      load_coarse = landing_coarse;
+      load_fine   = landing_fine;
     end else if ((state == LAND && target_valid) || recovery_load) begin
       load        = 1'b1;
       load_coarse = stored_band;
@@ -534,7 +583,7 @@ module tileclk_ctrl #(
     if (!rst_sync_n) begin
       request_pending <= 1'b0;
       request_n       <= N_RESET;
-      request_drift   <= '0;
+      drift_ratio     <= '0;
       dvfs_ack        <= 1'b0;
       dvfs_refused    <= 1'b0;
       locked_cycles   <= '0;
@@ -548,10 +597,7 @@ module tileclk_ctrl #(
       if (dvfs_req) begin
         request_pending <= request_ok;
         dvfs_refused    <= !request_ok;
-        if (request_ok) begin
-          request_n     <= dvfs_n;
-          request_drift <= drift * $signed({11'd0, dvfs_n});
-        end
+        if (request_ok) request_n <= dvfs_n;
       end else begin
         request_pending <= 1'b0;
         if (request_pending && !dvfs_load) dvfs_refused <= 1'b1;
@@ -569,9 +615,20 @@ module tileclk_ctrl #(
       else if (!lol_raw || waiting || load || state != SERVICE)
         loss_cycles <= '0;
 
+      // the drift of the present point at write-back, and at a request made in lock
+      // A search stores fresh codes, so the drift starts again from zero.
+      if (search_start)
+        drift_ratio <= '0;
+      else if (write_back || (dvfs_req && request_ok && drift_live))
+        drift_ratio <= drift_present;
+
       // bands away from the stored band, and the direction of the last step until lock returns
-      // Every other load sets the stored band of its N.
-      if (step_load) begin
+      // A dvfs load sets the band it landed in, and every other load the stored band of its N.
+      if (dvfs_load) begin
+        band_offset  <= landing_offset;
+        stepped_up   <= 1'b0;
+        stepped_down <= 1'b0;
+      end else if (step_load) begin
         band_offset  <= step_up ? band_offset + 3'sd1 : band_offset - 3'sd1;
         stepped_up   <= step_up;
         stepped_down <= !step_up;
@@ -590,9 +647,8 @@ module tileclk_ctrl #(
     end
   end
 
-  // write-back in the stored band only, where the spacings still apply
-  assign write_back = state == SERVICE && lock_raw && !hold && locked_cycles == 8'hff
-                      && band_offset == 3'sd0 && target_valid;
+  // write-back of the drift every 256 locked cycles
+  assign write_back = state == SERVICE && lock_raw && !hold && locked_cycles == 8'hff && target_valid;
 
   // lock, loss of lock and droop hold
   assign detector_clear  = load || !(state == SERVICE || state == SEARCH);
@@ -605,6 +661,7 @@ module tileclk_ctrl #(
     .clear    (detector_clear),
     .forget   (detector_forget),
     .valid    (detector_valid),
+    .held     (freeze),
     .error    (error),
     .lock     (lock_raw),
     .lol      (lol_raw),
@@ -616,7 +673,7 @@ module tileclk_ctrl #(
     .rst_n  (rst_sync_n),
     .cancel (load),
     .valid  (state == SERVICE && blank == 2'd0),
-    .lock   (lock_raw),
+    .arm    (!(stepped_up || stepped_down)),
     .error  (error),
     .freeze (freeze),
     .hold   (hold)
@@ -646,6 +703,7 @@ module tileclk_ctrl #(
         ADDR_CALIBRATE:   reg_rdata <= {15'd0, search_busy || state == WAKE || state == LAND};
         ADDR_CAL_VALID:   reg_rdata <= {7'd0, cal_valid};
         ADDR_CAL_FAILED:  reg_rdata <= {7'd0, cal_failed};
+        ADDR_DRIFT:       reg_rdata <= 16'(drift_ratio);
         default:          reg_rdata <= '0;
       endcase
     end

@@ -3,7 +3,7 @@ module tileclk_hold (
   input  logic               rst_n,
   input  logic               cancel,
   input  logic               valid,
-  input  logic               lock,
+  input  logic               arm,
   input  logic signed [10:0] error,
   output logic               freeze,
   output logic               hold
@@ -14,38 +14,61 @@ module tileclk_hold (
 
   logic signed [10:0] error_previous;
   logic signed [11:0] pair_sum;
-  logic               slow;
+  logic signed [12:0] mean;
+  logic signed [13:0] deviation, deviation_previous;
+  logic signed [14:0] pair_deviation;
+  logic               known, slow;
   logic [6:0]         held;
   logic               spent;
 
-  // two-cycle sum of e, slow side only
+  // e against its recent mean, both in quarters of a sixth
+  // The mean is a running average with a weight of 1/4 that skips held cycles,
+  // so a droop is measured against the clock just before it, and a steady
+  // offset such as stale codes reads as no change at all.
+  assign deviation = (14'(error) <<< 2) - 14'(mean);
+  assign pair_deviation = 15'(deviation) + 15'(deviation_previous);
   assign pair_sum = 12'(error) + 12'(error_previous);
-  assign slow = pair_sum < 12'(SLOW_LIMIT);
+  assign slow = known && pair_deviation < 15'(4 * SLOW_LIMIT) && pair_sum < 0;
 
   // A hold withholds the update of the edge that starts it and of every edge
-  // after it while the sum stays below -3, up to 64 updates. The first sum at
-  // or above -3 goes to the filter, so a clock that turns fast is corrected at once.
+  // after it while the two-cycle sum stays more than 3 below its mean, up to 64
+  // updates. A positive sum always goes to the filter, so a fast clock is
+  // corrected at once.
   assign freeze = valid && slow
-                  && (hold ? held < 7'(HOLD_CYCLES) : lock && !spent);
+                  && (hold ? held < 7'(HOLD_CYCLES) : arm && !spent);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      error_previous <= '0;
-      hold           <= 1'b0;
-      held           <= '0;
-      spent          <= 1'b0;
+      error_previous     <= '0;
+      deviation_previous <= '0;
+      mean               <= '0;
+      known              <= 1'b0;
+      hold               <= 1'b0;
+      held               <= '0;
+      spent              <= 1'b0;
     end else if (cancel || !valid) begin
-      error_previous <= '0;
-      hold           <= 1'b0;
-      held           <= '0;
-      spent          <= 1'b0;
+      error_previous     <= '0;
+      deviation_previous <= '0;
+      mean               <= '0;
+      known              <= 1'b0;
+      hold               <= 1'b0;
+      held               <= '0;
+      spent              <= 1'b0;
     end else begin
-      error_previous <= error;
-      hold           <= freeze;
-      held           <= freeze ? held + 7'd1 : '0;
+      error_previous     <= error;
+      deviation_previous <= known ? deviation : '0;
+      hold               <= freeze;
+      held               <= freeze ? held + 7'd1 : '0;
+
+      // the first valid e sets the mean
+      known <= 1'b1;
+      if (!known)
+        mean <= 13'(error) <<< 2;
+      else if (!freeze)
+        mean <= mean + 13'(error) - (mean >>> 2);
 
       // a hold that ran out waits for the sum to recover before another starts
-      spent          <= slow && (spent || (hold && !freeze));
+      spent <= slow && (spent || (hold && !freeze));
     end
   end
 

@@ -4,6 +4,7 @@ module tileclk_lock (
   input  logic               clear,
   input  logic               forget,
   input  logic               valid,
+  input  logic               held,
   input  logic signed [10:0] error,
   output logic               lock,
   output logic               lol,
@@ -61,14 +62,14 @@ module tileclk_lock (
       loss_sum <= loss_sum_next;
       filled   <= filled_next;
 
-      // lol stays asserted until lock is regained
+      // lol stays asserted until lock is regained, and a held cycle never sets lock
       // Lock after a loss waits for a whole new window, because the old one
       // can still sum to nearly zero around a phase step that came back.
       if (lock && loss_met) begin
         lock   <= 1'b0;
         lol    <= 1'b1;
         filled <= '0;
-      end else if (!lock && lock_met) begin
+      end else if (!lock && lock_met && !held) begin
         lock <= 1'b1;
         lol  <= 1'b0;
       end

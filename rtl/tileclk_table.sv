@@ -16,10 +16,6 @@ module tileclk_table (
   input  logic       store_up_known,
   input  logic       store_down_known,
 
-  input  logic       write_back,
-  input  logic [4:0] write_back_n,
-  input  logic [7:0] write_back_fine,
-
   input  logic [4:0] read_n,
   output logic [5:0] read_band,
   output logic [7:0] read_fine,
@@ -31,6 +27,10 @@ module tileclk_table (
   input  logic [4:0] other_n,
   output logic [5:0] other_band,
   output logic [7:0] other_fine,
+  output logic [7:0] other_spacing_up,
+  output logic [7:0] other_spacing_down,
+  output logic       other_up_known,
+  output logic       other_down_known,
 
   output logic [8:0] valid,
   output logic [8:0] failed
@@ -93,8 +93,6 @@ module tileclk_table (
       fine[index(store_n)]         <= store_fine;
       spacing_up[index(store_n)]   <= store_spacing_up;
       spacing_down[index(store_n)] <= store_spacing_down;
-    end else if (write_back && in_range(write_back_n)) begin
-      fine[index(write_back_n)] <= write_back_fine;
     end
   end
 
@@ -105,7 +103,11 @@ module tileclk_table (
   assign read_up_known     = up_known[index(read_n)];
   assign read_down_known   = down_known[index(read_n)];
 
-  assign other_band = band[index(other_n)];
-  assign other_fine = fine[index(other_n)];
+  assign other_band         = band[index(other_n)];
+  assign other_fine         = fine[index(other_n)];
+  assign other_spacing_up   = spacing_up[index(other_n)];
+  assign other_spacing_down = spacing_down[index(other_n)];
+  assign other_up_known     = up_known[index(other_n)];
+  assign other_down_known   = down_known[index(other_n)];
 
 endmodule

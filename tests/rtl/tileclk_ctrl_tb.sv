@@ -13,6 +13,7 @@ module tileclk_ctrl_tb;
   localparam logic [3:0] ADDR_CALIBRATE   = 4'h6;
   localparam logic [3:0] ADDR_CAL_VALID   = 4'h7;
   localparam logic [3:0] ADDR_CAL_FAILED  = 4'h8;
+  localparam logic [3:0] ADDR_DRIFT       = 4'h9;
   localparam real        F_REF = 250.0e6;
 
   logic        clk = 1'b0;
@@ -451,8 +452,10 @@ module tileclk_ctrl_tb;
     check(fine_limit === 1'b1 && lol === 1'b0, "fine_limit low or lol set at the low end");
     end_case();
 
+    // slow from the first count, a steady offset that no hold takes
     begin_case("saturation_high");
     start(1'b1, 6'd10, 8'd235, 5'd16, 0);
+    cruise = 96 - 40;
     register_write(ADDR_KI, 16'h00ff);
     repeat (30) step(96 - 40);
     check(accumulator() == 16383 && fine == 8'd255,
@@ -1048,18 +1051,24 @@ module tileclk_ctrl_tb;
     end_case();
   endtask
 
-  // write-back of the current code every 256 locked cycles
+  // write-back of the drift every 256 locked cycles, with the calibration code kept
+  // At N = 16 the drift register holds 4 for each code of drift.
   task automatic case_write_back();
-    int earlier;
+    int earlier, drift;
+    logic [15:0] data;
     begin_case("write_back");
     calibrated();
     earlier = stored_fine(16);
     supply = 1.01;
     repeat (40) loop_edge();
-    check(lock === 1'b1 && stored_fine(16) == earlier, "stored code moved before 256 locked cycles");
+    loop_read(ADDR_DRIFT, data);
+    check(lock === 1'b1 && data == 16'd0, $sformatf("drift %0d before 256 locked cycles", $signed(data)));
     repeat (300) loop_edge();
-    check(stored_fine(16) < earlier - 20 && $abs(stored_fine(16) - int'(fine)) <= 3,
-          $sformatf("stored %0d, was %0d, code %0d", stored_fine(16), earlier, fine));
+    loop_read(ADDR_DRIFT, data);
+    drift = int'(fine) - earlier;
+    check(stored_fine(16) == earlier, $sformatf("stored %0d, calibrated %0d", stored_fine(16), earlier));
+    check(coarse == 6'(stored_band(16)) && drift < -20 && $abs(int'($signed(data)) - 4 * drift) <= 12,
+          $sformatf("drift register %0d, code %0d from its calibration", $signed(data), drift));
     supply = 1.0;
     end_case();
   endtask
