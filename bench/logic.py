@@ -102,8 +102,8 @@ def tally(results, listed):
 
 
 def closed_loop(folder):
-    """every closed-loop case as {name: problems}, and the notes of those that give one, all
-    in one Icarus run"""
+    """every closed-loop case as {name: problems}, the notes of those that give one, and the
+    worst fast cycle in % of those that measure one, all in one Icarus run"""
     from bench.logic_cases import cases
     from model.dco import ModelError
     from model.rtl_loop import run as run_loop
@@ -116,9 +116,21 @@ def closed_loop(folder):
         traces = run_loop(scenarios.values(), folder)
         results = {case.name: case.check(traces[case.scenario.name]) for case in built}
         notes = {case.name: case.note(traces[case.scenario.name]) for case in built if case.note}
-        return results, notes
+        fast = {case.name: case.fast(traces[case.scenario.name]) for case in built if case.fast}
+        return results, notes, fast
     except ModelError as error:
         raise LogicError(f"closed-loop cases: {error}") from None
+
+
+def overclock_figure(fast):
+    """(worst %, case) of the cases that measure a fast cycle"""
+    from bench.logic_cases import overclock
+    from model.dco import ModelError
+
+    try:
+        return overclock(fast)
+    except ModelError as error:
+        raise LogicError(f"overclock: {error}") from None
 
 
 def tool(name):
@@ -178,7 +190,8 @@ def main():
 
     # closed-loop cases around the model
     listed = listed_cases()
-    results, notes = closed_loop(folder / "closed_loop")
+    results, notes, fast = closed_loop(folder / "closed_loop")
+    worst, worst_case = overclock_figure(fast)
     case_failures, misses, lines = tally(results, listed)
     for line in lines:
         print(line)
@@ -189,6 +202,8 @@ def main():
     print(f"failures = {bench_failures + lint_failures + case_failures}")
     print(f"listed_misses = {misses}")
     print(f"unknown_outputs = {unknown}")
+    print(f"overclock_pct = {worst:.4f}")
+    print(f"overclock: worst case {worst_case} at {worst:+.4f}% over {len(fast)} cases", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -129,6 +129,7 @@ module tileclk_ctrl #(
   logic signed [10:0] drift;
   logic signed [19:0] drift_scaled;
   logic signed [13:0] drift_present, drift_ratio;
+  logic signed [19:0] drift_step;
   logic              drift_live;
   logic signed [11:0] request_fine, landing_once, landing_twice, landing_down_once, landing_down_twice;
   logic [5:0]        landing_coarse;
@@ -200,10 +201,8 @@ module tileclk_ctrl #(
     .error          (error)
   );
 
-  // The filter's multiplier scales the drift to the new N in the cycle after
-  // a dvfs request, in which the filter makes no update.
-  assign factor  = request_pending ? $signed({4'd0, request_n}) : $signed({1'b0, ki});
-  assign operand = request_pending ? 17'(drift_ratio) : filter_error;
+  assign factor  = $signed({1'b0, ki});
+  assign operand = filter_error;
 
   // integral filter, -ki * e in 4.4 times sixths onto 8.6 codes
   // The error is taken in sixteenths of a sixth, so that a spacing search can
@@ -356,12 +355,13 @@ module tileclk_ctrl #(
   // A moved code past an end lands in the neighbouring band through the spacing
   // stored for the new N, up to two bands away like a band step. A code above 255
   // whose faster neighbour starts above it stays at 255, on the slow side.
-  assign request_fine = 12'({4'd0, other_fine}) + 12'(product >>> 6)
-                        - 12'({4'd0, slow_margin(request_n)});
+  assign drift_step = 20'(drift_ratio) * $signed({15'd0, request_n});
+  assign request_fine = 12'({4'd0, other_fine}) - 12'({4'd0, slow_margin(request_n)})
+                        + 12'(drift_step >>> 6);
   assign landing_once       = request_fine + 12'({4'd0, other_spacing_up});
-  assign landing_twice      = landing_once + 12'({4'd0, other_spacing_up});
+  assign landing_twice      = request_fine + 12'({3'd0, other_spacing_up, 1'b0});
   assign landing_down_once  = request_fine - 12'({4'd0, other_spacing_down});
-  assign landing_down_twice = landing_down_once - 12'({4'd0, other_spacing_down});
+  assign landing_down_twice = request_fine - 12'({3'd0, other_spacing_down, 1'b0});
   always_comb begin
     landing_coarse = other_band;
     landing_fine   = clamp_code(request_fine);

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from bench.logic import LogicError, listed_cases, parse_bench, parse_count, parse_reset, tally
+from bench.logic import (LogicError, listed_cases, overclock_figure, parse_bench, parse_count,
+                         parse_reset, tally)
 
 BENCH_LOG = """case decode_vectors passed
   decode vectors = 3584
@@ -119,3 +120,11 @@ def test_listed_miss_rule():
     # so does a row that no case bears
     failures, misses, lines = tally({"dead_dco_tt": []}, {"dead_dco_ff": "gone"})
     assert (failures, misses) == (1, 0) and "remove logic_case_dead_dco_ff" in lines[-1]
+
+
+def test_overclock_figure_reads_the_worst_and_fails_without_one():
+    assert overclock_figure({"a_tt": 0.2, "b_ss": 0.9}) == (pytest.approx(0.9), "b_ss")
+    assert overclock_figure({"b_ss": 0.9, "a_tt": 0.2}) == (pytest.approx(0.9), "b_ss")
+    for bad in ({}, {"a_tt": float("nan")}, {"a_tt": "0.2"}):
+        with pytest.raises(LogicError):
+            overclock_figure(bad)

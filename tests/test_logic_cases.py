@@ -425,3 +425,119 @@ def test_calibrate_register_check(table):
 
     run.reads[request - 8] = 0x100
     assert "CAL_VALID 0x100 after the search" in case.check(run)[0]
+
+
+# overclock measurement
+
+def test_fast_pct_known_answer_and_window_edges():
+    run = trace(40, n=16)
+    run.frequency[10] = 16 * F_REF * 1.02
+    run.frequency[20] = 16 * F_REF * 0.95
+    run.frequency[30] = 16 * F_REF * 1.004
+    assert cases.fast_pct(run, 0) == pytest.approx(2.0)
+    assert cases.fast_pct(run, 10, 11) == pytest.approx(2.0)
+    assert cases.fast_pct(run, 11) == pytest.approx(0.4)
+    assert cases.fast_pct(run, 20, 21) == pytest.approx(-5.0)
+    assert cases.fast_pct(run, 0, 10) == pytest.approx(0.0)
+
+
+def test_fast_pct_takes_each_cycle_against_its_own_target():
+    run = trace(20, n=16)
+    run.n_target[10:] = 8
+    run.frequency[10:] = 8 * F_REF * 1.015
+    assert cases.fast_pct(run, 0) == pytest.approx(1.5)
+    assert cases.fast_pct(run, 0, 10) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("begin, end", [(-1, None), (40, None), (10, 10), (0, 41)])
+def test_fast_pct_outside_the_trace_fails(begin, end):
+    with pytest.raises(CaseError):
+        cases.fast_pct(trace(40), begin, end)
+
+
+def test_fast_pct_of_a_garbled_trace_fails():
+    run = trace(40)
+    run.frequency[5] = np.nan
+    with pytest.raises(CaseError):
+        cases.fast_pct(run, 0)
+    run = trace(40)
+    run.n_target[7] = 0
+    with pytest.raises(CaseError):
+        cases.fast_pct(run, 0)
+
+
+def test_overclock_picks_the_worst_in_either_order():
+    fast = {"droop_4_after_step_tt": 0.06, "dvfs_rise_200_ss": 2.26, "second_droop_9_ff": -0.4}
+    assert cases.overclock(fast) == (pytest.approx(2.26), "dvfs_rise_200_ss")
+    assert cases.overclock(dict(reversed(list(fast.items())))) == (pytest.approx(2.26), "dvfs_rise_200_ss")
+    assert cases.overclock({"a": -0.5, "b": -0.2}) == (pytest.approx(-0.2), "b")
+
+
+@pytest.mark.parametrize("fast", [{}, None, {"a": float("nan")}, {"a": "1.2"}, {"a": None},
+                                  {"a": True}, {"a": 0.1, "b": float("inf")}])
+def test_overclock_without_a_number_fails(fast):
+    with pytest.raises(CaseError):
+        cases.overclock(fast)
+
+
+def test_not_fast_names_the_worst_cycle():
+    run = trace(40, n=16)
+    problems = []
+    cases.not_fast(run, 0, problems, "step")
+    assert problems == []
+    run.frequency[12:15] = 16 * F_REF * 1.011
+    run.frequency[14] = 16 * F_REF * 1.03
+    cases.not_fast(run, 10, problems, "step")
+    assert problems == ["step: worst cycle +3.00% against its target, 3 cycles more than 1% fast, "
+                        "first 2 cycles after it"]
+    problems = []
+    cases.not_fast(run, 15, problems, "step")
+    assert problems == []
+
+
+def test_overclock_cases_at_every_corner():
+    built = {case.name: case for case in cases.cases()}
+    for corner in cases.CORNERS:
+        names = ([f"dvfs_rise_{dwell}_{corner}" for dwell in cases.RISE_DWELLS]
+                 + [f"droop_{after}_after_step_{corner}" for after in cases.DROOP_AFTER_STEP]
+                 + [f"second_droop_{gap}_{corner}" for gap in cases.SECOND_DROOP_GAPS])
+        for name in names:
+            assert built[name].fast is not None, name
+    assert cases.RISE == pytest.approx(1.10) and cases.DROOP == pytest.approx(0.90)
+    measured = [case for case in built.values() if case.fast]
+    assert len(measured) == 3 * (len(cases.RISE_DWELLS) + len(cases.DROOP_AFTER_STEP)
+                                 + len(cases.SECOND_DROOP_GAPS))
+
+
+def test_second_droop_supply_and_check(table):
+    case = cases.second_droop_cases("tt", table)[0]
+    supply = np.asarray(case.scenario.supply)
+    begin = cases.LOCKED_BY + 20
+    second = begin + cases.SHORT_DROOP_CYCLES + cases.SECOND_DROOP_GAPS[0]
+    dropped = np.nonzero(supply < 1)[0]
+    assert list(dropped) == (list(range(begin, begin + cases.SHORT_DROOP_CYCLES))
+                             + list(range(second, second + cases.SHORT_DROOP_CYCLES)))
+    size = case.scenario.cycles
+    run = trace(size, lock=np.ones(size, bool))
+    assert case.check(run) == []
+    assert case.fast(run) == pytest.approx(0.0)
+    run.frequency[second + 30] = 16 * F_REF * 1.05
+    assert case.fast(run) == pytest.approx(5.0)
+    assert any("worst cycle +5.00%" in problem for problem in case.check(run))
+    run.frequency[second + 30] = 16 * F_REF
+    run.frequency[begin - 1] = 16 * F_REF * 1.05
+    assert case.check(run) == [] and case.fast(run) == pytest.approx(0.0)
+
+
+def test_drift_case_measures_from_the_step(table):
+    case = cases.drift_cases("tt", table)[1]
+    rise = cases.START + cases.SLOT
+    up = rise + cases.RISE_DWELLS[1]
+    supply = np.asarray(case.scenario.supply)
+    assert np.all(supply[:rise] == 1) and np.all(supply[rise:] == pytest.approx(cases.RISE))
+    assert case.scenario.requests == {cases.START: 8, up: 16}
+    run = trace(case.scenario.cycles, n=8)
+    run.n_target[up + 2:] = 16
+    run.frequency[up + 2:] = 16 * F_REF * 1.023
+    run.frequency[up - 5] = 8 * F_REF * 1.2
+    assert case.fast(run) == pytest.approx(2.3)
