@@ -152,10 +152,11 @@ class Loop:
                 self.release()
             else:
                 error = int(frequency_error(self.current, self.previous, self.n))
-                if not self.hold(error):
+                held = self.hold(error)
+                if not held:
                     self.accumulator -= self.ki * error * (1 << (FRACTION_BITS - KI_FRACTION_BITS))
                     self.accumulator = min(ACCUMULATOR_MAX, max(0, self.accumulator))
-                self.detect(error)
+                self.detect(error, held)
         else:
             self.release()
 
@@ -198,28 +199,41 @@ class Loop:
     def hold(self, error):
         """droop hold as the logic runs it; True when this update is withheld
 
-        While locked, a two-cycle sum of e below -3 withholds updates for up to
-        64 edges, until the sum is back at or above -3. A hold that ran out
-        allows no other until the sum has recovered.
+        Locked or not, a two-cycle sum of e below -3 and more than 3 below twice
+        its running mean withholds updates for up to 64 edges, until the sum is
+        back at -3 or above or within 3 of the mean. The mean, kept in quarters
+        with a weight of 1/4, starts from the first e and skips held edges. A
+        hold that ran out allows no other until the sum has recovered.
         """
-        slow = error + self.error_previous < HOLD_LIMIT
+        deviation = 4 * error - self.mean
+        slow = (self.known and deviation + self.deviation_previous < 4 * HOLD_LIMIT
+                and error + self.error_previous < HOLD_LIMIT)
         if self.holding:
             freeze = slow and self.held < HOLD_CYCLES
         else:
-            freeze = slow and self.locked and not self.spent
+            freeze = slow and not self.spent
         self.spent = slow and (self.spent or (self.holding and not freeze))
         self.holding = freeze
         self.held = self.held + 1 if freeze else 0
         self.error_previous = error
+        self.deviation_previous = deviation if self.known else 0
+        if not self.known:
+            self.mean = 4 * error
+        elif not freeze:
+            self.mean += error - (self.mean >> 2)
+        self.known = True
         return freeze
 
     def release(self):
         self.error_previous = 0
+        self.deviation_previous = 0
+        self.mean = 0
+        self.known = False
         self.holding = False
         self.held = 0
         self.spent = False
 
-    def detect(self, error):
+    def detect(self, error, held=False):
         self.errors.appendleft(error)
         self.filled = min(LOCK_WINDOW, self.filled + 1)
         lock_met = self.filled >= LOCK_WINDOW and abs(sum(self.errors)) <= LOCK_LIMIT
@@ -230,7 +244,7 @@ class Loop:
         if self.locked and loss_met:
             self.locked, self.lost = False, True
             self.filled = 0
-        elif not self.locked and lock_met:
+        elif not self.locked and lock_met and not held:
             self.locked, self.lost = True, False
 
     def clear(self):

@@ -28,12 +28,13 @@ module tileclk_hold (
   assign deviation = (14'(error) <<< 2) - 14'(mean);
   assign pair_deviation = 15'(deviation) + 15'(deviation_previous);
   assign pair_sum = 12'(error) + 12'(error_previous);
-  assign slow = known && pair_deviation < 15'(4 * SLOW_LIMIT) && pair_sum < 0;
+  assign slow = known && pair_deviation < 15'(4 * SLOW_LIMIT) && pair_sum < 12'(SLOW_LIMIT);
 
   // A hold withholds the update of the edge that starts it and of every edge
-  // after it while the two-cycle sum stays more than 3 below its mean, up to 64
-  // updates. A positive sum always goes to the filter, so a fast clock is
-  // corrected at once.
+  // after it while the two-cycle sum stays below -3 and more than 3 below its
+  // mean, up to 64 updates. The sum itself must be below -3 as well, because
+  // the mean carries the count's quantization and would otherwise start holds
+  // on a sum of -2. A fast clock is never held and is corrected at once.
   assign freeze = valid && slow
                   && (hold ? held < 7'(HOLD_CYCLES) : arm && !spent);
 

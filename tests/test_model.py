@@ -400,3 +400,29 @@ def test_rms_difference_of_two_traces():
         loop.rms_difference(model, model[:3])
     with pytest.raises(ModelError):
         loop.rms_difference(model, np.where(model > 3.95e9, np.nan, model))
+
+
+def held_edges(errors):
+    loop = Loop(linear_table(), 8, 128, 16, KI)
+    return [k for k, error in enumerate(errors) if loop.hold(error)]
+
+
+def test_hold_takes_an_abrupt_slow_change_and_not_a_steady_offset():
+    assert held_edges([-3] * 40) == []
+    assert held_edges([-6] * 40) == []
+    assert held_edges([0] * 10 + [-10] * 5 + [0] * 10) == [10, 11, 12, 13, 14, 15]
+    # a droop on a clock still 3 sixths slow is held against that mean
+    assert held_edges([-3] * 10 + [-13] * 5 + [-3] * 10) == [10, 11, 12, 13, 14, 15]
+
+
+def test_hold_leaves_the_count_quantization_and_a_fast_clock_alone():
+    assert held_edges([1, 1, 1, 0, 1, -1, -1, 1, 0, -1, -1, 1] * 5) == []
+    assert held_edges([0] * 10 + [-2, -2] + [0] * 5) == [11]
+    assert held_edges([8] * 10 + [2] * 10) == []
+
+
+def test_hold_ends_after_64_edges_and_waits_for_recovery():
+    held = held_edges([0] * 10 + [-10] * 100)
+    assert held == list(range(10, 74))
+    held = held_edges([0] * 10 + [-10] * 100 + [0] * 20 + [-10] * 5)
+    assert held[-5:] == list(range(130, 135))
