@@ -205,9 +205,8 @@ class Loop:
         with a weight of 1/4, starts from the first e and skips held edges. A
         hold that ran out allows no other until the sum has recovered.
         """
-        deviation = 4 * error - self.mean
-        slow = (self.known and deviation + self.deviation_previous < 4 * HOLD_LIMIT
-                and error + self.error_previous < HOLD_LIMIT)
+        pair = error + self.error_previous
+        slow = self.known and 2 * pair - self.mean < 2 * HOLD_LIMIT and pair < HOLD_LIMIT
         if self.holding:
             freeze = slow and self.held < HOLD_CYCLES
         else:
@@ -216,7 +215,6 @@ class Loop:
         self.holding = freeze
         self.held = self.held + 1 if freeze else 0
         self.error_previous = error
-        self.deviation_previous = deviation if self.known else 0
         if not self.known:
             self.mean = 4 * error
         elif not freeze:
@@ -226,7 +224,6 @@ class Loop:
 
     def release(self):
         self.error_previous = 0
-        self.deviation_previous = 0
         self.mean = 0
         self.known = False
         self.holding = False

@@ -126,11 +126,11 @@ module tileclk_ctrl #(
   logic              calibrate;
   logic              request_ok, request_pending;
   logic [4:0]        request_n;
-  logic signed [10:0] drift;
-  logic signed [19:0] drift_scaled;
-  logic signed [13:0] drift_present, drift_ratio;
-  logic signed [19:0] drift_step;
+  logic signed [10:0] drift, drift_codes, drift_source;
+  logic [4:0]        drift_n;
   logic              drift_live;
+  logic signed [15:0] request_drift;
+  logic [4:0]        request_measured;
   logic signed [11:0] request_fine, landing_once, landing_twice, landing_down_once, landing_down_twice;
   logic [5:0]        landing_coarse;
   logic [7:0]        landing_fine;
@@ -201,8 +201,10 @@ module tileclk_ctrl #(
     .error          (error)
   );
 
-  assign factor  = $signed({1'b0, ki});
-  assign operand = filter_error;
+  // The filter's multiplier scales the drift in the cycle after a dvfs
+  // request, in which the filter makes no update.
+  assign factor  = request_pending ? $signed({1'b0, reciprocal(request_measured)}) : $signed({1'b0, ki});
+  assign operand = request_pending ? 17'(request_drift) : filter_error;
 
   // integral filter, -ki * e in 4.4 times sixths onto 8.6 codes
   // The error is taken in sixteenths of a sixth, so that a spacing search can
@@ -309,7 +311,7 @@ module tileclk_ctrl #(
     return scaled >> 3;
   endfunction
 
-  // reciprocal of N in 0.10, which takes the drift to a frequency ratio
+  // reciprocal of N in 0.10, for the drift scaling
   function automatic logic [7:0] reciprocal(input logic [4:0] n);
     case (n)
       5'd8:    return 8'd128;
@@ -335,8 +337,9 @@ module tileclk_ctrl #(
   // drift of the present point
   // The present code is first taken back to the stored band through the stored
   // spacing, so a point that has made a band step still gives its true drift.
-  // The drift register holds it as a frequency ratio, codes times 64/N, so that
-  // a step scales it to the new N with a multiply only.
+  // The drift register keeps it in codes with the N it was taken at, which
+  // together give its frequency ratio. A request made in lock takes the present
+  // drift, and any other the register.
   assign request_ok = (state == SERVICE || state == HALT) && dvfs_n >= N_LOW && dvfs_n <= N_HIGH
                       && cal_valid[4'(dvfs_n - N_LOW)];
   // stored spacing times the bands away from the stored band, at most two
@@ -347,17 +350,15 @@ module tileclk_ctrl #(
   assign drift = (state != SERVICE) ? '0
                : (band_offset < 0) ? 11'({3'd0, fine}) + 11'({1'b0, spacing_moved}) - 11'({3'd0, stored_fine})
                : 11'({3'd0, fine}) - 11'({1'b0, spacing_moved}) - 11'({3'd0, stored_fine});
-  assign drift_scaled  = 20'(drift) * $signed({12'd0, reciprocal(n_target)});
-  assign drift_present = 14'(drift_scaled >>> 4);
-  assign drift_live    = state == SERVICE && lock_raw && !hold && !freeze;
+  assign drift_live   = state == SERVICE && lock_raw && !hold && !freeze;
+  assign drift_source = drift_live ? drift : drift_codes;
 
   // dvfs landing
   // A moved code past an end lands in the neighbouring band through the spacing
   // stored for the new N, up to two bands away like a band step. A code above 255
   // whose faster neighbour starts above it stays at 255, on the slow side.
-  assign drift_step = 20'(drift_ratio) * $signed({15'd0, request_n});
   assign request_fine = 12'({4'd0, other_fine}) - 12'({4'd0, slow_margin(request_n)})
-                        + 12'(drift_step >>> 6);
+                        + 12'(product >>> 10);
   assign landing_once       = request_fine + 12'({4'd0, other_spacing_up});
   assign landing_twice      = request_fine + 12'({3'd0, other_spacing_up, 1'b0});
   assign landing_down_once  = request_fine - 12'({4'd0, other_spacing_down});
@@ -581,23 +582,30 @@ module tileclk_ctrl #(
   // or a search is dropped with dvfs_refused set and the search goes on.
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
-      request_pending <= 1'b0;
-      request_n       <= N_RESET;
-      drift_ratio     <= '0;
-      dvfs_ack        <= 1'b0;
-      dvfs_refused    <= 1'b0;
-      locked_cycles   <= '0;
-      loss_cycles     <= '0;
-      reloaded        <= 1'b0;
-      band_offset     <= '0;
-      stepped_up      <= 1'b0;
-      stepped_down    <= 1'b0;
+      request_pending  <= 1'b0;
+      request_n        <= N_RESET;
+      request_drift    <= '0;
+      request_measured <= N_RESET;
+      drift_codes      <= '0;
+      drift_n          <= N_RESET;
+      dvfs_ack         <= 1'b0;
+      dvfs_refused     <= 1'b0;
+      locked_cycles    <= '0;
+      loss_cycles      <= '0;
+      reloaded         <= 1'b0;
+      band_offset      <= '0;
+      stepped_up       <= 1'b0;
+      stepped_down     <= 1'b0;
     end else begin
       dvfs_ack <= dvfs_load;
       if (dvfs_req) begin
         request_pending <= request_ok;
         dvfs_refused    <= !request_ok;
-        if (request_ok) request_n <= dvfs_n;
+        if (request_ok) begin
+          request_n        <= dvfs_n;
+          request_drift    <= drift_source * $signed({11'd0, dvfs_n});
+          request_measured <= drift_live ? n_target : drift_n;
+        end
       end else begin
         request_pending <= 1'b0;
         if (request_pending && !dvfs_load) dvfs_refused <= 1'b1;
@@ -617,10 +625,12 @@ module tileclk_ctrl #(
 
       // the drift of the present point at write-back, and at a request made in lock
       // A search stores fresh codes, so the drift starts again from zero.
-      if (search_start)
-        drift_ratio <= '0;
-      else if (write_back || (dvfs_req && request_ok && drift_live))
-        drift_ratio <= drift_present;
+      if (search_start) begin
+        drift_codes <= '0;
+      end else if (write_back || (dvfs_req && request_ok && drift_live)) begin
+        drift_codes <= drift;
+        drift_n     <= n_target;
+      end
 
       // bands away from the stored band, and the direction of the last step until lock returns
       // A dvfs load sets the band it landed in, and every other load the stored band of its N.
@@ -703,7 +713,7 @@ module tileclk_ctrl #(
         ADDR_CALIBRATE:   reg_rdata <= {15'd0, search_busy || state == WAKE || state == LAND};
         ADDR_CAL_VALID:   reg_rdata <= {7'd0, cal_valid};
         ADDR_CAL_FAILED:  reg_rdata <= {7'd0, cal_failed};
-        ADDR_DRIFT:       reg_rdata <= 16'(drift_ratio);
+        ADDR_DRIFT:       reg_rdata <= {drift_n, drift_codes};
         default:          reg_rdata <= '0;
       endcase
     end

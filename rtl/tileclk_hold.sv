@@ -14,21 +14,18 @@ module tileclk_hold (
 
   logic signed [10:0] error_previous;
   logic signed [11:0] pair_sum;
-  logic signed [12:0] mean;
-  logic signed [13:0] deviation, deviation_previous;
-  logic signed [14:0] pair_deviation;
+  logic signed [12:0] mean, pair_change;
   logic               known, slow;
   logic [6:0]         held;
   logic               spent;
 
-  // e against its recent mean, both in quarters of a sixth
-  // The mean is a running average with a weight of 1/4 that skips held cycles,
-  // so a droop is measured against the clock just before it, and a steady
-  // offset such as stale codes reads as no change at all.
-  assign deviation = (14'(error) <<< 2) - 14'(mean);
-  assign pair_deviation = 15'(deviation) + 15'(deviation_previous);
+  // two-cycle sum of e against twice its recent mean, in halves of a sixth
+  // The mean is kept in quarters, as a running average with a weight of 1/4
+  // that skips held cycles, so a droop is measured against the clock just
+  // before it, and a steady offset such as stale codes reads as no change.
   assign pair_sum = 12'(error) + 12'(error_previous);
-  assign slow = known && pair_deviation < 15'(4 * SLOW_LIMIT) && pair_sum < 12'(SLOW_LIMIT);
+  assign pair_change = (13'(pair_sum) <<< 1) - mean;
+  assign slow = known && pair_change < 13'(2 * SLOW_LIMIT) && pair_sum < 12'(SLOW_LIMIT);
 
   // A hold withholds the update of the edge that starts it and of every edge
   // after it while the two-cycle sum stays below -3 and more than 3 below its
@@ -40,26 +37,23 @@ module tileclk_hold (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      error_previous     <= '0;
-      deviation_previous <= '0;
-      mean               <= '0;
-      known              <= 1'b0;
-      hold               <= 1'b0;
-      held               <= '0;
-      spent              <= 1'b0;
+      error_previous <= '0;
+      mean           <= '0;
+      known          <= 1'b0;
+      hold           <= 1'b0;
+      held           <= '0;
+      spent          <= 1'b0;
     end else if (cancel || !valid) begin
-      error_previous     <= '0;
-      deviation_previous <= '0;
-      mean               <= '0;
-      known              <= 1'b0;
-      hold               <= 1'b0;
-      held               <= '0;
-      spent              <= 1'b0;
+      error_previous <= '0;
+      mean           <= '0;
+      known          <= 1'b0;
+      hold           <= 1'b0;
+      held           <= '0;
+      spent          <= 1'b0;
     end else begin
-      error_previous     <= error;
-      deviation_previous <= known ? deviation : '0;
-      hold               <= freeze;
-      held               <= freeze ? held + 7'd1 : '0;
+      error_previous <= error;
+      hold           <= freeze;
+      held           <= freeze ? held + 7'd1 : '0;
 
       // the first valid e sets the mean
       known <= 1'b1;

@@ -417,7 +417,8 @@ def test_hold_takes_an_abrupt_slow_change_and_not_a_steady_offset():
 
 def test_hold_leaves_the_count_quantization_and_a_fast_clock_alone():
     assert held_edges([1, 1, 1, 0, 1, -1, -1, 1, 0, -1, -1, 1] * 5) == []
-    assert held_edges([0] * 10 + [-2, -2] + [0] * 5) == [11]
+    assert held_edges([0] * 10 + [-2, -2] + [0] * 5) == []
+    assert held_edges([0] * 10 + [-2, -3] + [0] * 5) == [11]
     assert held_edges([8] * 10 + [2] * 10) == []
 
 

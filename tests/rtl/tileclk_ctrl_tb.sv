@@ -1052,7 +1052,6 @@ module tileclk_ctrl_tb;
   endtask
 
   // write-back of the drift every 256 locked cycles, with the calibration code kept
-  // At N = 16 the drift register holds 4 for each code of drift.
   task automatic case_write_back();
     int earlier, drift;
     logic [15:0] data;
@@ -1062,13 +1061,16 @@ module tileclk_ctrl_tb;
     supply = 1.01;
     repeat (40) loop_edge();
     loop_read(ADDR_DRIFT, data);
-    check(lock === 1'b1 && data == 16'd0, $sformatf("drift %0d before 256 locked cycles", $signed(data)));
+    check(lock === 1'b1 && data[10:0] == 11'd0, $sformatf("drift %0d before 256 locked cycles",
+                                                         $signed(data[10:0])));
     repeat (300) loop_edge();
     loop_read(ADDR_DRIFT, data);
     drift = int'(fine) - earlier;
     check(stored_fine(16) == earlier, $sformatf("stored %0d, calibrated %0d", stored_fine(16), earlier));
-    check(coarse == 6'(stored_band(16)) && drift < -20 && $abs(int'($signed(data)) - 4 * drift) <= 12,
-          $sformatf("drift register %0d, code %0d from its calibration", $signed(data), drift));
+    check(coarse == 6'(stored_band(16)) && drift < -20 && data[15:11] == 5'd16
+          && $abs(int'($signed(data[10:0])) - drift) <= 3,
+          $sformatf("drift register %0d at N = %0d, code %0d from its calibration",
+                    $signed(data[10:0]), data[15:11], drift));
     supply = 1.0;
     end_case();
   endtask
