@@ -140,7 +140,7 @@ Second reading
    * - S4
      - After a DVFS step with stored codes 3% off, the first counts look like a droop, the hold freezes the loop past the 200 ns relock limit.
      - moderate
-     - A step clears lock, cancels any hold and allows no new one until lock returns. The relock figure is also taken with stored codes 3% off.
+     - A step clears lock and cancels any hold. A hold starts only on an abrupt slow change of e against its recent mean, so the steady offset of stale codes is not held (R18). The relock figure is also taken with stored codes 3% off.
      - Logic testbench cases ``stale_codes`` and ``calibrated_step``, and the ``model`` bench's ``relock_ns``, the worst of exact codes, codes 3% low and high, and a 5% supply rise before the step.
 
 Review of the first loop
@@ -175,7 +175,7 @@ The first loop as built and the controller rules still to build were read by a r
    * - R15
      - Stored codes go stale with the supply, and a step after a 5% supply rise left the clock 3% or more fast for 36 ns.
      - serious
-     - The step adds the present drift scaled by N_new/N_old, lands about 0.5% slow, and the codes are written back every 256 locked cycles.
+     - The step adds the drift scaled by N_new/N_old and lands about 0.5% slow. The drift goes to a register of its own every 256 locked cycles, and the calibration codes are kept (R17).
      - Logic testbench case ``stale_codes``; the ``model`` bench's ``relock_supply_rise_ns``, ``relock_codes_low_ns`` and ``relock_codes_high_ns``.
    * - R16
      - The bandwidth was printed as g·fref/2π, which leaves out the three-cycle latency, and the agreement was taken on a phase step.
@@ -186,7 +186,7 @@ The first loop as built and the controller rules still to build were read by a r
 Review of the controller and the noise estimate
 -----------------------------------------------
 
-The controller, the noise estimate and the CI budget as built were read by a reviewer who had no part in them. The cases were run on the RTL in Icarus around the committed corner tables, with a supply change applied as a DCO multiplier. The fixes below are not built yet, and each case stands on the pending list under its own key.
+The controller, the noise estimate and the CI budget as built were read by a reviewer who had no part in them. The cases were run on the RTL in Icarus around the committed corner tables, with a supply change applied as a DCO multiplier. R17 and R18 are built and their cases are in the logic bench. What is still open stands on the pending list under its own key.
 
 .. list-table::
    :header-rows: 1
@@ -201,12 +201,12 @@ The controller, the noise estimate and the CI budget as built were read by a rev
      - Write-back sets the stored code of the present N to the present one every 256 locked cycles, so the DVFS drift reads zero about 1 µs after a lasting change. At tt, calibrated at 0.70 V and locked at N = 8, a 5% supply rise and a step to N = 16 1024 cycles later run at +9.2% for the first cycles. A drifted code past 0 is clamped in its band and lands 2.3% fast.
      - serious
      - Calibration codes stay as calibrated, the drift is held in a register of its own, and a drifted code outside 0 to 255 lands in the neighbouring band through its stored spacing, on the slow side.
-     - open: ``review_dvfs_drift``
+     - Logic bench cases ``dvfs_rise_1024`` and ``dvfs_rise_200`` at the tt, ss and ff tables, in the row ``logic_overclock`` (worst cycle at most 1% above its target), and the testbench case ``write_back``. The model bench's worst fast cycle at every corner has no row yet (``review_dvfs_drift``).
    * - R18
      - The droop hold needs lock, and every step and droop clears it. A 5% droop of 25 cycles that starts 4 or 12 cycles after a step up to 4 GHz is integrated, and on recovery the clock runs +9.8% fast for 21 cycles above 1%. A second droop soon after the first gives the same.
      - serious
-     - The hold is armed in every tracking state on an abrupt slow change of e against its recent mean, and held cycles are kept out of the lock detector.
-     - open: ``review_droop_hold_unlocked``
+     - The hold is armed in every tracking state on an abrupt slow change of e against its recent mean, and a held cycle never sets lock.
+     - Logic bench cases ``droop_4_after_step``, ``droop_12_after_step`` and ``second_droop_4``, ``_9`` and ``_14`` at the tt, ss and ff tables, in the row ``logic_overclock``, with ``droop_hold`` for the droop in lock. The fault ``logic_hold_locked_only`` is caught by ``logic_overclock``. The model bench's worst fast cycle after these droops has no row yet (``review_droop_hold_unlocked``).
    * - R19
      - The whole run costs about 500 CPU-minutes, so it cannot end within 120 minutes on a 2-core machine, and the transistor loop costs about 45 s of CPU a reference cycle at tt against 16 s in the first loop.
      - serious

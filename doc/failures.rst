@@ -119,6 +119,12 @@ Two band steps from the stored band
 Band hopping at the slow corner
    At ss, 4.0 GHz is not inside band 1, so a band step from band 2 to band 1 on a slow supply drop lands at fine 0, 3.1% fast, and the loop steps straight back. It hopped 21 times in about 100 cycles, with a worst cycle 4.0% slow (model bench at ss). A step back before lock returns, or into a band whose spacing was matched at a fine end, now waits until the clock is about 2% off the right way, so a target between two bands holds the code at one end: one band step in the drop, worst cycle -4.11% (model bench at ss), set by the gap between bands 1 and 2.
 
+Held cycles out of the loss windows
+   With the hold armed in every tracking state, held cycles were first kept out of the lock detector altogether. That also hid a slow excursion from the loss-of-lock sums, so errors of -2, -2, -2 and -3 in lock no longer cleared lock (testbench case ``loss_of_lock``). Held cycles now stay in both windows, and a held cycle never sets lock.
+
+Holds started by the count's quantization
+   A hold armed on a two-cycle sum more than 3 below twice the running mean of e took a sum of -2 against a mean of +0.75 as a droop. The model's loop with white ring noise at ss (the random-walk run of ``tests/test_jitter.py``) held 478 of 33,789 updates, where the hold that needed lock held none. The sum itself must now be below -3 too, and the same run holds none.
+
 Model
 -----
 

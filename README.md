@@ -106,6 +106,7 @@ A sample taken at reference edge n moves the code just after edge n+2. After a p
 | 0x6 | CALIBRATE | write [0] = 1 reruns the whole band search; read [0] start-up or search running | | 0 |
 | 0x7 | CAL_VALID | read | [8:0] a calibrated entry for each N, bit 0 for N = 8 | 0 |
 | 0x8 | CAL_FAILED | read | [8:0] a failed search for each N, bit 0 for N = 8 | 0 |
+| 0x9 | DRIFT | read | [10:0] drift of the operating point in fine codes, signed, [15:11] the N it was taken at | 0x8000 |
 
 Read data is registered and appears one clock after the address. Lock is a 16-cycle sum of e within ±2 sixths, loss of lock a 4-cycle sum beyond ±8.
 
@@ -117,10 +118,10 @@ Read data is registered and appears one clock after the address. Lock is a 16-cy
 | Cold start | reset release without `preset_en` | `bias_en` rises with `clk_en` low. The count must change, else `cal_fail` is set, the bias turns off and the loop halts. | at most 17 |
 | Band search | cold start, or a write to CALIBRATE | For N = 16 down to 8: six coarse trials at fine 128, each bit kept when the four-cycle count exceeds 24N; the fine code settled by the loop, up to 128 updates, ending at lock. A code within 25 of an end settles the band toward the centre once and keeps the code farther from an end. The spacings come from 16-cycle counts at fine 0 and 255, against which each neighbouring band is settled. | about 280 to 540 per N |
 | Landing | end of the search | The codes of N_TARGET load and `clk_en` rises. If that N failed, `cal_fail` is set and the loop halts with `clk_en` low. | 1 |
-| DVFS step | `dvfs_req` to a calibrated N | One edge after the request the stored codes load, moved by the drift of the present point scaled by N_new/N_old and by 5N/8 codes toward the slow side (0.5% at 2.12 MHz a code). Lock is cleared, any hold is cancelled and none starts until lock returns. A step to an uncalibrated or failed N, or during start-up or a search, is refused. | 2, then relock |
-| Droop hold | locked, and a 2-cycle sum of e below -3 | The accumulator is held until the sum is back at -3 or above, for at most 64 updates. A fast error is never held. | at most 64 |
+| DVFS step | `dvfs_req` to a calibrated N | One edge after the request the calibration codes of the new N load, moved by the drift scaled by N_new/N_old and by 5N/8 codes toward the slow side (0.5% at 2.12 MHz a code). A request made in lock outside a hold takes the drift of the present point and writes it to DRIFT, and any other request takes DRIFT. A moved code below 0 or above 255 lands in the neighbouring band, up to two bands away, through the spacing stored for the new N. A code above 255 whose faster neighbour starts above it stays at 255. Lock is cleared and any hold is cancelled. A step to an uncalibrated or failed N, or during start-up or a search, is refused. | 2, then relock |
+| Droop hold | in service outside the relock after a band step, a 2-cycle sum of e below -3 and more than 3 below twice the mean of e | The accumulator is held until the sum is back at -3 or above or within 3 of twice the mean, for at most 64 updates. The mean is a running average with a weight of 1/4 that starts from the first count after a load and leaves out held cycles, so a steady offset such as stale codes is not held. A fast error is never held, and a held cycle never sets lock. | at most 64 |
 | Band step | fine code at an end and pushed further, outside a hold | The band moves one step, up to two bands from the stored band, and the fine code by the stored spacing of that direction less 5N/8 codes. A step back before lock returns, or into a band whose spacing was matched at a fine end (no overlap), waits until the 4-cycle error sum is beyond N/2 (about 2%) the right way; a code waiting so does not count toward recovery. Lock is cleared. A preset point has no spacing, so its code stays at its end with `fine_limit` set. | 1, then relock |
-| Write-back | 256 locked cycles in the stored band | The stored fine code takes the present one. | every 256 |
+| Write-back | 256 locked cycles | DRIFT takes the drift of the present point, its code less the calibration code of its N, taken back to the stored band through the stored spacing. The calibration codes are never written. A search clears the drift. | every 256 |
 | Recovery | loss of lock for 128 cycles outside a hold, at a searched point | The stored codes of that N reload. A second loss before 256 locked cycles reruns the search of that N with `clk_en` low. | 128, then 128 and the search |
 
 ## Sign-off
