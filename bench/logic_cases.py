@@ -741,9 +741,12 @@ def drift_cases(corner, table):
             relocked(trace, up, end, 16, problems, "step to 16")
             return problems
 
-        built.append(Case(scenario.name, scenario, check,
-                          lambda trace, up=up: f"worst fast cycle {fast_pct(trace, up):+.2f}%",
-                          lambda trace, up=up: fast_pct(trace, up)))
+        def note(trace, up=up):
+            landed = trace.coarse[min(up + ACK_CYCLES, trace.coarse.size - 1)]
+            return (f"worst fast cycle {fast_pct(trace, up):+.2f}%, landed in band {landed}, "
+                    f"calibrated in band {trace.coarse[START - 1]}")
+
+        built.append(Case(scenario.name, scenario, check, note, lambda trace, up=up: fast_pct(trace, up)))
     return built
 
 

@@ -1053,7 +1053,7 @@ module tileclk_ctrl_tb;
 
   // write-back of the drift every 256 locked cycles, with the calibration code kept
   task automatic case_write_back();
-    int earlier, drift;
+    int earlier, drift, expected;
     logic [15:0] data;
     begin_case("write_back");
     calibrated();
@@ -1071,6 +1071,22 @@ module tileclk_ctrl_tb;
           && $abs(int'($signed(data[10:0])) - drift) <= 3,
           $sformatf("drift register %0d at N = %0d, code %0d from its calibration",
                     $signed(data[10:0]), data[15:11], drift));
+    end_case();
+
+    // a request out of lock takes the drift register, not the present code
+    begin_case("dvfs_drift_register");
+    drift = int'($signed(data[10:0]));
+    supply = 1.04;
+    for (int i = 0; i < 20 && lock === 1'b1; i++) loop_edge();
+    check(lock === 1'b0, "lock kept on a 3% supply step");
+    check(int'(fine) - stored_fine(16) < drift - 10, "code not moved from the drift register");
+    expected = stored_fine(8) + (drift * 8 * 64 >>> 10) - 5;
+    check(expected >= 0 && expected <= 255, $sformatf("step to 8 would land past an end at %0d", expected));
+    loop_request(8);
+    loop_edge();
+    check(dvfs_ack === 1'b1 && coarse == 6'(stored_band(8)) && int'(fine) == expected,
+          $sformatf("code %0d/%0d after the step, expected %0d/%0d from the drift register",
+                    coarse, fine, stored_band(8), expected));
     supply = 1.0;
     end_case();
   endtask
