@@ -262,29 +262,35 @@ def controller_figures(table, runs):
     figure("drift_worst_pct", figures.signed_worst(drifts.values()))
 
 
-def noise_figures(table, coarse, fine, ki, data, step, folder):
-    """phase noise of the free-running ring, and the jitter of the closed loop at 4 GHz"""
+def noise_figures(table, coarse, fine, ki, data, steps, folder):
+    """phase noise of the free-running ring, and the jitter of the closed loop at 4 GHz with the
+    code at the table's own point and on each carry"""
     spectrum = FreeRunning(data)
     f0 = HIGH_N * F_REF
     g = jitter.band_gain(table, coarse, ki)
+    carries = jitter.carry_steps(steps)
     figure("pn_1mhz_dbc", float(spectrum.total.dbc(1e6)))
     figure("flicker_corner_mhz", spectrum.devices.flicker_corner / 1e6)
-    figure("carry_step_up_ps", step.up_s * 1e12)
-    figure("carry_step_down_ps", step.down_s * 1e12)
+    for step in carries:
+        figure(f"carry_step_up_{step.at - 1}_ps", step.up_s * 1e12)
+        figure(f"carry_step_down_{step.at - 1}_ps", step.down_s * 1e12)
 
     # each group alone through the linear loop, as parts of the estimate
     for group, part in spectrum.groups.items():
         if part.white > 0 or part.flicker > 0:
             figure(f"jitter_{group}_ps", jitter.linear_jitter_s(part, g, f0) * 1e12)
 
-    # the cycle model at the table's own code and with the code on the major carry
+    # the cycle model at the table's own code and with the code on each carry, every carry's
+    # step in every run
     increments = jitter.excess_increments(spectrum.devices, f0, jitter.SETTLE + NOISE_CYCLES, NOISE_SEED)
-    placements = {"table": 0.0, "carry": jitter.carry_detune(table, coarse, HIGH_N)}
+    placements = {"table": 0.0}
+    placements.update({f"carry_{step.at - 1}": jitter.carry_detune(table, coarse, HIGH_N, step.at)
+                       for step in carries})
     noisy, quiet = {}, {}
     for name, detune in placements.items():
         run = jitter.phase_run(table, coarse, fine, HIGH_N, ki, NOISE_CYCLES, increments, data.tap_jitter_s,
-                               step, detune, seed=SAMPLE_SEED)
-        still = jitter.phase_run(table, coarse, fine, HIGH_N, ki, NOISE_CYCLES, carry=step, detune=detune)
+                               carries, detune, seed=SAMPLE_SEED)
+        still = jitter.phase_run(table, coarse, fine, HIGH_N, ki, NOISE_CYCLES, carry=carries, detune=detune)
         noisy[name] = jitter.jitter_s(run, spectrum.total)
         quiet[name] = jitter.jitter_s(still, jitter.Spectrum())
         figure(f"jitter_{name}_ps", noisy[name] * 1e12)
@@ -292,13 +298,15 @@ def noise_figures(table, coarse, fine, ki, data, step, folder):
         figure(f"carry_crossings_{name}", run.crossings)
         frequency, level = jitter.closed_loop(run)
         np.savetxt(folder / f"closed_loop_{name}.txt", np.column_stack([frequency, level]),
-                   header=f"offset_hz ssb_per_hz, cycle model with noise, code placed at the {name}")
+                   header=f"offset_hz ssb_per_hz, cycle model with noise, code placed at the {name.replace('_', ' ')}")
     figure("jitter_quantization_ps", max(quiet.values()) * 1e12)
 
     # the count's share of the quantization, with the fine code set by the fraction bits too
-    smooth = jitter.phase_run(table, coarse, fine, HIGH_N, ki, NOISE_CYCLES, carry=step, smooth=True)
+    smooth = jitter.phase_run(table, coarse, fine, HIGH_N, ki, NOISE_CYCLES, carry=carries, smooth=True)
     figure("jitter_count_quantization_ps", jitter.jitter_s(smooth, jitter.Spectrum()) * 1e12)
-    figure("jitter_ps", max(noisy.values()) * 1e12)
+    worst = max(noisy, key=noisy.get)
+    print(f"jitter_ps from the {worst.replace('_', ' ')} placement", file=sys.stderr)
+    figure("jitter_ps", noisy[worst] * 1e12)
 
 
 def cpu():
@@ -356,9 +364,11 @@ def main():
     coarse, fine = preset_code(Dco(filled), HIGH_N, 0.0)
     data = noise_bench.measure(corner, coarse, fine, folder / "noise", jobs=JOBS)
     noise_sources.save(data, folder / "noise.json")
-    steps = carry_step.measure(corner, coarse, folder / "carry")
+    phases = carry_step.measure(corner, coarse, Dco(filled), folder / "carry", jobs=JOBS)
+    carry_step.report(phases)
     started, before = spent("noise and carry", started, before)
-    noise_figures(filled, coarse, fine, ki_default(), data, jitter.CarryStep(*steps), folder)
+    steps = [result.model_step() for result in phases.values()]
+    noise_figures(filled, coarse, fine, ki_default(), data, steps, folder)
     spent("cycle model", started, before)
     return 0
 

@@ -12,6 +12,7 @@ from model.loop import F_REF, FRACTION_BITS, WRAP_PERIODS, Loop
 from model.phase_noise import Spectrum, integrate, rms_jitter
 
 CARRY = 128
+CARRIES = (64, 128, 192)
 LOW_HZ = 1e6
 HIGH_HZ = 1e9
 SEGMENT = 4096
@@ -21,10 +22,26 @@ POINTS_PER_DECADE = 400
 
 @dataclass(frozen=True)
 class CarryStep:
-    """excess time in s that the ring gains when the applied fine code crosses 127/128,
+    """excess time in s that the ring gains when the applied fine code crosses at - 1 / at,
     later edges positive, for a change up and for a change down"""
     up_s: float = 0.0
     down_s: float = 0.0
+    at: int = CARRY
+
+
+def carry_steps(steps):
+    """one step for each of CARRIES, in their order"""
+    steps = (steps,) if isinstance(steps, CarryStep) else tuple(steps)
+    by_carry = {}
+    for step in steps:
+        if not isinstance(step, CarryStep) or not (math.isfinite(step.up_s) and math.isfinite(step.down_s)):
+            raise ModelError(f"{step!r} is not a finite carry step")
+        if step.at in by_carry:
+            raise ModelError(f"two steps at carry {step.at}")
+        by_carry[step.at] = step
+    if sorted(by_carry) != sorted(CARRIES):
+        raise ModelError(f"carry steps at {sorted(by_carry)}, wanted {list(CARRIES)}")
+    return tuple(by_carry[at] for at in CARRIES)
 
 
 def white_increments(spectrum, f0, cycles, rng, f_ref=F_REF):
@@ -60,11 +77,11 @@ def excess_increments(spectrum, f0, cycles, seed, f_ref=F_REF):
 
 
 class NoisyLoop(Loop):
-    """the loop with a jittered sample, and a phase step at every crossing of the major carry"""
+    """the loop with a jittered sample, and a phase step at every crossing of a carry that has one"""
 
     def __init__(self, *args, carry=CarryStep(), sample_jitter=None, **kwargs):
         super().__init__(*args, **kwargs)
-        self.carry = carry
+        self.carries = (carry,) if isinstance(carry, CarryStep) else tuple(carry)
         self.sample_jitter = sample_jitter
         self.excess = 0.0
         self.edges = [0.0]
@@ -82,11 +99,12 @@ class NoisyLoop(Loop):
         advance = frequency / self.f_ref
 
         new = self.applied
-        if old[0] == new[0] and (old[1] < CARRY) != (new[1] < CARRY):
-            step = self.carry.up_s if new[1] >= CARRY else self.carry.down_s
-            self.phase = (self.phase - step * frequency) % WRAP_PERIODS
-            advance -= step * frequency
-            self.crossings += 1
+        for carry in self.carries if old[0] == new[0] else ():
+            if (old[1] < carry.at) != (new[1] < carry.at):
+                step = carry.up_s if new[1] >= carry.at else carry.down_s
+                self.phase = (self.phase - step * frequency) % WRAP_PERIODS
+                advance -= step * frequency
+                self.crossings += 1
 
         # excess time of the output at the next edge against n f_ref, later positive
         self.excess += (self.n - advance) / (self.n * self.f_ref)
@@ -117,7 +135,7 @@ def phase_run(table, coarse, fine, n, ki, cycles, increments=None, sample_jitter
 
     increments is the free-running ring's excess time in each cycle (s), and
     detune a lasting fractional frequency offset of the ring, which moves the
-    code that the loop settles at.
+    code that the loop settles at. carry is one CarryStep or several.
     """
     total = SETTLE + cycles
     if increments is None:
@@ -208,10 +226,12 @@ def closed_loop_gain(g, frequency, f_ref=F_REF):
     return response
 
 
-def carry_detune(table, coarse, n, f_ref=F_REF):
-    """fractional offset that puts the loop's settled code on the major carry"""
+def carry_detune(table, coarse, n, at=CARRY, f_ref=F_REF):
+    """fractional offset that puts the loop's settled code on the carry at - 1 / at"""
     dco = table if isinstance(table, Dco) else Dco(table)
-    middle = (dco.frequency(coarse, CARRY - 1) + dco.frequency(coarse, CARRY)) / 2
+    if at not in CARRIES:
+        raise ModelError(f"{at} is not a carry of the fine code")
+    middle = (dco.frequency(coarse, at - 1) + dco.frequency(coarse, at)) / 2
     return n * f_ref / middle - 1
 
 

@@ -84,20 +84,57 @@ def test_quantization_alone_is_deterministic(slow):
     assert 0 < jitter.jitter_s(first, Spectrum()) < 10e-12
 
 
-def test_carry_step_lands_with_its_sign(slow):
+@pytest.mark.parametrize("at", jitter.CARRIES)
+def test_carry_step_lands_with_its_sign(slow, at):
     table, coarse, fine = slow
-    detune = jitter.carry_detune(table, coarse, N)
+    detune = jitter.carry_detune(table, coarse, N, at)
     tiny = 1e-19
     args = (table, coarse, fine, N, ki_default(), 1 << 13)
     plain = jitter.phase_run(*args, detune=detune)
-    stepped = jitter.phase_run(*args, carry=jitter.CarryStep(tiny, 2 * tiny), detune=detune)
+    # the other carries are crossed only while the loop settles, before the record starts
+    others = [jitter.CarryStep(3 * tiny, 5 * tiny, other) for other in jitter.CARRIES if other != at]
+    stepped = jitter.phase_run(*args, carry=[jitter.CarryStep(tiny, 2 * tiny, at), *others], detune=detune)
     assert np.array_equal(plain.fine, stepped.fine)
-    above = plain.fine >= jitter.CARRY
+    above = plain.fine >= at
     ups = np.count_nonzero(above[1:] & ~above[:-1])
     downs = np.count_nonzero(~above[1:] & above[:-1])
     assert ups > 10 and downs > 10
     gained = (stepped.excess_s - plain.excess_s)[-1] - (stepped.excess_s - plain.excess_s)[0]
     assert gained == pytest.approx(tiny * (ups + 2 * downs), rel=1e-3)
+
+
+def linear_band(coarse=5, low=3.8e9, step=2e6):
+    return {(coarse, fine): low + step * fine for fine in range(256)}
+
+
+@pytest.mark.parametrize("at, expected", [(64, 16 * 250e6 / (3.8e9 + 2e6 * 63.5) - 1),
+                                          (128, 16 * 250e6 / (3.8e9 + 2e6 * 127.5) - 1),
+                                          (192, 16 * 250e6 / (3.8e9 + 2e6 * 191.5) - 1)])
+def test_detune_puts_the_code_on_each_carry(at, expected):
+    detune = jitter.carry_detune(linear_band(), 5, 16, at)
+    assert detune == pytest.approx(expected, rel=1e-9)
+    # 4 GHz lies at code 100 of this band, so the carry above it needs a slower ring
+    assert (detune > 0) == (at < 100)
+
+
+def test_detune_at_a_code_that_is_no_carry_fails():
+    with pytest.raises(ModelError):
+        jitter.carry_detune(linear_band(), 5, 16, 100)
+
+
+def test_carry_steps_come_one_a_carry_in_order():
+    steps = [jitter.CarryStep(-3e-12, 1e-12, 192), jitter.CarryStep(-1e-12, 2e-12, 64),
+             jitter.CarryStep(-2e-12, 4e-12, 128)]
+    assert [step.at for step in jitter.carry_steps(steps)] == [64, 128, 192]
+    assert [step.at for step in jitter.carry_steps(steps[::-1])] == [64, 128, 192]
+    with pytest.raises(ModelError):
+        jitter.carry_steps(steps[:2])
+    with pytest.raises(ModelError):
+        jitter.carry_steps([*steps, jitter.CarryStep(0.0, 0.0, 64)])
+    with pytest.raises(ModelError):
+        jitter.carry_steps([steps[0], steps[1], jitter.CarryStep(math.nan, 0.0, 128)])
+    with pytest.raises(ModelError):
+        jitter.carry_steps([steps[0], steps[1], (-2e-12, 4e-12)])
 
 
 def test_linear_parts_add_in_power():

@@ -7,7 +7,7 @@ import pytest
 from bench import model as bench
 from bench.loop import ki_default
 from model import jitter
-from model.dco import load_table
+from model.dco import ModelError, load_table
 from model.loop import preset_code
 from model.noise_sources import NoiseData, NoiseDataError, Source
 
@@ -33,25 +33,44 @@ def slow():
     return (table, *preset_code(table, 16, 0.0))
 
 
+STEPS = [jitter.CarryStep(-1e-12, -0.5e-12, 64), jitter.CarryStep(-6e-12, 5e-12, 128),
+         jitter.CarryStep(-2e-12, 1.5e-12, 192)]
+
+
 def test_noise_figures_print_every_part(slow, tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(bench, "NOISE_CYCLES", 1 << 13)
     table, coarse, fine = slow
-    bench.noise_figures(table, coarse, fine, ki_default(), data(), jitter.CarryStep(-1e-12, -0.5e-12), tmp_path)
-    values = printed(capsys.readouterr().out)
+    bench.noise_figures(table, coarse, fine, ki_default(), data(), STEPS[::-1], tmp_path)
+    output = capsys.readouterr()
+    values = printed(output.out)
+    placements = ["table", "carry_63", "carry_127", "carry_191"]
     for name in ("jitter_ps", "jitter_ring_ps", "jitter_mirror_ps", "jitter_quantization_ps", "flicker_corner_mhz",
-                 "pn_1mhz_dbc", "jitter_table_ps", "jitter_count_quantization_ps", "jitter_carry_ps", "carry_step_up_ps"):
+                 "pn_1mhz_dbc", "jitter_count_quantization_ps", *(f"jitter_{place}_ps" for place in placements)):
         assert name in values
-    assert values["carry_step_up_ps"] == pytest.approx(-1.0)
-    assert values["jitter_ps"] == max(values["jitter_table_ps"], values["jitter_carry_ps"])
+    assert values["carry_step_up_63_ps"] == pytest.approx(-1.0)
+    assert values["carry_step_down_127_ps"] == pytest.approx(5.0)
+    assert values["carry_step_up_191_ps"] == pytest.approx(-2.0)
+    worst = max(placements, key=lambda place: values[f"jitter_{place}_ps"])
+    assert values["jitter_ps"] == values[f"jitter_{worst}_ps"]
+    assert f"jitter_ps from the {worst.replace('_', ' ')} placement" in output.err
     assert values["jitter_ring_ps"] > values["jitter_mirror_ps"] > 0
-    assert values["carry_crossings_carry"] > 0
-    assert (tmp_path / "closed_loop_carry.txt").is_file()
+    for place in placements[1:]:
+        assert values[f"carry_crossings_{place}"] > 0
+        assert (tmp_path / f"closed_loop_{place}.txt").is_file()
+    # the largest step sits on 127/128, so the code settled there comes out worst of the carries
+    assert values["jitter_carry_127_ps"] > max(values["jitter_carry_63_ps"], values["jitter_carry_191_ps"])
+
+
+def test_noise_figures_without_a_carry_fail(slow, tmp_path):
+    table, coarse, fine = slow
+    with pytest.raises(ModelError):
+        bench.noise_figures(table, coarse, fine, ki_default(), data(), STEPS[:2], tmp_path)
 
 
 def test_noise_figures_without_sources_fail(slow, tmp_path):
     table, coarse, fine = slow
     with pytest.raises(NoiseDataError):
-        bench.noise_figures(table, coarse, fine, ki_default(), data(sources=False), jitter.CarryStep(), tmp_path)
+        bench.noise_figures(table, coarse, fine, ki_default(), data(sources=False), STEPS, tmp_path)
 
 
 def test_plot_needs_its_run(tmp_path):
