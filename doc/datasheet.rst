@@ -79,30 +79,35 @@ Noise and jitter
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the phase noise and jitter here are estimates from simulated sensitivities and device noise, through the model. The noise bench (``bench/noise.py``, decks ``bench/kick.sp`` and ``bench/noise.sp``) works on the ring at its 4 GHz code. One seeded transient kicks nodes a, b, c, nbias and pbias with small charges at 20 phases of the period and gives the impulse sensitivity of each node in s/C. ``.noise`` at the same 20 bias points, with the ring nodes held through sense sources and KLU off, gives the current noise that each device puts into the node it drives, fitted as white plus flicker. The method and the per-corner inputs are in ``doc/noise_sources.rst``.
 
-The free-running phase noise of each source follows from the cycle mean of the sensitivity and the noise: the white part gives f0²⟨τ²W⟩/(2f²) and the flicker part f0²⟨τ√F⟩²/(2f³). The model bench then runs the loop for 2^16 reference cycles with seeded excess-time increments of that spectrum, the count in sixths of a period, the fine code as an integer, and the phase step that the ring takes when the code crosses 127/128, which the bench measures on transistors through the kit buffers. Below half the reference rate the closed-loop spectrum comes from the phase at each reference edge, and above it the free-running spectrum is used. The loop runs twice, with the code where the table puts it and with the ring detuned so that the code settles on the major carry, and the row takes the worse. Reference clock noise and the clock buffer's own noise are not modelled.
+The free-running phase noise of each source follows from the cycle mean of the sensitivity and the noise: the white part gives f0²⟨τ²W⟩/(2f²) and the flicker part f0²⟨τ√F⟩²/(2f³). The model bench then runs the loop for 2^16 reference cycles with seeded excess-time increments of that spectrum, the count in sixths of a period, the fine code as an integer, and the phase step that the ring takes whenever the applied code crosses 63/64, 127/128 or 191/192. Below half the reference rate the closed-loop spectrum comes from the phase at each reference edge, and above it the free-running spectrum is used. The loop runs with the code where the table puts it and with the ring detuned so that the code settles on each carry in turn, and the row takes the worst of the four. Reference clock noise and the clock buffer's own noise are not modelled.
+
+The carry steps are measured on transistors at the 4 GHz band, through the kit buffers, in the carry deck (``bench/carry.sp``, trap at 1 ps). One transient a carry holds 16 changes, up and back at each of 8 phases of the period. A flop for each phase, clocked by tap ``ta`` and delayed by k/8 of the period less the select line's latency, toggles the select line that the moving fine lines follow, and each change's phase is read back from the ``ta`` edges before it. The step is the distance at the change between the line through the edges of the 1.2 ns before it and the line through the 1.2 ns that begin 1.5 ns after it, and the settled window of one change is the window before the next. Each carry's largest step up and down goes into the model. At ss a lone change at the same time in its own run gave the same step as the sequence within 0.1 ps at three changes (127/128 up at 0.25 and 0.5 of the period, down at 0.5), while a lone change 5 ns after the cold start read 0.4 ps higher, because the period is still settling then. Run alone at ss, the three transients took 438 s of ngspice CPU (147 s of wall time on three cores) against about 28 s for the single 127/128 pair run that the bench used before, and in the model bench the noise and carry stage took 572 s against 279 s in the whole run on d59df53.
 
 .. image:: plots/phase_noise.png
 
-.. list-table:: Jitter at 4 GHz, 1 MHz to 1 GHz, slow corner (model bench alone at ss, model on schematic inputs)
+.. list-table:: Jitter at 4 GHz, 1 MHz to 1 GHz, slow corner (model bench alone at ss on 813b26b, model on schematic inputs)
    :header-rows: 1
 
    * - Part
      - ss
      - Budget
-   * - Integrated jitter (ps rms)
-     - 2.68
+   * - Integrated jitter, worst placement, code on 127/128 (ps rms)
+     - 6.51
+     - ≤ 5
+   * - Code at the table's point, on 63/64, on 191/192 (ps rms)
+     - 2.68, 2.68, 4.38
      - ≤ 5
    * - Ring devices, linear loop (ps)
      - 0.95
      - 1.5
    * - Bias mirror, linear loop (ps)
-     - 0.79
+     - 0.78
      - 1.2
-   * - Quantization, noiseless loop, deterministic (ps)
-     - 2.75
+   * - Quantization, noiseless loop, deterministic, worst placement (ps)
+     - 6.20
      - 
    * - of which count quantization (ps)
-     - 2.47
+     - 2.08
      - 2.5
    * - Free-running phase noise at 1 MHz (dBc/Hz)
      - -90.0
@@ -111,7 +116,27 @@ The free-running phase noise of each source follows from the cycle mean of the s
      - 0.31
      - 
 
-Quantization sets the jitter. The noisy figure lies a little below the noiseless one because the noise dithers the quantization pattern, and the noiseless figure is deterministic jitter, never given as random. The mirror's flicker corner lies inside the 3 MHz loop bandwidth at ss, so device noise adds less than 1 ps. The phase noise plot is from the same run. A planted slip, the bit-7 fine driver's taper written from the wrong end (``tests/faults/dco_bit7_taper_reversed.patch``), leaves the static tuning as it was but gives steps of +63.2 and -37.9 ps at the carry and 24.7 ps of jitter at ss, so the row fails (fault rerun of the whole run on c7f2fb8). In that run the ring's phase steps by -10.4 and -5.4 ps at tt as the code crosses 127/128 up and down, against -0.8 and -0.4 ps at ss and -4.8 and -8.4 ps at ff. At tt it gives 7.34 ps with the code settled on the carry and 1.92 ps at the table's code (ring 0.63 ps, mirror 0.66 ps, -91.1 dBc/Hz at 1 MHz, flicker corner 0.54 MHz), and at ff 4.69 and 4.03 ps (ring 0.43 ps, mirror 0.53 ps, -92.2 dBc/Hz at 1 MHz, flicker corner 0.77 MHz). The row is held at ss only, where that run gives 2.67 ps; the carry step is the open fine-carry row.
+.. list-table:: Worst ring phase step of each carry at the 4 GHz band, slow corner (same run, schematic)
+   :header-rows: 1
+
+   * - Carry
+     - Up (ps)
+     - Down (ps)
+     - Phase of both (period)
+   * - 63/64
+     - -3.85
+     - -3.82
+     - 0.50
+   * - 127/128
+     - -7.68
+     - -7.79
+     - 0.50
+   * - 191/192
+     - -3.95
+     - -3.92
+     - 0.50
+
+The carry sets the jitter at ss. Every carry kicks the ring earlier both ways, most at half a period after a ``ta`` edge and least near a quarter and three quarters, where the steps are a few tenths of a ps and positive. With the code on 127/128 the row misses at 6.51 ps against 5, so it stands in ``signoff/pending`` with the open fine-carry row as its cause. At the table's code, which no carry step reaches at ss, quantization sets the figure as before, and device noise adds less than 1 ps because the mirror's flicker corner lies inside the 3 MHz loop bandwidth. The noisy figure can lie a little below the noiseless one because the noise dithers the quantization pattern, and the noiseless figure is deterministic jitter, never given as random. A planted slip, the bit-7 fine driver's taper written from the wrong end (``tests/faults/dco_bit7_taper_reversed.patch``), leaves the static tuning as it was but gives worst steps of +67.3 ps up at phase 0.00 and -43.5 ps down at 0.50 on 127/128 and 26.3 ps of jitter, so the row fails (model bench at ss on a patched copy of 813b26b). The tt and ff figures below are from the whole run on c7f2fb8, with the earlier carry step at one instant on 127/128: the ring's phase stepped by -10.4 and -5.4 ps at tt and -4.8 and -8.4 ps at ff as the code crossed 127/128 up and down. At tt that run gives 7.34 ps with the code settled on the carry and 1.92 ps at the table's code (ring 0.63 ps, mirror 0.66 ps, -91.1 dBc/Hz at 1 MHz, flicker corner 0.54 MHz), and at ff 4.69 and 4.03 ps (ring 0.43 ps, mirror 0.53 ps, -92.2 dBc/Hz at 1 MHz, flicker corner 0.77 MHz). The new measurement has not been run at tt or ff. The phase noise plot is from the earlier ss run.
 
 Matching
 --------

@@ -216,4 +216,4 @@ The controller, the noise estimate and the CI budget as built were read by a rev
      - The jitter estimate's carry step is measured at one instant after a cold start and on 127/128 only, while in lock the code changes at a ring phase set by the lock point, and the ss code lies seven codes below 191/192.
      - moderate
      - The carry step is measured at 8 phases on 63/64, 127/128 and 191/192 both ways, and the jitter takes the worst placement.
-     - open: ``review_carry_bound``
+     - ``model`` bench at every corner, row ``jitter`` held at ss: one timed transient a carry with 16 changes (``carry_phase_up_127`` and the other phase figures, ``carry_step_up_127_ps`` and the other worst steps), and the cycle model with the code at the table's point and on each carry (``jitter_table_ps``, ``jitter_carry_63_ps``, ``jitter_carry_127_ps``, ``jitter_carry_191_ps``), ``jitter_ps`` the worst; run at ss on 813b26b, where the row misses at 6.51 ps on 127/128 (``tileclk:spec:jitter`` in ``signoff/pending``)

@@ -155,6 +155,9 @@ Settling period moved the kicks
 Edge types drift apart
    The six edge types of the ring drift against each other by up to 30 fs over a kick run, which left a 31 to 38 fs residual in the fit (10% of the median shift). A drift spline for each edge type brought it to 3 fs. Knots that only grazed the data had made the fit singular at tt, so the knots now end at the first and last edge.
 
+Fine lines from a behavioural source
+   The first timed carry run set each fine line with a B source whose expression held the line's two levels in braces and the select line, and at ss bit 7 sat at 1.0 V from the start, so the ring ran near code 255 (244 ps against 256.8 ps) and every change read about 5% of its delay late. The held lines are now plain sources and each moving line a voltage-controlled source on the select line, and the phases land within 0.005 of plan.
+
 Count quantization dominates the jitter
    At ss the noiseless loop gives 2.75 ps of deterministic jitter, 2.47 ps of it from the count's sixths, and device noise adds less than 1 ps because the mirror's flicker corner (0.31 MHz) lies inside the 3 MHz loop bandwidth. The step that the ring takes as the code crosses 127/128 adds to this when the code settles there: at tt, where it is about 10 ps each way, an offline sum gives 5.3 ps. Its fix is the open fine-carry row.
 

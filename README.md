@@ -56,7 +56,7 @@ Figures of 2026-12-21, all from schematic simulation or from the model around sc
 | Logic testbench failures, closed-loop cases, unknown outputs after reset | 0, 48, 0 | 0, 48, 0 | | |
 | Flow setup and hold slack (ns), routing violations | ≥ 0, ≥ 0, 0 | 0.961, 0.013, 0 | | |
 
-The jitter row is held at ss. At tt and ff the figure is the worse of the code where the table puts it (1.92 and 4.03 ps) and the code settled on the 127/128 carry, whose phase steps are -10.4 and -5.4 ps at tt. Mismatch is drawn with `delvtrand` at 10 mV sigma over the fixed seeds 1 to 4. At ss a lasting 5% drop leaves 4.0 GHz in the gap between bands 1 and 2, and the code holds at an end 4.2% slow.
+The jitter row is held at ss. The model bench now measures the ring's phase step at 8 phases of the period on 63/64, 127/128 and 191/192 both ways and places the code on each carry. Alone at ss on 813b26b (model on schematic inputs) it gives 6.51 ps with the code on 127/128, whose worst steps are -7.68 and -7.79 ps half a period after a tap edge, 4.38 ps on 191/192 and 2.68 ps at the table's code, so the row misses and stands in `signoff/pending` with the open fine carry as its cause (`doc/datasheet.rst`, Noise and jitter). The table above keeps the whole run's figures, taken with the step at one instant on 127/128. At tt and ff that run gives the worse of the code where the table puts it (1.92 and 4.03 ps) and the code settled on the 127/128 carry, whose phase steps were -10.4 and -5.4 ps at tt. The new measurement has not been run there. Mismatch is drawn with `delvtrand` at 10 mV sigma over the fixed seeds 1 to 4. At ss a lasting 5% drop leaves 4.0 GHz in the gap between bands 1 and 2, and the code holds at an end 4.2% slow.
 
 The run ended `SIGNOFF OPEN`: 22 of 23 spec items passed, and the one that failed, `fine_carry`, is on the pending list, `signoff/pending`, with its reason. All three planted faults were caught (fine-line skew 634 ps, jitter 24.7 ps at ss, 66 logic failures). The model's agreement has been met at every corner since its table is swept in the loop deck (`doc/attempts/model_agreement.rst`, attempt 4). `make crossings` ran every block's shortest bench, and the dco bench, at the five crossings of the ranges, and every row held except the fine carry. `make wires` has run every bench at tt, ss and ff with every wire load doubled, and every row held except the fine carry, as at 1x, and the model's agreement at tt (20.1%), which was then taken from the `dco_core` table that the loop bench no longer uses; the loop bench has not been run at 2x since. Both are in `doc/datasheet.rst`, Margins.
 
