@@ -27,12 +27,19 @@ COLD_CYCLES = 8000
 MARGIN = 256
 DWELL = 128
 RISE_DWELL = 1024
+EARLY_RISE_DWELL = 200
 AFTER_STEP = 128
 DROOP_CYCLES = 25
 DROOP_AFTER = 128
+STEP_DROOP_DELAYS = (4, 12)
+SECOND_DROOP_GAPS = (4, 9, 14)
 STEP_UP_AFTER = 256
 DRIFT_RAMP = 256
 DRIFT_AFTER = 256
+
+# runs kept out of the overclock figure: a supply step up or a slow rise makes the ring
+# fast until the filter or a band step takes it back
+NOT_OVERCLOCK = ("step_up", "drift_drop", "drift_rise")
 
 GRID_FINES = (0, 128, 255)
 
@@ -129,18 +136,19 @@ def ramp(cycles, start, length, level):
     return supply
 
 
-def dvfs_scenario(name, table, ready, code_error=0.0, rise=None):
+def dvfs_scenario(name, table, ready, code_error=0.0, rise=None, dwell=RISE_DWELL):
     """cold start, a step to N = 8 at ready, and back to N = 16 after a dwell there
 
     Stored codes off by code_error are made by scaling the DCO from the step
     to N = 16 on, by 1 + code_error against the calibration. The DCO is never
     scaled below its table for this, so codes 3% low calibrate at 1 / 0.97 and
-    step at 1, and codes 3% high calibrate at 1 and step at 1.03.
+    step at 1, and codes 3% high calibrate at 1 and step at 1.03. A supply rise
+    comes at change, dwell cycles before the step back.
     """
     calibrated = max(1.0, 1 / (1 + code_error))
     down = ready
     change = down + DWELL
-    up = change + (RISE_DWELL if rise is not None else 0)
+    up = change + (dwell if rise is not None else 0)
     cycles = up + AFTER_STEP
     supply = pulse(cycles, up, cycles - up, calibrated * (1 + code_error), base=calibrated)
     if rise is not None:
@@ -160,11 +168,34 @@ def scenarios(table, ready, rise, drop):
         "dvfs_codes_low": dvfs_scenario("dvfs_codes_low", table, ready, -CODE_ERROR),
         "dvfs_codes_high": dvfs_scenario("dvfs_codes_high", table, ready, CODE_ERROR),
         "dvfs_supply_rise": dvfs_scenario("dvfs_supply_rise", table, ready, rise=rise),
+        "dvfs_supply_rise_200": dvfs_scenario("dvfs_supply_rise_200", table, ready, rise=rise,
+                                              dwell=EARLY_RISE_DWELL),
     }
 
     cycles = ready + DROOP_CYCLES + DROOP_AFTER
     runs["droop"] = (Scenario("droop", table, cycles, supply=pulse(cycles, ready, DROOP_CYCLES, drop)),
                      {"start": ready, "end": ready + DROOP_CYCLES})
+
+    # droops while the loop relocks after a step up to 4 GHz
+    for delay in STEP_DROOP_DELAYS:
+        name = f"droop_after_step_{delay}"
+        up = ready + DWELL
+        start = up + delay
+        cycles = start + DROOP_CYCLES + DROOP_AFTER
+        runs[name] = (Scenario(name, table, cycles, supply=pulse(cycles, start, DROOP_CYCLES, drop),
+                               requests={ready: LOW_N, up: HIGH_N}),
+                      {"down": ready, "up": up, "start": start, "end": start + DROOP_CYCLES})
+
+    # a second droop soon after the first has ended
+    for gap in SECOND_DROOP_GAPS:
+        name = f"second_droop_{gap}"
+        second = ready + DROOP_CYCLES + gap
+        cycles = second + DROOP_CYCLES + DROOP_AFTER
+        supply = pulse(cycles, ready, DROOP_CYCLES, drop)
+        supply[second:second + DROOP_CYCLES] = drop
+        runs[name] = (Scenario(name, table, cycles, supply=supply),
+                      {"start": ready, "second": second, "end": second + DROOP_CYCLES})
+
     cycles = ready + STEP_UP_AFTER
     runs["step_up"] = (Scenario("step_up", table, cycles, supply=pulse(cycles, ready, STEP_UP_AFTER, rise)),
                        {"start": ready})
@@ -174,6 +205,38 @@ def scenarios(table, ready, rise, drop):
         runs[name] = (Scenario(name, table, cycles, supply=ramp(cycles, ready, DRIFT_RAMP, level)),
                       {"start": ready})
     return runs
+
+
+def overclock_windows(planned):
+    """the cycles of every run that the overclock figure judges, as (start, stop) pairs by name
+
+    A DVFS run is judged from each step on, but not over its supply rise
+    before the step back to N = 16.
+    """
+    windows = {}
+    for name, (scenario, events) in planned.items():
+        if name in NOT_OVERCLOCK:
+            continue
+        if "change" in events:
+            spans = [(events["down"], events["change"]), (events["up"], scenario.cycles)]
+        else:
+            spans = [(events.get("down", events["start"]), scenario.cycles)]
+        windows[name] = spans
+    return windows
+
+
+def overclock_cases(traces, windows):
+    """the fastest cycle of each run over its windows against its target, in %, by name"""
+    missing = sorted(set(windows) - set(traces))
+    if missing:
+        raise ModelError(f"no trace of {', '.join(missing)}")
+    return {name: figures.overclock_pct(traces[name], spans) for name, spans in windows.items()}
+
+
+def write_overclock(cases, worst, path):
+    lines = [f"{name} {value:+.3f}" for name, value in sorted(cases.items(), key=lambda item: -item[1])]
+    path.write_text("# fastest cycle above its target after each event, % (model bench)\n"
+                    + "\n".join(lines) + f"\nworst {worst}\n")
 
 
 def check_locked(trace, cycle, n, name):
@@ -199,6 +262,7 @@ class ControllerRuns:
     ready: int
     planned: dict
     traces: dict
+    folder: object = None
 
     def bands(self):
         """every coarse code that the logic set in any run"""
@@ -221,7 +285,7 @@ def controller_runs(table, sensitivity, folder):
     traces = run([scenario for scenario, _ in planned.values()], folder / "runs")
     for name in planned:
         save(traces[name], folder / f"{name}.txt")
-    return ControllerRuns(cold, locked, ready, planned, traces)
+    return ControllerRuns(cold, locked, ready, planned, traces, folder)
 
 
 def controller_figures(table, runs):
@@ -238,17 +302,31 @@ def controller_figures(table, runs):
         check_locked(traces[name], ready, HIGH_N, name)
     figure("gated_ns", sum(figures.gated_ns(traces[name], ready) for name in planned))
 
+    # the relock row keeps its four cases, and the early step after a rise is printed beside them
     relocks = {}
-    for name in ("exact", "codes_low", "codes_high", "supply_rise"):
+    for name in ("exact", "codes_low", "codes_high", "supply_rise", "supply_rise_200"):
         trace, events = traces["dvfs_" + name], planned["dvfs_" + name][1]
         check_locked(trace, events["change"], LOW_N, name)
         check_locked(trace, events["up"], LOW_N, name)
         relocks[name] = figures.relock_ns(trace, events["up"], HIGH_N)
         figure(f"relock_{name}_ns", relocks[name])
-    figure("relock_ns", max(relocks.values()))
+    figure("relock_ns", max(value for name, value in relocks.items() if name != "supply_rise_200"))
 
     events = planned["droop"][1]
     figure("droop_recovery_fast_pct", figures.fast_pct(traces["droop"], events["end"]))
+    for delay in STEP_DROOP_DELAYS:
+        name = f"droop_after_step_{delay}"
+        check_locked(traces[name], planned[name][1]["up"], LOW_N, name)
+
+    # fastest cycle after every step and droop
+    cases = overclock_cases(traces, overclock_windows(planned))
+    for name, value in cases.items():
+        figure(f"overclock_{name}_pct", value)
+    worst, value = figures.fastest_case(cases)
+    figure("overclock_pct", value)
+    print(f"overclock: worst case {worst} at {value:+.2f}%", file=sys.stderr)
+    if runs.folder is not None:
+        write_overclock(cases, worst, runs.folder / "overclock.txt")
     events = planned["step_up"][1]
     figure("step_up_fast_pct", figures.fast_pct(traces["step_up"], events["start"]))
     figure("step_up_settle_ns", figures.relock_ns(traces["step_up"], events["start"], HIGH_N))

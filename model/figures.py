@@ -165,3 +165,34 @@ def signed_worst(values):
     if not values:
         raise ModelError("no values")
     return max(values, key=abs)
+
+
+def overclock_pct(trace, windows):
+    """the fastest cycle of the windows (start, stop) against its target, in %
+
+    Every window must lie whole inside the trace, so that a run cut short is
+    never judged on the cycles that it has.
+    """
+    windows = list(windows)
+    if not windows:
+        raise ModelError("no window to judge")
+    size = check_trace(trace).size
+    for start, stop in windows:
+        if not (isinstance(start, (int, np.integer)) and isinstance(stop, (int, np.integer))
+                and 0 <= start < stop):
+            raise ModelError(f"window {start!r} to {stop!r} holds no cycle")
+        if stop > size:
+            raise ModelError(f"window {start} to {stop} runs past the end of a trace of {size} cycles")
+    return max(fast_pct(trace, start, stop) for start, stop in windows)
+
+
+def fastest_case(values):
+    """the name and value of the largest value, the first of equal ones"""
+    values = dict(values)
+    if not values:
+        raise ModelError("no cases")
+    for name, value in values.items():
+        if not (isinstance(value, (int, float, np.number)) and math.isfinite(value)):
+            raise ModelError(f"case {name}: {value!r} is not a number")
+    name = max(values, key=values.get)
+    return name, float(values[name])

@@ -187,7 +187,9 @@ def linear_table():
 def test_scenarios_place_their_events():
     runs = bench.scenarios(linear_table(), 1000, 1.1, 0.9)
     assert set(runs) == {"dvfs_exact", "dvfs_codes_low", "dvfs_codes_high", "dvfs_supply_rise",
-                         "droop", "step_up", "drift_drop", "drift_rise"}
+                         "dvfs_supply_rise_200", "droop", "droop_after_step_4", "droop_after_step_12",
+                         "second_droop_4", "second_droop_9", "second_droop_14", "step_up", "drift_drop",
+                         "drift_rise"}
     for scenario, _ in runs.values():
         assert len(scenario.supply) == scenario.cycles
 
@@ -201,14 +203,100 @@ def test_scenarios_place_their_events():
     assert supply["dvfs_codes_high"][events["up"]:] == pytest.approx(1.03)
     assert np.all(supply["dvfs_exact"] == 1.0)
 
-    rise, events = supply["dvfs_supply_rise"], runs["dvfs_supply_rise"][1]
-    assert events["down"] < events["change"] < events["up"]
-    assert np.all(rise[:events["change"]] == 1.0) and np.all(rise[events["change"]:] == 1.1)
+    for name, dwell in (("dvfs_supply_rise", 1024), ("dvfs_supply_rise_200", 200)):
+        rise, events = supply[name], runs[name][1]
+        assert events["up"] - events["change"] == dwell and events["change"] > events["down"]
+        assert np.all(rise[:events["change"]] == 1.0) and np.all(rise[events["change"]:] == 1.1)
 
     droop, events = supply["droop"], runs["droop"][1]
     assert np.count_nonzero(droop != 1.0) == bench.DROOP_CYCLES
     assert droop[events["start"]] == 0.9 and droop[events["end"]] == 1.0
     assert supply["drift_rise"][-1] == 1.1 and supply["drift_rise"][999] == 1.0
+
+    for delay in (4, 12):
+        scenario, events = runs[f"droop_after_step_{delay}"]
+        droop = supply[f"droop_after_step_{delay}"]
+        assert scenario.requests == {1000: 8, events["up"]: 16}
+        assert np.nonzero(droop != 1.0)[0].tolist() == list(range(events["up"] + delay, events["end"]))
+        assert droop[events["start"]] == 0.9 and events["end"] - events["start"] == bench.DROOP_CYCLES
+    for gap in (4, 9, 14):
+        droop, events = supply[f"second_droop_{gap}"], runs[f"second_droop_{gap}"][1]
+        assert np.nonzero(droop != 1.0)[0].tolist() == (list(range(1000, 1025))
+                                                        + list(range(1025 + gap, 1050 + gap)))
+        assert events["second"] == 1025 + gap and events["end"] == 1050 + gap
+
+
+def test_overclock_windows_leave_out_the_supply_rise_and_step_up():
+    runs = bench.scenarios(linear_table(), 1000, 1.1, 0.9)
+    windows = bench.overclock_windows(runs)
+    assert set(windows) == set(runs) - {"step_up", "drift_drop", "drift_rise"}
+    exact, events = runs["dvfs_exact"]
+    assert windows["dvfs_exact"] == [(1000, events["up"]), (events["up"], exact.cycles)]
+    rise, events = runs["dvfs_supply_rise_200"]
+    assert windows["dvfs_supply_rise_200"] == [(1000, events["change"]), (events["up"], rise.cycles)]
+    assert windows["droop_after_step_12"] == [(1000, runs["droop_after_step_12"][0].cycles)]
+    assert windows["second_droop_9"] == [(1000, runs["second_droop_9"][0].cycles)]
+
+
+def overclock_trace():
+    """4 GHz, one cycle 2.5% fast at 12, 3% slow at 15, and 2 GHz from cycle 20 with one cycle 1.5% fast at 24"""
+    frequency = np.full(30, 4e9)
+    frequency[12] = 4.1e9
+    frequency[15] = 3.88e9
+    frequency[20:] = 2e9
+    frequency[24] = 2.03e9
+    return trace_of(frequency, np.where(np.arange(30) < 20, 16, 8))
+
+
+def test_overclock_known_answer_against_the_target_of_each_cycle():
+    trace = overclock_trace()
+    assert figures.overclock_pct(trace, [(0, 30)]) == pytest.approx(2.5)
+    assert figures.overclock_pct(trace, [(0, 12), (13, 30)]) == pytest.approx(1.5)
+    assert figures.overclock_pct(trace, [(13, 20)]) == pytest.approx(0.0)
+    assert figures.overclock_pct(trace, [(15, 16)]) == pytest.approx(-3.0)
+    assert figures.overclock_pct(trace, [(20, 30), (0, 13)]) == pytest.approx(2.5)
+
+
+def test_overclock_of_a_missing_short_or_garbled_trace_fails():
+    trace = overclock_trace()
+    for windows in ([], [(0, 31)], [(20, 20)], [(25, 20)], [(-1, 10)], [(0.0, 10)]):
+        with pytest.raises(ModelError):
+            figures.overclock_pct(trace, windows)
+    garbled = overclock_trace()
+    garbled.frequency[3] = np.nan
+    with pytest.raises(ModelError):
+        figures.overclock_pct(garbled, [(0, 30)])
+    untargeted = overclock_trace()
+    untargeted.n_target[5] = 0
+    with pytest.raises(ModelError):
+        figures.overclock_pct(untargeted, [(0, 30)])
+    with pytest.raises(ModelError):
+        figures.overclock_pct(trace_of([]), [(0, 1)])
+
+    windows = {"one": [(0, 30)], "two": [(0, 30)]}
+    assert bench.overclock_cases({"one": trace, "two": trace}, windows) == {"one": pytest.approx(2.5),
+                                                                            "two": pytest.approx(2.5)}
+    with pytest.raises(ModelError, match="no trace of two"):
+        bench.overclock_cases({"one": trace}, windows)
+    short = trace_of(trace.frequency[:25], trace.n_target[:25])
+    with pytest.raises(ModelError, match="past the end"):
+        bench.overclock_cases({"one": trace, "two": short}, windows)
+
+
+def test_fastest_case_in_both_orders():
+    assert figures.fastest_case({"a": 2.5, "b": -9.0}) == ("a", 2.5)
+    assert figures.fastest_case({"b": -9.0, "a": 2.5}) == ("a", 2.5)
+    assert figures.fastest_case({"a": 0.5, "b": 1.5}) == ("b", 1.5)
+    assert figures.fastest_case({"b": 1.5, "a": 0.5}) == ("b", 1.5)
+    for bad in ({}, {"a": float("nan")}, {"a": 1.0, "b": None}):
+        with pytest.raises(ModelError):
+            figures.fastest_case(bad)
+
+
+def test_overclock_file_names_the_worst_case(tmp_path):
+    bench.write_overclock({"droop": 0.01, "second_droop_4": 9.64}, "second_droop_4", tmp_path / "overclock.txt")
+    lines = (tmp_path / "overclock.txt").read_text().splitlines()
+    assert lines[1:] == ["second_droop_4 +9.640", "droop +0.010", "worst second_droop_4"]
 
 
 def test_scenarios_without_a_table_or_a_lock_fail():
