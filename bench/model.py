@@ -29,6 +29,8 @@ DWELL = 128
 RISE_DWELL = 1024
 EARLY_RISE_DWELL = 200
 AFTER_STEP = 128
+# the logic loads a requested N two cycles after the request
+STEP_LATENCY = 2
 DROOP_CYCLES = 25
 DROOP_AFTER = 128
 STEP_DROOP_DELAYS = (4, 12)
@@ -139,8 +141,8 @@ def ramp(cycles, start, length, level):
 def dvfs_scenario(name, table, ready, code_error=0.0, rise=None, dwell=RISE_DWELL):
     """cold start, a step to N = 8 at ready, and back to N = 16 after a dwell there
 
-    Stored codes off by code_error are made by scaling the DCO from the step
-    to N = 16 on, by 1 + code_error against the calibration. The DCO is never
+    Stored codes off by code_error are made by scaling the DCO from the cycle
+    that loads N = 16 on, by 1 + code_error against the calibration. The DCO is never
     scaled below its table for this, so codes 3% low calibrate at 1 / 0.97 and
     step at 1, and codes 3% high calibrate at 1 and step at 1.03. A supply rise
     comes at change, dwell cycles before the step back.
@@ -150,7 +152,8 @@ def dvfs_scenario(name, table, ready, code_error=0.0, rise=None, dwell=RISE_DWEL
     change = down + DWELL
     up = change + (dwell if rise is not None else 0)
     cycles = up + AFTER_STEP
-    supply = pulse(cycles, up, cycles - up, calibrated * (1 + code_error), base=calibrated)
+    loaded = up + STEP_LATENCY
+    supply = pulse(cycles, loaded, cycles - loaded, calibrated * (1 + code_error), base=calibrated)
     if rise is not None:
         supply[change:] = rise
     scenario = Scenario(name, table, cycles, supply=supply, requests={down: LOW_N, up: HIGH_N})
@@ -239,6 +242,14 @@ def write_overclock(cases, worst, path):
                     + "\n".join(lines) + f"\nworst {worst}\n")
 
 
+def check_step(trace, request, n, name):
+    """the step requested at cycle request loads N = n exactly STEP_LATENCY cycles later"""
+    loaded = request + STEP_LATENCY
+    if not (trace.n_target[loaded - 1] != n and trace.n_target[loaded] == n):
+        raise ModelError(f"{name}: the step to N = {n} requested at cycle {request} did not load "
+                         f"at cycle {loaded}, where its stale codes begin")
+
+
 def check_locked(trace, cycle, n, name):
     if not (trace.lock[cycle - 1] and trace.n_target[cycle - 1] == n and trace.cal_done[cycle - 1]):
         raise ModelError(f"{name}: not locked at N = {n} before cycle {cycle}")
@@ -308,6 +319,7 @@ def controller_figures(table, runs):
         trace, events = traces["dvfs_" + name], planned["dvfs_" + name][1]
         check_locked(trace, events["change"], LOW_N, name)
         check_locked(trace, events["up"], LOW_N, name)
+        check_step(trace, events["up"], HIGH_N, name)
         relocks[name] = figures.relock_ns(trace, events["up"], HIGH_N)
         figure(f"relock_{name}_ns", relocks[name])
     figure("relock_ns", max(value for name, value in relocks.items() if name != "supply_rise_200"))

@@ -196,11 +196,12 @@ def test_scenarios_place_their_events():
     supply = {name: np.asarray(scenario.supply) for name, (scenario, _) in runs.items()}
     low, events = runs["dvfs_codes_low"]
     assert low.requests == {1000: 8, events["up"]: 16}
-    # the dco runs 1/0.97 fast through the calibration, so its codes read 3% low at 1
-    assert supply["dvfs_codes_low"][events["up"] - 1] == pytest.approx(1 / 0.97)
-    assert np.all(supply["dvfs_codes_low"][events["up"]:] == 1.0)
-    assert np.all(supply["dvfs_codes_high"][:events["up"]] == 1.0)
-    assert supply["dvfs_codes_high"][events["up"]:] == pytest.approx(1.03)
+    # the dco runs 1/0.97 fast through the calibration, so its codes read 3% low at 1 from the load of N = 16
+    loaded = events["up"] + 2
+    assert supply["dvfs_codes_low"][loaded - 1] == pytest.approx(1 / 0.97)
+    assert np.all(supply["dvfs_codes_low"][loaded:] == 1.0)
+    assert np.all(supply["dvfs_codes_high"][:loaded] == 1.0)
+    assert supply["dvfs_codes_high"][loaded:] == pytest.approx(1.03)
     assert np.all(supply["dvfs_exact"] == 1.0)
 
     for name, dwell in (("dvfs_supply_rise", 1024), ("dvfs_supply_rise_200", 200)):
@@ -314,6 +315,15 @@ def test_operating_bands_need_a_measured_mid_code():
         bench.operating_bands({code: hz for code, hz in table.items() if code[1] != 128})
     with pytest.raises(ModelError):
         bench.operating_bands({})
+
+
+def test_step_must_load_where_the_stale_codes_begin():
+    # the target of 16 reads from cycle 99 on
+    trace = dvfs_trace(request=98)
+    bench.check_step(trace, 97, 16, "run")
+    for request in (96, 98):
+        with pytest.raises(ModelError, match="run: the step to N = 16"):
+            bench.check_step(trace, request, 16, "run")
 
 
 def test_locked_check_names_the_run():
