@@ -329,6 +329,7 @@ def controller_figures(table, runs):
     for delay in STEP_DROOP_DELAYS:
         name = f"droop_after_step_{delay}"
         check_locked(traces[name], planned[name][1]["up"], LOW_N, name)
+        check_step(traces[name], planned[name][1]["up"], HIGH_N, name)
 
     # fastest cycle after every step and droop
     cases = overclock_cases(traces, overclock_windows(planned))
@@ -339,6 +340,7 @@ def controller_figures(table, runs):
     print(f"overclock: worst case {worst} at {value:+.2f}%", file=sys.stderr)
     if runs.folder is not None:
         write_overclock(cases, worst, runs.folder / "overclock.txt")
+
     events = planned["step_up"][1]
     figure("step_up_fast_pct", figures.fast_pct(traces["step_up"], events["start"]))
     figure("step_up_settle_ns", figures.relock_ns(traces["step_up"], events["start"], HIGH_N))

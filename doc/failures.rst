@@ -134,6 +134,9 @@ Stale Ki in the model comparison
 Codes 3% high at the slow corner
    Calibrating with the ring 3% slow to get codes 3% high made the N = 16 search fail at ss, because band 2 ends at 4.09 GHz and band 1 starts at 4.24 GHz. The model bench never scales the ring below its table: codes 3% low are calibrated with the ring 3% fast and stepped at nominal, codes 3% high are calibrated at nominal and stepped with the ring 3% fast.
 
+Stale codes ahead of the step
+   The ring was scaled for codes 3% high from the request cycle on, but the logic loads N = 16 two cycles later, so the old codes ran 2.9% fast at N = 8 and the overclock figure took them for the step's landing. The scaling now begins at the cycle that loads N = 16, and the bench fails when a step loads at any other cycle.
+
 Bandwidth without the latency
    The model bench printed g·fref/2π. It now prints the -3 dB point of g/(z³ - z² + g), the closed loop with the three-cycle latency.
 
