@@ -70,9 +70,61 @@ The model is held to the transistor loop on this step (``model_agreement``). Its
 Controller
 ----------
 
-After a cold start the controller enables the bias, waits for the count to move, and runs the band search for every N from 16 down to 8, storing a band, a fine code and the two band spacings of each. It then loads the codes of N = 16, raises ``clk_en`` and tracks. A DVFS step loads the stored codes of the new N, moved by the drift of the present point and a little toward the slow side. While locked, a slow clock for two cycles holds the accumulator for up to 64 cycles, so a droop stretches the clock as the ring does and the code does not rail. A fine code at an end steps the band. The sequences, their triggers and their lengths are tabled in the README.
+After a cold start the controller enables the bias, waits for the count to move, and runs the band search for every N from 16 down to 8, storing a band, a fine code and the two band spacings of each. It then loads the codes of N = 16, raises ``clk_en`` and tracks. Calibration codes stay as calibrated, and a drift register holds how far the present point has moved from its own calibration code. A DVFS step loads the calibration codes of the new N, moved by that drift and a little toward the slow side, and a moved code past a fine end lands in the neighbouring band. In every tracking state an abrupt slow change of the error against its recent mean holds the accumulator for up to 64 cycles, so a droop stretches the clock as the ring does and the code does not rail. A fine code at an end steps the band. The sequences, their triggers and their lengths are tabled in the README.
 
 The model bench closes ``tileclk_ctrl`` itself around the DCO table of a reduced sweep at each corner, through the same harness as the logic bench (Icarus under cocotb with the model's DCO, samplers and count). Supply changes scale the DCO by the sensitivity that the bench measures from its own sweep at vdd and 1.05·vdd.
+
+No cycle may run more than 1% above its target after a DVFS step or a droop (``overclock`` row). The bench judges each run from its first event to its end and prints the fastest cycle above target of each run and the worst of them (``overclock_pct``), whose run it names on stderr and in ``overclock.txt`` in its folder. Every run starts from lock at N = 16. A DVFS run steps to N = 8 and back to 16, either 128 cycles later with the stored codes exact, 3% low or 3% high, or after a 5% supply rise at N = 8 that lasts 200 or 1024 cycles before the step back. The rise itself is not judged. A droop is 5% of supply for 25 cycles, taken while locked, 4 or 12 cycles after the request for N = 16, or 4, 9 or 14 cycles after the end of a first droop.
+
+.. list-table:: Fastest cycle above its target after each event (%, model). Controller runs of the model bench called alone on the committed tables ``tests/cases/dco_table_{tt,ss,ff}.csv`` with a supply sensitivity of 1.96 %/% at every corner, on 74b2ea7; not a CI bench.
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss
+     - ff
+   * - DVFS, codes exact
+     - +0.09
+     - +0.10
+     - +0.16
+   * - DVFS, codes 3% low
+     - +0.06
+     - +0.12
+     - +0.20
+   * - DVFS, codes 3% high
+     - +2.15
+     - +2.44
+     - +2.46
+   * - DVFS, 1024 cycles after a 5% supply rise
+     - +0.09
+     - +0.10
+     - +0.16
+   * - DVFS, 200 cycles after a 5% supply rise
+     - +0.09
+     - +0.10
+     - +0.16
+   * - Droop while locked
+     - +0.01
+     - +0.01
+     - +0.09
+   * - Droop 4 cycles after a step up
+     - +0.09
+     - +0.10
+     - +0.16
+   * - Droop 12 cycles after a step up
+     - +0.09
+     - +0.10
+     - +0.16
+   * - Second droop 4, 9 and 14 cycles after the first
+     - +0.01
+     - +0.01
+     - +0.09
+   * - Worst (``overclock_pct``, at most 1)
+     - +2.15
+     - +2.44
+     - +2.46
+
+Codes 3% high land 2.2 to 2.5% fast and stay above 1% for 7 to 13 cycles, because the step's slow margin of about 0.5% cannot cover a code error that the present N does not show. The row therefore misses at every corner and stands on the pending list. The same runs on the logic before the drift register and the hold out of lock (dceb7a3) gave +9.64, +8.88 and +10.49% at tt, ss and ff (a droop after a step up). A supply step up of 5% while locked is left out of the figure, because only the filter can take it back: its first cycles run 9.81, 9.81 and 9.73% fast at tt, ss and ff (``step_up_fast_pct``, same runs).
 
 Noise and jitter
 ----------------

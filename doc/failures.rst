@@ -137,6 +137,9 @@ Codes 3% high at the slow corner
 Stale codes ahead of the step
    The ring was scaled for codes 3% high from the request cycle on, but the logic loads N = 16 two cycles later, so the old codes ran 2.9% fast at N = 8 and the overclock figure took them for the step's landing. The scaling now begins at the cycle that loads N = 16, and the bench fails when a step loads at any other cycle.
 
+Codes 3% high after a step
+   With the stored codes of N = 16 3% high, the step from N = 8 lands 2.15, 2.44 and 2.46% fast at tt, ss and ff and stays above 1% for 9, 13 and 7 cycles (model on the committed tables). The slow margin of about 0.5% is the only guard, and the error does not show at N = 8, so the drift register cannot take it out. The overclock row is not mended yet and stands on the pending list. A mend needs a larger margin toward the slow side at the step, which lengthens every relock.
+
 Bandwidth without the latency
    The model bench printed g·fref/2π. It now prints the -3 dB point of g/(z³ - z² + g), the closed loop with the three-cycle latency.
 
