@@ -76,7 +76,7 @@ The model bench closes ``tileclk_ctrl`` itself around the DCO table of a reduced
 
 No cycle may run more than 1% above its target after a DVFS step or a droop (``overclock`` row). The bench judges each run from its first event to its end and prints the fastest cycle above target of each run and the worst of them (``overclock_pct``), whose run it names on stderr and in ``overclock.txt`` in its folder. Every run starts from lock at N = 16. A DVFS run steps to N = 8 and back to 16, either 128 cycles later with the stored codes exact, 3% low or 3% high, or after a 5% supply rise at N = 8 that lasts 200 or 1024 cycles before the step back. The rise itself is not judged. A droop is 5% of supply for 25 cycles, taken while locked, 4 or 12 cycles after the request for N = 16, or 4, 9 or 14 cycles after the end of a first droop.
 
-.. list-table:: Fastest cycle above its target after each event (%, model). Controller runs of the model bench called alone on the committed tables ``tests/cases/dco_table_{tt,ss,ff}.csv`` with a supply sensitivity of 1.96 %/% at every corner, on 74b2ea7; not a CI bench.
+.. list-table:: Fastest cycle above its target after each event (%, model). Controller runs of the model bench called alone on the committed tables ``tests/cases/dco_table_{tt,ss,ff}.csv`` with a supply sensitivity of 1.96 %/% at every corner, on 864dc8c; not a CI bench.
    :header-rows: 1
 
    * - Run
