@@ -124,7 +124,7 @@ No cycle may run more than 1% above its target after a DVFS step or a droop (``o
      - +2.44
      - +2.46
 
-Codes 3% high land 2.2 to 2.5% fast and stay above 1% for 7 to 13 cycles, because the step's slow margin of about 0.5% cannot cover a code error that the present N does not show. The row therefore misses at every corner and stands on the pending list. The whole model bench at ss (``signoff sim signoff/tileclk.toml model --corner ss`` on 4276444, schematic sweep, 1.65 %/% measured) gives +2.30% for codes 3% high and at most +0.06% for every other run. The same runs on the logic before the drift register and the hold out of lock (dceb7a3) gave +9.64, +8.88 and +10.49% at tt, ss and ff (a droop after a step up). A supply step up of 5% while locked is left out of the figure, because only the filter can take it back: its first cycles run 9.81, 9.81 and 9.73% fast at tt, ss and ff (``step_up_fast_pct``, same runs).
+Codes 3% high land 2.2 to 2.5% fast and stay above 1% for 7 to 13 cycles, because the step's slow margin of about 0.5% cannot cover a code error that the present N does not show. The row therefore misses at every corner and stands on the pending list. The whole model bench at ss (``signoff sim signoff/tileclk.toml model --corner ss`` on 4276444, schematic sweep, 1.65 %/% measured) gives +2.30% for codes 3% high and at most +0.06% for every other run. The same runs on the logic before the drift register and the hold out of lock (dceb7a3) gave +9.64, +8.88 and +10.49% at tt, ss and ff (a droop after a step up). A supply step up of 5% while locked is left out of the figure, because only the filter can take it back: its first cycles run 9.81, 9.81 and 9.73% fast at tt, ss and ff (``step_up_fast_pct``, the runs of the table) and 8.33% in the whole bench at ss.
 
 Noise and jitter
 ----------------
