@@ -201,12 +201,12 @@ The controller, the noise estimate and the CI budget as built were read by a rev
      - Write-back sets the stored code of the present N to the present one every 256 locked cycles, so the DVFS drift reads zero about 1 µs after a lasting change. At tt, calibrated at 0.70 V and locked at N = 8, a 5% supply rise and a step to N = 16 1024 cycles later run at +9.2% for the first cycles. A drifted code past 0 is clamped in its band and lands 2.3% fast.
      - serious
      - Calibration codes stay as calibrated, the drift is held in a register of its own, and a drifted code outside 0 to 255 lands in the neighbouring band through its stored spacing, on the slow side.
-     - Logic bench cases ``dvfs_rise_1024`` and ``dvfs_rise_200`` at the tt, ss and ff tables, in the row ``logic_overclock`` (worst cycle at most 1% above its target), and the testbench case ``write_back``. The model bench's worst fast cycle at every corner has no row yet (``review_dvfs_drift``).
+     - Logic bench cases ``dvfs_rise_1024`` and ``dvfs_rise_200`` at the tt, ss and ff tables, in the row ``logic_overclock`` (worst cycle at most 1% above its target), and the testbench case ``write_back``. The ``model`` bench's row ``overclock`` at every corner, with ``overclock_dvfs_supply_rise_pct`` and ``overclock_dvfs_supply_rise_200_pct``.
    * - R18
      - The droop hold needs lock, and every step and droop clears it. A 5% droop of 25 cycles that starts 4 or 12 cycles after a step up to 4 GHz is integrated, and on recovery the clock runs +9.8% fast for 21 cycles above 1%. A second droop soon after the first gives the same.
      - serious
      - The hold is armed in every tracking state on an abrupt slow change of e against its recent mean, and a held cycle never sets lock.
-     - Logic bench cases ``droop_4_after_step``, ``droop_12_after_step`` and ``second_droop_4``, ``_9`` and ``_14`` at the tt, ss and ff tables, in the row ``logic_overclock``, with ``droop_hold`` for the droop in lock. The fault ``logic_hold_locked_only`` is caught by ``logic_overclock``. The model bench's worst fast cycle after these droops has no row yet (``review_droop_hold_unlocked``).
+     - Logic bench cases ``droop_4_after_step``, ``droop_12_after_step`` and ``second_droop_4``, ``_9`` and ``_14`` at the tt, ss and ff tables, in the row ``logic_overclock``, with ``droop_hold`` for the droop in lock. The fault ``logic_hold_locked_only`` is caught by ``logic_overclock``. The ``model`` bench's row ``overclock`` at every corner, with ``overclock_droop_after_step_4_pct``, ``_12_pct`` and ``overclock_second_droop_4_pct``, ``_9_pct`` and ``_14_pct``.
    * - R19
      - The whole run costs about 500 CPU-minutes, so it cannot end within 120 minutes on a 2-core machine, and the transistor loop costs about 45 s of CPU a reference cycle at tt against 16 s in the first loop.
      - serious
