@@ -311,6 +311,12 @@ module tileclk_ctrl #(
     return scaled >> 3;
   endfunction
 
+  // 4N codes is about 3.4% of N f_ref at the typical fine gain, enough to cover
+  // stored codes 3% high at every corner
+  function automatic logic [7:0] step_margin(input logic [4:0] n);
+    return {1'b0, n, 2'd0};
+  endfunction
+
   // reciprocal of N in 0.10, for the drift scaling
   function automatic logic [7:0] reciprocal(input logic [4:0] n);
     case (n)
@@ -357,7 +363,7 @@ module tileclk_ctrl #(
   // A moved code past an end lands in the neighbouring band through the spacing
   // stored for the new N, up to two bands away like a band step. A code above 255
   // whose faster neighbour starts above it stays at 255, on the slow side.
-  assign request_fine = 12'({4'd0, other_fine}) - 12'({4'd0, slow_margin(request_n)})
+  assign request_fine = 12'({4'd0, other_fine}) - 12'({4'd0, step_margin(request_n)})
                         + 12'(product >>> 10);
   assign landing_once       = request_fine + 12'({4'd0, other_spacing_up});
   assign landing_twice      = request_fine + 12'({3'd0, other_spacing_up, 1'b0});
