@@ -92,6 +92,7 @@ module tileclk_ctrl #(
   logic              detector_clear, detector_forget, detector_valid;
   logic              freeze, hold;
   logic              filter_update;
+  logic              geared;
 
   // search
   logic              search_start, search_busy, search_done, search_load;
@@ -212,7 +213,10 @@ module tileclk_ctrl #(
   assign offset = (state == SEARCH) ? search_offset : '0;
   assign filter_error = (17'(error) <<< 4) - 17'(offset);
   assign product = factor * operand;
-  assign sum = $signed({12'd0, accumulator}) - (product >>> 2);
+  // After a dvfs step the filter runs at 1.5 Ki until the first count that is not
+  // slow. A higher gear makes the ff loop overshoot past the target through the
+  // three-edge latency.
+  assign sum = $signed({12'd0, accumulator}) - (product >>> 2) - (geared ? product >>> 3 : 26'sd0);
   assign saturated = (sum < 0) ? '0
                    : (sum > $signed({12'd0, ACCUMULATOR_MAX})) ? ACCUMULATOR_MAX
                    : sum[13:0];
@@ -661,6 +665,16 @@ module tileclk_ctrl #(
       else if (write_back || dvfs_load || state != SERVICE)
         reloaded <= 1'b0;
     end
+  end
+
+  // filter gear after a dvfs step
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n)
+      geared <= 1'b0;
+    else if (dvfs_load)
+      geared <= 1'b1;
+    else if (load || freeze || lock_raw || state != SERVICE || (filter_update && error >= 0))
+      geared <= 1'b0;
   end
 
   // write-back of the drift every 256 locked cycles
