@@ -45,6 +45,7 @@ LOCKED_BY = 100
 LASTING_CYCLES = 600
 SETTLED_CYCLES = 100
 STALE = 1.03
+HIGH = 1.03
 LOSS = 0.80
 RERUN_CYCLES = 2400
 
@@ -685,6 +686,31 @@ def stale_case(corner, table):
     return [Case(scenario.name, scenario, check, relock_times)]
 
 
+def codes_high_case(corner, table):
+    """a step from 8 to 16 whose stored codes are 3% high, the ring 3% faster from the load on"""
+    up = START + SLOT
+    loaded = up + LATENCY
+    supply = np.ones(up + SLOT)
+    supply[loaded:] = HIGH
+    scenario = cold(f"codes_high_{corner}", table, supply.size, supply=supply, requests={START: 8, up: 16})
+
+    def check(trace):
+        problems = []
+        if searched(trace, problems) is None:
+            return problems
+        if not (trace.n_target[loaded - 1] == 8 and trace.n_target[loaded] == 16):
+            problems.append(f"the step to 16 did not load at cycle {loaded}, where the ring speeds up")
+        not_fast(trace, up, problems, "step to 16")
+        relocked(trace, up, supply.size, 16, problems, "step to 16")
+        return problems
+
+    def note(trace):
+        return (f"worst fast cycle {fast_pct(trace, up):+.2f}%, "
+                f"relock to 16 in {relock_ns(trace, up, supply.size, 16):.0f} ns")
+
+    return [Case(scenario.name, scenario, check, note, lambda trace: fast_pct(trace, up))]
+
+
 def second_loss_case(corner, table):
     begin = START + SLOT
     supply = np.ones(begin + RERUN_CYCLES)
@@ -807,7 +833,7 @@ def second_droop_cases(corner, table):
 
 BUILDERS = (every_n_cases, dead_dco_case, unreachable_cases, dead_zone_case, top_band_case,
             ki_zero_case, droop_cases, lasting_case, preset_band_step_case, preset_refused_case,
-            calibrate_register_case, stale_case, second_loss_case, drift_cases,
+            calibrate_register_case, stale_case, codes_high_case, second_loss_case, drift_cases,
             droop_after_step_cases, second_droop_cases)
 
 

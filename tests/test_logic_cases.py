@@ -498,14 +498,14 @@ def test_not_fast_names_the_worst_cycle():
 def test_overclock_cases_at_every_corner():
     built = {case.name: case for case in cases.cases()}
     for corner in cases.CORNERS:
-        names = ([f"dvfs_rise_{dwell}_{corner}" for dwell in cases.RISE_DWELLS]
+        names = ([f"codes_high_{corner}"] + [f"dvfs_rise_{dwell}_{corner}" for dwell in cases.RISE_DWELLS]
                  + [f"droop_{after}_after_step_{corner}" for after in cases.DROOP_AFTER_STEP]
                  + [f"second_droop_{gap}_{corner}" for gap in cases.SECOND_DROOP_GAPS])
         for name in names:
             assert built[name].fast is not None, name
     assert cases.RISE == pytest.approx(1.10) and cases.DROOP == pytest.approx(0.90)
     measured = [case for case in built.values() if case.fast]
-    assert len(measured) == 3 * (len(cases.RISE_DWELLS) + len(cases.DROOP_AFTER_STEP)
+    assert len(measured) == 3 * (1 + len(cases.RISE_DWELLS) + len(cases.DROOP_AFTER_STEP)
                                  + len(cases.SECOND_DROOP_GAPS))
 
 
@@ -541,3 +541,45 @@ def test_drift_case_measures_from_the_step(table):
     run.frequency[up + 2:] = 16 * F_REF * 1.023
     run.frequency[up - 5] = 8 * F_REF * 1.2
     assert case.fast(run) == pytest.approx(2.3)
+
+
+def codes_high_trace(case, landed=0.995):
+    size = case.scenario.cycles
+    run = cold_trace()
+    pad = size - run.frequency.size
+    columns = {name: np.concatenate([getattr(run, name), np.repeat(getattr(run, name)[-1:], pad)])
+               for name in rtl_loop_fields()}
+    run = RtlTrace(F_REF, **columns, reads=dict(run.reads))
+    down, up = cases.START, cases.START + cases.SLOT
+    run.dvfs_ack[down + 1] = True
+    run.n_target[down + 2:] = 8
+    run.frequency[down + 2:] = 8 * F_REF
+    run.lock[down + 2:down + 40] = False
+    run.dvfs_ack[up + 1] = True
+    run.n_target[up + 2:] = 16
+    run.frequency[up + 2:] = 16 * F_REF * landed
+    run.lock[up + 2:up + 40] = False
+    return run
+
+
+def test_codes_high_case_speeds_the_ring_from_the_load(table):
+    case = cases.codes_high_case("tt", table)[0]
+    up = cases.START + cases.SLOT
+    loaded = up + cases.LATENCY
+    supply = np.asarray(case.scenario.supply)
+    assert np.all(supply[:loaded] == 1) and np.all(supply[loaded:] == pytest.approx(1.03))
+    assert case.scenario.requests == {cases.START: 8, up: 16}
+
+    run = codes_high_trace(case)
+    assert case.check(run) == []
+    run.frequency[up - 3] = 8 * F_REF * 1.05
+    assert case.fast(run) == pytest.approx(0.0)
+    assert case.fast(codes_high_trace(case, landed=1.004)) == pytest.approx(0.4)
+
+    run.frequency[loaded + 4] = 16 * F_REF * 1.022
+    assert case.fast(run) == pytest.approx(2.2)
+    assert any("worst cycle +2.20%" in problem for problem in case.check(run))
+
+    late = codes_high_trace(case)
+    late.n_target[loaded] = 8
+    assert any("did not load at cycle" in problem for problem in case.check(late))
