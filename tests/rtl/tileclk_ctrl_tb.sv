@@ -756,9 +756,10 @@ module tileclk_ctrl_tb;
     return int'(dut.stored.band[n - 8]);
   endfunction
 
-  // a step loads the stored codes moved by the drift and 0.5% toward slow
+  // a step loads the stored codes moved by the drift and 4N codes toward slow
   task automatic case_dvfs();
-    int drift, expected, cycles;
+    int drift, expected, cycles, error, previous, product, change, geared, plain, locked_at;
+    logic update, gear;
     real percent;
     begin_case("dvfs_step");
     calibrated();
@@ -771,7 +772,7 @@ module tileclk_ctrl_tb;
     loop_edge();
     drift = int'(dut.fine) - stored_fine(16);
     dvfs_req = 1'b0;
-    expected = stored_fine(8) + (drift * 8 * 64 >>> 10) - 5;
+    expected = stored_fine(8) + (drift * 8 * 64 >>> 10) - 32;
     check(dvfs_ack === 1'b0 && dut.n_target == 5'd16, "step taken on the request edge");
     loop_edge();
     check(dvfs_ack === 1'b1 && dut.n_target == 5'd8, "no ack one edge after the request");
@@ -779,13 +780,40 @@ module tileclk_ctrl_tb;
     check(int'(fine) == expected, $sformatf("fine %0d after the step, expected %0d (drift %0d)",
                                            fine, expected, drift));
     check(dco_frequency < 8.0 * F_REF, "step lands fast");
-    check(dco_frequency > 0.99 * 8.0 * F_REF, "step lands more than 1% slow");
+    check(dco_frequency > 0.97 * 8.0 * F_REF, "step lands more than 3% slow");
     check(lock === 1'b0, "lock kept over a step");
     loop_edge();
     check(dvfs_ack === 1'b0, "ack longer than one cycle");
-    until_lock(100, cycles);
+
+    // 1.5 Ki while the counts are slow, then Ki
+    geared = 0;
+    plain = 0;
+    locked_at = -1;
+    for (int i = 0; i < 40; i++) begin
+      error = int'(dut.error);
+      previous = int'(dut.accumulator);
+      update = dut.filter_update;
+      gear = dut.geared;
+      loop_edge();
+      if (update) begin
+        product = int'(dut.ki) * error * 16;
+        change = gear ? -((product >>> 2) + (product >>> 3)) : -(product >>> 2);
+        check(int'(dut.accumulator) - previous == change,
+              $sformatf("update %0d at e %0d, expected %0d (gear %0d)", int'(dut.accumulator) - previous,
+                        error, change, gear));
+        if (gear && error >= 0) check(dut.geared === 1'b0, "gear kept after a count that is not slow");
+        if (gear) geared++;
+        else plain++;
+      end
+      if (lock === 1'b1 && locked_at < 0) locked_at = i + 2;
+    end
+    check(geared > 0 && plain > 0, $sformatf("%0d geared and %0d plain updates", geared, plain));
+    if (locked_at < 0) begin
+      until_lock(100, cycles);
+      locked_at = 42 + cycles;
+    end
     check(lock === 1'b1, "no relock at N = 8");
-    $display("  relock at N = 8 in %0d cycles from a 2%% supply rise", cycles);
+    $display("  lock at N = 8 %0d cycles after the ack, from a 2%% supply rise", locked_at);
     mean_error(32, 8, percent);
     check($abs(percent) < 0.2, $sformatf("N = 8 tracks %.3f%% off", percent));
     end_case();
@@ -1080,7 +1108,7 @@ module tileclk_ctrl_tb;
     for (int i = 0; i < 20 && lock === 1'b1; i++) loop_edge();
     check(lock === 1'b0, "lock kept on a 3% supply step");
     check(int'(fine) - stored_fine(16) < drift - 10, "code not moved from the drift register");
-    expected = stored_fine(8) + (drift * 8 * 64 >>> 10) - 5;
+    expected = stored_fine(8) + (drift * 8 * 64 >>> 10) - 32;
     check(expected >= 0 && expected <= 255, $sformatf("step to 8 would land past an end at %0d", expected));
     loop_request(8);
     loop_edge();
