@@ -205,7 +205,8 @@ module tileclk_ctrl #(
   // The filter's multiplier scales the drift in the cycle after a dvfs
   // request, in which the filter makes no update.
   assign factor  = request_pending ? $signed({1'b0, reciprocal(request_measured)}) : $signed({1'b0, ki});
-  assign operand = request_pending ? 17'(request_drift) : filter_error;
+  assign operand = request_pending ? 17'(request_drift)
+                 : geared ? filter_error + (filter_error >>> 1) : filter_error;
 
   // integral filter, -ki * e in 4.4 times sixths onto 8.6 codes
   // The error is taken in sixteenths of a sixth, so that a spacing search can
@@ -213,10 +214,7 @@ module tileclk_ctrl #(
   assign offset = (state == SEARCH) ? search_offset : '0;
   assign filter_error = (17'(error) <<< 4) - 17'(offset);
   assign product = factor * operand;
-  // After a dvfs step the filter runs at 1.5 Ki until the first count that is not
-  // slow. A higher gear makes the ff loop overshoot past the target through the
-  // three-edge latency.
-  assign sum = $signed({12'd0, accumulator}) - (product >>> 2) - (geared ? product >>> 3 : 26'sd0);
+  assign sum = $signed({12'd0, accumulator}) - (product >>> 2);
   assign saturated = (sum < 0) ? '0
                    : (sum > $signed({12'd0, ACCUMULATOR_MAX})) ? ACCUMULATOR_MAX
                    : sum[13:0];
@@ -668,6 +666,8 @@ module tileclk_ctrl #(
   end
 
   // filter gear after a dvfs step
+  // The filter runs at 1.5 Ki from a step until the first count that is not slow.
+  // A higher gear makes the ff loop overshoot through the three-edge latency.
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n)
       geared <= 1'b0;
