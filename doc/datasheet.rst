@@ -70,13 +70,13 @@ The model is held to the transistor loop on this step (``model_agreement``). Its
 Controller
 ----------
 
-After a cold start the controller enables the bias, waits for the count to move, and runs the band search for every N from 16 down to 8, storing a band, a fine code and the two band spacings of each. It then loads the codes of N = 16, raises ``clk_en`` and tracks. The stored codes stay as calibrated, and every 256 locked cycles the drift of the operating point goes to a drift register. A DVFS step loads the calibration codes of the new N, moved by that drift scaled to the new N and a little toward the slow side, and a moved code past a fine end lands in the neighbouring band. In every tracking state, a clock that turns abruptly slower than its recent mean for two cycles holds the accumulator for up to 64 cycles, so a droop stretches the clock as the ring does and the code does not rail, while a steady offset is left to the filter. A fine code at an end steps the band. The sequences, their triggers and their lengths are tabled in the README.
+After a cold start the controller enables the bias, waits for the count to move, and runs the band search for every N from 16 down to 8, storing a band, a fine code and the two band spacings of each. It then loads the codes of N = 16, raises ``clk_en`` and tracks. The stored codes stay as calibrated, and every 256 locked cycles the drift of the operating point goes to a drift register. A DVFS step loads the calibration codes of the new N, moved by that drift scaled to the new N and 4N codes toward the slow side, and a moved code past a fine end lands in the neighbouring band. The filter then runs at 1.5 Ki until a count is not slow. In every tracking state, a clock that turns abruptly slower than its recent mean for two cycles holds the accumulator for up to 64 cycles, so a droop stretches the clock as the ring does and the code does not rail, while a steady offset is left to the filter. A fine code at an end steps the band. The sequences, their triggers and their lengths are tabled in the README.
 
 The model bench closes ``tileclk_ctrl`` itself around the DCO table of a reduced sweep at each corner, through the same harness as the logic bench (Icarus under cocotb with the model's DCO, samplers and count). Supply changes scale the DCO by the sensitivity that the bench measures from its own sweep at vdd and 1.05·vdd.
 
 No cycle may run more than 1% above its target after a DVFS step or a droop (``overclock`` row). The bench judges each run from its first event to its end and prints the fastest cycle above target of each run and the worst of them (``overclock_pct``), whose run it names on stderr and in ``overclock.txt`` in its folder. Every run starts from lock at N = 16. A DVFS run steps to N = 8 and back to 16, either 128 cycles later with the stored codes exact, 3% low or 3% high, or after a 5% supply rise at N = 8 that lasts 200 or 1024 cycles before the step back. The rise itself is not judged. A droop is 5% of supply for 25 cycles, taken while locked, 4 or 12 cycles after the request for N = 16, or 4, 9 or 14 cycles after the end of a first droop.
 
-.. list-table:: Fastest cycle above its target after each event (%, model). Controller runs of the model bench called alone on the committed tables ``tests/cases/dco_table_{tt,ss,ff}.csv`` with a supply sensitivity of 1.96 %/% at every corner, on 05dbba6; not a CI bench.
+.. list-table:: Fastest cycle above its target after each event (%, model), and the relock. Controller runs of the model bench called alone on the committed tables ``tests/cases/dco_table_{tt,ss,ff}.csv`` with a supply sensitivity of 1.96 %/% at every corner, on 77d8b8a; not a CI bench.
    :header-rows: 1
 
    * - Run
@@ -85,46 +85,50 @@ No cycle may run more than 1% above its target after a DVFS step or a droop (``o
      - ff
    * - DVFS, codes exact
      - +0.09
-     - +0.10
-     - +0.16
+     - +0.03
+     - +0.17
    * - DVFS, codes 3% low
-     - +0.06
+     - +0.16
      - +0.12
-     - +0.20
+     - +0.28
    * - DVFS, codes 3% high
-     - +2.15
-     - +2.44
-     - +2.46
+     - +0.09
+     - +0.48
+     - +0.16
    * - DVFS, 1024 cycles after a 5% supply rise
      - +0.09
-     - +0.10
-     - +0.16
+     - +0.04
+     - +0.33
    * - DVFS, 200 cycles after a 5% supply rise
-     - +0.09
-     - +0.10
-     - +0.16
+     - +0.13
+     - +0.04
+     - +0.33
    * - Droop while locked
      - +0.01
      - +0.01
      - +0.09
    * - Droop 4 cycles after a step up
      - +0.09
-     - +0.10
+     - +0.03
      - +0.16
    * - Droop 12 cycles after a step up
      - +0.09
-     - +0.10
-     - +0.16
+     - +0.03
+     - +0.17
    * - Second droop 4, 9 and 14 cycles after the first
      - +0.01
      - +0.01
      - +0.09
    * - Worst (``overclock_pct``, at most 1)
-     - +2.15
-     - +2.44
-     - +2.46
+     - +0.16
+     - +0.48
+     - +0.33
+   * - ``relock_ns`` (ns, at most 200, stretch 100)
+     - 48
+     - 72
+     - 36
 
-Codes 3% high land 2.2 to 2.5% fast and stay above 1% for 7 to 13 cycles, because the step's slow margin of about 0.5% cannot cover a code error that the present N does not show. The row therefore misses at every corner and stands on the pending list. The whole model bench at ss (``signoff sim signoff/tileclk.toml model --corner ss`` on 4276444, schematic sweep, 1.65 %/% measured) gives +2.30% for codes 3% high and at most +0.06% for every other run. The same runs on the logic before the drift register and the hold out of lock (dceb7a3) gave +9.64, +8.88 and +10.49% at tt, ss and ff (a droop after a step up). A supply step up of 5% while locked is left out of the figure, because only the filter can take it back: its first cycles run 9.81, 9.81 and 9.73% fast at tt, ss and ff (``step_up_fast_pct``, the runs of the table) and 8.33% in the whole bench at ss.
+A step lands 4N codes toward the slow side, which covers stored codes 3% high even at the ss fine gain of the 4 GHz band (1.47 MHz a code), and the filter runs at 1.5 Ki from the step until a count is not slow, so that codes 3% low still relock within 100 ns at ss. The row is met at every corner in these runs. The design before this change (f41e760, 5N/8 codes and no gear) landed codes 3% high 2.15, 2.44 and 2.46% fast and stayed above 1% for 9, 13 and 7 cycles, with a relock of 56, 84 and 44 ns, and the whole model bench at ss on 4276444 (schematic sweep, 1.65 %/% measured) gave +2.30%. The margin alone gave a relock of 108 ns at ss, and 2 Ki overshot at ff in a linear model of the loop (``doc/attempts/overclock.rst``). The whole model bench has not been run on the new logic. The logic bench holds the same rule with its cases ``codes_high`` at the three tables, in the row ``logic_overclock``. The same runs on the logic before the drift register and the hold out of lock (dceb7a3) gave +9.64, +8.88 and +10.49% at tt, ss and ff (a droop after a step up). A supply step up of 5% while locked is left out of the figure, because only the filter can take it back: its first cycles run 9.81, 9.81 and 9.73% fast at tt, ss and ff (``step_up_fast_pct``, the runs of the table) and 8.33% in the whole bench at ss.
 
 Noise and jitter
 ----------------

@@ -144,7 +144,7 @@ Stale codes ahead of the step
    The ring was scaled for codes 3% high from the request cycle on, but the logic loads N = 16 two cycles later, so the old codes ran 2.9% fast at N = 8 and the overclock figure took them for the step's landing. The scaling now begins at the cycle that loads N = 16, and the bench fails when a step loads at any other cycle.
 
 Codes 3% high after a step
-   With the stored codes of N = 16 3% high, the step from N = 8 lands 2.15, 2.44 and 2.46% fast at tt, ss and ff and stays above 1% for 9, 13 and 7 cycles (model on the committed tables). The slow margin of about 0.5% is the only guard, and the error does not show at N = 8, so the drift register cannot take it out. The overclock row is not mended yet and stands on the pending list. A mend needs a larger margin toward the slow side at the step, which lengthens every relock.
+   With the stored codes of N = 16 3% high, the step from N = 8 lands 2.15, 2.44 and 2.46% fast at tt, ss and ff and stays above 1% for 9, 13 and 7 cycles (model on the committed tables). The slow margin of 5N/8 codes (about 0.5%) was the only guard, and the error does not show at N = 8, so the drift register cannot take it out. A step now lands 4N codes toward the slow side, enough for codes 3% high at the lowest fine gain (ss), and the filter runs at 1.5 Ki from the step until the first count that is not slow, so that codes 3% low relock within 100 ns at ss. The worst cycle after any step or droop is +0.16, +0.48 and +0.33% at tt, ss and ff, and ``relock_ns`` is 48, 72 and 36 ns (model on the committed tables, 77d8b8a). The margin alone gave 108 ns at ss (``doc/attempts/overclock.rst``).
 
 Bandwidth without the latency
    The model bench printed g·fref/2π. It now prints the -3 dB point of g/(z³ - z² + g), the closed loop with the three-cycle latency.

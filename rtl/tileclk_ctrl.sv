@@ -313,8 +313,8 @@ module tileclk_ctrl #(
     return scaled >> 3;
   endfunction
 
-  // 4N codes is about 3.4% of N f_ref at the typical fine gain, enough to cover
-  // stored codes 3% high at every corner
+  // 4N codes is about 3.4% of N f_ref at the typical fine gain, so that stored
+  // codes 3% high land slow at tt and ff and at most 0.5% fast at ss
   function automatic logic [7:0] step_margin(input logic [4:0] n);
     return {1'b0, n, 2'd0};
   endfunction

@@ -60,6 +60,8 @@ The jitter row is held at ss. The model bench now measures the ring's phase step
 
 The run ended `SIGNOFF OPEN`: 22 of 23 spec items passed, and the one that failed, `fine_carry`, is on the pending list, `signoff/pending`, with its reason. All three planted faults were caught (fine-line skew 634 ps, jitter 24.7 ps at ss, 66 logic failures). The model's agreement has been met at every corner since its table is swept in the loop deck (`doc/attempts/model_agreement.rst`, attempt 4). `make crossings` ran every block's shortest bench, and the dco bench, at the five crossings of the ranges, and every row held except the fine carry. `make wires` has run every bench at tt, ss and ff with every wire load doubled, and every row held except the fine carry, as at 1x, and the model's agreement at tt (20.1%), which was then taken from the `dco_core` table that the loop bench no longer uses; the loop bench has not been run at 2x since. Both are in `doc/datasheet.rst`, Margins.
 
+The DVFS step has changed since that run. It lands 4N codes toward the slow side and the filter runs at 1.5 Ki until a count is not slow, so that no cycle runs more than 1% fast with the stored codes 3% high (`overclock` row). The model bench's controller runs on the committed tables (77d8b8a, not the whole run) give a worst cycle of +0.16, +0.48 and +0.33% above target and a relock of 48, 72 and 36 ns at tt, ss and ff, against +2.15, +2.44 and +2.46% and 56, 84 and 44 ns before (`doc/attempts/overclock.rst`).
+
 ## Ports
 
 ### Analog top level (`tileclk_analog`)
@@ -118,7 +120,7 @@ Read data is registered and appears one clock after the address. Lock is a 16-cy
 | Cold start | reset release without `preset_en` | `bias_en` rises with `clk_en` low. The count must change, else `cal_fail` is set, the bias turns off and the loop halts. | at most 17 |
 | Band search | cold start, or a write to CALIBRATE | For N = 16 down to 8: six coarse trials at fine 128, each bit kept when the four-cycle count exceeds 24N; the fine code settled by the loop, up to 128 updates, ending at lock. A code within 25 of an end settles the band toward the centre once and keeps the code farther from an end. The spacings come from 16-cycle counts at fine 0 and 255, against which each neighbouring band is settled. | about 280 to 540 per N |
 | Landing | end of the search | The codes of N_TARGET load and `clk_en` rises. If that N failed, `cal_fail` is set and the loop halts with `clk_en` low. | 1 |
-| DVFS step | `dvfs_req` to a calibrated N | One edge after the request the calibration codes of the new N load, moved by the drift scaled by N_new/N_old and by 5N/8 codes toward the slow side (0.5% at 2.12 MHz a code). A request made in lock outside a hold takes the drift of the present point and writes it to DRIFT, and any other request takes DRIFT. A moved code below 0 or above 255 lands in the neighbouring band, up to two bands away, through the spacing stored for the new N. A code above 255 whose faster neighbour starts above it stays at 255. Lock is cleared and any hold is cancelled. A step to an uncalibrated or failed N, or during start-up or a search, is refused. | 2, then relock |
+| DVFS step | `dvfs_req` to a calibrated N | One edge after the request the calibration codes of the new N load, moved by the drift scaled by N_new/N_old and by 4N codes toward the slow side (3.4% at 2.12 MHz a code, 2.4% at the ss fine gain), so that stored codes up to 3% high still land slow. After the two blanked counts the filter runs at 1.5 Ki until the first count that is not slow, a hold, a load or lock, and then at Ki. The gear's overshoot through the three-edge latency is at most 0.3% (ff, model). A request made in lock outside a hold takes the drift of the present point and writes it to DRIFT, and any other request takes DRIFT. A moved code below 0 or above 255 lands in the neighbouring band, up to two bands away, through the spacing stored for the new N. A code above 255 whose faster neighbour starts above it stays at 255. Lock is cleared and any hold is cancelled. A step to an uncalibrated or failed N, or during start-up or a search, is refused. | 2, then relock |
 | Droop hold | in service outside the relock after a band step, a 2-cycle sum of e below -3 and more than 3 below twice the mean of e | The accumulator is held until the sum is back at -3 or above or within 3 of twice the mean, for at most 64 updates. The mean is a running average with a weight of 1/4 that starts from the first count after a load and leaves out held cycles, so a steady offset such as stale codes is not held. A fast error is never held, and a held cycle never sets lock. | at most 64 |
 | Band step | fine code at an end and pushed further, outside a hold | The band moves one step, up to two bands from the stored band, and the fine code by the stored spacing of that direction less 5N/8 codes. A step back before lock returns, or into a band whose spacing was matched at a fine end (no overlap), waits until the 4-cycle error sum is beyond N/2 (about 2%) the right way; a code waiting so does not count toward recovery. Lock is cleared. A preset point has no spacing, so its code stays at its end with `fine_limit` set. | 1, then relock |
 | Write-back | 256 locked cycles | DRIFT takes the drift of the present point, its code less the calibration code of its N, taken back to the stored band through the stored spacing. The calibration codes are never written. A search clears the drift. | every 256 |
