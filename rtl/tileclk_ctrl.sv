@@ -92,6 +92,7 @@ module tileclk_ctrl #(
   logic              detector_clear, detector_forget, detector_valid;
   logic              freeze, hold;
   logic              filter_update;
+  logic              geared;
 
   // search
   logic              search_start, search_busy, search_done, search_load;
@@ -204,7 +205,8 @@ module tileclk_ctrl #(
   // The filter's multiplier scales the drift in the cycle after a dvfs
   // request, in which the filter makes no update.
   assign factor  = request_pending ? $signed({1'b0, reciprocal(request_measured)}) : $signed({1'b0, ki});
-  assign operand = request_pending ? 17'(request_drift) : filter_error;
+  assign operand = request_pending ? 17'(request_drift)
+                 : geared ? filter_error + (filter_error >>> 1) : filter_error;
 
   // integral filter, -ki * e in 4.4 times sixths onto 8.6 codes
   // The error is taken in sixteenths of a sixth, so that a spacing search can
@@ -311,6 +313,12 @@ module tileclk_ctrl #(
     return scaled >> 3;
   endfunction
 
+  // 4N codes is about 3.4% of N f_ref at the typical fine gain, so that stored
+  // codes 3% high land slow at tt and ff and at most 0.5% fast at ss
+  function automatic logic [7:0] step_margin(input logic [4:0] n);
+    return {1'b0, n, 2'd0};
+  endfunction
+
   // reciprocal of N in 0.10, for the drift scaling
   function automatic logic [7:0] reciprocal(input logic [4:0] n);
     case (n)
@@ -357,7 +365,7 @@ module tileclk_ctrl #(
   // A moved code past an end lands in the neighbouring band through the spacing
   // stored for the new N, up to two bands away like a band step. A code above 255
   // whose faster neighbour starts above it stays at 255, on the slow side.
-  assign request_fine = 12'({4'd0, other_fine}) - 12'({4'd0, slow_margin(request_n)})
+  assign request_fine = 12'({4'd0, other_fine}) - 12'({4'd0, step_margin(request_n)})
                         + 12'(product >>> 10);
   assign landing_once       = request_fine + 12'({4'd0, other_spacing_up});
   assign landing_twice      = request_fine + 12'({3'd0, other_spacing_up, 1'b0});
@@ -655,6 +663,18 @@ module tileclk_ctrl #(
       else if (write_back || dvfs_load || state != SERVICE)
         reloaded <= 1'b0;
     end
+  end
+
+  // filter gear after a dvfs step
+  // The filter runs at 1.5 Ki from a step until the first count that is not slow.
+  // A higher gear makes the ff loop overshoot through the three-edge latency.
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n)
+      geared <= 1'b0;
+    else if (dvfs_load)
+      geared <= 1'b1;
+    else if (load || freeze || lock_raw || state != SERVICE || (filter_update && error >= 0))
+      geared <= 1'b0;
   end
 
   // write-back of the drift every 256 locked cycles
