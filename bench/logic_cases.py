@@ -239,6 +239,14 @@ def overclock(fast):
     return float(fast[name]), name
 
 
+def fast_case(scenario, check, begin, note=None):
+    """a case whose worst fast cycle from begin on goes into the overclock figure"""
+    if note is None:
+        def note(trace):
+            return f"worst fast cycle {fast_pct(trace, begin):+.2f}%"
+    return Case(scenario.name, scenario, check, note, lambda trace: fast_pct(trace, begin))
+
+
 def not_fast(trace, begin, problems, label):
     worst = fast_pct(trace, begin)
     if worst > TOLERANCE * 100:
@@ -708,7 +716,7 @@ def codes_high_case(corner, table):
         return (f"worst fast cycle {fast_pct(trace, up):+.2f}%, "
                 f"relock to 16 in {relock_ns(trace, up, supply.size, 16):.0f} ns")
 
-    return [Case(scenario.name, scenario, check, note, lambda trace: fast_pct(trace, up))]
+    return [fast_case(scenario, check, up, note)]
 
 
 def second_loss_case(corner, table):
@@ -772,7 +780,7 @@ def drift_cases(corner, table):
             return (f"worst fast cycle {fast_pct(trace, up):+.2f}%, landed in band {landed}, "
                     f"calibrated in band {trace.coarse[START - 1]}")
 
-        built.append(Case(scenario.name, scenario, check, note, lambda trace, up=up: fast_pct(trace, up)))
+        built.append(fast_case(scenario, check, up, note))
     return built
 
 
@@ -798,9 +806,7 @@ def droop_after_step_cases(corner, table):
                 problems.append("not locked at 16 at the end")
             return problems
 
-        built.append(Case(scenario.name, scenario, check,
-                          lambda trace, begin=begin: f"worst fast cycle {fast_pct(trace, begin):+.2f}%",
-                          lambda trace, begin=begin: fast_pct(trace, begin)))
+        built.append(fast_case(scenario, check, begin))
     return built
 
 
@@ -825,9 +831,7 @@ def second_droop_cases(corner, table):
                 problems.append("not locked at the end")
             return problems
 
-        built.append(Case(scenario.name, scenario, check,
-                          lambda trace, begin=begin: f"worst fast cycle {fast_pct(trace, begin):+.2f}%",
-                          lambda trace, begin=begin: fast_pct(trace, begin)))
+        built.append(fast_case(scenario, check, begin))
     return built
 
 

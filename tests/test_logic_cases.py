@@ -352,13 +352,18 @@ def test_lasting_case_needs_a_fine_range_under_both_steps(table):
         cases.lasting_case("tt", wide)
 
 
-def second_loss_trace(case, rerun_at=None):
-    size = case.scenario.cycles
+def padded_cold_trace(size):
+    """the cold-start trace held at its last cycle out to size cycles"""
     run = cold_trace()
     pad = size - run.frequency.size
     columns = {name: np.concatenate([getattr(run, name), np.repeat(getattr(run, name)[-1:], pad)])
                for name in rtl_loop_fields()}
-    run = RtlTrace(F_REF, **columns, reads=dict(run.reads))
+    return RtlTrace(F_REF, **columns, reads=dict(run.reads))
+
+
+def second_loss_trace(case, rerun_at=None):
+    size = case.scenario.cycles
+    run = padded_cold_trace(size)
     request = cases.START
     run.dvfs_ack[request + 1] = True
     run.n_target[request + 2:] = 12
@@ -545,11 +550,7 @@ def test_drift_case_measures_from_the_step(table):
 
 def codes_high_trace(case, landed=0.995):
     size = case.scenario.cycles
-    run = cold_trace()
-    pad = size - run.frequency.size
-    columns = {name: np.concatenate([getattr(run, name), np.repeat(getattr(run, name)[-1:], pad)])
-               for name in rtl_loop_fields()}
-    run = RtlTrace(F_REF, **columns, reads=dict(run.reads))
+    run = padded_cold_trace(size)
     down, up = cases.START, cases.START + cases.SLOT
     run.dvfs_ack[down + 1] = True
     run.n_target[down + 2:] = 8
