@@ -11,7 +11,9 @@ from model import noise_sources
 from model.jitter import LOW_HZ
 from model.phase_noise import FreeRunning
 
-PLACEMENTS = ("table", "carry")
+PLACEMENTS = ("table", "carry_63", "carry_127", "carry_191")
+STYLES = ("-", ":", "--", "-.")
+COLOURS = ("tab:red", "tab:purple", "tab:brown", "tab:pink")
 
 
 def main(folder, path, title):
@@ -32,11 +34,11 @@ def main(folder, path, title):
     if noise.floor.floor > 0:
         axis.semilogx(offset, noise.floor.dbc(offset), ":", lw=1, label="tap floor")
     axis.semilogx(offset, noise.total.dbc(offset), "k", lw=1.5, label="total, free-running")
-    for name, style in zip(PLACEMENTS, ("-", "--")):
+    for name, style, colour in zip(PLACEMENTS, STYLES, COLOURS):
         frequency, level = closed[name]
         kept = frequency >= LOW_HZ / 2
-        axis.semilogx(frequency[kept], 10 * np.log10(level[kept]), style, color="tab:red", lw=0.8,
-                      label=f"closed loop, code at {name}")
+        axis.semilogx(frequency[kept], 10 * np.log10(level[kept]), style, color=colour, lw=0.8,
+                      label=f"closed loop, code at {name.replace('_', ' ')}")
     axis.axvspan(LOW_HZ, 1e9, color="0.94", zorder=0)
     axis.set_xlabel("offset from 4 GHz (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")

@@ -33,7 +33,7 @@ Operating conditions
 Results
 -------
 
-The results are tabled in the README. Every figure there comes from the whole run on d59df53 (``.ci/run`` on a clean clone), schematic or model as the row says. Figures below name their own run.
+The results are tabled in the README. Every figure there comes from the whole run on 5d5a5ac (``.ci/run`` on a clean clone), schematic or model as the row says. Figures below name their own run.
 
 DCO
 ---
@@ -76,7 +76,7 @@ The model bench closes ``tileclk_ctrl`` itself around the DCO table of a reduced
 
 No cycle may run more than 1% above its target after a DVFS step or a droop (``overclock`` row). The bench judges each run from its first event to its end and prints the fastest cycle above target of each run and the worst of them (``overclock_pct``), whose run it names on stderr and in ``overclock.txt`` in its folder. Every run starts from lock at N = 16. A DVFS run steps to N = 8 and back to 16, either 128 cycles later with the stored codes exact, 3% low or 3% high, or after a 5% supply rise at N = 8 that lasts 200 or 1024 cycles before the step back. The rise itself is not judged. A droop is 5% of supply for 25 cycles, taken while locked, 4 or 12 cycles after the request for N = 16, or 4, 9 or 14 cycles after the end of a first droop.
 
-.. list-table:: Fastest cycle above its target after each event (%, model), and the relock. Controller runs of the model bench called alone on the committed tables ``tests/cases/dco_table_{tt,ss,ff}.csv`` with a supply sensitivity of 1.96 %/% at every corner, on 77d8b8a; not a CI bench.
+.. list-table:: Fastest cycle above its target after each event (%, model around the schematic sweep of each corner), and the relock. Whole run on 5d5a5ac.
    :header-rows: 1
 
    * - Run
@@ -84,51 +84,55 @@ No cycle may run more than 1% above its target after a DVFS step or a droop (``o
      - ss
      - ff
    * - DVFS, codes exact
-     - +0.09
-     - +0.03
-     - +0.17
+     - -0.005
+     - +0.10
+     - +0.04
    * - DVFS, codes 3% low
-     - +0.16
-     - +0.12
-     - +0.28
+     - +0.05
+     - +0.06
+     - +0.21
    * - DVFS, codes 3% high
-     - +0.09
-     - +0.48
-     - +0.16
+     - -0.005
+     - +0.26
+     - +0.07
    * - DVFS, 1024 cycles after a 5% supply rise
-     - +0.09
      - +0.04
-     - +0.33
+     - +0.10
+     - +0.04
    * - DVFS, 200 cycles after a 5% supply rise
-     - +0.13
      - +0.04
-     - +0.33
+     - +0.10
+     - +0.04
    * - Droop while locked
-     - +0.01
-     - +0.01
-     - +0.09
+     - +0.05
+     - +0.06
+     - +0.03
    * - Droop 4 cycles after a step up
-     - +0.09
-     - +0.03
-     - +0.16
+     - +0.05
+     - +0.10
+     - +0.04
    * - Droop 12 cycles after a step up
-     - +0.09
-     - +0.03
-     - +0.17
+     - +0.05
+     - +0.10
+     - +0.04
    * - Second droop 4, 9 and 14 cycles after the first
-     - +0.01
-     - +0.01
-     - +0.09
+     - -0.005
+     - +0.06
+     - +0.03
    * - Worst (``overclock_pct``, at most 1)
-     - +0.16
-     - +0.48
-     - +0.33
+     - +0.05
+     - +0.26
+     - +0.21
    * - ``relock_ns`` (ns, at most 200, stretch 100)
-     - 48
+     - 56
      - 72
-     - 36
+     - 40
+   * - Supply step up of 5% while locked, first cycles (``step_up_fast_pct``, not in the row)
+     - +8.89
+     - +8.33
+     - +8.78
 
-A step lands 4N codes toward the slow side, which covers stored codes 3% high even at the ss fine gain of the 4 GHz band (1.47 MHz a code), and the filter runs at 1.5 Ki from the step until a count is not slow, so that codes 3% low still relock within 100 ns at ss. The row is met at every corner in these runs. The design before this change (f41e760, 5N/8 codes and no gear) landed codes 3% high 2.15, 2.44 and 2.46% fast and stayed above 1% for 9, 13 and 7 cycles, with a relock of 56, 84 and 44 ns, and the whole model bench at ss on 4276444 (schematic sweep, 1.65 %/% measured) gave +2.30%. The margin alone gave a relock of 108 ns at ss, and 2 Ki overshot at ff in a linear model of the loop (``doc/attempts/overclock.rst``). The whole model bench has not been run on the new logic. The logic bench holds the same rule with its cases ``codes_high`` at the three tables, in the row ``logic_overclock``. The same runs on the logic before the drift register and the hold out of lock (dceb7a3) gave +9.64, +8.88 and +10.49% at tt, ss and ff (a droop after a step up). A supply step up of 5% while locked is left out of the figure, because only the filter can take it back: its first cycles run 9.81, 9.81 and 9.73% fast at tt, ss and ff (``step_up_fast_pct``, the runs of the table) and 8.33% in the whole bench at ss.
+A step lands 4N codes toward the slow side, which covers stored codes 3% high even at the ss fine gain of the 4 GHz band (1.47 MHz a code), and the filter runs at 1.5 Ki from the step until a count is not slow, so that codes 3% low still relock within 100 ns at ss. The design before this change (5N/8 codes and no gear) landed codes 3% high 2.15, 2.44 and 2.46% fast in the model on the committed tables and 2.30% in the model bench at ss, and the margin alone relocked in 108 ns at ss (``doc/attempts/overclock.rst``). The logic before the drift register and the hold out of lock gave +9.64, +8.88 and +10.49% at tt, ss and ff after a droop that follows a step up (model on the committed tables). The logic bench holds the same rule at the three committed tables in the row ``logic_overclock`` (+0.48%, ``codes_high`` at the ss table, same run). A supply step up while locked is left out of the figure, because only the filter can take it back.
 
 Noise and jitter
 ----------------
@@ -137,62 +141,80 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The free-running phase noise of each source follows from the cycle mean of the sensitivity and the noise: the white part gives f0²⟨τ²W⟩/(2f²) and the flicker part f0²⟨τ√F⟩²/(2f³). The model bench then runs the loop for 2^16 reference cycles with seeded excess-time increments of that spectrum, the count in sixths of a period, the fine code as an integer, and the phase step that the ring takes whenever the applied code crosses 63/64, 127/128 or 191/192. Below half the reference rate the closed-loop spectrum comes from the phase at each reference edge, and above it the free-running spectrum is used. The loop runs with the code where the table puts it and with the ring detuned so that the code settles on each carry in turn, and the row takes the worst of the four. Reference clock noise and the clock buffer's own noise are not modelled.
 
-The carry steps are measured on transistors at the 4 GHz band, through the kit buffers, in the carry deck (``bench/carry.sp``, trap at 1 ps). One transient a carry holds 16 changes, up and back at each of 8 phases of the period. A flop for each phase, clocked by tap ``ta`` and delayed by k/8 of the period less the select line's latency, toggles the select line that the moving fine lines follow, and each change's phase is read back from the ``ta`` edges before it. The step is the distance at the change between the line through the edges of the 1.2 ns before it and the line through the 1.2 ns that begin 1.5 ns after it, and the settled window of one change is the window before the next. Each carry's largest step up and down goes into the model. At ss a lone change at the same time in its own run gave the same step as the sequence within 0.1 ps at three changes (127/128 up at 0.25 and 0.5 of the period, down at 0.5), while a lone change 5 ns after the cold start read 0.4 ps higher, because the period is still settling then. Run alone at ss, the three transients took 438 s of ngspice CPU (147 s of wall time on three cores) against about 28 s for the single 127/128 pair run that the bench used before, and in the model bench the noise and carry stage took 572 s against 279 s in the whole run on d59df53.
+The carry steps are measured on transistors at the 4 GHz band, through the kit buffers, in the carry deck (``bench/carry.sp``, trap at 1 ps). One transient a carry holds 16 changes, up and back at each of 8 phases of the period. A flop for each phase, clocked by tap ``ta`` and delayed by k/8 of the period less the select line's latency, toggles the select line that the moving fine lines follow, and each change's phase is read back from the ``ta`` edges before it. The step is the distance at the change between the line through the edges of the 1.2 ns before it and the line through the 1.2 ns that begin 1.5 ns after it, and the settled window of one change is the window before the next. Each carry's largest step up and down goes into the model. At ss a lone change at the same time in its own run gave the same step as the sequence within 0.1 ps at three changes (127/128 up at 0.25 and 0.5 of the period, down at 0.5), while a lone change 5 ns after the cold start read 0.4 ps higher, because the period is still settling then. Run alone at ss, the three transients took 438 s of ngspice CPU (147 s of wall time on three cores) against about 28 s for the single 127/128 pair run that the bench used before. In the whole run on 5d5a5ac the noise and carry stage took 559, 536 and 540 s of simulator CPU at tt, ss and ff.
 
 .. image:: plots/phase_noise.png
 
-.. list-table:: Jitter at 4 GHz, 1 MHz to 1 GHz, slow corner (model bench alone at ss on 813b26b, model on schematic inputs)
+.. list-table:: Jitter at 4 GHz, 1 MHz to 1 GHz (whole run on 5d5a5ac, model on schematic inputs); the row is held at ss
    :header-rows: 1
 
    * - Part
+     - tt
      - ss
-     - Budget
-   * - Integrated jitter, worst placement, code on 127/128 (ps rms)
-     - 6.51
+     - ff
+     - Budget at ss
+   * - Integrated jitter, worst placement (ps rms)
+     - 9.36 (127/128)
+     - 6.51 (127/128)
+     - 9.24 (191/192)
      - ≤ 5
-   * - Code at the table's point, on 63/64, on 191/192 (ps rms)
-     - 2.68, 2.68, 4.38
-     - ≤ 5
+   * - Code at the table's point, on 63/64, 127/128, 191/192 (ps rms)
+     - 1.92, 3.48, 9.36, 4.30
+     - 2.68, 2.68, 6.51, 4.38
+     - 4.03, 7.16, 8.41, 9.24
+     - 
    * - Ring devices, linear loop (ps)
+     - 0.64
      - 0.95
+     - 0.43
      - 1.5
    * - Bias mirror, linear loop (ps)
+     - 0.66
      - 0.78
+     - 0.53
      - 1.2
    * - Quantization, noiseless loop, deterministic, worst placement (ps)
+     - 9.31
      - 6.20
+     - 9.20
      - 
    * - of which count quantization (ps)
+     - 3.54
      - 2.08
+     - 3.63
      - 2.5
    * - Free-running phase noise at 1 MHz (dBc/Hz)
+     - -91.0
      - -90.0
+     - -92.2
      - 
    * - Flicker corner (MHz)
+     - 0.54
      - 0.31
+     - 0.77
      - 
 
-.. list-table:: Worst ring phase step of each carry at the 4 GHz band, slow corner (same run, schematic)
+.. list-table:: Worst ring phase step of each carry at the 4 GHz band, up and down (ps), each at half a period after a ``ta`` edge within 0.005 (same run, schematic)
    :header-rows: 1
 
    * - Carry
-     - Up (ps)
-     - Down (ps)
-     - Phase of both (period)
+     - tt
+     - ss
+     - ff
    * - 63/64
-     - -3.85
-     - -3.82
-     - 0.50
+     - -5.49, -5.50
+     - -3.85, -3.82
+     - -6.85, -6.84
    * - 127/128
-     - -7.68
-     - -7.79
-     - 0.50
+     - -11.59, -11.75
+     - -7.68, -7.79
+     - -14.53, -14.83
    * - 191/192
-     - -3.95
-     - -3.92
-     - 0.50
+     - -6.26, -6.24
+     - -3.95, -3.92
+     - -8.22, -8.29
 
-The carry sets the jitter at ss. Every carry kicks the ring earlier both ways, most at half a period after a ``ta`` edge and least near a quarter and three quarters, where the steps are a few tenths of a ps and positive. With the code on 127/128 the row misses at 6.51 ps against 5, so it stands in ``signoff/pending`` with the open fine-carry row as its cause. At the table's code, which no carry step reaches at ss, quantization sets the figure as before, and device noise adds less than 1 ps because the mirror's flicker corner lies inside the 3 MHz loop bandwidth. The noisy figure can lie a little below the noiseless one because the noise dithers the quantization pattern, and the noiseless figure is deterministic jitter, never given as random. A planted slip, the bit-7 fine driver's taper written from the wrong end (``tests/faults/dco_bit7_taper_reversed.patch``), leaves the static tuning as it was but gives worst steps of +67.3 ps up at phase 0.00 and -43.5 ps down at 0.50 on 127/128 and 26.3 ps of jitter, so the row fails (model bench at ss on a patched copy of 813b26b). The tt and ff figures below are from the whole run on c7f2fb8, with the earlier carry step at one instant on 127/128: the ring's phase stepped by -10.4 and -5.4 ps at tt and -4.8 and -8.4 ps at ff as the code crossed 127/128 up and down. At tt that run gives 7.34 ps with the code settled on the carry and 1.92 ps at the table's code (ring 0.63 ps, mirror 0.66 ps, -91.1 dBc/Hz at 1 MHz, flicker corner 0.54 MHz), and at ff 4.69 and 4.03 ps (ring 0.43 ps, mirror 0.53 ps, -92.2 dBc/Hz at 1 MHz, flicker corner 0.77 MHz). The new measurement has not been run at tt or ff. The phase noise plot is from the earlier ss run.
+The carry sets the jitter. Every carry kicks the ring earlier both ways, most at half a period after a ``ta`` edge and least near a quarter and three quarters, where the steps are a few tenths of a ps and positive. With the code on 127/128 the row misses at ss at 6.51 ps against 5, so it stands in ``signoff/pending`` with the open fine-carry row as its cause. At the table's code, which no carry step reaches, quantization sets the figure as before, and device noise adds less than 1 ps because the mirror's flicker corner lies inside the 3 MHz loop bandwidth at ss. The noisy figure can lie a little below the noiseless one because the noise dithers the quantization pattern, and the noiseless figure is deterministic jitter, never given as random. At ff the placement on 191/192 gives the worst figure, 9.24 ps against 8.41 ps on 127/128, whose step is larger; the cause has not been examined. A planted slip, the bit-7 fine driver's taper written from the wrong end (``tests/faults/dco_bit7_taper_reversed.patch``), leaves the static tuning as it was but gives worst steps of +67.3 ps up at phase 0.00 and -43.5 ps down at 0.50 on 127/128 and 26.3 ps of jitter at ss (model bench at ss on a patched copy of 813b26b). The row misses without the slip, so signoff cannot count it as caught, and the fault stands in ``signoff/pending`` until the jitter is met. The phase noise plot is from the whole run at ss and shows the closed loop at each placement.
 
 Matching
 --------

@@ -201,12 +201,12 @@ The controller, the noise estimate and the CI budget as built were read by a rev
      - Write-back sets the stored code of the present N to the present one every 256 locked cycles, so the DVFS drift reads zero about 1 µs after a lasting change. At tt, calibrated at 0.70 V and locked at N = 8, a 5% supply rise and a step to N = 16 1024 cycles later run at +9.2% for the first cycles. A drifted code past 0 is clamped in its band and lands 2.3% fast.
      - serious
      - Calibration codes stay as calibrated, the drift is held in a register of its own, and a drifted code outside 0 to 255 lands in the neighbouring band through its stored spacing, on the slow side.
-     - Logic bench cases ``dvfs_rise_1024`` and ``dvfs_rise_200`` at the tt, ss and ff tables, in the row ``logic_overclock`` (worst cycle at most 1% above its target), and the testbench case ``write_back``. The ``model`` bench's row ``overclock`` at every corner, with ``overclock_dvfs_supply_rise_pct`` and ``overclock_dvfs_supply_rise_200_pct``.
+     - Logic bench cases ``dvfs_rise_1024`` and ``dvfs_rise_200`` at the tt, ss and ff tables, in the row ``logic_overclock`` (worst cycle at most 1% above its target), and the testbench case ``write_back``. The ``model`` bench's row ``overclock`` at every corner, with ``overclock_dvfs_supply_rise_pct`` and ``overclock_dvfs_supply_rise_200_pct``. Whole run on 5d5a5ac: both rows met, ``overclock`` 0.05, 0.26 and 0.21% at tt, ss and ff, ``logic_overclock`` 0.48%.
    * - R18
      - The droop hold needs lock, and every step and droop clears it. A 5% droop of 25 cycles that starts 4 or 12 cycles after a step up to 4 GHz is integrated, and on recovery the clock runs +9.8% fast for 21 cycles above 1%. A second droop soon after the first gives the same.
      - serious
      - The hold is armed in every tracking state on an abrupt slow change of e against its recent mean, and a held cycle never sets lock.
-     - Logic bench cases ``droop_4_after_step``, ``droop_12_after_step`` and ``second_droop_4``, ``_9`` and ``_14`` at the tt, ss and ff tables, in the row ``logic_overclock``, with ``droop_hold`` for the droop in lock. The fault ``logic_hold_locked_only`` is caught by ``logic_overclock``. The ``model`` bench's row ``overclock`` at every corner, with ``overclock_droop_after_step_4_pct``, ``_12_pct`` and ``overclock_second_droop_4_pct``, ``_9_pct`` and ``_14_pct``.
+     - Logic bench cases ``droop_4_after_step``, ``droop_12_after_step`` and ``second_droop_4``, ``_9`` and ``_14`` at the tt, ss and ff tables, in the row ``logic_overclock``, with ``droop_hold`` for the droop in lock. The fault ``logic_hold_locked_only`` is caught by ``logic_overclock``. The ``model`` bench's row ``overclock`` at every corner, with ``overclock_droop_after_step_4_pct``, ``_12_pct`` and ``overclock_second_droop_4_pct``, ``_9_pct`` and ``_14_pct``. Whole run on 5d5a5ac: both rows met, and the fault caught at 11.0%. Held cycles stay in the lock and loss windows, because keeping them out hid a slow excursion from loss of lock (``doc/failures.rst``).
    * - R19
      - The whole run costs about 500 CPU-minutes, so it cannot end within 120 minutes on a 2-core machine, and the transistor loop costs about 45 s of CPU a reference cycle at tt against 16 s in the first loop.
      - serious
@@ -216,4 +216,4 @@ The controller, the noise estimate and the CI budget as built were read by a rev
      - The jitter estimate's carry step is measured at one instant after a cold start and on 127/128 only, while in lock the code changes at a ring phase set by the lock point, and the ss code lies seven codes below 191/192.
      - moderate
      - The carry step is measured at 8 phases on 63/64, 127/128 and 191/192 both ways, and the jitter takes the worst placement.
-     - ``model`` bench at every corner, row ``jitter`` held at ss: one timed transient a carry with 16 changes (``carry_phase_up_127`` and the other phase figures, ``carry_step_up_127_ps`` and the other worst steps), and the cycle model with the code at the table's point and on each carry (``jitter_table_ps``, ``jitter_carry_63_ps``, ``jitter_carry_127_ps``, ``jitter_carry_191_ps``), ``jitter_ps`` the worst; run at ss on 813b26b, where the row misses at 6.51 ps on 127/128 (``tileclk:spec:jitter`` in ``signoff/pending``)
+     - ``model`` bench at every corner, row ``jitter`` held at ss: one timed transient a carry with 16 changes (``carry_phase_up_127`` and the other phase figures, ``carry_step_up_127_ps`` and the other worst steps), and the cycle model with the code at the table's point and on each carry (``jitter_table_ps``, ``jitter_carry_63_ps``, ``jitter_carry_127_ps``, ``jitter_carry_191_ps``), ``jitter_ps`` the worst; whole run on 5d5a5ac: 9.36, 6.51 and 9.24 ps at tt, ss and ff, so the row misses at ss on 127/128 (``tileclk:spec:jitter`` in ``signoff/pending``, the fine carry being the cause)

@@ -24,7 +24,7 @@ Every analog block is a hand-written SPICE subcircuit on `nmos_lvt` and `pmos_lv
 
 ## Results
 
-Figures of 2026-12-21, all from schematic simulation or from the model around schematic sweeps; nothing is drawn. They come from the whole run on commit d59df53 (`.ci/run` on a clean clone with an empty HOME, pinned to six cores, `SIGNOFF OPEN`). Against the run on 7bae799, which matched the one on c7f2fb8 at every row, only the agreement row (loop-deck sweep), the droop, mismatch, jitter and flow figures moved, by the coarser steps and the flow settings under CPU. The doubled-wire figures are under Margins in `doc/datasheet.rst`. The limits are the specification's, and the carry rows are the project's own.
+Figures of 2026-12-21, all from schematic simulation or from the model around schematic sweeps; nothing is drawn. They come from the whole run on commit 5d5a5ac (`.ci/run` on a clean clone with an empty HOME, on eight cores, `SIGNOFF OPEN`). Against the run on d59df53 the dco, count, droop, carry, loop and mismatch figures are the same at every digit that the table shows. The controller's figures moved with its drift register, its droop hold and its DVFS landing, the jitter with the carry steps now taken at eight phases on every carry, and the flow's slack with the larger controller. The doubled-wire figures are under Margins in `doc/datasheet.rst`. The limits are the specification's, and the carry and overclock rows are the project's own.
 
 | Row | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
@@ -43,24 +43,29 @@ Figures of 2026-12-21, all from schematic simulation or from the model around sc
 | Time constant of the frequency step, transistors / model (ns) | | 32.3 / 31.8 | 42.6 / 48.4 | 20.8 / 19.0 |
 | Model against transistors (%) | ≤ 20 | 1.6 | 12.1 | 9.5 |
 | Rms of the per-cycle frequency, model against transistors, cycles 0 to 40 (MHz) | | 2.64 | 3.08 | 2.71 |
-| DVFS relock 2.0 to 4.0 GHz, worst of four cases, model (ns) | ≤ 200 (stretch 100) | 64 | 84 | 72 |
+| DVFS relock 2.0 to 4.0 GHz, worst of four cases, model (ns) | ≤ 200 (stretch 100) | 56 | 72 | 40 |
+| Fastest cycle above target after a DVFS step or a droop, model (%) | ≤ 1 | 0.05 | 0.26 | 0.21 |
 | Cold start to lock at N = 16, model (ns) | | 11808 | 13704 | 11072 |
 | Loop gain g and closed-loop bandwidth, model (MHz) | about 5 at tt | 0.096, 5.27 | 0.064, 3.08 | 0.137, 9.17 |
-| Worst cycle of a lasting 5% supply drop or rise, model (%) | | -1.10 | -4.16 | +0.39 |
-| Integrated jitter at 4 GHz, 1 MHz to 1 GHz, model on schematic noise (ps) | ≤ 5 at ss | 7.34 | 2.68 | 4.68 |
-| Jitter parts: ring, mirror, quantization (ps) | | | 0.95, 0.78, 2.36 | |
+| Worst cycle of a lasting 5% supply drop or rise, model (%) | | -1.10 | -2.34 | +0.39 |
+| First cycles after a 5% supply step up while locked, model (% fast) | | 8.89 | 8.33 | 8.78 |
+| Integrated jitter at 4 GHz, 1 MHz to 1 GHz, code on the worst carry, model on schematic noise (ps) | ≤ 5 at ss | 9.36 | 6.51 (unmet) | 9.24 |
+| Integrated jitter with the code at the table's point (ps) | | 1.92 | 2.68 | 4.03 |
+| Ring phase step at 127/128, worst of 8 phases, up and down (ps) | | -11.6, -11.8 | -7.68, -7.79 | -14.5, -14.8 |
+| Jitter parts: ring, mirror, quantization at the worst carry (ps) | | | 0.95, 0.78, 6.20 | |
 | Free-running phase noise at 1 MHz (dBc/Hz), flicker corner (MHz) | | | -90.0, 0.31 | |
 | Band overlap under mismatch, worst of 4 seeds (%) | ≥ 10 | 52.5 | | |
 | Fine gain spread under mismatch, worst of 4 seeds (%) | ≤ 25 | 9.76 | | |
 | Count glitches under mismatch, 4 seeds, 96 offsets a seed | 0 | 0 | | |
-| Logic testbench failures, closed-loop cases, unknown outputs after reset | 0, 48, 0 | 0, 48, 0 | | |
-| Flow setup and hold slack (ns), routing violations | ≥ 0, ≥ 0, 0 | 0.961, 0.013, 0 | | |
+| Logic testbench failures, closed-loop cases, unknown outputs after reset | 0, 72, 0 | 0, 72, 0 | | |
+| Fastest cycle above target in the logic bench's step and droop cases, three corner tables (%) | ≤ 1 | 0.48 | | |
+| Flow setup and hold slack (ns), routing violations | ≥ 0, ≥ 0, 0 | 0.723, 0.018, 0 | | |
 
-The jitter row is held at ss. The model bench now measures the ring's phase step at 8 phases of the period on 63/64, 127/128 and 191/192 both ways and places the code on each carry. Alone at ss on 813b26b (model on schematic inputs) it gives 6.51 ps with the code on 127/128, whose worst steps are -7.68 and -7.79 ps half a period after a tap edge, 4.38 ps on 191/192 and 2.68 ps at the table's code, so the row misses and stands in `signoff/pending` with the open fine carry as its cause (`doc/datasheet.rst`, Noise and jitter). The table above keeps the whole run's figures, taken with the step at one instant on 127/128. At tt and ff that run gives the worse of the code where the table puts it (1.92 and 4.03 ps) and the code settled on the 127/128 carry, whose phase steps were -10.4 and -5.4 ps at tt. The new measurement has not been run there. Mismatch is drawn with `delvtrand` at 10 mV sigma over the fixed seeds 1 to 4. At ss a lasting 5% drop leaves 4.0 GHz in the gap between bands 1 and 2, and the code holds at an end 4.2% slow.
+The jitter row is held at ss and misses there. The model bench measures the ring's phase step at 8 phases of the period on 63/64, 127/128 and 191/192 both ways and runs the loop with the code settled on each carry at its worst phase. Every carry steps the ring early both ways, most at half a period after a tap edge, and with the code on 127/128 (-7.68 and -7.79 ps at ss) the jitter comes to 6.51 ps against 5. The row stands in `signoff/pending` with the open fine carry as its cause, and the planted taper slip, which raises it to 26.3 ps, cannot be counted as caught until it is met. At tt and ff, where no row applies, the worst placement is 127/128 (9.36 ps) and 191/192 (9.24 ps). Mismatch is drawn with `delvtrand` at 10 mV sigma over the fixed seeds 1 to 4. At ss a lasting 5% drop now leaves the clock at most 2.34% slow after one band step.
 
-The run ended `SIGNOFF OPEN`: 22 of 23 spec items passed, and the one that failed, `fine_carry`, is on the pending list, `signoff/pending`, with its reason. All three planted faults were caught (fine-line skew 634 ps, jitter 24.7 ps at ss, 66 logic failures). The model's agreement has been met at every corner since its table is swept in the loop deck (`doc/attempts/model_agreement.rst`, attempt 4). `make crossings` ran every block's shortest bench, and the dco bench, at the five crossings of the ranges, and every row held except the fine carry. `make wires` has run every bench at tt, ss and ff with every wire load doubled, and every row held except the fine carry, as at 1x, and the model's agreement at tt (20.1%), which was then taken from the `dco_core` table that the loop bench no longer uses; the loop bench has not been run at 2x since. Both are in `doc/datasheet.rst`, Margins.
+The run ended `SIGNOFF OPEN`: 23 of 25 spec items passed, and the two that failed, `fine_carry` and `jitter`, are on the pending list, `signoff/pending`, with their reasons. Three of four planted faults were caught (logic hold armed only in lock, `logic_overclock` 11.0%; logic filter sign, 91 logic failures; fine-line skew 634 ps at ss), and the fourth, the taper slip, is listed because its row misses without it. The model's agreement has been met at every corner since its table is swept in the loop deck (`doc/attempts/model_agreement.rst`, attempt 4). `make crossings` ran every block's shortest bench, and the dco bench, at the five crossings of the ranges, and every row held except the fine carry. `make wires` has run every bench at tt, ss and ff with every wire load doubled, and every row held except the fine carry, as at 1x, and the model's agreement at tt (20.1%), which was then taken from the `dco_core` table that the loop bench no longer uses; neither margin run has been repeated on the present controller or jitter measurement. Both are in `doc/datasheet.rst`, Margins.
 
-The DVFS step has changed since that run. It lands 4N codes toward the slow side and the filter runs at 1.5 Ki until a count is not slow, so that no cycle runs more than 1% fast with the stored codes 3% high (`overclock` row). The model bench's controller runs on the committed tables (77d8b8a, not the whole run) give a worst cycle of +0.16, +0.48 and +0.33% above target and a relock of 48, 72 and 36 ns at tt, ss and ff, against +2.15, +2.44 and +2.46% and 56, 84 and 44 ns before (`doc/attempts/overclock.rst`).
+A DVFS step lands 4N codes toward the slow side and the filter runs at 1.5 Ki until a count is not slow, so that no cycle runs more than 1% fast even with the stored codes 3% high (`overclock` row). The step with 5N/8 codes and no gear landed those codes 2.15, 2.44 and 2.46% fast at tt, ss and ff (model on the committed tables, `doc/attempts/overclock.rst`).
 
 ## Ports
 
