@@ -141,7 +141,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The free-running phase noise of each source follows from the cycle mean of the sensitivity and the noise: the white part gives f0²⟨τ²W⟩/(2f²) and the flicker part f0²⟨τ√F⟩²/(2f³). The model bench then runs the loop for 2^16 reference cycles with seeded excess-time increments of that spectrum, the count in sixths of a period, the fine code as an integer, and the phase step that the ring takes whenever the applied code crosses 63/64, 127/128 or 191/192. Below half the reference rate the closed-loop spectrum comes from the phase at each reference edge, and above it the free-running spectrum is used. The loop runs with the code where the table puts it and with the ring detuned so that the code settles on each carry in turn, and the row takes the worst of the four. Reference clock noise and the clock buffer's own noise are not modelled.
 
-The carry steps are measured on transistors at the 4 GHz band, through the kit buffers, in the carry deck (``bench/carry.sp``, trap at 1 ps). One transient a carry holds 16 changes, up and back at each of 8 phases of the period. A flop for each phase, clocked by tap ``ta`` and delayed by k/8 of the period less the select line's latency, toggles the select line that the moving fine lines follow, and each change's phase is read back from the ``ta`` edges before it. The step is the distance at the change between the line through the edges of the 1.2 ns before it and the line through the 1.2 ns that begin 1.5 ns after it, and the settled window of one change is the window before the next. Each carry's largest step up and down goes into the model. At ss a lone change at the same time in its own run gave the same step as the sequence within 0.1 ps at three changes (127/128 up at 0.25 and 0.5 of the period, down at 0.5), while a lone change 5 ns after the cold start read 0.4 ps higher, because the period is still settling then. Run alone at ss, the three transients took 438 s of ngspice CPU (147 s of wall time on three cores) against about 28 s for the single 127/128 pair run that the bench used before. In the whole run on 5d5a5ac the noise and carry stage took 559, 536 and 540 s of simulator CPU at tt, ss and ff.
+The carry steps are measured on transistors at the 4 GHz band, through the kit buffers, in the carry deck (``bench/carry.sp``, trap at 1 ps). One transient a carry holds 16 changes, up and back at each of 8 phases of the period. A flop for each phase, clocked by tap ``ta`` and delayed by k/8 of the period less the select line's latency, toggles the select line that the moving fine lines follow, and each change's phase is read back from the ``ta`` edges before it. The step is the distance at the change between the line through the edges of the 1.2 ns before it and the line through the 1.2 ns that begin 1.5 ns after it, and the settled window of one change is the window before the next. Each carry's largest step up and down goes into the model. At ss a lone change at the same time in its own run gave the same step as the sequence within 0.1 ps at three changes (127/128 up at 0.25 and 0.5 of the period, down at 0.5), while a lone change 5 ns after the cold start read 0.4 ps higher, because the period is still settling then. Run alone at ss, the three transients took 438 s of ngspice CPU (147 s of wall time on three cores) against about 28 s for the single 127/128 pair run that the bench used before. In the whole run on 5d5a5ac the noise and carry stage took 540, 536 and 559 s of simulator CPU at tt, ss and ff.
 
 .. image:: plots/phase_noise.png
 
