@@ -211,7 +211,7 @@ The controller, the noise estimate and the CI budget as built were read by a rev
      - The whole run costs about 500 CPU-minutes, so it cannot end within 120 minutes on a 2-core machine, and the transistor loop costs about 45 s of CPU a reference cycle at tt against 16 s in the first loop.
      - serious
      - A CPU budget of at most 200 CPU-minutes for the whole run, job counts from the cores that the run may use, time-outs that hold on 2 cores, and a cheaper loop, sweep and noise run, with no row or corner dropped.
-     - partly: thread pools and the flow's threads from the cores, sweeps of only the needed bands, coarser steps where the figures allow, and the whole runs on 7bae799 and d59df53 under ``/usr/bin/time -v``, one of them on 2 cores (README, CPU); three attempts in ``doc/attempts/ci_budget.rst`` leave the budget out of reach with the loop on transistors (``review_ci_budget``)
+     - partly: thread pools and the flow's threads from the cores, sweeps of only the needed bands, coarser steps where the figures allow, and the whole runs on 7bae799, d59df53, 5d5a5ac and 52ff087 under ``/usr/bin/time -v``, two of them on 2 cores (README, CPU); the 2-core run on 52ff087 ended in 107 minutes, but three attempts in ``doc/attempts/ci_budget.rst`` leave the CPU and the 8-core wall time above the budget with the loop on transistors (``review_ci_budget``)
    * - R20
      - The jitter estimate's carry step is measured at one instant after a cold start and on 127/128 only, while in lock the code changes at a ring phase set by the lock point, and the ss code lies seven codes below 191/192.
      - moderate

@@ -27,3 +27,30 @@ The whole run, ``.ci/run`` on a clean clone, is budgeted at 200 CPU-minutes and 
 The third run's loop also carries the model's loop-deck sweep (``doc/attempts/model_agreement.rst``, attempt 4), 404, 332 and 521 s of CPU at tt, ss and ff, which met the agreement row at every corner.
 
 The budget is out of reach with the closed loop on transistors as the specification asks it. The locked lock window needs 41 reference cycles from the preset, a DCO period needs at least 50 steps, and gear at 4 ps (3 ps at ff, where 4 ps collapses) over 724 devices at about 4.35 Newton iterations a time point gives 5,922 s of CPU for the three corners in a run alone (99 CPU-minutes) and 6,531 s beside other runs. With the flow's 43 CPU-minutes, the loop and the flow leave under 60 CPU-minutes for the dco, model, mismatch, count, carry, droop and logic benches and the fault reruns, which took about 290 in the third run. The ff loop is one serial simulation of about 44 minutes of CPU, with about 10 more for its sweeps, so no core count brings the whole run under 45 minutes either. The specification's two-run form (a behavioural settling run and ten transistor cycles started in lock) would take the step, and with it the model's agreement, off transistors, so it is not used.
+
+Runs on a faster machine
+------------------------
+
+The whole runs on 5d5a5ac and 52ff087 were made on another machine of the same kind, which runs the same simulations in 35 to 50% of the CPU (the dco sweeps took 280 to 380 s against 690 to 930 s on d59df53). They carry the carry steps at 8 phases on every carry and the larger controller, and no further cost cut.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cores
+     - Wall (min)
+     - CPU (min)
+   * - 5d5a5ac, alone
+     - 8
+     - 54
+     - 217
+   * - 52ff087, beside the next run
+     - 6
+     - 41
+     - 232
+   * - 52ff087, beside the run above
+     - 2
+     - 107
+     - 210
+
+The 2-core run ends within 110 minutes there, with the verdict of the others. The CPU stays above 200 minutes and the 8-core run above 45 minutes, and the transistor loop and the flow take about 73 CPU-minutes of it.

@@ -152,13 +152,16 @@ These make targets run on a fresh machine with the PDK and the EDA tools install
 
 ## CPU
 
-The whole run is budgeted in CPU time, because CI's machine may have 8 cores or only 2 and its limit is 120 minutes either way. The budget is 200 CPU-minutes, 45 minutes on 8 cores and 110 minutes on 2, and it is not met: the transistor loop and the flow alone take about 150 CPU-minutes (`review_ci_budget`, three attempts in `doc/attempts/ci_budget.rst`). Job counts come from the cores that the run may use, and on 2 cores signoff runs two benches at once, each with at most two ngspice runs.
+The whole run is budgeted in CPU time, because CI's machine may have 8 cores or only 2 and its limit is 120 minutes either way. The budget is 200 CPU-minutes, 45 minutes on 8 cores and 110 minutes on 2. On the machine of the runs on 5d5a5ac and 52ff087 the 2-core run ends in 107 minutes with the verdict of the others, but the whole run takes 210 to 232 CPU-minutes and 54 minutes alone on 8 cores, so the budget is still missed (`review_ci_budget`, three attempts in `doc/attempts/ci_budget.rst`). That machine runs the same simulations in 35 to 50% of the CPU of the machine of the runs on 7bae799 and d59df53 (the dco sweeps took 280 to 380 s against 690 to 930 s), so CPU figures compare only within a machine. Job counts come from the cores that the run may use, and on 2 cores signoff runs two benches at once, each with at most two ngspice runs.
 
 | Whole run, `.ci/run` on a clean clone, empty HOME | Cores | Wall (min) | CPU (s) | CPU (min) | Verdict |
 | --- | --- | --- | --- | --- | --- |
 | 7bae799, alone on the machine | 8 | 73 | 31,425 | 524 | OPEN, 21 of 23 spec items, 3 of 3 faults |
 | d59df53, `taskset -c 2-7`, beside the next run | 6 | 80 | 26,541 | 442 | OPEN, 22 of 23 spec items, 3 of 3 faults |
 | d59df53, `taskset -c 0,1`, beside the run above | 2 | stopped at 110 | about 12,500 by the bench logs | about 210 | not ended: 8 of 21 bench runs |
+| 5d5a5ac, alone on the machine | 8 | 54 | 13,030 | 217 | OPEN, 23 of 25 spec items, 3 of 4 faults, the fourth listed |
+| 52ff087, `taskset -c 2-7`, beside the next run | 6 | 41 | 13,945 | 232 | OPEN, the same items |
+| 52ff087, `taskset -c 0,1`, beside the run above | 2 | 107 | 12,613 | 210 | OPEN, the same items |
 
 | Bench part, CPU (s) | 7bae799 tt | ss | ff | d59df53 tt | ss | ff |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -172,10 +175,24 @@ The whole run is budgeted in CPU time, because CI's machine may have 8 cores or 
 | mismatch, 4 seeds | 5360 | | | 2937 | | |
 | flow, every step (4 threads) | 3603 | | | 2605 | | |
 
-The 2-core run was stopped at 110 minutes. By then the dco and count benches at every corner and the loop at tt and ss had ended, with the same figures as the 6-core run, the loop at ff had ended its transistor run (2,554 s) and was in its loop-deck sweep, and the mismatch bench had run 16 minutes; the model, carry, droop, logic and flow benches and the fault reruns had not started. At the 6-core run's CPU it would need about 220 minutes. Its time was cut with the run, so its CPU is the sum of the bench logs.
+| Bench part, CPU (s) | 5d5a5ac tt | ss | ff | 52ff087, 2 cores, tt | ss | ff |
+| --- | --- | --- | --- | --- | --- | --- |
+| loop, transistor run | 834 | 705 | 1033 | 931 | 755 | 992 |
+| loop, loop-deck sweep for the model | 156 | 142 | 191 | 192 | 154 | 172 |
+| dco | 288 | 256 | 353 | 280 | 245 | 380 |
+| model, sweep | 453 | 639 | 354 | 405 | 570 | 317 |
+| model, noise and carry steps at 8 phases | 540 | 536 | 559 | 475 | 490 | 506 |
+| count | 205 | 271 | 173 | 191 | 247 | 163 |
+| carry | 123 | 138 | 114 | 117 | 135 | 103 |
+| mismatch, 4 seeds | 1244 | | | 1093 | | |
+| flow, every step (4 threads) | 1299 | | | 1319 | | |
+
+The three runs on 5d5a5ac and 52ff087 give the same figures at every row and corner. The carry steps at 8 phases on every carry took 438 s of ngspice CPU at ss, run alone, against about 28 s for the single step on 127/128 that the model bench took before. In the 2-core run the fault reruns took 15 minutes, the model bench for the taper slip among them, which signoff reruns although its row misses without it.
+
+On the earlier machine the 2-core run on d59df53 was stopped at 110 minutes. By then the dco and count benches at every corner and the loop at tt and ss had ended, with the same figures as the 6-core run, the loop at ff had ended its transistor run (2,554 s) and was in its loop-deck sweep, and the mismatch bench had run 16 minutes; the model, carry, droop, logic and flow benches and the fault reruns had not started. At the 6-core run's CPU it would need about 220 minutes. Its time was cut with the run, so its CPU is the sum of the bench logs.
 
 Figures without a run are not printed by that run's benches; the droop and logic benches print none. The fault reruns took 11 minutes (7bae799) and 9 minutes (d59df53) of wall time. Both runs kept most cores busy, and the same simulation takes up to a third more CPU in one run than in another (the loop's unchanged transistor runs took 7 to 14% more in the second), so a change smaller than that is not shown by one run. The dco bench sweeps both fine ends of the bands that meet 2.0 to 4.0 GHz and of one band beyond each side, 58, 36 and 100 codes at tt, ss and ff against 128, with the same figures to the last digit. The model's sweep leaves out grid bands that the controller never reaches and sweeps them after all if a run sets a band filled from them. The mismatch sweeps find their bands per seed, stop each code by its edge count and take 120 steps a slowest period, which lowers every frequency by 0.05 to 0.15% and moved the worst overlap and spread by 0.12 and 0.02 points. The count slices run at 3 ps (offsets 5.2 ps apart), the droop transient at 4 ps and the noise runs at 2 ps, each checked against the finer step at every corner before it was taken; the mismatch bench's count slices followed at 3 ps, checked only by the whole run (no glitch at any seed). The flow runs pin access once, in global route, on cells padded by one site.
 
-L, the loop's CPU a reference cycle (41 cycles, gear at a 4 ps step, 3 ps at ff), is 46.5, 37.7 and 60.3 s at tt, ss and ff in the run on 7bae799 and 51.5, 43.0 and 64.7 s in the run on d59df53 beside the 2-core run. Device evaluation takes about 91% of it, every one of the 724 devices is evaluated at every Newton iteration, and a time point takes about four iterations. Scratch runs of the loop deck over its first 40 ns traced that count to the switching blocks (3.6 iterations a point with the DCO alone, 4.35 with every block), not to the XSPICE bridges, whose events cost no measurable iterations, nor to `rshunt` or vntol. ngspice lowers trtol from 7 to 1 once a deck holds XSPICE devices, and keeping 7 gave 19% fewer iterations at tt and 16% at ff with every cycle's frequency within 0.035%, but it moves the settling time constant at ff by 4% and the agreement row with it, so the loop keeps trtol 1 (`doc/failures.rst`, XSPICE lowers trtol). Trap collapses at tt and ff even with the shunt (`doc/failures.rst`, Trap integration with the shunt), and KLU saves at most 2%. Of the 724 devices 46 serve only as loads (dummy gates in the dco, the delay line and the clock buffer) and 32 more are the kit buffers of static code lines; together they are at most 6% of the device evaluation, and a capacitor in place of a dummy gate would change the stage loads that set the fine-line skew.
+L, the loop's CPU a reference cycle (41 cycles, gear at a 4 ps step, 3 ps at ff), is 20.3, 17.2 and 25.2 s at tt, ss and ff in the run on 5d5a5ac, on the faster machine. On the earlier machine it was 46.5, 37.7 and 60.3 s at tt, ss and ff in the run on 7bae799 and 51.5, 43.0 and 64.7 s in the run on d59df53 beside the 2-core run. Device evaluation takes about 91% of it, every one of the 724 devices is evaluated at every Newton iteration, and a time point takes about four iterations. Scratch runs of the loop deck over its first 40 ns traced that count to the switching blocks (3.6 iterations a point with the DCO alone, 4.35 with every block), not to the XSPICE bridges, whose events cost no measurable iterations, nor to `rshunt` or vntol. ngspice lowers trtol from 7 to 1 once a deck holds XSPICE devices, and keeping 7 gave 19% fewer iterations at tt and 16% at ff with every cycle's frequency within 0.035%, but it moves the settling time constant at ff by 4% and the agreement row with it, so the loop keeps trtol 1 (`doc/failures.rst`, XSPICE lowers trtol). Trap collapses at tt and ff even with the shunt (`doc/failures.rst`, Trap integration with the shunt), and KLU saves at most 2%. Of the 724 devices 46 serve only as loads (dummy gates in the dco, the delay line and the clock buffer) and 32 more are the kit buffers of static code lines; together they are at most 6% of the device evaluation, and a capacitor in place of a dummy gate would change the stage loads that set the fine-line skew.
 
 The tuning sweeps keep 240 steps a slowest period. A step set by each code's own period at K steps a period moves the frequency by about -4/K² against today's, so 100 steps a period move codes by up to 0.018% and 50 would move them by about 0.1%; a scratch run at 200 steps a slowest period moved them by up to 0.022%. The flow's detailed routing is about 85% of its CPU, and its first two iterations each reroute every one of the 7,855 nets, which none of the documented flow settings that were tried avoids. Verilator in place of Icarus in d_cosim gains nothing (287.5 s against 300.6 s for 20 ns at ff).
