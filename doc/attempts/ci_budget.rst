@@ -54,3 +54,40 @@ The whole runs on 5d5a5ac and 52ff087 were made on another machine of the same k
      - 210
 
 The 2-core run ends within 110 minutes there, with the verdict of the others. The CPU stays above 200 minutes and the 8-core run above 45 minutes, and the transistor loop and the flow take about 73 CPU-minutes of it.
+
+Cuts on a 2-core budget
+-----------------------
+
+The budget is now 100 minutes on 2 cores and 190 CPU-minutes alone on 8 cores, with the layout fault in the run. A clean-clone run of 2cc21f0 pinned to two cores took 121.2 minutes and 14,273 s of CPU, of which the spec check took 6,234 s of wall time and the fault reruns 1,006 s. The cuts below were each measured with ``signoff sim`` on one bench and corner, before and after, on two to four pinned cores of one 8-core machine on 2026-12-22, and each kept every printed row figure within one unit of its last printed digit. The same unchanged sweep took 591 to 761 s from run to run there, so a single pair of runs shows a cut of a third or more but not one of a few percent.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Cut
+     - CPU before and after (s)
+     - Figures
+   * - The model bench's noise and carry stage at ss alone, where the jitter row is; ``make jitter`` gives tt and ff
+     - about 550 a corner at tt and ff in the 2-core run; 593 and 598 in the ``make jitter`` run on d06cc9f, now outside CI
+     - ss unchanged; tt and ff jitter 9.355 and 9.244 ps in ``make jitter`` against 9.36 and 9.24
+   * - The model sweep first takes the planned bands within 10% of 2.0 to 4.0 GHz, then only the planned codes that a run or preset reads
+     - tt 505 to 454 (whole bench, alone on two cores); ss 2 of 94 codes left out; ff none left out
+     - every figure at every corner the same to every digit
+   * - Each of the mismatch bench's count offsets resumes from a snapshot of its seed's run taken just before its reference edge, and slices stop 100 ps after ``late_c``
+     - count stage 644 to 356 and 403 (two runs), sweeps unchanged
+     - every figure and the count error at all 384 offsets the same
+   * - The count bench's code search probes at twice the step, with full-step reruns near the target and for every code used
+     - about 8 a corner (code search alone, 37 to 29 at tt)
+     - the whole count log the same line for line at every corner
+   * - The dco bench steps both ends of each band at 60 steps of the band's predicted fast-end period, never finer than before
+     - tt 447 to 195, ss 318 to 125, ff unchanged (its steps are already that coarse)
+     - overlap 53.0852 to 53.056 (tt) and 22.2512 to 22.1956 (ss), spread 9.644 to 9.638 and 7.211 to 7.230, the 4 GHz band's fine gain 2.218 to 2.215 and 1.471 to 1.468 MHz a code; range figures and ff the same
+
+Tried and dropped:
+
+- The flow's global route with a layer adjustment of 0.5 on M2 to M7 (the kit sets 0.25) cut detailed route from 1,444 to 1,153 s but moved setup slack by +14.9 ps and hold slack by -3.2 ps. A passive OpenMP wait policy and a one-thread router saved nothing. The router settings stay.
+- The count bench's offsets resumed from snapshots, as in the mismatch bench, took tt from 259 to 135 s and ss from 372 to 245 s with the same figures, but at ff the start-up check's run paused in place stopped at 0.53 ns with a time step too small on node ``en``. The cause was not found, so the count bench keeps whole offset runs.
+- The dco bench with a step from each code's own period at 80 steps moved the ss overlap by +0.11 points, because the two fine ends of a band then take different steps. The mismatch sweeps at 120 steps a slowest period already give the fast ends about 42 steps a period, so a step from the period would only add CPU.
+- Dropping the mismatch bench's settled border offsets, which check the pilot's prediction against clocked flops, would save about two thirds of its slices, but would lose that check.
+
+The layout fault (hold repair left out) reruns the whole flow, 1,419 s of CPU in its check run. The single-bench cuts above come to about 1,100 s at tt and ff for the noise stage, 370 s for the dco bench, 240 to 290 s for the mismatch slices, about 50 s for the model sweep and about 24 s for the count search, about 1,800 s in all, so the fault is paid for, but the run stays near its 2-core figure of 2cc21f0.
