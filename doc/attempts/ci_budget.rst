@@ -88,6 +88,7 @@ Tried and dropped:
 - The flow's global route with a layer adjustment of 0.5 on M2 to M7 (the kit sets 0.25) cut detailed route from 1,444 to 1,153 s but moved setup slack by +14.9 ps and hold slack by -3.2 ps. A passive OpenMP wait policy and a one-thread router saved nothing. The router settings stay.
 - The count bench's offsets resumed from snapshots, as in the mismatch bench, took tt from 259 to 135 s and ss from 372 to 245 s with the same figures, but at ff the start-up check's run paused in place stopped at 0.53 ns with a time step too small on node ``en``. The cause was not found, so the count bench keeps whole offset runs.
 - The dco bench with a step from each code's own period at 80 steps moved the ss overlap by +0.11 points, because the two fine ends of a band then take different steps. The mismatch sweeps at 120 steps a slowest period already give the fast ends about 42 steps a period, so a step from the period would only add CPU.
+- The model sweep's band codes stepped as in the dco bench, each band at a number of steps in the fast-end period that the grid codes predict for it and never finer than before, cut the sweep stage at ss from 623 s of CPU to 373, 503 and 573 s at 60, 100 and 120 steps a period, but moved the figures at every count. The band codes moved by up to 0.086%, 0.015% and 0.0055% while the grid codes stayed the same to every digit, and still the overclock figure went from 0.258091 to 0.257198, 0.173346 and 0.183591 and the relock row from 72 ns to 68, 72 and 68 ns, because the fine codes that the loop settles on follow the table's last digits. The old step already gives the fast ends at ss 122 to 135 steps a period, so a step that keeps these figures saves nothing, and the model sweep keeps its step. The figures come from ``signoff sim signoff/tileclk.toml model --corner ss`` runs of e929cf5 and of that change on the same cores, the runs of the change stopped after the controller's figures, and tt was not run.
 - Dropping the mismatch bench's settled border offsets, which check the pilot's prediction against clocked flops, would save about two thirds of its slices, but would lose that check.
 
 The layout fault (hold repair left out) reruns the whole flow, 1,419 s of CPU in its check run. The single-bench cuts above come to about 1,100 s at tt and ff for the noise stage, 370 s for the dco bench, 240 to 290 s for the mismatch slices, about 50 s for the model sweep and about 24 s for the count search, about 1,800 s in all, so the fault is paid for, but the run stays near its 2-core figure of 2cc21f0.
