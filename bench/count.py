@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import dco_sweep, spice, waveform
+from bench import dco_sweep, snapshot, spice, waveform
 from model.decode import MODULUS, STEPS_PER_PERIOD, decode, signed_difference
 
 TARGET_HZ = 4.0e9
@@ -37,7 +37,20 @@ CODE_OHMS = dco_sweep.CODE_OHMS
 SETTLE_TIME = 4e-9
 SETTLE_PERIODS = 4
 TAP_LOAD_F = dco_sweep.TAP_LOAD_F
-TAIL = 150e-12
+
+# Every offset run is the pilot's slice until its own reference source starts to rise, so it
+# resumes from a snapshot that one run without a reference edge takes this long before that.
+SNAPSHOT_LEAD = 10e-12
+
+# Tap edges of the pilot and of its resumed copy, read between time points that are not the
+# same, lay up to 74 fs apart at tt without a trend. Devices left at ngspice's default
+# temperature run the ring 0.12% slow at tt, about 1.3 ps by the pilot's reference edge.
+RESUME_TOLERANCE = 0.3e-12
+
+# Every flop of the 170 mismatch slices over four seeds at tt had settled 22 ps after its own
+# clock edge, so a slice stops 100 ps after late_c, and its samples are still read over a
+# last 50 ps that starts 28 ps after the slowest of them.
+SLICE_TAIL = 100e-12
 
 # A probe that only tells which side of the target its code lies on runs at twice the step,
 # which moved periods by 0.5% at most at tt, ss and ff. A probe within PROBE_GUARD of the
@@ -531,11 +544,93 @@ def check_settled(timing, index, reference, bits):
                              f"{SAMPLED[flop][1]} settled at {value}")
 
 
-def offset_run(corner, code, state, timing, index, folder, step=MAX_STEP):
-    target = reference_time(timing, index)
-    stop = target + timing.late_c + TAIL
-    time_axis, waves = simulate(corner, code, target - timing.ref_delay, stop, folder, state, step)
+def vector_list():
+    return " ".join(f"v({name})" for name in VECTORS)
+
+
+def wave_record(path):
+    time_axis, values = spice.read_wrdata(path, len(VECTORS))
+    return time_axis, dict(zip(PROBES + FLOPS, values))
+
+
+def snapshot_starts(timing, indices):
+    """time of each offset's snapshot, before its reference source starts to rise"""
+    return {index: reference_time(timing, index) - timing.ref_delay - SNAPSHOT_LEAD for index in indices}
+
+
+def prefix_run(corner, code, state, period, starts, folder, step=SLICE_STEP):
+    """the pilot's slice up to the last start, paused after each start for a snapshot
+    (snapshot_file(folder, k) in start order); returns the recorded nets"""
+    ref_time = PILOT_REF_PERIODS * period
+    starts = list(starts)
+    if not starts or starts[0] <= 0 or starts[-1] >= ref_time - SNAPSHOT_LEAD:
+        raise CountError("snapshot starts must lie between 0 and the pilot's reference edge")
+
+    # a pause lands on the first time point past its start, so the next start must lie beyond it
+    if np.any(np.diff(starts) <= step):
+        raise CountError("snapshot starts must rise by more than one time step")
+    run = [".control", f"stop when time > {starts[0]:.6e}",
+           f"tran {step:g} {PILOT_STOP_PERIODS * period:.4e} 0 {step:g} uic",
+           f"snsave {snapshot.snapshot_file('.', 0).name}"]
+    for number, start in enumerate(starts[1:], 1):
+        run += ["delete all", f"stop when time > {start:.6e}", "resume",
+                f"snsave {snapshot.snapshot_file('.', number).name}"]
+    run += [f"wrdata prefix.dat {vector_list()}", ".endc"]
+    spice.run(corner.finish(deck(corner, code, ref_time, None, state, step, run)), folder, name="prefix")
+    for number in range(len(starts)):
+        if not snapshot.snapshot_file(folder, number).is_file():
+            raise spice.SimError(f"missing snapshot {number} in {folder}")
+    return wave_record(Path(folder) / "prefix.dat")
+
+
+def slice_stop(timing, index):
+    """end of one offset's slice run, SLICE_TAIL after late_c reaches its flops"""
+    return reference_time(timing, index) + timing.late_c + SLICE_TAIL
+
+
+def resumed_run(corner, code, state, timing, index, start, saved, prefix, folder):
+    """one offset's slice run from its snapshot, joined to the prefix before it, and its result"""
+    ref_time = reference_time(timing, index) - timing.ref_delay
+    stop = slice_stop(timing, index)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    circuit = corner.finish(deck(corner, code, ref_time, None, state, run=[]))
+    (folder / "slice.sp").write_text(snapshot.device_temperature(circuit, corner))
+    script = snapshot.resume_deck(f"offset {index} from a snapshot", "slice.sp", Path(saved).resolve(),
+                                  [f"stop when time > {stop:.6e}", "resume", f"wrdata count.dat {vector_list()}"])
+    spice.run(script, folder, name="resume")
+    time_axis, waves = snapshot.joined(prefix, wave_record(folder / "count.dat"), start, ref_time)
+    if time_axis[-1] < stop:
+        raise CountError(f"offset {index}: the resumed run ends at {time_axis[-1]:.4e} s, before {stop:.4e} s")
     return offset_result(timing, index, time_axis, waves, corner.vdd)
+
+
+def resume_check(corner, code, state, period, saved, record, folder, step=SLICE_STEP):
+    """the pilot's slice resumed from a snapshot up to its reference edge, and how far its tap
+    edges lie from the pilot's, which ran unbroken"""
+    ref_time = PILOT_REF_PERIODS * period
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    circuit = corner.finish(deck(corner, code, ref_time, None, state, run=[]))
+    (folder / "slice.sp").write_text(snapshot.device_temperature(circuit, corner))
+    script = snapshot.resume_deck("pilot from a snapshot", "slice.sp", Path(saved).resolve(),
+                                  [f"stop when time > {ref_time:.6e}", "resume", f"wrdata count.dat {vector_list()}"])
+    spice.run(script, folder, name="resume")
+    time_axis, waves = wave_record(folder / "count.dat")
+    return edge_drift(record.edges, tap_edges(time_axis, waves, corner.vdd), time_axis[0] + step, ref_time)
+
+
+def edge_drift(unbroken, resumed, start, stop, tolerance=RESUME_TOLERANCE):
+    """worst difference between the tap edges of two runs from start to stop; raises unless
+    both make the same edges within the tolerance"""
+    edges = [[edge for edge in run if start < edge[0] < stop] for run in (unbroken, resumed)]
+    if len(edges[0]) < 2 or [edge[1:] for edge in edges[0]] != [edge[1:] for edge in edges[1]]:
+        raise CountError(f"resumed ring made {len(edges[1])} edges against {len(edges[0])} unbroken, "
+                         "or in another order")
+    worst = max(abs(a[0] - b[0]) for a, b in zip(*edges))
+    if worst > tolerance:
+        raise CountError(f"resumed ring edges {worst * 1e12:.3f} ps off the unbroken run")
+    return float(worst)
 
 
 def offset_result(timing, index, time_axis, waves, vdd):
@@ -647,10 +742,24 @@ def main(argv=None):
     simulated = simulated_offsets(timing, every_moving=args.every_moving_sample)
     print(f"{len(simulated)} of {len(indices)} offsets on transistors: "
           f"{' '.join(str(index) for index in simulated)}", file=sys.stderr)
+
+    # one run up to the last chosen offset, then each offset from its snapshot
+    starts = snapshot_starts(timing, simulated)
+    prefix = prefix_run(corner, code, settled.state, settled.period, [starts[k] for k in simulated],
+                        folder / "prefix")
+    drift = resume_check(corner, code, settled.state, settled.period,
+                         snapshot.snapshot_file(folder / "prefix", 0), timing.record, folder / "resume")
+    print(f"the pilot resumed from a snapshot keeps its ring edges within {drift * 1e15:.1f} fs", file=sys.stderr)
+
+    def resumed(index):
+        saved = snapshot.snapshot_file(folder / "prefix", simulated.index(index))
+        result = resumed_run(corner, code, settled.state, timing, index, starts[index], saved, prefix,
+                             folder / f"offset{index:02d}")
+        saved.unlink()
+        return result
+
     with ThreadPoolExecutor(max_workers=spice.workers(args.jobs)) as pool:
-        runs = dict(zip(simulated, pool.map(
-            lambda k: offset_run(corner, code, settled.state, timing, k, folder / f"offset{k:02d}", SLICE_STEP),
-            simulated)))
+        runs = dict(zip(simulated, pool.map(resumed, simulated)))
     results = offset_results(timing, runs, len(indices), args.every_moving_sample)
 
     print("offset  from carry ps  true  ring pre_e pre_l cnt_e cnt_l  error", file=sys.stderr)

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import count, dco_sweep, spice, waveform
+from bench import count, dco_sweep, snapshot, spice, waveform
 
 SEEDS = (1, 2, 3, 4)
 SIGMA_V = 0.010
@@ -26,20 +26,6 @@ FINE_ENDS = (0, dco_sweep.FINE_TOP)
 # Half the dco bench's steps lower every frequency by 0.05 to 0.15%, 0.04% more at fine 255
 # than at fine 0, and moves overlap and spread by less than 0.15 points at the four seeds.
 STEPS_PER_SLOW_PERIOD = dco_sweep.STEPS_PER_SLOW_PERIOD // 2
-
-# Every offset run of a seed is the pilot's slice until its own reference source starts to
-# rise, so it resumes from a snapshot that one run without a reference edge takes this long
-# before that.
-SNAPSHOT_LEAD = 10e-12
-
-# snload sets every device up at ngspice's default temperature and restores the snapshot's
-# only for the circuit, so the devices of a resumed run are moved to it by dtemp
-DEFAULT_TEMP = 27.0
-
-# Every flop of the 170 count slices over the four seeds had settled 22 ps after its own clock
-# edge, so a slice stops 100 ps after late_c, not the count bench's 150 ps, and its samples
-# are still read over a last 50 ps that starts 28 ps after the slowest of them.
-SLICE_TAIL = 100e-12
 
 # a resumed run must follow an unbroken one this closely
 RESUME_TOLERANCE = 0.01e-12
@@ -58,40 +44,6 @@ def draw(seed, key, sigma=SIGMA_V):
     return float(sigma * np.random.default_rng(int.from_bytes(digest[:8], "little")).standard_normal())
 
 
-def _logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+"):
-            if not lines:
-                raise MismatchError("continuation line with nothing to continue")
-            lines[-1] = lines[-1].rstrip() + " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def _inline(text, keep, origin, depth=0):
-    """(line, origin) pairs, with every include outside `keep` replaced by its lines"""
-    if depth > 8:
-        raise MismatchError("includes nested too deep")
-    result = []
-    for line in _logical_lines(text):
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            if len(words) != 2:
-                raise MismatchError(f"unreadable include: {line}")
-            path = Path(words[1].strip("\"'"))
-            if path.resolve() in keep:
-                result.append((line, origin))
-                continue
-            if not path.is_file():
-                raise MismatchError(f"missing include {path}")
-            result += _inline(path.read_text(), keep, "library", depth + 1)
-        else:
-            result.append((line, origin))
-    return result
-
-
 def _subckt_name(words):
     names = [word for word in words[1:] if "=" not in word]
     if len(names) < 2:
@@ -103,7 +55,7 @@ class Deck:
     """a deck split into its top-level lines and the subcircuits that it defines"""
 
     def __init__(self, text, keep=()):
-        lines = _inline(text, {Path(path).resolve() for path in keep}, "deck")
+        lines = spice.inline(text, {Path(path).resolve() for path in keep}, "deck")
         if not lines:
             raise MismatchError("empty deck")
         self.title = lines[0][0]
@@ -316,105 +268,6 @@ def count_start(corner, table, folder, code=None):
     return code, settled, timing
 
 
-def device_temperature(text, corner):
-    """the finished deck with every device line moved by dtemp from ngspice's default
-    temperature to the corner's"""
-    title, *rest = text.splitlines()
-    lines = [title]
-    devices = 0
-    for line in rest:
-        words = line.split()
-        if words and words[0].lower() == ".include" and Path(words[-1].strip("\"'")) != Path(corner.header):
-            raise MismatchError(f"devices behind {line} cannot be moved to the corner temperature")
-        if line[:1].lower() == "n":
-            body, dollar, comment = line.partition("$")
-            if "dtemp" in body.lower():
-                raise MismatchError(f"device line already has dtemp: {line}")
-            line = f"{body.rstrip()} dtemp={corner.temp - DEFAULT_TEMP:g}" + (f" {dollar}{comment}" if dollar else "")
-            devices += 1
-        lines.append(line)
-    if not devices:
-        raise MismatchError("no device line to set the temperature of")
-    return "\n".join(lines) + "\n"
-
-
-def vector_list():
-    return " ".join(f"v({name})" for name in count.VECTORS)
-
-
-def wave_record(path):
-    time_axis, values = spice.read_wrdata(path, len(count.VECTORS))
-    return time_axis, dict(zip(count.PROBES + count.FLOPS, values))
-
-
-def snapshot_starts(timing, indices):
-    """time of each offset's snapshot, before its reference source starts to rise"""
-    return {index: count.reference_time(timing, index) - timing.ref_delay - SNAPSHOT_LEAD for index in indices}
-
-
-def prefix_run(corner, code, state, period, starts, folder, step=count.SLICE_STEP):
-    """the pilot's slice up to the last start, paused after each start for a snapshot
-    (snapshot{k}.bin in start order); returns the recorded nets"""
-    ref_time = count.PILOT_REF_PERIODS * period
-    starts = list(starts)
-    if not starts or starts[0] <= 0 or starts[-1] >= ref_time - SNAPSHOT_LEAD:
-        raise MismatchError("snapshot starts must lie between 0 and the pilot's reference edge")
-
-    # a pause lands on the first time point past its start, so the next start must lie beyond it
-    if np.any(np.diff(starts) <= step):
-        raise MismatchError("snapshot starts must rise by more than one time step")
-    run = [".control", f"stop when time > {starts[0]:.6e}",
-           f"tran {step:g} {count.PILOT_STOP_PERIODS * period:.4e} 0 {step:g} uic", "snsave snapshot0.bin"]
-    for number, start in enumerate(starts[1:], 1):
-        run += ["delete all", f"stop when time > {start:.6e}", "resume", f"snsave snapshot{number}.bin"]
-    run += [f"wrdata prefix.dat {vector_list()}", ".endc"]
-    spice.run(corner.finish(count.deck(corner, code, ref_time, None, state, step, run)), folder, name="prefix")
-    for number in range(len(starts)):
-        if not (Path(folder) / f"snapshot{number}.bin").is_file():
-            raise spice.SimError(f"missing snapshot {number} in {folder}")
-    return wave_record(Path(folder) / "prefix.dat")
-
-
-def slice_stop(timing, index):
-    """end of one offset's slice run, SLICE_TAIL after late_c reaches its flops"""
-    return count.reference_time(timing, index) + timing.late_c + SLICE_TAIL
-
-
-def resumed_run(corner, code, state, timing, index, start, snapshot, prefix, folder):
-    """one offset's slice run from its snapshot, joined to the prefix before it, and its result"""
-    ref_time = count.reference_time(timing, index) - timing.ref_delay
-    stop = slice_stop(timing, index)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    circuit = corner.finish(count.deck(corner, code, ref_time, None, state, run=[]))
-    (folder / "slice.sp").write_text(device_temperature(circuit, corner))
-
-    # snload takes a circuit only in place of a deck whose title names it a script
-    deck = [f"offset {index} from a snapshot script", ".control",
-            f"snload slice.sp {Path(snapshot).resolve()}", f"stop when time > {stop:.6e}", "resume",
-            f"wrdata count.dat {vector_list()}", "quit", ".endc", ".end", ""]
-    spice.run("\n".join(deck), folder, name="resume")
-    time_axis, waves = joined(prefix, wave_record(folder / "count.dat"), start, ref_time)
-    if time_axis[-1] < stop:
-        raise MismatchError(f"offset {index}: the resumed run ends at {time_axis[-1]:.4e} s, before {stop:.4e} s")
-    return count.offset_result(timing, index, time_axis, waves, corner.vdd)
-
-
-def joined(prefix, resumed, start, ref_time):
-    """the prefix up to the snapshot, then the resumed run; raises unless the snapshot lies
-    after its start and before the reference source rises"""
-    before, waves_before = prefix
-    after, waves_after = resumed
-    keep = before < after[0]
-    if not np.any(keep) or not start < before[keep][-1] < ref_time:
-        raise MismatchError(f"the resumed run starts at {after[0]:.4e} s, not just after its "
-                            f"snapshot at {start:.4e} s")
-    if set(waves_before) != set(waves_after):
-        raise MismatchError("the prefix and the resumed run record different nets")
-    time_axis = np.concatenate([before[keep], after])
-    return time_axis, {net: np.concatenate([waves_before[net][keep], waves_after[net]]) for net in waves_after}
-
-
 def resume_check(corner, folder, code=(8, 128), pause=0.5e-9, stop=1.5e-9, step=count.SLICE_STEP):
     """a dco_core run resumed from a snapshot must follow the same run resumed in place;
     raises otherwise"""
@@ -430,10 +283,9 @@ def resume_check(corner, folder, code=(8, 128), pause=0.5e-9, stop=1.5e-9, step=
            "snsave snapshot.bin", "delete all", "resume", "wrdata whole.dat v(ta)", ".endc"]
     folder = Path(folder)
     spice.run(circuit.replace("\n.end\n", "\n" + "\n".join(run) + "\n.end\n"), folder, name="whole")
-    (folder / "slice.sp").write_text(device_temperature(circuit, corner))
-    deck = ["dco_core from a snapshot script", ".control", "snload slice.sp snapshot.bin", "resume",
-            "wrdata resumed.dat v(ta)", "quit", ".endc", ".end", ""]
-    spice.run("\n".join(deck), folder, name="resumed")
+    (folder / "slice.sp").write_text(snapshot.device_temperature(circuit, corner))
+    spice.run(snapshot.resume_deck("dco_core from a snapshot", "slice.sp", "snapshot.bin",
+                                   ["resume", "wrdata resumed.dat v(ta)"]), folder, name="resumed")
     edges = []
     for name in ("whole", "resumed"):
         time_axis, (tap,) = spice.read_wrdata(folder / f"{name}.dat", 1)
@@ -563,18 +415,18 @@ def main(argv=None):
                       for seed in seeds}
 
             # one run a seed up to its last chosen offset, then each offset from its snapshot
-            snapshots = {seed: snapshot_starts(starts[seed][2], chosen[seed]) for seed in seeds}
-            prefixes = dict(zip(seeds, pool.map(lambda seed: prefix_run(
+            snapshots = {seed: count.snapshot_starts(starts[seed][2], chosen[seed]) for seed in seeds}
+            prefixes = dict(zip(seeds, pool.map(lambda seed: count.prefix_run(
                 corners[seed], starts[seed][0], starts[seed][1].state, starts[seed][1].period,
                 [snapshots[seed][index] for index in chosen[seed]], folders[seed] / "count" / "prefix"), seeds)))
 
             def resumed(task):
                 seed, index = task
-                snapshot = folders[seed] / "count" / "prefix" / f"snapshot{chosen[seed].index(index)}.bin"
-                result = resumed_run(corners[seed], starts[seed][0], starts[seed][1].state, starts[seed][2], index,
-                                     snapshots[seed][index], snapshot, prefixes[seed],
-                                     folders[seed] / "count" / f"offset{index:02d}")
-                snapshot.unlink()
+                saved = snapshot.snapshot_file(folders[seed] / "count" / "prefix", chosen[seed].index(index))
+                result = count.resumed_run(corners[seed], starts[seed][0], starts[seed][1].state, starts[seed][2],
+                                           index, snapshots[seed][index], saved, prefixes[seed],
+                                           folders[seed] / "count" / f"offset{index:02d}")
+                saved.unlink()
                 return result
 
             tasks = [(seed, index) for seed in seeds for index in chosen[seed]]

@@ -39,6 +39,10 @@ class SimError(RuntimeError):
     """a simulation failed, aborted or left a measure undefined"""
 
 
+class DeckError(ValueError):
+    """a deck whose text cannot be read"""
+
+
 @dataclass
 class Corner:
     name: str
@@ -81,6 +85,40 @@ class Corner:
     def finish(self, deck):
         """the deck as it is run, after this corner's netlist rewrite if it has one"""
         return deck if self.rewrite is None else self.rewrite(deck)
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not lines:
+                raise DeckError("continuation line with nothing to continue")
+            lines[-1] = lines[-1].rstrip() + " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def inline(text, keep, origin="deck", depth=0):
+    """(line, origin) pairs, with every include outside `keep` replaced by its lines"""
+    if depth > 8:
+        raise DeckError("includes nested too deep")
+    result = []
+    for line in logical_lines(text):
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            if len(words) != 2:
+                raise DeckError(f"unreadable include: {line}")
+            path = Path(words[1].strip("\"'"))
+            if path.resolve() in keep:
+                result.append((line, origin))
+                continue
+            if not path.is_file():
+                raise DeckError(f"missing include {path}")
+            result += inline(path.read_text(), keep, "library", depth + 1)
+        else:
+            result.append((line, origin))
+    return result
 
 
 def osdi_path():

@@ -37,7 +37,12 @@ Operating point of the count chain
    The dynamic TSPC nodes and the latches have no operating point that converges. The count bench starts with ``uic`` and ``.ic`` on every state node, from a ring that has already run alone for 4 ns, because the ring period drifts for about 2 ns after a cold start.
 
 Resumed slices at the default temperature
-   A run loaded from an ngspice snapshot (``snload``) and resumed ran the ring 0.12% slower than the same run resumed in place, close to its period at 27 °C. ``snload`` sets the devices up at ngspice's default temperature and only then restores the run's 25 °C, which the devices never see. Every device line of a slice that the mismatch bench resumes now carries ``dtemp``, the corner temperature less 27 °C, and the bench fails at start-up unless a ring resumed from a snapshot keeps its edges within 10 fs of the same run resumed in place.
+   A run loaded from an ngspice snapshot (``snload``) and resumed ran the ring 0.12% slower than the same run resumed in place, close to its period at 27 °C. ``snload`` sets the devices up at ngspice's default temperature and only then restores the run's 25 °C, which the devices never see. Every device line of a slice that the mismatch or count bench resumes, with the cells inlined, now carries ``dtemp``, the corner temperature less 27 °C, and the mismatch bench fails at start-up unless a ring resumed from a snapshot keeps its edges within 10 fs of the same run resumed in place.
+
+Resumed runs at the fast corner
+   At ff a dco_core run from a ``uic`` start, paused at 0.5 ns and resumed, in place or from a snapshot, stopped 28 ps later on a time step too small at ``en``, and a pause at 0.4 ns stopped it at 1.32 ns. The same run unbroken, with a pause at 0.6 ns, or at 27 °C ran through, and the cause in ngspice was not found. The count bench therefore checks its resumes on its own slice, which starts from a settled ring: the pilot's slice resumed from the first snapshot must keep its tap edges within 0.3 ps of the pilot, which runs unbroken. The dco_core check stays in the mismatch bench, which runs at tt alone.
+
+   A pause is not free either. Each one moves the ring by a few fs against an unbroken run, and the count bench's prefix, paused before each of its 42 to 55 offsets, ends up to 0.12 ps off at ff. The delays from the carry in the count log move by up to 0.2 ps, and the count error at every offset and every figure stay the same.
 
 Closed loop
 -----------

@@ -1,9 +1,10 @@
 import dataclasses
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from bench import count
+from bench import count, spice
 from bench.count import (CountError, carry_edge, count_error, glitches, sample_codes,
                          settled_state, tap_edges, true_count)
 from bench.spice import SimError
@@ -414,6 +415,86 @@ def test_offsets_are_not_cleared_without_the_pilot_record():
     timing = count.pilot_timing(*pilot_waves(), VDD, 1.18e-9)
     with pytest.raises(CountError, match="no pilot record"):
         count.simulated_offsets(dataclasses.replace(timing, record=None))
+
+
+def test_snapshot_starts_lead_each_reference_source():
+    timing = count.Timing(period=250e-12, carry=400e-12, ref_delay=24e-12, late_p=90e-12, late_c=320e-12)
+    starts = count.snapshot_starts(timing, [0, 48, 95])
+    assert starts[0] == pytest.approx(400e-12 - 250e-12 - 24e-12 - 10e-12)
+    assert starts[48] == pytest.approx(400e-12 - 24e-12 - 10e-12)
+    assert starts[95] - starts[48] == pytest.approx(47 * 250e-12 / 48)
+
+
+def test_slices_stop_a_tail_after_late_c():
+    timing = count.Timing(period=250e-12, carry=400e-12, ref_delay=24e-12, late_p=90e-12, late_c=320e-12)
+    assert count.slice_stop(timing, 48) == pytest.approx(400e-12 + 320e-12 + 100e-12)
+    assert count.slice_stop(timing, 0) == pytest.approx(150e-12 + 320e-12 + 100e-12)
+
+
+class PlainCorner:
+    vdd = VDD
+    temp = 25.0
+    header = Path("/nokit/header.spice")
+
+    def includes(self):
+        return f".include {self.header}\n"
+
+    def finish(self, deck):
+        return deck + "Nn1 out in 0 0 nmos_lvt l=20n nfin=1\n"
+
+
+def test_prefix_run_refuses_starts_it_cannot_pause_at_and_a_missing_snapshot(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: ({}, ""))
+    for starts in ([], [-1e-12, 100e-12], [100e-12, 102e-12], [200e-12, 100e-12], [100e-12, 1.3e-9]):
+        with pytest.raises(CountError, match="snapshot starts"):
+            count.prefix_run(PlainCorner(), (8, 100), {}, 250e-12, starts, tmp_path)
+    with pytest.raises(spice.SimError, match="missing snapshot 0"):
+        count.prefix_run(PlainCorner(), (8, 100), {}, 250e-12, [100e-12, 120e-12], tmp_path)
+
+
+def test_edge_drift_known_answer_in_both_orders():
+    _, _, edges = origin_edges()
+    later = [(time + 40e-15 * (k % 3 == 1), tap, edge) for k, (time, tap, edge) in enumerate(edges)]
+    assert count.edge_drift(edges, later, 100e-12, 1.0e-9) == pytest.approx(40e-15, abs=1e-18)
+    assert count.edge_drift(later, edges, 100e-12, 1.0e-9) == pytest.approx(40e-15, abs=1e-18)
+
+    # a ring 0.4 ps off, one that stopped early or one with an edge out of order must fail
+    off = [(time + 0.4e-12, tap, edge) for time, tap, edge in edges]
+    with pytest.raises(CountError, match="off the unbroken run"):
+        count.edge_drift(edges, off, 100e-12, 1.0e-9)
+    with pytest.raises(CountError, match="edges against"):
+        count.edge_drift(edges, [edge for edge in edges if edge[0] < 0.8e-9], 100e-12, 1.0e-9)
+    swapped = list(edges)
+    swapped[5], swapped[6] = (swapped[5][0],) + swapped[6][1:], (swapped[6][0],) + swapped[5][1:]
+    with pytest.raises(CountError, match="edges against"):
+        count.edge_drift(edges, swapped, 100e-12, 1.0e-9)
+    with pytest.raises(CountError, match="edges against"):
+        count.edge_drift([], [], 100e-12, 1.0e-9)
+
+
+def test_resume_check_measures_the_resumed_pilot_against_the_pilot(tmp_path, monkeypatch):
+    time_axis, waves = ring_waves()
+    others = {name: np.zeros_like(time_axis) for name in count.PROBES + count.FLOPS if name not in waves}
+    record = count.Record(time_axis=time_axis, waves=waves, vdd=VDD, spans={},
+                          edges=tap_edges(time_axis, waves, VDD), end=1.2e-9)
+
+    def fake_run(shift):
+        def run(deck, folder, name="run", values=(), foreground=False):
+            late = time_axis > 200e-12
+            columns = []
+            for name in count.PROBES + count.FLOPS:
+                columns += [time_axis[late] + shift, waves[name][late] if name in waves else others[name][late]]
+            np.savetxt(Path(folder) / "count.dat", np.column_stack(columns))
+            return {}, ""
+        return run
+
+    monkeypatch.setattr(spice, "run", fake_run(20e-15))
+    drift = count.resume_check(PlainCorner(), (8, 121), {}, PERIOD, tmp_path / "s.bin", record, tmp_path / "near")
+    assert drift == pytest.approx(20e-15, abs=2e-15)
+    assert "dtemp=-2" in (tmp_path / "near" / "slice.sp").read_text()
+    monkeypatch.setattr(spice, "run", fake_run(0.4e-12))
+    with pytest.raises(CountError, match="off the unbroken run"):
+        count.resume_check(PlainCorner(), (8, 121), {}, PERIOD, tmp_path / "s.bin", record, tmp_path / "far")
 
 
 class FakeRing:

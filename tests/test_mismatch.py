@@ -103,7 +103,7 @@ def test_garbled_cells_fail(tmp_path, change, message):
 
 
 def test_missing_include_or_empty_deck_fails(tmp_path):
-    with pytest.raises(MismatchError, match="missing include"):
+    with pytest.raises(spice.DeckError, match="missing include"):
         mismatch.rewrite(deck_text().replace("mismatch_cells.sp", "nothing_here.sp"), 1, keep={HEADER})
     with pytest.raises(MismatchError, match="no device line"):
         mismatch.rewrite("title\nVdd vdd 0 0.7\n.end\n", 1)
@@ -338,65 +338,6 @@ def slice_text(title="count coherence"):
                       "Cw out vss 1f", ".end", ""])
 
 
-def test_device_temperature_moves_every_device_to_the_corner(tmp_path):
-    lines = mismatch.device_temperature(slice_text("n-type slice"), corner(tmp_path)).splitlines()
-    assert lines[0] == "n-type slice"
-    assert lines[2] == "Nn1 out in vss vss nmos_lvt l=20n nfin=1 delvtrand=1.0e-03 dtemp=-2"
-    assert lines[3] == "Np1 out in vdd vdd pmos_lvt l=20n nfin=2 delvtrand=-2.0e-03 dtemp=-2 $ load"
-    assert lines[4] == "Cw out vss 1f"
-    hot = dataclasses.replace(corner(tmp_path), temp=125.0)
-    assert "dtemp=98" in mismatch.device_temperature(slice_text(), hot)
-
-    # devices behind another include, a second dtemp, or no device at all must fail
-    with pytest.raises(MismatchError, match="cannot be moved"):
-        mismatch.device_temperature(slice_text() + f".include {CASES / 'mismatch_cells.sp'}\n", corner(tmp_path))
-    with pytest.raises(MismatchError, match="already has dtemp"):
-        mismatch.device_temperature("\n".join(lines), corner(tmp_path))
-    with pytest.raises(MismatchError, match="no device"):
-        mismatch.device_temperature("slice\nCw out vss 1f\n.end\n", corner(tmp_path))
-
-
-def record(times, level=0.0):
-    times = np.array(times)
-    return times, {"ta": level + times * 1e12, "k0": level - times * 1e12}
-
-
-def test_joined_takes_the_prefix_up_to_the_snapshot():
-    prefix = record([0.0, 1e-12, 2e-12, 3e-12, 4e-12, 5e-12])
-    resumed = record([3.5e-12, 4.5e-12, 6e-12], level=100.0)
-    time_axis, waves = mismatch.joined(prefix, resumed, 2.5e-12, 10e-12)
-    assert time_axis == pytest.approx([0.0, 1e-12, 2e-12, 3e-12, 3.5e-12, 4.5e-12, 6e-12])
-    assert waves["ta"] == pytest.approx([0.0, 1.0, 2.0, 3.0, 103.5, 104.5, 106.0])
-    assert waves["k0"] == pytest.approx([0.0, -1.0, -2.0, -3.0, 96.5, 95.5, 94.0])
-
-    # a snapshot before its start or after the reference source rises, or other nets, must fail
-    with pytest.raises(MismatchError, match="snapshot"):
-        mismatch.joined(prefix, resumed, 3.2e-12, 10e-12)
-    with pytest.raises(MismatchError, match="snapshot"):
-        mismatch.joined(prefix, resumed, 2.5e-12, 3e-12)
-    with pytest.raises(MismatchError, match="snapshot"):
-        mismatch.joined(prefix, record([-1e-12, 1e-12]), 0.0, 10e-12)
-    with pytest.raises(MismatchError, match="different nets"):
-        mismatch.joined(prefix, (resumed[0], {"ta": resumed[1]["ta"]}), 2.5e-12, 10e-12)
-
-
-def test_snapshot_starts_lead_each_reference_source():
-    timing = count.Timing(period=250e-12, carry=400e-12, ref_delay=24e-12, late_p=90e-12, late_c=320e-12)
-    starts = mismatch.snapshot_starts(timing, [0, 48, 95])
-    assert starts[0] == pytest.approx(400e-12 - 250e-12 - 24e-12 - 10e-12)
-    assert starts[48] == pytest.approx(400e-12 - 24e-12 - 10e-12)
-    assert starts[95] - starts[48] == pytest.approx(47 * 250e-12 / 48)
-
-
-def test_prefix_run_refuses_starts_it_cannot_pause_at_and_a_missing_snapshot(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: ({}, ""))
-    for starts in ([], [-1e-12, 100e-12], [100e-12, 102e-12], [200e-12, 100e-12], [100e-12, 1.3e-9]):
-        with pytest.raises(MismatchError, match="snapshot starts"):
-            mismatch.prefix_run(corner(tmp_path), (8, 100), {}, 250e-12, starts, tmp_path)
-    with pytest.raises(spice.SimError, match="missing snapshot 0"):
-        mismatch.prefix_run(corner(tmp_path), (8, 100), {}, 250e-12, [100e-12, 120e-12], tmp_path)
-
-
 def test_tally_counts_transistor_and_pilot_offsets():
     results = [(index, 0.0, 0, (0, 0, 0, 0, 0) if index % 3 == 0 else None, 0) for index in range(96)]
     assert mismatch.tally(results) == (32, 64)
@@ -408,12 +349,6 @@ def test_tally_counts_transistor_and_pilot_offsets():
         mismatch.tally(results[::-1])
     with pytest.raises(MismatchError):
         mismatch.tally(results + results[:1])
-
-
-def test_slices_stop_a_tail_after_late_c():
-    timing = count.Timing(period=250e-12, carry=400e-12, ref_delay=24e-12, late_p=90e-12, late_c=320e-12)
-    assert mismatch.slice_stop(timing, 48) == pytest.approx(400e-12 + 320e-12 + 100e-12)
-    assert mismatch.slice_stop(timing, 0) == pytest.approx(150e-12 + 320e-12 + 100e-12)
 
 
 def ring_file(path, shift=0.0, stop=1.5e-9):
