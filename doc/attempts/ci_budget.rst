@@ -82,11 +82,13 @@ The budget is now 100 minutes on 2 cores and 190 CPU-minutes alone on 8 cores, w
    * - The dco bench steps both ends of each band at 60 steps of the band's predicted fast-end period, never finer than before
      - tt 447 to 195, ss 318 to 125, ff unchanged (its steps are already that coarse)
      - overlap 53.0852 to 53.056 (tt) and 22.2512 to 22.1956 (ss), spread 9.644 to 9.638 and 7.211 to 7.230, the 4 GHz band's fine gain 2.218 to 2.215 and 1.471 to 1.468 MHz a code; range figures and ff the same
+   * - Each of the count bench's offsets resumes from a snapshot of one run of its slice and stops 100 ps after ``late_c``, as in the mismatch bench, and the pilot resumed from the first snapshot must follow the unbroken pilot within 0.3 ps
+     - tt 207 to 122, ss 270 to 188, ff 187 to 114 (the bench's ngspice CPU, e929cf5 and 2149b6d run side by side on two cores each)
+     - the figures, the true count and the error at all 96 offsets the same at every corner, and the count log otherwise the same except 26, 24 and 29 delays from the carry moved by 0.1 or 0.2 ps and one counter sample at ff read the other way where both readings decode alike. The mismatch bench, which shares the snapshot code, gave every figure and count error at tt as before.
 
 Tried and dropped:
 
 - The flow's global route with a layer adjustment of 0.5 on M2 to M7 (the kit sets 0.25) cut detailed route from 1,444 to 1,153 s but moved setup slack by +14.9 ps and hold slack by -3.2 ps. A passive OpenMP wait policy and a one-thread router saved nothing. The router settings stay.
-- The count bench's offsets resumed from snapshots, as in the mismatch bench, took tt from 259 to 135 s and ss from 372 to 245 s with the same figures, but at ff the start-up check's run paused in place stopped at 0.53 ns with a time step too small on node ``en``. The cause was not found, so the count bench keeps whole offset runs.
 - The dco bench with a step from each code's own period at 80 steps moved the ss overlap by +0.11 points, because the two fine ends of a band then take different steps. The mismatch sweeps at 120 steps a slowest period already give the fast ends about 42 steps a period, so a step from the period would only add CPU.
 - Dropping the mismatch bench's settled border offsets, which check the pilot's prediction against clocked flops, would save about two thirds of its slices, but would lose that check.
 
