@@ -33,7 +33,7 @@ Operating conditions
 Results
 -------
 
-The results are tabled in the README. Every figure there comes from the whole run on 5d5a5ac (``.ci/run`` on a clean clone), schematic or model as the row says. Figures below name their own run.
+The results are tabled in the README. Every figure there comes from the whole run on 5ee7483 (``.ci/run`` on a clean clone), schematic or model as the row says. Figures below name their own run.
 
 DCO
 ---

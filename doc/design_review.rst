@@ -210,10 +210,65 @@ The controller, the noise estimate and the CI budget as built were read by a rev
    * - R19
      - The whole run costs about 500 CPU-minutes, so it cannot end within 120 minutes on a 2-core machine, and the transistor loop costs about 45 s of CPU a reference cycle at tt against 16 s in the first loop.
      - serious
-     - A CPU budget of at most 200 CPU-minutes for the whole run, job counts from the cores that the run may use, time-outs that hold on 2 cores, and a cheaper loop, sweep and noise run, with no row or corner dropped.
-     - partly: thread pools and the flow's threads from the cores, sweeps of only the needed bands, coarser steps where the figures allow, and the whole runs on 7bae799, d59df53, 5d5a5ac and 52ff087 under ``/usr/bin/time -v``, two of them on 2 cores (README, CPU); the 2-core run on 52ff087 ended in 107 minutes, but three attempts in ``doc/attempts/ci_budget.rst`` leave the CPU and the 8-core wall time above the budget with the loop on transistors (``review_ci_budget``)
+     - A CPU budget for the whole run with every fault (now at most 100 minutes on 2 cores and 190 CPU-minutes alone on 8, held against a run of 2cc21f0 on the same machine), job counts from the cores that the run may use, time-outs that hold on 2 cores, and a cheaper loop, sweep and noise run, with no row or corner dropped.
+     - partly: thread pools and the flow's threads from the cores, sweeps of only the needed bands, coarser steps where the figures allow, the noise and carry stage at ss alone, offsets resumed from snapshots, and whole runs under ``/usr/bin/time -v`` (README, CPU). On one machine 5ee7483 took 15,693 s of CPU alone on 8 cores against 15,811 s for 2cc21f0, so the cuts pay for the layout fault and the budget is still missed (``review_ci_budget``, ``doc/attempts/ci_budget.rst``)
    * - R20
      - The jitter estimate's carry step is measured at one instant after a cold start and on 127/128 only, while in lock the code changes at a ring phase set by the lock point, and the ss code lies seven codes below 191/192.
      - moderate
      - The carry step is measured at 8 phases on 63/64, 127/128 and 191/192 both ways, and the jitter takes the worst placement.
      - ``model`` bench at ss, where the row ``jitter`` is held, and at tt and ff through ``make jitter``: one timed transient a carry with 16 changes (``carry_phase_up_127`` and the other phase figures, ``carry_step_up_127_ps`` and the other worst steps), and the cycle model with the code at the table's point and on each carry (``jitter_table_ps``, ``jitter_carry_63_ps``, ``jitter_carry_127_ps``, ``jitter_carry_191_ps``), ``jitter_ps`` the worst; whole run on 5d5a5ac: 9.36, 6.51 and 9.24 ps at tt, ss and ff, so the row misses at ss on 127/128 (``tileclk:spec:jitter`` in ``signoff/pending``, the fine carry being the cause)
+
+Review of the fine bank, the fractional mode and the CI budget
+--------------------------------------------------------------
+
+The plan's revision for a fine bank without a carry kick, the jitter bench, the layout fault and the fractional mode was read by a reviewer who had no part in it, with the specification, the plan and the repository. The reviewer ran short ngspice runs of the slow-corner ring with driven varactors on node a, a cycle model of the loop with a dithered 16-bit MASH 1-1-1, and arithmetic on the committed tables. R25 and R26 were found by running the RTL in Icarus through ``model/rtl_loop.py`` around the committed corner tables, with the supply applied as a DCO multiplier. What is not built yet stands on the pending list under its own key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 25 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - Driven MOS varactors do not cancel at a carry. At ss, 128 and 127 units of nmos_lvt varactor on node a stepped 127 to 128 at 8 phases moved the ring by 1.6 to 33.8 fine steps with no skew between the lines, and by 110.5 steps with the 8.5 ps skew of the present drivers, because a rising and a falling line move their charge several picoseconds apart.
+     - serious
+     - Charge cancellation between bits is no basis for the bank. A bank or a change of timing is taken only after the carry bench's 8-phase transient with its real drivers passes at ss and ff within 2 fine steps.
+     - not built: ``tileclk:spec:fine_carry`` and ``tileclk:spec:jitter`` in ``signoff/pending``
+   * - R22
+     - A fractional target is read as drift. Locked at N = 8 + 32/64 at tt the drift register reads +61 codes, and a step to N = 16 scales it and lands 3.2% fast (ss 3.9%, ff 2.1%), 9.8% at 8 + 63/64.
+     - serious
+     - The drift is taken against the fractional point's own expected code, the stored code of N moved by k/64 of the stored step from N to N + 1.
+     - not built: ``review_fractional_drift``
+   * - R23
+     - The jitter cannot leave the model bench, because the locked rows name ``model.jitter_ps`` and ``model.relock_ns``, and a second copy of the noise stage would add about 27 CPU-minutes.
+     - serious
+     - The jitter stays in the model bench, whose noise and carry stage runs at ss alone, where the row is held. ``make jitter`` runs it at tt and ff.
+     - ``model`` bench at ss in the whole run; ``make jitter`` on d06cc9f gave the tt and ff figures of the README to every digit shown
+   * - R24
+     - The layout fault does not fit the CI budget, and most slips crash. A flow rerun costs about 1,300 CPU-s, and a utilization above the placement density or congestion that global route cannot close stops the flow, which is a crash and no catch.
+     - serious
+     - The fault is hold repair left out of the flow's clock-tree step (``flow_hold_repair_left_out``), after which the flow completes and hold slack goes below zero. It was checked on a scratch copy first and landed after measured cuts elsewhere.
+     - fault ``flow_hold_repair_left_out``, caught by ``flow_hold_slack`` (-0.207 ns in the whole run on 5ee7483, 1,607 s of CPU); the budget that it had to fit is still missed (``review_ci_budget``)
+   * - R25
+     - A DVFS step requested during a droop is not held. The load restarts the hold's running mean, the droop reads as a steady offset, and the clock runs up to 10.49% fast at tt when the supply recovers.
+     - serious
+     - A droop under way at a step stays held across the load, its reference scaled by N_new/N_old, or the step waits for the hold to end.
+     - not built: ``review_step_during_droop``
+   * - R26
+     - A band step back waits for a 2% error while lock stays asserted. At ss a slow ramp down and back runs the clock up to 2.16% fast for 484 cycles, 436 of them locked.
+     - serious
+     - A step whose error is fast is taken as soon as the code is at its end, landing on the slow side, and lock drops when the clock has run more than 1% off its target over the lock window.
+     - not built: ``review_band_step_back``
+   * - R27
+     - The fractional jitter was estimated without the count's quantization, which leaves a tone at fref/32 for k = 11, 21, 43 and 53 of up to -22 dBc at ff.
+     - moderate
+     - The estimate takes the quantized count and prints the spur and added jitter for every k. Dither is off when 6k/64 is an integer, so k = 0 is the integer loop exactly.
+     - not built: ``review_fractional_quantization``
+   * - R28
+     - A fractional target above 4.0 GHz has no code at ss: N = 16 with k from 27 to 60 falls between bands 2 and 1.
+     - moderate
+     - A fractional k above 0 is refused at N = 16.
+     - not built: ``review_fractional_top``

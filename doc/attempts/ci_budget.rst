@@ -94,3 +94,234 @@ Tried and dropped:
 - Dropping the mismatch bench's settled border offsets, which check the pilot's prediction against clocked flops, would save about two thirds of its slices, but would lose that check.
 
 The layout fault (hold repair left out) reruns the whole flow, 1,419 s of CPU in its check run. The single-bench cuts above come to about 1,100 s at tt and ff for the noise stage, 370 s for the dco bench, 240 to 290 s for the mismatch slices, about 50 s for the model sweep and about 24 s for the count search, about 1,800 s in all, so the fault is paid for, but the run stays near its 2-core figure of 2cc21f0.
+
+Held against 2cc21f0 on one machine
+-----------------------------------
+
+The runs above were made on another machine than the budget's, and a whole run of 2cc21f0 was not made there, so the cuts could not be weighed against the whole run. On a third machine both commits were run alone on 8 cores, one after the other, on clean clones with an empty HOME.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall (min)
+     - CPU (s)
+     - Spec check (s)
+     - Fault reruns (s)
+   * - 2cc21f0
+     - 37.1
+     - 15,811
+     - 1,784
+     - 410
+   * - 5ee7483
+     - 39.3
+     - 15,693
+     - 1,750
+     - 572
+
+The cuts, the count snapshots among them, saved about as much as the layout fault's flow rerun costs (1,607 s of CPU in that run), and the run is no cheaper than 2cc21f0. The budget asks for about a quarter less, so it is missed. Every figure of the run on 5ee7483 was the same as in the run on fb6137c.
+
+Earlier runs
+------------
+
+These tables stood in the README before the runs on this budget. The runs on 7bae799 and d59df53 were made on a slower machine than those on 5d5a5ac and 52ff087, so CPU figures compare only within each pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Whole run, ``.ci/run`` on a clean clone, empty HOME
+     - Cores
+     - Wall (min)
+     - CPU (s)
+     - CPU (min)
+     - Verdict
+   * - 7bae799, alone on the machine
+     - 8
+     - 73
+     - 31,425
+     - 524
+     - OPEN, 21 of 23 spec items, 3 of 3 faults
+   * - d59df53, ``taskset -c 2-7``, beside the next run
+     - 6
+     - 80
+     - 26,541
+     - 442
+     - OPEN, 22 of 23 spec items, 3 of 3 faults
+   * - d59df53, ``taskset -c 0,1``, beside the run above
+     - 2
+     - stopped at 110
+     - about 12,500 by the bench logs
+     - about 210
+     - not ended: 8 of 21 bench runs
+   * - 5d5a5ac, alone on the machine
+     - 8
+     - 54
+     - 13,030
+     - 217
+     - OPEN, 23 of 25 spec items, 3 of 4 faults, the fourth listed
+   * - 52ff087, ``taskset -c 2-7``, beside the next run
+     - 6
+     - 41
+     - 13,945
+     - 232
+     - OPEN, the same items
+   * - 52ff087, ``taskset -c 0,1``, beside the run above
+     - 2
+     - 107
+     - 12,613
+     - 210
+     - OPEN, the same items
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench part, CPU (s)
+     - 7bae799 tt
+     - ss
+     - ff
+     - d59df53 tt
+     - ss
+     - ff
+   * - loop, transistor run
+     - 1907
+     - 1544
+     - 2471
+     - 2113
+     - 1764
+     - 2654
+   * - loop, loop-deck sweep for the model
+     -
+     -
+     -
+     - 404
+     - 332
+     - 521
+   * - dco
+     -
+     - 2590 (65f7225, alone)
+     -
+     - 768
+     - 687
+     - 928
+   * - model, sweep
+     -
+     - about 1985 (65f7225, alone)
+     -
+     - 1068
+     - 1503
+     - 880
+   * - model, noise and carry step
+     - 437
+     - 397
+     - 432
+     - 268
+     - 279
+     - 291
+   * - count
+     - 422
+     - 534
+     - 382
+     - 450
+     - 624
+     - 397
+   * - carry
+     - 286
+     - 387
+     - 333
+     - 297
+     - 299
+     - 245
+   * - mismatch, 4 seeds
+     - 5360
+     -
+     -
+     - 2937
+     -
+     -
+   * - flow, every step (4 threads)
+     - 3603
+     -
+     -
+     - 2605
+     -
+     -
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench part, CPU (s)
+     - 5d5a5ac tt
+     - ss
+     - ff
+     - 52ff087, 2 cores, tt
+     - ss
+     - ff
+   * - loop, transistor run
+     - 834
+     - 705
+     - 1033
+     - 931
+     - 755
+     - 992
+   * - loop, loop-deck sweep for the model
+     - 156
+     - 142
+     - 191
+     - 192
+     - 154
+     - 172
+   * - dco
+     - 288
+     - 256
+     - 353
+     - 280
+     - 245
+     - 380
+   * - model, sweep
+     - 453
+     - 639
+     - 354
+     - 405
+     - 570
+     - 317
+   * - model, noise and carry steps at 8 phases
+     - 540
+     - 536
+     - 559
+     - 475
+     - 490
+     - 506
+   * - count
+     - 205
+     - 271
+     - 173
+     - 191
+     - 247
+     - 163
+   * - carry
+     - 123
+     - 138
+     - 114
+     - 117
+     - 135
+     - 103
+   * - mismatch, 4 seeds
+     - 1244
+     -
+     -
+     - 1093
+     -
+     -
+   * - flow, every step (4 threads)
+     - 1299
+     -
+     -
+     - 1319
+     -
+     -
+
+The three runs on 5d5a5ac and 52ff087 give the same figures at every row and corner. The carry steps at 8 phases on every carry took 438 s of ngspice CPU at ss, run alone, against about 28 s for the single step on 127/128 that the model bench took before. In the 2-core run the fault reruns took 15 minutes, the model bench for the taper slip among them, which signoff reruns although its row misses without it.
+
+On the earlier machine the 2-core run on d59df53 was stopped at 110 minutes. By then the dco and count benches at every corner and the loop at tt and ss had ended, with the same figures as the 6-core run, the loop at ff had ended its transistor run (2,554 s) and was in its loop-deck sweep, and the mismatch bench had run 16 minutes; the model, carry, droop, logic and flow benches and the fault reruns had not started. At the 6-core run's CPU it would need about 220 minutes. Its time was cut with the run, so its CPU is the sum of the bench logs.
+
+Figures without a run are not printed by that run's benches; the droop and logic benches print none. The fault reruns took 11 minutes (7bae799) and 9 minutes (d59df53) of wall time. Both runs kept most cores busy, and the same simulation takes up to a third more CPU in one run than in another (the loop's unchanged transistor runs took 7 to 14% more in the second), so a change smaller than that is not shown by one run. The dco bench sweeps both fine ends of the bands that meet 2.0 to 4.0 GHz and of one band beyond each side, 58, 36 and 100 codes at tt, ss and ff against 128, with the same figures to the last digit. The model's sweep is planned as before, a grid of every eighth band and every band between the grid bands around 2.0 and 4.0 GHz, but only the planned bands whose span, filled from the grid, comes within 10% of that range are swept first. The rest of the plan is swept, and the controller runs repeated, only where a run reads a code, or a preset takes a band, whose frequency would differ from the whole plan's, so every figure is that of the whole plan, and the grid bands beyond band 32 are still left out unless a run sets a band filled from them. The cold start calibrates every N from 8 to 16 and so reads nearly every planned band between 2.0 and 4.0 GHz over most of its fine range, which leaves 22 of 96 planned codes unswept at tt, 2 of 94 at ss and none of 105 at ff. The mismatch sweeps find their bands per seed, stop each code by its edge count and take 120 steps a slowest period, which lowers every frequency by 0.05 to 0.15% and moved the worst overlap and spread by 0.12 and 0.02 points. The count slices run at 3 ps (offsets 5.2 ps apart), the droop transient at 4 ps and the noise runs at 2 ps, each checked against the finer step at every corner before it was taken; the mismatch bench's count slices followed at 3 ps, checked only by the whole run (no glitch at any seed). The flow runs pin access once, in global route, on cells padded by one site.

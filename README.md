@@ -24,15 +24,15 @@ Every analog block is a hand-written SPICE subcircuit on `nmos_lvt` and `pmos_lv
 
 ## Results
 
-Figures of 2026-12-21, all from schematic simulation or from the model around schematic sweeps; nothing is drawn. They come from the whole run on commit 5d5a5ac (`.ci/run` on a clean clone with an empty HOME, on eight cores, `SIGNOFF OPEN`). Against the run on d59df53 the dco, count, droop, carry, loop and mismatch figures are the same at every digit that the table shows. The controller's figures moved with its drift register, its droop hold and its DVFS landing, the jitter with the carry steps now taken at eight phases on every carry, and the flow's slack with the larger controller. The doubled-wire figures are under Margins in `doc/datasheet.rst`. The limits are the specification's, and the carry and overclock rows are the project's own.
+Figures of 2026-12-22, all from schematic simulation or from the model around schematic sweeps; nothing is drawn. They come from the whole run on commit 5ee7483 (`.ci/run` on a clean clone with an empty HOME, alone on eight cores, `SIGNOFF OPEN`). Every row and every other figure in the table is the same at every printed digit as in the run on 5d5a5ac, except the dco bench's, whose band ends are now stepped from the band's predicted period: the overlap moved from 53.0852 to 53.056% at tt and from 22.2512 to 22.1956% at ss, the spread from 9.644 to 9.638% and from 7.211 to 7.230%, and the 4 GHz band's fine gain from 2.218 to 2.215 and from 1.471 to 1.468 MHz a code (ff the same). The doubled-wire figures are under Margins in `doc/datasheet.rst`. The limits are the specification's, and the carry and overclock rows are the project's own.
 
 | Row | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
 | DCO highest frequency, band 0 at fine 0 (GHz) | ≥ 4.0 | 6.50 | 4.49 | 9.22 |
 | DCO lowest frequency, band 63 at fine 255 (GHz) | ≤ 2.0 | 1.20 | 0.75 | 1.98 |
-| Band overlap (% of the wider fine range) | ≥ 10 | 53.1 | 22.3 | 74.9 |
+| Band overlap (% of the wider fine range) | ≥ 10 | 53.1 | 22.2 | 74.9 |
 | Fine gain spread, untrimmed (%) | ≤ 25 | 9.6 | 7.2 | 15.6 |
-| Fine gain of the 4 GHz band (MHz per code) | | 2.22 | 1.47 | 3.07 |
+| Fine gain of the 4 GHz band (MHz per code) | | 2.215 | 1.468 | 3.067 |
 | Count glitches around a full carry, 96 offsets | 0 | 0 | 0 | 0 |
 | Period stretch after a 5% droop (%) | ≥ 3 | 9.77 | 8.71 | 9.70 |
 | Fine-line skew at a carry (ps) | ≤ 25 | 7.5 | 8.5 | 6.4 |
@@ -63,7 +63,7 @@ Figures of 2026-12-21, all from schematic simulation or from the model around sc
 
 The jitter row is held at ss and misses there. The model bench measures the ring's phase step at 8 phases of the period on 63/64, 127/128 and 191/192 both ways and runs the loop with the code settled on each carry at its worst phase. Every carry steps the ring early both ways, most at half a period after a tap edge, and with the code on 127/128 (-7.68 and -7.79 ps at ss) the jitter comes to 6.51 ps against 5. The row stands in `signoff/pending` with the open fine carry as its cause, and the planted taper slip, which raises it to 26.3 ps, cannot be counted as caught until it is met. At tt and ff, where no row applies, the worst placement is 127/128 (9.36 ps) and 191/192 (9.24 ps). The whole run now measures the jitter at ss alone, and `make jitter` gives the tt and ff figures, the same to every digit shown in its run on d06cc9f. Mismatch is drawn with `delvtrand` at 10 mV sigma over the fixed seeds 1 to 4. At ss a lasting 5% drop now leaves the clock at most 2.34% slow after one band step.
 
-The run ended `SIGNOFF OPEN`: 23 of 25 spec items passed, and the two that failed, `fine_carry` and `jitter`, are on the pending list, `signoff/pending`, with their reasons. Three of four planted faults were caught (logic hold armed only in lock, `logic_overclock` 11.0%; logic filter sign, 91 logic failures; fine-line skew 634 ps at ss), and the fourth, the taper slip, is listed because its row misses without it. The model's agreement has been met at every corner since its table is swept in the loop deck (`doc/attempts/model_agreement.rst`, attempt 4). `make crossings` ran every block's shortest bench, and the dco bench, at the five crossings of the ranges, and every row held except the fine carry. `make wires` has run every bench at tt, ss and ff with every wire load doubled, and every row held except the fine carry, as at 1x, and the model's agreement at tt (20.1%), which was then taken from the `dco_core` table that the loop bench no longer uses; neither margin run has been repeated on the present controller or jitter measurement. Both are in `doc/datasheet.rst`, Margins.
+The run ended `SIGNOFF OPEN`: 23 of 25 spec items passed, and the two that failed, `fine_carry` and `jitter`, are on the pending list, `signoff/pending`, with their reasons. Four of five planted faults were caught (logic hold armed only in lock, `logic_overclock` 11.0%; logic filter sign, 91 logic failures; fine-line skew 634 ps at ss; hold repair left out of the flow's clock-tree step, hold slack -0.207 ns), and the fifth, the taper slip, is listed because its row misses without it (26.3 ps under the slip in the same run). The model's agreement has been met at every corner since its table is swept in the loop deck (`doc/attempts/model_agreement.rst`, attempt 4). `make crossings` ran every block's shortest bench, and the dco bench, at the five crossings of the ranges, and every row held except the fine carry. `make wires` has run every bench at tt, ss and ff with every wire load doubled, and every row held except the fine carry, as at 1x, and the model's agreement at tt (20.1%), which was then taken from the `dco_core` table that the loop bench no longer uses; neither margin run has been repeated on the present controller or jitter measurement. Both are in `doc/datasheet.rst`, Margins.
 
 A DVFS step lands 4N codes toward the slow side and the filter runs at 1.5 Ki until a count is not slow, so that no cycle runs more than 1% fast even with the stored codes 3% high (`overclock` row). The step with 5N/8 codes and no gear landed those codes 2.15, 2.44 and 2.46% fast at tt, ss and ff (model on the committed tables, `doc/attempts/overclock.rst`).
 
@@ -153,47 +153,38 @@ These make targets run on a fresh machine with the PDK and the EDA tools install
 
 ## CPU
 
-The whole run is budgeted in CPU time, because CI's machine may have 8 cores or only 2 and its limit is 120 minutes either way. The budget is 200 CPU-minutes, 45 minutes on 8 cores and 110 minutes on 2. On the machine of the runs on 5d5a5ac and 52ff087 the 2-core run ends in 107 minutes with the verdict of the others, but the whole run takes 210 to 232 CPU-minutes and 54 minutes alone on 8 cores, so the budget is still missed (`review_ci_budget`, three attempts in `doc/attempts/ci_budget.rst`). That machine runs the same simulations in 35 to 50% of the CPU of the machine of the runs on 7bae799 and d59df53 (the dco sweeps took 280 to 380 s against 690 to 930 s), so CPU figures compare only within a machine. Job counts come from the cores that the run may use, and on 2 cores signoff runs two benches at once, each with at most two ngspice runs.
+CI's limit is 120 minutes, and its machine may have 8 cores or only 2. The whole run, every planted fault included, must end within 100 minutes pinned to 2 cores and take at most 190 CPU-minutes alone on 8 cores, on the machine where a clean-clone run of 2cc21f0 pinned to two cores took 121.2 minutes and 14,273 s of CPU and the same commit on 8 cores took 15,284 s beside other work. The same simulation takes another CPU time on another machine of the same kind, so a run is held against a whole run of 2cc21f0 made alone on its own machine. Job counts come from the cores that the run may use, and on 2 cores signoff runs two benches at once, each with at most two ngspice runs.
 
-| Whole run, `.ci/run` on a clean clone, empty HOME | Cores | Wall (min) | CPU (s) | CPU (min) | Verdict |
-| --- | --- | --- | --- | --- | --- |
-| 7bae799, alone on the machine | 8 | 73 | 31,425 | 524 | OPEN, 21 of 23 spec items, 3 of 3 faults |
-| d59df53, `taskset -c 2-7`, beside the next run | 6 | 80 | 26,541 | 442 | OPEN, 22 of 23 spec items, 3 of 3 faults |
-| d59df53, `taskset -c 0,1`, beside the run above | 2 | stopped at 110 | about 12,500 by the bench logs | about 210 | not ended: 8 of 21 bench runs |
-| 5d5a5ac, alone on the machine | 8 | 54 | 13,030 | 217 | OPEN, 23 of 25 spec items, 3 of 4 faults, the fourth listed |
-| 52ff087, `taskset -c 2-7`, beside the next run | 6 | 41 | 13,945 | 232 | OPEN, the same items |
-| 52ff087, `taskset -c 0,1`, beside the run above | 2 | 107 | 12,613 | 210 | OPEN, the same items |
-
-| Bench part, CPU (s) | 7bae799 tt | ss | ff | d59df53 tt | ss | ff |
+| Whole run, `.ci/run` on a clean clone, empty HOME, `/usr/bin/time -v` | Machine | Cores | Wall (min) | CPU (s) | CPU (min) | Verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-| loop, transistor run | 1907 | 1544 | 2471 | 2113 | 1764 | 2654 |
-| loop, loop-deck sweep for the model | | | | 404 | 332 | 521 |
-| dco | | 2590 (65f7225, alone) | | 768 | 687 | 928 |
-| model, sweep | | about 1985 (65f7225, alone) | | 1068 | 1503 | 880 |
-| model, noise and carry step | 437 | 397 | 432 | 268 | 279 | 291 |
-| count | 422 | 534 | 382 | 450 | 624 | 397 |
-| carry | 286 | 387 | 333 | 297 | 299 | 245 |
-| mismatch, 4 seeds | 5360 | | | 2937 | | |
-| flow, every step (4 threads) | 3603 | | | 2605 | | |
+| 2cc21f0, pinned to cores 0 and 1 | budget | 2 | 121.2 | 14,273 | 238 | OPEN |
+| 2cc21f0, beside other work | budget | 8 | 38.5 | 15,284 | 255 | OPEN |
+| fb6137c, alone | A | 8 | 28.0 | 11,568 | 193 | OPEN, 23 of 25 spec items, 4 of 5 faults, the fifth listed |
+| 2cc21f0, alone | B | 8 | 37.1 | 15,811 | 264 | OPEN, 23 of 25 spec items, 3 of 4 faults, the fourth listed |
+| 5ee7483, alone | B | 8 | 39.3 | 15,693 | 262 | OPEN, 23 of 25 spec items, 4 of 5 faults, the fifth listed |
 
-| Bench part, CPU (s) | 5d5a5ac tt | ss | ff | 52ff087, 2 cores, tt | ss | ff |
-| --- | --- | --- | --- | --- | --- | --- |
-| loop, transistor run | 834 | 705 | 1033 | 931 | 755 | 992 |
-| loop, loop-deck sweep for the model | 156 | 142 | 191 | 192 | 154 | 172 |
-| dco | 288 | 256 | 353 | 280 | 245 | 380 |
-| model, sweep | 453 | 639 | 354 | 405 | 570 | 317 |
-| model, noise and carry steps at 8 phases | 540 | 536 | 559 | 475 | 490 | 506 |
-| count | 205 | 271 | 173 | 191 | 247 | 163 |
-| carry | 123 | 138 | 114 | 117 | 135 | 103 |
-| mismatch, 4 seeds | 1244 | | | 1093 | | |
-| flow, every step (4 threads) | 1299 | | | 1319 | | |
+Machine A ran the whole runs of the morning of 2026-12-22 and machine B those of the afternoon; the budget's runs of 2cc21f0 were made on neither. On machine B the run on 5ee7483 takes 15,693 s of CPU alone on 8 cores against 15,811 s for 2cc21f0, so the cuts below pay for the layout fault's flow rerun (1,607 s there) and little more. The budget asks for about a quarter less than 2cc21f0 on the same machine (190 CPU-minutes against its 255 on the budget's machine, and 100 minutes against its 121.2 on 2 cores), so it is missed, and `review_ci_budget` stays on the pending list. The loop on transistors, the flow and its fault, and the model bench with its fault take 69% of the CPU, and none of them got cheaper without moving a printed figure.
 
-The three runs on 5d5a5ac and 52ff087 give the same figures at every row and corner. The carry steps at 8 phases on every carry took 438 s of ngspice CPU at ss, run alone, against about 28 s for the single step on 127/128 that the model bench took before. In the 2-core run the fault reruns took 15 minutes, the model bench for the taper slip among them, which signoff reruns although its row misses without it.
+| Bench part, CPU (s) | 5ee7483, 8 cores, tt | ss | ff |
+| --- | --- | --- | --- |
+| loop, transistor run | 1,067 | 912 | 1,336 |
+| loop, loop-deck sweep for the model | 184 | 177 | 228 |
+| dco | 286 | 179 | 497 |
+| model, sweep | 498 | 792 | 406 |
+| model, supply and controller | 45 | 33 | 26 |
+| model, noise and carry steps at 8 phases |  | 575 |  |
+| count | 166 | 231 | 184 |
+| carry | 142 | 157 | 129 |
+| mismatch, 4 seeds (sweeps 790, count 450) | 1,240 |  |  |
+| flow, every step (4 threads) | 1,424 |  |  |
+| fault: driver skew, carry bench | 170 | 188 | 150 |
+| fault: taper slip, model bench |  | 1,508 |  |
+| fault: hold repair left out, flow | 1,607 |  |  |
 
-On the earlier machine the 2-core run on d59df53 was stopped at 110 minutes. By then the dco and count benches at every corner and the loop at tt and ss had ended, with the same figures as the 6-core run, the loop at ff had ended its transistor run (2,554 s) and was in its loop-deck sweep, and the mismatch bench had run 16 minutes; the model, carry, droop, logic and flow benches and the fault reruns had not started. At the 6-core run's CPU it would need about 220 minutes. Its time was cut with the run, so its CPU is the sum of the bench logs.
+Every figure of the run on 5ee7483 is the same as in the run on fb6137c, whose figures are those of the README's table. The flow's CPU is the sum of the user and system times that the flow's own logs give for its steps. The fault reruns are the driver skew (the carry bench at three corners), the taper slip (the model bench at ss, which signoff reruns although its row misses without it), hold repair left out (the whole flow) and the two logic slips.
 
-Figures without a run are not printed by that run's benches; the droop and logic benches print none. The fault reruns took 11 minutes (7bae799) and 9 minutes (d59df53) of wall time. Both runs kept most cores busy, and the same simulation takes up to a third more CPU in one run than in another (the loop's unchanged transistor runs took 7 to 14% more in the second), so a change smaller than that is not shown by one run. The dco bench sweeps both fine ends of the bands that meet 2.0 to 4.0 GHz and of one band beyond each side, 58, 36 and 100 codes at tt, ss and ff against 128, with the same figures to the last digit. The model's sweep is planned as before, a grid of every eighth band and every band between the grid bands around 2.0 and 4.0 GHz, but only the planned bands whose span, filled from the grid, comes within 10% of that range are swept first. The rest of the plan is swept, and the controller runs repeated, only where a run reads a code, or a preset takes a band, whose frequency would differ from the whole plan's, so every figure is that of the whole plan, and the grid bands beyond band 32 are still left out unless a run sets a band filled from them. The cold start calibrates every N from 8 to 16 and so reads nearly every planned band between 2.0 and 4.0 GHz over most of its fine range, which leaves 22 of 96 planned codes unswept at tt, 2 of 94 at ss and none of 105 at ff. The mismatch sweeps find their bands per seed, stop each code by its edge count and take 120 steps a slowest period, which lowers every frequency by 0.05 to 0.15% and moved the worst overlap and spread by 0.12 and 0.02 points. The count slices run at 3 ps (offsets 5.2 ps apart), the droop transient at 4 ps and the noise runs at 2 ps, each checked against the finer step at every corner before it was taken; the mismatch bench's count slices followed at 3 ps, checked only by the whole run (no glitch at any seed). The flow runs pin access once, in global route, on cells padded by one site.
+The cuts that brought the run here are recorded, each with its CPU before and after and its figures, in `doc/attempts/ci_budget.rst`, section "Cuts on a 2-core budget": the model bench's noise and carry stage at ss alone, the model sweep's first pass over the bands within 10% of 2.0 to 4.0 GHz, the mismatch and count benches' offsets resumed from ngspice snapshots, the count bench's code search at twice the step, and the dco bench's band ends stepped from each band's predicted fast-end period. The tuning sweeps keep 240 steps a slowest period elsewhere. The model sweep stepped like the dco bench moved the overclock and relock figures at every step count tried, because the fine codes that the loop settles on follow the table's last digits, and the flow's router settings moved its slacks or saved nothing. Earlier runs and their tables are in the same file.
 
-L, the loop's CPU a reference cycle (41 cycles, gear at a 4 ps step, 3 ps at ff), is 20.3, 17.2 and 25.2 s at tt, ss and ff in the run on 5d5a5ac, on the faster machine. On the earlier machine it was 46.5, 37.7 and 60.3 s at tt, ss and ff in the run on 7bae799 and 51.5, 43.0 and 64.7 s in the run on d59df53 beside the 2-core run. Device evaluation takes about 91% of it, every one of the 724 devices is evaluated at every Newton iteration, and a time point takes about four iterations. Scratch runs of the loop deck over its first 40 ns traced that count to the switching blocks (3.6 iterations a point with the DCO alone, 4.35 with every block), not to the XSPICE bridges, whose events cost no measurable iterations, nor to `rshunt` or vntol. ngspice lowers trtol from 7 to 1 once a deck holds XSPICE devices, and keeping 7 gave 19% fewer iterations at tt and 16% at ff with every cycle's frequency within 0.035%, but it moves the settling time constant at ff by 4% and the agreement row with it, so the loop keeps trtol 1 (`doc/failures.rst`, XSPICE lowers trtol). Trap collapses at tt and ff even with the shunt (`doc/failures.rst`, Trap integration with the shunt), and KLU saves at most 2%. Of the 724 devices 46 serve only as loads (dummy gates in the dco, the delay line and the clock buffer) and 32 more are the kit buffers of static code lines; together they are at most 6% of the device evaluation, and a capacitor in place of a dummy gate would change the stage loads that set the fine-line skew.
+L, the loop's CPU a reference cycle (41 cycles, gear at a 4 ps step, 3 ps at ff), is 26.0, 22.3 and 32.6 s at tt, ss and ff in the run on 5ee7483 on machine B. Device evaluation takes about 91% of it, every one of the 724 devices is evaluated at every Newton iteration, and a time point takes about four iterations. Scratch runs of the loop deck over its first 40 ns traced that count to the switching blocks (3.6 iterations a point with the DCO alone, 4.35 with every block), not to the XSPICE bridges, whose events cost no measurable iterations, nor to `rshunt` or vntol. ngspice lowers trtol from 7 to 1 once a deck holds XSPICE devices, and keeping 7 gave 19% fewer iterations at tt and 16% at ff with every cycle's frequency within 0.035%, but it moves the settling time constant at ff by 4% and the agreement row with it, so the loop keeps trtol 1 (`doc/failures.rst`, XSPICE lowers trtol). Trap collapses at tt and ff even with the shunt (`doc/failures.rst`, Trap integration with the shunt), and KLU saves at most 2%. Of the 724 devices 46 serve only as loads (dummy gates in the dco, the delay line and the clock buffer) and 32 more are the kit buffers of static code lines; together they are at most 6% of the device evaluation, and a capacitor in place of a dummy gate would change the stage loads that set the fine-line skew.
 
-The tuning sweeps keep 240 steps a slowest period, except in the dco bench, where both ends of every band after bands 0 and 63 take 60 steps in the period predicted for the band's fast end, but never a finer step than the 240 a slowest period give. A step set by each code's own period at K steps a period moves the frequency by about -4/K² against today's, so 100 steps a period move codes by up to 0.018% and 50 would move them by about 0.1%; a scratch run at 200 steps a slowest period moved them by up to 0.022%. The flow's detailed routing is about 85% of its CPU, and its first two iterations each reroute every one of the 7,855 nets, which none of the documented flow settings that were tried avoids. Verilator in place of Icarus in d_cosim gains nothing (287.5 s against 300.6 s for 20 ns at ff).
+The flow's detailed routing is about 85% of its CPU, and its first two iterations each reroute every one of the 7,855 nets, which none of the documented flow settings that were tried avoids. Verilator in place of Icarus in d_cosim gains nothing (287.5 s against 300.6 s for 20 ns at ff).
