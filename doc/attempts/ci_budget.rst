@@ -98,7 +98,7 @@ The layout fault (hold repair left out) reruns the whole flow, 1,419 s of CPU in
 Held against 2cc21f0 on one machine
 -----------------------------------
 
-The runs above were made on another machine than the budget's, and a whole run of 2cc21f0 was not made there, so the cuts could not be weighed against the whole run. On a third machine both commits were run alone on 8 cores, one after the other, on clean clones with an empty HOME.
+The runs above were made on another machine than the budget's, and a whole run of 2cc21f0 was not made there, so the cuts could not be weighed against the whole run. On a third machine both commits were run alone on 8 cores, one after the other, on clean clones with an empty HOME, and then e075a27, which changes only documents after 5ee7483, alone pinned to 2 cores.
 
 .. list-table::
    :header-rows: 1
@@ -118,8 +118,13 @@ The runs above were made on another machine than the budget's, and a whole run o
      - 15,693
      - 1,750
      - 572
+   * - e075a27, pinned to cores 0 and 1
+     - 113.6
+     - 13,436
+     - 4,983
+     - 1,804
 
-The cuts, the count snapshots among them, saved about as much as the layout fault's flow rerun costs (1,607 s of CPU in that run), and the run is no cheaper than 2cc21f0. The budget asks for about a quarter less, so it is missed. Every figure of the run on 5ee7483 was the same as in the run on fb6137c.
+The cuts, the count snapshots among them, saved about as much as the layout fault's flow rerun costs (1,607 s of CPU in that run), and the run is no cheaper than 2cc21f0. The budget asks for about a quarter less, so it is missed, and the 2-core run ends within CI's 120 minutes but not within 100. Every figure of the three runs of 5ee7483 and e075a27 was the same as in the run on fb6137c.
 
 Earlier runs
 ------------

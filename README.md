@@ -162,26 +162,27 @@ CI's limit is 120 minutes, and its machine may have 8 cores or only 2. The whole
 | fb6137c, alone | A | 8 | 28.0 | 11,568 | 193 | OPEN, 23 of 25 spec items, 4 of 5 faults, the fifth listed |
 | 2cc21f0, alone | B | 8 | 37.1 | 15,811 | 264 | OPEN, 23 of 25 spec items, 3 of 4 faults, the fourth listed |
 | 5ee7483, alone | B | 8 | 39.3 | 15,693 | 262 | OPEN, 23 of 25 spec items, 4 of 5 faults, the fifth listed |
+| e075a27, pinned to cores 0 and 1, alone | B | 2 | 113.6 | 13,436 | 224 | OPEN, the same items |
 
 Machine A ran the whole runs of the morning of 2026-12-22 and machine B those of the afternoon; the budget's runs of 2cc21f0 were made on neither. On machine B the run on 5ee7483 takes 15,693 s of CPU alone on 8 cores against 15,811 s for 2cc21f0, so the cuts below pay for the layout fault's flow rerun (1,607 s there) and little more. The budget asks for about a quarter less than 2cc21f0 on the same machine (190 CPU-minutes against its 255 on the budget's machine, and 100 minutes against its 121.2 on 2 cores), so it is missed, and `review_ci_budget` stays on the pending list. The loop on transistors, the flow and its fault, and the model bench with its fault take 69% of the CPU, and none of them got cheaper without moving a printed figure.
 
-| Bench part, CPU (s) | 5ee7483, 8 cores, tt | ss | ff |
-| --- | --- | --- | --- |
-| loop, transistor run | 1,067 | 912 | 1,336 |
-| loop, loop-deck sweep for the model | 184 | 177 | 228 |
-| dco | 286 | 179 | 497 |
-| model, sweep | 498 | 792 | 406 |
-| model, supply and controller | 45 | 33 | 26 |
-| model, noise and carry steps at 8 phases |  | 575 |  |
-| count | 166 | 231 | 184 |
-| carry | 142 | 157 | 129 |
-| mismatch, 4 seeds (sweeps 790, count 450) | 1,240 |  |  |
-| flow, every step (4 threads) | 1,424 |  |  |
-| fault: driver skew, carry bench | 170 | 188 | 150 |
-| fault: taper slip, model bench |  | 1,508 |  |
-| fault: hold repair left out, flow | 1,607 |  |  |
+| Bench part, CPU (s) | 5ee7483, 8 cores, tt | ss | ff | e075a27, 2 cores, tt | ss | ff |
+| --- | --- | --- | --- | --- | --- | --- |
+| loop, transistor run | 1,067 | 912 | 1,336 | 934 | 762 | 1,160 |
+| loop, loop-deck sweep for the model | 184 | 177 | 228 | 171 | 178 | 214 |
+| dco | 286 | 179 | 497 | 206 | 131 | 336 |
+| model, sweep | 498 | 792 | 406 | 339 | 595 | 344 |
+| model, supply and controller | 45 | 33 | 26 | 38 | 28 | 25 |
+| model, noise and carry steps at 8 phases |  | 575 |  |  | 574 |  |
+| count | 166 | 231 | 184 | 145 | 198 | 110 |
+| carry | 142 | 157 | 129 | 135 | 143 | 117 |
+| mismatch, 4 seeds (sweeps 790 and 606, count 450 and 389) | 1,240 |  |  | 995 |  |  |
+| flow, every step (up to 4 threads) | 1,424 |  |  | 1,397 |  |  |
+| fault: driver skew, carry bench | 170 | 188 | 150 | 141 | 178 | 137 |
+| fault: taper slip, model bench |  | 1,508 |  |  | 1,365 |  |
+| fault: hold repair left out, flow | 1,607 |  |  | 1,471 |  |  |
 
-Every figure of the run on 5ee7483 is the same as in the run on fb6137c, whose figures are those of the README's table. The flow's CPU is the sum of the user and system times that the flow's own logs give for its steps. The fault reruns are the driver skew (the carry bench at three corners), the taper slip (the model bench at ss, which signoff reruns although its row misses without it), hold repair left out (the whole flow) and the two logic slips.
+Every figure of the runs on 5ee7483 and e075a27 (which changes only documents after it) is the same as in the run on fb6137c, whose figures are those of the README's table. Pinned to 2 cores the run ended in 113.6 minutes, within CI's 120 but not within the budget's 100: the spec check took 4,983 s of wall time and the fault reruns 1,804 s. The same simulations take about 14% less CPU there than beside seven others on 8 cores. The flow's CPU is the sum of the user and system times that the flow's own logs give for its steps. The fault reruns are the driver skew (the carry bench at three corners), the taper slip (the model bench at ss, which signoff reruns although its row misses without it), hold repair left out (the whole flow) and the two logic slips.
 
 The cuts that brought the run here are recorded, each with its CPU before and after and its figures, in `doc/attempts/ci_budget.rst`, section "Cuts on a 2-core budget": the model bench's noise and carry stage at ss alone, the model sweep's first pass over the bands within 10% of 2.0 to 4.0 GHz, the mismatch and count benches' offsets resumed from ngspice snapshots, the count bench's code search at twice the step, and the dco bench's band ends stepped from each band's predicted fast-end period. The tuning sweeps keep 240 steps a slowest period elsewhere. The model sweep stepped like the dco bench moved the overclock and relock figures at every step count tried, because the fine codes that the loop settles on follow the table's last digits, and the flow's router settings moved its slacks or saved nothing. Earlier runs and their tables are in the same file.
 
