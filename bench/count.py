@@ -588,18 +588,24 @@ def slice_stop(timing, index):
     return reference_time(timing, index) + timing.late_c + SLICE_TAIL
 
 
-def resumed_run(corner, code, state, timing, index, start, saved, prefix, folder):
-    """one offset's slice run from its snapshot, joined to the prefix before it, and its result"""
-    ref_time = reference_time(timing, index) - timing.ref_delay
-    stop = slice_stop(timing, index)
+def resumed_slice(corner, code, state, ref_time, stop, saved, folder, title):
+    """the slice whose reference source rises at ref_time, resumed from a snapshot up to stop"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     circuit = corner.finish(deck(corner, code, ref_time, None, state, run=[]))
     (folder / "slice.sp").write_text(snapshot.device_temperature(circuit, corner))
-    script = snapshot.resume_deck(f"offset {index} from a snapshot", "slice.sp", Path(saved).resolve(),
+    script = snapshot.resume_deck(title, "slice.sp", Path(saved).resolve(),
                                   [f"stop when time > {stop:.6e}", "resume", f"wrdata count.dat {vector_list()}"])
     spice.run(script, folder, name="resume")
-    time_axis, waves = snapshot.joined(prefix, wave_record(folder / "count.dat"), start, ref_time)
+    return wave_record(folder / "count.dat")
+
+
+def resumed_run(corner, code, state, timing, index, start, saved, prefix, folder):
+    """one offset's slice run from its snapshot, joined to the prefix before it, and its result"""
+    ref_time = reference_time(timing, index) - timing.ref_delay
+    stop = slice_stop(timing, index)
+    resumed = resumed_slice(corner, code, state, ref_time, stop, saved, folder, f"offset {index} from a snapshot")
+    time_axis, waves = snapshot.joined(prefix, resumed, start, ref_time)
     if time_axis[-1] < stop:
         raise CountError(f"offset {index}: the resumed run ends at {time_axis[-1]:.4e} s, before {stop:.4e} s")
     return offset_result(timing, index, time_axis, waves, corner.vdd)
@@ -609,14 +615,7 @@ def resume_check(corner, code, state, period, saved, record, folder, step=SLICE_
     """the pilot's slice resumed from a snapshot up to its reference edge, and how far its tap
     edges lie from the pilot's, which ran unbroken"""
     ref_time = PILOT_REF_PERIODS * period
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    circuit = corner.finish(deck(corner, code, ref_time, None, state, run=[]))
-    (folder / "slice.sp").write_text(snapshot.device_temperature(circuit, corner))
-    script = snapshot.resume_deck("pilot from a snapshot", "slice.sp", Path(saved).resolve(),
-                                  [f"stop when time > {ref_time:.6e}", "resume", f"wrdata count.dat {vector_list()}"])
-    spice.run(script, folder, name="resume")
-    time_axis, waves = wave_record(folder / "count.dat")
+    time_axis, waves = resumed_slice(corner, code, state, ref_time, ref_time, saved, folder, "pilot from a snapshot")
     return edge_drift(record.edges, tap_edges(time_axis, waves, corner.vdd), time_axis[0] + step, ref_time)
 
 
