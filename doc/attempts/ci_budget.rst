@@ -91,6 +91,7 @@ Tried and dropped:
 - The flow's global route with a layer adjustment of 0.5 on M2 to M7 (the kit sets 0.25) cut detailed route from 1,444 to 1,153 s but moved setup slack by +14.9 ps and hold slack by -3.2 ps. A passive OpenMP wait policy and a one-thread router saved nothing. The router settings stay.
 - The dco bench with a step from each code's own period at 80 steps moved the ss overlap by +0.11 points, because the two fine ends of a band then take different steps. The mismatch sweeps at 120 steps a slowest period already give the fast ends about 42 steps a period, so a step from the period would only add CPU.
 - The model sweep's band codes stepped as in the dco bench, each band at a number of steps in the fast-end period that the grid codes predict for it and never finer than before, cut the sweep stage at ss from 623 s of CPU to 373, 503 and 573 s at 60, 100 and 120 steps a period, but moved the figures at every count. The band codes moved by up to 0.086%, 0.015% and 0.0055% while the grid codes stayed the same to every digit, and still the overclock figure went from 0.258091 to 0.257198, 0.173346 and 0.183591 and the relock row from 72 ns to 68, 72 and 68 ns, because the fine codes that the loop settles on follow the table's last digits. The old step already gives the fast ends at ss 122 to 135 steps a period, so a step that keeps these figures saves nothing, and the model sweep keeps its step. The figures come from ``signoff sim signoff/tileclk.toml model --corner ss`` runs of e929cf5 and of that change on the same cores, the runs of the change stopped after the controller's figures, and tt was not run.
+- The kit's BSIM-CMG model rebuilt from its Verilog-A source with OpenVAF at its highest optimization: for a generic CPU the library and its speed are those of the kit's (38.7 s against 38.2 s of CPU for the first 8 ns of the loop deck at tt, the same 11,088 Newton iterations); for the host CPU it took 45.9 s and 11,097 iterations, so it is both slower and not the same arithmetic. Device evaluation is 91% of the loop's CPU (83.4 s of 91.3 s over the first 20 ns at tt, 27,862 iterations at 3.0 ms, 15% of time points rejected), so the model's compiled code is the floor of the loop's cost at its step and tolerances. Scratch runs in a copy of the loop deck of the 5ee7483 run, one core each, 2026-12-22.
 - Dropping the mismatch bench's settled border offsets, which check the pilot's prediction against clocked flops, would save about two thirds of its slices, but would lose that check.
 
 The layout fault (hold repair left out) reruns the whole flow, 1,419 s of CPU in its check run. The single-bench cuts above come to about 1,100 s at tt and ff for the noise stage, 370 s for the dco bench, 240 to 290 s for the mismatch slices, about 50 s for the model sweep and about 24 s for the count search, about 1,800 s in all, so the fault is paid for, but the run stays near its 2-core figure of 2cc21f0.
@@ -125,6 +126,32 @@ The runs above were made on another machine than the budget's, and a whole run o
      - 1,804
 
 The cuts, the count snapshots among them, saved about as much as the layout fault's flow rerun costs (1,607 s of CPU in that run), and the run is no cheaper than 2cc21f0. The budget asks for about a quarter less, so it is missed, and the 2-core run ends within CI's 120 minutes but not within 100. Every figure of the three runs of 5ee7483 and e075a27 was the same as in the run on fb6137c.
+
+Attempts on the 100-minute budget
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 50 25 20
+
+   * - #
+     - What was tried
+     - Figure
+     - Run
+   * - 4
+     - The cuts of "Cuts on a 2-core budget" with the layout fault planted
+     - 113.6 minutes pinned to 2 cores, 13,436 s of CPU; 15,693 s alone on 8 cores against 15,811 s for 2cc21f0
+     - whole runs of e075a27 and 5ee7483 on machine B
+   * - 5
+     - The model sweep stepped from each band's predicted period, and the flow's global route with a layer adjustment of 0.5
+     - 250 s and 291 s of CPU less, but overclock 0.258 to 0.173, relock 72 to 68 ns, hold slack -3.2 ps
+     - ``signoff sim`` of the model bench at ss and flow scratch runs
+   * - 6
+     - The loop's device evaluation: the kit's model rebuilt at the highest optimization, generic and host CPU
+     - no gain (38.7 and 45.9 s against 38.2 s), host build not the same arithmetic
+     - loop deck of 5ee7483 at tt, first 8 ns
+
+With every printed figure held, the loop on transistors (2,856 s of CPU on 2 cores, device evaluation 91% of it, step and tolerances set by the agreement and lock rows), the flow and its fault (2,868 s, detailed route 85%) and the taper fault's rerun of the model bench at ss (1,365 s) are at their floor, and the remaining benches take their steps from the figures that they print. The budget stays on the pending list, as unmet, with its best figure of 113.6 minutes.
 
 Earlier runs
 ------------

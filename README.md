@@ -184,7 +184,7 @@ Machine A ran the whole runs of the morning of 2026-12-22 and machine B those of
 
 Every figure of the runs on 5ee7483 and e075a27 (which changes only documents after it) is the same as in the run on fb6137c, whose figures are those of the README's table. Pinned to 2 cores the run ended in 113.6 minutes, within CI's 120 but not within the budget's 100: the spec check took 4,983 s of wall time and the fault reruns 1,804 s. The same simulations take about 14% less CPU there than beside seven others on 8 cores. The flow's CPU is the sum of the user and system times that the flow's own logs give for its steps. The fault reruns are the driver skew (the carry bench at three corners), the taper slip (the model bench at ss, which signoff reruns although its row misses without it), hold repair left out (the whole flow) and the two logic slips.
 
-The cuts that brought the run here are recorded, each with its CPU before and after and its figures, in `doc/attempts/ci_budget.rst`, section "Cuts on a 2-core budget": the model bench's noise and carry stage at ss alone, the model sweep's first pass over the bands within 10% of 2.0 to 4.0 GHz, the mismatch and count benches' offsets resumed from ngspice snapshots, the count bench's code search at twice the step, and the dco bench's band ends stepped from each band's predicted fast-end period. The tuning sweeps keep 240 steps a slowest period elsewhere. The model sweep stepped like the dco bench moved the overclock and relock figures at every step count tried, because the fine codes that the loop settles on follow the table's last digits, and the flow's router settings moved its slacks or saved nothing. Earlier runs and their tables are in the same file.
+The cuts that brought the run here are recorded, each with its CPU before and after and its figures, in `doc/attempts/ci_budget.rst`, section "Cuts on a 2-core budget": the model bench's noise and carry stage at ss alone, the model sweep's first pass over the bands within 10% of 2.0 to 4.0 GHz, the mismatch and count benches' offsets resumed from ngspice snapshots, the count bench's code search at twice the step, and the dco bench's band ends stepped from each band's predicted fast-end period. The tuning sweeps keep 240 steps a slowest period elsewhere. The model sweep stepped like the dco bench moved the overclock and relock figures at every step count tried, because the fine codes that the loop settles on follow the table's last digits, and the flow's router settings moved its slacks or saved nothing. Earlier runs and their tables are in the same file. Rebuilding the kit's BSIM-CMG library at OpenVAF's highest optimization gave no gain for a generic CPU and a slower, different library for the host CPU, so with attempts 4 to 6 of that file the budget stays unmet at 113.6 minutes.
 
 L, the loop's CPU a reference cycle (41 cycles, gear at a 4 ps step, 3 ps at ff), is 26.0, 22.3 and 32.6 s at tt, ss and ff in the run on 5ee7483 on machine B. Device evaluation takes about 91% of it, every one of the 724 devices is evaluated at every Newton iteration, and a time point takes about four iterations. Scratch runs of the loop deck over its first 40 ns traced that count to the switching blocks (3.6 iterations a point with the DCO alone, 4.35 with every block), not to the XSPICE bridges, whose events cost no measurable iterations, nor to `rshunt` or vntol. ngspice lowers trtol from 7 to 1 once a deck holds XSPICE devices, and keeping 7 gave 19% fewer iterations at tt and 16% at ff with every cycle's frequency within 0.035%, but it moves the settling time constant at ff by 4% and the agreement row with it, so the loop keeps trtol 1 (`doc/failures.rst`, XSPICE lowers trtol). Trap collapses at tt and ff even with the shunt (`doc/failures.rst`, Trap integration with the shunt), and KLU saves at most 2%. Of the 724 devices 46 serve only as loads (dummy gates in the dco, the delay line and the clock buffer) and 32 more are the kit buffers of static code lines; together they are at most 6% of the device evaluation, and a capacitor in place of a dummy gate would change the stage loads that set the fine-line skew.
 
