@@ -58,6 +58,158 @@ Glitch at the fine code's major carry (open)
 
    The carry bench then showed a second cause, which is still open. A fine switch that closes pulls its floating plate node from about half the voltage of node a to ground, and the plate's charge reaches node a as one kick. At 127 to 128 bits 0 to 6 close together, and one period came out 8.7 ps short at tt (66 fine steps), and between 17 ps short and 7 ps long as the step was moved across the ring period. A fine-code change timed to a fixed ring phase, so that each plate closes at the voltage at which it opened, is the fix to try next. Thermometer-coded upper bits only shrink the closing charge at the carries.
 
+Fine carry kick, measured
+   The 127/128 carry was stepped up and back at eight ring phases at ss and ff, with node a, the plate nodes fb0 to fb7 and the switch gates fn0 to fn7 saved. The deck is ``bench/carry.sp`` timed by ``bench/carry_step.py`` as in the model bench, at coarse 2 (ss) and 18 (ff), on 946068b (scratch deck outside the repository, schematic simulation, one ngspice thread). The coarse codes and the fine steps, 96.39 fs at ss and 185.99 fs at ff, come from ``signoff sim signoff/tileclk.toml carry`` at each corner on the same commit, which gave 22.95 and 42.63 steps as before. Over the eight phases the worst period lay 2.1 to 62.7 steps outside the static range at ss and 1.4 to 59.2 at ff. The phase is where the select line changed, in periods after a rising ``ta`` edge. The switch gates crossed half supply 70 ps (ss) and 43 ps (ff) after it, all within 7 ps of each other.
+
+   .. list-table:: Periods against the new code's static period
+      :header-rows: 1
+
+      * - Corner
+        - Phase
+        - Way
+        - Step across the change (ps)
+        - Period with the switches (ps, steps)
+        - Next period (ps, steps)
+        - Outside the static range (steps)
+      * - ss
+        - 0.50
+        - 127 to 128
+        - -7.69
+        - -5.94, -61.7
+        - -1.48, -15.3
+        - 61.7
+      * - ss
+        - 0.50
+        - 128 to 127
+        - -7.78
+        - -6.15, -63.8
+        - -1.48, -15.3
+        - 62.7
+      * - ss
+        - 0.75
+        - 127 to 128
+        - 0.39
+        - 0.31, 3.2
+        - 0.02, 0.2
+        - 2.1
+      * - ss
+        - 0.75
+        - 128 to 127
+        - 0.27
+        - 0.25, 2.6
+        - 0.02, 0.2
+        - 2.6
+      * - ff
+        - 0.50
+        - 127 to 128
+        - -14.62
+        - -10.79, -58.0
+        - -3.28, -17.6
+        - 58.0
+      * - ff
+        - 0.50
+        - 128 to 127
+        - -14.87
+        - -11.23, -60.4
+        - -3.30, -17.7
+        - 59.2
+      * - ff
+        - 0.25
+        - 127 to 128
+        - 0.59
+        - 0.67, 3.6
+        - -0.02, -0.1
+        - 2.5
+      * - ff
+        - 0.25
+        - 128 to 127
+        - 0.29
+        - 0.26, 1.4
+        - -0.02, -0.1
+        - 1.4
+
+   The plates below are taken at the gate's 10% and 90% crossings. Times are from the first gate at half supply. Node a ran between 0.069 and 0.546 V (mean 0.31 V) at ss and between 0.084 and 0.625 V (mean 0.35 V) at ff.
+
+   .. list-table:: Switches and node a
+      :header-rows: 1
+
+      * - Corner
+        - Phase
+        - Way
+        - a at the gates (V)
+        - Closing plates, before and after (mV)
+        - Opening plates, before and after (mV)
+        - a within 15 mV of its maximum (ps)
+        - a within 15 mV of its minimum (ps)
+      * - ss
+        - 0.50
+        - 127 to 128
+        - 0.47 to 0.52
+        - fb0 to fb6, 85 to 89 and -4
+        - fb7, 0 and -37
+        - -22 to -2, 226 to 249
+        - -157 to -136, 94 to 112
+      * - ss
+        - 0.50
+        - 128 to 127
+        - 0.47 to 0.51
+        - fb7, 89 and -4
+        - fb0 to fb6, 0 and -37 to -39
+        - -23 to -3, 226 to 248
+        - -159 to -138, 93 to 111
+      * - ss
+        - 0.75
+        - 127 to 128
+        - 0.18 to 0.20
+        - fb0 to fb6, -10 to -17 and -2
+        - fb7, -7 and -31
+        - -86 to -65, 171 to 193
+        - -222 to -201, 36 to 56
+      * - ss
+        - 0.75
+        - 128 to 127
+        - 0.17 to 0.19
+        - fb7, -13 and -2
+        - fb0 to fb6, -6 to -7 and -30 to -31
+        - -88 to -66, 170 to 191
+        - -223 to -203, 35 to 54
+      * - ff
+        - 0.50
+        - 127 to 128
+        - 0.57 to 0.60
+        - fb0 to fb6, 140 to 145 and 0
+        - fb7, 2 and -25
+        - -246 to -229, 234 to 247
+        - -120 to -101, 123 to 127
+      * - ff
+        - 0.50
+        - 128 to 127
+        - 0.57 to 0.60
+        - fb7, 145 and -1
+        - fb0 to fb6, 2 and -27
+        - -247 to -229, 233 to 247
+        - -121 to -102, 123 to 126
+      * - ff
+        - 0.25
+        - 127 to 128
+        - 0.33 to 0.35
+        - fb0 to fb6, -28 to -35 and 9
+        - fb7, 5 and 15
+        - -185 to -168, 64 to 81
+        - -59 to -40, 190 to 208
+      * - ff
+        - 0.25
+        - 128 to 127
+        - 0.33 to 0.36
+        - fb7, -35 and 9
+        - fb0 to fb6, 5 to 6 and 12 to 15
+        - -184 to -167, 64 to 80
+        - -59 to -41, 189 to 207
+
+   An open plate follows node a about ground, between -76 and 87 mV at ss and between -158 and 162 mV at ff, and a closed one stays within 7 mV. The kick is the charge of the closing plates. At the worst phase they close near the top of their swing, within 20 ps after a's peak. At ff that peak itself is cut to 0.60 V by the switches that have begun to close, so a does not come within 15 mV of its usual maximum in that period. That takes 85 to 145 mV off them through Cf, and the period comes out 6 to 11 ps short, with a further 1.5 to 3.3 ps in the next. It comes out short both ways because bit 7 closes from the same voltage on the way down. There the opening plates also fall by 27 to 39 mV as their gates fall, which adds to the loss. At the best phase the closing plates sit within 35 mV of ground, on a's falling flank 35 ps before its minimum at ss and on its rising flank near its mean at ff, and the worst period still lies 1.4 to 2.6 steps outside. A fixed closing phase therefore brings the carry near the bound but not clearly under it.
+
+   The carry bench steps at one time, 5 ns, and at 127/128 it gave 3.9 and 1.1 steps at ss, where its 22.95 comes from 191/192, against up to 63 steps here. Its figure depends on where that time falls in the ring period.
+
 Start transient in the step
    The loop's settling from the preset code mixed in the bias start-up, which moved the first counts, so the model was compared on a reference phase step after lock instead. The simulation wrapper now holds the bias on and the preset codes on the lines while reset is asserted, so the ring runs at the preset code for four reference cycles before the filter starts, and the comparison is on the frequency step from the preset again.
 
