@@ -249,6 +249,15 @@ Sweep length set by the slow corner
 XSPICE lowers trtol
    ngspice sets trtol to 1 for a deck with XSPICE bridges. Keeping 7 cut the fast-corner loop's CPU by 11%, but it moved the settling time constant by 4% and the agreement row from missed to met on a simulator tolerance alone. The loop deck keeps trtol 1.
 
+Carry kick of the closing fine switches (fix not merged)
+   A closing fine switch pulls its plate from the voltage it follows to ground, and the charge kicks node a by 54.8, 22.95 and 42.6 fine steps at tt, ss and ff, even with the plate bleeds. The fix on the branch ``fine-bank-pulse`` closes every open switch by a pulse of about 45 ps at node a's bottom every period, so each open plate is reset to ground there, and takes the code into the switches only through a flop a bit that loads at the pulse, so that a switch that changes state does so where its plate already is. Two timing hazards came with it. A clock gate on ref gave the flops a runt clock when ref rose as the gate closed, and a select that followed ref's fall directly moved while a pulse sampled it, so part of the code loaded a period late (134 and 49 steps at ss). The flops now take every pulse, a rise of ref holds them at once, and the hold ends only at the fall of b, half a period from the pulse. The carry bench at 8 reference phases then gives 0.51, 0.36 and 0.10 fine steps at tt, ss and ff (``doc/attempts/fine_carry.rst``, attempt 9). The pulse of attempt 9 took about 15% of the fine gain at ss, where the band overlap fell to 9.99% against 10, because a switch that the pulse closes while a still falls loads the ring as a closed bit. Started two inverters after a falls (attempt 11, branch ``fine-bank-range``), it gives back the range (overlap 19.2% at ss) with 1.15 and 0.080 fine steps at ss and ff. Neither is merged, because of the time-step aborts below.
+
+Sweeps abort with steps above about 4 ps (open)
+   With the fine flops and the plate pulse in the dco, the carry bench's band search at ff aborted (time step too small) 0.37 to 0.43 ns after a ``uic`` start at its 4.3 ps step, the dco bench at ss aborted 1.8 ns into band 63 at its 10 ps step, and the loop deck and the count bench's code search aborted at their 4 ps step. A copy of the ff deck with the pulse chain's input tied off aborted the same way, so the pulse alone is not the cause. The node that ngspice names is only the first free node. At ss the series nodes of the new logic had no capacitance but device overlap, since the kit's model has no junction capacitance, and wire loads on them let band 63 at fine 255 run. At ff fast edges on lightly loaded logic nets set it off: with the flop clock held low four ff decks at 4 to 6 ps ran, and a 6-fin clock inverter driving only its wire aborted on its own. Diffusion loads of 0.2 fF a fin on the series nodes let the dco bench run at its own steps at ss and tt but slowed the flops, and the carry figure went to 162 steps. A 2 ps step runs through, and a smaller step costs CPU that the CI budget does not have.
+
+Fine flops on the buffered reference
+   With the fine flops' ref port on refb, a hand run of the loop deck at tt (2 ps step, 31.5 ns) started their hold 23.9 ps after the reference's rising edge and moved the code lines 24.1 ps after it, because the select and the lines each pass a kit buffer. On ref itself the hold starts 9.7 ps after the edge, 14 ps ahead of the lines, so the branch wires ref to the core in tileclk_analog.
+
 Logic
 -----
 
