@@ -12,6 +12,7 @@ MODELS = ("nmos_lvt", "pmos_lvt")
 
 # the kit's extracted NAND2xp33 runs 11 to 35% slower than the estimate, and within 10% of it at 1.6 times
 MARGIN_SCALE = 1.6
+MARGIN_MODELS = {model: f"{model}_margin" for model in MODELS}
 SCALE_VARIABLE = "TILECLK_FRINGE_SCALE"
 
 MARK = "* device parasitic estimate"
@@ -49,8 +50,14 @@ def fringe_scale(env=None):
     return scale
 
 
-def model_cards(kit_text, fringe=FRINGE, rename=None):
-    """the kit's nmos_lvt and pmos_lvt cards with the fringe set; rename maps a card to a new name"""
+def model_cards(kit_text, fringe=FRINGE, margin=MARGIN_SCALE):
+    """the kit's nmos_lvt and pmos_lvt cards with the fringe set, and copies of them under the
+    margin names with the fringe at margin times"""
+    cards = _cards(kit_text, fringe) + _cards(kit_text, fringe * margin, MARGIN_MODELS)
+    return f"{MARK}, fringe {fringe:.4g} F/m, {MARGIN_MODELS['nmos_lvt']} at {margin:g} times\n" + cards
+
+
+def _cards(kit_text, fringe, rename=None):
     rename = rename or {}
     cards = []
     for model in MODELS:
@@ -65,7 +72,7 @@ def model_cards(kit_text, fringe=FRINGE, rename=None):
         if model in rename:
             card = re.sub(rf"^\.model\s+{model}\b", f".model {rename[model]}", card, flags=re.I)
         cards.append(card.rstrip() + "\n")
-    return f"{MARK}, fringe {fringe:.4g} F/m\n" + "".join(cards)
+    return "".join(cards)
 
 
 def perimeter(fins):
@@ -113,21 +120,31 @@ def number(mantissa, suffix=""):
     return float(mantissa) * SUFFIX[suffix]
 
 
-def netlist(text):
-    """signoff's cell netlist with the junction perimeter on every kit cell's devices; the
-    project's own device lines must carry it already"""
-    lines, kit = [], False
+def netlist(text, margin_cells=()):
+    """signoff's cell netlist with the junction perimeter on every kit cell's devices, and the
+    devices of margin_cells on the margin cards; the project's own device lines must carry
+    their perimeter already"""
+    lines, kit, margin, seen = [], False, False, set()
     for line in logical_lines(text):
-        if KIT_CELL.match(line):
-            kit = True
+        start = re.match(r"^\.subckt\s+(\S+)", line, re.I)
+        if start:
+            kit = bool(KIT_CELL.match(line))
+            margin = start.group(1) in margin_cells
+            seen |= {start.group(1)} if margin else set()
         elif re.match(r"^\.ends\b", line, re.I):
-            kit = False
+            kit = margin = False
         elif DEVICE.match(line):
             if kit:
                 line = junctions(line)
             else:
                 check_device(line)
+            if margin:
+                line = re.sub(r"\b(nmos_lvt|pmos_lvt)\b", lambda hit: MARGIN_MODELS[hit.group(1).lower()], line,
+                              count=1, flags=re.I)
         lines.append(line)
+    missing = set(margin_cells) - seen
+    if missing:
+        raise EstimateError("no cell " + ", ".join(sorted(missing)) + " to put on the margin cards")
     return "\n".join(lines) + "\n"
 
 
@@ -143,6 +160,13 @@ def header(text, card_path):
     if len(models) != 1:
         raise EstimateError(f"corner header with {len(models)} model includes, wanted one")
     return "\n".join(lines) + "\n", models[0]
+
+
+def margin_netlist(netlist_path, cells, folder):
+    """a copy of an estimate cell netlist with the devices of cells on the margin cards"""
+    path = Path(folder) / f"margin_{Path(netlist_path).name}"
+    path.write_text(netlist(Path(netlist_path).read_text(), cells))
+    return path
 
 
 def prepare(header_path, netlist_path, folder, scale=None):
@@ -183,7 +207,7 @@ def check_deck(text, origin=Path("."), depth=0):
                 cards += 1
             else:
                 cards += check_deck(path.read_text(), origin, depth + 1)
-        elif keyword == ".model" and len(words) > 1 and words[1].lower() in MODELS:
+        elif keyword == ".model" and len(words) > 1 and words[1].lower() in (*MODELS, *MARGIN_MODELS.values()):
             raise EstimateError(f"deck defines {words[1]} itself")
         elif keyword == "altermod" and re.search(r"\bcf[sd]\b", line, re.I):
             raise EstimateError(f"deck alters the estimate's fringe: {line}")
