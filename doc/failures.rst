@@ -359,3 +359,9 @@ Agreement row moved by a run of doubled wire loads
 
 Flow time-out on two cores
    A flow bench pinned to two cores on a loaded machine routed with no violation but was stopped by its 60-minute time-out in the slack report, after 3,201 s of CPU. On a 2-core machine signoff runs two benches at once, so the router has about one core. The flow bench's time-out is now 90 minutes.
+
+Device parasitics
+-----------------
+
+A fringe set by altermod took one parameter
+   The first estimate set the fringe with ``altermod nmos_lvt cfs=2.8e-10 cfd=2.8e-10``, and ngspice 45 applies only the first parameter of such a line to the OSDI model. The kit's INVx4 ring from the ``.cdl`` ran at 31.8 GHz with ``cfs`` alone, 22.78 GHz with ``cfd`` alone and 19.9 GHz with both on separate lines, against 22.77 GHz from the kit's extracted netlist (tt), so a calibration that seemed to hold at 2.8e-10 F/m had set one side only. The estimate is now a copy of the kit's ``nmos_lvt`` and ``pmos_lvt`` cards with both values written in, recalibrated to 2.1e-10 F/m, and a deck that alters either value is refused.
