@@ -1,7 +1,9 @@
 """device parasitic estimate: source and drain fringe on the kit's lvt cards, junction perimeter a fin"""
 
+import argparse
 import os
 import re
+import sys
 from pathlib import Path
 
 # Calibrated on a ring of five kit INVx4 against the kit's extracted netlist at tt. The kit has one
@@ -19,6 +21,9 @@ MARK = "* device parasitic estimate"
 HEADER_NAME = "estimate_header.spice"
 CARD_NAME = "estimate_models.pm"
 NETLIST_NAME = "estimate_cells.spice"
+KIT_MODELS = "asap7/models/ngspice/7nm_{process}.pm"
+KIT_CELLS = "asap7/netlist/asap7sc7p5t_28_L.cdl"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 DEVICE = re.compile(r"^\s*n\S*\s+(?:\S+\s+){4}(nmos_lvt|pmos_lvt)\S*\b(.*)$", re.I)
 KIT_CELL = re.compile(r"^\.subckt\s+(\S+_ASAP7_75t_\w+)", re.I)
 
@@ -50,11 +55,19 @@ def fringe_scale(env=None):
     return scale
 
 
-def model_cards(kit_text, fringe=FRINGE, margin=MARGIN_SCALE):
+def fringes(scale=1.0):
+    """the fringe of the lvt cards and of their margin copies at a run's scale"""
+    # The margin copies stand for the NAND-matched fringe, so a margin run at or above it
+    # puts them at the run's own fringe rather than scaling them twice.
+    return FRINGE * scale, FRINGE * max(scale, MARGIN_SCALE)
+
+
+def model_cards(kit_text, scale=1.0):
     """the kit's nmos_lvt and pmos_lvt cards with the fringe set, and copies of them under the
-    margin names with the fringe at margin times"""
-    cards = _cards(kit_text, fringe) + _cards(kit_text, fringe * margin, MARGIN_MODELS)
-    return f"{MARK}, fringe {fringe:.4g} F/m, {MARGIN_MODELS['nmos_lvt']} at {margin:g} times\n" + cards
+    margin names at the margin fringe"""
+    fringe, margin = fringes(scale)
+    cards = _cards(kit_text, fringe) + _cards(kit_text, margin, MARGIN_MODELS)
+    return f"{MARK}, fringe {fringe:.4g} F/m, {MARGIN_MODELS['nmos_lvt']} at {margin:.4g} F/m\n" + cards
 
 
 def _cards(kit_text, fringe, rename=None):
@@ -73,6 +86,55 @@ def _cards(kit_text, fringe, rename=None):
             card = re.sub(rf"^\.model\s+{model}\b", f".model {rename[model]}", card, flags=re.I)
         cards.append(card.rstrip() + "\n")
     return "".join(cards)
+
+
+def read_cards(text):
+    """{model: {"cfs": [values], "cfd": [values]}} of every .model card in a model file"""
+    # comment lines may stand between a card's continuation lines
+    lines = [line for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    cards = {}
+    for line in logical_lines("\n".join(lines)):
+        words = line.split()
+        if len(words) < 2 or words[0].lower() != ".model":
+            continue
+        name = words[1].lower()
+        if name in cards:
+            raise EstimateError(f"model {name} defined twice")
+        found = re.findall(rf"\b(cfs|cfd)\s*=\s*(\S+)", line.partition("$")[0], re.I)
+        cards[name] = {key: [] for key in ("cfs", "cfd")}
+        for key, value in found:
+            if not re.fullmatch(NUMBER, value):
+                raise EstimateError(f"{name}: {key} = {value} is not a number")
+            cards[name][key.lower()].append(float(value))
+    return cards
+
+
+def check_card(text, scale=None):
+    """raise unless a model file is the estimate's cards, at scale if one is given; returns the
+    scale of its fringe"""
+    if not text.startswith(MARK):
+        raise EstimateError("model file without the estimate's mark")
+    cards = read_cards(text)
+    wanted = {*MODELS, *MARGIN_MODELS.values()}
+    if set(cards) != wanted:
+        raise EstimateError("estimate cards " + ", ".join(sorted(cards)) + ", wanted " + ", ".join(sorted(wanted)))
+    values = {}
+    for name, entries in cards.items():
+        for key, found in entries.items():
+            if len(found) != 1:
+                raise EstimateError(f"{name}: {len(found)} {key} entries, wanted one")
+        if entries["cfs"] != entries["cfd"]:
+            raise EstimateError(f"{name}: cfs {entries['cfs'][0]:.4g} and cfd {entries['cfd'][0]:.4g} differ")
+        values[name] = entries["cfs"][0]
+    found = values["nmos_lvt"] / FRINGE
+    if not 0.999 <= found <= 4.004:
+        raise EstimateError(f"fringe {values['nmos_lvt']:.4g} F/m lies outside 1 to 4 times {FRINGE:.4g}")
+    fringe, margin = fringes(found if scale is None else scale)
+    for name, value in values.items():
+        expected = margin if name in MARGIN_MODELS.values() else fringe
+        if abs(value - expected) > 1e-3 * expected:
+            raise EstimateError(f"{name}: fringe {value:.4g} F/m, wanted {expected:.4g}")
+    return found
 
 
 def perimeter(fins):
@@ -148,13 +210,14 @@ def netlist(text, margin_cells=()):
     return "\n".join(lines) + "\n"
 
 
-def header(text, card_path):
-    """signoff's corner header with its kit model include replaced by the estimate's cards"""
+def header(text, card_path, origin=Path(".")):
+    """signoff's corner header with its kit model include replaced by the estimate's cards; a
+    relative include is taken from origin, the header's folder, as ngspice takes it"""
     lines, models = [], []
     for line in text.splitlines():
         words = line.split()
         if words and words[0].lower() == ".include" and words[-1].strip("\"'").endswith(".pm"):
-            models.append(Path(words[-1].strip("\"'")))
+            models.append(Path(origin) / words[-1].strip("\"'"))
             line = f".include {card_path}"
         lines.append(line)
     if len(models) != 1:
@@ -175,10 +238,10 @@ def prepare(header_path, netlist_path, folder, scale=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     card = folder / CARD_NAME
-    text, kit_models = header(Path(header_path).read_text(), card)
+    text, kit_models = header(Path(header_path).read_text(), card, Path(header_path).parent)
     if not kit_models.is_file():
         raise EstimateError(f"missing {kit_models}")
-    card.write_text(model_cards(kit_models.read_text(), FRINGE * scale))
+    card.write_text(model_cards(kit_models.read_text(), scale))
     (folder / HEADER_NAME).write_text(text)
     (folder / NETLIST_NAME).write_text(netlist(Path(netlist_path).read_text()))
     return folder / HEADER_NAME, folder / NETLIST_NAME
@@ -204,6 +267,7 @@ def check_deck(text, origin=Path("."), depth=0):
             if path.suffix == ".pm":
                 if path.name != CARD_NAME or not path.read_text().startswith(MARK):
                     raise EstimateError(f"deck loads models without the estimate: {path}")
+                check_card(path.read_text())
                 cards += 1
             else:
                 cards += check_deck(path.read_text(), origin, depth + 1)
@@ -216,3 +280,65 @@ def check_deck(text, origin=Path("."), depth=0):
     if depth == 0 and cards != 1:
         raise EstimateError(f"deck loads {cards} estimate cards, wanted one")
     return cards
+
+
+def kit_cell(text, name):
+    """one cell of the kit's schematic netlist as signoff writes it, with its junction perimeter"""
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b.*?$", text, re.M | re.S | re.I)
+    if not found:
+        raise EstimateError(f"no cell {name} in the kit's netlist")
+    lines = []
+    for line in found.group(0).splitlines():
+        if line[:1].lower() == "m":
+            line = "N" + re.sub(r"\s+w\s*=\s*\S+", "", line, flags=re.I)
+        lines.append(line)
+    return netlist("\n".join(lines))
+
+
+def kit_path(pattern, **names):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise EstimateError("PDK_ROOT unset")
+    path = Path(root) / pattern.format(**names)
+    if not path.is_file():
+        raise EstimateError(f"missing {path}")
+    return path
+
+
+def write_by_hand(process, folder, cells=(), scale=None):
+    """the estimate's cards at a kit corner and kit cells with their perimeter, for a deck run by hand"""
+    scale = fringe_scale() if scale is None else scale
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = [folder / CARD_NAME]
+    written[0].write_text(model_cards(kit_path(KIT_MODELS, process=process.upper()).read_text(), scale))
+    kit = kit_path(KIT_CELLS).read_text() if cells else ""
+    for name in cells:
+        written.append(folder / f"{name}.sp")
+        written[-1].write_text(kit_cell(kit, name))
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="device parasitic estimate")
+    commands = parser.add_subparsers(dest="command", required=True)
+    hand = commands.add_parser("hand", help="cards and kit cells for a deck run by hand")
+    hand.add_argument("--process", default="tt", choices=("tt", "ss", "ff"))
+    hand.add_argument("--out", required=True)
+    hand.add_argument("cells", nargs="*")
+    commands.add_parser("margin-scale", help="the fringe scale of the margin run")
+    args = parser.parse_args(argv)
+    if args.command == "margin-scale":
+        print(f"{MARGIN_SCALE:g}")
+        return 0
+    try:
+        for path in write_by_hand(args.process, args.out, args.cells):
+            print(path)
+    except EstimateError as error:
+        print(f"estimate: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
