@@ -47,7 +47,9 @@ def test_wrdata_columns(tmp_path):
 
 def test_corner_needs_signoff_environment(tmp_path):
     header, netlist = tmp_path / "h.sp", tmp_path / "n.sp"
-    header.write_text("* h\n")
+    (tmp_path / "models.pm").write_text(".model nmos_lvt bsimcmg_va type = 1\n+cfs = 0 cfd = 0\n"
+                                        ".model pmos_lvt bsimcmg_va type = -1\n+cfs = 0 cfd = 0\n")
+    header.write_text("* h\n.include models.pm\n")
     netlist.write_text("* n\n")
     env = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
            "SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "0.665", "SIGNOFF_TEMP": "125",
