@@ -33,7 +33,8 @@ lock: deps
 	$(PYTHON) -m bench.plot_lock $(LOCK)/spec/loop/tt doc/plots/lock_tt.png
 	$(PYTHON) -m bench.lock_summary $(LOCK)/spec/values.csv build/lock.log
 
-# run folder for bench/loop.sp by hand, at the typical corner's preset code
+# run folder for bench/loop.sp by hand, at the typical corner's preset code, with the
+# estimate's cards and the kit buffer with its junction perimeter
 LOOP := build/loop
 PRESET_COARSE ?= 8
 PRESET_FINE ?= 114
@@ -41,8 +42,7 @@ loop-deck:
 	mkdir -p $(LOOP)
 	iverilog -g2012 -s tileclk_cosim -o $(LOOP)/ctrl.vvp \
 	  -Ptileclk_cosim.PRESET_COARSE=$(PRESET_COARSE) -Ptileclk_cosim.PRESET_FINE=$(PRESET_FINE) rtl/*.sv
-	sed -n '/^\.SUBCKT BUFx2_ASAP7_75t_L /,/^\.ENDS/p' $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_L.cdl \
-	  | sed 's/^M/N/; s/ w=[^ ]*//' > $(LOOP)/BUFx2_ASAP7_75t_L.sp
+	$(PYTHON) -m bench.parasitics hand --process tt --out $(LOOP) BUFx2_ASAP7_75t_L
 	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi\n' > $(LOOP)/.spiceinit
 
 # plots of the last whole signoff run, committed under doc/plots
