@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from bench.loop import ki_default
 from model.dco import COARSE_CODES, FINE_CODES, ModelError, load_table
 from model.figures import supply_multiplier
 from model.loop import F_REF, preset_code
@@ -15,7 +16,7 @@ TABLES = ROOT / "tests" / "cases"
 CORNERS = ("tt", "ss", "ff")
 N_VALUES = range(8, 17)
 TOP = FINE_CODES - 1
-KI = 1.8125
+KI = ki_default()
 
 # each N gets 512 cycles: six four-cycle trials and three settles of up to
 # 128 cycles (its band and both neighbours), with room to spare

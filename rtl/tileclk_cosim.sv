@@ -4,11 +4,29 @@ module tileclk_cosim #(
   parameter [5:0] PRESET_COARSE = 0,
   parameter [7:0] PRESET_FINE   = 128,
   parameter [4:0] PRESET_N      = 16,
-  parameter [7:0] KI            = 8'h1D
+  // 9'h100 keeps the controller's own reset value
+  parameter [8:0] KI            = 9'h100
 ) (
   input  [19:0] din,
   output [15:0] dout
 );
+
+  wire        clk           = din[18];
+  wire        rst_n         = din[19];
+  wire [2:0]  ring          = din[17:15];
+  wire [1:0]  pre_early     = din[14:13];
+  wire [1:0]  pre_late      = din[12:11];
+  wire [4:0]  cnt_early     = din[9:5];
+  wire [4:0]  cnt_late      = din[4:0];
+  wire        preset_en     = 1'b1;
+  wire [5:0]  preset_coarse = PRESET_COARSE;
+  wire [7:0]  preset_fine   = PRESET_FINE;
+  wire [4:0]  preset_n      = PRESET_N;
+  wire [3:0]  reg_addr      = 4'd0;
+  wire [15:0] reg_wdata     = 16'd0;
+  wire        reg_we        = 1'b0;
+  wire        dvfs_req      = 1'b0;
+  wire [4:0]  dvfs_n        = PRESET_N;
 
   wire [5:0]  coarse;
   wire [7:0]  fine;
@@ -21,36 +39,11 @@ module tileclk_cosim #(
   /* verilator lint_on UNUSEDSIGNAL */
 
   // ki enters as the reset value, so no register write is needed
-  tileclk_ctrl #(.KI_DEFAULT(KI)) ctrl (
-    .clk           (din[18]),
-    .rst_n         (din[19]),
-    .ring          (din[17:15]),
-    .pre_early     (din[14:13]),
-    .pre_late      (din[12:11]),
-    .cnt_early     (din[9:5]),
-    .cnt_late      (din[4:0]),
-    .preset_en     (1'b1),
-    .preset_coarse (PRESET_COARSE),
-    .preset_fine   (PRESET_FINE),
-    .preset_n      (PRESET_N),
-    .coarse        (coarse),
-    .fine          (fine),
-    .bias_en       (bias_en),
-    .clk_en        (clk_en),
-    .reg_addr      (4'd0),
-    .reg_wdata     (16'd0),
-    .reg_we        (1'b0),
-    .reg_rdata     (reg_rdata),
-    .dvfs_req      (1'b0),
-    .dvfs_n        (PRESET_N),
-    .dvfs_ack      (dvfs_ack),
-    .dvfs_refused  (dvfs_refused),
-    .lock          (lock),
-    .lol           (lol),
-    .fine_limit    (fine_limit),
-    .cal_done      (cal_done),
-    .cal_fail      (cal_fail)
-  );
+  if (KI[8]) begin : own_gain
+    tileclk_ctrl ctrl (.*);
+  end else begin : given_gain
+    tileclk_ctrl #(.KI_DEFAULT(KI[7:0])) ctrl (.*);
+  end
 
   // preset held during reset
   // The lines carry the bias enable and the preset codes until the controller

@@ -137,6 +137,8 @@ module tileclk_ctrl #(
   logic [7:0]        landing_fine;
   logic signed [2:0]  landing_offset;
   logic signed [9:0]  step_fine, landing_down;
+  logic [10:0]        step_margin;
+  logic [7:0]         slow_margin;
   logic [5:0]        step_coarse;
   logic              step_up, step_down;
   logic signed [2:0]  band_offset;
@@ -306,17 +308,18 @@ module tileclk_ctrl #(
   assign search_first = (state == WAKE) ? N_HIGH : n_target;
   assign search_last  = (state == WAKE) ? N_LOW : n_target;
 
-  // 5N/8 codes is about 0.5% of N f_ref at the typical fine gain of 2.12 MHz a code
-  function automatic logic [7:0] slow_margin(input logic [4:0] n);
-    logic [7:0] scaled;
-    scaled = 8'd5 * {3'd0, n};
-    return scaled >> 3;
-  endfunction
+  // landing margins toward the slow side, as a share of N f_ref
+  // Ki is set from the measured fine gain for a loop gain g = 6 Ki Kfine / f_ref,
+  // so N Ki share / 32 codes is share g / 192 of N f_ref whatever the fine gain.
+  // At g = 0.092 a share of 71 is 3.4%, so that stored codes 3% high still land
+  // slow at tt, and 11 is 0.53%. At the reset Ki of 1.8125 they give 4N codes for
+  // a dvfs step and 5N/8 to within half a code for a band step, as before.
+  localparam logic [6:0] STEP_SHARE = 7'd71;
+  localparam logic [6:0] SLOW_SHARE = 7'd11;
 
-  // 4N codes is about 3.4% of N f_ref at the typical fine gain, so that stored
-  // codes 3% high land slow at tt and ff and at most 0.5% fast at ss
-  function automatic logic [7:0] step_margin(input logic [4:0] n);
-    return {1'b0, n, 2'd0};
+  function automatic logic [10:0] margin(input logic [4:0] n, input logic [7:0] gain,
+                                         input logic [6:0] share);
+    return 11'((20'(n) * 20'(gain) * 20'(share) + 20'd256) >> 9);
   endfunction
 
   // reciprocal of N in 0.10, for the drift scaling
@@ -365,8 +368,8 @@ module tileclk_ctrl #(
   // A moved code past an end lands in the neighbouring band through the spacing
   // stored for the new N, up to two bands away like a band step. A code above 255
   // whose faster neighbour starts above it stays at 255, on the slow side.
-  assign request_fine = 12'({4'd0, other_fine}) - 12'({4'd0, step_margin(request_n)})
-                        + 12'(product >>> 10);
+  assign step_margin  = margin(request_n, ki, STEP_SHARE);
+  assign request_fine = 12'({4'd0, other_fine}) - 12'({1'b0, step_margin}) + 12'(product >>> 10);
   assign landing_once       = request_fine + 12'({4'd0, other_spacing_up});
   assign landing_twice      = request_fine + 12'({3'd0, other_spacing_up, 1'b0});
   assign landing_down_once  = request_fine - 12'({4'd0, other_spacing_down});
@@ -410,7 +413,8 @@ module tileclk_ctrl #(
   // bands then holds the code at one end instead of making it hop.
   assign spacing_up_used   = (band_offset >= 0) ? stored_spacing_up : stored_spacing_down;
   assign spacing_down_used = (band_offset > 0) ? stored_spacing_up : stored_spacing_down;
-  assign landing_down = 10'({2'd0, FINE_TOP - spacing_down_used}) - 10'({2'd0, slow_margin(n_target)});
+  assign slow_margin  = 8'(margin(n_target, ki, SLOW_SHARE));
+  assign landing_down = 10'({2'd0, FINE_TOP - spacing_down_used}) - 10'({2'd0, slow_margin});
   assign gap_down = landing_down < 0;
   assign gap_up = &spacing_up_used;
   assign gate_sum = $signed({11'd0, n_target[4:1]});
@@ -430,7 +434,7 @@ module tileclk_ctrl #(
     step_fine   = '0;
     if (step_up) begin
       step_coarse = coarse + 6'd1;
-      step_fine   = 10'({2'd0, spacing_up_used}) - 10'({2'd0, slow_margin(n_target)});
+      step_fine   = 10'({2'd0, spacing_up_used}) - 10'({2'd0, slow_margin});
     end else if (step_down) begin
       step_coarse = coarse - 6'd1;
       step_fine   = landing_down;

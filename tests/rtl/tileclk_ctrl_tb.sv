@@ -748,6 +748,19 @@ module tileclk_ctrl_tb;
     check(lock === 1'b1, "no lock after the cold start");
   endtask
 
+  // landing margins of the rule, N Ki share / 32 codes rounded, with Ki in 4.4
+  function automatic int margin(int n, logic [7:0] ki, int share);
+    return (n * int'(ki) * share + 256) >>> 9;
+  endfunction
+
+  function automatic int step_margin(int n, logic [7:0] ki);
+    return margin(n, ki, 71);
+  endfunction
+
+  function automatic int slow_margin(int n, logic [7:0] ki);
+    return margin(n, ki, 11);
+  endfunction
+
   function automatic int stored_fine(int n);
     return int'(dut.stored.fine[n - 8]);
   endfunction
@@ -756,11 +769,11 @@ module tileclk_ctrl_tb;
     return int'(dut.stored.band[n - 8]);
   endfunction
 
-  // a step loads the stored codes moved by the drift and 4N codes toward slow
+  // a step loads the stored codes moved by the drift and the step margin toward slow
   task automatic case_dvfs();
-    int drift, expected, cycles, error, previous, product, change, geared, plain, locked_at;
+    int drift, expected, expected_band, cycles, error, previous, product, change, geared, plain, locked_at;
     logic update, gear;
-    real percent;
+    real percent, landing;
     begin_case("dvfs_step");
     calibrated();
     supply = 1.02;
@@ -772,15 +785,24 @@ module tileclk_ctrl_tb;
     loop_edge();
     drift = int'(dut.fine) - stored_fine(16);
     dvfs_req = 1'b0;
-    expected = stored_fine(8) + (drift * 8 * 64 >>> 10) - 32;
+    expected = stored_fine(8) + (drift * 8 * 64 >>> 10) - step_margin(8, KI_DEFAULT);
+    expected_band = stored_band(8);
+    if (expected < 0) begin
+      expected += int'(dut.stored.spacing_up[0]);
+      expected_band++;
+    end
+    landing = 1.0 - real'(step_margin(8, KI_DEFAULT)) * dco_gain / (8.0 * F_REF);
     check(dvfs_ack === 1'b0 && dut.n_target == 5'd16, "step taken on the request edge");
     loop_edge();
     check(dvfs_ack === 1'b1 && dut.n_target == 5'd8, "no ack one edge after the request");
-    check(coarse == 6'(stored_band(8)), $sformatf("band %0d, stored %0d", coarse, stored_band(8)));
+    check(coarse == 6'(expected_band), $sformatf("band %0d, expected %0d, stored %0d", coarse,
+                                                 expected_band, stored_band(8)));
     check(int'(fine) == expected, $sformatf("fine %0d after the step, expected %0d (drift %0d)",
                                            fine, expected, drift));
     check(dco_frequency < 8.0 * F_REF, "step lands fast");
-    check(dco_frequency > 0.97 * 8.0 * F_REF, "step lands more than 3% slow");
+    check($abs(dco_frequency / (8.0 * F_REF) - landing) < 0.005,
+          $sformatf("step lands %.3f%% off, the margin gives %.3f%%",
+                    100.0 * (dco_frequency / (8.0 * F_REF) - 1.0), 100.0 * (landing - 1.0)));
     check(lock === 1'b0, "lock kept over a step");
     loop_edge();
     check(dvfs_ack === 1'b0, "ack longer than one cycle");
@@ -882,6 +904,38 @@ module tileclk_ctrl_tb;
   endtask
 
 
+  // the step margin is a frequency: half the fine gain with twice the Ki lands as slow
+  task automatic landing_at(real ratio, real gain, logic [7:0] ki, output real landed);
+    int cycles, drift, expected;
+    dco_shape(6.5e9, ratio, gain);
+    cold_start();
+    loop_write(ADDR_KI, {8'd0, ki});
+    until_calibrated(9000, cycles);
+    until_lock(100, cycles);
+    check(lock === 1'b1, $sformatf("no lock at Ki %h and %.3f MHz a code", ki, gain / 1.0e6));
+    repeat (20) loop_edge();
+    drift = int'(fine) - stored_fine(16);
+    expected = stored_fine(8) + (drift * 8 * 64 >>> 10) - step_margin(8, ki);
+    loop_request(8);
+    loop_edge();
+    landed = dco_frequency / (8.0 * F_REF) - 1.0;
+    check(dvfs_ack === 1'b1 && coarse == 6'(stored_band(8)) && int'(fine) == expected,
+          $sformatf("code %0d/%0d after the step at Ki %h, expected %0d/%0d", coarse, fine, ki,
+                    stored_band(8), expected));
+  endtask
+
+  task automatic case_dvfs_margin();
+    real typical, halved;
+    begin_case("dvfs_margin_as_frequency");
+    landing_at(0.96, 1.25e6, 8'h30, typical);
+    landing_at(0.98, 0.625e6, 8'h60, halved);
+    $display("  step to 8 lands %.3f%% at Ki 3.0 and 1.25 MHz a code, %.3f%% at Ki 6.0 and 0.625 MHz",
+             100.0 * typical, 100.0 * halved);
+    check(typical < -0.025 && typical > -0.04, $sformatf("step lands %.3f%% off", 100.0 * typical));
+    check($abs(halved - typical) < 0.006, "the landing moved with the fine gain");
+    end_case();
+  endtask
+
   // droop hold: a slow clock is held, a fast one corrected at once
   task automatic case_droop_hold();
     int held_value, held_cycles, cycles;
@@ -966,7 +1020,7 @@ module tileclk_ctrl_tb;
       loop_edge();
       cycles++;
     end
-    expected = 255 - spacing_down - 10;
+    expected = 255 - spacing_down - slow_margin(16, KI_DEFAULT);
     check(coarse == 6'(band - 1), $sformatf("band %0d after a 5%% supply drop, stored %0d", coarse, band));
     check(int'(fine) == expected, $sformatf("fine %0d after the step, expected %0d", fine, expected));
     check(lock === 1'b0 && dco_frequency < 16.0 * F_REF, "step kept lock or landed fast");
@@ -984,8 +1038,8 @@ module tileclk_ctrl_tb;
       cycles++;
     end
     check(coarse == 6'(band), $sformatf("band %0d after a 3%% supply rise, stored %0d", coarse, band));
-    check(int'(fine) == spacing_down - 10, $sformatf("fine %0d after the step back, expected %0d",
-                                                      fine, spacing_down - 10));
+    expected = spacing_down - slow_margin(16, KI_DEFAULT);
+    check(int'(fine) == expected, $sformatf("fine %0d after the step back, expected %0d", fine, expected));
     until_lock(100, cycles);
     repeat (40) loop_edge();
     mean_error(32, 16, percent);
@@ -1108,7 +1162,7 @@ module tileclk_ctrl_tb;
     for (int i = 0; i < 20 && lock === 1'b1; i++) loop_edge();
     check(lock === 1'b0, "lock kept on a 3% supply step");
     check(int'(fine) - stored_fine(16) < drift - 10, "code not moved from the drift register");
-    expected = stored_fine(8) + (drift * 8 * 64 >>> 10) - 32;
+    expected = stored_fine(8) + (drift * 8 * 64 >>> 10) - step_margin(8, KI_DEFAULT);
     check(expected >= 0 && expected <= 255, $sformatf("step to 8 would land past an end at %0d", expected));
     loop_request(8);
     loop_edge();
@@ -1188,6 +1242,7 @@ module tileclk_ctrl_tb;
     case_unreachable();
     case_guard_band();
     case_dvfs();
+    case_dvfs_margin();
     case_droop_hold();
     case_band_step();
     case_recovery();
