@@ -137,6 +137,10 @@ module tileclk_ctrl #(
   logic [7:0]        landing_fine;
   logic signed [2:0]  landing_offset;
   logic signed [9:0]  step_fine, landing_down;
+  logic [4:0]         margin_n;
+  logic [12:0]        margin_base;
+  logic [16:0]        step_scaled;
+  logic [14:0]        slow_scaled;
   logic [10:0]        step_margin;
   logic [7:0]         slow_margin;
   logic [5:0]        step_coarse;
@@ -155,7 +159,7 @@ module tileclk_ctrl #(
 
   /* verilator lint_off UNUSEDSIGNAL */
   logic unused;
-  assign unused = ^{reg_wdata[15:8], johnson, counter};
+  assign unused = ^{reg_wdata[15:8], johnson, counter, step_scaled[5:0], slow_scaled[6:0]};
   /* verilator lint_on UNUSEDSIGNAL */
 
   tileclk_reset_sync reset_sync (
@@ -310,17 +314,19 @@ module tileclk_ctrl #(
 
   // landing margins toward the slow side, as a share of N f_ref
   // Ki is set from the measured fine gain for a loop gain g = 6 Ki Kfine / f_ref,
-  // so N Ki share / 32 codes is share g / 192 of N f_ref whatever the fine gain.
-  // At g = 0.092 a share of 71 is 3.4%, so that stored codes 3% high still land
-  // slow at tt, and 11 is 0.53%. At the reset Ki of 1.8125 they give 4N codes for
-  // a dvfs step and 5N/8 to within half a code for a band step, as before.
-  localparam logic [6:0] STEP_SHARE = 7'd71;
-  localparam logic [6:0] SLOW_SHARE = 7'd11;
-
-  function automatic logic [10:0] margin(input logic [4:0] n, input logic [7:0] gain,
-                                         input logic [6:0] share);
-    return 11'((20'(n) * 20'(gain) * 20'(share) + 20'd256) >> 9);
-  endfunction
+  // so a margin of c N Ki codes is c g / 6 of N f_ref whatever the fine gain.
+  // 9/4 N Ki codes is 3.45% at g = 0.092, so that stored codes 3% high still
+  // land slow at tt, and 3/8 N Ki codes is 0.58%. Both are rounded down. At the
+  // reset Ki of 1.8125 they are 4N codes, one more from N = 13, and 5N/8 codes at
+  // N = 8 and 16, at most one more in between.
+  // One product serves both, since the step margin is read only while a request
+  // is pending, when no band step can load.
+  assign margin_n    = request_pending ? request_n : n_target;
+  assign margin_base = {8'd0, margin_n} * {5'd0, ki};
+  assign step_scaled = {1'b0, margin_base, 3'd0} + {4'd0, margin_base};
+  assign slow_scaled = {1'b0, margin_base, 1'b0} + {2'd0, margin_base};
+  assign step_margin = step_scaled[16:6];
+  assign slow_margin = slow_scaled[14:7];
 
   // reciprocal of N in 0.10, for the drift scaling
   function automatic logic [7:0] reciprocal(input logic [4:0] n);
@@ -368,7 +374,6 @@ module tileclk_ctrl #(
   // A moved code past an end lands in the neighbouring band through the spacing
   // stored for the new N, up to two bands away like a band step. A code above 255
   // whose faster neighbour starts above it stays at 255, on the slow side.
-  assign step_margin  = margin(request_n, ki, STEP_SHARE);
   assign request_fine = 12'({4'd0, other_fine}) - 12'({1'b0, step_margin}) + 12'(product >>> 10);
   assign landing_once       = request_fine + 12'({4'd0, other_spacing_up});
   assign landing_twice      = request_fine + 12'({3'd0, other_spacing_up, 1'b0});
@@ -413,7 +418,6 @@ module tileclk_ctrl #(
   // bands then holds the code at one end instead of making it hop.
   assign spacing_up_used   = (band_offset >= 0) ? stored_spacing_up : stored_spacing_down;
   assign spacing_down_used = (band_offset > 0) ? stored_spacing_up : stored_spacing_down;
-  assign slow_margin  = 8'(margin(n_target, ki, SLOW_SHARE));
   assign landing_down = 10'({2'd0, FINE_TOP - spacing_down_used}) - 10'({2'd0, slow_margin});
   assign gap_down = landing_down < 0;
   assign gap_up = &spacing_up_used;

@@ -748,17 +748,13 @@ module tileclk_ctrl_tb;
     check(lock === 1'b1, "no lock after the cold start");
   endtask
 
-  // landing margins of the rule, N Ki share / 32 codes rounded, with Ki in 4.4
-  function automatic int margin(int n, logic [7:0] ki, int share);
-    return (n * int'(ki) * share + 256) >>> 9;
-  endfunction
-
+  // landing margins of the rule, 9/4 and 3/8 N Ki codes rounded down, with Ki in 4.4
   function automatic int step_margin(int n, logic [7:0] ki);
-    return margin(n, ki, 71);
+    return (n * int'(ki) * 9) >>> 6;
   endfunction
 
   function automatic int slow_margin(int n, logic [7:0] ki);
-    return margin(n, ki, 11);
+    return (n * int'(ki) * 3) >>> 7;
   endfunction
 
   function automatic int stored_fine(int n);

@@ -125,9 +125,9 @@ Read data is registered and appears one clock after the address. Lock is a 16-cy
 | Cold start | reset release without `preset_en` | `bias_en` rises with `clk_en` low. The count must change, else `cal_fail` is set, the bias turns off and the loop halts. | at most 17 |
 | Band search | cold start, or a write to CALIBRATE | For N = 16 down to 8: six coarse trials at fine 128, each bit kept when the four-cycle count exceeds 24N; the fine code settled by the loop, up to 128 updates, ending at lock. A code within 25 of an end settles the band toward the centre once and keeps the code farther from an end. The spacings come from 16-cycle counts at fine 0 and 255, against which each neighbouring band is settled. | about 280 to 540 per N |
 | Landing | end of the search | The codes of N_TARGET load and `clk_en` rises. If that N failed, `cal_fail` is set and the loop halts with `clk_en` low. | 1 |
-| DVFS step | `dvfs_req` to a calibrated N | One edge after the request the calibration codes of the new N load, moved by the drift scaled by N_new/N_old and by a margin toward the slow side of N·Ki·71/32 codes, rounded. Because Ki is set from the measured typical fine gain for a loop gain g, that margin is 71g/192 of N f_ref whatever the fine gain, 3.4% at g = 0.092 (4N codes at the reset Ki), so that stored codes up to 3% high still land slow at tt. At another corner it scales with that corner's fine gain in percent against the typical one (2.4% at ss on the committed tables). A Ki written for another loop gain moves the margin with it. After the two blanked counts the filter runs at 1.5 Ki until the first count that is not slow, a hold, a load or lock, and then at Ki. The gear's overshoot through the three-edge latency is at most 0.3% (ff, model). A request made in lock outside a hold takes the drift of the present point and writes it to DRIFT, and any other request takes DRIFT. A moved code below 0 or above 255 lands in the neighbouring band, up to two bands away, through the spacing stored for the new N. A code above 255 whose faster neighbour starts above it stays at 255. Lock is cleared and any hold is cancelled. A step to an uncalibrated or failed N, or during start-up or a search, is refused. | 2, then relock |
+| DVFS step | `dvfs_req` to a calibrated N | One edge after the request the calibration codes of the new N load, moved by the drift scaled by N_new/N_old and by a margin toward the slow side of 9/4·N·Ki codes, rounded down. Because Ki is set from the measured typical fine gain for a loop gain g, that margin is 3g/8 of N f_ref whatever the fine gain, 3.45% at g = 0.092 (4N codes at the reset Ki, 4N + 1 from N = 13), so that stored codes up to 3% high still land slow at tt. At another corner it scales with that corner's fine gain in percent against the typical one (2.4% at ss on the committed tables). A Ki written for another loop gain moves the margin with it. After the two blanked counts the filter runs at 1.5 Ki until the first count that is not slow, a hold, a load or lock, and then at Ki. The gear's overshoot through the three-edge latency is at most 0.3% (ff, model). A request made in lock outside a hold takes the drift of the present point and writes it to DRIFT, and any other request takes DRIFT. A moved code below 0 or above 255 lands in the neighbouring band, up to two bands away, through the spacing stored for the new N. A code above 255 whose faster neighbour starts above it stays at 255. Lock is cleared and any hold is cancelled. A step to an uncalibrated or failed N, or during start-up or a search, is refused. | 2, then relock |
 | Droop hold | in service outside the relock after a band step, a 2-cycle sum of e below -3 and more than 3 below twice the mean of e | The accumulator is held until the sum is back at -3 or above or within 3 of twice the mean, for at most 64 updates. The mean is a running average with a weight of 1/4 that starts from the first count after a load and leaves out held cycles, so a steady offset such as stale codes is not held. A fast error is never held, and a held cycle never sets lock. | at most 64 |
-| Band step | fine code at an end and pushed further, outside a hold | The band moves one step, up to two bands from the stored band, and the fine code by the stored spacing of that direction less a margin of N·Ki·11/32 codes, rounded, which is 11g/192 of N f_ref toward the slow side (0.53% at g = 0.092, 5N/8 codes to within half a code at the reset Ki). A step back before lock returns, or into a band whose spacing was matched at a fine end (no overlap), waits until the 4-cycle error sum is beyond N/2 (about 2%) the right way; a code waiting so does not count toward recovery. Lock is cleared. A preset point has no spacing, so its code stays at its end with `fine_limit` set. | 1, then relock |
+| Band step | fine code at an end and pushed further, outside a hold | The band moves one step, up to two bands from the stored band, and the fine code by the stored spacing of that direction less a margin of 3/8·N·Ki codes, rounded down, which is g/16 of N f_ref toward the slow side (0.58% at g = 0.092, and at the reset Ki 5N/8 codes at N = 8 and 16 and at most one more in between). A step back before lock returns, or into a band whose spacing was matched at a fine end (no overlap), waits until the 4-cycle error sum is beyond N/2 (about 2%) the right way; a code waiting so does not count toward recovery. Lock is cleared. A preset point has no spacing, so its code stays at its end with `fine_limit` set. | 1, then relock |
 | Write-back | 256 locked cycles | DRIFT takes the drift of the present point, its code less the calibration code of its N, taken back to the stored band through the stored spacing. The calibration codes are never written. A search clears the drift. | every 256 |
 | Recovery | loss of lock for 128 cycles outside a hold, at a searched point | The stored codes of that N reload. A second loss before 256 locked cycles reruns the search of that N with `clk_en` low. | 128, then 128 and the search |
 
