@@ -359,3 +359,12 @@ Agreement row moved by a run of doubled wire loads
 
 Flow time-out on two cores
    A flow bench pinned to two cores on a loaded machine routed with no violation but was stopped by its 60-minute time-out in the slack report, after 3,201 s of CPU. On a 2-core machine signoff runs two benches at once, so the router has about one core. The flow bench's time-out is now 90 minutes.
+
+Controller margins
+------------------
+
+Landing margins counted in fine codes
+   A DVFS step landed its codes 4N fine codes toward the slow side and a band step 5N/8 codes, both sized from the fine gain before the device parasitic estimate. On test tables with every fine gain halved and Ki doubled to match, the same counts made ``codes_high`` at ss run +1.58% fast, with 7 cycles more than 1% fast (logic cases on 99836ec, scratch tables). Both margins are now 9/4·N·Ki and 3/8·N·Ki codes, which with Ki set from the measured fine gain are 3.45% and 0.58% of N f_ref at g = 0.092, and the same case runs +0.37% fast on the test tables and +0.44% on the committed ones (logic cases on 6bc7b2f).
+
+Two band steps on a bank of narrow bands (open)
+   The band step reaches at most two bands from the stored band, which covers a lasting 5% supply change with the committed tables. On the test tables with every band half as wide the same change needs up to five, so the code waits at an end, lock is lost and the recovery's search clears the drift, and the step to N = 16 after a 5% supply rise lands 4.2 to 7.4% fast (logic cases and model runs on 6bc7b2f, scratch tables). The reach is sized from today's fine range in percent, and the re-centred bank's tables must show whether it holds. A reach beyond two bands reuses the stored spacing farther from where it was measured, which lands off by the spread of the spacings (R14).
