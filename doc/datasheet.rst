@@ -70,7 +70,7 @@ The model is held to the transistor loop on this step (``model_agreement``). Its
 Controller
 ----------
 
-After a cold start the controller enables the bias, waits for the count to move, and runs the band search for every N from 16 down to 8, storing a band, a fine code and the two band spacings of each. It then loads the codes of N = 16, raises ``clk_en`` and tracks. The stored codes stay as calibrated, and every 256 locked cycles the drift of the operating point goes to a drift register. A DVFS step loads the calibration codes of the new N, moved by that drift scaled to the new N and 4N codes toward the slow side, and a moved code past a fine end lands in the neighbouring band. The filter then runs at 1.5 Ki until a count is not slow. In every tracking state, a clock that turns abruptly slower than its recent mean for two cycles holds the accumulator for up to 64 cycles, so a droop stretches the clock as the ring does and the code does not rail, while a steady offset is left to the filter. A fine code at an end steps the band. The sequences, their triggers and their lengths are tabled in the README.
+After a cold start the controller enables the bias, waits for the count to move, and runs the band search for every N from 16 down to 8, storing a band, a fine code and the two band spacings of each. It then loads the codes of N = 16, raises ``clk_en`` and tracks. The stored codes stay as calibrated, and every 256 locked cycles the drift of the operating point goes to a drift register. A DVFS step loads the calibration codes of the new N, moved by that drift scaled to the new N and by 9N·Ki/4 codes toward the slow side (3.45% of the target at the loop gain that Ki is set for), and a moved code past a fine end lands in the neighbouring band. The filter then runs at 1.5 Ki until a count is not slow. In every tracking state, a clock that turns abruptly slower than its recent mean for two cycles holds the accumulator for up to 64 cycles, so a droop stretches the clock as the ring does and the code does not rail, while a steady offset is left to the filter. A fine code at an end steps the band. The sequences, their triggers and their lengths are tabled in the README.
 
 The model bench closes ``tileclk_ctrl`` itself around the DCO table of a reduced sweep at each corner, through the same harness as the logic bench (Icarus under cocotb with the model's DCO, samplers and count). Supply changes scale the DCO by the sensitivity that the bench measures from its own sweep at vdd and 1.05·vdd. The sweep is planned as every eighth band at fine codes 0, 128 and 255 and every band between the grid bands around 2.0 and 4.0 GHz at five fine codes. The planned bands whose span, filled from the grid, comes within 10% of 2.0 to 4.0 GHz are swept first. A further planned code is swept, and the runs are repeated, wherever a run or a preset would read a frequency or a band fit that differs from the whole plan's, so the figures are those of the whole plan.
 

@@ -175,7 +175,7 @@ The first loop as built and the controller rules still to build were read by a r
    * - R15
      - Stored codes go stale with the supply, and a step after a 5% supply rise left the clock 3% or more fast for 36 ns.
      - serious
-     - The step adds the drift scaled by N_new/N_old and lands 4N codes slow, which covers stored codes 3% high, and the filter runs at 1.5 Ki until a count is not slow. The drift goes to a register of its own every 256 locked cycles, and the calibration codes are kept (R17).
+     - The step adds the drift scaled by N_new/N_old and lands 9N·Ki/4 codes slow (4N at the reset Ki of the time), which covers stored codes 3% high, and the filter runs at 1.5 Ki until a count is not slow. The drift goes to a register of its own every 256 locked cycles, and the calibration codes are kept (R17).
      - Logic testbench cases ``stale_codes`` and ``codes_high``; the ``model`` bench's ``relock_supply_rise_ns``, ``relock_codes_low_ns`` and ``relock_codes_high_ns``.
    * - R16
      - The bandwidth was printed as g·fref/2π, which leaves out the three-cycle latency, and the agreement was taken on a phase step.

@@ -65,7 +65,7 @@ The jitter row is held at ss and misses there. The model bench measures the ring
 
 The run ended `SIGNOFF OPEN`: 23 of 25 spec items passed, and the two that failed, `fine_carry` and `jitter`, are on the pending list, `signoff/pending`, with their reasons. Four of five planted faults were caught (logic hold armed only in lock, `logic_overclock` 11.0%; logic filter sign, 91 logic failures; fine-line skew 634 ps at ss; hold repair left out of the flow's clock-tree step, hold slack -0.207 ns), and the fifth, the taper slip, is listed because its row misses without it (26.3 ps under the slip in the same run). The model's agreement has been met at every corner since its table is swept in the loop deck (`doc/attempts/model_agreement.rst`, attempt 4). `make crossings` ran every block's shortest bench, and the dco bench, at the five crossings of the ranges, and every row held except the fine carry. `make wires` has run every bench at tt, ss and ff with every wire load doubled, and every row held except the fine carry, as at 1x, and the model's agreement at tt (20.1%), which was then taken from the `dco_core` table that the loop bench no longer uses; neither margin run has been repeated on the present controller or jitter measurement. Both are in `doc/datasheet.rst`, Margins.
 
-A DVFS step lands 4N codes toward the slow side and the filter runs at 1.5 Ki until a count is not slow, so that no cycle runs more than 1% fast even with the stored codes 3% high (`overclock` row). The step with 5N/8 codes and no gear landed those codes 2.15, 2.44 and 2.46% fast at tt, ss and ff (model on the committed tables, `doc/attempts/overclock.rst`).
+A DVFS step lands 9N·Ki/4 codes toward the slow side, 3.45% of the target at the loop gain that Ki is set for (4N codes at the reset Ki of 1.8125 before the estimate), and the filter runs at 1.5 Ki until a count is not slow, so that no cycle runs more than 1% fast even with the stored codes 3% high (`overclock` row). The step with 5N/8 codes and no gear landed those codes 2.15, 2.44 and 2.46% fast at tt, ss and ff (model on the committed tables, `doc/attempts/overclock.rst`).
 
 ## Ports
 
