@@ -364,19 +364,7 @@ Device parasitics
 -----------------
 
 A fringe set by altermod took one parameter
-   The first estimate set the fringe with ``altermod nmos_lvt cfs=2.8e-10 cfd=2.8e-10``, and ngspice 45 applies only the first parameter of such a line to the OSDI model. The kit's INVx4 ring from the ``.cdl`` ran at 31.8 GHz with ``cfs`` alone, 22.78 GHz with ``cfd`` alone and 19.9 GHz with both on separate lines, against 22.77 GHz from the kit's extracted netlist (tt), so a calibration that seemed to hold at 2.8e-10 F/m had set one side only. The estimate is now a copy of the kit's ``nmos_lvt`` and ``pmos_lvt`` cards with both values written in, recalibrated to 2.1e-10 F/m, and a deck that alters either value is refused.
-
-Clock buffer deck on the kit's card
-   Signoff gives a deck bench its own header, which loads the kit's card with ``cfs = cfd = 0``, so the clock buffer bench ran without the fringe. At ss it gave a duty of 48.50%, edges of 55.96 and 41.30 ps and 0.386 mW, against 50.14%, 57.40 and 43.23 ps and 0.414 mW with the estimate (``signoff sim ... clock_buffer --corner ss``, schematic). The bench is now a command bench that runs the same deck through ``spice.run`` with the corner's estimate and measures the waveform in Python. On the same deck the Python figures agree with the old ``meas`` lines within 0.04%.
-
-Margin copies scaled twice
-   With ``TILECLK_FRINGE_SCALE=1.6`` the corner's fringe was scaled first and the margin copies of the lvt cards were then scaled by 1.6 again, to 5.38e-10 F/m, far beyond the NAND-matched 3.36e-10. The margin copies now take the larger of the run's fringe and the margin fringe, so a margin run puts every card at 3.36e-10 F/m.
-
-Garbled estimate card accepted
-   The deck check took any ``estimate_models.pm`` that began with the estimate's mark, so a card with ``cfs`` missing, a fringe written twice or a margin copy at 1x still ran. The check now reads every card in the file and refuses one without exactly one ``cfs`` and one ``cfd`` of equal value, at the fringe of its run, on both lvt models and both margin copies.
-
-Hand-run loop deck on the kit's card
-   The corner block of ``bench/loop.sp`` loaded the kit's ``7nm_TT.pm``, and ``make loop-deck`` copied the kit buffer without its junction perimeter, so a run by hand carried neither term of the estimate. ``make loop-deck`` now writes the estimate's cards and the buffer with its perimeter into ``build/loop`` through ``bench/parasitics.py``, and the block loads them.
+   The first estimate of the device parasitics set the fringe with ``altermod nmos_lvt cfs=2.8e-10 cfd=2.8e-10``, and ngspice 45 applies only the first parameter of such a line to the OSDI model. The kit's INVx4 ring from the ``.cdl`` ran at 31.8 GHz with ``cfs`` alone, 22.78 GHz with ``cfd`` alone and 19.9 GHz with both on separate lines, against 22.77 GHz from the kit's extracted netlist (tt), so a calibration that seemed to hold at 2.8e-10 F/m had set one side only. The estimate taken now writes both values into copies of the kit's ``nmos_lvt`` and ``pmos_lvt`` cards, recalibrated to 2.1e-10 F/m, and refuses a deck that alters either (``doc/attempts/parasitics.rst``, not yet in the benches).
 
 Controller margins
 ------------------
