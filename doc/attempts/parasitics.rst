@@ -50,3 +50,71 @@ Attempts
      - The estimate in every deck with the DCO as built.
      - band 0 reaches about 3.45 GHz at ss, against 4.0
      - ``signoff sim signoff/tileclk.toml droop --corner ss`` on 0ed1fe2, schematic (the code search's sweeps)
+
+Count chain
+-----------
+
+``parasitics/count.patch`` (on 99836ec, after ``estimate.patch``'s first part) takes the counter from the ``late_c`` sample for j = 0 and 1 in ``model/decode.py`` and ``rtl/tileclk_decode.sv``, with the decode vectors regenerated, so the early counter sample is read from j = 2 on, and builds the late taps from copies of the counted cells: a tap buffer, the prescaler's q1 stage and five counter bits, each loaded as in the chain. The count bench moves its offsets over j = 3 to j = 1 and the first quarter of j = 2, prints each tap's window margins, and runs a second slice at ss with the prescaler, counter, sample flops and delay line on the margin cards (``count.glitches_fringe``, project row ``count_coherence_fringe``). The runs used a stand-in DCO (bias resistor 170 ohm, no fixed load on b and c) that reaches 4.4 GHz at ss with the estimate, not the re-centred DCO.
+
+.. list-table:: Late taps at the 4.0 GHz code, ps from each ``ta`` edge (count bench pilot and scratch runs of the same code, schematic)
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner, fringe
+     - Full carry settled
+     - ``late_p``
+     - ``late_p`` window
+     - ``late_c``
+     - ``late_c`` window
+     - ``late_c`` before
+   * - ss, 1
+     - 303.5
+     - 138.3
+     - 81.6 to 211.7
+     - 413.1
+     - 303.5 to 573.1
+     - 756.8
+   * - ss, 1.6
+     - 364.8
+     - 169.0
+     - 97.9 to 217.5
+     - 502.4
+     - 364.8 to 586.3
+     - 932.4
+   * - tt, 1
+     - 220.6
+     - 102.0
+     - 59.1 to 205.3
+     - 299.1
+     - 220.6 to 551.4
+     - 523.6
+   * - ff, 1
+     - 163.5
+     - 77.2
+     - 44.8 to 195.7
+     - 221.9
+     - 163.5 to 535.3
+     - 365.7
+
+.. list-table:: Count runs on the patch (``TILECLK_JOBS=2 taskset -c 4,5 signoff sim signoff/tileclk.toml count``)
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Corner
+     - Glitches
+     - Offsets on transistors
+     - ngspice CPU (s)
+   * - ss
+     - 0, and 0 at 1.6 times
+     - 79 of 156, and 127 at 1.6 times
+     - 432, and 688 for the margin slice
+   * - tt
+     - 0
+     - 43
+     - 277
+   * - ff
+     - 0
+     - 47
+     - 256
+
+The count part of the mismatch bench gave 0 glitches at the four seeds (40 to 49 offsets on transistors each, 861 s, through a scratch configuration), and its DCO sweep stopped at seed 2 with a time step too small on ``en`` at an 8.67 ps step on the stand-in DCO, which was not pursued. The logic bench passed with the new decode (0 failures). Two costs keep the patch out of the design as it is: the delay line grew from 30 to 162 devices, which the closed loop on transistors pays at every time point (724 devices today), and the count bench at ss takes about 1,120 s of ngspice CPU against 200 to 300 s before, so the whole run would grow by more than the CPU it may take. A late tap with fewer copies (for example the counter's last stage alone behind a loaded delay of counter-like stages) is the next attempt.
