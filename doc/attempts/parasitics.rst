@@ -54,7 +54,7 @@ Attempts
 Count chain
 -----------
 
-``parasitics/count.patch`` (on 99836ec, after ``estimate.patch``'s first part) takes the counter from the ``late_c`` sample for j = 0 and 1 in ``model/decode.py`` and ``rtl/tileclk_decode.sv``, with the decode vectors regenerated, so the early counter sample is read from j = 2 on, and builds the late taps from copies of the counted cells: a tap buffer, the prescaler's q1 stage and five counter bits, each loaded as in the chain. The count bench moves its offsets over j = 3 to j = 1 and the first quarter of j = 2, prints each tap's window margins, and runs a second slice at ss with the prescaler, counter, sample flops and delay line on the margin cards (``count.glitches_fringe``, project row ``count_coherence_fringe``). The runs used a stand-in DCO (bias resistor 170 ohm, no fixed load on b and c) that reaches 4.4 GHz at ss with the estimate, not the re-centred DCO.
+``parasitics/count.patch`` (on 99836ec, the first two commits of the estimate) takes the counter from the ``late_c`` sample for j = 0 and 1 in ``model/decode.py`` and ``rtl/tileclk_decode.sv``, with the decode vectors regenerated, so the early counter sample is read from j = 2 on, and builds the late taps from copies of the counted cells: a tap buffer, the prescaler's q1 stage and five counter bits, each loaded as in the chain. The count bench moves its offsets over j = 3 to j = 1 and the first quarter of j = 2, prints each tap's window margins, and runs a second slice at ss with the prescaler, counter, sample flops and delay line on the margin cards (``count.glitches_fringe``, project row ``count_coherence_fringe``). The runs used a stand-in DCO (bias resistor 170 ohm, no fixed load on b and c) that reaches 4.4 GHz at ss with the estimate, not the re-centred DCO.
 
 .. list-table:: Late taps at the 4.0 GHz code, ps from each ``ta`` edge (count bench pilot and scratch runs of the same code, schematic)
    :header-rows: 1
