@@ -118,3 +118,14 @@ Count chain
      - 256
 
 The count part of the mismatch bench gave 0 glitches at the four seeds (40 to 49 offsets on transistors each, 861 s, through a scratch configuration), and its DCO sweep stopped at seed 2 with a time step too small on ``en`` at an 8.67 ps step on the stand-in DCO, which was not pursued. The logic bench passed with the new decode (0 failures). Two costs keep the patch out of the design as it is: the delay line grew from 30 to 162 devices, which the closed loop on transistors pays at every time point (724 devices today), and the count bench at ss takes about 1,120 s of ngspice CPU against 200 to 300 s before, so the whole run would grow by more than the CPU it may take. A late tap with fewer copies (for example the counter's last stage alone behind a loaded delay of counter-like stages) is the next attempt.
+   * - 2
+     - The ring re-centred on the estimate (``parasitics/dco.patch`` on 99836ec, ``spice/dco.sp`` alone): ring inverters narrowed from 688 to 300 fins under the same 523-fin starving pairs and the 300-ohm mirror, the fixed 90 fF on b and c removed, the coarse bank on 18.54 fF with its upper two bits weighted up (341.1 and 800.9 fF) for the low end at ff, the fine bank on 2.3 fF with its plates, bleeds, switches and drivers in proportion, and the copies at 0.783, 1.069, 1.8, 3.453 and 9.5 of the bank. Taps balanced as before (worst sixth 0.366 of a period against 0.386 at tt), supply current 7.18 mA at the 4 GHz code at tt. Not yet through the droop, carry, count, loop, model and mismatch benches, and its two fault patches are not rebased.
+     - band 0 at fine 0: 6.58, 4.63, 9.36 GHz; band 63 at fine 255: 1.04, 0.62, 1.80 GHz; overlap 48.7, 19.2, 39.4%; gain spread 13.1, 9.1, 14.4% (tt, ss, ff)
+     - ``signoff sim signoff/tileclk.toml dco --corner tt`` (and ss, ff) on a copy of 99836ec with the patch, schematic
+
+The first trials kept the coarse bank binary and scaled it and the bias: with the coarse bank 15 to 20% larger and the fine bank as it was, band 0 reached 5.1 to 5.5 GHz at ss but the least overlap fell to 1.6 to 2.1% at ss, and with the fine bank scaled too the low end at ff stayed near 1.93 to 2.15 GHz until the upper coarse bits were weighted up. The trial log and its decks are outside the project.
+
+What is left
+------------
+
+The estimate, the re-centred DCO and the count chain land together, since the benches refuse a deck without the estimate and the rows need all three. Before that: the droop, carry, count, loop, model and mismatch benches on the re-centred DCO at every corner, the default Ki re-set from its fine gain at tt for about 5 MHz (the landing margins follow Ki), the corner tables of the logic bench regenerated and its band-step reach checked against the narrower bands (``doc/failures.rst``, Two band steps on a bank of narrow bands), the fault patches rebased, a late-tap design with fewer devices, the count bench's CPU back near today's, and the whole run's CPU at most that of 17b9cd8 on the same machine (23,767 s alone on eight cores on the machine of these runs, ``README.md``, CPU).
