@@ -132,7 +132,7 @@ No cycle may run more than 1% above its target after a DVFS step or a droop (``o
      - +8.33
      - +8.78
 
-A step lands 4N codes toward the slow side, which covers stored codes 3% high even at the ss fine gain of the 4 GHz band (1.47 MHz a code), and the filter runs at 1.5 Ki from the step until a count is not slow, so that codes 3% low still relock within 100 ns at ss. The design before this change (5N/8 codes and no gear) landed codes 3% high 2.15, 2.44 and 2.46% fast in the model on the committed tables and 2.30% in the model bench at ss, and the margin alone relocked in 108 ns at ss (``doc/attempts/overclock.rst``). The logic before the drift register and the hold out of lock gave +9.64, +8.88 and +10.49% at tt, ss and ff after a droop that follows a step up (model on the committed tables). The logic bench holds the same rule at the three committed tables in the row ``logic_overclock`` (+0.48%, ``codes_high`` at the ss table, same run). A supply step up while locked is left out of the figure, because only the filter can take it back.
+With the landing margins set as a share of the target (9N·Ki/4 codes for a step, 4N at the reset Ki) the worst fast cycle is 0.12, 0.22 and 0.29% and the relock 52, 72 and 44 ns at tt, ss and ff (whole run on 6320506, model around the schematic sweeps); the table above is from the 4N-code rule. A step lands 4N codes toward the slow side at the reset Ki, which covers stored codes 3% high even at the ss fine gain of the 4 GHz band (1.47 MHz a code), and the filter runs at 1.5 Ki from the step until a count is not slow, so that codes 3% low still relock within 100 ns at ss. The design before this change (5N/8 codes and no gear) landed codes 3% high 2.15, 2.44 and 2.46% fast in the model on the committed tables and 2.30% in the model bench at ss, and the margin alone relocked in 108 ns at ss (``doc/attempts/overclock.rst``). The logic before the drift register and the hold out of lock gave +9.64, +8.88 and +10.49% at tt, ss and ff after a droop that follows a step up (model on the committed tables). The logic bench holds the same rule at the three committed tables in the row ``logic_overclock`` (+0.48%, ``codes_high`` at the ss table, same run). A supply step up while locked is left out of the figure, because only the filter can take it back.
 
 Noise and jitter
 ----------------

@@ -24,7 +24,7 @@ Every analog block is a hand-written SPICE subcircuit on `nmos_lvt` and `pmos_lv
 
 ## Results
 
-Figures of 2026-12-22, all from schematic simulation or from the model around schematic sweeps; nothing is drawn. They come from the whole run on commit 5ee7483 (`.ci/run` on a clean clone with an empty HOME, alone on eight cores, `SIGNOFF OPEN`). Every row and every other figure in the table is the same at every printed digit as in the run on 5d5a5ac, except the dco bench's, whose band ends are now stepped from the band's predicted period: the overlap moved from 53.0852 to 53.056% at tt and from 22.2512 to 22.1956% at ss, the spread from 9.644 to 9.638% and from 7.211 to 7.230%, and the 4 GHz band's fine gain from 2.218 to 2.215 and from 1.471 to 1.468 MHz a code (ff the same). The doubled-wire figures are under Margins in `doc/datasheet.rst`. The limits are the specification's, and the carry and overclock rows are the project's own.
+Figures from schematic simulation or from the model around schematic sweeps; nothing is drawn. They come from the whole run on commit 5ee7483 of 2026-12-22 (`.ci/run` on a clean clone with an empty HOME, alone on eight cores, `SIGNOFF OPEN`), except the DVFS relock, the two fastest-cycle rows and the flow's slacks, which come from the whole run on 6320506 of 2026-12-23 after the landing margins were set as a share of the target. Every other figure of that run is the same as in the run on 17b9cd8 on the same machine, and those are the same as on 5ee7483. The schematics carry no device parasitics yet (`review_parasitic_estimate` in `signoff/pending`, `doc/attempts/parasitics.rst`). Every row and every other figure in the table is the same at every printed digit as in the run on 5d5a5ac, except the dco bench's, whose band ends are now stepped from the band's predicted period: the overlap moved from 53.0852 to 53.056% at tt and from 22.2512 to 22.1956% at ss, the spread from 9.644 to 9.638% and from 7.211 to 7.230%, and the 4 GHz band's fine gain from 2.218 to 2.215 and from 1.471 to 1.468 MHz a code (ff the same). The doubled-wire figures are under Margins in `doc/datasheet.rst`. The limits are the specification's, and the carry and overclock rows are the project's own.
 
 | Row | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
@@ -43,8 +43,8 @@ Figures of 2026-12-22, all from schematic simulation or from the model around sc
 | Time constant of the frequency step, transistors / model (ns) | | 32.3 / 31.8 | 42.6 / 48.4 | 20.8 / 19.0 |
 | Model against transistors (%) | ≤ 20 | 1.6 | 12.1 | 9.5 |
 | Rms of the per-cycle frequency, model against transistors, cycles 0 to 40 (MHz) | | 2.64 | 3.08 | 2.71 |
-| DVFS relock 2.0 to 4.0 GHz, worst of four cases, model (ns) | ≤ 200 (stretch 100) | 56 | 72 | 40 |
-| Fastest cycle above target after a DVFS step or a droop, model (%) | ≤ 1 | 0.05 | 0.26 | 0.21 |
+| DVFS relock 2.0 to 4.0 GHz, worst of four cases, model (ns) | ≤ 200 (stretch 100) | 52 | 72 | 44 |
+| Fastest cycle above target after a DVFS step or a droop, model (%) | ≤ 1 | 0.12 | 0.22 | 0.29 |
 | Cold start to lock at N = 16, model (ns) | | 11808 | 13704 | 11072 |
 | Loop gain g and closed-loop bandwidth, model (MHz) | about 5 at tt | 0.096, 5.27 | 0.064, 3.08 | 0.137, 9.17 |
 | Worst cycle of a lasting 5% supply drop or rise, model (%) | | -1.10 | -2.34 | +0.39 |
@@ -58,8 +58,8 @@ Figures of 2026-12-22, all from schematic simulation or from the model around sc
 | Fine gain spread under mismatch, worst of 4 seeds (%) | ≤ 25 | 9.76 | | |
 | Count glitches under mismatch, 4 seeds, 96 offsets a seed | 0 | 0 | | |
 | Logic testbench failures, closed-loop cases, unknown outputs after reset | 0, 72, 0 | 0, 72, 0 | | |
-| Fastest cycle above target in the logic bench's step and droop cases, three corner tables (%) | ≤ 1 | 0.48 | | |
-| Flow setup and hold slack (ns), routing violations | ≥ 0, ≥ 0, 0 | 0.723, 0.018, 0 | | |
+| Fastest cycle above target in the logic bench's step and droop cases, three corner tables (%) | ≤ 1 | 0.44 | | |
+| Flow setup and hold slack (ns), routing violations | ≥ 0, ≥ 0, 0 | 0.582, 0.013, 0 | | |
 
 The jitter row is held at ss and misses there. The model bench measures the ring's phase step at 8 phases of the period on 63/64, 127/128 and 191/192 both ways and runs the loop with the code settled on each carry at its worst phase. Every carry steps the ring early both ways, most at half a period after a tap edge, and with the code on 127/128 (-7.68 and -7.79 ps at ss) the jitter comes to 6.51 ps against 5. The row stands in `signoff/pending` with the open fine carry as its cause, and the planted taper slip, which raises it to 26.3 ps, cannot be counted as caught until it is met. At tt and ff, where no row applies, the worst placement is 127/128 (9.36 ps) and 191/192 (9.24 ps). The whole run now measures the jitter at ss alone, and `make jitter` gives the tt and ff figures, the same to every digit shown in its run on d06cc9f. Mismatch is drawn with `delvtrand` at 10 mV sigma over the fixed seeds 1 to 4. At ss a lasting 5% drop now leaves the clock at most 2.34% slow after one band step.
 
@@ -163,8 +163,10 @@ CI's limit is 120 minutes, and its machine may have 8 cores or only 2. The whole
 | 2cc21f0, alone | B | 8 | 37.1 | 15,811 | 264 | OPEN, 23 of 25 spec items, 3 of 4 faults, the fourth listed |
 | 5ee7483, alone | B | 8 | 39.3 | 15,693 | 262 | OPEN, 23 of 25 spec items, 4 of 5 faults, the fifth listed |
 | e075a27, pinned to cores 0 and 1, alone | B | 2 | 113.6 | 13,436 | 224 | OPEN, the same items |
+| 17b9cd8, alone | C | 8 | 59.9 | 23,767 | 396 | OPEN, 23 of 25 spec items, 4 of 5 faults, the fifth listed |
+| 6320506, beside 4 cores of other simulation | C | 8 | 75.7 | 24,773 | 413 | OPEN, the same items |
 
-Machine A ran the whole runs of the morning of 2026-12-22 and machine B those of the afternoon; the budget's runs of 2cc21f0 were made on neither. On machine B the run on 5ee7483 takes 15,693 s of CPU alone on 8 cores against 15,811 s for 2cc21f0, so the cuts below pay for the layout fault's flow rerun (1,607 s there) and little more. The budget asks for about a quarter less than 2cc21f0 on the same machine (190 CPU-minutes against its 255 on the budget's machine, and 100 minutes against its 121.2 on 2 cores), so it is missed, and `review_ci_budget` stays on the pending list. The loop on transistors, the flow and its fault, and the model bench with its fault take 69% of the CPU, and none of them got cheaper without moving a printed figure.
+Machine A ran the whole runs of the morning of 2026-12-22 and machine B those of the afternoon; the budget's runs of 2cc21f0 were made on neither. Machine C ran those of 2026-12-23 and takes about twice machine B's CPU for the same work. On machine B the run on 5ee7483 takes 15,693 s of CPU alone on 8 cores against 15,811 s for 2cc21f0, so the cuts below pay for the layout fault's flow rerun (1,607 s there) and little more. The budget asks for about a quarter less than 2cc21f0 on the same machine (190 CPU-minutes against its 255 on the budget's machine, and 100 minutes against its 121.2 on 2 cores), so it is missed, and `review_ci_budget` stays on the pending list. The loop on transistors, the flow and its fault, and the model bench with its fault take 69% of the CPU, and none of them got cheaper without moving a printed figure.
 
 | Bench part, CPU (s) | 5ee7483, 8 cores, tt | ss | ff | e075a27, 2 cores, tt | ss | ff |
 | --- | --- | --- | --- | --- | --- | --- |
