@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from bench.margins import MarginError, main, read_config, read_log, read_values, run_lines, show_where
+from bench import parasitics
+from bench.margins import MarginError, fringe_scale, main, read_config, read_log, read_values, run_lines, show_where
 
 CASES = Path(__file__).parent / "cases" / "margins"
 CONFIG = CASES / "tileclk.toml"
@@ -171,3 +172,111 @@ def test_chosen_figures_hide_the_others_and_a_chosen_one_not_printed_fails(tmp_p
     assert [line.figure for line in lines] == ["stretch_pct", "fine"]
     lines = run_lines(DROOP, rows, chosen=["droop.fine", "droop.period_ps"])
     assert [line.figure for line in lines if line.missing] == ["period_ps"]
+
+
+def cards(scale):
+    kit = "".join(f".model {name} bsimcmg_va type = {sign}\n+cfs = 0 cfd = 0 cgso = 1.6e-10\n"
+                  for name, sign in (("nmos_lvt", 1), ("pmos_lvt", -1)))
+    return parasitics.model_cards(kit, scale)
+
+
+def fringe_run(folder, stretch="8.1", status="met", scale=1.6):
+    """a droop run at ss as make fringe leaves it: signoff names the corner alone"""
+    run = folder / "droop-ss"
+    (run / "spec" / "droop" / "ss" / "estimate").mkdir(parents=True)
+    (run / "spec" / "values.csv").write_text(f"row,where,value,unit,netlist\ndroop_stretch,ss,{stretch},%,schematic\n")
+    (run / "spec" / "droop" / "ss" / "estimate" / parasitics.CARD_NAME).write_text(cards(scale))
+    run.with_name(run.name + ".log").write_text(f"droop ss: stretch_pct={stretch}, coarse=2, fine=141\n"
+                                                f"row droop_stretch, {status} on the schematic: {stretch} % (at least 3) at ss\n")
+    return run
+
+
+def test_known_fringe_table(tmp_path):
+    out = tmp_path / "fringe.rst"
+    run = fringe_run(tmp_path)
+    assert main(["fringe", "--config", str(CONFIG), "--base", str(CASES / "base"), "--out", str(out), str(run)]) == 0
+    table = cells(out.read_text())
+    assert table[0] == ["Bench", "Corner", "Figure", "1x", "1.6x", "Limit", "Result at 1.6x"]
+    assert table[1] == ["droop", "ss, fringe 1.6", "stretch_pct", "8.75", "8.1", "≥ 3 %", "met"]
+    assert table[2] == ["droop", "ss, fringe 1.6", "coarse", "no row", "2", "no row", "printed"]
+    assert table[-1][0] == "logic" and table[-1][6].startswith("not run: no corners")
+
+
+def test_a_run_at_another_fringe_fails(tmp_path):
+    out = tmp_path / "table.rst"
+    run = fringe_run(tmp_path / "low", scale=1.0)
+    assert main(["fringe", "--config", str(CONFIG), "--base", str(CASES / "base"), "--out", str(out), str(run)]) == 1
+    assert "missing: the run's device fringe is at 1 times, not 1.6" in out.read_text()
+
+    # a doubled-wire or a crossing run must be at the estimate itself
+    for source in (CASES / "wires" / "droop-ss", DROOP):
+        run = copy_run(source, tmp_path / "high" / source.parent.name)
+        for card in run.glob(f"spec/**/{parasitics.CARD_NAME}"):
+            card.write_text(cards(1.6))
+        target = "wires" if source.parent.name == "wires" else "crossings"
+        assert main([target, "--config", str(CONFIG), "--base", str(CASES / "base"), "--out", str(out), str(run)]) == 1
+        assert "not 1" in out.read_text()
+
+
+@pytest.mark.parametrize("garbled", ["none", "cfs missing", "two scales"])
+def test_a_run_without_a_sound_estimate_fails(tmp_path, garbled):
+    run = fringe_run(tmp_path)
+    card = run / "spec" / "droop" / "ss" / "estimate" / parasitics.CARD_NAME
+    if garbled == "none":
+        card.unlink()
+    elif garbled == "cfs missing":
+        card.write_text(card.read_text().replace("+cfs = 3.36e-10 ", "+", 1))
+    else:
+        (run / "spec" / "droop" / "ss" / "more" / "estimate").mkdir(parents=True)
+        (run / "spec" / "droop" / "ss" / "more" / "estimate" / parasitics.CARD_NAME).write_text(cards(1.0))
+    with pytest.raises(MarginError):
+        fringe_scale(run)
+    rows, _ = read_config(CONFIG)
+    assert all(line.missing for line in run_lines(run, rows, scale=1.6))
+
+
+def columns_folders(tmp_path, **fringe):
+    base = tmp_path / "base"
+    shutil.copytree(CASES / "base", base)
+    (base / "spec" / "droop" / "ss").mkdir(parents=True)
+    (base / "spec" / "droop" / "ss" / "command.log").write_text("stretch_pct = 8.75\ncoarse = 2\nfine = 139\n")
+    copy_run(CASES / "wires" / "droop-ss", tmp_path / "wires")
+    fringe_run(tmp_path / "fringe", **fringe)
+    return ["--config", str(CONFIG), "--base", str(base), "--wires", str(tmp_path / "wires"),
+            "--fringe", str(tmp_path / "fringe"), "--out", str(tmp_path / "margins.rst")]
+
+
+def test_known_three_columns(tmp_path):
+    options = columns_folders(tmp_path)
+    assert main(["columns", *options, "droop-ss"]) == 0
+    table = cells((tmp_path / "margins.rst").read_text())
+    assert table[0] == ["Bench", "Corner", "Figure", "Limit", "As designed", "Wires doubled", "Fringe 1.6 times"]
+    assert table[1] == ["droop", "ss", "stretch_pct", "≥ 3 %", "8.75", "8.5, met", "8.1, met"]
+    assert table[2] == ["droop", "ss", "coarse", "no row", "2", "2", "2"]
+    assert table[3] == ["droop", "ss", "fine", "no row", "139", "140", "141"]
+    assert table[-1][0] == "logic" and table[-1][5].startswith("not run")
+
+
+def test_a_row_missed_in_a_margin_column_is_shown(tmp_path, capsys):
+    options = columns_folders(tmp_path, stretch="2.5", status="missed")
+    assert main(["columns", *options, "droop-ss"]) == 0
+    table = cells((tmp_path / "margins.rst").read_text())
+    assert table[1] == ["droop", "ss", "stretch_pct", "≥ 3 %", "8.75", "8.5, met", "2.5, missed"]
+    assert "1 missed, 0 missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("removed", ["fringe", "wires", "base"])
+def test_a_missing_run_or_value_in_any_column_fails(tmp_path, removed):
+    options = columns_folders(tmp_path)
+    if removed == "base":
+        (tmp_path / "base" / "spec" / "droop" / "ss" / "command.log").unlink()
+    else:
+        shutil.rmtree(tmp_path / removed / "droop-ss")
+    assert main(["columns", *options, "droop-ss"]) == 1
+    assert "missing" in (tmp_path / "margins.rst").read_text()
+
+
+def test_three_columns_need_both_margin_folders(tmp_path):
+    options = columns_folders(tmp_path)
+    without = options[:options.index("--fringe")] + options[options.index("--fringe") + 2:]
+    assert main(["columns", *without, "droop-ss"]) == 1

@@ -305,7 +305,7 @@ def test_known_answer_takes_the_sign_of_the_kit(tmp_path, monkeypatch):
 
 def bench_env(tmp_path, corner_name):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    env.update({"SIGNOFF_HEADER": str(HEADER), "SIGNOFF_NETLIST": str(CASES / "mismatch_cells.sp"),
+    env.update({"SIGNOFF_HEADER": str(HEADER), "SIGNOFF_NETLIST": str(CASES / "mismatch_bench_cells.sp"),
                 "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": corner_name, "SIGNOFF_VDD": "0.7",
                 "SIGNOFF_TEMP": "25", "SIGNOFF_RES_SCALE": "1", "SIGNOFF_CAP_SCALE": "1",
                 "SIGNOFF_WIRE_SCALE": "1"})
