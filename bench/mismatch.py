@@ -325,7 +325,7 @@ def known_answer(corner, folder, seed=SEEDS[0], sigma=SIGMA_V):
     return draws
 
 
-def tally(results, offsets=count.OFFSET_PERIODS * count.STEPS_PER_OFFSET_PERIOD):
+def tally(results, offsets=count.OFFSETS):
     """offsets run on transistors and offsets cleared from the pilot; raises unless every
     offset has exactly one result"""
     if [result[0] for result in results] != list(range(offsets)):

@@ -374,3 +374,88 @@ Landing margins counted in fine codes
 
 Two band steps on a bank of narrow bands (open)
    The band step reaches at most two bands from the stored band, which covers a lasting 5% supply change with the committed tables. On the test tables with every band half as wide the same change needs up to five, so the code waits at an end, lock is lost and the recovery's search clears the drift, and the step to N = 16 after a 5% supply rise lands 4.2 to 7.4% fast (logic cases and model runs on 6bc7b2f, scratch tables). The reach is sized from today's fine range in percent, and the re-centred bank's tables must show whether it holds. A reach beyond two bands reuses the stored spacing farther from where it was measured, which lands off by the spread of the spacings (R14).
+
+Count chain on the estimate
+---------------------------
+
+Counter read mid-carry at ss
+   With the device parasitic estimate the full carry of the ripple counter settles 303.5 ps after the ``ta`` edge that clocks it at ss, and 364.8 ps with the count chain's devices at 1.6 times the fringe. The decode read the counter early from j = 1, one DCO period (about 254 ps) after that edge, so the early sample caught the carry mid-ripple. The delay line's fixed inverters had also slowed: ``late_p`` came at 194.2 ps against a window that closes at 211.7 ps, and at 236.7 ps at the margin fringe against 217.5 ps, and ``late_c`` at 757 and 932 ps, far past the window of the new rule. The decode now takes the counter from ``late_c`` for j = 0 and 1, so the early sample is read from j = 2 on, two periods after the carry's edge. ``late_c`` must then come after the full carry has settled and before the counter moves on the next q1 edge, taken from the ``ta`` edge that starts j = 2. ``late_p`` must come after the prescaler has settled from a ``ta`` edge and before it moves on the next one, taken from the rise of ``tc`` that starts rho 2.
+
+Late taps that did not track
+   The late taps are now built from copies of the counted cells. The reference passes a copy of the tap buffer and the output stage of the prescaler's flop 1 with its q1 inverter, which makes the q1 edge. Five copies of the counter bit follow, each loaded as in the counter with the input gates of its two sample flops. ``late_p`` is taken from the q1 copy through two short stages, and ``late_c`` from the copy of bit 4 through three stages at 2.5 times the minimum length. Each copy's slave keeper goes to vss, so the copy resets while its clock is low and repeats the carry's edge at every reference edge, and the reference takes the place of y1 in the prescaler copy. The taps follow the corner and the fringe with the chain they sample, and their margins bind at ff below and at ss with the margin fringe above. The delay line grew from 30 to 162 devices.
+
+   .. list-table:: Count chain at the 4.0 GHz code, ps from each ``ta`` edge, before and after the late taps were copied
+      :header-rows: 1
+
+      * - Corner, fringe
+        - Prescaler settled
+        - Full carry settled
+        - ``late_p`` before, now
+        - ``late_p`` window
+        - ``late_c`` before, now
+        - ``late_c`` window
+        - Sample flop clock to q, rise and fall
+      * - ss, 1
+        - 81.6
+        - 303.5
+        - 194.2, 138.3
+        - 81.6 to 211.7
+        - 756.8, 413.1
+        - 303.5 to 573.1
+        - 24.6, 31.8
+      * - ss, 1.6
+        - 97.9
+        - 364.8
+        - 236.7, 169.0
+        - 97.9 to 217.5
+        - 932.4, 502.4
+        - 364.8 to 586.3
+        - 28.0, 36.6
+      * - tt, 1
+        - 59.1
+        - 220.6
+        - 137.5, 102.0
+        - 59.1 to 205.3
+        - 523.6, 299.1
+        - 220.6 to 551.4
+        - 17.8, 22.8
+      * - tt, 1.6
+        - 69.6
+        - 264.1
+        - 165.3, 125.0
+        - 69.6 to 211.2
+        - 642.5, 364.2
+        - 264.1 to 558.9
+        - 20.3, 26.4
+      * - ff, 1
+        - 44.8
+        - 163.5
+        - 99.6, 77.2
+        - 44.8 to 195.7
+        - 365.7, 221.9
+        - 163.5 to 535.3
+        - 13.2, 16.9
+      * - ff, 1.6
+        - 52.7
+        - 195.3
+        - 117.8, 94.1
+        - 52.7 to 198.6
+        - 442.6, 268.9
+        - 195.3 to 543.0
+        - 15.0, 19.5
+
+   Settled means the last of the moving outputs past 10% or 90% of vdd, and each window's upper bound is the first output leaving its rail. ``late_p`` and ``late_c`` are measured from the reference at the flops to each tap, at half supply. The new taps keep at least 32.4 ps from either bound of ``late_p`` (ff, below) and 58.5 ps from either bound of ``late_c`` (ff, below), and the early counter sample has at least 142.7 ps after the full carry (ss, 1.6). At the 2.0 GHz code the lower bounds stay within 4 ps of these and the upper bounds of ``late_c`` open to 1037 to 1100 ps (``late_c`` window 306.7 to 1087.6 ps at ss, 367.3 to 1100.1 ps at ss with the margin fringe, 166.5 to 1037.5 ps at ff). Driven through a tap buffer, the prescaler divides by 4 up to 8.0 GHz at ss (6.0 GHz with the margin fringe, where it divides by 6 at 8.0 GHz) and up to 12 GHz at tt and ff at both fringes, above band 0 of the ring at fine 128 (4.84, 6.59 and 9.04 GHz at ss, tt and ff).
+
+   The figures are from the pilot of the count slice at the count bench's code (``signoff sim signoff/tileclk.toml count`` at each corner for the new taps at fringe 1, and at ss with the margin fringe), with the DCO made to reach 4.4 GHz at ss by a bias resistor of 170 ohm and no fixed load on b and c in a copy that is not part of the design. The other rows, the 2.0 GHz windows, the old delay line and the sample flop (kit BUFx2 clock into a flop with one gate on q) come from scratch runs of the bench's own pilot and deck code on the same cells. The ring in the slice runs about 1.5% slower at ss than in the settling run that picks the code (253 to 256 ps against 250.6 ps), because its period is still settling after 4 ns, and the ring of every pilot was 248 to 256 ps.
+
+Offsets on transistors with slow edges
+   With the estimate the reference's edge at the flops takes 33 ps at ss (40 ps at the margin fringe) and the tap edges about 30 ps, so within one edge time of the reference two taps are moving at almost every offset. Taken each on its own, as the pilot did, any such pair could decode more than a sixth off, and the count bench ran 150 of its 156 offsets on transistors (973 s of CPU at ss, every offset within one sixth). The pilot now takes the flops of one clock at one sampling instant within the clock's edge time of its edge, each flop reading its net's level there unless the net crosses half supply within 10 ps of that instant, and every transistor offset must read as at one of those instants. Checked against that run at ss, every transistor offset read so, and the offsets that the new rule clears were all within one sixth. At ss the bench now runs 79 offsets at the estimate and 127 at the margin fringe, where every sampled edge is slower still.
+
+Slow late flop at the margin fringe
+   At ss with the margin fringe a late flop that caught its counter bit 20 ps after the bit's edge passed 20% of vdd only 57 ps after ``late_c``, within the last 50 ps that the bench reads, and the bench stopped on an undecided sample. The slices now stop 140 ps after ``late_c``.
+
+Margin netlist of the estimate's cells
+   ``parasitics.margin_netlist`` adds the junction perimeter to the kit cells of the netlist it is given, so on the estimate's own cell netlist it stopped at the kit buffer, whose devices already carry it. The count bench writes the margin copy from signoff's cell netlist instead.
+
+Bench devices without their perimeter
+   The two gates that load ``tc`` in the count slice and the four devices of the mismatch bench's threshold deck had no junction perimeter, so ``spice.run`` refused both decks. They now carry 9 nm a fin.

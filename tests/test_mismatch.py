@@ -339,8 +339,9 @@ def slice_text(title="count coherence"):
 
 
 def test_tally_counts_transistor_and_pilot_offsets():
-    results = [(index, 0.0, 0, (0, 0, 0, 0, 0) if index % 3 == 0 else None, 0) for index in range(96)]
-    assert mismatch.tally(results) == (32, 64)
+    results = [(index, 0.0, 0, (0, 0, 0, 0, 0) if index % 3 == 0 else None, 0) for index in range(count.OFFSETS)]
+    assert count.OFFSETS == 156
+    assert mismatch.tally(results) == (52, 104)
     assert mismatch.tally(results[:4], offsets=4) == (2, 2)
     assert mismatch.tally(results[:5], offsets=5) == (2, 3)
     with pytest.raises(MismatchError):
