@@ -761,7 +761,8 @@ def estimate_corner(tmp_path):
     folder = tmp_path / "estimate"
     folder.mkdir()
     card = folder / parasitics.CARD_NAME
-    card.write_text(f"{parasitics.MARK}, test card\n.model nmos_lvt nmos level=72\n")
+    kit = "".join(f".model {m} bsimcmg_va type = {t}\n+cfs = 0 cfd = 0\n" for m, t in (("nmos_lvt", 1), ("pmos_lvt", -1)))
+    card.write_text(parasitics.model_cards(kit))
     header = folder / parasitics.HEADER_NAME
     header.write_text(f".param vdd=0.7\n.include {card}\n")
     cells = "".join(f".subckt {cell} a b\nNn{cell} a b 0 0 nmos_lvt L=20n nfin=2 psej=18n pdej=18n\n.ends\n"
