@@ -18,9 +18,10 @@ SEEDS = (1, 2, 3, 4)
 SIGMA_V = 0.010
 JOBS = int(os.environ.get("TILECLK_JOBS", "4"))
 
-# Bands 7 to 31 meet 2.0 to 4.0 GHz in the dco bench's typical table. Each seed starts from
-# the bands inside them and adds bands at either end until a spare band there misses the window.
-CORE_BANDS = range(8, 31)
+# Bands 6 to 28 meet 2.0 to 4.0 GHz at all four seeds, and band 29 at two of them. Each seed
+# starts from the bands inside them and adds bands at either end until a spare band there
+# misses the window.
+CORE_BANDS = range(7, 28)
 FINE_ENDS = (0, dco_sweep.FINE_TOP)
 
 # Half the dco bench's steps lower every frequency by 0.05 to 0.15%, 0.04% more at fine 255

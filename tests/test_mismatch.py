@@ -34,6 +34,14 @@ def tt_table():
         return {(int(row["coarse"]), int(row["fine"])): float(row["hz"]) for row in rows}
 
 
+def seed_tables():
+    tables = {}
+    with open(CASES / "mismatch_seed_tables.csv") as handle:
+        for row in csv.DictReader(line for line in handle if not line.startswith("#")):
+            tables.setdefault(int(row["seed"]), {})[int(row["coarse"]), int(row["fine"])] = float(row["hz"])
+    return tables
+
+
 def test_one_delvtrand_on_every_device_line():
     text, draws = rewritten()
 
@@ -231,6 +239,26 @@ def test_sweep_reaches_a_spare_at_each_end(factor, low, high):
         assert dco_sweep.overlap_pct(subset) == dco_sweep.overlap_pct(table)
         assert dco_sweep.gain_spread_pct(subset) == dco_sweep.gain_spread_pct(table)
         mismatch.check_window(swept)
+
+
+def test_core_bands_lie_inside_every_seed_window():
+    tables = seed_tables()
+    assert sorted(tables) == list(mismatch.SEEDS)
+    for seed, table in tables.items():
+        counted = dco_sweep.bands(table)
+        assert counted[0] < mismatch.CORE_BANDS[0] and mismatch.CORE_BANDS[-1] < counted[-1], seed
+
+
+def test_seed_tables_swept_to_their_spares():
+    tables = seed_tables()
+    swept = mismatch.sweep(lambda task: tables[task[0]][task[1]], sorted(tables))
+
+    # the spare above is band 29 at seeds 2 and 4 and band 30 at seeds 1 and 3
+    for seed, high in ((1, 30), (2, 29), (3, 30), (4, 29)):
+        assert set(swept[seed]) == set(mismatch.band_codes(range(5, high + 1)))
+        assert dco_sweep.bands(swept[seed]) == dco_sweep.bands(tables[seed]) == list(range(6, high))
+        assert dco_sweep.overlap_pct(swept[seed]) == dco_sweep.overlap_pct(tables[seed])
+        mismatch.check_window(swept[seed])
 
 
 def test_each_seed_finds_its_own_spares():
