@@ -38,6 +38,10 @@ CODE_OHMS = dco_sweep.CODE_OHMS
 # the ring runs alone until its banks and bias have settled, then the slice
 # starts from that state two ta edges before the carry
 SETTLE_TIME = 4e-9
+
+# The re-centred ring runs near 1.5 GHz in probe band 20 at ss, which the last 2 ns held
+# only twice, so the settling runs keep their last 3 ns.
+SETTLE_RECORD = 3e-9
 SETTLE_PERIODS = 4
 TAP_LOAD_F = dco_sweep.TAP_LOAD_F
 
@@ -67,6 +71,13 @@ PROBE_GUARD = 0.01
 # after the counter's first move on the q1 edge that follows the carry.
 PILOT_REF_PERIODS = 7
 PILOT_STOP_PERIODS = 10
+
+# An offset's run stops SLICE_TAIL after the last clock whose flops it samples. A later clock's
+# flops are taken from the pilot where none of their nets moves within the clock's edge time,
+# SAMPLE_SKEW and QUIET_STEPS offset steps of its edge, a wider rule than the one that clears a
+# whole offset. The reference's flops are always sampled.
+QUIET_STEPS = 2
+CLOCKS = ("refb", "late_p", "late_c")
 
 # the count chain's own cells, which a second run at ss puts on the margin cards
 FRINGE_CELLS = ("prescaler", "ripple_counter", "sample_flop", "delay_line")
@@ -176,14 +187,13 @@ class Timing:
     record: Record = None
 
 
-# nodes of the delay line while the reference is low: the tap and prescaler copies, the
-# counter bit copies reset, and the spacing stages of late_p and late_c
+# nodes of the delay line while the reference is low: the tap and prescaler copies, and the
+# stacked stages, whose outputs alternate from 1 after qp and whose inner nodes sit at the rail
+# that their own side ties to
 DELAY_REST = (
     {"rb": 1, "ck": 0, "ckd": 1, "sp": 1, "nsp": 0, "px": 0, "xp": 0, "qp": 0},
-    *({f"cb{bit}": 1, f"ma{bit}": 0, f"mb{bit}": 1, f"mf{bit}": 0, f"sa{bit}": 0, f"q{bit}": 1,
-       f"qb{bit}": 0, f"m{bit}": 1, f"mo{bit}": 0} for bit in range(5)),
-    {"pb": 1, "p1": 0, "pe1": 1, "p2": 1, "pe2": 0},
-    {"c1": 1, "ce1": 0, "c2": 0, "ce2": 1, "c3": 1, "ce3": 0},
+    {"d1": 1, "dn1": 0, "dm1": 0, "dp1": 1, "dq1": 1},
+    *({f"d{stage}": stage % 2, f"dn{stage}": 0, f"dp{stage}": 1} for stage in range(2, 12)),
 )
 
 
@@ -234,7 +244,7 @@ def settle(corner, code, folder, step=MAX_STEP):
     lines += [f"Cload_{tap} {tap} 0 {TAP_LOAD_F:g}" for tap in TAPS]
     lines += [".ic v(xcore.a)={vdd} v(xcore.b)=0 v(xcore.c)={vdd}",
               ".control", "set wr_vecnames", "set wr_singlescale",
-              f"tran {step:g} {SETTLE_TIME:g} {SETTLE_TIME / 2:g} {step:g} uic",
+              f"tran {step:g} {SETTLE_TIME:g} {SETTLE_TIME - SETTLE_RECORD:g} {step:g} uic",
               "wrdata settle.dat all", ".endc", ".end", ""]
     spice.run(corner.finish("\n".join(lines)), folder, name="settle")
     return settled_state(Path(folder) / "settle.dat", corner.vdd)
@@ -367,13 +377,13 @@ def true_count(edges, carry, sample):
     return (last - origin) % MODULUS
 
 
-def sample_bits(waves, time_axis, vdd, settle=50e-12):
-    """every flop output at the end of the run, 0 or 1"""
+def sample_bits(waves, time_axis, vdd, settle=50e-12, flops=FLOPS):
+    """each flop output at the end of the run, 0 or 1"""
     late = time_axis >= time_axis[-1] - settle
     if time_axis[-1] - time_axis[0] < settle or np.count_nonzero(late) < 2:
         raise CountError("run too short to read the samples")
     bits = {}
-    for flop in FLOPS:
+    for flop in flops:
         value = waves[flop][late]
         if np.all(value > 0.8 * vdd):
             bits[flop] = 1
@@ -752,9 +762,31 @@ def prefix_run(corner, code, state, period, starts, folder, step=SLICE_STEP):
     return wave_record(Path(folder) / "prefix.dat")
 
 
-def slice_stop(timing, index):
-    """end of one offset's slice run, SLICE_TAIL after late_c reaches its flops"""
-    return reference_time(timing, index) + timing.late_c + SLICE_TAIL
+def clock_delays(timing):
+    return {"refb": 0.0, "late_p": timing.late_p, "late_c": timing.late_c}
+
+
+def sampled_clocks(timing, index):
+    """clocks whose flops an offset's run samples: the reference and each later clock with a net
+    of its flops moving near its edge"""
+    record = timing.record
+    if record is None:
+        raise CountError("no pilot record to choose the sampled clocks from")
+    reference = reference_time(timing, index)
+    width = SAMPLE_SKEW + QUIET_STEPS * timing.period / STEPS_PER_OFFSET_PERIOD
+    clocks = ["refb"]
+    for clock in CLOCKS[1:]:
+        edge = reference + clock_delays(timing)[clock]
+        reach = timing.guards[clock] + width
+        nets = {SAMPLED[flop][1] for flop in FLOPS if SAMPLED[flop][0] == clock}
+        if any(start - reach <= edge <= end + reach for net in nets for start, end in record.spans[net]):
+            clocks.append(clock)
+    return tuple(clocks)
+
+
+def slice_stop(timing, index, clocks=CLOCKS):
+    """end of one offset's slice run, SLICE_TAIL after the last of its clocks reaches its flops"""
+    return reference_time(timing, index) + max(clock_delays(timing)[clock] for clock in clocks) + SLICE_TAIL
 
 
 def resumed_slice(corner, code, state, ref_time, stop, saved, folder, title):
@@ -772,12 +804,13 @@ def resumed_slice(corner, code, state, ref_time, stop, saved, folder, title):
 def resumed_run(corner, code, state, timing, index, start, saved, prefix, folder):
     """one offset's slice run from its snapshot, joined to the prefix before it, and its result"""
     ref_time = reference_time(timing, index) - timing.ref_delay
-    stop = slice_stop(timing, index)
+    clocks = sampled_clocks(timing, index)
+    stop = slice_stop(timing, index, clocks)
     resumed = resumed_slice(corner, code, state, ref_time, stop, saved, folder, f"offset {index} from a snapshot")
     time_axis, waves = snapshot.joined(prefix, resumed, start, ref_time)
     if time_axis[-1] < stop:
         raise CountError(f"offset {index}: the resumed run ends at {time_axis[-1]:.4e} s, before {stop:.4e} s")
-    return offset_result(timing, index, time_axis, waves, corner.vdd)
+    return offset_result(timing, index, time_axis, waves, corner.vdd, clocks)
 
 
 def resume_check(corner, code, state, period, saved, record, folder, step=SLICE_STEP):
@@ -801,15 +834,25 @@ def edge_drift(unbroken, resumed, start, stop, tolerance=RESUME_TOLERANCE):
     return float(worst)
 
 
-def offset_result(timing, index, time_axis, waves, vdd):
-    """the sampled codes of one offset's run and its count error"""
+def offset_result(timing, index, time_axis, waves, vdd, clocks=CLOCKS):
+    """the sampled codes of one offset's run, the flops of the clocks it did not reach taken from
+    the pilot, and its count error"""
     refb = rising(time_axis, waves["refb"], vdd)
     if refb.size != 1:
         raise CountError(f"offset {index}: {refb.size} reference edges at the flops")
     carry = carry_edge(time_axis, waves, vdd)
     edges = tap_edges(time_axis, waves, vdd)
     true = true_count(edges, carry, refb[0])
-    bits = sample_bits(waves, time_axis, vdd)
+    bits = sample_bits(waves, time_axis, vdd, flops=[flop for flop in FLOPS if SAMPLED[flop][0] in clocks])
+    if len(bits) < len(FLOPS):
+        if timing.record is None:
+            raise CountError(f"offset {index}: no pilot record for the flops the run did not reach")
+        pilot = sample_state(timing, refb[0])
+        for flop in FLOPS:
+            if flop not in bits:
+                if pilot[flop] is None:
+                    raise CountError(f"offset {index}: {flop} is moving in the pilot, but its clock was not run")
+                bits[flop] = pilot[flop]
     if timing.record is not None:
         check_settled(timing, index, refb[0], bits)
     codes = codes_of(bits)
@@ -901,6 +944,8 @@ def coherence(corner, code, settled, folder, jobs, every_moving=False):
 
     simulated = simulated_offsets(timing, every_moving=every_moving)
     log(f"{len(simulated)} of {OFFSETS} offsets on transistors: {' '.join(str(index) for index in simulated)}")
+    last = [sampled_clocks(timing, index)[-1] for index in simulated]
+    log("runs stop after " + ", ".join(f"{clock} {last.count(clock)}" for clock in CLOCKS))
 
     # one run up to the last chosen offset, then each offset from its snapshot
     starts = snapshot_starts(timing, simulated)

@@ -485,6 +485,78 @@ def test_slices_stop_a_tail_after_late_c():
     assert count.slice_stop(timing, 0) == pytest.approx(150e-12 + 320e-12 + 140e-12)
 
 
+def test_offsets_sample_the_late_clocks_only_near_their_nets_edges():
+    timing = count.pilot_timing(*pilot_waves(), VDD, 1.18e-9)
+    step = PERIOD / count.STEPS_PER_OFFSET_PERIOD
+
+    def index_at(reference):
+        return round((reference - timing.carry + timing.period) / step)
+
+    # late_c 320 ps after the reference, over the carry's ripple at 300 to 360 ps
+    assert count.sampled_clocks(timing, index_at(timing.carry + 40e-12 - 320e-12))[-1] == "late_c"
+
+    # late_p 90 ps after the reference, over the q1 edge
+    assert count.sampled_clocks(timing, index_at(timing.carry - 90e-12)) == ("refb", "late_p")
+
+    # both far from their nets' edges: the reference's flops alone
+    quiet = index_at(timing.carry + 200e-12)
+    assert count.sampled_clocks(timing, quiet) == ("refb",)
+
+    # the quiet reach holds two offset steps beyond the guard and skew, on either side
+    edge = timing.carry + 40e-12 - 320e-12
+    reach = timing.guards["late_c"] + count.SAMPLE_SKEW + count.QUIET_STEPS * step
+    spans = [span for net in count.COUNTER for span in timing.record.spans[net]]
+    first, last = min(span[0] for span in spans), max(span[1] for span in spans)
+    for index in range(count.OFFSETS):
+        at = count.reference_time(timing, index) + timing.late_c
+        near = first - reach <= at <= last + reach
+        assert ("late_c" in count.sampled_clocks(timing, index)) == near
+
+    with pytest.raises(CountError, match="no pilot record"):
+        count.sampled_clocks(dataclasses.replace(timing, record=None), quiet)
+
+
+def test_slices_stop_a_tail_after_their_last_clock():
+    timing = count.Timing(period=250e-12, carry=400e-12, ref_delay=24e-12, late_p=90e-12, late_c=320e-12)
+    assert count.slice_stop(timing, 48, ("refb",)) == pytest.approx(400e-12 + 140e-12)
+    assert count.slice_stop(timing, 48, ("refb", "late_p")) == pytest.approx(400e-12 + 90e-12 + 140e-12)
+    assert count.slice_stop(timing, 48, ("refb", "late_c")) == pytest.approx(400e-12 + 320e-12 + 140e-12)
+
+
+def test_offset_result_takes_the_flops_of_clocks_not_run_from_the_pilot():
+    timing = count.pilot_timing(*pilot_waves(), VDD, 1.18e-9)
+    reference = 0.6e-9
+    time_axis, waves = pilot_waves(ref_time=reference)
+    stop = time_axis <= reference + count.SLICE_TAIL
+    time_axis = time_axis[stop]
+    waves = {net: value[stop] for net, value in waves.items()}
+    assert count.sampled_clocks(timing, round((reference - timing.carry + timing.period)
+                                              / (PERIOD / count.STEPS_PER_OFFSET_PERIOD))) == ("refb",)
+
+    # the run holds the reference's flops as at one of its instants, and the late flops undecided
+    early = count.group_states(timing, reference)["refb"][0]
+    bits = {flop: value or 0 for flop, value in early.items()}
+    waves.update(flop_waves(time_axis, bits))
+    for flop in count.FLOPS:
+        if count.SAMPLED[flop][0] != "refb":
+            waves[flop] = np.full_like(time_axis, VDD / 2)
+    pilot = count.sample_state(timing, reference)
+    result = count.offset_result(timing, 99, time_axis, waves, VDD, ("refb",))
+    expected = count.codes_of({**bits, **{flop: pilot[flop] for flop in count.FLOPS if flop not in bits}})
+    assert result[3] == expected
+    assert expected[4] == 0 and expected[2] != 0
+
+    # read in full, the undecided late flops fail
+    with pytest.raises(CountError, match="undecided"):
+        count.offset_result(timing, 99, time_axis, waves, VDD)
+
+    # a late flop whose net the pilot has moving cannot be taken from it
+    moving = count.sample_state(timing, reference)
+    with pytest.raises(CountError, match="no pilot record"):
+        count.offset_result(dataclasses.replace(timing, record=None), 99, time_axis, waves, VDD, ("refb",))
+    assert all(value is not None for flop, value in moving.items() if count.SAMPLED[flop][0] != "refb")
+
+
 class PlainCorner:
     vdd = VDD
     temp = 25.0
@@ -667,8 +739,8 @@ def test_settle_deck_takes_the_step_asked(monkeypatch, tmp_path):
     for step in (count.MAX_STEP, count.PROBE_STEP):
         with pytest.raises(SimError):
             count.settle(Corner(), (8, 121), tmp_path, step)
-    assert "tran 2e-12 4e-09 2e-09 2e-12 uic" in decks[0]
-    assert "tran 4e-12 4e-09 2e-09 4e-12 uic" in decks[1]
+    assert "tran 2e-12 4e-09 1e-09 2e-12 uic" in decks[0]
+    assert "tran 4e-12 4e-09 1e-09 4e-12 uic" in decks[1]
     assert decks[1].replace("4e-12", "2e-12") == decks[0]
 
 
@@ -821,3 +893,14 @@ def test_fringe_corner_puts_the_count_chain_alone_on_the_margin_cards(tmp_path):
     signoff.write_text(signoff.read_text().replace("subckt delay_line", "subckt other"))
     with pytest.raises(parasitics.EstimateError, match="delay_line"):
         count.fringe_corner(corner, signoff, tmp_path / "missing")
+
+
+def test_delay_line_rest_state_names_every_inner_net():
+    text = (spice.ROOT / "spice" / "delay_line.sp").read_text()
+    nets = set()
+    for line in text.splitlines():
+        if line.startswith("N"):
+            nets.update(line.split()[1:4])
+    nets -= {"vdd", "vss", "in", "late_p", "late_c"}
+    rest = {net for group in count.DELAY_REST for net in group}
+    assert rest == nets
