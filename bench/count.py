@@ -78,6 +78,7 @@ PILOT_STOP_PERIODS = 10
 # whole offset. The reference's flops are always sampled.
 QUIET_STEPS = 2
 CLOCKS = ("refb", "late_p", "late_c")
+CARRY_TAIL = 20e-12
 
 # the count chain's own cells, which a second run at ss puts on the margin cards
 FRINGE_CELLS = ("prescaler", "ripple_counter", "sample_flop", "delay_line")
@@ -784,9 +785,22 @@ def sampled_clocks(timing, index):
     return tuple(clocks)
 
 
+def carry_settled(timing):
+    """when the pilot's full carry has settled, the last counter bit past its rail"""
+    spans = [end for net in COUNTER for start, end in timing.record.spans[net]
+             if timing.carry - timing.period / 12 <= start < timing.carry + 2 * timing.period]
+    if len(spans) < len(COUNTER):
+        raise CountError("the pilot does not hold the full carry")
+    return max(spans)
+
+
 def slice_stop(timing, index, clocks=CLOCKS):
-    """end of one offset's slice run, SLICE_TAIL after the last of its clocks reaches its flops"""
-    return reference_time(timing, index) + max(clock_delays(timing)[clock] for clock in clocks) + SLICE_TAIL
+    """end of one offset's slice run, SLICE_TAIL after the last of its clocks reaches its flops,
+    and never before the carry has settled, which every run checks on its own counter"""
+    stop = reference_time(timing, index) + max(clock_delays(timing)[clock] for clock in clocks) + SLICE_TAIL
+    if timing.record is not None:
+        stop = max(stop, carry_settled(timing) + CARRY_TAIL)
+    return stop
 
 
 def resumed_slice(corner, code, state, ref_time, stop, saved, folder, title):

@@ -523,6 +523,18 @@ def test_slices_stop_a_tail_after_their_last_clock():
     assert count.slice_stop(timing, 48, ("refb", "late_c")) == pytest.approx(400e-12 + 320e-12 + 140e-12)
 
 
+def test_short_slices_run_until_the_carry_has_settled():
+    timing = count.pilot_timing(*pilot_waves(), VDD, 1.18e-9)
+    settled = timing.record.spans["k4"][-1][1]
+    assert count.carry_settled(timing) == pytest.approx(settled)
+    assert count.slice_stop(timing, 0, ("refb",)) == pytest.approx(settled + count.CARRY_TAIL)
+    late = count.OFFSETS - 1
+    assert count.slice_stop(timing, late, ("refb",)) == pytest.approx(
+        count.reference_time(timing, late) + count.SLICE_TAIL)
+    with pytest.raises(CountError, match="full carry"):
+        count.carry_settled(dataclasses.replace(timing, carry=timing.carry + 3 * timing.period))
+
+
 def test_offset_result_takes_the_flops_of_clocks_not_run_from_the_pilot():
     timing = count.pilot_timing(*pilot_waves(), VDD, 1.18e-9)
     reference = 0.6e-9
