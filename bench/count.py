@@ -78,6 +78,8 @@ PILOT_STOP_PERIODS = 10
 # whole offset. The reference's flops are always sampled.
 QUIET_STEPS = 2
 CLOCKS = ("refb", "late_p", "late_c")
+# A run that stops mid-ripple checks the counter bits that the pilot has settled a tail before
+# its end, and runs at least a tail past the carry's q1 edge.
 CARRY_TAIL = 20e-12
 
 # the count chain's own cells, which a second run at ss puts on the margin cards
@@ -334,8 +336,9 @@ def tap_edges(time_axis, waves, vdd):
     return sorted(edges)
 
 
-def carry_edge(time_axis, waves, vdd):
-    """time of the q1 edge that carries 11111 to 00000, checked on the counter itself"""
+def carry_edge(time_axis, waves, vdd, settled=COUNTER):
+    """time of the q1 edge that carries 11111 to 00000, checked on the counter itself: every bit
+    high before it, and each settled bit low by the next q1 edge or the end of the run"""
     edges = rising(time_axis, waves["pre1"], vdd)
     if edges.size == 0:
         raise CountError("q1 never rises")
@@ -346,7 +349,7 @@ def carry_edge(time_axis, waves, vdd):
     after = time_axis < edges[1] if edges.size > 1 else np.ones_like(before)
     for bit in COUNTER:
         value = waves[bit]
-        if value[before][-1] < 0.8 * vdd or value[after][-1] > 0.2 * vdd:
+        if value[before][-1] < 0.8 * vdd or (bit in settled and value[after][-1] > 0.2 * vdd):
             raise CountError(f"counter bit {bit} is not 1 before the carry and 0 after it")
     return carry
 
@@ -786,21 +789,29 @@ def sampled_clocks(timing, index):
 
 
 def carry_settled(timing):
-    """when the pilot's full carry has settled, the last counter bit past its rail"""
-    spans = [end for net in COUNTER for start, end in timing.record.spans[net]
-             if timing.carry - timing.period / 12 <= start < timing.carry + 2 * timing.period]
-    if len(spans) < len(COUNTER):
-        raise CountError("the pilot does not hold the full carry")
-    return max(spans)
+    """when each counter bit of the pilot's full carry has settled past its rail"""
+    settled = {}
+    for net in COUNTER:
+        ends = [end for start, end in timing.record.spans[net]
+                if timing.carry - timing.period / 12 <= start < timing.carry + 2 * timing.period]
+        if len(ends) != 1:
+            raise CountError(f"the pilot does not hold the full carry on {net}")
+        settled[net] = ends[0]
+    return settled
+
+
+def settled_bits(timing, end):
+    """counter bits that the pilot has settled from the carry a tail before a run's end"""
+    if timing.record is None:
+        return COUNTER
+    return tuple(bit for bit, when in carry_settled(timing).items() if when + CARRY_TAIL <= end)
 
 
 def slice_stop(timing, index, clocks=CLOCKS):
     """end of one offset's slice run, SLICE_TAIL after the last of its clocks reaches its flops,
-    and never before the carry has settled, which every run checks on its own counter"""
-    stop = reference_time(timing, index) + max(clock_delays(timing)[clock] for clock in clocks) + SLICE_TAIL
-    if timing.record is not None:
-        stop = max(stop, carry_settled(timing) + CARRY_TAIL)
-    return stop
+    and never before a tail after the carry's q1 edge, which every run checks"""
+    return max(reference_time(timing, index) + max(clock_delays(timing)[clock] for clock in clocks) + SLICE_TAIL,
+               timing.carry + CARRY_TAIL)
 
 
 def resumed_slice(corner, code, state, ref_time, stop, saved, folder, title):
@@ -854,7 +865,7 @@ def offset_result(timing, index, time_axis, waves, vdd, clocks=CLOCKS):
     refb = rising(time_axis, waves["refb"], vdd)
     if refb.size != 1:
         raise CountError(f"offset {index}: {refb.size} reference edges at the flops")
-    carry = carry_edge(time_axis, waves, vdd)
+    carry = carry_edge(time_axis, waves, vdd, settled_bits(timing, time_axis[-1]))
     edges = tap_edges(time_axis, waves, vdd)
     true = true_count(edges, carry, refb[0])
     bits = sample_bits(waves, time_axis, vdd, flops=[flop for flop in FLOPS if SAMPLED[flop][0] in clocks])

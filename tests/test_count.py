@@ -523,14 +523,30 @@ def test_slices_stop_a_tail_after_their_last_clock():
     assert count.slice_stop(timing, 48, ("refb", "late_c")) == pytest.approx(400e-12 + 320e-12 + 140e-12)
 
 
-def test_short_slices_run_until_the_carry_has_settled():
+def test_short_slices_check_the_bits_settled_before_their_end():
     timing = count.pilot_timing(*pilot_waves(), VDD, 1.18e-9)
-    settled = timing.record.spans["k4"][-1][1]
-    assert count.carry_settled(timing) == pytest.approx(settled)
-    assert count.slice_stop(timing, 0, ("refb",)) == pytest.approx(settled + count.CARRY_TAIL)
+    settled = count.carry_settled(timing)
+    assert settled["k4"] == pytest.approx(timing.record.spans["k4"][-1][1])
+    assert settled["k0"] < settled["k2"] < settled["k4"]
+    assert count.slice_stop(timing, 0, ("refb",)) == pytest.approx(timing.carry + count.CARRY_TAIL)
     late = count.OFFSETS - 1
     assert count.slice_stop(timing, late, ("refb",)) == pytest.approx(
         count.reference_time(timing, late) + count.SLICE_TAIL)
+
+    # cut mid-ripple, a run checks the bits already low and not the rest
+    end = settled["k2"] + count.CARRY_TAIL
+    assert count.settled_bits(timing, end) == ("k0", "k1", "k2")
+    assert count.settled_bits(timing, 1.2e-9) == count.COUNTER
+    assert count.settled_bits(dataclasses.replace(timing, record=None), end) == count.COUNTER
+    time_axis, waves = pilot_waves()
+    cut = time_axis <= end
+    time_axis, waves = time_axis[cut], {net: value[cut] for net, value in waves.items()}
+    assert carry_edge(time_axis, waves, VDD, ("k0", "k1", "k2")) == pytest.approx(timing.carry, abs=STEP)
+    with pytest.raises(CountError, match="k4"):
+        carry_edge(time_axis, waves, VDD)
+    waves["k1"] = np.full_like(time_axis, VDD)
+    with pytest.raises(CountError, match="k1"):
+        carry_edge(time_axis, waves, VDD, ("k0", "k1", "k2"))
     with pytest.raises(CountError, match="full carry"):
         count.carry_settled(dataclasses.replace(timing, carry=timing.carry + 3 * timing.period))
 
