@@ -20,7 +20,7 @@ Nnnx xp sp vss vss nmos_lvt L=20n nfin=1 psej=9n pdej=9n $ as Nnx0
 Nnq qp sp vss vss nmos_lvt L=20n nfin=2 psej=18n pdej=18n $ as the q1 inverter
 Npq qp sp vdd vdd pmos_lvt L=20n nfin=2 psej=18n pdej=18n $ as the q1 inverter
 
-* late_p stage
+* first stage and late_p
 * its 6 fins of gate load qp about as the counter clock loads q1
 Nnd1 d1 qp dn1 vss nmos_lvt L=20n nfin=1 psej=9n pdej=9n $ min in a stack of 3, about 45 ps at ss into late_p's inverter and stage 2
 Nnm1 dn1 qp dm1 vss nmos_lvt L=20n nfin=1 psej=9n pdej=9n $ min in a stack of 3, about 45 ps at ss into late_p's inverter and stage 2
