@@ -448,6 +448,85 @@ Late taps that did not track
 
    The figures are from the pilot of the count slice at the count bench's code (``signoff sim signoff/tileclk.toml count`` at each corner for the new taps at fringe 1, and at ss with the margin fringe), with the DCO made to reach 4.4 GHz at ss by a bias resistor of 170 ohm and no fixed load on b and c in a copy that is not part of the design. The other rows, the 2.0 GHz windows, the old delay line and the sample flop (kit BUFx2 clock into a flop with one gate on q) come from scratch runs of the bench's own pilot and deck code on the same cells. The ring in the slice runs about 1.5% slower at ss than in the settling run that picks the code (253 to 256 ps against 250.6 ps), because its period is still settling after 4 ns, and the ring of every pilot was 248 to 256 ps.
 
+Late taps of too many devices
+   The copies of the counted cells made the delay line 162 devices, and the closed loop on transistors evaluates each of them at every time point. The late taps now come from the ``ta`` copy and the q1 copy of the note above through stacks of minimum devices. A stack of three on the q1 copy gives ``d1``, from which a 4-fin inverter drives ``late_p``, and ten stacks of two follow ``d1`` to a second 4-fin inverter that drives ``late_c``. The stack of three loads the q1 copy with 6 fins of gate, about as the counter clock loads q1, so the two gates that stood for pe1 were removed. A stack of minimum devices is the small logic whose extraction sets the margin fringe, and its delay follows the corner and the fringe as the counter's does. From ss to ff the full carry settles 1.86 times faster and ``late_c`` comes 1.83 times sooner, and at ss with the margin fringe both are 1.20 and 1.21 times slower. The delay line now has 64 devices.
+
+   .. list-table:: Count chain at the 4.0 GHz code with the stacked taps, ps from each ``ta`` edge
+      :header-rows: 1
+
+      * - Corner, fringe
+        - Prescaler settled
+        - Full carry settled
+        - ``late_p``
+        - ``late_p`` window
+        - ``late_c``
+        - ``late_c`` window
+      * - ss, 1
+        - 82.3
+        - 302.7
+        - 134.5
+        - 82.3 to 208.1
+        - 429.4
+        - 302.7 to 569.9
+      * - ss, 1.6
+        - 95.7
+        - 364.1
+        - 165.7
+        - 95.7 to 213.9
+        - 518.8
+        - 364.1 to 583.2
+      * - tt, 1
+        - 57.3
+        - 219.4
+        - 100.8
+        - 57.3 to 197.6
+        - 312.0
+        - 219.4 to 549.9
+      * - tt, 1.6
+        - 71.1
+        - 263.1
+        - 124.2
+        - 71.1 to 203.5
+        - 378.0
+        - 263.1 to 560.6
+      * - ff, 1
+        - 43.7
+        - 162.4
+        - 78.1
+        - 43.7 to 187.7
+        - 234.1
+        - 162.4 to 534.6
+      * - ff, 1.6
+        - 51.8
+        - 197.4
+        - 95.5
+        - 51.8 to 190.5
+        - 282.8
+        - 197.4 to 542.6
+
+   The new taps keep at least 34.3 ps from either bound of ``late_p`` (ff, below) and 64.4 ps from either bound of ``late_c`` (ss with the margin fringe, above). At the 2.0 GHz code the lower bounds stay within 4 ps of these and the upper bounds open (``late_p`` 134.7 ps in 83.0 to 393.2 ps and ``late_c`` 428.5 ps in 304.3 to 1099.0 ps at ss, 165.8 and 517.6 ps in 98.9 to 398.9 and 365.1 to 1111.7 ps at ss with the margin fringe, 78.1 and 234.2 ps in 45.2 to 320.6 and 165.8 to 1037.8 ps at ff), so the least margins there are 32.9 ps for ``late_p`` and 68.4 ps for ``late_c``, both at ff. The figures are from scratch runs of the count bench's pilot on the re-centred DCO at each corner's code for 4.0 and 2.0 GHz (codes 2/148, 7/113 and 16/106 for 4.0 GHz at ss, tt and ff), schematic with the estimate, and the count bench's own pilots at 4.0 GHz gave the same figures. Before the carry the ring of the slice ran at 265.6, 257.2 and 250.2 ps (ss, tt, ff) against 249.8 ps in the settling run at ss, and about 253 ps after it at ss. The delay line of 162 devices gave ``late_p`` 138.1 ps and ``late_c`` 413.0 ps at ss in the same slice.
+
+Offset runs past the clocks they sample
+   Every offset run on transistors went on until 140 ps after ``late_c``, although most of them are chosen for the flops of the reference or of ``late_p`` alone. A run now stops 140 ps after the last clock whose flops it samples, and never before 20 ps past the carry's q1 edge. The flops of a later clock are taken from the pilot where none of their nets moves within the clock's edge time, 10 ps and two offset steps of its edge, which is wider than the rule by which the pilot clears a whole offset. At ss 27 of the 70 runs stop after the reference and 26 after ``late_p`` (27 and 53 of 116 with the margin fringe).
+
+   .. list-table:: Count bench, ngspice CPU on this machine (``signoff sim signoff/tileclk.toml count`` at each corner, schematic)
+      :header-rows: 1
+
+      * - Corner
+        - Delay line of 162 devices, every run to ``late_c``
+        - Delay line of 64 devices, runs to their last clock
+      * - ss, both slices
+        - 1008 s (378 and 630), 65 and 110 offsets
+        - 664 s (280 and 384), 70 and 116 offsets
+      * - tt
+        - 240 s, 36 offsets
+        - 175 s, 35 offsets
+      * - ff
+        - 292 s, 49 offsets
+        - 198 s, 51 offsets
+
+   The runs before are of ad08e6e with one job on one core, at ss with the 3 ns settling record of the note Probe band too slow for the settling record, and those after are of 45a0101 (ss) and 0c56ba8 (tt, ff) with two jobs on two cores. Every run gave 0 glitches, and 0 at ss with the margin fringe.
+
 Offsets on transistors with slow edges
    With the estimate the reference's edge at the flops takes 33 ps at ss (40 ps at the margin fringe) and the tap edges about 30 ps, so within one edge time of the reference two taps are moving at almost every offset. Taken each on its own, as the pilot did, any such pair could decode more than a sixth off, and the count bench ran 150 of its 156 offsets on transistors (973 s of CPU at ss, every offset within one sixth). The pilot now takes the flops of one clock at one sampling instant within the clock's edge time of its edge, each flop reading its net's level there unless the net crosses half supply within 10 ps of that instant, and every transistor offset must read as at one of those instants. Checked against that run at ss, every transistor offset read so, and the offsets that the new rule clears were all within one sixth. At ss the bench now runs 79 offsets at the estimate and 127 at the margin fringe, where every sampled edge is slower still.
 
@@ -459,3 +538,9 @@ Margin netlist of the estimate's cells
 
 Bench devices without their perimeter
    The two gates that load ``tc`` in the count slice and the four devices of the mismatch bench's threshold deck had no junction perimeter, so ``spice.run`` refused both decks. They now carry 9 nm a fin.
+
+Probe band too slow for the settling record
+   On the re-centred ring the count bench stopped at ss while it searched for its code, because the ring in probe band 20 (about 1.5 GHz) crossed half supply on its way up only twice in the last 2 ns of the settling run, which the bench keeps, and the period needs three such edges. The settling runs now keep their last 3 ns, and their length stays 4 ns.
+
+Offset runs cut before the carry had settled
+   The offset runs of the count bench now stop a tail after the last clock whose flops they sample, and the first such run at ss stopped on its carry check, since a run that ended a tail after the reference still held the counter mid-ripple with bit 4 high. A run now reaches at least 20 ps past the carry's q1 edge, and it checks each counter bit that the pilot has settled 20 ps before the run's end.
