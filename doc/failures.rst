@@ -525,7 +525,7 @@ Offset runs past the clocks they sample
         - 292 s, 49 offsets
         - 198 s, 51 offsets
 
-   The runs before are of ad08e6e with one job on one core, at ss with the 3 ns settling record of the note Probe band too slow for the settling record, and those after are of 45a0101 (ss) and 0c56ba8 (tt, ff) with two jobs on two cores. Every run gave 0 glitches, and 0 at ss with the margin fringe.
+   The runs before are of ad08e6e with one job on one core, at ss with the 3 ns settling record of the note Probe band too slow for the settling record, and those after are of 45a0101 (ss) and 0c56ba8 (tt, ff) with two jobs on two cores. Every run gave 0 glitches, and 0 at ss with the margin fringe. The count part of the mismatch bench alone (``python3 -m bench.mismatch --count-code 7 113`` through a scratch configuration, at the count bench's code for every seed, as its sweeps were not run) gave 0 glitches at its four seeds at tt on 0c56ba8, with 37 to 45 offsets on transistors and 551 s of ngspice CPU.
 
 Offsets on transistors with slow edges
    With the estimate the reference's edge at the flops takes 33 ps at ss (40 ps at the margin fringe) and the tap edges about 30 ps, so within one edge time of the reference two taps are moving at almost every offset. Taken each on its own, as the pilot did, any such pair could decode more than a sixth off, and the count bench ran 150 of its 156 offsets on transistors (973 s of CPU at ss, every offset within one sixth). The pilot now takes the flops of one clock at one sampling instant within the clock's edge time of its edge, each flop reading its net's level there unless the net crosses half supply within 10 ps of that instant, and every transistor offset must read as at one of those instants. Checked against that run at ss, every transistor offset read so, and the offsets that the new rule clears were all within one sixth. At ss the bench now runs 79 offsets at the estimate and 127 at the margin fringe, where every sampled edge is slower still.
