@@ -104,7 +104,7 @@ A sample taken at reference edge n moves the code just after edge n+2. After a p
 
 | Address | Name | Access | Bits | Reset |
 | --- | --- | --- | --- | --- |
-| 0x0 | KI | read/write | [7:0] Ki, unsigned 4.4, fine codes per sixth, which also scales the landing margins of the DVFS and band steps | 0x1D (1.8125) |
+| 0x0 | KI | read/write | [7:0] Ki, unsigned 4.4, fine codes per sixth, which also scales the landing margins of the DVFS and band steps | 0x1A (1.625) |
 | 0x1 | N_TARGET | read | [4:0] N | 16, or `preset_n` after a preset start |
 | 0x2 | STATUS | read | [0] lock, [1] lol, [2] fine_limit, [3] cal_done, [4] cal_fail, [5] clk_en, [6] dvfs_refused, [7] hold | 0 |
 | 0x3 | COARSE | read | [5:0] | 0 |
