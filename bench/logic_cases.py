@@ -146,7 +146,11 @@ def top_short(table, n=16, ceiling=0.97):
     target = n * F_REF
     first = min(coarse for coarse in range(COARSE_CODES) if table[coarse, TOP] < target)
     edited = shifted(table, first)
-    if edited[0, TOP] >= ceiling * target:
+
+    # With wide bands the first band that ends below N f_ref can hold the next N down
+    # only at its very end (band 10 at tt ends at 3.752 GHz), so it is then scaled up.
+    short = not coverage(edited, (n - 1) * F_REF, 0.02)
+    if short or edited[0, TOP] >= ceiling * target:
         edited = scaled(edited, 0.999 * ceiling * target / edited[0, TOP], {0})
     check_reachable(edited, {n})
     return edited

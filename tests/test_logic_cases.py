@@ -4,7 +4,7 @@ import pytest
 from bench import logic_cases as cases
 from bench.logic_cases import (CaseError, coverage, dead_zone, first, outside, refused, relocked,
                                top_just_reaching, top_short, without_n)
-from model.dco import ModelError
+from model.dco import COARSE_CODES, ModelError
 from model.loop import F_REF
 from model.rtl_loop import RtlTrace
 
@@ -156,7 +156,19 @@ def test_unreachable_n_has_no_band(table):
 def test_short_top_stops_below_4_ghz(table):
     edited = top_short(table)
     assert max(edited.values()) < 0.97 * 4e9
-    assert coverage(edited, 3.75e9)
+    assert coverage(edited, 3.75e9, 0.02)
+
+
+def test_short_top_raises_a_top_band_that_ends_at_the_next_n():
+    # band 3 ends at 3.752 GHz, so 3.75 GHz lies within 1% of its fast end
+    table = {(coarse, fine): 3.752e9 * 0.95 ** (coarse - 3) * (1 if fine == TOP else 0.83)
+             for coarse in range(COARSE_CODES) for fine in (0, TOP)}
+    table = {key: value * 1.2 if key[0] < 3 else value for key, value in table.items()}
+    assert not coverage(table, 3.75e9, 0.02)
+    edited = top_short(table)
+    assert edited[0, TOP] == pytest.approx(0.999 * 0.97 * 4e9)
+    assert edited[1, TOP] == pytest.approx(3.752e9 * 0.95)
+    assert coverage(edited, 3.75e9, 0.02) == [0]
 
 
 def test_top_band_just_reaches_4_ghz(table):
