@@ -372,8 +372,10 @@ Controller margins
 Landing margins counted in fine codes
    A DVFS step landed its codes 4N fine codes toward the slow side and a band step 5N/8 codes, both sized from the fine gain before the device parasitic estimate. On test tables with every fine gain halved and Ki doubled to match, the same counts made ``codes_high`` at ss run +1.58% fast, with 7 cycles more than 1% fast (logic cases on 99836ec, scratch tables). Both margins are now 9/4·N·Ki and 3/8·N·Ki codes, which with Ki set from the measured fine gain are 3.45% and 0.58% of N f_ref at g = 0.092, and the same case runs +0.37% fast on the test tables and +0.44% on the committed ones (logic cases on 6bc7b2f).
 
-Two band steps on a bank of narrow bands (open)
+Two band steps on a bank of narrow bands
    The band step reaches at most two bands from the stored band, which covers a lasting 5% supply change with the committed tables. On the test tables with every band half as wide the same change needs up to five, so the code waits at an end, lock is lost and the recovery's search clears the drift, and the step to N = 16 after a 5% supply rise lands 4.2 to 7.4% fast (logic cases and model runs on 6bc7b2f, scratch tables). The reach is sized from today's fine range in percent, and the re-centred bank's tables must show whether it holds. A reach beyond two bands reuses the stored spacing farther from where it was measured, which lands off by the spread of the spacings (R14).
+
+   The re-centred bank's tables hold the reach of two. With the band search of the model on the tables at tt, ss and ff, a lasting 5% supply change at 2% per 1% needs at most two band steps from the stored band of any N, two only for a rise at N = 15 at tt and ss. In the logic bench on 64e5893 the step to N = 16 after a 5% rise at N = 8 lands in band 9 from the stored band 7 at tt, in band 3 from band 2 at ss and in band 19 from band 17 at ff, up to 4.7, 1.8 and 2.4% slow, and settles there, so the landing takes the whole reach at tt and ff. At ss no band holds N = 15 after a 5% drop, because bands 1 and 2 leave 4.05 to 4.31 GHz uncovered, and no reach mends that.
 
 Count chain on the estimate
 ---------------------------
@@ -459,3 +461,21 @@ Margin netlist of the estimate's cells
 
 Bench devices without their perimeter
    The two gates that load ``tc`` in the count slice and the four devices of the mismatch bench's threshold deck had no junction perimeter, so ``spice.run`` refused both decks. They now carry 9 nm a fin.
+
+DCO tables of the re-centred ring
+---------------------------------
+
+Short top band at tt
+   The case that leaves N = 16 out of every band takes the first band that ends below 4.0 GHz as its top band. With the re-centred tables that is band 10 at tt, which ends at 3.752 GHz, so N = 15 lay within 1% of its fast end and the bench stopped before it ran a case. The top band is now scaled up to end at 0.97 of 4.0 GHz when it cannot hold the next N down 2% of its range from the end, as it is scaled down when it ends higher.
+
+Second loss within the band step's reach at ss
+   The case of a second loss of lock slows the ring by 20% at N = 12. At ss the stored band 5 reaches 3.75 GHz two band steps away in band 3, so the band steps took the change and no search ran. The case now slows the ring by 25% at N = 11, which lies at least three bands from the stored band at every corner, and a test holds that against the tables and the logic's reach.
+
+End reached on target at ff
+   The lasting supply case asked for a band step within 4 cycles of every arrival of the fine code at the end that the error drives it to. At ff after the 5% rise the loop stepped to band 17 and its code reached 0 with the clock 0.01% above 4.0 GHz, where the filter took 60 cycles to push past the end, so the step came late with the clock on target and locked. A step is now owed at once only when the code reaches its end with the clock at least 0.25% off the way that the error drives it.
+
+Model runs that started before a slower search
+   Every controller run of the model bench makes its own cold start and starts its events 256 cycles after the cold start at nominal locks. With the stored codes 3% low the run calibrates on a ring 3% fast, and at ss the search then took 349 cycles longer, so ``dvfs_codes_low`` was not locked at N = 16 when its step came and the bench stopped (model bench at ss on 4de2425). The bench now also makes a cold start on the faster ring and starts every run after the later of the two locks.
+
+Smooth fine code in the jitter test (open)
+   ``test_smooth_fine_code_leaves_out_its_quantization`` holds that the cycle model with a fractional fine code jitters less than with the integer code, with no device noise, at the 4 GHz code of the ss table. On the re-centred ss table that code is band 2, fine 223, and the integer loop rests on 223 and 224 with 1.23 ps, while the fractional code follows every count and gives 2.05 ps at Ki 1.625 (2.30 ps at 1.8125, so the table and not Ki moves it). With the target put half-way between two codes it is 1.13 against 2.02 ps, and on the earlier tt table 1.85 against 3.15 ps. The integer code's dead band can hide count quantization that the smooth code passes on, so the test's premise does not hold in general, and the test fails on these tables. It is left failing until the count-quantization figure of the model bench is reworked.
