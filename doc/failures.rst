@@ -482,3 +482,6 @@ Smooth fine code in the jitter test (open)
 
 Model sweep abort at ff (open)
    The model bench at ff stopped in its sweep of the bands around 2.0 GHz: band 36 at fine 128, stepped at 6.467 ps, met "timestep too small" on node ``en`` 14.8 ps after its ``uic`` start (model bench at ff on e9973d4). The same code alone in a deck of its own aborts the same way, and at steps of 4, 5, 6, 6.4 and 6.5 ps it runs through, so the abort does not come from the sweep's chunks but from that step on the re-centred ring. The step is set by the sweep from the band's predicted period, and the deck drives ``en`` through 1 kohm. The model bench has no figure at ff until the sweep's steps or the deck's enable drive are mended.
+
+Band hopping across the gap at ss (open)
+   At ss the re-centred bank leaves 4.05 to 4.31 GHz to no band, between band 2 at fine 255 and band 1 at fine 0, against 4.09 to 4.24 GHz before. In the model bench's slow supply drop of 5% over 256 cycles (``drift_drop``) the code at 4.0 GHz reaches the top of band 2, waits until the clock is about 2% slow, steps to band 1 and lands at fine 0 up to 4.06% fast, and steps straight back. It made 11 band steps, and 57 cycles ran more than 1% fast (model bench at ss on e9973d4). The run is left out of the ``overclock`` figure, so no row shows it. The gate of N/2 on the 4-cycle sum was set for the narrower gap, and a step into a band whose slow end lies above the target cannot land slow whatever the gate.
