@@ -217,7 +217,7 @@ def scaled(table, factor):
     return {code: hz * factor for code, hz in table.items()}
 
 
-@pytest.mark.parametrize("factor, low, high", [(1.0, 6, 32), (0.94, 5, 30), (0.97, 6, 31), (1.04, 7, 34), (1.06, 7, 35)])
+@pytest.mark.parametrize("factor, low, high", [(1.0, 5, 30), (0.94, 5, 27), (0.97, 5, 28), (1.04, 6, 31), (1.06, 6, 32)])
 def test_sweep_reaches_a_spare_at_each_end(factor, low, high):
     table = scaled(tt_table(), factor)
     asked = []
@@ -264,19 +264,19 @@ def test_seed_tables_swept_to_their_spares():
 def test_each_seed_finds_its_own_spares():
     table = tt_table()
     tables = mismatch.sweep(lambda task: table[task[1]] * (0.94 if task[0] == 2 else 1.06), [1, 2])
-    assert (min(tables[1])[0], max(tables[1])[0]) == (7, 35)
-    assert (min(tables[2])[0], max(tables[2])[0]) == (5, 30)
+    assert (min(tables[1])[0], max(tables[1])[0]) == (6, 32)
+    assert (min(tables[2])[0], max(tables[2])[0]) == (5, 27)
 
 
 def test_next_band_at_either_end():
     table = tt_table()
-    middle = {code: hz for code, hz in table.items() if 7 <= code[0] <= 31}
-    assert mismatch.next_bands(middle) == [6, 32]
-    low = {code: hz for code, hz in table.items() if 6 <= code[0] <= 31}
-    high = {code: hz for code, hz in table.items() if 7 <= code[0] <= 32}
-    assert mismatch.next_bands(low) == [32]
-    assert mismatch.next_bands(high) == [6]
-    assert mismatch.next_bands({code: hz for code, hz in table.items() if 6 <= code[0] <= 32}) == []
+    middle = {code: hz for code, hz in table.items() if 6 <= code[0] <= 29}
+    assert mismatch.next_bands(middle) == [5, 30]
+    low = {code: hz for code, hz in table.items() if 5 <= code[0] <= 29}
+    high = {code: hz for code, hz in table.items() if 6 <= code[0] <= 30}
+    assert mismatch.next_bands(low) == [30]
+    assert mismatch.next_bands(high) == [5]
+    assert mismatch.next_bands({code: hz for code, hz in table.items() if 5 <= code[0] <= 30}) == []
 
     # the coarse range ends the search
     top = {(0, 0): 3.0e9, (0, 255): 3.5e9, (63, 0): 2.5e9, (63, 255): 3.9e9}
@@ -284,14 +284,14 @@ def test_next_band_at_either_end():
 
 
 def test_window_check_fails_on_a_gap_or_a_missing_spare():
-    table = {code: hz for code, hz in tt_table().items() if 6 <= code[0] <= 32}
+    table = {code: hz for code, hz in tt_table().items() if 5 <= code[0] <= 30}
     mismatch.check_window(table)
-    with pytest.raises(MismatchError, match="32 meet"):
-        mismatch.check_window({code: hz for code, hz in table.items() if code[0] <= 31})
-    with pytest.raises(MismatchError, match="6 meet"):
-        mismatch.check_window({code: hz for code, hz in table.items() if code[0] >= 7})
+    with pytest.raises(MismatchError, match="30 meet"):
+        mismatch.check_window({code: hz for code, hz in table.items() if code[0] <= 29})
+    with pytest.raises(MismatchError, match="5 meet"):
+        mismatch.check_window({code: hz for code, hz in table.items() if code[0] >= 6})
 
-    # bands 15 to 22 left out, so bands 14 and 23 leave 2.48 to 2.71 GHz to none
+    # bands 15 to 22 left out, so bands 14 and 23 leave 2.29 to 2.54 GHz to none
     holed = {code: hz for code, hz in table.items() if not 15 <= code[0] <= 22}
     with pytest.raises(MismatchError, match="met by no band"):
         mismatch.check_window(holed)
