@@ -562,8 +562,8 @@ End reached on target at ff
 Model runs that started before a slower search
    Every controller run of the model bench makes its own cold start and starts its events 256 cycles after the cold start at nominal locks. With the stored codes 3% low the run calibrates on a ring 3% fast, and at ss the search then took 349 cycles longer, so ``dvfs_codes_low`` was not locked at N = 16 when its step came and the bench stopped (model bench at ss on 4de2425). The bench now also makes a cold start on the faster ring and starts every run after the later of the two locks.
 
-Smooth fine code in the jitter test (open)
-   ``test_smooth_fine_code_leaves_out_its_quantization`` holds that the cycle model with a fractional fine code jitters less than with the integer code, with no device noise, at the 4 GHz code of the ss table. On the re-centred ss table that code is band 2, fine 223, and the integer loop rests on 223 and 224 with 1.23 ps, while the fractional code follows every count and gives 2.05 ps at Ki 1.625 (2.30 ps at 1.8125, so the table and not Ki moves it). With the target put half-way between two codes it is 1.13 against 2.02 ps, and at the 4 GHz code of the new tt table 1.85 against 3.15 ps. The integer code's dead band can hide count quantization that the smooth code passes on, so the test's premise does not hold in general, and the test fails on these tables. It is left failing until the count-quantization figure of the model bench is reworked.
+Smooth fine code in the jitter test
+   ``test_smooth_fine_code_leaves_out_its_quantization`` held that the cycle model with a fractional fine code jitters less than with the integer code, with no device noise, at the 4 GHz code of the ss table. On the re-centred ss table that code is band 2, fine 223, and the integer loop rests on 223 and 224 with 1.23 ps, while the fractional code follows every count and gives 2.05 ps at Ki 1.625 (2.30 ps at 1.8125, so the table and not Ki moves it). With the target put half-way between two codes it is 1.13 against 2.02 ps, and at the 4 GHz code of the new tt table 1.85 against 3.15 ps. The integer code's dead band can hide count quantization that the smooth code passes on, so the premise held for the old table only. The test now checks what the smooth loop does: its fine code leaves the integers and settles on the integer loop's operating point. The model bench's ``jitter_count_quantization_ps`` is a diagnostic figure that no row judges.
 
 Model sweep abort at ff (open)
    The model bench at ff stopped in its sweep of the bands around 2.0 GHz: band 36 at fine 128, stepped at 6.467 ps, met "timestep too small" on node ``en`` 14.8 ps after its ``uic`` start (model bench at ff on e9973d4). The same code alone in a deck of its own aborts the same way, and at steps of 4, 5, 6, 6.4 and 6.5 ps it runs through, so the abort does not come from the sweep's chunks but from that step on the re-centred ring. The step is set by the sweep from the band's predicted period, and the deck drives ``en`` through 1 kohm. The model bench has no figure at ff until the sweep's steps or the deck's enable drive are mended.
