@@ -14,7 +14,7 @@ Nns2 nv2 nbias vss vss nmos_lvt L=40n nfin=523 psej=4707n pdej=4707n
 Npi2 c b pv2 pv2 pmos_lvt L=40n nfin=300 psej=2700n pdej=2700n
 Nni2 c b nv2 nv2 nmos_lvt L=40n nfin=300 psej=2700n pdej=2700n
 
-* stage c to a, sized as stage a to b
+* stage c to a, three times stage a to b, into the fine bank on a
 Nps3 pv3 pbias vdd vdd pmos_lvt L=40n nfin=1569 psej=14121n pdej=14121n
 Nns3 nv3 nbias vss vss nmos_lvt L=40n nfin=1569 psej=14121n pdej=14121n
 Npi3 a c pv3 pv3 pmos_lvt L=40n nfin=900 psej=8100n pdej=8100n
@@ -61,79 +61,84 @@ Cc5_c c cb5_c {800.9f*cap_scale}
 Ncs5_c cb5_c c5 vss vss nmos_lvt L=20n nfin=668 psej=6012n pdej=6012n
 
 * fine drivers, three inverters a bit
-* dummy gates give every bit the stage loads of bit 7, so that all eight lines switch together
-Nf1p0 fx0 f0 vdd vdd pmos_lvt L=20n nfin=1 psej=9n pdej=9n $ the same light load on every kit buffer
-Nf1n0 fx0 f0 vss vss nmos_lvt L=20n nfin=1 psej=9n pdej=9n $ the same light load on every kit buffer
-Nf2p0 fy0 fx0 vdd vdd pmos_lvt L=20n nfin=1 psej=9n pdej=9n $ min, fan-out of about 10 with its dummy gate
-Nf2n0 fy0 fx0 vss vss nmos_lvt L=20n nfin=1 psej=9n pdej=9n $ min, fan-out of about 10 with its dummy gate
+* dummy gates give every bit the first stage load of bit 7, and the second stage dummies trim every line to one delay
+* the trims are set from the line crossings at 127/128 in the carry deck, because the net loads slow the small bits most
+Nf1p0 fx0 f0 vdd vdd pmos_lvt L=20n nfin=2 psej=18n pdej=18n $ the same light load on every kit buffer
+Nf1n0 fx0 f0 vss vss nmos_lvt L=20n nfin=2 psej=18n pdej=18n $ the same light load on every kit buffer
+Nf2p0 fy0 fx0 vdd vdd pmos_lvt L=20n nfin=1 psej=9n pdej=9n $ min
+Nf2n0 fy0 fx0 vss vss nmos_lvt L=20n nfin=1 psej=9n pdej=9n $ min
 Nfp0 fn0 fy0 vdd vdd pmos_lvt L=20n nfin=2 psej=18n pdej=18n $ fan-out of about 10 into the 34-fin switch
 Nfn0 fn0 fy0 vss vss nmos_lvt L=20n nfin=2 psej=18n pdej=18n $ fan-out of about 10 into the 34-fin switch
-Nd1p0 dx0 fx0 vdd vdd pmos_lvt L=20n nfin=8 psej=72n pdej=72n $ dummy gate, first stage load as on bit 7
-Nd1n0 dx0 fx0 vss vss nmos_lvt L=20n nfin=8 psej=72n pdej=72n $ dummy gate, first stage load as on bit 7
-Nd2p0 dy0 fy0 vdd vdd pmos_lvt L=20n nfin=7 psej=63n pdej=63n $ dummy gate, second stage load as on bit 7
-Nd2n0 dy0 fy0 vss vss nmos_lvt L=20n nfin=7 psej=63n pdej=63n $ dummy gate, second stage load as on bit 7
-Nf1p1 fx1 f1 vdd vdd pmos_lvt L=20n nfin=1 psej=9n pdej=9n $ the same light load on every kit buffer
-Nf1n1 fx1 f1 vss vss nmos_lvt L=20n nfin=1 psej=9n pdej=9n $ the same light load on every kit buffer
-Nf2p1 fy1 fx1 vdd vdd pmos_lvt L=20n nfin=1 psej=9n pdej=9n $ min, fan-out of about 10 with its dummy gate
-Nf2n1 fy1 fx1 vss vss nmos_lvt L=20n nfin=1 psej=9n pdej=9n $ min, fan-out of about 10 with its dummy gate
+Nd1p0 dx0 fx0 vdd vdd pmos_lvt L=20n nfin=20 psej=180n pdej=180n $ dummy gate, first stage load as on bit 7
+Nd1n0 dx0 fx0 vss vss nmos_lvt L=20n nfin=20 psej=180n pdej=180n $ dummy gate, first stage load as on bit 7
+Nd2p0 dy0 fy0 vdd vdd pmos_lvt L=20n nfin=5 psej=45n pdej=45n $ dummy gate, delay trim
+Nd2n0 dy0 fy0 vss vss nmos_lvt L=20n nfin=5 psej=45n pdej=45n $ dummy gate, delay trim
+Nf1p1 fx1 f1 vdd vdd pmos_lvt L=20n nfin=2 psej=18n pdej=18n $ the same light load on every kit buffer
+Nf1n1 fx1 f1 vss vss nmos_lvt L=20n nfin=2 psej=18n pdej=18n $ the same light load on every kit buffer
+Nf2p1 fy1 fx1 vdd vdd pmos_lvt L=20n nfin=1 psej=9n pdej=9n $ min
+Nf2n1 fy1 fx1 vss vss nmos_lvt L=20n nfin=1 psej=9n pdej=9n $ min
 Nfp1 fn1 fy1 vdd vdd pmos_lvt L=20n nfin=4 psej=36n pdej=36n $ fan-out of about 10 into the 68-fin switch
 Nfn1 fn1 fy1 vss vss nmos_lvt L=20n nfin=4 psej=36n pdej=36n $ fan-out of about 10 into the 68-fin switch
-Nd1p1 dx1 fx1 vdd vdd pmos_lvt L=20n nfin=8 psej=72n pdej=72n $ dummy gate, first stage load as on bit 7
-Nd1n1 dx1 fx1 vss vss nmos_lvt L=20n nfin=8 psej=72n pdej=72n $ dummy gate, first stage load as on bit 7
-Nd2p1 dy1 fy1 vdd vdd pmos_lvt L=20n nfin=5 psej=45n pdej=45n $ dummy gate, second stage load as on bit 7
-Nd2n1 dy1 fy1 vss vss nmos_lvt L=20n nfin=5 psej=45n pdej=45n $ dummy gate, second stage load as on bit 7
-Nf1p2 fx2 f2 vdd vdd pmos_lvt L=20n nfin=1 psej=9n pdej=9n $ the same light load on every kit buffer
-Nf1n2 fx2 f2 vss vss nmos_lvt L=20n nfin=1 psej=9n pdej=9n $ the same light load on every kit buffer
-Nf2p2 fy2 fx2 vdd vdd pmos_lvt L=20n nfin=1 psej=9n pdej=9n $ min, fan-out of about 10 with its dummy gate
-Nf2n2 fy2 fx2 vss vss nmos_lvt L=20n nfin=1 psej=9n pdej=9n $ min, fan-out of about 10 with its dummy gate
+Nd1p1 dx1 fx1 vdd vdd pmos_lvt L=20n nfin=20 psej=180n pdej=180n $ dummy gate, first stage load as on bit 7
+Nd1n1 dx1 fx1 vss vss nmos_lvt L=20n nfin=20 psej=180n pdej=180n $ dummy gate, first stage load as on bit 7
+Nd2p1 dy1 fy1 vdd vdd pmos_lvt L=20n nfin=4 psej=36n pdej=36n $ dummy gate, delay trim
+Nd2n1 dy1 fy1 vss vss nmos_lvt L=20n nfin=4 psej=36n pdej=36n $ dummy gate, delay trim
+Nf1p2 fx2 f2 vdd vdd pmos_lvt L=20n nfin=2 psej=18n pdej=18n $ the same light load on every kit buffer
+Nf1n2 fx2 f2 vss vss nmos_lvt L=20n nfin=2 psej=18n pdej=18n $ the same light load on every kit buffer
+Nf2p2 fy2 fx2 vdd vdd pmos_lvt L=20n nfin=1 psej=9n pdej=9n $ min
+Nf2n2 fy2 fx2 vss vss nmos_lvt L=20n nfin=1 psej=9n pdej=9n $ min
 Nfp2 fn2 fy2 vdd vdd pmos_lvt L=20n nfin=7 psej=63n pdej=63n $ fan-out of about 10 into the 135-fin switch
 Nfn2 fn2 fy2 vss vss nmos_lvt L=20n nfin=7 psej=63n pdej=63n $ fan-out of about 10 into the 135-fin switch
-Nd1p2 dx2 fx2 vdd vdd pmos_lvt L=20n nfin=8 psej=72n pdej=72n $ dummy gate, first stage load as on bit 7
-Nd1n2 dx2 fx2 vss vss nmos_lvt L=20n nfin=8 psej=72n pdej=72n $ dummy gate, first stage load as on bit 7
-Nd2p2 dy2 fy2 vdd vdd pmos_lvt L=20n nfin=2 psej=18n pdej=18n $ dummy gate, second stage load as on bit 7
-Nd2n2 dy2 fy2 vss vss nmos_lvt L=20n nfin=2 psej=18n pdej=18n $ dummy gate, second stage load as on bit 7
-Nf1p3 fx3 f3 vdd vdd pmos_lvt L=20n nfin=1 psej=9n pdej=9n $ the same light load on every kit buffer
-Nf1n3 fx3 f3 vss vss nmos_lvt L=20n nfin=1 psej=9n pdej=9n $ the same light load on every kit buffer
-Nf2p3 fy3 fx3 vdd vdd pmos_lvt L=20n nfin=1 psej=9n pdej=9n $ min, fan-out of about 10 with its dummy gate
-Nf2n3 fy3 fx3 vss vss nmos_lvt L=20n nfin=1 psej=9n pdej=9n $ min, fan-out of about 10 with its dummy gate
+Nd1p2 dx2 fx2 vdd vdd pmos_lvt L=20n nfin=20 psej=180n pdej=180n $ dummy gate, first stage load as on bit 7
+Nd1n2 dx2 fx2 vss vss nmos_lvt L=20n nfin=20 psej=180n pdej=180n $ dummy gate, first stage load as on bit 7
+Nd2p2 dy2 fy2 vdd vdd pmos_lvt L=20n nfin=1 psej=9n pdej=9n $ dummy gate, delay trim
+Nd2n2 dy2 fy2 vss vss nmos_lvt L=20n nfin=1 psej=9n pdej=9n $ dummy gate, delay trim
+Nf1p3 fx3 f3 vdd vdd pmos_lvt L=20n nfin=2 psej=18n pdej=18n $ the same light load on every kit buffer
+Nf1n3 fx3 f3 vss vss nmos_lvt L=20n nfin=2 psej=18n pdej=18n $ the same light load on every kit buffer
+Nf2p3 fy3 fx3 vdd vdd pmos_lvt L=20n nfin=2 psej=18n pdej=18n $ fan-out of about 10
+Nf2n3 fy3 fx3 vss vss nmos_lvt L=20n nfin=2 psej=18n pdej=18n $ fan-out of about 10
 Nfp3 fn3 fy3 vdd vdd pmos_lvt L=20n nfin=13 psej=117n pdej=117n $ fan-out of about 10 into the 270-fin switch
 Nfn3 fn3 fy3 vss vss nmos_lvt L=20n nfin=13 psej=117n pdej=117n $ fan-out of about 10 into the 270-fin switch
-Nd1p3 dx3 fx3 vdd vdd pmos_lvt L=20n nfin=8 psej=72n pdej=72n $ dummy gate, first stage load as on bit 7
-Nd1n3 dx3 fx3 vss vss nmos_lvt L=20n nfin=8 psej=72n pdej=72n $ dummy gate, first stage load as on bit 7
-Nf1p4 fx4 f4 vdd vdd pmos_lvt L=20n nfin=1 psej=9n pdej=9n $ the same light load on every kit buffer
-Nf1n4 fx4 f4 vss vss nmos_lvt L=20n nfin=1 psej=9n pdej=9n $ the same light load on every kit buffer
+Nd1p3 dx3 fx3 vdd vdd pmos_lvt L=20n nfin=19 psej=171n pdej=171n $ dummy gate, first stage load as on bit 7
+Nd1n3 dx3 fx3 vss vss nmos_lvt L=20n nfin=19 psej=171n pdej=171n $ dummy gate, first stage load as on bit 7
+Nd2p3 dy3 fy3 vdd vdd pmos_lvt L=20n nfin=4 psej=36n pdej=36n $ dummy gate, delay trim
+Nd2n3 dy3 fy3 vss vss nmos_lvt L=20n nfin=4 psej=36n pdej=36n $ dummy gate, delay trim
+Nf1p4 fx4 f4 vdd vdd pmos_lvt L=20n nfin=2 psej=18n pdej=18n $ the same light load on every kit buffer
+Nf1n4 fx4 f4 vss vss nmos_lvt L=20n nfin=2 psej=18n pdej=18n $ the same light load on every kit buffer
 Nf2p4 fy4 fx4 vdd vdd pmos_lvt L=20n nfin=3 psej=27n pdej=27n $ fan-out of about 10
 Nf2n4 fy4 fx4 vss vss nmos_lvt L=20n nfin=3 psej=27n pdej=27n $ fan-out of about 10
 Nfp4 fn4 fy4 vdd vdd pmos_lvt L=20n nfin=26 psej=234n pdej=234n $ fan-out of about 10 into the 540-fin switch
 Nfn4 fn4 fy4 vss vss nmos_lvt L=20n nfin=26 psej=234n pdej=234n $ fan-out of about 10 into the 540-fin switch
-Nd1p4 dx4 fx4 vdd vdd pmos_lvt L=20n nfin=6 psej=54n pdej=54n $ dummy gate, first stage load as on bit 7
-Nd1n4 dx4 fx4 vss vss nmos_lvt L=20n nfin=6 psej=54n pdej=54n $ dummy gate, first stage load as on bit 7
-Nd2p4 dy4 fy4 vdd vdd pmos_lvt L=20n nfin=5 psej=45n pdej=45n $ dummy gate, second stage load as on bit 7
-Nd2n4 dy4 fy4 vss vss nmos_lvt L=20n nfin=5 psej=45n pdej=45n $ dummy gate, second stage load as on bit 7
-Nf1p5 fx5 f5 vdd vdd pmos_lvt L=20n nfin=1 psej=9n pdej=9n $ the same light load on every kit buffer
-Nf1n5 fx5 f5 vss vss nmos_lvt L=20n nfin=1 psej=9n pdej=9n $ the same light load on every kit buffer
-Nf2p5 fy5 fx5 vdd vdd pmos_lvt L=20n nfin=5 psej=45n pdej=45n $ fan-out of about 10
-Nf2n5 fy5 fx5 vss vss nmos_lvt L=20n nfin=5 psej=45n pdej=45n $ fan-out of about 10
+Nd1p4 dx4 fx4 vdd vdd pmos_lvt L=20n nfin=18 psej=162n pdej=162n $ dummy gate, first stage load as on bit 7
+Nd1n4 dx4 fx4 vss vss nmos_lvt L=20n nfin=18 psej=162n pdej=162n $ dummy gate, first stage load as on bit 7
+Nd2p4 dy4 fy4 vdd vdd pmos_lvt L=20n nfin=1 psej=9n pdej=9n $ dummy gate, delay trim
+Nd2n4 dy4 fy4 vss vss nmos_lvt L=20n nfin=1 psej=9n pdej=9n $ dummy gate, delay trim
+Nf1p5 fx5 f5 vdd vdd pmos_lvt L=20n nfin=2 psej=18n pdej=18n $ the same light load on every kit buffer
+Nf1n5 fx5 f5 vss vss nmos_lvt L=20n nfin=2 psej=18n pdej=18n $ the same light load on every kit buffer
+Nf2p5 fy5 fx5 vdd vdd pmos_lvt L=20n nfin=6 psej=54n pdej=54n $ fan-out of about 10
+Nf2n5 fy5 fx5 vss vss nmos_lvt L=20n nfin=6 psej=54n pdej=54n $ fan-out of about 10
 Nfp5 fn5 fy5 vdd vdd pmos_lvt L=20n nfin=52 psej=468n pdej=468n $ fan-out of about 10 into the 1080-fin switch
 Nfn5 fn5 fy5 vss vss nmos_lvt L=20n nfin=52 psej=468n pdej=468n $ fan-out of about 10 into the 1080-fin switch
-Nd1p5 dx5 fx5 vdd vdd pmos_lvt L=20n nfin=4 psej=36n pdej=36n $ dummy gate, first stage load as on bit 7
-Nd1n5 dx5 fx5 vss vss nmos_lvt L=20n nfin=4 psej=36n pdej=36n $ dummy gate, first stage load as on bit 7
-Nf1p6 fx6 f6 vdd vdd pmos_lvt L=20n nfin=1 psej=9n pdej=9n $ the same light load on every kit buffer
-Nf1n6 fx6 f6 vss vss nmos_lvt L=20n nfin=1 psej=9n pdej=9n $ the same light load on every kit buffer
+Nd1p5 dx5 fx5 vdd vdd pmos_lvt L=20n nfin=15 psej=135n pdej=135n $ dummy gate, first stage load as on bit 7
+Nd1n5 dx5 fx5 vss vss nmos_lvt L=20n nfin=15 psej=135n pdej=135n $ dummy gate, first stage load as on bit 7
+Nf1p6 fx6 f6 vdd vdd pmos_lvt L=20n nfin=2 psej=18n pdej=18n $ the same light load on every kit buffer
+Nf1n6 fx6 f6 vss vss nmos_lvt L=20n nfin=2 psej=18n pdej=18n $ the same light load on every kit buffer
 Nf2p6 fy6 fx6 vdd vdd pmos_lvt L=20n nfin=11 psej=99n pdej=99n $ fan-out of about 10
 Nf2n6 fy6 fx6 vss vss nmos_lvt L=20n nfin=11 psej=99n pdej=99n $ fan-out of about 10
 Nfp6 fn6 fy6 vdd vdd pmos_lvt L=20n nfin=104 psej=936n pdej=936n $ fan-out of about 10 into the 2160-fin switch
 Nfn6 fn6 fy6 vss vss nmos_lvt L=20n nfin=104 psej=936n pdej=936n $ fan-out of about 10 into the 2160-fin switch
-Nd2p6 dy6 fy6 vdd vdd pmos_lvt L=20n nfin=9 psej=81n pdej=81n $ dummy gate, second stage load as on bit 7
-Nd2n6 dy6 fy6 vss vss nmos_lvt L=20n nfin=9 psej=81n pdej=81n $ dummy gate, second stage load as on bit 7
-Nf1p7 fx7 f7 vdd vdd pmos_lvt L=20n nfin=1 psej=9n pdej=9n $ the same light load on every kit buffer
-Nf1n7 fx7 f7 vss vss nmos_lvt L=20n nfin=1 psej=9n pdej=9n $ the same light load on every kit buffer
+Nd1p6 dx6 fx6 vdd vdd pmos_lvt L=20n nfin=10 psej=90n pdej=90n $ dummy gate, first stage load as on bit 7
+Nd1n6 dx6 fx6 vss vss nmos_lvt L=20n nfin=10 psej=90n pdej=90n $ dummy gate, first stage load as on bit 7
+Nd2p6 dy6 fy6 vdd vdd pmos_lvt L=20n nfin=9 psej=81n pdej=81n $ dummy gate, delay trim
+Nd2n6 dy6 fy6 vss vss nmos_lvt L=20n nfin=9 psej=81n pdej=81n $ dummy gate, delay trim
+Nf1p7 fx7 f7 vdd vdd pmos_lvt L=20n nfin=2 psej=18n pdej=18n $ the same light load on every kit buffer
+Nf1n7 fx7 f7 vss vss nmos_lvt L=20n nfin=2 psej=18n pdej=18n $ the same light load on every kit buffer
 Nf2p7 fy7 fx7 vdd vdd pmos_lvt L=20n nfin=21 psej=189n pdej=189n $ fan-out of about 10
 Nf2n7 fy7 fx7 vss vss nmos_lvt L=20n nfin=21 psej=189n pdej=189n $ fan-out of about 10
 Nfp7 fn7 fy7 vdd vdd pmos_lvt L=20n nfin=208 psej=1872n pdej=1872n $ fan-out of about 10 into the 4320-fin switch
 Nfn7 fn7 fy7 vss vss nmos_lvt L=20n nfin=208 psej=1872n pdej=1872n $ fan-out of about 10 into the 4320-fin switch
-Nd2p7 dy7 fy7 vdd vdd pmos_lvt L=20n nfin=8 psej=72n pdej=72n $ dummy gate, rounds the load up to a fan-out of 10
-Nd2n7 dy7 fy7 vss vss nmos_lvt L=20n nfin=8 psej=72n pdej=72n $ dummy gate, rounds the load up to a fan-out of 10
+Nd2p7 dy7 fy7 vdd vdd pmos_lvt L=20n nfin=26 psej=234n pdej=234n $ dummy gate, delay trim
+Nd2n7 dy7 fy7 vss vss nmos_lvt L=20n nfin=26 psej=234n pdej=234n $ dummy gate, delay trim
 
 * fine bank, binary on 2.3 fF; each switch carries its bit and every copy of it
 * a bottom-plate capacitor of 2.71 times the bit keeps part of it in place when the switch opens,
@@ -311,6 +316,7 @@ Cw_dy2 dy2 vss {0.15f*cap_scale*wire_scale}
 Cw_fx3 fx3 vss {0.15f*cap_scale*wire_scale}
 Cw_fy3 fy3 vss {0.15f*cap_scale*wire_scale}
 Cw_dx3 dx3 vss {0.15f*cap_scale*wire_scale}
+Cw_dy3 dy3 vss {0.15f*cap_scale*wire_scale}
 Cw_fx4 fx4 vss {0.15f*cap_scale*wire_scale}
 Cw_fy4 fy4 vss {0.15f*cap_scale*wire_scale}
 Cw_dx4 dx4 vss {0.15f*cap_scale*wire_scale}
@@ -320,6 +326,7 @@ Cw_fy5 fy5 vss {0.15f*cap_scale*wire_scale}
 Cw_dx5 dx5 vss {0.15f*cap_scale*wire_scale}
 Cw_fx6 fx6 vss {0.15f*cap_scale*wire_scale}
 Cw_fy6 fy6 vss {0.15f*cap_scale*wire_scale}
+Cw_dx6 dx6 vss {0.15f*cap_scale*wire_scale}
 Cw_dy6 dy6 vss {0.15f*cap_scale*wire_scale}
 Cw_fx7 fx7 vss {0.15f*cap_scale*wire_scale}
 Cw_fy7 fy7 vss {0.15f*cap_scale*wire_scale}
