@@ -366,6 +366,67 @@ Device parasitics
 A fringe set by altermod took one parameter
    The first estimate of the device parasitics set the fringe with ``altermod nmos_lvt cfs=2.8e-10 cfd=2.8e-10``, and ngspice 45 applies only the first parameter of such a line to the OSDI model. The kit's INVx4 ring from the ``.cdl`` ran at 31.8 GHz with ``cfs`` alone, 22.78 GHz with ``cfd`` alone and 19.9 GHz with both on separate lines, against 22.77 GHz from the kit's extracted netlist (tt), so a calibration that seemed to hold at 2.8e-10 F/m had set one side only. The estimate taken now writes both values into copies of the kit's ``nmos_lvt`` and ``pmos_lvt`` cards, recalibrated to 2.1e-10 F/m, and refuses a deck that alters either (``doc/attempts/parasitics.rst``, not yet in the benches).
 
+What the estimate moved
+   With the estimate in every deck each node carries the fringe and junction capacitance that the kit leaves to extraction, so every block slowed. The DCO as built reached only about 3.45 GHz at band 0, fine 0 at ss (the droop bench's code search on 0ed1fe2), against 4.49 GHz in the whole run on 17b9cd8, because the estimate adds capacitance on each ring node in proportion to the fins there, and the 688-fin inverters put the most on it. The ring was re-centred with 300-fin inverters (900 on the stage that drives node a), no fixed load on b and c, the coarse bank on 18.54 fF and the fine bank on 2.3 fF, and it now has margin at both ends. In the count chain the ripple counter's full carry settles 220.6, 303.5 and 163.5 ps after its ``ta`` edge at tt, ss and ff (364.8 ps at ss with the margin fringe), which at ss is past the early sample one period later, so the decode reads the counter from ``late_c`` for j = 0 and 1 and the late taps were rebuilt from copies of the counted cells (Count chain on the estimate).
+
+   The re-centre scaled the fine bank by 1.77 and its switches and last two driver stages with it, but it kept the 1-fin first stage of every fine driver and its dummy gates. Bit 7's first stage then drove 21 fins where bits 0 to 5 drove 9, and bit 3's 1-fin second stage drove 13 fins where bits 0 to 2 drove 9, so at ss bit 7 crossed half supply up to 44 ps after the first line and bit 3 about 11 ps after its neighbours. The fine-line skew came to 28.6, 43.6 and 26.0 ps at tt, ss and ff (carry bench on ad08e6e), against 25. Every first stage is now 2 fins and carries the 21-fin load of bit 7, and the second-stage dummies were trimmed by delay from scratch runs of the carry deck's 127/128 change at each corner. The small bits need the least, because the 0.15 fF net loads are a large share of their nodes. The trim added a first-stage dummy on bit 6 and a second-stage dummy on bit 3 (four devices). The ring's static periods in the carry runs stayed within 0.006 ps, because the drivers only move the switch gates. With every wire load doubled the skew at ss is 9.2 ps (carry bench on 995b07e with ``--at wire_scale=2``).
+
+   The droop stretch moved by 0.25 points at most. The re-centred ring keeps the starving pairs and the mirror that set its current against the supply. The carry excess is still far outside its bound at every corner, and it is now counted in the fine steps of the re-centred bank (146.9, 102.2 and 191.4 fs at tt, ss and ff). The clock buffer's 200 fF load outweighs what the estimate adds on its own nodes, so its edges moved by 1 to 2 ps and its supply power by 7 to 8%.
+
+   .. list-table:: Figures without and with the estimate, schematic, tt, ss and ff
+      :header-rows: 1
+
+      * - Figure
+        - Without the estimate
+        - With the estimate
+        - Run with the estimate
+      * - Band 0 at fine 0 (GHz)
+        - 6.50, 4.49, 9.22
+        - 6.58, 4.63, 9.36
+        - dco bench on a copy of 99836ec with the re-centred ring
+      * - Band 63 at fine 255 (GHz)
+        - 1.20, 0.75, 1.98
+        - 1.04, 0.62, 1.80
+        - the same
+      * - Band overlap (%)
+        - 53.1, 22.2, 74.9
+        - 48.7, 19.2, 39.4
+        - the same
+      * - Fine gain spread (%)
+        - 9.6, 7.2, 15.6
+        - 13.1, 9.1, 14.4
+        - the same
+      * - Count glitches around a full carry
+        - 0, 0, 0
+        - 0, 0, 0, and 0 at ss with the margin fringe
+        - count bench on the count chain's patch, with a stand-in DCO
+      * - Droop stretch (%)
+        - 9.77, 8.71, 9.70
+        - 10.01, 8.96, 9.65
+        - droop bench on 995b07e
+      * - Fine-line skew (ps)
+        - 7.5, 8.5, 6.4
+        - 5.3, 7.4, 7.5
+        - carry bench on 995b07e
+      * - Carry excess (fine steps)
+        - 54.8, 22.95, 42.6
+        - 28.8, 40.4, 27.6
+        - carry bench on 995b07e
+      * - Clock buffer duty (%), tt and ss
+        - 49.47, 48.77
+        - 50.22, 50.14
+        - clock buffer bench on 995b07e
+      * - Clock buffer rise and fall (ps), tt and ss
+        - 36.7 and 29.4, 55.8 and 41.2
+        - 37.9 and 30.7, 57.4 and 43.2
+        - the same
+      * - Clock buffer power (mW), tt and ss
+        - 0.445, 0.388
+        - 0.479, 0.414
+        - the same
+
+   The figures without the estimate are those of the whole run on 17b9cd8 (``README.md``, Results), except the clock buffer's, which appear there in no table and are taken from ``make wires`` on 4beee00 (``doc/wires.rst``). Those were made at doubled wire loads, which are small against 200 fF, and measured by the deck's own measures, where ``bench/clock_buffer.py`` now averages every edge and the power over whole periods, so the duty's shift of under 1.4 points is not the estimate's alone. Each bench run with the estimate is ``signoff sim signoff/tileclk.toml BENCH --corner CORNER``.
+
 Controller margins
 ------------------
 
