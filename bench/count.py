@@ -820,7 +820,11 @@ def resumed_slice(corner, code, state, ref_time, stop, saved, folder, title):
     folder.mkdir(parents=True, exist_ok=True)
     circuit = corner.finish(deck(corner, code, ref_time, None, state, run=[]))
     (folder / "slice.sp").write_text(snapshot.device_temperature(circuit, corner))
-    script = snapshot.resume_deck(title, "slice.sp", Path(saved).resolve(),
+    # ngspice folds the case of control lines, so the snapshot is named from the run folder
+    relative = Path(os.path.relpath(Path(saved).resolve(), folder.resolve()))
+    if str(relative) != str(relative).lower():
+        raise CountError(f"snapshot {relative} has upper-case letters, which ngspice would fold")
+    script = snapshot.resume_deck(title, "slice.sp", relative,
                                   [f"stop when time > {stop:.6e}", "resume", f"wrdata count.dat {vector_list()}"])
     spice.run(script, folder, name="resume")
     return wave_record(folder / "count.dat")

@@ -631,3 +631,6 @@ Model sweep abort at ff (open)
 
 Band hopping across the gap at ss (open)
    At ss the re-centred bank leaves 4.05 to 4.31 GHz to no band, between band 2 at fine 255 and band 1 at fine 0, against 4.09 to 4.24 GHz before. In the model bench's slow supply drop of 5% over 256 cycles (``drift_drop``) the code at 4.0 GHz reaches the top of band 2, waits until the clock is about 2% slow, steps to band 1 and lands at fine 0 up to 4.06% fast, and steps straight back. It made 11 band steps, and 57 cycles ran more than 1% fast (model bench at ss on e9973d4). The run is left out of the ``overclock`` figure, so no row shows it. The gate of N/2 on the 4-cycle sum was set for the narrower gap, and a step into a band whose slow end lies above the target cannot land slow whatever the gate.
+
+Snapshot path folded by ngspice
+   The count bench stopped at its first resumed offset when its run folder had an upper-case letter in its path, because ngspice folds the case of a control line and ``snload`` then asked for a snapshot in a folder that does not exist. Every earlier run had an all lower-case path. The resumed slice now names the snapshot by its path relative to its own run folder, which the bench writes in lower case, and refuses one with an upper-case letter.

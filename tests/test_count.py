@@ -932,3 +932,26 @@ def test_delay_line_rest_state_names_every_inner_net():
     nets -= {"vdd", "vss", "in", "late_p", "late_c"}
     rest = {net for group in count.DELAY_REST for net in group}
     assert rest == nets
+
+
+def test_resumed_slice_names_its_snapshot_from_the_run_folder(tmp_path, monkeypatch):
+    corner, _ = estimate_corner(tmp_path)
+    decks = []
+
+    def run(deck, folder, name="run", values=(), foreground=False):
+        decks.append(deck)
+        raise SimError("stop here")
+
+    monkeypatch.setattr(spice, "run", run)
+    state = {"xcore.a": 0.7, "xcore.b": 0.0, "xcore.c": 0.7}
+    base = tmp_path / "Run Folder"
+    saved = base / "prefix" / "snapshot0.bin"
+    with pytest.raises(SimError):
+        count.resumed_slice(corner, (8, 121), state, 1e-9, 1.5e-9, saved, base / "offsets" / "3", "t")
+    assert "snload slice.sp ../../prefix/snapshot0.bin" in decks[0]
+    assert "Run Folder" not in decks[0]
+
+    # ngspice would fold an upper-case name on the way
+    with pytest.raises(count.CountError, match="upper-case"):
+        count.resumed_slice(corner, (8, 121), state, 1e-9, 1.5e-9, base / "Prefix" / "snapshot0.bin",
+                            base / "offsets" / "3", "t")
