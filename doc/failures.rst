@@ -364,7 +364,7 @@ Device parasitics
 -----------------
 
 A fringe set by altermod took one parameter
-   The first estimate of the device parasitics set the fringe with ``altermod nmos_lvt cfs=2.8e-10 cfd=2.8e-10``, and ngspice 45 applies only the first parameter of such a line to the OSDI model. The kit's INVx4 ring from the ``.cdl`` ran at 31.8 GHz with ``cfs`` alone, 22.78 GHz with ``cfd`` alone and 19.9 GHz with both on separate lines, against 22.77 GHz from the kit's extracted netlist (tt), so a calibration that seemed to hold at 2.8e-10 F/m had set one side only. The estimate taken now writes both values into copies of the kit's ``nmos_lvt`` and ``pmos_lvt`` cards, recalibrated to 2.1e-10 F/m, and refuses a deck that alters either (``doc/attempts/parasitics.rst``, not yet in the benches).
+   The first estimate of the device parasitics set the fringe with ``altermod nmos_lvt cfs=2.8e-10 cfd=2.8e-10``, and ngspice 45 applies only the first parameter of such a line to the OSDI model. The kit's INVx4 ring from the ``.cdl`` ran at 31.8 GHz with ``cfs`` alone, 22.78 GHz with ``cfd`` alone and 19.9 GHz with both on separate lines, against 22.77 GHz from the kit's extracted netlist (tt), so a calibration that seemed to hold at 2.8e-10 F/m had set one side only. The estimate taken now writes both values into copies of the kit's ``nmos_lvt`` and ``pmos_lvt`` cards, recalibrated to 2.1e-10 F/m, and refuses a deck that alters either (``bench/parasitics.py``).
 
 What the estimate moved
    With the estimate in every deck each node carries the fringe and junction capacitance that the kit leaves to extraction, so every block slowed. The DCO as built reached only about 3.45 GHz at band 0, fine 0 at ss (the droop bench's code search on 0ed1fe2), against 4.49 GHz in the whole run on 17b9cd8, because the estimate adds capacitance on each ring node in proportion to the fins there, and the 688-fin inverters put the most on it. The ring was re-centred with 300-fin inverters (900 on the stage that drives node a), no fixed load on b and c, the coarse bank on 18.54 fF and the fine bank on 2.3 fF, and it now has margin at both ends. In the count chain the ripple counter's full carry settles 220.6, 303.5 and 163.5 ps after its ``ta`` edge at tt, ss and ff (364.8 ps at ss with the margin fringe), which at ss is past the early sample one period later, so the decode reads the counter from ``late_c`` for j = 0 and 1 and the late taps were rebuilt from copies of the counted cells (Count chain on the estimate).
