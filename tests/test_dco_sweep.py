@@ -1,4 +1,5 @@
 import csv
+import dataclasses
 import math
 import os
 import subprocess
@@ -494,3 +495,58 @@ def test_garbled_driver_netlists_fail(tmp_path, netlist, match):
 def test_garbled_core_fails(tmp_path, text):
     with pytest.raises(TableError):
         core_nets(tmp_path, text)
+
+
+def fake_ngspice(monkeypatch, aborted=()):
+    """spice.run answered with a wave at a frequency set by the code, or with an aborted log for
+    the codes in aborted; returns the decks run, by code"""
+    decks = {}
+
+    def run(deck, folder, name="run", values=(), foreground=False):
+        levels = {words[1]: float(words[4]) for words in map(str.split, deck.splitlines()) if words and words[0] == "alter"}
+        coarse = sum(1 << k for k in range(6) if levels[f"vc{k}"] > 0)
+        fine = sum(1 << k for k in range(8) if levels[f"vf{k}"] > 0)
+        decks[coarse, fine] = deck
+        if (coarse, fine) in aborted:
+            dco_sweep.spice.check_log("doAnalyses: TRAN:  Timestep too small; time = 1.48379e-11, "
+                                      "timestep = 8.08375e-24: trouble with node \"en\"\n")
+        index = deck.split("wrdata code")[1].split(".dat")[0]
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        write_wave(Path(folder) / f"code{index}.dat", 1e9 + 1e7 * coarse + 1e5 * fine, 24, vdd=0.7, step=2e-12)
+        return {}, ""
+    monkeypatch.setattr(dco_sweep.spice, "run", run)
+    return decks
+
+
+def test_sweep_starts_every_code_from_its_own_levels(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(driver_netlist())
+    corner = Corner(name="tt", process="tt", vdd=0.7, temp=25, header=tmp_path / "h.sp",
+                    netlist=netlist, folder=tmp_path, params={})
+    decks = fake_ngspice(monkeypatch)
+    codes = [(36, 128), (36, 0), (5, 255)]
+    table = dco_sweep.sweep(corner, codes, tmp_path / "sweep", jobs=2)
+    assert table == pytest.approx({code: 1e9 + 1e7 * code[0] + 1e5 * code[1] for code in codes}, rel=1e-4)
+    for coarse, fine in codes:
+        (line,) = [line for line in decks[coarse, fine].splitlines() if line.startswith(".ic ")]
+        for k in range(8):
+            high = "0.7" if (fine >> k) & 1 else "0"
+            low = "0" if high == "0.7" else "0.7"
+            assert f" v(f{k})={high} " in line and f" v(xcore.xring.s0_{k})={low} " in line
+
+
+def test_an_aborted_code_fails_the_sweep(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(driver_netlist())
+    corner = Corner(name="ff", process="ff", vdd=0.7, temp=-40, header=tmp_path / "h.sp",
+                    netlist=netlist, folder=tmp_path, params={})
+    fake_ngspice(monkeypatch, aborted={(36, 128)})
+    with pytest.raises(SimError, match="Timestep too small"):
+        dco_sweep.sweep(corner, [(36, 0), (36, 128), (36, 255)], tmp_path / "sweep", jobs=2)
+
+    # a cell netlist without the dco, or none at all
+    (tmp_path / "other.spice").write_text(driver_netlist().replace(".subckt dco ", ".subckt other "))
+    with pytest.raises(TableError):
+        dco_sweep.sweep(dataclasses.replace(corner, netlist=tmp_path / "other.spice"), [(36, 0)], tmp_path / "none")
+    with pytest.raises(OSError):
+        dco_sweep.sweep(dataclasses.replace(corner, netlist=tmp_path / "none.spice"), [(36, 0)], tmp_path / "none")
