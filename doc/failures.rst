@@ -565,8 +565,14 @@ Model runs that started before a slower search
 Smooth fine code in the jitter test
    ``test_smooth_fine_code_leaves_out_its_quantization`` held that the cycle model with a fractional fine code jitters less than with the integer code, with no device noise, at the 4 GHz code of the ss table. On the re-centred ss table that code is band 2, fine 223, and the integer loop rests on 223 and 224 with 1.23 ps, while the fractional code follows every count and gives 2.05 ps at Ki 1.625 (2.30 ps at 1.8125, so the table and not Ki moves it). With the target put half-way between two codes it is 1.13 against 2.02 ps, and at the 4 GHz code of the new tt table 1.85 against 3.15 ps. The integer code's dead band can hide count quantization that the smooth code passes on, so the premise held for the old table only. The test now checks what the smooth loop does: its fine code leaves the integers and settles on the integer loop's operating point. The model bench's ``jitter_count_quantization_ps`` is a diagnostic figure that no row judges.
 
-Model sweep abort at ff (open)
-   The model bench at ff stopped in its sweep of the bands around 2.0 GHz: band 36 at fine 128, stepped at 6.467 ps, met "timestep too small" on node ``en`` 14.8 ps after its ``uic`` start (model bench at ff on e9973d4). The same code alone in a deck of its own aborts the same way, and at steps of 4, 5, 6, 6.4 and 6.5 ps it runs through, so the abort does not come from the sweep's chunks but from that step on the re-centred ring. The step is set by the sweep from the band's predicted period, and the deck drives ``en`` through 1 kohm. The model bench has no figure at ff until the sweep's steps or the deck's enable drive are mended.
+Model sweep abort at ff
+   The model bench at ff stopped in its sweep of the bands around 2.0 GHz: band 36 at fine 128, stepped at 6.467 ps, met "timestep too small" on node ``en`` 14.8 ps after its ``uic`` start (model bench at ff on e9973d4). The same code alone in a deck of its own aborts the same way, and at steps of 4, 5, 6, 6.4 and 6.5 ps it runs through, so the abort does not come from the sweep's chunks but from that step on the re-centred ring.
+
+   ``en`` was only the first node that ngspice lists. With ``en`` driven straight from its source the same starts stopped on ``c0``, and with ``en`` started at the supply they still stopped on ``en``. The ``uic`` start left the fine lines and every node of the fine drivers at 0 V, so half of them swung in the first picoseconds on gates of a few fins and no wire, while ngspice raised its step to the limit. Every abort came 14 to 15 ps after the start. Starts of 0.5 ns at ff in bands 35 to 37 at fine 0, 128 and 255, each at 100 steps from 0.9 to 1.1 times the sweep's, stopped 9 times in 500, all at fine 128 between 6.13 and 6.47 ps. With the bias nodes started at their operating point 10 of 300 stopped, and with a first step ten times finer 11 of 500. An operating-point start with the ring held by ``.ic`` stopped none, but it needed gmin stepping and about 40% more CPU a code.
+
+   Every code of a sweep now runs in a deck of its own, whose ``.ic`` holds the fine lines and every inverter that they drive at the code's levels. The sweep finds those inverters in the dco's netlist, so a change of the fine drivers needs no change there. The same 500 starts then ran through, and so did the nine aborted codes run in full at their steps. Each code keeps its step. Against the old start, 19 codes from band 0 to 63 at ff moved by about 1e-6 of their frequency and by 1.4e-4 at most (band 63 at fine 255, about a tenth of a fine step), which is what is left of the start in the settling periods.
+
+   The model bench at ff on a507484 then ran through, with overclock 0.131% and relock 48 ns. At ss the codes moved by at most 3.7e-6 against p27 (50eeb4e), both run with ``TILECLK_JOBS=3``. The overclock and relock rows stayed at 0.2537% and 72 ns, but the cycle model is sensitive to such a move: the supply-rise DVFS case went from 0.070% to 0.006% fast, and the jitter from 4.863 to 4.914 ps from the same noise data, because the carry-127 placement crossed its carry 5134 times against 5127. The jitter also hangs on the job count, since the noise bench shares its kicks among the jobs: p27's bench gave 4.810 ps with its kicks in one deck and 4.863 ps in three.
 
 Band hopping across the gap at ss (open)
    At ss the re-centred bank leaves 4.05 to 4.31 GHz to no band, between band 2 at fine 255 and band 1 at fine 0, against 4.09 to 4.24 GHz before. In the model bench's slow supply drop of 5% over 256 cycles (``drift_drop``) the code at 4.0 GHz reaches the top of band 2, waits until the clock is about 2% slow, steps to band 1 and lands at fine 0 up to 4.06% fast, and steps straight back. It made 11 band steps, and 57 cycles ran more than 1% fast (model bench at ss on e9973d4). The run is left out of the ``overclock`` figure, so no row shows it. The gate of N/2 on the 4-cycle sum was set for the narrower gap, and a step into a band whose slow end lies above the target cannot land slow whatever the gate.
