@@ -640,3 +640,6 @@ Band hopping across the gap at ss (open)
 
 Snapshot path folded by ngspice
    The count bench stopped at its first resumed offset when its run folder had an upper-case letter in its path, because ngspice folds the case of a control line and ``snload`` then asked for a snapshot in a folder that does not exist. Every earlier run had an all lower-case path. The resumed slice now names the snapshot by its path relative to its own run folder, which the bench writes in lower case, and refuses one with an upper-case letter.
+
+Jitter figure that followed the job count
+   The noise bench shared its phase kicks among as many ngspice runs as it had jobs, a whole node to a run, and a kick lands on whatever the earlier kicks of its run left in the ring. The same model bench at ss gave 4.810 ps with every kick in one run and 4.863 ps with three runs (``TILECLK_JOBS`` 1 and 3, on 50eeb4e), against a limit of 5. Every node now has a run of its own whatever the job count, so the figure is the same on 2 cores and on 8.
