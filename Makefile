@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tileclk.toml
 
-.PHONY: deps test unit signoff lock loop-deck plots noise-plot jitter rtl clean wires fringe margins crossings
+.PHONY: deps test unit signoff lock loop-deck plots noise-plot jitter rtl clean wires crossings
 
 test: unit signoff
 
@@ -33,8 +33,7 @@ lock: deps
 	$(PYTHON) -m bench.plot_lock $(LOCK)/spec/loop/tt doc/plots/lock_tt.png
 	$(PYTHON) -m bench.lock_summary $(LOCK)/spec/values.csv build/lock.log
 
-# run folder for bench/loop.sp by hand, at the typical corner's preset code, with the
-# estimate's cards and the kit buffer with its junction perimeter
+# run folder for bench/loop.sp by hand, at the typical corner's preset code
 LOOP := build/loop
 PRESET_COARSE ?= 8
 PRESET_FINE ?= 114
@@ -42,7 +41,8 @@ loop-deck:
 	mkdir -p $(LOOP)
 	iverilog -g2012 -s tileclk_cosim -o $(LOOP)/ctrl.vvp \
 	  -Ptileclk_cosim.PRESET_COARSE=$(PRESET_COARSE) -Ptileclk_cosim.PRESET_FINE=$(PRESET_FINE) rtl/*.sv
-	$(PYTHON) -m bench.parasitics hand --process tt --out $(LOOP) BUFx2_ASAP7_75t_L
+	sed -n '/^\.SUBCKT BUFx2_ASAP7_75t_L /,/^\.ENDS/p' $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_L.cdl \
+	  | sed 's/^M/N/; s/ w=[^ ]*//' > $(LOOP)/BUFx2_ASAP7_75t_L.sp
 	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi\n' > $(LOOP)/.spiceinit
 
 # plots of the last whole signoff run, committed under doc/plots
@@ -93,9 +93,7 @@ NGSPICE_SLOTS ?= 2
 NGSPICE_REAL := $(shell command -v ngspice)
 SLOTS_ENV = PATH=$(CURDIR)/bench/slots:$$PATH NGSPICE_SLOTS=$(NGSPICE_SLOTS) \
   NGSPICE_LOCKS=$(CURDIR)/build/slots NGSPICE_REAL=$(NGSPICE_REAL)
-# The fourth argument is the device fringe's scale, so that a margin run never takes one from
-# the caller's environment; the collector reads it back from each run's estimate cards.
-MARGIN_RUN = $(SLOTS_ENV) TILECLK_FRINGE_SCALE=$(4) $(SIGNOFF) sim $(CONFIG) $(1) --out $(2) $(3) > $(2).log 2>&1; echo $$? > $(2).status
+MARGIN_RUN = $(SLOTS_ENV) $(SIGNOFF) sim $(CONFIG) $(1) --out $(2) $(3) > $(2).log 2>&1; echo $$? > $(2).status
 
 # doubled wire loads, the layout step on a kit where no analog block is drawn
 WIRE_BENCHES := dco count loop model carry droop clock_buffer
@@ -104,7 +102,8 @@ WIRE_RUNS := $(foreach bench,$(WIRE_BENCHES),$(foreach corner,$(WIRE_CORNERS),bu
 # mismatch is drawn at tt alone
 WIRE_RUNS += build/wires/mismatch-tt.status
 BASE ?= build/signoff/tileclk
-# figures without a row that the tables show
+# figures without a row that the tables show; the clock buffer deck also prints
+# the crossing times that it measures from
 SHOWN := --figures clock_buffer.period_ps clock_buffer.duty_pct clock_buffer.rise_ps clock_buffer.fall_ps clock_buffer.power_mw \
   loop.tau_ns loop.tau_model_ns loop.cpu_s model.bandwidth_mhz model.step_up_fast_pct model.pn_1mhz_dbc \
   mismatch.overlap_pct_worst_seed mismatch.gain_spread_pct_worst_seed
@@ -112,27 +111,10 @@ SHOWN := --figures clock_buffer.period_ps clock_buffer.duty_pct clock_buffer.ris
 # the model bench runs its noise and carry stage at every corner here, for the tt and ff jitter
 build/wires/%.status:
 	mkdir -p build/wires
-	TILECLK_NOISE=all $(call MARGIN_RUN,$(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)),build/wires/$*,--at wire_scale=2,1)
+	TILECLK_NOISE=all $(call MARGIN_RUN,$(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)),build/wires/$*,--at wire_scale=2)
 
 wires: $(WIRE_RUNS)
 	$(PYTHON) -m bench.margins wires --base $(BASE) --out build/wires/margins.rst $(SHOWN) -- $(WIRE_RUNS:.status=)
-
-# device fringe at the margin scale, which matches the kit's extracted NAND2xp33, on the
-# benches and corners of make wires
-FRINGE_SCALE = $(shell $(PYTHON) -m bench.parasitics margin-scale)
-FRINGE_RUNS := $(WIRE_RUNS:build/wires/%=build/fringe/%)
-
-build/fringe/%.status:
-	mkdir -p build/fringe
-	TILECLK_NOISE=all $(call MARGIN_RUN,$(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)),build/fringe/$*,,$(FRINGE_SCALE))
-
-fringe: $(FRINGE_RUNS)
-	$(PYTHON) -m bench.margins fringe --base $(BASE) --out build/fringe/margins.rst $(SHOWN) -- $(FRINGE_RUNS:.status=)
-
-# the datasheet's margins in three columns: as designed, wires doubled, fringe at the margin scale
-margins: $(WIRE_RUNS) $(FRINGE_RUNS)
-	$(PYTHON) -m bench.margins columns --base $(BASE) --wires build/wires --fringe build/fringe \
-	  --out build/margins.rst $(SHOWN) -- $(WIRE_RUNS:build/wires/%.status=%)
 
 # crossings of the specification's ranges, each block's shortest bench once
 CROSSING_BENCHES := droop clock_buffer count carry
@@ -153,7 +135,7 @@ CROSSING_RUNS += $(foreach crossing,$(DCO_CROSSINGS),build/crossings/dco-$(cross
 
 build/crossings/%.status:
 	mkdir -p build/crossings
-	$(call MARGIN_RUN,$(firstword $(subst -, ,$*)),build/crossings/$*,$(or $(AT_$*),$(AT_$(word 2,$(subst -, ,$*)))),1)
+	$(call MARGIN_RUN,$(firstword $(subst -, ,$*)),build/crossings/$*,$(or $(AT_$*),$(AT_$(word 2,$(subst -, ,$*)))))
 
 crossings: $(CROSSING_RUNS)
 	$(PYTHON) -m bench.margins crossings --out build/crossings/margins.rst $(SHOWN) -- $(CROSSING_RUNS:.status=)

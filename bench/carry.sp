@@ -1,14 +1,19 @@
 dco_core fine code stepped across a carry and back, fine lines through kit buffers
 
 * typical corner
-* estimate cards and kit buffer as make loop-deck writes them
-.include ../build/loop/estimate_models.pm
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .param vdd=0.7 res_scale=1.0 cap_scale=1.0 wire_scale=1.0
 .include ../spice/bias_mirror.sp
 .include ../spice/dco.sp
 .include ../spice/tap_buffer.sp
-.include ../build/loop/BUFx2_ASAP7_75t_L.sp
+* kit BUFx2_ASAP7_75t_L as in its schematic netlist, devices named N for the OSDI model
+.subckt BUFx2_ASAP7_75t_L A VDD VSS Y
+N3 Y AN VSS VSS nmos_lvt l=20n nfin=6
+N2 AN A VSS VSS nmos_lvt l=20n nfin=2
+N0 Y AN VDD VDD pmos_lvt l=20n nfin=6
+N1 AN A VDD VDD pmos_lvt l=20n nfin=2
+.ends
 .control
 pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
 .endc

@@ -1,7 +1,6 @@
 """count coherence around a full carry of the ripple counter"""
 
 import argparse
-import dataclasses
 import itertools
 import os
 import sys
@@ -12,16 +11,14 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import dco_sweep, parasitics, snapshot, spice, waveform
-from model.decode import JOHNSON_STATE, MODULUS, STEPS_PER_PERIOD, decode, signed_difference
+from bench import dco_sweep, snapshot, spice, waveform
+from model.decode import MODULUS, STEPS_PER_PERIOD, decode, signed_difference
 
 TARGET_HZ = 4.0e9
 FINE_MIDDLE = 128
 COARSE_PROBES = (0, 10, 20)
-# Offsets start one period before the carry and run through j = 0 and 1, where the counter
-# is read at late_c, into the first quarter of j = 2, where it is read early again.
 STEPS_PER_OFFSET_PERIOD = 48
-OFFSETS = 3 * STEPS_PER_OFFSET_PERIOD + STEPS_PER_OFFSET_PERIOD // 4
+OFFSET_PERIODS = 2
 JOBS = int(os.environ.get("TILECLK_JOBS", "3"))
 
 # The settling runs pick the code from the ring period, so they keep the finer step. The
@@ -38,10 +35,6 @@ CODE_OHMS = dco_sweep.CODE_OHMS
 # the ring runs alone until its banks and bias have settled, then the slice
 # starts from that state two ta edges before the carry
 SETTLE_TIME = 4e-9
-
-# The re-centred ring runs near 1.5 GHz in probe band 20 at ss, which the last 2 ns held
-# only twice, so the settling runs keep their last 3 ns.
-SETTLE_RECORD = 3e-9
 SETTLE_PERIODS = 4
 TAP_LOAD_F = dco_sweep.TAP_LOAD_F
 
@@ -54,10 +47,10 @@ SNAPSHOT_LEAD = 10e-12
 # temperature run the ring 0.12% slow at tt, about 1.3 ps by the pilot's reference edge.
 RESUME_TOLERANCE = 0.3e-12
 
-# At ss with the count chain on the margin cards a late flop that caught its counter bit 20 ps
-# after the bit's edge passed 20% of vdd 57 ps after late_c, so a slice stops 140 ps after
-# late_c, and its samples are still read over a last 50 ps that starts 33 ps after that.
-SLICE_TAIL = 140e-12
+# Every flop of the 170 mismatch slices over four seeds at tt had settled 22 ps after its own
+# clock edge, so a slice stops 100 ps after late_c, and its samples are still read over a
+# last 50 ps that starts 28 ps after the slowest of them.
+SLICE_TAIL = 100e-12
 
 # A probe that only tells which side of the target its code lies on runs at twice the step,
 # which moved periods by 0.5% at most at tt, ss and ff. A probe within PROBE_GUARD of the
@@ -67,33 +60,9 @@ PROBE_STEP = 4e-12
 PROBE_GUARD = 0.01
 
 # A clocked sample flop loads its net less than an open one and moves its edges by a few
-# ps, so the pilot's reference edge comes after every instant that an offset samples, and
-# after the counter's first move on the q1 edge that follows the carry.
-PILOT_REF_PERIODS = 7
-PILOT_STOP_PERIODS = 10
-
-# An offset's run stops SLICE_TAIL after the last clock whose flops it samples. A later clock's
-# flops are taken from the pilot where none of their nets moves within the clock's edge time,
-# SAMPLE_SKEW and QUIET_STEPS offset steps of its edge, a wider rule than the one that clears a
-# whole offset. The reference's flops are always sampled.
-QUIET_STEPS = 2
-CLOCKS = ("refb", "late_p", "late_c")
-# A run that stops mid-ripple checks the counter bits that the pilot has settled a tail before
-# its end, and runs at least a tail past the carry's q1 edge.
-CARRY_TAIL = 20e-12
-
-# the count chain's own cells, which a second run at ss puts on the margin cards
-FRINGE_CELLS = ("prescaler", "ripple_counter", "sample_flop", "delay_line")
-FRINGE_CORNERS = ("ss",)
-
-# The flops of one clock net are alike, so the pilot takes them at one sampling instant
-# anywhere within the clock's 10 to 90% edge time of its edge. A flop reads its net's level
-# there unless the net crosses half supply within SAMPLE_SKEW of that instant, which covers
-# the few ps by which a clocked flop moves a net's edge and by which the flops' apertures
-# differ. Taken each on its own, the slow edges of the ring taps and the reference with the
-# parasitic estimate would leave two taps moving at almost every offset.
-SAMPLE_SKEW = 10e-12
-SAMPLE_STEP = 1e-12
+# ps, so the pilot's reference edge comes after every instant that an offset samples.
+PILOT_REF_PERIODS = 5
+PILOT_STOP_PERIODS = 8
 
 # a net is moving while it lies between its rails, 10% and 90% of vdd
 RAIL = 0.1
@@ -124,11 +93,11 @@ SLICE = """
 .subckt count_slice vdd vss en ref c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7
 + sa sb sc pe0 pe1 pl0 pl1 ke0 ke1 ke2 ke3 ke4 kl0 kl1 kl2 kl3 kl4
 Xcore vdd vss en c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 ta tb tc dco_core
-Nnload tcload tc vss vss nmos_lvt L=20n nfin=1 psej=9n pdej=9n
-Npload tcload tc vdd vdd pmos_lvt L=20n nfin=1 psej=9n pdej=9n
+Nnload tcload tc vss vss nmos_lvt L=20n nfin=1
+Npload tcload tc vdd vdd pmos_lvt L=20n nfin=1
 Cload tcload vss {0.5f*cap_scale}
-Nnnor tcnor tc vss vss nmos_lvt L=20n nfin=1 psej=9n pdej=9n
-Npnor tcnor tc vdd vdd pmos_lvt L=20n nfin=2 psej=18n pdej=18n
+Nnnor tcnor tc vss vss nmos_lvt L=20n nfin=1
+Npnor tcnor tc vdd vdd pmos_lvt L=20n nfin=2
 Cnor tcnor vss {0.4f*cap_scale}
 Xpre vdd vss ta pre0 pre1 prescaler
 Xcount vdd vss pre1 k0 k1 k2 k3 k4 ripple_counter
@@ -176,7 +145,6 @@ class Record:
     spans: dict
     edges: list
     end: float
-    crossings: dict = None
 
 
 @dataclass(frozen=True)
@@ -188,16 +156,6 @@ class Timing:
     late_c: float
     guards: dict = None
     record: Record = None
-
-
-# nodes of the delay line while the reference is low: the tap and prescaler copies, and the
-# stacked stages, whose outputs alternate from 1 after qp and whose inner nodes sit at the rail
-# that their own side ties to
-DELAY_REST = (
-    {"rb": 1, "ck": 0, "ckd": 1, "sp": 1, "nsp": 0, "px": 0, "xp": 0, "qp": 0},
-    {"d1": 1, "dn1": 0, "dm1": 0, "dp1": 1, "dq1": 1},
-    *({f"d{stage}": stage % 2, f"dn{stage}": 0, f"dp{stage}": 1} for stage in range(2, 12)),
-)
 
 
 def initial_conditions(state):
@@ -217,10 +175,12 @@ def initial_conditions(state):
                      f"v(xs.xcount.cb{bit})={{vdd}}")
 
     # reference low, delay line at rest
-    lines.append(".ic v(xs.refb)=0 v(xs.late_p)=0 v(xs.late_c)=0")
-    for group in DELAY_REST:
-        lines.append(".ic " + " ".join(f"v(xs.xdelay.{net})={'{vdd}' if level else '0'}"
-                                       for net, level in group.items()))
+    line = ".ic v(xs.refb)=0 v(xs.late_p)=0 v(xs.late_c)=0"
+    for stage in range(7):
+        line += f" v(xs.xdelay.d{stage})={'{vdd}' if stage % 2 == 0 else '0'}"
+        if stage:
+            line += f" v(xs.xdelay.e{stage})={'0' if stage % 2 == 0 else '{vdd}'}"
+    lines.append(line)
     return lines
 
 
@@ -247,7 +207,7 @@ def settle(corner, code, folder, step=MAX_STEP):
     lines += [f"Cload_{tap} {tap} 0 {TAP_LOAD_F:g}" for tap in TAPS]
     lines += [".ic v(xcore.a)={vdd} v(xcore.b)=0 v(xcore.c)={vdd}",
               ".control", "set wr_vecnames", "set wr_singlescale",
-              f"tran {step:g} {SETTLE_TIME:g} {SETTLE_TIME - SETTLE_RECORD:g} {step:g} uic",
+              f"tran {step:g} {SETTLE_TIME:g} {SETTLE_TIME / 2:g} {step:g} uic",
               "wrdata settle.dat all", ".endc", ".end", ""]
     spice.run(corner.finish("\n".join(lines)), folder, name="settle")
     return settled_state(Path(folder) / "settle.dat", corner.vdd)
@@ -336,9 +296,8 @@ def tap_edges(time_axis, waves, vdd):
     return sorted(edges)
 
 
-def carry_edge(time_axis, waves, vdd, settled=COUNTER):
-    """time of the q1 edge that carries 11111 to 00000, checked on the counter itself: every bit
-    high before it, and each settled bit low by the next q1 edge or the end of the run"""
+def carry_edge(time_axis, waves, vdd):
+    """time of the q1 edge that carries 11111 to 00000, checked on the counter itself"""
     edges = rising(time_axis, waves["pre1"], vdd)
     if edges.size == 0:
         raise CountError("q1 never rises")
@@ -349,7 +308,7 @@ def carry_edge(time_axis, waves, vdd, settled=COUNTER):
     after = time_axis < edges[1] if edges.size > 1 else np.ones_like(before)
     for bit in COUNTER:
         value = waves[bit]
-        if value[before][-1] < 0.8 * vdd or (bit in settled and value[after][-1] > 0.2 * vdd):
+        if value[before][-1] < 0.8 * vdd or value[after][-1] > 0.2 * vdd:
             raise CountError(f"counter bit {bit} is not 1 before the carry and 0 after it")
     return carry
 
@@ -381,13 +340,13 @@ def true_count(edges, carry, sample):
     return (last - origin) % MODULUS
 
 
-def sample_bits(waves, time_axis, vdd, settle=50e-12, flops=FLOPS):
-    """each flop output at the end of the run, 0 or 1"""
+def sample_bits(waves, time_axis, vdd, settle=50e-12):
+    """every flop output at the end of the run, 0 or 1"""
     late = time_axis >= time_axis[-1] - settle
     if time_axis[-1] - time_axis[0] < settle or np.count_nonzero(late) < 2:
         raise CountError("run too short to read the samples")
     bits = {}
-    for flop in flops:
+    for flop in FLOPS:
         value = waves[flop][late]
         if np.all(value > 0.8 * vdd):
             bits[flop] = 1
@@ -485,94 +444,9 @@ def pilot_timing(time_axis, waves, vdd, ref_time):
     record = Record(time_axis=time_axis, waves={net: waves[net] for net in nets}, vdd=vdd,
                     spans={net: moving_spans(time_axis, waves[net], vdd) for net in nets},
                     edges=tap_edges(time_axis, waves, vdd),
-                    end=end[0], crossings=half_crossings(time_axis, waves, vdd, nets))
+                    end=end[0])
     return Timing(period=float(periods[-1]), carry=float(carry),
                   ref_delay=float(refb[0] - ref_time), guards=guards, record=record, **late)
-
-
-@dataclass(frozen=True)
-class Windows:
-    """settling of the count chain in the pilot and the bounds on each late tap, from the ta
-    edge that starts the sampled state, in s"""
-    prescaler_move: float
-    prescaler_settle: float
-    counter_settle: float
-    counter_move: float
-    late_p: tuple
-    late_c: tuple
-    early_counter: float
-
-    def margins(self, timing):
-        """(late_p, late_c, early counter) margin, the nearer bound of each"""
-        return (min(timing.late_p - self.late_p[0], self.late_p[1] - timing.late_p),
-                min(timing.late_c - self.late_c[0], self.late_c[1] - timing.late_c),
-                self.early_counter - self.counter_settle)
-
-
-def chain_windows(timing):
-    """where the pilot's prescaler and counter move, and the late tap windows that follow
-
-    late_p serves rho 0 and 1, so it must come after the prescaler has settled from a ta edge
-    at the reference edge and before it moves on the next ta edge, taken from the rise of tc
-    that starts rho 2. late_c serves j 0 and 1: after the full carry has settled from the ta
-    edge that starts j 0, and before the counter moves after the next q1 edge, taken from the
-    ta edge that starts j 2. The early counter sample is read from that edge on.
-    """
-    record = timing.record
-    if record is None:
-        raise CountError("no pilot record to time the count chain from")
-    time_axis, waves, vdd, end = record.time_axis, record.waves, record.vdd, record.end
-    sixths = [edge for edge in record.edges if edge[0] < end]
-    rises = np.array([time for time, tap, edge in sixths if (tap, edge) == SIXTH_EDGES[0]])
-    starts = np.array([time for time, tap, edge in sixths if (tap, edge) == SIXTH_EDGES[2]])
-
-    # one prescaler output moves after each ta edge, in Johnson order
-    moves, settles, after = [], [], []
-    state = None
-    for number, edge in enumerate(rises[:-1]):
-        spans = [(net, span) for net in ("pre0", "pre1") for span in record.spans[net]
-                 if edge - timing.period / 12 <= span[0] < rises[number + 1] - timing.period / 12]
-        if len(spans) != 1 or spans[0][1][1] >= rises[number + 1]:
-            raise CountError(f"{len(spans)} prescaler outputs move after the ta edge at {edge:.4e} s")
-        code = sum(int(np.interp(rises[number + 1], time_axis, waves[net]) > vdd / 2) << bit
-                   for bit, net in enumerate(("pre0", "pre1")))
-        johnson = JOHNSON_STATE[code]
-        if state is not None and johnson != (state + 1) % 4:
-            raise CountError(f"prescaler went from j {state} to j {johnson} at {edge:.4e} s")
-        state = johnson
-        moves.append(spans[0][1][0] - edge)
-        settles.append(spans[0][1][1] - edge)
-        later = starts[(starts > edge) & (starts < rises[number + 1])]
-        if later.size != 1:
-            raise CountError(f"no single rise of tc after the ta edge at {edge:.4e} s")
-        after.append((later[0], rises[number + 1]))
-    if len(moves) < 3:
-        raise CountError("the pilot holds fewer than three prescaler steps")
-    late_p = (max(settles), min(next_edge + move - start
-                                for (start, next_edge), move in zip(after[:-1], moves[1:])))
-
-    # full carry from its ta edge, and the counter's next move
-    q1 = rising(time_axis, waves["pre1"], vdd)
-    following = q1[(q1 > timing.carry + timing.period / 2) & (q1 < end)]
-    carry_edges = np.nonzero(rises <= timing.carry)[0]
-    if not carry_edges.size or not following.size or carry_edges[-1] + 2 >= rises.size:
-        raise CountError("the pilot holds no q1 edge after the carry")
-    origin, j2 = rises[carry_edges[-1]], rises[carry_edges[-1] + 2]
-    next_q1 = following[0]
-    settle, move = [], []
-    for bit in COUNTER:
-        for start, stop in record.spans[bit]:
-            if timing.carry - timing.period / 12 <= start < next_q1:
-                settle.append(stop)
-            elif next_q1 <= start < end:
-                move.append(start)
-    if len(settle) < len(COUNTER) or not move:
-        raise CountError("the pilot does not hold the full carry and the counter's next move")
-    counter_settle = max(settle) - origin
-    counter_move = min(move) - rises[rises <= next_q1][-1]
-    return Windows(prescaler_move=min(moves), prescaler_settle=max(settles),
-                   counter_settle=counter_settle, counter_move=counter_move, late_p=late_p,
-                   late_c=(counter_settle, min(move) - j2), early_counter=j2 - origin)
 
 
 def reference_time(timing, index):
@@ -611,18 +485,14 @@ def moving_stretches(states, flop):
     return stretches
 
 
-def simulated_offsets(timing, count=OFFSETS, every_moving=False):
+def simulated_offsets(timing, count=OFFSET_PERIODS * STEPS_PER_OFFSET_PERIOD, every_moving=False):
     """offsets run on transistors: those that the pilot cannot clear, and the settled offset
     either side of each stretch where a prescaler or counter sample moves and of one stretch
     of each kind of tap edge, where every flop must read as the pilot predicts"""
     if timing.record is None:
         raise CountError("no pilot record to clear offsets from")
-    states = offset_states(timing, count)
+    states = [sample_state(timing, reference_time(timing, index)) for index in range(count)]
     chosen = {index for index in range(count) if abs(predicted_error(timing, index)[-1]) > 1}
-    if every_moving:
-        each = [sample_state(timing, reference_time(timing, index)) for index in range(count)]
-        chosen.update(index for flop in FLOPS if flop not in RING_FLOPS
-                      for stretch in moving_stretches(each, flop) for index in stretch)
     for flop in FLOPS:
         stretches = moving_stretches(states, flop)
         if flop in RING_FLOPS:
@@ -634,75 +504,29 @@ def simulated_offsets(timing, count=OFFSETS, every_moving=False):
                     raise CountError(f"{flop} sees no whole {'rising' if level == 0 else 'falling'} edge")
                 kinds.append(kind[0])
             stretches = kinds
+        elif every_moving:
+            chosen.update(index for stretch in stretches for index in stretch)
         for stretch in stretches:
             chosen.update(index for index in (stretch[0] - 1, stretch[-1] + 1) if 0 <= index < count)
     return sorted(chosen)
 
 
-def offset_states(timing, count=OFFSETS):
-    """each offset's flop bits as the pilot has them at every sampling instant of their clock,
-    None where some instant catches the flop's net crossing half supply"""
-    result = []
-    for index in range(count):
-        state = {}
-        for states in group_states(timing, reference_time(timing, index)).values():
-            for flop in states[0]:
-                values = {entry[flop] for entry in states}
-                state[flop] = values.pop() if len(values) == 1 else None
-        result.append(state)
-    return result
-
-
-def half_crossings(time_axis, waves, vdd, nets):
-    return {net: np.sort(np.concatenate([waveform.crossings(time_axis, waves[net], vdd / 2, edge)
-                                         for edge in ("rise", "fall")])) for net in nets}
-
-
-def group_states(timing, reference):
-    """for each clock, its flops' bits at every sampling instant within the clock's edge time of
-    its edge; None where a flop's net crosses half supply within SAMPLE_SKEW of that instant"""
-    record = timing.record
-    crossings = record.crossings
-    if crossings is None:
-        crossings = half_crossings(record.time_axis, record.waves, record.vdd, list(record.waves))
-    delays = {"refb": 0.0, "late_p": timing.late_p, "late_c": timing.late_c}
-    groups = {}
-    for clock, delay in delays.items():
-        flops = [flop for flop in FLOPS if SAMPLED[flop][0] == clock]
-        guard = timing.guards[clock]
-        edge = reference + delay
-        if not record.time_axis[0] + guard < edge < record.end - guard:
-            raise CountError(f"{clock} samples at {edge:.4e} s, outside the pilot before its reference edge")
-        instants = edge + np.arange(-guard, guard + SAMPLE_STEP / 2, SAMPLE_STEP)
-        columns = []
-        for flop in flops:
-            net = SAMPLED[flop][1]
-            near = np.abs(crossings[net][None, :] - instants[:, None]) <= SAMPLE_SKEW
-            level = np.interp(instants, record.time_axis, record.waves[net]) > record.vdd / 2
-            columns.append(np.where(near.any(axis=1), -1, level.astype(int)))
-        rows = sorted(set(zip(*columns)))
-        groups[clock] = [{flop: (None if value < 0 else int(value)) for flop, value in zip(flops, row)}
-                         for row in rows]
-    return groups
-
-
 def predicted_error(timing, index):
-    """decoded minus true count from the pilot's bits, the worst over every sampling instant of
-    each clock and both values of every flop whose net crosses half supply there"""
+    """decoded minus true count from the pilot's settled bits, the worst over both values of
+    every flop whose net moves"""
     record = timing.record
     reference = reference_time(timing, index)
-    sample_state(timing, reference)
+    state = sample_state(timing, reference)
     true = true_count(record.edges, timing.carry, reference)
+    moving = [flop for flop in FLOPS if state[flop] is None]
     errors = []
-    for states in itertools.product(*group_states(timing, reference).values()):
-        bits = {flop: value for state in states for flop, value in state.items()}
-        moving = [flop for flop in FLOPS if bits[flop] is None]
-        for values in itertools.product((0, 1), repeat=len(moving)):
-            errors.append(count_error(codes_of(dict(bits, **dict(zip(moving, values)))), true))
+    for values in itertools.product((0, 1), repeat=len(moving)):
+        bits = dict(state, **dict(zip(moving, values)))
+        errors.append(count_error(codes_of(bits), true))
     return index, reference - timing.carry, true, None, max(errors, key=abs)
 
 
-def offset_results(timing, runs, count=OFFSETS, every_moving=False):
+def offset_results(timing, runs, count=OFFSET_PERIODS * STEPS_PER_OFFSET_PERIOD, every_moving=False):
     """every offset's result, from its transistor run where it has one and else from the pilot"""
     missing = sorted(set(simulated_offsets(timing, count, every_moving)) - set(runs))
     if missing:
@@ -713,18 +537,11 @@ def offset_results(timing, runs, count=OFFSETS, every_moving=False):
 
 
 def check_settled(timing, index, reference, bits):
-    """every flop whose net the pilot has settled at its sampling instant must read that value,
-    and the flops of each clock must read as at one of its sampling instants"""
+    """every flop whose net the pilot has settled at its sampling instant must read that value"""
     for flop, value in sample_state(timing, reference).items():
         if value is not None and bits[flop] != value:
             raise CountError(f"offset {index}: {flop} read {bits[flop]} where the pilot has "
                              f"{SAMPLED[flop][1]} settled at {value}")
-    for clock, states in group_states(timing, reference).items():
-        if not any(all(value is None or bits[flop] == value for flop, value in state.items())
-                   for state in states):
-            read = " ".join(f"{flop} {bits[flop]}" for flop in states[0])
-            raise CountError(f"offset {index}: the {clock} flops read {read}, at no sampling "
-                             "instant of the pilot")
 
 
 def vector_list():
@@ -766,52 +583,9 @@ def prefix_run(corner, code, state, period, starts, folder, step=SLICE_STEP):
     return wave_record(Path(folder) / "prefix.dat")
 
 
-def clock_delays(timing):
-    return {"refb": 0.0, "late_p": timing.late_p, "late_c": timing.late_c}
-
-
-def sampled_clocks(timing, index):
-    """clocks whose flops an offset's run samples: the reference and each later clock with a net
-    of its flops moving near its edge"""
-    record = timing.record
-    if record is None:
-        raise CountError("no pilot record to choose the sampled clocks from")
-    reference = reference_time(timing, index)
-    width = SAMPLE_SKEW + QUIET_STEPS * timing.period / STEPS_PER_OFFSET_PERIOD
-    clocks = ["refb"]
-    for clock in CLOCKS[1:]:
-        edge = reference + clock_delays(timing)[clock]
-        reach = timing.guards[clock] + width
-        nets = {SAMPLED[flop][1] for flop in FLOPS if SAMPLED[flop][0] == clock}
-        if any(start - reach <= edge <= end + reach for net in nets for start, end in record.spans[net]):
-            clocks.append(clock)
-    return tuple(clocks)
-
-
-def carry_settled(timing):
-    """when each counter bit of the pilot's full carry has settled past its rail"""
-    settled = {}
-    for net in COUNTER:
-        ends = [end for start, end in timing.record.spans[net]
-                if timing.carry - timing.period / 12 <= start < timing.carry + 2 * timing.period]
-        if len(ends) != 1:
-            raise CountError(f"the pilot does not hold the full carry on {net}")
-        settled[net] = ends[0]
-    return settled
-
-
-def settled_bits(timing, end):
-    """counter bits that the pilot has settled from the carry a tail before a run's end"""
-    if timing.record is None:
-        return COUNTER
-    return tuple(bit for bit, when in carry_settled(timing).items() if when + CARRY_TAIL <= end)
-
-
-def slice_stop(timing, index, clocks=CLOCKS):
-    """end of one offset's slice run, SLICE_TAIL after the last of its clocks reaches its flops,
-    and never before a tail after the carry's q1 edge, which every run checks"""
-    return max(reference_time(timing, index) + max(clock_delays(timing)[clock] for clock in clocks) + SLICE_TAIL,
-               timing.carry + CARRY_TAIL)
+def slice_stop(timing, index):
+    """end of one offset's slice run, SLICE_TAIL after late_c reaches its flops"""
+    return reference_time(timing, index) + timing.late_c + SLICE_TAIL
 
 
 def resumed_slice(corner, code, state, ref_time, stop, saved, folder, title):
@@ -833,13 +607,12 @@ def resumed_slice(corner, code, state, ref_time, stop, saved, folder, title):
 def resumed_run(corner, code, state, timing, index, start, saved, prefix, folder):
     """one offset's slice run from its snapshot, joined to the prefix before it, and its result"""
     ref_time = reference_time(timing, index) - timing.ref_delay
-    clocks = sampled_clocks(timing, index)
-    stop = slice_stop(timing, index, clocks)
+    stop = slice_stop(timing, index)
     resumed = resumed_slice(corner, code, state, ref_time, stop, saved, folder, f"offset {index} from a snapshot")
     time_axis, waves = snapshot.joined(prefix, resumed, start, ref_time)
     if time_axis[-1] < stop:
         raise CountError(f"offset {index}: the resumed run ends at {time_axis[-1]:.4e} s, before {stop:.4e} s")
-    return offset_result(timing, index, time_axis, waves, corner.vdd, clocks)
+    return offset_result(timing, index, time_axis, waves, corner.vdd)
 
 
 def resume_check(corner, code, state, period, saved, record, folder, step=SLICE_STEP):
@@ -863,25 +636,15 @@ def edge_drift(unbroken, resumed, start, stop, tolerance=RESUME_TOLERANCE):
     return float(worst)
 
 
-def offset_result(timing, index, time_axis, waves, vdd, clocks=CLOCKS):
-    """the sampled codes of one offset's run, the flops of the clocks it did not reach taken from
-    the pilot, and its count error"""
+def offset_result(timing, index, time_axis, waves, vdd):
+    """the sampled codes of one offset's run and its count error"""
     refb = rising(time_axis, waves["refb"], vdd)
     if refb.size != 1:
         raise CountError(f"offset {index}: {refb.size} reference edges at the flops")
-    carry = carry_edge(time_axis, waves, vdd, settled_bits(timing, time_axis[-1]))
+    carry = carry_edge(time_axis, waves, vdd)
     edges = tap_edges(time_axis, waves, vdd)
     true = true_count(edges, carry, refb[0])
-    bits = sample_bits(waves, time_axis, vdd, flops=[flop for flop in FLOPS if SAMPLED[flop][0] in clocks])
-    if len(bits) < len(FLOPS):
-        if timing.record is None:
-            raise CountError(f"offset {index}: no pilot record for the flops the run did not reach")
-        pilot = sample_state(timing, refb[0])
-        for flop in FLOPS:
-            if flop not in bits:
-                if pilot[flop] is None:
-                    raise CountError(f"offset {index}: {flop} is moving in the pilot, but its clock was not run")
-                bits[flop] = pilot[flop]
+    bits = sample_bits(waves, time_axis, vdd)
     if timing.record is not None:
         check_settled(timing, index, refb[0], bits)
     codes = codes_of(bits)
@@ -955,75 +718,6 @@ def find_code(corner, folder, jobs):
     return (coarse, 0), runs[(coarse, 0)]
 
 
-def coherence(corner, code, settled, folder, jobs, every_moving=False):
-    """the pilot, its windows and every offset's result at this corner, with the offsets that
-    ran on transistors"""
-    timing = pilot(corner, code, settled.state, settled.period, folder / "pilot", SLICE_STEP)
-    windows = chain_windows(timing)
-    log(f"period {timing.period * 1e12:.2f} ps before the carry at {timing.carry * 1e12:.1f} ps, "
-        f"late_p {timing.late_p * 1e12:.1f} ps, late_c {timing.late_c * 1e12:.1f} ps")
-    log(f"from each ta edge: prescaler moves {windows.prescaler_move * 1e12:.1f} ps, settled "
-        f"{windows.prescaler_settle * 1e12:.1f} ps; full carry settled {windows.counter_settle * 1e12:.1f} ps, "
-        f"next move {windows.counter_move * 1e12:.1f} ps after the next q1 edge's ta edge")
-    margins = windows.margins(timing)
-    log(f"late_p window {windows.late_p[0] * 1e12:.1f} to {windows.late_p[1] * 1e12:.1f} ps, "
-        f"late_c window {windows.late_c[0] * 1e12:.1f} to {windows.late_c[1] * 1e12:.1f} ps, "
-        f"early counter from {windows.early_counter * 1e12:.1f} ps; margins "
-        + ", ".join(f"{margin * 1e12:.1f}" for margin in margins) + " ps")
-
-    simulated = simulated_offsets(timing, every_moving=every_moving)
-    log(f"{len(simulated)} of {OFFSETS} offsets on transistors: {' '.join(str(index) for index in simulated)}")
-    last = [sampled_clocks(timing, index)[-1] for index in simulated]
-    log("runs stop after " + ", ".join(f"{clock} {last.count(clock)}" for clock in CLOCKS))
-
-    # one run up to the last chosen offset, then each offset from its snapshot
-    starts = snapshot_starts(timing, simulated)
-    prefix = prefix_run(corner, code, settled.state, settled.period, [starts[k] for k in simulated],
-                        folder / "prefix")
-    drift = resume_check(corner, code, settled.state, settled.period,
-                         snapshot.snapshot_file(folder / "prefix", 0), timing.record, folder / "resume")
-    log(f"the pilot resumed from a snapshot keeps its ring edges within {drift * 1e15:.1f} fs")
-
-    def resumed(index):
-        saved = snapshot.snapshot_file(folder / "prefix", simulated.index(index))
-        result = resumed_run(corner, code, settled.state, timing, index, starts[index], saved, prefix,
-                             folder / f"offset{index:03d}")
-        saved.unlink()
-        return result
-
-    with ThreadPoolExecutor(max_workers=spice.workers(jobs)) as pool:
-        runs = dict(zip(simulated, pool.map(resumed, simulated)))
-    results = offset_results(timing, runs, OFFSETS, every_moving)
-
-    log("offset  from carry ps  true  ring pre_e pre_l cnt_e cnt_l  error")
-    for index, delay, true, codes, error in results:
-        if codes is None:
-            log(f"{index:6d} {delay * 1e12:14.1f} {true:5d}  from the pilot              {error:6d}")
-        else:
-            log(f"{index:6d} {delay * 1e12:14.1f} {true:5d}  {codes[0]:03b}  {codes[1]:02b}    "
-                f"{codes[2]:02b}    {codes[3]:05b} {codes[4]:05b} {error:6d}")
-    return timing, windows, results, simulated
-
-
-def log(text):
-    print(text, file=sys.stderr, flush=True)
-
-
-def figures(timing, windows, results, simulated, suffix=""):
-    spice.figure(f"glitches{suffix}", glitches([result[-1] for result in results]))
-    spice.figure(f"simulated{suffix}", len(simulated))
-    for name, margin in zip(("late_p", "late_c", "early_counter"), windows.margins(timing)):
-        spice.figure(f"{name}_margin{suffix}_ps", margin * 1e12, 4)
-
-
-def fringe_corner(corner, cells, folder):
-    """the corner with the count chain's own devices on the margin cards, from signoff's cell
-    netlist, whose kit cells do not carry the estimate's junctions yet"""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    return dataclasses.replace(corner, netlist=parasitics.margin_netlist(cells, FRINGE_CELLS, folder))
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--code", type=int, nargs=2, metavar=("COARSE", "FINE"),
@@ -1031,9 +725,6 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=JOBS)
     parser.add_argument("--every-moving-sample", action="store_true",
                         help="also run every offset where a prescaler or counter sample moves")
-    parser.add_argument("--fringe", action="store_true",
-                        help=f"also run the count chain on the margin cards at corners other than "
-                             f"{' '.join(FRINGE_CORNERS)}")
     args = parser.parse_args(argv)
     started = time.time()
 
@@ -1044,24 +735,50 @@ def main(argv=None):
         settled = settle(corner, code, folder / "code")
     else:
         code, settled = find_code(corner, folder / "code", args.jobs)
-    log(f"code {code}, settled period {settled.period * 1e12:.2f} ps")
+    print(f"code {code}, settled period {settled.period * 1e12:.2f} ps", file=sys.stderr)
 
-    results = coherence(corner, code, settled, folder, args.jobs, args.every_moving_sample)
-    log(f"ngspice cpu {spice.child_cpu():.0f} s, wall {time.time() - started:.0f} s")
-    figures(*results)
-    spice.figure("offsets", OFFSETS)
+    timing = pilot(corner, code, settled.state, settled.period, folder / "pilot", SLICE_STEP)
+    print(f"period {timing.period * 1e12:.2f} ps before the carry at {timing.carry * 1e12:.1f} ps, "
+          f"late_p {timing.late_p * 1e12:.1f} ps, late_c {timing.late_c * 1e12:.1f} ps", file=sys.stderr)
 
-    # The ring and its taps stay on the estimate, so the code and the settled ring are those
-    # of the run above.
-    if corner.name in FRINGE_CORNERS or args.fringe:
-        cpu, wall = spice.child_cpu(), time.time()
-        margin = folder / "fringe"
-        fringe = fringe_corner(corner, os.environ["SIGNOFF_NETLIST"], margin)
-        log(f"count chain ({', '.join(FRINGE_CELLS)}) on the margin cards, fringe "
-            f"{parasitics.MARGIN_SCALE:g} times")
-        results = coherence(fringe, code, settled, margin, args.jobs, args.every_moving_sample)
-        log(f"margin run: ngspice cpu {spice.child_cpu() - cpu:.0f} s, wall {time.time() - wall:.0f} s")
-        figures(*results, suffix="_fringe")
+    indices = range(OFFSET_PERIODS * STEPS_PER_OFFSET_PERIOD)
+    simulated = simulated_offsets(timing, every_moving=args.every_moving_sample)
+    print(f"{len(simulated)} of {len(indices)} offsets on transistors: "
+          f"{' '.join(str(index) for index in simulated)}", file=sys.stderr)
+
+    # one run up to the last chosen offset, then each offset from its snapshot
+    starts = snapshot_starts(timing, simulated)
+    prefix = prefix_run(corner, code, settled.state, settled.period, [starts[k] for k in simulated],
+                        folder / "prefix")
+    drift = resume_check(corner, code, settled.state, settled.period,
+                         snapshot.snapshot_file(folder / "prefix", 0), timing.record, folder / "resume")
+    print(f"the pilot resumed from a snapshot keeps its ring edges within {drift * 1e15:.1f} fs", file=sys.stderr)
+
+    def resumed(index):
+        saved = snapshot.snapshot_file(folder / "prefix", simulated.index(index))
+        result = resumed_run(corner, code, settled.state, timing, index, starts[index], saved, prefix,
+                             folder / f"offset{index:02d}")
+        saved.unlink()
+        return result
+
+    with ThreadPoolExecutor(max_workers=spice.workers(args.jobs)) as pool:
+        runs = dict(zip(simulated, pool.map(resumed, simulated)))
+    results = offset_results(timing, runs, len(indices), args.every_moving_sample)
+
+    print("offset  from carry ps  true  ring pre_e pre_l cnt_e cnt_l  error", file=sys.stderr)
+    for index, delay, true, codes, error in results:
+        if codes is None:
+            print(f"{index:6d} {delay * 1e12:14.1f} {true:5d}  from the pilot              {error:6d}",
+                  file=sys.stderr)
+        else:
+            print(f"{index:6d} {delay * 1e12:14.1f} {true:5d}  {codes[0]:03b}  {codes[1]:02b}    "
+                  f"{codes[2]:02b}    {codes[3]:05b} {codes[4]:05b} {error:6d}", file=sys.stderr)
+    print(f"ngspice cpu {spice.child_cpu():.0f} s, wall {time.time() - started:.0f} s",
+          file=sys.stderr)
+
+    spice.figure("glitches", glitches([result[-1] for result in results]))
+    spice.figure("offsets", len(results))
+    spice.figure("simulated", len(simulated))
     return 0
 
 

@@ -28,9 +28,6 @@ STEPS_PER_SLOW_PERIOD = 240
 # integration needs about 50 for a frequency
 LEAST_STEPS_PER_PERIOD = 50
 
-CODE_PINS = [f"c{k}" for k in range(COARSE_BITS)] + [f"f{k}" for k in range(FINE_BITS)]
-CORE_PINS = ["vdd", "0", "en", *CODE_PINS, "ta", "tb", "tc"]
-
 # rounds of the edge count before the run is given up as too slow
 STOP_ROUNDS = 12
 
@@ -61,106 +58,35 @@ def own_step(hz, steps):
     return 1.0 / (steps * hz)
 
 
-def _deck(corner, code, index, limit, start):
-    """one code's run, which starts from the node levels in start as well as the ring's"""
-    coarse, fine = code
+def _deck(corner, codes, step, own=None):
+    pins = [f"c{k}" for k in range(COARSE_BITS)] + [f"f{k}" for k in range(FINE_BITS)]
     lines = ["dco sweep", corner.includes().rstrip(),
              f".include {spice.ROOT / 'spice' / 'dco_core.sp'}", "",
              "vdd vdd 0 {vdd}", f"ven en_drive 0 {{vdd}}", f"ren en_drive en {CODE_OHMS:g}"]
-    for pin in CODE_PINS:
+    for pin in pins:
         lines += [f"v{pin} {pin}_drive 0 0", f"r{pin} {pin}_drive {pin} {CODE_OHMS:g}"]
-    lines.append("xcore " + " ".join(CORE_PINS) + " dco_core")
+    lines.append("xcore vdd 0 en " + " ".join(pins) + " ta tb tc dco_core")
     for tap in ("ta", "tb", "tc"):
         lines.append(f"cload_{tap} {tap} 0 {TAP_LOAD_F:g}")
 
     # the ring is started from a fixed state, so every code sees the same start-up
-    held = " ".join(f"v({node})={level:g}" for node, level in sorted(start.items()))
-    lines.append(f".ic v(xcore.a)=0 v(xcore.b)={{vdd}} v(xcore.c)=0 {held}".rstrip())
+    lines.append(".ic v(xcore.a)=0 v(xcore.b)={vdd} v(xcore.c)=0")
     lines += ["", ".control"]
-    levels = _bits(coarse, COARSE_BITS, corner.vdd) + _bits(fine, FINE_BITS, corner.vdd)
-    lines += [f"alter v{pin} dc = {level:g}" for pin, level in zip(CODE_PINS, levels)]
-    slowest = lowest_hz(coarse)
-    stop = (SETTLE_PERIODS + MEASURE_PERIODS + 1.5) / slowest
-    lines += counted_run(limit, stop, SETTLE_PERIODS / (4 * slowest), corner.vdd / 2)
-    lines += [f"wrdata code{index}.dat v(ta)", ".endc", ".end", ""]
+    own = own or [None] * len(codes)
+    for index, ((coarse, fine), own_limit) in enumerate(zip(codes, own)):
+        levels = _bits(coarse, COARSE_BITS, corner.vdd) + _bits(fine, FINE_BITS, corner.vdd)
+        lines += [f"alter v{pin} dc = {level:g}" for pin, level in zip(pins, levels)]
+        slowest = lowest_hz(coarse)
+        stop = (SETTLE_PERIODS + MEASURE_PERIODS + 1.5) / slowest
+
+        # An own step is never finer than the slow-period step, which already leaves the
+        # fast end of a band near 50 steps at ff.
+        slow_step = 1.0 / (STEPS_PER_SLOW_PERIOD * slowest)
+        limit = min(step, slow_step if own_limit is None else max(own_limit, slow_step))
+        lines += counted_run(limit, stop, SETTLE_PERIODS / (4 * slowest), corner.vdd / 2)
+        lines.append(f"wrdata code{index}.dat v(ta)")
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def step_limit(coarse, step, own=None):
-    """largest time step of a code's run: step, or its own step, but never finer than the step
-    that its band's slowest period takes"""
-    # An own step is never finer than the slow-period step, which already leaves the
-    # fast end of a band near 50 steps at ff.
-    slow_step = 1.0 / (STEPS_PER_SLOW_PERIOD * lowest_hz(coarse))
-    return min(step, slow_step if own is None else max(own, slow_step))
-
-
-def _core_nets(pins, path=None):
-    """deck nodes of the dco instance in dco_core, by the dco's port names"""
-    path = path or spice.ROOT / "spice" / "dco_core.sp"
-    lines = [line.split() for line in spice.logical_lines(path.read_text()) if line.split()]
-    heads = [words for words in lines if words[0].lower() == ".subckt" and words[1:2] == ["dco_core"]]
-    found = [words for words in lines if words[0].lower().startswith("x") and words[-1] == "dco"]
-    if len(heads) != 1 or len(found) != 1:
-        raise TableError(f"{path}: {len(heads)} dco_core and {len(found)} dco instances, wanted one each")
-    ports = heads[0][2:]
-    if len(ports) != len(pins):
-        raise TableError(f"dco_core has {len(ports)} ports, the deck {len(pins)} pins")
-    outer = dict(zip(ports, pins))
-    return [outer.get(net, f"xcore.{net}") for net in found[0][1:-1]], f"xcore.{found[0][0]}"
-
-
-def fine_chains(netlist, instance=None):
-    """inverters of the dco's fine drivers, as (input, output) pairs of nodes of the deck, from
-    the cell netlist's text"""
-    nets, name = instance or _core_nets(CORE_PINS)
-    inside, ports, devices = False, None, []
-    for line in spice.logical_lines(netlist):
-        words = line.split("$")[0].split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1] == "dco":
-            if ports is not None:
-                raise TableError("the cell netlist defines dco twice")
-            inside, ports = True, words[2:]
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword[0] in "mn":
-            if len(words) < 6:
-                raise TableError(f"unreadable device line in dco: {line}")
-            devices.append(words[1:6])
-    if ports is None:
-        raise TableError("the cell netlist has no dco")
-    if len(ports) != len(nets):
-        raise TableError(f"dco has {len(ports)} ports and its instance {len(nets)} nets")
-
-    # an inverter is a pmos from vdd and an nmos from vss with the same gate and drain
-    pull_up = {(drain, gate) for drain, gate, source, _, model in devices if "pmos" in model and source == "vdd"}
-    pull_down = {(drain, gate) for drain, gate, source, _, model in devices if "nmos" in model and source == "vss"}
-    outer = dict(zip(ports, nets))
-
-    def node(net):
-        return outer.get(net, f"{name}.{net}")
-    return sorted((node(gate), node(drain)) for drain, gate in pull_up & pull_down)
-
-
-def start_levels(chains, fine, vdd):
-    """levels at which a fine code holds its lines and every inverter that they drive"""
-    levels = {}
-    for k, level in enumerate(_bits(fine, FINE_BITS, vdd)):
-        levels[f"f{k}"] = levels[f"f{k}_drive"] = level
-    for line in [f"f{k}" for k in range(FINE_BITS)]:
-        if not any(source == line for source, _ in chains):
-            raise TableError(f"fine line {line} drives no inverter in dco")
-    changed = True
-    while changed:
-        changed = False
-        for source, drain in chains:
-            if source in levels and drain not in levels:
-                levels[drain] = vdd - levels[source]
-                changed = True
-    return levels
 
 
 def counted_run(limit, stop, first, level):
@@ -209,18 +135,9 @@ def tap_frequency(path, vdd):
     return waveform.frequency(edges[SETTLE_PERIODS:wanted])
 
 
-def _run_chunk(corner, codes, folder, step, foreground, own, chains):
-    # Every code runs in a deck of its own, whose start holds the fine lines and their drivers at
-    # the code's levels. Left at 0 V by the uic start, half of them swing in the first picoseconds,
-    # and at some steps ngspice then stops on a time step too small.
-    own = own or [None] * len(codes)
-    result = []
-    for index, (code, own_step) in enumerate(zip(codes, own)):
-        start = start_levels(chains, code[1], corner.vdd)
-        deck = _deck(corner, code, index, step_limit(code[0], step, own_step), start)
-        spice.run(deck, folder, name=f"sweep{index}", foreground=foreground)
-        result.append(tap_frequency(Path(folder) / f"code{index}.dat", corner.vdd))
-    return result
+def _run_chunk(corner, codes, folder, step, foreground, own=None):
+    spice.run(_deck(corner, codes, step, own), folder, name="sweep", foreground=foreground)
+    return [tap_frequency(Path(folder) / f"code{index}.dat", corner.vdd) for index in range(len(codes))]
 
 
 def sweep(corner, codes, folder, jobs=3, step=10e-12, foreground=False, expected=None, steps=None):
@@ -245,11 +162,9 @@ def sweep(corner, codes, folder, jobs=3, step=10e-12, foreground=False, expected
     # interleave, so that every process gets fast and slow bands alike
     chunks = [codes[k::jobs] for k in range(jobs)]
     folders = [Path(folder) / f"sweep{k}" for k in range(jobs)]
-    chains = fine_chains(Path(corner.netlist).read_text())
     with ThreadPoolExecutor(max_workers=spice.workers(jobs)) as pool:
         limits = [own and [own[code] for code in chunk] for chunk in chunks]
-        results = list(pool.map(_run_chunk, [corner] * jobs, chunks, folders, [step] * jobs, [foreground] * jobs,
-                                limits, [chains] * jobs))
+        results = list(pool.map(_run_chunk, [corner] * jobs, chunks, folders, [step] * jobs, [foreground] * jobs, limits))
     table = {}
     for chunk, freqs in zip(chunks, results):
         table.update(zip(chunk, freqs))

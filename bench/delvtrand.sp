@@ -1,8 +1,7 @@
 threshold offsets of single fins at a fixed bias
 
 * typical corner
-* estimate cards and kit buffer as make loop-deck writes them
-.include ../build/loop/estimate_models.pm
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .param vdd=0.7
 .control
@@ -12,10 +11,10 @@ pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
 * gates at half supply, drains at the far rail
 Vdd vdd 0 {vdd}
 Vgate gate 0 {vdd/2}
-Nnref vdd gate 0 0 nmos_lvt l=20n nfin=1 psej=9n pdej=9n
-Nntest vdd gate 0 0 nmos_lvt l=20n nfin=1 psej=9n pdej=9n
-Npref 0 gate vdd vdd pmos_lvt l=20n nfin=1 psej=9n pdej=9n
-Nptest 0 gate vdd vdd pmos_lvt l=20n nfin=1 psej=9n pdej=9n
+Nnref vdd gate 0 0 nmos_lvt l=20n nfin=1
+Nntest vdd gate 0 0 nmos_lvt l=20n nfin=1
+Npref 0 gate vdd vdd pmos_lvt l=20n nfin=1
+Nptest 0 gate vdd vdd pmos_lvt l=20n nfin=1
 
 .control
 op

@@ -1,6 +1,5 @@
 """closed-loop cases of the control logic, run through model/rtl_loop.py at each corner's DCO table"""
 
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -34,7 +33,6 @@ RELOCK_CYCLES = 50
 TOLERANCE = 0.01
 ACK_CYCLES = 4
 STEP_CYCLES = 4
-ARRIVAL_OFF = TOLERANCE / 4
 STARTUP_CYCLES = 16
 
 # The tables hold no supply sensitivity, so every corner takes the ring's typical
@@ -49,10 +47,7 @@ LASTING_CYCLES = 600
 SETTLED_CYCLES = 100
 STALE = 1.03
 HIGH = 1.03
-# The loss must lie beyond the band step's reach from the stored band at every corner.
-# At ss a ring 20% slow at N = 12 is held by band 3, two steps from the stored band 5.
-LOSS = 0.75
-LOSS_N = 11
+LOSS = 0.80
 RERUN_CYCLES = 2400
 
 # overclock cases
@@ -73,14 +68,6 @@ class Case:
     check: object
     note: object = None
     fast: object = None
-
-
-def step_bands(source=ROOT / "rtl" / "tileclk_ctrl.sv"):
-    """bands that a band step may go from the stored band, as the logic sets it"""
-    hits = re.findall(r"STEP_BANDS\s*=\s*3'sd(\d)\b", Path(source).read_text())
-    if len(hits) != 1:
-        raise CaseError(f"{source}: {len(hits)} STEP_BANDS values, wanted one")
-    return int(hits[0])
 
 
 def table_path(corner):
@@ -159,11 +146,7 @@ def top_short(table, n=16, ceiling=0.97):
     target = n * F_REF
     first = min(coarse for coarse in range(COARSE_CODES) if table[coarse, TOP] < target)
     edited = shifted(table, first)
-
-    # With wide bands the first band that ends below N f_ref can hold the next N down
-    # only at its very end (band 10 at tt ends at 3.752 GHz), so it is then scaled up.
-    short = not coverage(edited, (n - 1) * F_REF, 0.02)
-    if short or edited[0, TOP] >= ceiling * target:
+    if edited[0, TOP] >= ceiling * target:
         edited = scaled(edited, 0.999 * ceiling * target / edited[0, TOP], {0})
     check_reachable(edited, {n})
     return edited
@@ -563,12 +546,6 @@ def band_steps(trace, begin, end, direction, problems, label):
     end_code = TOP if direction < 0 else 0
     at_end = trace.fine[begin - 1:end] == end_code
     for arrival in np.nonzero(at_end[1:] & ~at_end[:-1])[0] + begin:
-        # A code that reaches its end with the clock already on target owes no step yet,
-        # because the filter then takes many cycles to push past the end (band 17 at ff
-        # ends 0.01% above 4 GHz after a 5% rise).
-        off = (trace.frequency[arrival] / trace.target[arrival] - 1) * direction
-        if off < ARRIVAL_OFF:
-            continue
         after = trace.coarse[arrival:arrival + STEP_CYCLES + 1].astype(int)
         if np.all(after == after[0]) and arrival + STEP_CYCLES < end:
             problems.append(f"{label}: no band step within {STEP_CYCLES} cycles of the fine code "
@@ -748,19 +725,19 @@ def second_loss_case(corner, table):
     supply = np.ones(begin + RERUN_CYCLES)
     supply[begin:] = LOSS
     scenario = cold(f"second_loss_{corner}", table, supply.size, supply=supply,
-                        requests={START: LOSS_N})
+                        requests={START: 12})
 
     def check(trace):
         problems = []
         if searched(trace, problems) is None:
             return problems
-        relocked(trace, START, begin, LOSS_N, problems, f"step to {LOSS_N}")
+        relocked(trace, START, begin, 12, problems, "step to 12")
         rerun = first(~trace.clk_en, begin)
         if rerun is None:
             problems.append("no search with clk_en low after the loss")
         elif not trace.clk_en[-SETTLED_CYCLES:].all():
             problems.append("clk_en not high again after the search")
-        if not np.all(trace.n_target[begin:] == LOSS_N):
+        if not np.all(trace.n_target[begin:] == 12):
             problems.append("N_TARGET moved")
         late = outside(trace, supply.size - SETTLED_CYCLES, supply.size)
         if late:

@@ -1,5 +1,5 @@
 tileclk closed loop on transistors, from a preset code 2% below 4 GHz
-.include ../build/loop/estimate_models.pm
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .param vdd=0.7 res_scale=1.0 cap_scale=1.0 wire_scale=1.0
 .include ../spice/bias_mirror.sp
@@ -15,9 +15,8 @@ tileclk closed loop on transistors, from a preset code 2% below 4 GHz
 .include ../spice/tileclk_analog.sp
 
 * The block above is the typical corner for a run by hand (make loop-deck, then
-* ngspice ../../bench/loop.sp in build/loop), with the device parasitic estimate's
-* cards and the kit buffer with its junction perimeter as make loop-deck writes
-* them. bench/loop.py puts each corner's models, parameters and cells in its place.
+* ngspice ../../bench/loop.sp in build/loop). bench/loop.py puts each corner's
+* models, parameters and cells in its place.
 * ctrl.vvp is tileclk_cosim compiled by iverilog -g2012 -s tileclk_cosim from rtl/*.sv, with the
 * preset coarse and fine codes as -Ptileclk_cosim.PRESET_COARSE= and PRESET_FINE= parameters.
 

@@ -1,5 +1,4 @@
-"""datasheet tables of the margin runs: doubled wire loads, the device fringe at its margin scale
-and the crossings of the ranges"""
+"""datasheet tables of the margin runs: doubled wire loads and the crossings of the ranges"""
 
 import argparse
 import csv
@@ -8,8 +7,6 @@ import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
-
-from bench import parasitics
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "tileclk.toml"
@@ -53,7 +50,6 @@ class Line:
     limit: str
     result: str
     base: str = ""
-    row: str = ""
 
     @property
     def missing(self):
@@ -127,30 +123,6 @@ def read_log(path, bench):
     return where, figures, status
 
 
-def fringe_scale(folder):
-    """the scale of the device fringe that every estimate card of a run folder carries"""
-    cards = sorted(Path(folder).glob(f"spec/**/estimate/{parasitics.CARD_NAME}"))
-    if not cards:
-        raise MarginError(f"{folder}: no device parasitic estimate in the run")
-    scales = set()
-    for card in cards:
-        try:
-            scales.add(round(parasitics.check_card(card.read_text()), 3))
-        except parasitics.EstimateError as error:
-            raise MarginError(f"{card}: {error}") from None
-    if len(scales) != 1:
-        raise MarginError(f"{folder}: estimate cards at " + ", ".join(f"{scale:g}" for scale in sorted(scales)) + " times")
-    return scales.pop()
-
-
-def read_printed(path):
-    """the figures that a command bench printed as 'name = number' in its command.log"""
-    path = Path(path)
-    if not path.is_file():
-        return {}
-    return {name: float(value) for name, value in re.findall(rf"^(\w+) = ({NUMBER})$", path.read_text(), re.M)}
-
-
 def show_where(where):
     """'ss temp=-40.0 vdd=0.665' as 'ss, temp -40, vdd 0.665'"""
     words = where.split()
@@ -169,10 +141,9 @@ def show(value):
     return "missing" if value is None else f"{value:.4g}"
 
 
-def run_lines(folder, rows, base=None, base_where=None, chosen=(), scale=1.0):
+def run_lines(folder, rows, base=None, base_where=None, chosen=()):
     """table lines of one run folder, named BENCH-LABEL, with the log of signoff sim beside it;
-    where chosen names figures of this bench, only those of its figures without a row are shown;
-    a run whose device fringe is not at scale is missing"""
+    where chosen names figures of this bench, only those of its figures without a row are shown"""
     folder = Path(folder)
     bench = folder.name.split("-", 1)[0]
     bench_rows = [row for figure, entries in sorted(rows.items()) if figure.split(".", 1)[0] == bench
@@ -180,12 +151,9 @@ def run_lines(folder, rows, base=None, base_where=None, chosen=(), scale=1.0):
     try:
         where, figures, status = read_log(folder.with_name(folder.name + ".log"), bench)
         values = read_values(folder / "spec" / "values.csv")
-        found = fringe_scale(folder)
-        if abs(found - scale) > 1e-3 * scale:
-            raise MarginError(f"the run's device fringe is at {found:g} times, not {scale:g}")
     except MarginError as error:
         label = folder.name.split("-", 1)[-1]
-        lines = [Line(bench, label, row.figure.split(".", 1)[1], "missing", row.limit, f"missing: {error}", row=row.name)
+        lines = [Line(bench, label, row.figure.split(".", 1)[1], "missing", row.limit, f"missing: {error}")
                  for row in bench_rows]
         return lines or [Line(bench, label, "", "missing", "", f"missing: {error}")]
 
@@ -209,7 +177,7 @@ def run_lines(folder, rows, base=None, base_where=None, chosen=(), scale=1.0):
                 old = "not run"
             elif old == "missing":
                 result = f"missing: no 1x value of {row.name} at {base_where}"
-        lines.append(Line(bench, where, name, show(value), row.limit, result, old, row.name))
+        lines.append(Line(bench, where, name, show(value), row.limit, result, old))
     named = {row.figure.split(".", 1)[1] for row in bench_rows}
     shown = [figure.split(".", 1)[1] for figure in chosen if figure.split(".", 1)[0] == bench]
     for name in shown:
@@ -222,8 +190,8 @@ def run_lines(folder, rows, base=None, base_where=None, chosen=(), scale=1.0):
     return lines
 
 
-def skipped_lines(benches, lacking="analog wire loads"):
-    return [Line(name, "none", "", "not run", "", f"not run: no corners and no {lacking} ({entry['no_corners']})")
+def skipped_lines(benches):
+    return [Line(name, "none", "", "not run", "", f"not run: no corners and no analog wire loads ({entry['no_corners']})")
             for name, entry in benches.items() if "no_corners" in entry]
 
 
@@ -255,95 +223,22 @@ def wires_table(runs, rows, benches, base_folder, chosen=()):
                             ("Bench", "Corner", "Figure", "1x", "2x", "Limit", "Result at 2x"), table)
 
 
-def fringe_table(runs, rows, benches, base_folder, chosen=(), scale=parasitics.MARGIN_SCALE):
-    base = read_values(Path(base_folder) / "spec" / "values.csv")
-    lines = []
-    for folder in runs:
-        corner = Path(folder).name.split("-", 1)[-1]
-        lines += run_lines(folder, rows, base, corner, chosen, scale)
-    lines += skipped_lines(benches, "transistor decks")
-    table = [(line.bench, show_where(line.where) + f", fringe {scale:g}" if line.where != "none" else line.where,
-              line.figure, line.base, line.value, line.limit, line.result) for line in lines]
-    return lines, rst_table(f"Margins with the device fringe at {scale:g} times the estimate beside the 1x run",
-                            ("Bench", "Corner", "Figure", "1x", f"{scale:g}x", "Limit", f"Result at {scale:g}x"), table)
-
-
-def shown_result(line):
-    if line is None:
-        return "missing: no run", True
-    if line.missing or line.result == "printed":
-        return line.result if line.missing else line.value, line.missing
-    return f"{line.value}, {line.result}", False
-
-
-def columns_table(names, rows, benches, base_folder, wires_folder, fringe_folder, chosen=(),
-                  scale=parasitics.MARGIN_SCALE):
-    """one line a figure with its value as designed, with the wires doubled and with the fringe at
-    scale, from the runs named BENCH-CORNER in both margin folders"""
-    base = read_values(Path(base_folder) / "spec" / "values.csv")
-    limits = {row.name: row for entries in rows.values() for row in entries}
-    found, order, printed = {}, [], {}
-    for name in names:
-        bench, _, corner = name.partition("-")
-        for column, folder, at in (("wires", wires_folder, 1.0), ("fringe", fringe_folder, scale)):
-            for line in run_lines(Path(folder) / name, rows, chosen=chosen, scale=at):
-                key = (bench, corner, line.figure, line.row)
-                if key not in found:
-                    order.append(key)
-                    found[key] = {"limit": line.limit}
-                found[key][column] = line
-
-    lines, table = [], []
-    for bench, corner, figure, row in order:
-        entry = found[(bench, corner, figure, row)]
-        if row:
-            designed = show(base.get((row, corner)))
-            if designed == "missing" and limits[row].corners and corner not in limits[row].corners:
-                designed = "not run"
-        elif figure:
-            if (bench, corner) not in printed:
-                printed[(bench, corner)] = read_printed(Path(base_folder) / "spec" / bench / corner / "command.log")
-            designed = show(printed[(bench, corner)].get(figure))
-        else:
-            designed = ""
-        cells = [shown_result(entry.get(column)) for column in ("wires", "fringe")]
-        missing = designed == "missing" or any(gap for _, gap in cells)
-        result = "missing" if missing else ("missed" if any(", missed" in text for text, _ in cells) else "")
-        lines.append(Line(bench, corner, figure, designed, entry["limit"], result, row=row))
-        table.append((bench, corner, figure, entry["limit"], designed, *(text for text, _ in cells)))
-    for line in skipped_lines(benches, "transistor decks"):
-        lines.append(line)
-        table.append((line.bench, line.where, line.figure, line.limit, line.value, line.result, line.result))
-    return lines, rst_table(f"Margins as designed, with every wire load doubled and with the device fringe at {scale:g} times",
-                            ("Bench", "Corner", "Figure", "Limit", "As designed", "Wires doubled",
-                             f"Fringe {scale:g} times"), table)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("target", choices=("wires", "fringe", "crossings", "columns"))
-    parser.add_argument("runs", nargs="+", help="run folders named BENCH-LABEL, each with the .log of signoff sim beside "
-                                                "it; for columns the names BENCH-CORNER of the runs in both margin folders")
+    parser.add_argument("target", choices=("wires", "crossings"))
+    parser.add_argument("runs", nargs="+", help="run folders named BENCH-LABEL, each with the .log of signoff sim beside it")
     parser.add_argument("--out", required=True)
-    parser.add_argument("--base", help="1x run folder with spec/values.csv (all but crossings)")
-    parser.add_argument("--wires", help="folder of the runs of make wires (columns only)")
-    parser.add_argument("--fringe", help="folder of the runs of make fringe (columns only)")
+    parser.add_argument("--base", help="1x run folder with spec/values.csv (wires only)")
     parser.add_argument("--config", default=str(CONFIG))
     parser.add_argument("--figures", nargs="*", default=[], metavar="BENCH.NAME",
                         help="the only figures without a row to show for each bench named here")
     args = parser.parse_args(argv)
     try:
         rows, benches = read_config(args.config)
-        if args.target != "crossings" and not args.base:
-            raise MarginError(f"{args.target} needs --base, the 1x run folder")
         if args.target == "wires":
+            if not args.base:
+                raise MarginError("wires needs --base, the 1x run folder")
             lines, text = wires_table(args.runs, rows, benches, args.base, args.figures)
-        elif args.target == "fringe":
-            lines, text = fringe_table(args.runs, rows, benches, args.base, args.figures)
-        elif args.target == "columns":
-            if not args.wires or not args.fringe:
-                raise MarginError("columns needs --wires and --fringe, the folders of both margin runs")
-            lines, text = columns_table(args.runs, rows, benches, args.base, args.wires, args.fringe, args.figures)
         else:
             lines, text = crossings_table(args.runs, rows, args.figures)
     except MarginError as error:

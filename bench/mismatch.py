@@ -18,10 +18,9 @@ SEEDS = (1, 2, 3, 4)
 SIGMA_V = 0.010
 JOBS = int(os.environ.get("TILECLK_JOBS", "4"))
 
-# Bands 6 to 28 meet 2.0 to 4.0 GHz at all four seeds, and band 29 at two of them. Each seed
-# starts from the bands inside them and adds bands at either end until a spare band there
-# misses the window.
-CORE_BANDS = range(7, 28)
+# Bands 7 to 31 meet 2.0 to 4.0 GHz in the dco bench's typical table. Each seed starts from
+# the bands inside them and adds bands at either end until a spare band there misses the window.
+CORE_BANDS = range(8, 31)
 FINE_ENDS = (0, dco_sweep.FINE_TOP)
 
 # Half the dco bench's steps lower every frequency by 0.05 to 0.15%, 0.04% more at fine 255
@@ -326,7 +325,7 @@ def known_answer(corner, folder, seed=SEEDS[0], sigma=SIGMA_V):
     return draws
 
 
-def tally(results, offsets=count.OFFSETS):
+def tally(results, offsets=count.OFFSET_PERIODS * count.STEPS_PER_OFFSET_PERIOD):
     """offsets run on transistors and offsets cleared from the pilot; raises unless every
     offset has exactly one result"""
     if [result[0] for result in results] != list(range(offsets)):

@@ -1,8 +1,7 @@
 dco_core at one code under threshold mismatch
 
 * typical corner
-* estimate cards and kit buffer as make loop-deck writes them
-.include ../build/loop/estimate_models.pm
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .param vdd=0.7 res_scale=1.0 cap_scale=1.0 wire_scale=1.0
 .include ../spice/bias_mirror.sp

@@ -344,18 +344,13 @@ def controller_runs(table, sensitivity, folder):
     rise = figures.supply_multiplier(sensitivity, SUPPLY_STEP)
     drop = figures.supply_multiplier(sensitivity, -SUPPLY_STEP)
 
-    # cold start, and one with the ring as fast as the runs with codes 3% low calibrate it
-    fast = np.full(COLD_CYCLES, 1 / (1 - CODE_ERROR))
-    colds = run([Scenario("cold", table, COLD_CYCLES), Scenario("cold_fast", table, COLD_CYCLES, supply=fast)],
-                folder / "cold")
-    cold = colds["cold"]
+    # cold start
+    cold = run([Scenario("cold", table, COLD_CYCLES)], folder / "cold")["cold"]
     save(cold, folder / "cold.txt")
     locked = figures.lock_cycle(cold, HIGH_N)
 
     # steps, droop and drift
-    # Every run makes its own cold start, and the search can take longer on the faster
-    # ring (350 cycles at ss, where more codes settle near an end), so all start from the later lock.
-    ready = max(locked, figures.lock_cycle(colds["cold_fast"], HIGH_N)) + MARGIN
+    ready = locked + MARGIN
     planned = scenarios(table, ready, rise, drop)
     traces = run([scenario for scenario, _ in planned.values()], folder / "runs")
     for name in planned:

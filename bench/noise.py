@@ -536,12 +536,6 @@ def _check_solver(log):
         raise NoiseError("the noise runs did not use SPARSE")
 
 
-def kick_runs(order):
-    """the kicks of each run, one run a node in the order of first appearance"""
-    blocks = list(dict.fromkeys(kick[0] for kick in order))
-    return [[kick for kick in order if kick[0] == block] for block in blocks]
-
-
 def _run_kicks(corner, code, kicks, stop, start, folder):
     deck = kick_deck(corner, code, [(node, begin, current) for node, _, _, begin, current in kicks],
                      stop, start, "waves.dat")
@@ -641,16 +635,15 @@ def measure(corner, coarse, fine, folder, jobs=1, phases=PHASES, seed=SEED):
     log["cpu_noise_s"] = spice.child_cpu() - cpu_start - log["cpu_op_s"]
     first = reference + 2 * period
     order = kick_order(phases, KICK_NODES, seed)
-    # one run a node, so that a node's phases share one run's drift and the figures do not
-    # follow the job count
-    shares = kick_runs(order)
-    halves = [place_kicks(share, reference, period, phases, charges, first) for share in shares]
+    # each run takes whole node blocks, so that a node's phases share one run's drift
+    blocks = list(dict.fromkeys(kick[0] for kick in order))
+    shares = [[kick for kick in order if blocks.index(kick[0]) % jobs == k] for k in range(jobs)]
+    halves = [place_kicks(share, reference, period, phases, charges, first) for share in shares if share]
     stops = [half[-1][3] + (SKIP_PERIODS + CLEAN_PERIODS + 1.5) * period for half in halves]
-    runs = len(halves)
-    with ThreadPoolExecutor(max_workers=spice.workers(min(jobs, runs))) as pool:
-        results = list(pool.map(_run_kicks, [corner] * runs, [code] * runs, halves, stops,
-                                [first - LEAD_PERIODS * period] * runs,
-                                [folder / f"kick{k}" for k in range(runs)]))
+    with ThreadPoolExecutor(max_workers=spice.workers(jobs)) as pool:
+        results = list(pool.map(_run_kicks, [corner] * jobs, [code] * jobs, halves, stops,
+                                [first - LEAD_PERIODS * period] * jobs,
+                                [folder / f"kick{k}" for k in range(jobs)]))
     measured = {}
     residuals = []
     log["kicks"] = []

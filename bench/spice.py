@@ -7,8 +7,6 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from bench import parasitics
-
 ROOT = Path(__file__).resolve().parent.parent
 
 # lines in an ngspice log that void a run
@@ -75,15 +73,10 @@ class Corner:
             if value is None:
                 raise SimError(f"SIGNOFF_{key.upper()} unset")
             params[key] = float(value)
-        folder = Path(env["SIGNOFF_DIR"])
-        try:
-            header, netlist = parasitics.prepare(header, netlist, folder / "estimate",
-                                                 parasitics.fringe_scale(env))
-        except parasitics.EstimateError as error:
-            raise SimError(f"device parasitic estimate: {error}") from error
         return cls(name=env["SIGNOFF_CORNER"], process=env.get("SIGNOFF_PROCESS", ""),
                    vdd=float(env["SIGNOFF_VDD"]), temp=float(env["SIGNOFF_TEMP"]),
-                   header=header, netlist=netlist, folder=folder, params=params)
+                   header=header, netlist=netlist, folder=Path(env["SIGNOFF_DIR"]),
+                   params=params)
 
     def includes(self):
         """the lines that put models, corner and cells into a deck"""
@@ -168,10 +161,6 @@ def run(deck, folder, name="run", values=(), foreground=False):
     """run one deck in its own folder; returns the named printed values and the log"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    try:
-        parasitics.check_deck(deck, folder)
-    except parasitics.EstimateError as error:
-        raise DeckError(f"device parasitic estimate: {error}") from error
     (folder / ".spiceinit").write_text(
         f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {osdi_path()}\n")
     (folder / f"{name}.sp").write_text(deck)

@@ -59,7 +59,7 @@ Clock gate
 Loop
 ----
 
-The loop gain per reference cycle is g = Ki · Kfine · 6 · Tref, and the code moves three edges after its count, so the phase error follows x(m) = x(m-1) - g·x(m-3) and the closed loop is g/(z³ - z² + g). The default Ki of 0x1A (1.625) is set from the typical fine gain of the band that holds 4.0 GHz, 2.40 MHz per code in band 7 of the dco bench's sweep of all 64 bands at tt (``TILECLK_DCO_BANDS=all signoff sim signoff/tileclk.toml dco --corner tt`` on ad08e6e, schematic, the logic bench's tt table), which gives g = 0.094 and a closed-loop -3 dB bandwidth of 5.1 MHz. The model bench takes the fine gain from its own sweep and gives g = 0.097 and 5.33 MHz at tt and g = 0.059 and 2.78 MHz at ss (model bench on e9973d4 at each corner, the model around that corner's schematic sweep). Its sweep at ff aborts on the re-centred ring (``doc/failures.rst``), and the model's controller runs on the logic bench's ff table give g = 0.121 and 7.51 MHz (model, not a CI bench).
+The loop gain per reference cycle is g = Ki · Kfine · 6 · Tref, and the code moves three edges after its count, so the phase error follows x(m) = x(m-1) - g·x(m-3) and the closed loop is g/(z³ - z² + g). The default Ki of 0x1D (1.8125) was set from the typical fine gain of 2.12 MHz per code for a closed-loop -3 dB bandwidth of about 5 MHz. With the plate bleeds the typical fine gain is 2.22 MHz per code, and the model bench gives 5.27 MHz at tt (model bench alone at tt).
 
 .. image:: plots/lock_tt.png
 

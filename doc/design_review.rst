@@ -291,19 +291,19 @@ The design as built was read against the rule that schematics are simulated with
      - The schematics carry no device parasitics. No device line gives a junction perimeter or area, and the kit's cards set the source and drain fringe to zero, leaving both to extraction. A ring of five kit INVx4 runs at 42.0 GHz from the kit's schematic and 22.8 GHz from its extracted netlist (tt). With an estimate calibrated on the extracted cells, band 0 at fine 0 of the DCO fell below 4.0 GHz at ss, its fine gain halved, and the counter's carry and the sample flops slowed by about half. Doubling the 0.15 fF wire loads hid all of this.
      - serious
      - Every deck carries the estimate: both lvt cards with ``cfs = cfd = 2.1e-10`` F/m and a junction perimeter of 9 nm a fin on every device, the same at every corner. ``cap_scale`` stays on the passives and ``wire_scale`` on the net loads. The DCO is re-centred on it, the default Ki re-set from the new fine gain, and the count chain re-timed (R31).
-     - built: ``bench/parasitics.py`` writes the estimate into every deck and ``spice.run`` refuses a deck without it; the dco bench gives band 0 at fine 0 4.63 GHz at ss and band 63 at fine 255 1.80 GHz at ff; Ki 0x1A from the new fine gain at tt; the whole run's rows at every corner (``README.md``, Results). The margin runs (``make wires``, ``make crossings``, ``make fringe``) are not yet run on it (``wire_scale_2``)
+     - not built: ``review_parasitic_estimate`` (the estimate, its tests and the re-centring so far are in ``doc/attempts/parasitics.rst``)
    * - R30
      - The DVFS landing margin (4N codes) and the band-step margin (5N/8 codes) were counts of fine codes sized from the old fine gain. On the re-centred ring the fine step in percent is about 0.63 of the old one at ss, and the ``codes_high`` case at ss with the margin cut to match ran +1.39% fast with 7 cycles over 1%.
      - serious
      - Both margins are set as a frequency through Ki, which is set from the measured fine gain.
-     - built: ``logic_overclock`` and ``overclock`` on the re-centred tables, and a testbench case that lands half the fine gain at twice the Ki as far slow
+     - built: ``logic_overclock`` and ``overclock`` on today's tables, and a testbench case that lands half the fine gain at twice the Ki as far slow; the re-centred tables wait for R29 (``review_parasitic_estimate``)
    * - R31
      - The count chain had no margin with the estimate. At ss and 4.0 GHz with the estimate 1.15 times, the counter's last bit settled 235 to 242 ps after ta on a full carry against the 250 ps that the early count allowed from j = 1, and the late taps had 5 and 40 ps to spare. The estimate is up to 35% optimistic for 1- and 2-fin logic.
      - serious
      - The decode takes the counter from the late_c sample for j = 0 and 1, and the late taps are built from the counted cells, so that they track the corner and the parasitics.
-     - built: the count bench at every corner and its ``count_coherence_fringe`` row at ss with the count chain at 1.6 times the fringe, the decode vectors, and the count part of the mismatch bench
+     - not built: ``review_count_chain_margin``
    * - R32
      - The estimate's test could pass a wrong estimate. The ring with the fringe and no junction term lies about 3% from the extracted ring, inside a 5% bound; at tt every scale is 1, so a deck writer that scales wrongly passes; and the kit cell exercises no hand-written device line.
      - moderate
      - A 1% bound on the ring, known deck values at the margin scale, and a check that every device line in ``spice/`` carries its perimeter in proportion to its fins. The estimate is the same at every corner, ``wire_scale`` acts on the net loads alone, and the margin run has its own column.
-     - built: ``tests/test_parasitics.py``
+     - not built: ``review_parasitic_estimate`` (the tests are in the attempt's patch)

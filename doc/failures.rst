@@ -364,68 +364,7 @@ Device parasitics
 -----------------
 
 A fringe set by altermod took one parameter
-   The first estimate of the device parasitics set the fringe with ``altermod nmos_lvt cfs=2.8e-10 cfd=2.8e-10``, and ngspice 45 applies only the first parameter of such a line to the OSDI model. The kit's INVx4 ring from the ``.cdl`` ran at 31.8 GHz with ``cfs`` alone, 22.78 GHz with ``cfd`` alone and 19.9 GHz with both on separate lines, against 22.77 GHz from the kit's extracted netlist (tt), so a calibration that seemed to hold at 2.8e-10 F/m had set one side only. The estimate taken now writes both values into copies of the kit's ``nmos_lvt`` and ``pmos_lvt`` cards, recalibrated to 2.1e-10 F/m, and refuses a deck that alters either (``bench/parasitics.py``).
-
-What the estimate moved
-   With the estimate in every deck each node carries the fringe and junction capacitance that the kit leaves to extraction, so every block slowed. The DCO as built reached only about 3.45 GHz at band 0, fine 0 at ss (the droop bench's code search on 0ed1fe2), against 4.49 GHz in the whole run on 17b9cd8, because the estimate adds capacitance on each ring node in proportion to the fins there, and the 688-fin inverters put the most on it. The ring was re-centred with 300-fin inverters (900 on the stage that drives node a), no fixed load on b and c, the coarse bank on 18.54 fF and the fine bank on 2.3 fF, and it now has margin at both ends. In the count chain the ripple counter's full carry settles 220.6, 303.5 and 163.5 ps after its ``ta`` edge at tt, ss and ff (364.8 ps at ss with the margin fringe), which at ss is past the early sample one period later, so the decode reads the counter from ``late_c`` for j = 0 and 1 and the late taps were rebuilt from copies of the counted cells (Count chain on the estimate).
-
-   The re-centre scaled the fine bank by 1.77 and its switches and last two driver stages with it, but it kept the 1-fin first stage of every fine driver and its dummy gates. Bit 7's first stage then drove 21 fins where bits 0 to 5 drove 9, and bit 3's 1-fin second stage drove 13 fins where bits 0 to 2 drove 9, so at ss bit 7 crossed half supply up to 44 ps after the first line and bit 3 about 11 ps after its neighbours. The fine-line skew came to 28.6, 43.6 and 26.0 ps at tt, ss and ff (carry bench on ad08e6e), against 25. Every first stage is now 2 fins and carries the 21-fin load of bit 7, and the second-stage dummies were trimmed by delay from scratch runs of the carry deck's 127/128 change at each corner. The small bits need the least, because the 0.15 fF net loads are a large share of their nodes. The trim added a first-stage dummy on bit 6 and a second-stage dummy on bit 3 (four devices). The ring's static periods in the carry runs stayed within 0.006 ps, because the drivers only move the switch gates. With every wire load doubled the skew at ss is 9.2 ps (carry bench on 995b07e with ``--at wire_scale=2``).
-
-   The droop stretch moved by 0.25 points at most. The re-centred ring keeps the starving pairs and the mirror that set its current against the supply. The carry excess is still far outside its bound at every corner, and it is now counted in the fine steps of the re-centred bank (146.9, 102.2 and 191.4 fs at tt, ss and ff). The clock buffer's 200 fF load outweighs what the estimate adds on its own nodes, so its edges moved by 1 to 2 ps and its supply power by 7 to 8%.
-
-   .. list-table:: Figures without and with the estimate, schematic, tt, ss and ff
-      :header-rows: 1
-
-      * - Figure
-        - Without the estimate
-        - With the estimate
-        - Run with the estimate
-      * - Band 0 at fine 0 (GHz)
-        - 6.50, 4.49, 9.22
-        - 6.58, 4.63, 9.36
-        - dco bench on a copy of 99836ec with the re-centred ring
-      * - Band 63 at fine 255 (GHz)
-        - 1.20, 0.75, 1.98
-        - 1.04, 0.62, 1.80
-        - the same
-      * - Band overlap (%)
-        - 53.1, 22.2, 74.9
-        - 48.7, 19.2, 39.4
-        - the same
-      * - Fine gain spread (%)
-        - 9.6, 7.2, 15.6
-        - 13.1, 9.1, 14.4
-        - the same
-      * - Count glitches around a full carry
-        - 0, 0, 0
-        - 0, 0, 0, and 0 at ss with the margin fringe
-        - count bench on the count chain's patch, with a stand-in DCO
-      * - Droop stretch (%)
-        - 9.77, 8.71, 9.70
-        - 10.01, 8.96, 9.65
-        - droop bench on 995b07e
-      * - Fine-line skew (ps)
-        - 7.5, 8.5, 6.4
-        - 5.3, 7.4, 7.5
-        - carry bench on 995b07e
-      * - Carry excess (fine steps)
-        - 54.8, 22.95, 42.6
-        - 28.8, 40.4, 27.6
-        - carry bench on 995b07e
-      * - Clock buffer duty (%), tt and ss
-        - 49.47, 48.77
-        - 50.22, 50.14
-        - clock buffer bench on 995b07e
-      * - Clock buffer rise and fall (ps), tt and ss
-        - 36.7 and 29.4, 55.8 and 41.2
-        - 37.9 and 30.7, 57.4 and 43.2
-        - the same
-      * - Clock buffer power (mW), tt and ss
-        - 0.445, 0.388
-        - 0.479, 0.414
-        - the same
-
-   The figures without the estimate are those of the whole run on 17b9cd8 (``README.md``, Results), except the clock buffer's, which appear there in no table and are taken from ``make wires`` on 4beee00 (``doc/wires.rst``). Those were made at doubled wire loads, which are small against 200 fF, and measured by the deck's own measures, where ``bench/clock_buffer.py`` now averages every edge and the power over whole periods, so the duty's shift of under 1.4 points is not the estimate's alone. Each bench run with the estimate is ``signoff sim signoff/tileclk.toml BENCH --corner CORNER``.
+   The first estimate of the device parasitics set the fringe with ``altermod nmos_lvt cfs=2.8e-10 cfd=2.8e-10``, and ngspice 45 applies only the first parameter of such a line to the OSDI model. The kit's INVx4 ring from the ``.cdl`` ran at 31.8 GHz with ``cfs`` alone, 22.78 GHz with ``cfd`` alone and 19.9 GHz with both on separate lines, against 22.77 GHz from the kit's extracted netlist (tt), so a calibration that seemed to hold at 2.8e-10 F/m had set one side only. The estimate taken now writes both values into copies of the kit's ``nmos_lvt`` and ``pmos_lvt`` cards, recalibrated to 2.1e-10 F/m, and refuses a deck that alters either (``doc/attempts/parasitics.rst``, not yet in the benches).
 
 Controller margins
 ------------------
@@ -433,213 +372,8 @@ Controller margins
 Landing margins counted in fine codes
    A DVFS step landed its codes 4N fine codes toward the slow side and a band step 5N/8 codes, both sized from the fine gain before the device parasitic estimate. On test tables with every fine gain halved and Ki doubled to match, the same counts made ``codes_high`` at ss run +1.58% fast, with 7 cycles more than 1% fast (logic cases on 99836ec, scratch tables). Both margins are now 9/4·N·Ki and 3/8·N·Ki codes, which with Ki set from the measured fine gain are 3.45% and 0.58% of N f_ref at g = 0.092, and the same case runs +0.37% fast on the test tables and +0.44% on the committed ones (logic cases on 6bc7b2f).
 
-Two band steps on a bank of narrow bands
+Two band steps on a bank of narrow bands (open)
    The band step reaches at most two bands from the stored band, which covers a lasting 5% supply change with the committed tables. On the test tables with every band half as wide the same change needs up to five, so the code waits at an end, lock is lost and the recovery's search clears the drift, and the step to N = 16 after a 5% supply rise lands 4.2 to 7.4% fast (logic cases and model runs on 6bc7b2f, scratch tables). The reach is sized from today's fine range in percent, and the re-centred bank's tables must show whether it holds. A reach beyond two bands reuses the stored spacing farther from where it was measured, which lands off by the spread of the spacings (R14).
 
-   The re-centred bank's tables hold the reach of two. With the band search of the model on the tables at tt, ss and ff, a lasting 5% supply change at 2% per 1% needs at most two band steps from the stored band of any N, two only for a rise at N = 15 at tt and ss. In the logic bench on 64e5893 the step to N = 16 after a 5% rise at N = 8 lands in band 9 from the stored band 7 at tt, in band 3 from band 2 at ss and in band 19 from band 17 at ff, up to 4.7, 1.8 and 2.4% slow, and settles there, so the landing takes the whole reach at tt and ff. At ss no band holds N = 15 after a 5% drop, because bands 1 and 2 leave 4.05 to 4.31 GHz uncovered, and no reach mends that.
-
-Count chain on the estimate
----------------------------
-
-Counter read mid-carry at ss
-   With the device parasitic estimate the full carry of the ripple counter settles 303.5 ps after the ``ta`` edge that clocks it at ss, and 364.8 ps with the count chain's devices at 1.6 times the fringe. The decode read the counter early from j = 1, one DCO period (about 254 ps) after that edge, so the early sample caught the carry mid-ripple. The delay line's fixed inverters had also slowed: ``late_p`` came at 194.2 ps against a window that closes at 211.7 ps, and at 236.7 ps at the margin fringe against 217.5 ps, and ``late_c`` at 757 and 932 ps, far past the window of the new rule. The decode now takes the counter from ``late_c`` for j = 0 and 1, so the early sample is read from j = 2 on, two periods after the carry's edge. ``late_c`` must then come after the full carry has settled and before the counter moves on the next q1 edge, taken from the ``ta`` edge that starts j = 2. ``late_p`` must come after the prescaler has settled from a ``ta`` edge and before it moves on the next one, taken from the rise of ``tc`` that starts rho 2.
-
-Late taps that did not track
-   The late taps are now built from copies of the counted cells. The reference passes a copy of the tap buffer and the output stage of the prescaler's flop 1 with its q1 inverter, which makes the q1 edge. Five copies of the counter bit follow, each loaded as in the counter with the input gates of its two sample flops. ``late_p`` is taken from the q1 copy through two short stages, and ``late_c`` from the copy of bit 4 through three stages at 2.5 times the minimum length. Each copy's slave keeper goes to vss, so the copy resets while its clock is low and repeats the carry's edge at every reference edge, and the reference takes the place of y1 in the prescaler copy. The taps follow the corner and the fringe with the chain they sample, and their margins bind at ff below and at ss with the margin fringe above. The delay line grew from 30 to 162 devices.
-
-   .. list-table:: Count chain at the 4.0 GHz code, ps from each ``ta`` edge, before and after the late taps were copied
-      :header-rows: 1
-
-      * - Corner, fringe
-        - Prescaler settled
-        - Full carry settled
-        - ``late_p`` before, now
-        - ``late_p`` window
-        - ``late_c`` before, now
-        - ``late_c`` window
-        - Sample flop clock to q, rise and fall
-      * - ss, 1
-        - 81.6
-        - 303.5
-        - 194.2, 138.3
-        - 81.6 to 211.7
-        - 756.8, 413.1
-        - 303.5 to 573.1
-        - 24.6, 31.8
-      * - ss, 1.6
-        - 97.9
-        - 364.8
-        - 236.7, 169.0
-        - 97.9 to 217.5
-        - 932.4, 502.4
-        - 364.8 to 586.3
-        - 28.0, 36.6
-      * - tt, 1
-        - 59.1
-        - 220.6
-        - 137.5, 102.0
-        - 59.1 to 205.3
-        - 523.6, 299.1
-        - 220.6 to 551.4
-        - 17.8, 22.8
-      * - tt, 1.6
-        - 69.6
-        - 264.1
-        - 165.3, 125.0
-        - 69.6 to 211.2
-        - 642.5, 364.2
-        - 264.1 to 558.9
-        - 20.3, 26.4
-      * - ff, 1
-        - 44.8
-        - 163.5
-        - 99.6, 77.2
-        - 44.8 to 195.7
-        - 365.7, 221.9
-        - 163.5 to 535.3
-        - 13.2, 16.9
-      * - ff, 1.6
-        - 52.7
-        - 195.3
-        - 117.8, 94.1
-        - 52.7 to 198.6
-        - 442.6, 268.9
-        - 195.3 to 543.0
-        - 15.0, 19.5
-
-   Settled means the last of the moving outputs past 10% or 90% of vdd, and each window's upper bound is the first output leaving its rail. ``late_p`` and ``late_c`` are measured from the reference at the flops to each tap, at half supply. The new taps keep at least 32.4 ps from either bound of ``late_p`` (ff, below) and 58.5 ps from either bound of ``late_c`` (ff, below), and the early counter sample has at least 142.7 ps after the full carry (ss, 1.6). At the 2.0 GHz code the lower bounds stay within 4 ps of these and the upper bounds of ``late_c`` open to 1037 to 1100 ps (``late_c`` window 306.7 to 1087.6 ps at ss, 367.3 to 1100.1 ps at ss with the margin fringe, 166.5 to 1037.5 ps at ff). Driven through a tap buffer, the prescaler divides by 4 up to 8.0 GHz at ss (6.0 GHz with the margin fringe, where it divides by 6 at 8.0 GHz) and up to 12 GHz at tt and ff at both fringes, above band 0 of the ring at fine 128 (4.84, 6.59 and 9.04 GHz at ss, tt and ff).
-
-   The figures are from the pilot of the count slice at the count bench's code (``signoff sim signoff/tileclk.toml count`` at each corner for the new taps at fringe 1, and at ss with the margin fringe), with the DCO made to reach 4.4 GHz at ss by a bias resistor of 170 ohm and no fixed load on b and c in a copy that is not part of the design. The other rows, the 2.0 GHz windows, the old delay line and the sample flop (kit BUFx2 clock into a flop with one gate on q) come from scratch runs of the bench's own pilot and deck code on the same cells. The ring in the slice runs about 1.5% slower at ss than in the settling run that picks the code (253 to 256 ps against 250.6 ps), because its period is still settling after 4 ns, and the ring of every pilot was 248 to 256 ps.
-
-Late taps of too many devices
-   The copies of the counted cells made the delay line 162 devices, and the closed loop on transistors evaluates each of them at every time point. The late taps now come from the ``ta`` copy and the q1 copy of the note above through stacks of minimum devices. A stack of three on the q1 copy gives ``d1``, from which a 4-fin inverter drives ``late_p``, and ten stacks of two follow ``d1`` to a second 4-fin inverter that drives ``late_c``. The stack of three loads the q1 copy with 6 fins of gate, about as the counter clock loads q1, so the two gates that stood for pe1 were removed. A stack of minimum devices is the small logic whose extraction sets the margin fringe, and its delay follows the corner and the fringe as the counter's does. From ss to ff the full carry settles 1.86 times faster and ``late_c`` comes 1.83 times sooner, and at ss with the margin fringe both are 1.20 and 1.21 times slower. The delay line now has 64 devices.
-
-   .. list-table:: Count chain at the 4.0 GHz code with the stacked taps, ps from each ``ta`` edge
-      :header-rows: 1
-
-      * - Corner, fringe
-        - Prescaler settled
-        - Full carry settled
-        - ``late_p``
-        - ``late_p`` window
-        - ``late_c``
-        - ``late_c`` window
-      * - ss, 1
-        - 82.3
-        - 302.7
-        - 134.5
-        - 82.3 to 208.1
-        - 429.4
-        - 302.7 to 569.9
-      * - ss, 1.6
-        - 95.7
-        - 364.1
-        - 165.7
-        - 95.7 to 213.9
-        - 518.8
-        - 364.1 to 583.2
-      * - tt, 1
-        - 57.3
-        - 219.4
-        - 100.8
-        - 57.3 to 197.6
-        - 312.0
-        - 219.4 to 549.9
-      * - tt, 1.6
-        - 71.1
-        - 263.1
-        - 124.2
-        - 71.1 to 203.5
-        - 378.0
-        - 263.1 to 560.6
-      * - ff, 1
-        - 43.7
-        - 162.4
-        - 78.1
-        - 43.7 to 187.7
-        - 234.1
-        - 162.4 to 534.6
-      * - ff, 1.6
-        - 51.8
-        - 197.4
-        - 95.5
-        - 51.8 to 190.5
-        - 282.8
-        - 197.4 to 542.6
-
-   The new taps keep at least 34.3 ps from either bound of ``late_p`` (ff, below) and 64.4 ps from either bound of ``late_c`` (ss with the margin fringe, above). At the 2.0 GHz code the lower bounds stay within 4 ps of these and the upper bounds open (``late_p`` 134.7 ps in 83.0 to 393.2 ps and ``late_c`` 428.5 ps in 304.3 to 1099.0 ps at ss, 165.8 and 517.6 ps in 98.9 to 398.9 and 365.1 to 1111.7 ps at ss with the margin fringe, 78.1 and 234.2 ps in 45.2 to 320.6 and 165.8 to 1037.8 ps at ff), so the least margins there are 32.9 ps for ``late_p`` and 68.4 ps for ``late_c``, both at ff. The figures are from scratch runs of the count bench's pilot on the re-centred DCO at each corner's code for 4.0 and 2.0 GHz (codes 2/148, 7/113 and 16/106 for 4.0 GHz at ss, tt and ff), schematic with the estimate, and the count bench's own pilots at 4.0 GHz gave the same figures. Before the carry the ring of the slice ran at 265.6, 257.2 and 250.2 ps (ss, tt, ff) against 249.8 ps in the settling run at ss, and about 253 ps after it at ss. The delay line of 162 devices gave ``late_p`` 138.1 ps and ``late_c`` 413.0 ps at ss in the same slice.
-
-Offset runs past the clocks they sample
-   Every offset run on transistors went on until 140 ps after ``late_c``, although most of them are chosen for the flops of the reference or of ``late_p`` alone. A run now stops 140 ps after the last clock whose flops it samples, and never before 20 ps past the carry's q1 edge. The flops of a later clock are taken from the pilot where none of their nets moves within the clock's edge time, 10 ps and two offset steps of its edge, which is wider than the rule by which the pilot clears a whole offset. At ss 27 of the 70 runs stop after the reference and 26 after ``late_p`` (27 and 53 of 116 with the margin fringe).
-
-   .. list-table:: Count bench, ngspice CPU on this machine (``signoff sim signoff/tileclk.toml count`` at each corner, schematic)
-      :header-rows: 1
-
-      * - Corner
-        - Delay line of 162 devices, every run to ``late_c``
-        - Delay line of 64 devices, runs to their last clock
-      * - ss, both slices
-        - 1008 s (378 and 630), 65 and 110 offsets
-        - 664 s (280 and 384), 70 and 116 offsets
-      * - tt
-        - 240 s, 36 offsets
-        - 175 s, 35 offsets
-      * - ff
-        - 292 s, 49 offsets
-        - 198 s, 51 offsets
-
-   The runs before are of ad08e6e with one job on one core, at ss with the 3 ns settling record of the note Probe band too slow for the settling record, and those after are of 45a0101 (ss) and 0c56ba8 (tt, ff) with two jobs on two cores. Every run gave 0 glitches, and 0 at ss with the margin fringe. The count part of the mismatch bench alone (``python3 -m bench.mismatch --count-code 7 113`` through a scratch configuration, at the count bench's code for every seed, as its sweeps were not run) gave 0 glitches at its four seeds at tt on 0c56ba8, with 37 to 45 offsets on transistors and 551 s of ngspice CPU.
-
-Offsets on transistors with slow edges
-   With the estimate the reference's edge at the flops takes 33 ps at ss (40 ps at the margin fringe) and the tap edges about 30 ps, so within one edge time of the reference two taps are moving at almost every offset. Taken each on its own, as the pilot did, any such pair could decode more than a sixth off, and the count bench ran 150 of its 156 offsets on transistors (973 s of CPU at ss, every offset within one sixth). The pilot now takes the flops of one clock at one sampling instant within the clock's edge time of its edge, each flop reading its net's level there unless the net crosses half supply within 10 ps of that instant, and every transistor offset must read as at one of those instants. Checked against that run at ss, every transistor offset read so, and the offsets that the new rule clears were all within one sixth. At ss the bench now runs 79 offsets at the estimate and 127 at the margin fringe, where every sampled edge is slower still.
-
-Slow late flop at the margin fringe
-   At ss with the margin fringe a late flop that caught its counter bit 20 ps after the bit's edge passed 20% of vdd only 57 ps after ``late_c``, within the last 50 ps that the bench reads, and the bench stopped on an undecided sample. The slices now stop 140 ps after ``late_c``.
-
-Margin netlist of the estimate's cells
-   ``parasitics.margin_netlist`` adds the junction perimeter to the kit cells of the netlist it is given, so on the estimate's own cell netlist it stopped at the kit buffer, whose devices already carry it. The count bench writes the margin copy from signoff's cell netlist instead.
-
-Bench devices without their perimeter
-   The two gates that load ``tc`` in the count slice and the four devices of the mismatch bench's threshold deck had no junction perimeter, so ``spice.run`` refused both decks. They now carry 9 nm a fin.
-
-Probe band too slow for the settling record
-   On the re-centred ring the count bench stopped at ss while it searched for its code, because the ring in probe band 20 (about 1.5 GHz) crossed half supply on its way up only twice in the last 2 ns of the settling run, which the bench keeps, and the period needs three such edges. The settling runs now keep their last 3 ns, and their length stays 4 ns.
-
-Offset runs cut before the carry had settled
-   The offset runs of the count bench now stop a tail after the last clock whose flops they sample, and the first such run at ss stopped on its carry check, since a run that ended a tail after the reference still held the counter mid-ripple with bit 4 high. A run now reaches at least 20 ps past the carry's q1 edge, and it checks each counter bit that the pilot has settled 20 ps before the run's end.
-
-DCO tables of the re-centred ring
----------------------------------
-
-Short top band at tt
-   The case that leaves N = 16 out of every band takes the first band that ends below 4.0 GHz as its top band. With the re-centred tables that is band 10 at tt, which ends at 3.752 GHz, so N = 15 lay within 1% of its fast end and the bench stopped before it ran a case. The top band is now scaled up to end at 0.97 of 4.0 GHz when it cannot hold the next N down 2% of its range from the end, as it is scaled down when it ends higher.
-
-Second loss within the band step's reach at ss
-   The case of a second loss of lock slows the ring by 20% at N = 12. At ss the stored band 5 reaches 3.75 GHz two band steps away in band 3, so the band steps took the change and no search ran. The case now slows the ring by 25% at N = 11, which lies at least three bands from the stored band at every corner, and a test holds that against the tables and the logic's reach.
-
-End reached on target at ff
-   The lasting supply case asked for a band step within 4 cycles of every arrival of the fine code at the end that the error drives it to. At ff after the 5% rise the loop stepped to band 17 and its code reached 0 with the clock 0.01% above 4.0 GHz, where the filter took 60 cycles to push past the end, so the step came late with the clock on target and locked. A step is now owed at once only when the code reaches its end with the clock at least 0.25% off the way that the error drives it.
-
-Model runs that started before a slower search
-   Every controller run of the model bench makes its own cold start and starts its events 256 cycles after the cold start at nominal locks. With the stored codes 3% low the run calibrates on a ring 3% fast, and at ss the search then took 349 cycles longer, so ``dvfs_codes_low`` was not locked at N = 16 when its step came and the bench stopped (model bench at ss on 4de2425). The bench now also makes a cold start on the faster ring and starts every run after the later of the two locks.
-
-Smooth fine code in the jitter test
-   ``test_smooth_fine_code_leaves_out_its_quantization`` held that the cycle model with a fractional fine code jitters less than with the integer code, with no device noise, at the 4 GHz code of the ss table. On the re-centred ss table that code is band 2, fine 223, and the integer loop rests on 223 and 224 with 1.23 ps, while the fractional code follows every count and gives 2.05 ps at Ki 1.625 (2.30 ps at 1.8125, so the table and not Ki moves it). With the target put half-way between two codes it is 1.13 against 2.02 ps, and at the 4 GHz code of the new tt table 1.85 against 3.15 ps. The integer code's dead band can hide count quantization that the smooth code passes on, so the premise held for the old table only. The test now checks what the smooth loop does: its fine code leaves the integers and settles on the integer loop's operating point. The model bench's ``jitter_count_quantization_ps`` is a diagnostic figure that no row judges.
-
-Model sweep abort at ff
-   The model bench at ff stopped in its sweep of the bands around 2.0 GHz: band 36 at fine 128, stepped at 6.467 ps, met "timestep too small" on node ``en`` 14.8 ps after its ``uic`` start (model bench at ff on e9973d4). The same code alone in a deck of its own aborts the same way, and at steps of 4, 5, 6, 6.4 and 6.5 ps it runs through, so the abort does not come from the sweep's chunks but from that step on the re-centred ring.
-
-   ``en`` was only the first node that ngspice lists. With ``en`` driven straight from its source the same starts stopped on ``c0``, and with ``en`` started at the supply they still stopped on ``en``. The ``uic`` start left the fine lines and every node of the fine drivers at 0 V, so half of them swung in the first picoseconds on gates of a few fins and no wire, while ngspice raised its step to the limit. Every abort came 14 to 15 ps after the start. Starts of 0.5 ns at ff in bands 35 to 37 at fine 0, 128 and 255, each at 100 steps from 0.9 to 1.1 times the sweep's, stopped 9 times in 500, all at fine 128 between 6.13 and 6.47 ps. With the bias nodes started at their operating point 10 of 300 stopped, and with a first step ten times finer 11 of 500. An operating-point start with the ring held by ``.ic`` stopped none, but it needed gmin stepping and about 40% more CPU a code.
-
-   Every code of a sweep now runs in a deck of its own, whose ``.ic`` holds the fine lines and every inverter that they drive at the code's levels. The sweep finds those inverters in the dco's netlist, so a change of the fine drivers needs no change there. The same 500 starts then ran through, and so did the nine aborted codes run in full at their steps. Each code keeps its step. Against the old start, 19 codes from band 0 to 63 at ff moved by about 1e-6 of their frequency and by 1.4e-4 at most (band 63 at fine 255, about a tenth of a fine step), which is what is left of the start in the settling periods.
-
-   The model bench at ff on a507484 then ran through, with overclock 0.131% and relock 48 ns. At ss the codes moved by at most 3.7e-6 against p27 (50eeb4e), both run with ``TILECLK_JOBS=3``. The overclock and relock rows stayed at 0.2537% and 72 ns, but the cycle model is sensitive to such a move: the supply-rise DVFS case went from 0.070% to 0.006% fast, and the jitter from 4.863 to 4.914 ps from the same noise data, because the carry-127 placement crossed its carry 5134 times against 5127. The jitter also hangs on the job count, since the noise bench shares its kicks among the jobs: p27's bench gave 4.810 ps with its kicks in one deck and 4.863 ps in three.
-
-Band hopping across the gap at ss (open)
-   At ss the re-centred bank leaves 4.05 to 4.31 GHz to no band, between band 2 at fine 255 and band 1 at fine 0, against 4.09 to 4.24 GHz before. In the model bench's slow supply drop of 5% over 256 cycles (``drift_drop``) the code at 4.0 GHz reaches the top of band 2, waits until the clock is about 2% slow, steps to band 1 and lands at fine 0 up to 4.06% fast, and steps straight back. It made 11 band steps, and 57 cycles ran more than 1% fast (model bench at ss on e9973d4). The run is left out of the ``overclock`` figure, so no row shows it. The gate of N/2 on the 4-cycle sum was set for the narrower gap, and a step into a band whose slow end lies above the target cannot land slow whatever the gate.
-
 Snapshot path folded by ngspice
-   The count bench stopped at its first resumed offset when its run folder had an upper-case letter in its path, because ngspice folds the case of a control line and ``snload`` then asked for a snapshot in a folder that does not exist. Every earlier run had an all lower-case path. The resumed slice now names the snapshot by its path relative to its own run folder, which the bench writes in lower case, and refuses one with an upper-case letter.
-
-Jitter figure that followed the job count
-   The noise bench shared its phase kicks among as many ngspice runs as it had jobs, a whole node to a run, and a kick lands on whatever the earlier kicks of its run left in the ring. The same model bench at ss gave 4.810 ps with every kick in one run and 4.863 ps with three runs (``TILECLK_JOBS`` 1 and 3, on 50eeb4e), against a limit of 5. Every node now has a run of its own whatever the job count, so the figure is the same on 2 cores and on 8.
+   The count bench stopped at its first resumed offset when its run folder had an upper-case letter in its path, because ngspice folds the case of a control line and ``snload`` then asked for a snapshot in a folder that does not exist. Every run before had an all lower-case path, and the first run found it in a folder named ``loopA-out``. The resumed slice now names the snapshot by its path relative to its own run folder, which the bench writes in lower case, and refuses one with an upper-case letter.

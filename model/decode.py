@@ -29,10 +29,8 @@ JOHNSON_STATE = {
 # rho values whose prescaler sample is taken at late_p
 LATE_PRESCALER_PHASES = frozenset({0, 1})
 
-# j whose counter sample is taken at late_c. The early counter sample is read
-# from j = 2 on, two DCO periods after the q1 edge, because a full carry takes
-# more than one period to settle at ss with the parasitic estimate.
-LATE_COUNTER_STATES = frozenset({0, 1})
+# j whose counter sample is taken at late_c
+CARRY_STATE = 0
 
 
 class DecodeError(ValueError):
@@ -66,7 +64,7 @@ def counter_value(johnson, cnt_early, cnt_late):
     johnson = _code(johnson, 4, "johnson")
     cnt_early = _code(cnt_early, 32, "cnt_early")
     cnt_late = _code(cnt_late, 32, "cnt_late")
-    return cnt_late if johnson in LATE_COUNTER_STATES else cnt_early
+    return cnt_late if johnson == CARRY_STATE else cnt_early
 
 
 def decode_fields(ring, pre_early, pre_late, cnt_early, cnt_late, rho_previous):

@@ -1,5 +1,5 @@
 module tileclk_ctrl #(
-  parameter logic [7:0] KI_DEFAULT = 8'h1A
+  parameter logic [7:0] KI_DEFAULT = 8'h1D
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -317,7 +317,8 @@ module tileclk_ctrl #(
   // so a margin of c N Ki codes is c g / 6 of N f_ref whatever the fine gain.
   // 9/4 N Ki codes is 3.45% at g = 0.092, so that stored codes 3% high still
   // land slow at tt, and 3/8 N Ki codes is 0.58%. Both are rounded down. At the
-  // reset Ki of 1.625 they are 29 and 4 codes at N = 8 and 58 and 9 codes at N = 16.
+  // reset Ki of 1.8125 they are 4N codes, one more from N = 13, and 5N/8 codes at
+  // N = 8 and 16, at most one more in between.
   // One product serves both, since the step margin is read only while a request
   // is pending, when no band step can load.
   assign margin_n    = request_pending ? request_n : n_target;

@@ -13,13 +13,12 @@ module tileclk_decode (
 
   // sampled codes to count steps
   // RING_TABLE holds {valid, rho} for ring code 7 down to 0, JOHNSON_TABLE
-  // holds j for prescaler code 3 down to 0, LATE_P_PHASES marks the rho
-  // values whose prescaler sample is taken from late_p, and LATE_C_STATES the
-  // j values whose counter sample is taken from late_c.
+  // holds j for prescaler code 3 down to 0, and LATE_P_PHASES marks the rho
+  // values whose prescaler sample is taken from late_p.
   localparam logic [31:0] RING_TABLE    = {4'h0, 4'h8, 4'hA, 4'h9, 4'hC, 4'hD, 4'hB, 4'h0};
   localparam logic [7:0]  JOHNSON_TABLE = {2'd0, 2'd1, 2'd3, 2'd2};
   localparam logic [5:0]  LATE_P_PHASES = 6'b000011;
-  localparam logic [3:0]  LATE_C_STATES = 4'b0011;
+  localparam logic [1:0]  CARRY_JOHNSON = 2'd0;
 
   logic [3:0] ring_entry;
   logic [1:0] prescaler;
@@ -33,9 +32,8 @@ module tileclk_decode (
   assign prescaler = LATE_P_PHASES[rho] ? pre_late : pre_early;
   assign johnson = JOHNSON_TABLE[2 * prescaler +: 2];
 
-  // counter, late sample for the two periods after the q1 edge, so that the
-  // early sample is read only once a full carry has settled
-  assign counter = LATE_C_STATES[johnson] ? cnt_late : cnt_early;
+  // counter, late sample for the whole period after the q1 edge
+  assign counter = (johnson == CARRY_JOHNSON) ? cnt_late : cnt_early;
 
   // P = 6 (4k + j) + rho, below 768 by construction
   assign period = {counter, johnson};

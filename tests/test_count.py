@@ -1,5 +1,4 @@
 import dataclasses
-import itertools
 from pathlib import Path
 
 import numpy as np
@@ -206,11 +205,9 @@ def ramps(time_axis, start_level, changes, ramp=10e-12):
     return value
 
 
-def pilot_waves(late_p=90e-12, late_c=320e-12, ramp=10e-12, ref_time=1.2e-9, ref_ramp=None,
-                tb_delay=PERIOD / 6, pre_delay=20e-12):
-    """ideal pilot: ta rising at 30 ps + k * PERIOD, tb falling tb_delay after it, q0 and q1
-    pre_delay after a rising ta, a carry at 290 ps rippling 10 to 70 ps after it, and the
-    reference at 1.2 ns"""
+def pilot_waves(late_p=90e-12, late_c=320e-12, ramp=10e-12, ref_time=1.2e-9):
+    """ideal pilot: ta rising at 30 ps + k * PERIOD, q0 and q1 20 ps after a rising ta,
+    a carry at 290 ps rippling 10 to 70 ps after it, and the reference at 1.2 ns"""
     time_axis = np.arange(0.0, 1.8e-9, STEP)
     ta_rises = 30e-12 + PERIOD * np.arange(8)
     sixth = PERIOD / 6
@@ -219,13 +216,13 @@ def pilot_waves(late_p=90e-12, late_c=320e-12, ramp=10e-12, ref_time=1.2e-9, ref
         changes = sorted(list(ta_rises + delay) + list(ta_rises + delay + PERIOD / 2))
         return ramps(time_axis, 0 if rising_first else 1, changes, ramp)
 
-    waves = {"ta": tap(0.0, True), "tb": tap(tb_delay, False), "tc": tap(2 * sixth, True),
-             "pre0": ramps(time_axis, 0, ta_rises[[0, 2, 4, 6]] + pre_delay, ramp),
-             "pre1": ramps(time_axis, 0, ta_rises[[1, 3, 5, 7]] + pre_delay, ramp)}
+    waves = {"ta": tap(0.0, True), "tb": tap(sixth, False), "tc": tap(2 * sixth, True),
+             "pre0": ramps(time_axis, 0, ta_rises[[0, 2, 4, 6]] + 20e-12, ramp),
+             "pre1": ramps(time_axis, 0, ta_rises[[1, 3, 5, 7]] + 20e-12, ramp)}
     carry = ta_rises[1] + 20e-12
     for bit in range(5):
         waves[f"k{bit}"] = ramps(time_axis, 1, [carry + 10e-12 + 15e-12 * bit], ramp)
-    waves["refb"] = ramps(time_axis, 0, [ref_time], ref_ramp or ramp)
+    waves["refb"] = ramps(time_axis, 0, [ref_time], ramp)
     waves["late_p"] = ramps(time_axis, 0, [ref_time + late_p], 1.5 * ramp)
     waves["late_c"] = ramps(time_axis, 0, [ref_time + late_c], 2 * ramp)
     return time_axis, waves
@@ -312,24 +309,23 @@ def test_simulated_offsets_run_what_the_pilot_cannot_clear_and_check_each_guard(
     timing = count.pilot_timing(*pilot_waves(), VDD, 1.18e-9)
     chosen = count.simulated_offsets(timing)
     every = count.simulated_offsets(timing, every_moving=True)
-    states = count.offset_states(timing)
-    each = [count.sample_state(timing, count.reference_time(timing, index)) for index in range(count.OFFSETS)]
+    states = [count.sample_state(timing, count.reference_time(timing, index)) for index in range(96)]
     carry = count.STEPS_PER_OFFSET_PERIOD
 
-    # every offset that some sampling instant decodes more than a sixth off runs
-    assert all(index in chosen for index in range(count.OFFSETS) if abs(count.predicted_error(timing, index)[-1]) > 1)
+    # ta and q1 caught together can decode a period off, so that offset runs
+    assert carry - 2 in chosen
+    assert all(index in chosen for index in range(96) if abs(count.predicted_error(timing, index)[-1]) > 1)
 
     # the settled offset either side of every prescaler and counter stretch runs, early and late
     step = PERIOD / count.STEPS_PER_OFFSET_PERIOD
-    # late_p 90 ps after the reference, its guard 12 ps and the skew 10 ps around q1 at 290 ps
-    assert count.moving_stretches(states, "pl1")[0] == list(range(26, 35))
+    assert count.moving_stretches(states, "pl1")[0] == list(range(27, 34))
     assert carry - round(90e-12 / step) not in chosen
     for flop in count.FLOPS:
         if flop in count.RING_FLOPS:
             continue
         for stretch in count.moving_stretches(states, flop):
             assert stretch[0] == 0 or stretch[0] - 1 in chosen
-            assert stretch[-1] == count.OFFSETS - 1 or stretch[-1] + 1 in chosen
+            assert stretch[-1] == 95 or stretch[-1] + 1 in chosen
 
     # one whole stretch of each kind of tap edge has both its borders run
     for flop in count.RING_FLOPS:
@@ -339,11 +335,10 @@ def test_simulated_offsets_run_what_the_pilot_cannot_clear_and_check_each_guard(
 
     # mid-ripple the early counter sample moves but is never selected, and nothing runs where
     # every sample is settled
-    assert states[56]["ke2"] is None and 56 not in chosen
-    settled = [index for index in range(count.OFFSETS) if all(value is not None for value in each[index].values())]
-    assert len(set(settled) - set(every)) > 20
+    assert states[57]["ke2"] is None and 57 not in chosen
+    assert all(value is not None for value in states[40].values()) and 40 not in every
     assert set(chosen) <= set(every)
-    assert set(every) == set(chosen) | {index for index, state in enumerate(each) if any(
+    assert set(every) == set(chosen) | {index for index, state in enumerate(states) if any(
         state[flop] is None for flop in count.FLOPS if flop not in count.RING_FLOPS)}
     assert 20 < len(chosen) < 40
 
@@ -360,66 +355,17 @@ def test_predicted_error_known_answers():
     assert count.sample_state(timing, count.reference_time(timing, tap_edge))["sb"] is None
     assert abs(count.predicted_error(timing, tap_edge)[-1]) <= 1
 
-    # ta and q1 20 ps apart are never caught together by flops on one clock
-    assert abs(count.predicted_error(timing, carry - 2)[-1]) <= 1
-
-
-def test_predicted_error_sees_ta_and_q1_caught_together():
-    # q1 5 ps after ta: rho 5 read with q1 already high runs five sixths ahead, so that offset runs
-    timing = count.pilot_timing(*pilot_waves(pre_delay=5e-12), VDD, 1.18e-9)
-    carry = count.STEPS_PER_OFFSET_PERIOD
-    errors = {index: count.predicted_error(timing, index)[-1] for index in range(carry - 3, carry + 2)}
-    assert max(errors.values()) >= 5
-    assert all(index in count.simulated_offsets(timing) for index, error in errors.items() if abs(error) > 1)
+    # ta and q1 both caught moving: rho 5 read with q1 already high runs five sixths ahead
+    assert count.predicted_error(timing, carry - 2)[-1] > 1
 
 
 def test_predicted_error_sees_a_late_prescaler_sample_taken_too_soon():
     index = count.STEPS_PER_OFFSET_PERIOD - 1
     timing = count.pilot_timing(*pilot_waves(), VDD, 1.18e-9)
-    assert abs(count.predicted_error(timing, index)[-1]) <= 1
+    assert count.predicted_error(timing, index)[-1] == 0
     timing = count.pilot_timing(*pilot_waves(late_p=10e-12), VDD, 1.18e-9)
-    assert count.predicted_error(timing, index)[-1] <= -6
+    assert count.predicted_error(timing, index)[-1] == -6
     assert index in count.simulated_offsets(timing)
-
-
-def ring_only(timing, index):
-    """True where only ring flops move at this offset"""
-    state = count.sample_state(timing, count.reference_time(timing, index))
-    return all(state[flop] is not None for flop in count.FLOPS if flop not in count.RING_FLOPS)
-
-
-def independent_error(timing, index):
-    """the worst error with every moving flop at an instant of its own"""
-    reference = count.reference_time(timing, index)
-    state = count.sample_state(timing, reference)
-    true = count.true_count(timing.record.edges, timing.carry, reference)
-    moving = [flop for flop in count.FLOPS if state[flop] is None]
-    return max((count_error(count.codes_of(dict(state, **dict(zip(moving, values)))), true)
-                for values in itertools.product((0, 1), repeat=len(moving))), key=abs)
-
-
-def test_ring_flops_sample_at_one_instant_of_a_slow_reference_edge():
-    # a 25 ps reference edge leaves every tap edge within the guard of the next one, but at
-    # any one instant only one tap moves, so the ring costs at most one sixth
-    timing = count.pilot_timing(*pilot_waves(ref_ramp=25e-12), VDD, 1.18e-9)
-    assert timing.guards["refb"] == pytest.approx(20e-12, abs=STEP)
-    indices = [index for index in range(count.OFFSETS) if ring_only(timing, index)]
-    assert len(indices) > 20
-    assert any(abs(independent_error(timing, index)) > 1 for index in indices)
-    assert all(abs(count.predicted_error(timing, index)[-1]) <= 1 for index in indices)
-    chosen = count.simulated_offsets(timing)
-    assert any(abs(independent_error(timing, index)) > 1 and index not in chosen for index in indices)
-
-
-def test_ring_flops_at_one_instant_still_see_two_taps_moving_together():
-    # tb's fall 5 ps before tc's rise: 110 and 100 or 111 can be caught together
-    timing = count.pilot_timing(*pilot_waves(ref_ramp=25e-12, tb_delay=PERIOD / 3 - 5e-12), VDD, 1.18e-9)
-    errors = [count.predicted_error(timing, index)[-1] for index in range(count.OFFSETS)
-              if ring_only(timing, index)]
-    assert max(abs(error) for error in errors) > 1
-    chosen = count.simulated_offsets(timing)
-    assert all(index in chosen for index in range(count.OFFSETS)
-               if abs(count.predicted_error(timing, index)[-1]) > 1)
 
 
 def test_check_settled_fails_on_a_flop_that_read_against_the_pilot():
@@ -439,7 +385,7 @@ def test_offset_results_take_runs_where_they_exist():
     runs = {index: (index, 0.0, 0, (0, 0, 0, 0, 0), 0) for index in chosen}
     runs[chosen[0]] = (chosen[0], 0.0, 0, (0, 0, 0, 0, 0), 3)
     results = count.offset_results(timing, runs)
-    assert len(results) == count.OFFSETS
+    assert len(results) == 2 * count.STEPS_PER_OFFSET_PERIOD
     assert [result[0] for result in results] == list(range(len(results)))
     assert glitches([result[-1] for result in results]) == 1
     dropped = next(index for index in range(len(results)) if index not in runs)
@@ -449,7 +395,7 @@ def test_offset_results_take_runs_where_they_exist():
     with pytest.raises(CountError):
         count.offset_results(timing, {index: runs[index] for index in chosen[1:]})
     with pytest.raises(CountError):
-        count.offset_results(timing, {**runs, count.OFFSETS: runs[chosen[0]]})
+        count.offset_results(timing, {**runs, 200: runs[chosen[0]]})
 
 
 def test_slice_deck_takes_the_step_asked():
@@ -481,108 +427,8 @@ def test_snapshot_starts_lead_each_reference_source():
 
 def test_slices_stop_a_tail_after_late_c():
     timing = count.Timing(period=250e-12, carry=400e-12, ref_delay=24e-12, late_p=90e-12, late_c=320e-12)
-    assert count.slice_stop(timing, 48) == pytest.approx(400e-12 + 320e-12 + 140e-12)
-    assert count.slice_stop(timing, 0) == pytest.approx(150e-12 + 320e-12 + 140e-12)
-
-
-def test_offsets_sample_the_late_clocks_only_near_their_nets_edges():
-    timing = count.pilot_timing(*pilot_waves(), VDD, 1.18e-9)
-    step = PERIOD / count.STEPS_PER_OFFSET_PERIOD
-
-    def index_at(reference):
-        return round((reference - timing.carry + timing.period) / step)
-
-    # late_c 320 ps after the reference, over the carry's ripple at 300 to 360 ps
-    assert count.sampled_clocks(timing, index_at(timing.carry + 40e-12 - 320e-12))[-1] == "late_c"
-
-    # late_p 90 ps after the reference, over the q1 edge
-    assert count.sampled_clocks(timing, index_at(timing.carry - 90e-12)) == ("refb", "late_p")
-
-    # both far from their nets' edges: the reference's flops alone
-    quiet = index_at(timing.carry + 200e-12)
-    assert count.sampled_clocks(timing, quiet) == ("refb",)
-
-    # the quiet reach holds two offset steps beyond the guard and skew, on either side
-    edge = timing.carry + 40e-12 - 320e-12
-    reach = timing.guards["late_c"] + count.SAMPLE_SKEW + count.QUIET_STEPS * step
-    spans = [span for net in count.COUNTER for span in timing.record.spans[net]]
-    first, last = min(span[0] for span in spans), max(span[1] for span in spans)
-    for index in range(count.OFFSETS):
-        at = count.reference_time(timing, index) + timing.late_c
-        near = first - reach <= at <= last + reach
-        assert ("late_c" in count.sampled_clocks(timing, index)) == near
-
-    with pytest.raises(CountError, match="no pilot record"):
-        count.sampled_clocks(dataclasses.replace(timing, record=None), quiet)
-
-
-def test_slices_stop_a_tail_after_their_last_clock():
-    timing = count.Timing(period=250e-12, carry=400e-12, ref_delay=24e-12, late_p=90e-12, late_c=320e-12)
-    assert count.slice_stop(timing, 48, ("refb",)) == pytest.approx(400e-12 + 140e-12)
-    assert count.slice_stop(timing, 48, ("refb", "late_p")) == pytest.approx(400e-12 + 90e-12 + 140e-12)
-    assert count.slice_stop(timing, 48, ("refb", "late_c")) == pytest.approx(400e-12 + 320e-12 + 140e-12)
-
-
-def test_short_slices_check_the_bits_settled_before_their_end():
-    timing = count.pilot_timing(*pilot_waves(), VDD, 1.18e-9)
-    settled = count.carry_settled(timing)
-    assert settled["k4"] == pytest.approx(timing.record.spans["k4"][-1][1])
-    assert settled["k0"] < settled["k2"] < settled["k4"]
-    assert count.slice_stop(timing, 0, ("refb",)) == pytest.approx(timing.carry + count.CARRY_TAIL)
-    late = count.OFFSETS - 1
-    assert count.slice_stop(timing, late, ("refb",)) == pytest.approx(
-        count.reference_time(timing, late) + count.SLICE_TAIL)
-
-    # cut mid-ripple, a run checks the bits already low and not the rest
-    end = settled["k2"] + count.CARRY_TAIL
-    assert count.settled_bits(timing, end) == ("k0", "k1", "k2")
-    assert count.settled_bits(timing, 1.2e-9) == count.COUNTER
-    assert count.settled_bits(dataclasses.replace(timing, record=None), end) == count.COUNTER
-    time_axis, waves = pilot_waves()
-    cut = time_axis <= end
-    time_axis, waves = time_axis[cut], {net: value[cut] for net, value in waves.items()}
-    assert carry_edge(time_axis, waves, VDD, ("k0", "k1", "k2")) == pytest.approx(timing.carry, abs=STEP)
-    with pytest.raises(CountError, match="k4"):
-        carry_edge(time_axis, waves, VDD)
-    waves["k1"] = np.full_like(time_axis, VDD)
-    with pytest.raises(CountError, match="k1"):
-        carry_edge(time_axis, waves, VDD, ("k0", "k1", "k2"))
-    with pytest.raises(CountError, match="full carry"):
-        count.carry_settled(dataclasses.replace(timing, carry=timing.carry + 3 * timing.period))
-
-
-def test_offset_result_takes_the_flops_of_clocks_not_run_from_the_pilot():
-    timing = count.pilot_timing(*pilot_waves(), VDD, 1.18e-9)
-    reference = 0.6e-9
-    time_axis, waves = pilot_waves(ref_time=reference)
-    stop = time_axis <= reference + count.SLICE_TAIL
-    time_axis = time_axis[stop]
-    waves = {net: value[stop] for net, value in waves.items()}
-    assert count.sampled_clocks(timing, round((reference - timing.carry + timing.period)
-                                              / (PERIOD / count.STEPS_PER_OFFSET_PERIOD))) == ("refb",)
-
-    # the run holds the reference's flops as at one of its instants, and the late flops undecided
-    early = count.group_states(timing, reference)["refb"][0]
-    bits = {flop: value or 0 for flop, value in early.items()}
-    waves.update(flop_waves(time_axis, bits))
-    for flop in count.FLOPS:
-        if count.SAMPLED[flop][0] != "refb":
-            waves[flop] = np.full_like(time_axis, VDD / 2)
-    pilot = count.sample_state(timing, reference)
-    result = count.offset_result(timing, 99, time_axis, waves, VDD, ("refb",))
-    expected = count.codes_of({**bits, **{flop: pilot[flop] for flop in count.FLOPS if flop not in bits}})
-    assert result[3] == expected
-    assert expected[4] == 0 and expected[2] != 0
-
-    # read in full, the undecided late flops fail
-    with pytest.raises(CountError, match="undecided"):
-        count.offset_result(timing, 99, time_axis, waves, VDD)
-
-    # a late flop whose net the pilot has moving cannot be taken from it
-    moving = count.sample_state(timing, reference)
-    with pytest.raises(CountError, match="no pilot record"):
-        count.offset_result(dataclasses.replace(timing, record=None), 99, time_axis, waves, VDD, ("refb",))
-    assert all(value is not None for flop, value in moving.items() if count.SAMPLED[flop][0] != "refb")
+    assert count.slice_stop(timing, 48) == pytest.approx(400e-12 + 320e-12 + 100e-12)
+    assert count.slice_stop(timing, 0) == pytest.approx(150e-12 + 320e-12 + 100e-12)
 
 
 class PlainCorner:
@@ -599,7 +445,7 @@ class PlainCorner:
 
 def test_prefix_run_refuses_starts_it_cannot_pause_at_and_a_missing_snapshot(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", lambda *args, **kwargs: ({}, ""))
-    for starts in ([], [-1e-12, 100e-12], [100e-12, 102e-12], [200e-12, 100e-12], [100e-12, count.PILOT_REF_PERIODS * 250e-12]):
+    for starts in ([], [-1e-12, 100e-12], [100e-12, 102e-12], [200e-12, 100e-12], [100e-12, 1.3e-9]):
         with pytest.raises(CountError, match="snapshot starts"):
             count.prefix_run(PlainCorner(), (8, 100), {}, 250e-12, starts, tmp_path)
     with pytest.raises(spice.SimError, match="missing snapshot 0"):
@@ -767,175 +613,18 @@ def test_settle_deck_takes_the_step_asked(monkeypatch, tmp_path):
     for step in (count.MAX_STEP, count.PROBE_STEP):
         with pytest.raises(SimError):
             count.settle(Corner(), (8, 121), tmp_path, step)
-    assert "tran 2e-12 4e-09 1e-09 2e-12 uic" in decks[0]
-    assert "tran 4e-12 4e-09 1e-09 4e-12 uic" in decks[1]
+    assert "tran 2e-12 4e-09 2e-09 2e-12 uic" in decks[0]
+    assert "tran 4e-12 4e-09 2e-09 4e-12 uic" in decks[1]
     assert decks[1].replace("4e-12", "2e-12") == decks[0]
 
 
 
-def chain_pilot(pre_delays=None, ref_time=1.5e-9, next_move=30e-12):
-    """ideal pilot long enough for the q1 edge after the carry: ta rising at 30 ps + k * PERIOD,
-    each prescaler step pre_delays[k] after its ta edge (20 ps unless given), the carry
-    rippling 10 to 70 ps after q1, and k0 rising next_move after the next q1 edge"""
-    time_axis = np.arange(0.0, ref_time + 0.6e-9, STEP)
-    ta_rises = 30e-12 + PERIOD * np.arange(int((ref_time + 0.6e-9) / PERIOD))
-    delays = np.full(ta_rises.size, 20e-12) if pre_delays is None else np.asarray(pre_delays)
-    sixth = PERIOD / 6
-
-    def tap(delay, rising_first):
-        changes = sorted(list(ta_rises + delay) + list(ta_rises + delay + PERIOD / 2))
-        return ramps(time_axis, 0 if rising_first else 1, changes)
-
-    steps = ta_rises + delays[:ta_rises.size]
-    waves = {"ta": tap(0.0, True), "tb": tap(sixth, False), "tc": tap(2 * sixth, True),
-             "pre0": ramps(time_axis, 0, steps[0::2]), "pre1": ramps(time_axis, 0, steps[1::2])}
-    carry = steps[1]
-    waves["k0"] = ramps(time_axis, 1, [carry + 10e-12, steps[5] + next_move])
-    for bit in range(1, 5):
-        waves[f"k{bit}"] = ramps(time_axis, 1, [carry + 10e-12 + 15e-12 * bit])
-    waves["refb"] = ramps(time_axis, 0, [ref_time])
-    waves["late_p"] = ramps(time_axis, 0, [ref_time + 90e-12], 15e-12)
-    waves["late_c"] = ramps(time_axis, 0, [ref_time + 320e-12], 20e-12)
-    return count.pilot_timing(time_axis, waves, VDD, ref_time - 20e-12)
-
-
-def test_chain_windows_known_answer():
-    timing = chain_pilot()
-    windows = count.chain_windows(timing)
-
-    # a 10 ps ramp leaves its rails 4 ps either side of its change
-    assert windows.prescaler_move == pytest.approx(16e-12, abs=2 * STEP)
-    assert windows.prescaler_settle == pytest.approx(24e-12, abs=2 * STEP)
-    assert windows.late_p == pytest.approx((24e-12, PERIOD + 16e-12 - 2 * PERIOD / 6), abs=2 * STEP)
-
-    # the carry's ta edge at 270 ps, k4 settled at 364 ps, j 2 from 750 ps, k0 moving at 1276 ps
-    assert windows.counter_settle == pytest.approx(94e-12, abs=2 * STEP)
-    assert windows.counter_move == pytest.approx(46e-12, abs=2 * STEP)
-    assert windows.late_c == pytest.approx((94e-12, 526e-12), abs=2 * STEP)
-    assert windows.early_counter == pytest.approx(2 * PERIOD, abs=2 * STEP)
-    assert windows.margins(timing) == pytest.approx((66e-12, 206e-12, 386e-12), abs=2 * STEP)
-
-
-@pytest.mark.parametrize("slow", [2, 3])
-def test_chain_windows_take_the_slowest_and_earliest_prescaler_step_on_either_output(slow):
-    delays = np.full(12, 20e-12)
-    delays[slow] = 35e-12
-    windows = count.chain_windows(chain_pilot(delays))
-    assert windows.prescaler_settle == pytest.approx(39e-12, abs=2 * STEP)
-    assert windows.prescaler_move == pytest.approx(16e-12, abs=2 * STEP)
-    delays[slow] = 5e-12
-    windows = count.chain_windows(chain_pilot(delays))
-    assert windows.prescaler_move == pytest.approx(1e-12, abs=2 * STEP)
-    assert windows.late_p[1] == pytest.approx(PERIOD + 1e-12 - 2 * PERIOD / 6, abs=2 * STEP)
-    assert windows.prescaler_settle == pytest.approx(24e-12, abs=2 * STEP)
-
-
-def test_chain_windows_take_the_nearer_bound_for_each_margin():
-    timing = chain_pilot()
-    windows = count.chain_windows(timing)
-    late = dataclasses.replace(timing, late_p=150e-12, late_c=480e-12)
-    assert windows.margins(late)[:2] == pytest.approx((26e-12, 46e-12), abs=2 * STEP)
-    early = dataclasses.replace(timing, late_p=30e-12, late_c=120e-12)
-    assert windows.margins(early)[:2] == pytest.approx((6e-12, 26e-12), abs=2 * STEP)
-
-
-def test_chain_windows_fail_on_a_prescaler_out_of_step_or_a_short_pilot():
-    # the prescaler misses one ta edge, so two steps fall between the same edges
-    delays = np.full(12, 20e-12)
-    delays[3] = PERIOD + 20e-12
-    with pytest.raises(CountError, match="prescaler"):
-        count.chain_windows(chain_pilot(delays))
-
-    # the next q1 edge and the counter's move come after the pilot's reference edge
-    with pytest.raises(CountError, match="q1 edge after the carry|next move"):
-        count.chain_windows(chain_pilot(ref_time=1.2e-9))
-    with pytest.raises(CountError, match="next move"):
-        count.chain_windows(chain_pilot(next_move=400e-12))
-    with pytest.raises(CountError, match="no pilot record"):
-        count.chain_windows(dataclasses.replace(chain_pilot(), record=None))
-
-
-def estimate_corner(tmp_path):
-    """a corner on a written estimate: card, header and a cell netlist of the count chain"""
-    from bench import parasitics
-    folder = tmp_path / "estimate"
-    folder.mkdir()
-    card = folder / parasitics.CARD_NAME
-    kit = "".join(f".model {m} bsimcmg_va type = {t}\n+cfs = 0 cfd = 0\n" for m, t in (("nmos_lvt", 1), ("pmos_lvt", -1)))
-    card.write_text(parasitics.model_cards(kit))
-    header = folder / parasitics.HEADER_NAME
-    header.write_text(f".param vdd=0.7\n.include {card}\n")
-    cells = "".join(f".subckt {cell} a b\nNn{cell} a b 0 0 nmos_lvt L=20n nfin=2 psej=18n pdej=18n\n.ends\n"
-                    for cell in ("dco", *count.FRINGE_CELLS))
-    kit = ".subckt BUFx2_ASAP7_75t_L A VDD VSS Y\nNN0 Y A VSS VSS nmos_lvt l=20n nfin=2\n.ends\n"
-    signoff = tmp_path / "cells.spice"
-    signoff.write_text(cells + kit)
-    netlist = folder / parasitics.NETLIST_NAME
-    netlist.write_text(parasitics.netlist(signoff.read_text()))
+def test_resumed_slice_names_its_snapshot_from_the_run_folder(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* h\n")
+    netlist.write_text("* n\n")
     corner = spice.Corner(name="ss", process="ss", vdd=0.7, temp=25.0, header=header, netlist=netlist,
                           folder=tmp_path)
-    return corner, signoff
-
-
-def test_resumed_slice_loads_the_estimate_by_snload(tmp_path, monkeypatch):
-    from bench import parasitics
-    corner, signoff = estimate_corner(tmp_path)
-    decks = []
-
-    def run(deck, folder, name="run", values=(), foreground=False):
-        decks.append((deck, Path(folder)))
-        raise SimError("stop here")
-
-    monkeypatch.setattr(spice, "run", run)
-    state = {"xcore.a": 0.7, "xcore.b": 0.0, "xcore.c": 0.7}
-    for name, variant in (("estimate", corner), ("fringe", count.fringe_corner(corner, signoff, tmp_path / "fringe"))):
-        with pytest.raises(SimError):
-            count.resumed_slice(variant, (8, 121), state, 1e-9, 1.5e-9, tmp_path / "s.bin", tmp_path / name, "t")
-    for (deck, folder), margin in zip(decks, (False, True)):
-        assert "snload slice.sp" in deck
-        assert parasitics.check_deck(deck, folder) == 1
-
-        # the circuit file inlines the cells and keeps the estimate's header, so without it
-        # the resumed run is refused
-        circuit = (folder / "slice.sp").read_text()
-        assert f".include {corner.header}" in circuit
-        assert ("Nnprescaler a b 0 0 nmos_lvt_margin" in circuit) == margin
-        (folder / "slice.sp").write_text(circuit.replace(f".include {corner.header}", ""))
-        with pytest.raises(parasitics.EstimateError, match="0 estimate cards"):
-            parasitics.check_deck(deck, folder)
-
-
-def test_fringe_corner_puts_the_count_chain_alone_on_the_margin_cards(tmp_path):
-    from bench import parasitics
-    corner, signoff = estimate_corner(tmp_path)
-    fringe = count.fringe_corner(corner, signoff, tmp_path / "fringe")
-    assert fringe.header == corner.header and fringe.netlist != corner.netlist
-    text = fringe.netlist.read_text()
-    for cell in count.FRINGE_CELLS:
-        assert f"Nn{cell} a b 0 0 nmos_lvt_margin" in text
-    assert "Nndco a b 0 0 nmos_lvt L" in text
-
-    # the kit cell takes its junctions on the estimate's own cards
-    assert "NN0 Y A VSS VSS nmos_lvt l=20n nfin=2 psej=1.8e-08 pdej=1.8e-08" in text
-    parasitics.check_deck(f"t\n.include {corner.header}\n.include {fringe.netlist}\n", tmp_path)
-    signoff.write_text(signoff.read_text().replace("subckt delay_line", "subckt other"))
-    with pytest.raises(parasitics.EstimateError, match="delay_line"):
-        count.fringe_corner(corner, signoff, tmp_path / "missing")
-
-
-def test_delay_line_rest_state_names_every_inner_net():
-    text = (spice.ROOT / "spice" / "delay_line.sp").read_text()
-    nets = set()
-    for line in text.splitlines():
-        if line.startswith("N"):
-            nets.update(line.split()[1:4])
-    nets -= {"vdd", "vss", "in", "late_p", "late_c"}
-    rest = {net for group in count.DELAY_REST for net in group}
-    assert rest == nets
-
-
-def test_resumed_slice_names_its_snapshot_from_the_run_folder(tmp_path, monkeypatch):
-    corner, _ = estimate_corner(tmp_path)
     decks = []
 
     def run(deck, folder, name="run", values=(), foreground=False):
@@ -945,9 +634,9 @@ def test_resumed_slice_names_its_snapshot_from_the_run_folder(tmp_path, monkeypa
     monkeypatch.setattr(spice, "run", run)
     state = {"xcore.a": 0.7, "xcore.b": 0.0, "xcore.c": 0.7}
     base = tmp_path / "Run Folder"
-    saved = base / "prefix" / "snapshot0.bin"
     with pytest.raises(SimError):
-        count.resumed_slice(corner, (8, 121), state, 1e-9, 1.5e-9, saved, base / "offsets" / "3", "t")
+        count.resumed_slice(corner, (8, 121), state, 1e-9, 1.5e-9, base / "prefix" / "snapshot0.bin",
+                            base / "offsets" / "3", "t")
     assert "snload slice.sp ../../prefix/snapshot0.bin" in decks[0]
     assert "Run Folder" not in decks[0]
 

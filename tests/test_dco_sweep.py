@@ -1,5 +1,4 @@
 import csv
-import dataclasses
 import math
 import os
 import subprocess
@@ -166,14 +165,15 @@ def test_short_or_missing_wave_fails(tmp_path):
 def test_deck_sets_each_code_bit(tmp_path):
     corner = Corner(name="tt", process="tt", vdd=0.7, temp=25, header=tmp_path / "h.sp",
                     netlist=tmp_path / "n.sp", folder=tmp_path, params={})
-    for code, coarse, fine in (((5, 1), [0.7, 0, 0.7, 0, 0, 0], [0.7] + [0] * 7),
-                               ((32, 128), [0] * 5 + [0.7], [0] * 7 + [0.7])):
-        deck = dco_sweep._deck(corner, code, 3, 2e-12, {})
-        levels = dict((words[1], float(words[4])) for words in map(str.split, deck.splitlines())
-                      if words and words[0] == "alter")
-        assert [levels[f"vc{k}"] for k in range(6)] == coarse
-        assert [levels[f"vf{k}"] for k in range(8)] == fine
-        assert deck.count("tran ") == 1 and "wrdata code3.dat v(ta)" in deck
+    deck = dco_sweep._deck(corner, [(5, 1), (32, 128)], 2e-12)
+    levels = [line.split()[1:] for line in deck.splitlines() if line.startswith("alter")]
+    first = dict((pin, float(value)) for pin, _, _, value in levels[:14])
+    second = dict((pin, float(value)) for pin, _, _, value in levels[14:])
+    assert [first[f"vc{k}"] for k in range(6)] == [0.7, 0, 0.7, 0, 0, 0]
+    assert [first[f"vf{k}"] for k in range(8)] == [0.7] + [0] * 7
+    assert [second[f"vc{k}"] for k in range(6)] == [0] * 5 + [0.7]
+    assert [second[f"vf{k}"] for k in range(8)] == [0] * 7 + [0.7]
+    assert deck.count("tran ") == 2 and "code1.dat" in deck
 
 
 def test_sweep_rejects_bad_codes(tmp_path):
@@ -247,19 +247,19 @@ def test_one_edge_short_of_the_window_fails(tmp_path):
 def test_each_run_pauses_on_its_edge_count(tmp_path):
     corner = Corner(name="ff", process="ff", vdd=0.735, temp=-40, header=tmp_path / "h.sp",
                     netlist=tmp_path / "n.sp", folder=tmp_path, params={})
+    deck = dco_sweep._deck(corner, [(0, 0), (63, 255)], 10e-12)
     wanted = dco_sweep.SETTLE_PERIODS + dco_sweep.MEASURE_PERIODS + 1
-    periods = dco_sweep.SETTLE_PERIODS + dco_sweep.MEASURE_PERIODS + 1.5
-    for coarse, fine in ((0, 0), (63, 255)):
-        deck = dco_sweep._deck(corner, (coarse, fine), 0, 10e-12, {})
-        assert deck.count(f"if edges ge {wanted}\n") == 1
-        assert deck.count("resume\n") == 1 and deck.count("stop when time > $&check\n") == 2
-        assert deck.count(f"while rounds lt {dco_sweep.STOP_ROUNDS}\n") == 1
-        assert "v(ta) ge 0.3675\n" in deck
+    assert deck.count(f"if edges ge {wanted}\n") == 2
+    assert deck.count("resume\n") == 2 and deck.count("stop when time > $&check\n") == 4
+    assert deck.count(f"while rounds lt {dco_sweep.STOP_ROUNDS}\n") == 2
+    assert "v(ta) ge 0.3675\n" in deck
 
-        # every run ends at the stop that the slowest band needs, pauses or not
-        lines = deck.splitlines()
-        (start,) = [k for k, line in enumerate(lines) if line.startswith("tran ")]
-        assert float(lines[start].split()[2]) == pytest.approx(periods / dco_sweep.lowest_hz(coarse), rel=1e-3)
+    # every run ends at the stop that the slowest band needs, pauses or not
+    stops = [float(line.split()[2]) for line in deck.splitlines() if line.startswith("tran ")]
+    periods = dco_sweep.SETTLE_PERIODS + dco_sweep.MEASURE_PERIODS + 1.5
+    assert stops == pytest.approx([periods / dco_sweep.lowest_hz(0), periods / dco_sweep.lowest_hz(63)], rel=1e-3)
+    lines = deck.splitlines()
+    for start in [k for k, line in enumerate(lines) if line.startswith("tran ")]:
         assert lines[start - 1] == "stop when time > $&check" and lines[start - 3] == "delete all"
 
 
@@ -372,12 +372,9 @@ def test_own_steps_follow_the_fast_end_and_never_go_below_the_slow_period_step(t
     corner = Corner(name="tt", process="tt", vdd=0.7, temp=25, header=tmp_path / "h.sp",
                     netlist=tmp_path / "n.sp", folder=tmp_path, params={})
     slow = 1 / (dco_sweep.STEPS_PER_SLOW_PERIOD * dco_sweep.lowest_hz(10))
-    limits = [dco_sweep.step_limit(10, 10e-12, own) for own in (1 / (60 * 4e9), slow / 2, None)]
-    assert limits == pytest.approx([1 / 240e9, slow, slow], rel=1e-9)
-    assert dco_sweep.step_limit(10, slow / 3) == pytest.approx(slow / 3)
-    deck = dco_sweep._deck(corner, (10, 0), 0, limits[0], {})
+    deck = dco_sweep._deck(corner, [(10, 0), (10, 255), (10, 0)], 10e-12, [1 / (60 * 4e9), 1 / (60 * 4e9), slow / 2])
     steps = [float(line.split()[1]) for line in deck.splitlines() if line.startswith("tran ")]
-    assert steps == pytest.approx([1 / 240e9], rel=1e-3)
+    assert steps == pytest.approx([1 / 240e9, 1 / 240e9, slow], rel=1e-3)
 
 
 def test_sweep_without_an_expected_frequency_fails(tmp_path):
@@ -396,157 +393,3 @@ def test_predicted_hz_known_answer():
         dco_sweep.predicted_hz(table, [(21, 128)])
     with pytest.raises(TableError):
         dco_sweep.predicted_hz({(0, 0): 6e9, (0, 255): 7.2e9}, [(21, 0)])
-
-
-CORE = """.subckt dco_core vdd vss en c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 ta tb tc
-xbias vdd vss en nbias pbias bias_mirror
-xring vdd vss nbias pbias c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 a b c dco
-.ends
-"""
-
-
-def driver_netlist(stages=3, lines=range(8), extra=""):
-    """a dco whose fine lines each drive a chain of inverters, beside a ring stage and a switch"""
-    rows = [".subckt dco vdd vss nbias pbias c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 a b c",
-            "Npi1 b a pv1 pv1 pmos_lvt L=40n nfin=300",
-            "Nni1 b a nv1 nv1 nmos_lvt L=40n nfin=300",
-            "Nps1 pv1 pbias vdd vdd pmos_lvt L=40n nfin=523",
-            "Ncs0_a cb0_a c0 vss vss nmos_lvt L=20n nfin=16"]
-    for k in lines:
-        nodes = [f"f{k}"] + [f"s{stage}_{k}" for stage in range(stages)]
-        for source, drain in zip(nodes, nodes[1:]):
-            rows += [f"Np{drain} {drain} {source} vdd vdd pmos_lvt L=20n nfin=1 $ a comment",
-                     f"Nn{drain} {drain} {source} vss vss nmos_lvt L=20n nfin=1"]
-        rows.append(f"Nfs{k} fb{k} {nodes[-1]} vss vss nmos_lvt L=20n nfin=34")
-    return "\n".join(rows + [extra, ".ends", ".subckt tap_buffer vdd vss in out",
-                              "Np out in vdd vdd pmos_lvt L=20n nfin=6", "Nn out in vss vss nmos_lvt L=20n nfin=6",
-                              ".ends", ""])
-
-
-def core_nets(tmp_path, text=CORE):
-    path = tmp_path / "dco_core.sp"
-    path.write_text(text)
-    return dco_sweep._core_nets(dco_sweep.CORE_PINS, path)
-
-
-def test_fine_chains_known_answer(tmp_path):
-    chains = dco_sweep.fine_chains(driver_netlist(), core_nets(tmp_path))
-    assert len(chains) == 24
-    assert ("f0", "xcore.xring.s0_0") in chains and ("xcore.xring.s1_7", "xcore.xring.s2_7") in chains
-
-    # the ring stage, its starving device, the switches and the tap buffer are no fine drivers
-    assert not any(node.endswith((".b", ".pv1", ".cb0_a", ".fb0", "out")) for pair in chains for node in pair)
-
-
-@pytest.mark.parametrize("fine", [0b10000001, 0b01111110])
-def test_start_levels_follow_each_bit_down_the_chain(tmp_path, fine):
-    chains = dco_sweep.fine_chains(driver_netlist(), core_nets(tmp_path))
-    levels = dco_sweep.start_levels(chains, fine, 0.7)
-    assert len(levels) == 8 * 2 + 24
-    for k in range(8):
-        high = 0.7 if (fine >> k) & 1 else 0.0
-        assert levels[f"f{k}"] == levels[f"f{k}_drive"] == high
-        assert [levels[f"xcore.xring.s{stage}_{k}"] for stage in range(3)] == [0.7 - high, high, 0.7 - high]
-
-
-def test_deck_starts_the_drivers_at_the_code(tmp_path):
-    corner = Corner(name="tt", process="tt", vdd=0.7, temp=25, header=tmp_path / "h.sp",
-                    netlist=tmp_path / "n.sp", folder=tmp_path, params={})
-    chains = dco_sweep.fine_chains(driver_netlist(), core_nets(tmp_path))
-    deck = dco_sweep._deck(corner, (36, 128), 0, 6.467e-12, dco_sweep.start_levels(chains, 128, 0.7))
-    (line,) = [line for line in deck.splitlines() if line.startswith(".ic ")]
-    held = dict(word[2:].split(")=") for word in line.split()[1:])
-    assert held["xcore.a"] == "0" and held["xcore.b"] == "{vdd}" and held["xcore.c"] == "0"
-    assert held["f7"] == held["f7_drive"] == held["xcore.xring.s1_7"] == "0.7"
-    assert held["xcore.xring.s2_7"] == held["f6"] == held["xcore.xring.s1_6"] == "0"
-    assert held["xcore.xring.s2_6"] == "0.7"
-    assert "tran 6.467e-12 " in deck and deck.rstrip().endswith(".end")
-
-
-def test_the_real_drivers_open_their_switch_for_a_high_bit():
-    netlist = "\n".join((dco_sweep.spice.ROOT / "spice" / f"{name}.sp").read_text()
-                        for name in ("bias_mirror", "dco", "tap_buffer"))
-    chains = dco_sweep.fine_chains(netlist)
-    switches = {words[2]: words[1] for words in map(str.split, netlist.splitlines())
-                if words and words[0].startswith("Nfs")}
-    assert len(switches) == 8
-    for fine in (0b10000000, 0b01111111):
-        levels = dco_sweep.start_levels(chains, fine, 0.7)
-        for k in range(8):
-            gate = f"xcore.xring.{[g for g, d in switches.items() if d == f'fb{k}'][0]}"
-            assert levels[gate] == (0.0 if (fine >> k) & 1 else 0.7)
-
-
-@pytest.mark.parametrize("netlist, match", [
-    (driver_netlist().replace(".subckt dco ", ".subckt other "), "no dco"),
-    (driver_netlist() + driver_netlist(), "twice"),
-    (driver_netlist(lines=range(7)), "f7 drives no inverter"),
-    (driver_netlist(extra="Nbroken x1 x2"), "unreadable"),
-    (driver_netlist().replace(" a b c\n", " a b\n", 1), "ports"),
-])
-def test_garbled_driver_netlists_fail(tmp_path, netlist, match):
-    with pytest.raises(TableError, match=match):
-        chains = dco_sweep.fine_chains(netlist, core_nets(tmp_path))
-        dco_sweep.start_levels(chains, 0, 0.7)
-
-
-@pytest.mark.parametrize("text", [CORE.replace("dco_core", "other"), CORE.replace(" dco\n", " dco\nxring2 dco\n"),
-                                  CORE.replace(" ta tb tc", " ta tb")])
-def test_garbled_core_fails(tmp_path, text):
-    with pytest.raises(TableError):
-        core_nets(tmp_path, text)
-
-
-def fake_ngspice(monkeypatch, aborted=()):
-    """spice.run answered with a wave at a frequency set by the code, or with an aborted log for
-    the codes in aborted; returns the decks run, by code"""
-    decks = {}
-
-    def run(deck, folder, name="run", values=(), foreground=False):
-        levels = {words[1]: float(words[4]) for words in map(str.split, deck.splitlines()) if words and words[0] == "alter"}
-        coarse = sum(1 << k for k in range(6) if levels[f"vc{k}"] > 0)
-        fine = sum(1 << k for k in range(8) if levels[f"vf{k}"] > 0)
-        decks[coarse, fine] = deck
-        if (coarse, fine) in aborted:
-            dco_sweep.spice.check_log("doAnalyses: TRAN:  Timestep too small; time = 1.48379e-11, "
-                                      "timestep = 8.08375e-24: trouble with node \"en\"\n")
-        index = deck.split("wrdata code")[1].split(".dat")[0]
-        Path(folder).mkdir(parents=True, exist_ok=True)
-        write_wave(Path(folder) / f"code{index}.dat", 1e9 + 1e7 * coarse + 1e5 * fine, 24, vdd=0.7, step=2e-12)
-        return {}, ""
-    monkeypatch.setattr(dco_sweep.spice, "run", run)
-    return decks
-
-
-def test_sweep_starts_every_code_from_its_own_levels(monkeypatch, tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(driver_netlist())
-    corner = Corner(name="tt", process="tt", vdd=0.7, temp=25, header=tmp_path / "h.sp",
-                    netlist=netlist, folder=tmp_path, params={})
-    decks = fake_ngspice(monkeypatch)
-    codes = [(36, 128), (36, 0), (5, 255)]
-    table = dco_sweep.sweep(corner, codes, tmp_path / "sweep", jobs=2)
-    assert table == pytest.approx({code: 1e9 + 1e7 * code[0] + 1e5 * code[1] for code in codes}, rel=1e-4)
-    for coarse, fine in codes:
-        (line,) = [line for line in decks[coarse, fine].splitlines() if line.startswith(".ic ")]
-        for k in range(8):
-            high = "0.7" if (fine >> k) & 1 else "0"
-            low = "0" if high == "0.7" else "0.7"
-            assert f" v(f{k})={high} " in line and f" v(xcore.xring.s0_{k})={low} " in line
-
-
-def test_an_aborted_code_fails_the_sweep(monkeypatch, tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(driver_netlist())
-    corner = Corner(name="ff", process="ff", vdd=0.7, temp=-40, header=tmp_path / "h.sp",
-                    netlist=netlist, folder=tmp_path, params={})
-    fake_ngspice(monkeypatch, aborted={(36, 128)})
-    with pytest.raises(SimError, match="Timestep too small"):
-        dco_sweep.sweep(corner, [(36, 0), (36, 128), (36, 255)], tmp_path / "sweep", jobs=2)
-
-    # a cell netlist without the dco, or none at all
-    (tmp_path / "other.spice").write_text(driver_netlist().replace(".subckt dco ", ".subckt other "))
-    with pytest.raises(TableError):
-        dco_sweep.sweep(dataclasses.replace(corner, netlist=tmp_path / "other.spice"), [(36, 0)], tmp_path / "none")
-    with pytest.raises(OSError):
-        dco_sweep.sweep(dataclasses.replace(corner, netlist=tmp_path / "none.spice"), [(36, 0)], tmp_path / "none")

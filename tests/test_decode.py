@@ -59,27 +59,14 @@ def test_carry_read_mid_ripple_is_taken_late():
         assert phase == 6 * 4 * 16 + rho
 
 
-def test_counter_read_late_for_two_periods_after_the_q1_edge():
-    for j in (0, 1):
-        pre = JOHNSON_CODE[j]
-        assert decode_fields(RING_CODE[3], pre, pre, 12, 13, 0)[2] == 13
-        assert decode_fields(RING_CODE[3], pre, pre, 13, 12, 0)[2] == 12
-    for j in (2, 3):
+def test_counter_read_early_outside_the_carry_period():
+    for j in (1, 2, 3):
         pre = JOHNSON_CODE[j]
         assert decode_fields(RING_CODE[3], pre, pre, 12, 13, 0)[2] == 12
         assert decode_fields(RING_CODE[3], pre, pre, 13, 12, 0)[2] == 13
-
-
-def test_full_carry_read_mid_ripple_in_the_second_period():
-    # j 1, rho 4: 6 * (4 * 16 + 1) + 4, with the early sample caught mid-ripple
-    pre = JOHNSON_CODE[1]
-    assert decode_fields(RING_CODE[4], pre, pre, 0b01100, 0b10000, 0) == (4, 1, 16, 394)
-    # j 2 just after its ta edge: late_p gives j 2, the early counter has settled
-    phase, _ = decode(RING_CODE[0], JOHNSON_CODE[1], JOHNSON_CODE[2], 16, 17, 0)
-    assert phase == 6 * (4 * 16 + 2)
-    # rho 5 at the end of j 1, late_c already past the next q1 edge, is read as such
-    phase, _ = decode(RING_CODE[5], JOHNSON_CODE[1], JOHNSON_CODE[1], 16, 17, 0)
-    assert phase == 6 * (4 * 17 + 1) + 5
+    pre = JOHNSON_CODE[0]
+    assert decode_fields(RING_CODE[3], pre, pre, 12, 13, 0)[2] == 13
+    assert decode_fields(RING_CODE[3], pre, pre, 13, 12, 0)[2] == 12
 
 
 def test_corrected_johnson_state_selects_the_counter_sample():

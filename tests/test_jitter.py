@@ -162,7 +162,4 @@ def test_smooth_fine_code_leaves_out_its_quantization(slow):
     smooth = jitter.phase_run(table, coarse, fine, N, ki_default(), 1 << 13, smooth=True)
     assert np.all(steps.fine == np.round(steps.fine))
     assert np.any(smooth.fine != np.round(smooth.fine))
-
-    # both settle on the same operating point, the smooth code between the integer codes
-    assert abs(np.mean(smooth.fine) - np.mean(steps.fine)) < 1
-    assert np.min(steps.fine) - 1 < np.mean(smooth.fine) < np.max(steps.fine) + 1
+    assert jitter.jitter_s(smooth, Spectrum()) < jitter.jitter_s(steps, Spectrum())

@@ -34,14 +34,6 @@ def tt_table():
         return {(int(row["coarse"]), int(row["fine"])): float(row["hz"]) for row in rows}
 
 
-def seed_tables():
-    tables = {}
-    with open(CASES / "mismatch_seed_tables.csv") as handle:
-        for row in csv.DictReader(line for line in handle if not line.startswith("#")):
-            tables.setdefault(int(row["seed"]), {})[int(row["coarse"]), int(row["fine"])] = float(row["hz"])
-    return tables
-
-
 def test_one_delvtrand_on_every_device_line():
     text, draws = rewritten()
 
@@ -217,7 +209,7 @@ def scaled(table, factor):
     return {code: hz * factor for code, hz in table.items()}
 
 
-@pytest.mark.parametrize("factor, low, high", [(1.0, 5, 30), (0.94, 5, 27), (0.97, 5, 28), (1.04, 6, 31), (1.06, 6, 32)])
+@pytest.mark.parametrize("factor, low, high", [(1.0, 6, 32), (0.94, 5, 30), (0.97, 6, 31), (1.04, 7, 34), (1.06, 7, 35)])
 def test_sweep_reaches_a_spare_at_each_end(factor, low, high):
     table = scaled(tt_table(), factor)
     asked = []
@@ -241,42 +233,22 @@ def test_sweep_reaches_a_spare_at_each_end(factor, low, high):
         mismatch.check_window(swept)
 
 
-def test_core_bands_lie_inside_every_seed_window():
-    tables = seed_tables()
-    assert sorted(tables) == list(mismatch.SEEDS)
-    for seed, table in tables.items():
-        counted = dco_sweep.bands(table)
-        assert counted[0] < mismatch.CORE_BANDS[0] and mismatch.CORE_BANDS[-1] < counted[-1], seed
-
-
-def test_seed_tables_swept_to_their_spares():
-    tables = seed_tables()
-    swept = mismatch.sweep(lambda task: tables[task[0]][task[1]], sorted(tables))
-
-    # the spare above is band 29 at seeds 2 and 4 and band 30 at seeds 1 and 3
-    for seed, high in ((1, 30), (2, 29), (3, 30), (4, 29)):
-        assert set(swept[seed]) == set(mismatch.band_codes(range(5, high + 1)))
-        assert dco_sweep.bands(swept[seed]) == dco_sweep.bands(tables[seed]) == list(range(6, high))
-        assert dco_sweep.overlap_pct(swept[seed]) == dco_sweep.overlap_pct(tables[seed])
-        mismatch.check_window(swept[seed])
-
-
 def test_each_seed_finds_its_own_spares():
     table = tt_table()
     tables = mismatch.sweep(lambda task: table[task[1]] * (0.94 if task[0] == 2 else 1.06), [1, 2])
-    assert (min(tables[1])[0], max(tables[1])[0]) == (6, 32)
-    assert (min(tables[2])[0], max(tables[2])[0]) == (5, 27)
+    assert (min(tables[1])[0], max(tables[1])[0]) == (7, 35)
+    assert (min(tables[2])[0], max(tables[2])[0]) == (5, 30)
 
 
 def test_next_band_at_either_end():
     table = tt_table()
-    middle = {code: hz for code, hz in table.items() if 6 <= code[0] <= 29}
-    assert mismatch.next_bands(middle) == [5, 30]
-    low = {code: hz for code, hz in table.items() if 5 <= code[0] <= 29}
-    high = {code: hz for code, hz in table.items() if 6 <= code[0] <= 30}
-    assert mismatch.next_bands(low) == [30]
-    assert mismatch.next_bands(high) == [5]
-    assert mismatch.next_bands({code: hz for code, hz in table.items() if 5 <= code[0] <= 30}) == []
+    middle = {code: hz for code, hz in table.items() if 7 <= code[0] <= 31}
+    assert mismatch.next_bands(middle) == [6, 32]
+    low = {code: hz for code, hz in table.items() if 6 <= code[0] <= 31}
+    high = {code: hz for code, hz in table.items() if 7 <= code[0] <= 32}
+    assert mismatch.next_bands(low) == [32]
+    assert mismatch.next_bands(high) == [6]
+    assert mismatch.next_bands({code: hz for code, hz in table.items() if 6 <= code[0] <= 32}) == []
 
     # the coarse range ends the search
     top = {(0, 0): 3.0e9, (0, 255): 3.5e9, (63, 0): 2.5e9, (63, 255): 3.9e9}
@@ -284,14 +256,14 @@ def test_next_band_at_either_end():
 
 
 def test_window_check_fails_on_a_gap_or_a_missing_spare():
-    table = {code: hz for code, hz in tt_table().items() if 5 <= code[0] <= 30}
+    table = {code: hz for code, hz in tt_table().items() if 6 <= code[0] <= 32}
     mismatch.check_window(table)
-    with pytest.raises(MismatchError, match="30 meet"):
-        mismatch.check_window({code: hz for code, hz in table.items() if code[0] <= 29})
-    with pytest.raises(MismatchError, match="5 meet"):
-        mismatch.check_window({code: hz for code, hz in table.items() if code[0] >= 6})
+    with pytest.raises(MismatchError, match="32 meet"):
+        mismatch.check_window({code: hz for code, hz in table.items() if code[0] <= 31})
+    with pytest.raises(MismatchError, match="6 meet"):
+        mismatch.check_window({code: hz for code, hz in table.items() if code[0] >= 7})
 
-    # bands 15 to 22 left out, so bands 14 and 23 leave 2.29 to 2.54 GHz to none
+    # bands 15 to 22 left out, so bands 14 and 23 leave 2.48 to 2.71 GHz to none
     holed = {code: hz for code, hz in table.items() if not 15 <= code[0] <= 22}
     with pytest.raises(MismatchError, match="met by no band"):
         mismatch.check_window(holed)
@@ -333,7 +305,7 @@ def test_known_answer_takes_the_sign_of_the_kit(tmp_path, monkeypatch):
 
 def bench_env(tmp_path, corner_name):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    env.update({"SIGNOFF_HEADER": str(HEADER), "SIGNOFF_NETLIST": str(CASES / "mismatch_bench_cells.sp"),
+    env.update({"SIGNOFF_HEADER": str(HEADER), "SIGNOFF_NETLIST": str(CASES / "mismatch_cells.sp"),
                 "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": corner_name, "SIGNOFF_VDD": "0.7",
                 "SIGNOFF_TEMP": "25", "SIGNOFF_RES_SCALE": "1", "SIGNOFF_CAP_SCALE": "1",
                 "SIGNOFF_WIRE_SCALE": "1"})
@@ -367,9 +339,8 @@ def slice_text(title="count coherence"):
 
 
 def test_tally_counts_transistor_and_pilot_offsets():
-    results = [(index, 0.0, 0, (0, 0, 0, 0, 0) if index % 3 == 0 else None, 0) for index in range(count.OFFSETS)]
-    assert count.OFFSETS == 156
-    assert mismatch.tally(results) == (52, 104)
+    results = [(index, 0.0, 0, (0, 0, 0, 0, 0) if index % 3 == 0 else None, 0) for index in range(96)]
+    assert mismatch.tally(results) == (32, 64)
     assert mismatch.tally(results[:4], offsets=4) == (2, 2)
     assert mismatch.tally(results[:5], offsets=5) == (2, 3)
     with pytest.raises(MismatchError):

@@ -74,18 +74,6 @@ def test_kicks_too_close_fail():
         noise.kick_shifts(edge_train(kicks, [1e-12, 1e-12]), kicks, PERIOD)
 
 
-def test_kick_runs_take_one_node_each_whatever_the_order():
-    order = noise.kick_order(24, noise.KICK_NODES, seed=1)
-    runs = noise.kick_runs(order)
-    assert len(runs) == len(set(noise.KICK_NODES))
-    assert sorted(kick for run in runs for kick in run) == sorted(order)
-    for run in runs:
-        assert len({kick[0] for kick in run}) == 1
-        assert run == [kick for kick in order if kick[0] == run[0][0]]
-    assert noise.kick_runs(order[::-1])[0][0][0] == order[-1][0]
-    assert noise.kick_runs([]) == []
-
-
 def test_kick_order_is_seeded_and_complete():
     first = noise.kick_order(24, noise.KICK_NODES, seed=1)
     assert first == noise.kick_order(24, noise.KICK_NODES, seed=1)

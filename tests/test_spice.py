@@ -1,6 +1,6 @@
 import pytest
 
-from bench import parasitics, spice
+from bench import spice
 from bench.spice import Corner, SimError, check_log, parse_values, read_wrdata
 
 
@@ -47,19 +47,14 @@ def test_wrdata_columns(tmp_path):
 
 def test_corner_needs_signoff_environment(tmp_path):
     header, netlist = tmp_path / "h.sp", tmp_path / "n.sp"
-    (tmp_path / "models.pm").write_text(".model nmos_lvt bsimcmg_va type = 1\n+cfs = 0 cfd = 0\n"
-                                        ".model pmos_lvt bsimcmg_va type = -1\n+cfs = 0 cfd = 0\n")
-    header.write_text("* h\n.include models.pm\n")
+    header.write_text("* h\n")
     netlist.write_text("* n\n")
     env = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
            "SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "0.665", "SIGNOFF_TEMP": "125",
            "SIGNOFF_RES_SCALE": "1.15", "SIGNOFF_CAP_SCALE": "1.15", "SIGNOFF_WIRE_SCALE": "1"}
     corner = Corner.from_env(env)
     assert corner.vdd == 0.665 and corner.params["cap_scale"] == 1.15
-    estimate = tmp_path / "estimate"
-    assert f".include {estimate / 'estimate_cells.spice'}" in corner.includes()
-    assert f".include {estimate / 'estimate_header.spice'}" in corner.includes()
-    assert (estimate / "estimate_cells.spice").read_text() == parasitics.netlist(netlist.read_text())
+    assert f".include {netlist}" in corner.includes()
     for key in ("SIGNOFF_NETLIST", "SIGNOFF_CAP_SCALE"):
         broken = dict(env)
         del broken[key]

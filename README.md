@@ -104,7 +104,7 @@ A sample taken at reference edge n moves the code just after edge n+2. After a p
 
 | Address | Name | Access | Bits | Reset |
 | --- | --- | --- | --- | --- |
-| 0x0 | KI | read/write | [7:0] Ki, unsigned 4.4, fine codes per sixth, which also scales the landing margins of the DVFS and band steps | 0x1A (1.625) |
+| 0x0 | KI | read/write | [7:0] Ki, unsigned 4.4, fine codes per sixth, which also scales the landing margins of the DVFS and band steps | 0x1D (1.8125) |
 | 0x1 | N_TARGET | read | [4:0] N | 16, or `preset_n` after a preset start |
 | 0x2 | STATUS | read | [0] lock, [1] lol, [2] fine_limit, [3] cal_done, [4] cal_fail, [5] clk_en, [6] dvfs_refused, [7] hold | 0 |
 | 0x3 | COARSE | read | [5:0] | 0 |
@@ -165,8 +165,9 @@ CI's limit is 120 minutes, and its machine may have 8 cores or only 2. The whole
 | e075a27, pinned to cores 0 and 1, alone | B | 2 | 113.6 | 13,436 | 224 | OPEN, the same items |
 | 17b9cd8, alone | C | 8 | 59.9 | 23,767 | 396 | OPEN, 23 of 25 spec items, 4 of 5 faults, the fifth listed |
 | 6320506, beside 4 cores of other simulation | C | 8 | 75.7 | 24,773 | 413 | OPEN, the same items |
+| 699832f, the device parasitic estimate (now a patch), alone | C | 8 | 66.0 | 28,106 | 468 | OPEN, 24 of 26 spec items, 4 of 5 faults, the fifth listed |
 
-Machine A ran the whole runs of the morning of 2026-12-22 and machine B those of the afternoon; the budget's runs of 2cc21f0 were made on neither. Machine C ran those of 2026-12-23 and takes about twice machine B's CPU for the same work. On machine B the run on 5ee7483 takes 15,693 s of CPU alone on 8 cores against 15,811 s for 2cc21f0, so the cuts below pay for the layout fault's flow rerun (1,607 s there) and little more. The budget asks for about a quarter less than 2cc21f0 on the same machine (190 CPU-minutes against its 255 on the budget's machine, and 100 minutes against its 121.2 on 2 cores), so it is missed, and `review_ci_budget` stays on the pending list. The loop on transistors, the flow and its fault, and the model bench with its fault take 69% of the CPU, and none of them got cheaper without moving a printed figure.
+Machine A ran the whole runs of the morning of 2026-12-22 and machine B those of the afternoon; the budget's runs of 2cc21f0 were made on neither. Machine C ran those of 2026-12-23 and takes about twice machine B's CPU for the same work. The run on 699832f is that of the device parasitic estimate with the DCO and the count chain re-centred on it, which took 18% more CPU than 17b9cd8 and is kept out of the design as a patch (`doc/attempts/parasitics.rst`, attempt 3). On machine B the run on 5ee7483 takes 15,693 s of CPU alone on 8 cores against 15,811 s for 2cc21f0, so the cuts below pay for the layout fault's flow rerun (1,607 s there) and little more. The budget asks for about a quarter less than 2cc21f0 on the same machine (190 CPU-minutes against its 255 on the budget's machine, and 100 minutes against its 121.2 on 2 cores), so it is missed, and `review_ci_budget` stays on the pending list. The loop on transistors, the flow and its fault, and the model bench with its fault take 69% of the CPU, and none of them got cheaper without moving a printed figure.
 
 | Bench part, CPU (s) | 5ee7483, 8 cores, tt | ss | ff | e075a27, 2 cores, tt | ss | ff |
 | --- | --- | --- | --- | --- | --- | --- |
