@@ -253,7 +253,9 @@ The estimate, the re-centred ring and the count chain were merged and finished t
 
 Every bench took more CPU, from 3% (count at tt) to 51% (count at ss, with its new slice). The loop has 38 more devices (64 in the delay line against 30, and four more fine-driver dummies) and every other deck the same devices, so most of the rise is the estimate itself, whose fringe and junction capacitance slow every edge and add time points. Run alone on two cores beside other work, the loop bench took 1,353, 1,447 and 1,825 s at ss, tt and ff on the same patch, so the share of the whole run's rise that comes from contention among eight benches was not separated. The count bench's slice at 1.6 times the fringe adds about 300 s at ss, and the model bench's runs now start after the later of two cold starts. The CPU row of this work is therefore missed by 4,339 s (18%), and the three pieces stay out of the design until that is paid for.
 
+Two benches were then run on both designs at the same time, each pinned to two cores of its own with two jobs (``signoff sim signoff/tileclk.toml BENCH --corner ss`` on 4b9d227, the design before the estimate, and on 699832f). The loop bench took 1,697 + 239 s before and 1,630 + 244 s on the patch, and the dco bench 318 s before (36 codes) and 287 s on the patch (34 codes). Side by side the patch is not slower, so much of the 18% may come from the machine's state between the morning run of 17b9cd8 and the afternoon run of 699832f rather than from the design. The comparison must be made again as two whole runs one after the other on the same machine before the CPU row can be judged.
+
 What is left
 ------------
 
-A cut of at least 4,339 s of CPU on machine C in the same whole run, with every printed figure held, before the patch can land: candidates are the loop's time points (the estimate slows its edges, which may allow a larger step on the ring nodes at the same error), the model bench's second cold start, and the count bench's fringe slice. Then the margin runs on the estimate (``make wires``, ``make crossings``, ``make fringe``) and the datasheet's three columns, which were not run in attempt 3. Open finds of attempt 3, kept in the patch's ``doc/failures.rst``: the re-centred bank leaves 4.05 to 4.31 GHz at ss to no band, and in the model's slow 5% supply drop at ss the code hops between bands 1 and 2 (worst cycle -4.68% in the whole run, 57 cycles above 1% fast in a model bench run); the plan beside the project still describes the delay line as an inverter chain.
+Whole runs of 17b9cd8 and of the patch one after the other on one machine, and, if the patch is still above, a cut with every printed figure held before it can land: candidates are the loop's time points (the estimate slows its edges, which may allow a larger step on the ring nodes at the same error), the model bench's second cold start, and the count bench's fringe slice. Then the margin runs on the estimate (``make wires``, ``make crossings``, ``make fringe``) and the datasheet's three columns, which were not run in attempt 3. Open finds of attempt 3, kept in the patch's ``doc/failures.rst``: the re-centred bank leaves 4.05 to 4.31 GHz at ss to no band, and in the model's slow 5% supply drop at ss the code hops between bands 1 and 2 (worst cycle -4.68% in the whole run, 57 cycles above 1% fast in a model bench run); the plan beside the project still describes the delay line as an inverter chain.
