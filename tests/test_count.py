@@ -618,7 +618,6 @@ def test_settle_deck_takes_the_step_asked(monkeypatch, tmp_path):
     assert decks[1].replace("4e-12", "2e-12") == decks[0]
 
 
-
 def test_resumed_slice_names_its_snapshot_from_the_run_folder(tmp_path, monkeypatch):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* h\n")
