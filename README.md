@@ -89,8 +89,8 @@ A DVFS step lands 9N·Ki/4 codes toward the slow side, 3.45% of the target at th
 | Port | Width | Direction | Meaning |
 | --- | --- | --- | --- |
 | clk, rst_n | 1 | in | reference clock; reset asserted asynchronously, released synchronously |
-| ring, pre_early, pre_late | 3, 2, 2 | in | sampled ring taps and prescaler |
-| cnt_early, cnt_late | 5, 5 | in | sampled counter |
+| ring, pre_early, pre_late | 3, 2, 2 | in | sampled ring taps and prescaler: `ring` = {`sa`, `sb`, `sc`} (`sa` is bit 2), `pre_early` = {`pe1`, `pe0`}, `pre_late` = {`pl1`, `pl0`} |
+| cnt_early, cnt_late | 5, 5 | in | sampled counter: `cnt_early` = {`ke4` ... `ke0`}, `cnt_late` = {`kl4` ... `kl0`} |
 | preset_en, preset_coarse, preset_fine, preset_n | 1, 6, 8, 5 | in | read at reset release: start the filter from these codes with the bias on |
 | coarse, fine, bias_en, clk_en | 6, 8, 1, 1 | out | DCO code, bias enable and clock gate |
 | reg_addr, reg_wdata, reg_we, reg_rdata | 4, 16, 1, 16 | in, in, in, out | register block |
